@@ -1,0 +1,147 @@
+* tx bench: serialiser, pre-driver and legs into a terminated line
+
+.include ../circuits/pod_driver.sp
+.include ../circuits/tx_path.sp
+
+* codes from the corner
+* The logic picks sr from the calibrated pd code by a fixed table, and the corner is read here from vdd.
+.param slow={vdd < 1.17 ? 1 : 0} fast={vdd > 1.23 ? 1 : 0}
+.param pucode={slow ? 56 : (fast ? 24 : 37)} pdcode={slow ? 56 : (fast ? 24 : 35)} srcode={slow ? 2 : (fast ? 0 : 1)}
+
+* supplies and package
+* Each package node carries 10 fF, because without it the time step collapses on the inductor currents.
+vvdd vdd 0 {vdd}
+vvddq board_vddq 0 {vddq}
+lpkg_vddq board_vddq pkg_vddq 0.25n
+rpkg_vddq pkg_vddq vddq 50m
+cpkg_vddq pkg_vddq 0 10f
+lpkg_vssq pkg_vssq 0 0.25n
+rpkg_vssq vssq pkg_vssq 50m
+cpkg_vssq pkg_vssq 0 10f
+xdecap vddq vssq decap
+
+* clocks, all rising together
+vck1 ck1_source 0 pulse(0 {vdd} 0.2n 0.05n 0.05n 0.45n 1n)
+rck1 ck1_source ck1 50
+vck1b ck1b_source 0 pulse({vdd} 0 0.2n 0.05n 0.05n 0.45n 1n)
+rck1b ck1b_source ck1b 50
+vck2 ck2_source 0 pulse(0 {vdd} 0.2n 0.05n 0.05n 0.95n 2n)
+rck2 ck2_source ck2 50
+vck4 ck4_source 0 pulse(0 {vdd} 0.2n 0.05n 0.05n 1.95n 4n)
+rck4 ck4_source ck4 50
+
+* data words, changing at ck4 falling
+vd0 d0_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
+rd0 d0_source d0 50
+vd1 d1_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
+rd1 d1_source d1 50
+vd2 d2_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1})
+rd2 d2_source d2 50
+vd3 d3_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 22.2n {vdd*1} 22.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1})
+rd3 d3_source d3 50
+vd4 d4_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 22.2n {vdd*1} 22.25n {vdd*0})
+rd4 d4_source d4 50
+vd5 d5_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
+rd5 d5_source d5 50
+vd6 d6_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
+rd6 d6_source d6 50
+vd7 d7_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1})
+rd7 d7_source d7 50
+
+* modes and codes
+vtx_en tx_en 0 {vdd}
+vodt_en odt_en 0 0
+vsr0 sr0 0 {vdd*(srcode-2*floor(srcode/2))}
+vsr1 sr1 0 {vdd*floor(srcode/2)}
+vpu0 pu0 0 {vdd*(floor(pucode/1)-2*floor(pucode/2))}
+vpu1 pu1 0 {vdd*(floor(pucode/2)-2*floor(pucode/4))}
+vpu2 pu2 0 {vdd*(floor(pucode/4)-2*floor(pucode/8))}
+vpu3 pu3 0 {vdd*(floor(pucode/8)-2*floor(pucode/16))}
+vpu4 pu4 0 {vdd*(floor(pucode/16)-2*floor(pucode/32))}
+vpu5 pu5 0 {vdd*(floor(pucode/32)-2*floor(pucode/64))}
+vpd0 pd0 0 {vdd*(floor(pdcode/1)-2*floor(pdcode/2))}
+vpd1 pd1 0 {vdd*(floor(pdcode/2)-2*floor(pdcode/4))}
+vpd2 pd2 0 {vdd*(floor(pdcode/4)-2*floor(pdcode/8))}
+vpd3 pd3 0 {vdd*(floor(pdcode/8)-2*floor(pdcode/16))}
+vpd4 pd4 0 {vdd*(floor(pdcode/16)-2*floor(pdcode/32))}
+vpd5 pd5 0 {vdd*(floor(pdcode/32)-2*floor(pdcode/64))}
+
+* device under test
+xtx d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd 0 vddq vssq tx_path
+
+* load
+* The pad takes 148 fF here, because the ESD diodes in the driver add the other 52 fF of the 200 fF.
+cpad dq 0 148f
+tline dq 0 far 0 z0=45 td=300p rel=10
+rterm far board_vddq 60
+cfar far 0 200f
+
+.tran 2p 34n
+
+.control
+run
+let vq = v(board_vddq)[0]
+let th = 0.7 * vq
+
+* find the long fall and rise at the pad
+meas tran pad_fall when v(dq)=$&th fall=1 td=5n
+meas tran pad_rise when v(dq)=$&th rise=1 td=5n
+
+* time the fall between the level before it and the level just before its reflection returns
+let t_before = pad_fall - 400p
+meas tran fall_high find v(dq) at=$&t_before
+let level = fall_high - 0.018 * vq
+meas tran fall_start when v(dq)=$&level fall=1 td=5n
+let t_after = fall_start + 580p
+meas tran fall_low find v(dq) at=$&t_after
+let level90 = fall_low + 0.9 * (fall_high - fall_low)
+let level10 = fall_low + 0.1 * (fall_high - fall_low)
+meas tran fall_90 when v(dq)=$&level90 fall=1 td=5n
+meas tran fall_10 when v(dq)=$&level10 fall=1 td=5n
+let edge_fall_ps = (fall_10 - fall_90) * 1e12
+
+* time the rise the same way
+let t_before = pad_rise - 400p
+meas tran rise_low find v(dq) at=$&t_before
+let level = rise_low + 0.018 * vq
+meas tran rise_start when v(dq)=$&level rise=1 td=$&pad_fall
+let t_after = rise_start + 580p
+meas tran rise_high find v(dq) at=$&t_after
+let level90 = rise_low + 0.9 * (rise_high - rise_low)
+let level10 = rise_low + 0.1 * (rise_high - rise_low)
+meas tran rise_10 when v(dq)=$&level10 rise=1 td=$&pad_fall
+meas tran rise_90 when v(dq)=$&level90 rise=1 td=$&pad_fall
+let edge_rise_ps = (rise_90 - rise_10) * 1e12
+
+* time the serialiser output
+let s10 = 0.1 * v(vdd)[0]
+let s90 = 0.9 * v(vdd)[0]
+meas tran ser_rise trig v(xtx.ser_out) val=$&s10 rise=3 targ v(xtx.ser_out) val=$&s90 rise=3
+meas tran ser_fall trig v(xtx.ser_out) val=$&s90 fall=3 targ v(xtx.ser_out) val=$&s10 fall=3
+let ser_out_tr_ps = 0.5e12 * (ser_rise + ser_fall + abs(ser_rise - ser_fall))
+
+* sample the far end at each bit centre, counted from the long fall
+compose expected values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 0 1 0 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 0 0 1 1 0 0 0 1
+meas tran far_fall when v(far)=$&th fall=1 td=5n
+let errors = 0
+let n = 8
+while n < 64
+  let t_sample = far_fall + (n - 15.5) * 500p
+  meas tran far_level find v(far) at=$&t_sample
+  let bit = far_level gt th
+  let errors = errors + abs(bit - expected[n])
+  let n = n + 1
+end
+let pattern_errors = errors
+let pattern_bits = 56
+
+* report
+echo "edge_fall_ps = $&edge_fall_ps"
+echo "edge_rise_ps = $&edge_rise_ps"
+echo "ser_out_tr_ps = $&ser_out_tr_ps"
+echo "pattern_errors = $&pattern_errors"
+echo "pattern_bits = $&pattern_bits"
+.endc
+
+.end

@@ -1,0 +1,72 @@
+* Speculative one-tap DFE select
+.subckt dfe_mux eh el oh ol ck ckb de dod vdd vss
+
+* candidate capture, held while the path's resolve master is open
+xcapture_eh eh even_high ck ckb vdd vss dfe_mux_capture
+xcapture_el el even_low ck ckb vdd vss dfe_mux_capture
+xcapture_oh oh odd_high ckb ck vdd vss dfe_mux_capture
+xcapture_ol ol odd_low ckb ck vdd vss dfe_mux_capture
+
+* resolved decisions
+* Each path selects from the other path's master node, which holds for the whole
+* half period in which this path's master is open, so the select is ready when
+* that master opens and the slaves stay out of the loop.
+xresolve_even even_high even_low odd_next odd_next_b even_next_b de ckb ck vdd vss dfe_mux_select
+xresolve_odd odd_high odd_low even_next even_next_b odd_next_b dod ck ckb vdd vss dfe_mux_select
+
+* select polarities
+xmeven_next_n even_next even_next_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; two select gates of load
+xmeven_next_p even_next even_next_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; balanced edges
+xmodd_next_n odd_next odd_next_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; as the even side
+xmodd_next_p odd_next odd_next_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; as the even side
+
+* wire loads
+cw_even_high even_high vss 2f
+cw_even_low even_low vss 2f
+cw_odd_high odd_high vss 2f
+cw_odd_low odd_low vss 2f
+cw_even_next even_next vss 1f
+cw_odd_next odd_next vss 1f
+cw_even_next_b even_next_b vss 1f
+cw_odd_next_b odd_next_b vss 1f
+cw_de de vss 4f
+cw_dod dod vss 4f
+.ends dfe_mux
+
+* C2MOS latch open while ck is low, with a static output
+.subckt dfe_mux_capture d q ck ckb vdd vss
+
+* latch
+xmlatch_data_p latch_up d vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; stacked pair, twice the NMOS
+xmlatch_clock_p held_b ck latch_up vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; clock next to the stored node
+xmlatch_clock_n held_b ckb latch_down vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; clock next to the stored node
+xmlatch_data_n latch_down d vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; stacked pair
+
+* output
+xmout_n q held_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; drives one select gate pair
+xmout_p q held_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; balanced edges
+.ends dfe_mux_capture
+
+* C2MOS flop with the 2:1 select folded into its master
+.subckt dfe_mux_select high low select select_b master q ck ckb vdd vss
+
+* master pull-down, open while ck is low
+xmmaster_clock_n master ckb pull_down vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; three in series
+xmselect_n pull_down select high_down vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; three in series
+xmhigh_n high_down high vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; three in series
+xmselect_b_n pull_down select_b low_down vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; three in series
+xmlow_n low_down low vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; three in series
+
+* master pull-up, open while ck is low
+xmmaster_clock_p master ck pull_up vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  ; three in series
+xmselect_p pull_up select middle_up vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  ; three in series
+xmhigh_p pull_up high middle_up vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  ; parallel with the select
+xmselect_b_p middle_up select_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  ; three in series
+xmlow_p middle_up low vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  ; parallel with the select complement
+
+* slave, open while ck is high
+xmslave_data_p slave_up master vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; drives the deser
+xmslave_clock_p q ckb slave_up vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; as the data device
+xmslave_clock_n q ck slave_down vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; as the data device
+xmslave_data_n slave_down master vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; drives the deser
+.ends dfe_mux_select

@@ -1,0 +1,1 @@
+"""Hazpod lane: block measurements, code choice and the transistor read and write runs."""

@@ -1,0 +1,124 @@
+"""Block measurements that the lane's model and code choice rest on, made at the lane's corner."""
+
+import numpy as np
+
+from . import ngspice, stimulus
+from .decks import bus
+
+LEG_TARGET_OHM = 240.0
+
+
+def driver_codes(corner):
+    """Codes of the pull-up and pull-down legs nearest 240 ohm at VDDQ/2, from all 64 codes of each."""
+    lines = ["* every code of each leg at VDDQ/2", "vsup_vddq vddq 0 {vddq}", "vsup_vdd gate_high 0 {vddq}"]
+    for code in range(64):
+        gates_pd = " ".join("gate_high" if code >> bit & 1 else "0" for bit in range(6))
+        gates_pu = " ".join("0" if code >> bit & 1 else "gate_high" for bit in range(6))
+        lines += [f"xpd{code} pad_pd{code} {gates_pd} 0 leg_pd", f"vpd{code} pad_pd{code} 0 {{vddq/2}}",
+                  f"xpu{code} pad_pu{code} {gates_pu} vddq leg_pu", f"vpu{code} pad_pu{code} 0 {{vddq/2}}"]
+    lines += [".control", "op"]
+    lines += [f"print i(vpd{code}) i(vpu{code})" for code in range(64)]
+    lines += [".endc"]
+    text = ngspice.run(corner, "legs", "\n".join(lines))
+    currents = {}
+    for name, value in ngspice.VALUE_ANY.findall(text):
+        currents[name.lower()] = float(value)
+    half = corner.vddq / 2
+    pull_down = np.array([half / -currents[f"i(vpd{code})"] if currents.get(f"i(vpd{code})") else np.inf for code in range(64)])
+    pull_up = np.array([half / currents[f"i(vpu{code})"] if currents.get(f"i(vpu{code})") else np.inf for code in range(64)])
+    if len(currents) < 128:
+        raise ngspice.SimulationFailed(f"legs: {len(currents)} of 128 leg currents were printed")
+    return int(np.argmin(abs(pull_up - LEG_TARGET_OHM))), int(np.argmin(abs(pull_down - LEG_TARGET_OHM))), pull_up, pull_down
+
+
+DAC_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 120, 127)
+
+
+def dac_levels(corner):
+    """The threshold DAC's level at every code, interpolated between measured codes (its ladder is linear)."""
+    measured = list(DAC_CODES) + [DAC_CODES[-1]] * (-len(DAC_CODES) % 4)
+    lines = ["* DAC copies, four codes each", "vsup_vdd vdd 0 {vdd}", "vsup_vddq vddq 0 {vddq}"]
+    for copy in range(len(measured) // 4):
+        ports = []
+        for path in range(4):
+            code = measured[4 * copy + path]
+            ports += ["vdd" if code >> bit & 1 else "0" for bit in range(7)]
+        outputs = " ".join(f"level{copy}_{path}" for path in range(4))
+        lines.append(f"xdac{copy} {' '.join(ports)} {outputs} vdd 0 vddq 0 vref_dac")
+        lines += [f"cload{copy}_{path} level{copy}_{path} 0 20f" for path in range(4)]
+    lines += [".control", "op"]
+    lines += [f"print v(level{copy}_{path})" for copy in range(len(measured) // 4) for path in range(4)]
+    lines.append(".endc")
+    text = ngspice.run(corner, "dac", "\n".join(lines))
+    found = {name.lower(): float(value) for name, value in ngspice.VALUE_ANY.findall(text)}
+    levels = []
+    for index, code in enumerate(measured):
+        name = f"v(level{index // 4}_{index % 4})"
+        if name not in found:
+            raise ngspice.SimulationFailed(f"dac: {name} was not printed")
+        levels.append(found[name])
+    return np.interp(np.arange(128), DAC_CODES, levels[:len(DAC_CODES)])
+
+
+DELAY_CODES = (0, 13, 26, 38, 51, 63)
+
+
+def delay_table(corner, codes):
+    """ck_p rising to rck rising at a few codes, with the slicers as the clock load, interpolated to all 64 codes,
+    and the first phy_clk rising edge after the divider reset."""
+    lines = ["* clock path with the latch clock load", "vsup_vdd_ck vdd_ck 0 {vdd}", "vsup_vdd_rx vdd_rx 0 {vdd}",
+             *stimulus.clock(), *stimulus.reference_current(),
+             f"vdiv_rst div_rst_src 0 pwl(0 {{vdd}} {codes.reset_release_s:.4g} {{vdd}} {codes.reset_release_s + 50e-12:.4g} 0)",
+             "rdiv_rst div_rst_src div_rst 1k",
+             "xbias iref vbn vbp vdd_ck 0 bias",
+             f"xclock ck_p ck_n div_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb vdd_ck 0 clock_path"]
+    for bit in range(6):
+        lines += [f"vcode{bit} code{bit}_src 0 0", f"rcode{bit} code{bit}_src dly{bit} 1k"]
+    lines += ["* latch clock load", "vdata_common data_common 0 {0.8*vdd}"]
+    for index in range(4):
+        clocks = "rck rckb" if index < 2 else "rckb rck"
+        lines.append(f"xslicer{index} data_common data_common {clocks} slice{index}p slice{index}n vdd_rx 0 slicer")
+    # The first run goes on until phy_clk has risen after the divider reset.
+    lines += [".tran 5p 6n", ".control"]
+    for index, code in enumerate(DELAY_CODES):
+        for bit in range(6):
+            lines.append(f"alter vcode{bit} dc = {corner.vdd if code >> bit & 1 else 0}")
+        lines += ["tran 5p 14n" if index == 0 else "tran 5p 6n",
+                  f"meas tran delay_{code} trig v(ck_p) val=0.6 rise=5 targ v(rck) val={corner.vdd / 2} rise=1 td=4.225n"]
+        if index == 0:
+            lines.append(f"meas tran phy_clk_rise when v(ck4)={corner.vdd / 2} rise=1 td={codes.reset_release_s:.4g}")
+    lines.append(".endc")
+    text = ngspice.run(corner, "delay_table", "\n".join(lines), ["clock_path"])
+    measured = ngspice.measures(text, [f"delay_{code}" for code in DELAY_CODES])
+    # The measure finds the first rck edge after the ck_p edge, so a delay past one period wraps.
+    delays = np.array([measured[f"delay_{code}"] for code in DELAY_CODES])
+    delays = delays + stimulus.CLOCK_PERIOD_S * np.cumsum(np.concatenate(([0], np.diff(delays) < 0)))
+    if np.any(np.diff(delays) <= 0):
+        raise ngspice.SimulationFailed(f"delay_table: the delay does not rise with the code: {delays}")
+    first_rise = ngspice.measures(text, ["phy_clk_rise"])["phy_clk_rise"]
+    return np.interp(np.arange(64), DELAY_CODES, delays), first_rise
+
+
+def esd_capacitance(corner, bias_v):
+    """The pad_esd diodes' capacitance at the pad, from an ac run at 1 GHz."""
+    lines = ["* pad_esd small-signal capacitance", "vsup_vddq vddq 0 {vddq}", f"vpad pad 0 dc {bias_v:.4g} ac 1",
+             "xesd pad vddq 0 pad_esd", ".ac lin 1 1g 1g", ".control", "run", "let c = -imag(i(vpad))/(2*pi*1e9)",
+             "print c", ".endc"]
+    text = ngspice.run(corner, "esd", "\n".join(lines))
+    return ngspice.measures(text, ["c"])["c"]
+
+
+def preamp_transfer(corner, vref_v, swing_v=0.5, points=101):
+    """The preamp's static differential output against its input, around a fixed reference, into a slicer."""
+    lines = ["* preamp static transfer", "vsup_vdd vdd 0 {vdd}", *stimulus.reference_current(),
+             "vsup_vdd_ck vdd_ck 0 {vdd}", "xbias iref vbn vbp vdd_ck 0 bias",
+             f"vref vref 0 {vref_v:.4g}", "vin in 0 0",
+             "xpreamp in vref vbn vbp outp outn vdd 0 preamp",
+             "xslicer outp outn clock clockb slicep slicen vdd 0 slicer", "vclock clock 0 0", "vclockb clockb 0 {vdd}",
+             f".dc vin {vref_v - swing_v:.4g} {vref_v + swing_v:.4g} {2 * swing_v / (points - 1):.4g}",
+             ".control", "run", "wrdata transfer.txt v(outp)-v(outn)", ".endc"]
+    ngspice.run(corner, "preamp_transfer", "\n".join(lines))
+    data = np.loadtxt(corner.folder / "transfer.txt")
+    if data.ndim != 2 or data.shape[0] != points:
+        raise ngspice.SimulationFailed("preamp_transfer: the sweep did not write every point")
+    return data[:, 0] - vref_v, data[:, 1]

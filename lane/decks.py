@@ -1,0 +1,123 @@
+"""Deck bodies of the lane: the pin in read or write mode, the channel and the DRAM end."""
+
+import dataclasses
+
+from . import stimulus
+
+
+@dataclasses.dataclass
+class Codes:
+    """Everything the pin's static inputs are set to, and the bench's timing."""
+
+    vddq: float
+    pull_up_code: int
+    pull_down_code: int
+    slew_code: int
+    delay_code: int = 32
+    threshold_codes: tuple = (64, 64, 64, 64)
+    edge_select: int = 0
+    reset_release_s: float = 3.7e-9
+    phy_end_cap_f: float = 100e-15
+
+
+def bus(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width))
+
+
+def threshold_ports():
+    return " ".join(f"vth{path}_{bit}" for path in range(4) for bit in range(7))
+
+
+def clock_front(codes):
+    """Bias, clock receiver, dividers and read delay, from the bench clock and reference current."""
+    return [
+        *stimulus.clock(), *stimulus.reference_current(),
+        "* divider reset, released between clock edges",
+        f"vdiv_rst div_rst_src 0 pwl(0 {{vdd}} {codes.reset_release_s:.4g} {{vdd}} {codes.reset_release_s + 50e-12:.4g} 0)",
+        "rdiv_rst div_rst_src div_rst 1k",
+        "xbias iref vbn vbp vdd_ck 0 bias",
+        f"xclock ck_p ck_n div_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb vdd_ck 0 clock_path",
+        *stimulus.static_code("dly", codes.delay_code, 6, "vdd_ck"),
+    ]
+
+
+def driver_inputs(codes, transmit):
+    return [*stimulus.static_level("tx_en", transmit, "vdd_tx"), *stimulus.static_level("odt_en", not transmit, "vdd_tx"),
+            *stimulus.static_code("sr", codes.slew_code, 2, "vdd_tx"),
+            *stimulus.static_code("pu", codes.pull_up_code, 6, "vdd_tx"),
+            *stimulus.static_code("pd", codes.pull_down_code, 6, "vdd_tx")]
+
+
+def read_pin(codes):
+    """The pin in read mode: pull-up legs as termination, receiver and its codes."""
+    lines = [*clock_front(codes), "* pin in read mode",
+             f"xdriver din tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} dq vdd_tx 0 vddq vssq pod_driver",
+             *stimulus.static_level("din", False, "vdd_tx"), *driver_inputs(codes, False),
+             f"xrx dq vbn vbp rck rckb ck4 rx_edge_sel {threshold_ports()} {bus('q', 8)} vdd_rx 0 vddq vssq rx_path",
+             *stimulus.static_level("rx_edge_sel", codes.edge_select, "vdd_rx")]
+    for path, value in enumerate(codes.threshold_codes):
+        lines += stimulus.static_code(f"vth{path}_", value, 7, "vdd_rx")
+    return lines
+
+
+def write_pin(codes, words, first_change_s):
+    """The pin in write mode: serialiser fed with words that change on phy_clk falling edges."""
+    lines = [*clock_front(codes), "* pin in write mode",
+             f"xtx {bus('tx', 8)} ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} dq vdd_tx 0 vddq vssq tx_path",
+             *driver_inputs(codes, True)]
+    for bit in range(8):
+        lines += stimulus.bit_stream(f"tx{bit}_word", f"tx{bit}", [word[bit] for word in words], first_change_s,
+                                     codes.vddq, ui_s=4e-9, edge_s=50e-12, resistance=1000)
+    return lines
+
+
+def supplies(names):
+    """Pin supplies, VDDQ through the package with the decap, and the DRAM's own VDDQ."""
+    lines = ["* supplies"] + [f"vsup_{name} {name} 0 {{vdd}}" for name in names]
+    return lines + ["vsup_vddq vddq_board 0 {vddq}", "xpackage vddq_board 0 vddq vssq package", "xdecap vddq vssq decap",
+                    "vsup_dram vddq_dram 0 {vddq}"]
+
+
+def channel(codes, victim_bits, aggressor_bits, start_s, read):
+    """Channel, end loads, the DRAM end and two aggressors driven from the victim's driving end."""
+    lines = ["* channel and DRAM end",
+             "xchannel dq dram_pad agg_a_near agg_a_far agg_b_near agg_b_far channel",
+             f"cpad_phy dq 0 {codes.phy_end_cap_f:.4g}",
+             "xend_dram dram_pad endcap",
+             "xdram dram_pad dram_data dram_oe vddq_dram 0 dram_end",
+             f"vdram_oe dram_oe 0 {{vddq*{int(read)}}}"]
+    if read:
+        lines += stimulus.bit_stream("dram_pattern", "dram_data", victim_bits, start_s, codes.vddq)
+    else:
+        lines += ["vdram_data dram_data 0 0"]
+    lines.append("* aggressors")
+    for name, bits in zip(("agg_a", "agg_b"), aggressor_bits):
+        lines += [f"x{name}_far {name}_far {name}_data {name}_oe_far vddq_dram 0 dram_end",
+                  f"x{name}_near {name}_near {name}_data {name}_oe_near vddq_dram 0 dram_end",
+                  f"x{name}_far_load {name}_far endcap", f"x{name}_near_load {name}_near endcap",
+                  f"v{name}_oe_far {name}_oe_far 0 {{vddq*{int(read)}}}",
+                  f"v{name}_oe_near {name}_oe_near 0 {{vddq*{int(not read)}}}"]
+        lines += stimulus.bit_stream(f"{name}_pattern", f"{name}_data", bits, start_s, codes.vddq)
+    return lines
+
+
+def transient(stop_s, vectors, data_file, step_s=10e-12):
+    """Run the transient, saving only the named vectors, and write them as time-value pairs."""
+    return [f".tran {step_s:.3g} {stop_s:.6g}", ".control", "save " + " ".join(vectors), "run",
+            "wrdata " + data_file + " " + " ".join(vectors), ".endc"]
+
+
+def pad_front(codes):
+    """Termination, pad and the four preamps with their DAC and slicer loads, for the probe of the pad's response."""
+    lines = [*stimulus.reference_current(), "xbias iref vbn vbp vdd_ck 0 bias", "* pin in read mode",
+             f"xdriver din tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} dq vdd_tx 0 vddq vssq pod_driver",
+             *stimulus.static_level("din", False, "vdd_tx"), *driver_inputs(codes, False),
+             f"xdac {threshold_ports()} v0 v1 v2 v3 vdd_rx 0 vddq vssq vref_dac",
+             "* slicers held tracking", *stimulus.static_level("track", False, "vdd_rx"),
+             *stimulus.static_level("hold", True, "vdd_rx")]
+    for path in range(4):
+        lines += [f"xpre{path} dq v{path} vbn vbp pre{path}p pre{path}n vdd_rx 0 preamp",
+                  f"xslc{path} pre{path}p pre{path}n track hold slc{path}p slc{path}n vdd_rx 0 slicer"]
+    for path, value in enumerate(codes.threshold_codes):
+        lines += stimulus.static_code(f"vth{path}_", value, 7, "vdd_rx")
+    return lines

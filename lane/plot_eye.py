@@ -1,0 +1,54 @@
+# Generates doc/read_eye_tt.png from the read waveforms of a lane run
+"""Read eye at the preamp outputs, folded over two UI."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from model import measure
+
+from . import prbs, run
+
+NAMES = ["dq", "ck_p", "rck", "ck4", *(f"pre{path}p" for path in range(4)), *(f"pre{path}n" for path in range(4)),
+         *(f"q{bit}" for bit in range(8)), "i_ck", "i_rx", "i_vddq"]
+LABELS = ("even high, after a one", "even low, after a zero")
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/hazpod.sim.lane/spec/lane/tt")
+    output = Path(argv[2]) if len(argv) > 2 else Path("doc/read_eye_tt.png")
+    print(f"plot_eye: reading {folder / 'read.txt'}", flush=True)
+    wave = measure.read_waveforms(folder / "read.txt", NAMES)
+    bits = np.array(prbs.prbs7(run.READ_BITS))
+    previous = np.concatenate(([0], bits[:-1]))
+    t = wave["time"] - run.DATA_START_S
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for path, axis in enumerate(axes):
+        v = wave[f"pre{path}p"] - wave[f"pre{path}n"]
+        start = run.eye_start_s(t, v, bits, 0.0)
+        wanted = 1 if path == 0 else 0
+        for index in range(8, len(bits) - 2):
+            if previous[index] != wanted:
+                continue
+            left = start + (index - 0.5) * run.UI_S
+            inside = (t >= left) & (t <= left + 2 * run.UI_S)
+            axis.plot((t[inside] - left) * 1e12, v[inside] * 1e3, color="tab:blue" if bits[index] else "tab:red",
+                      linewidth=0.4, alpha=0.5)
+        axis.set_title(LABELS[path], fontsize=9)
+        axis.set_xlabel("time (ps)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("preamp output (mV)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"plot_eye: wrote {output}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

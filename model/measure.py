@@ -1,0 +1,241 @@
+"""Waveform measurements of the lane."""
+
+import math
+
+import numpy as np
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise ValueError("time and value must be 1-D arrays of equal length")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds a non-finite sample")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise ValueError("waveform time must increase")
+    return t, v
+
+
+def _bits(bits, name):
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D sequence")
+    if not np.all((array == 0) | (array == 1)):
+        raise ValueError(f"{name} must hold only 0 and 1")
+    return array.astype(np.int8)
+
+
+def read_waveforms(path, names):
+    """Vectors of an ngspice wrdata file (time, value pairs, no header) as a dict by name, plus "time"."""
+    names = list(names)
+    if not names or len(set(names)) != len(names) or "time" in names:
+        raise ValueError("names must be distinct, non-empty and not 'time'")
+    columns = 2 * len(names)
+
+    # parse rows
+    rows = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise ValueError(f"{path}:{number}: {len(fields)} columns where {columns} were expected")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: non-numeric field") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+
+    # check the time columns
+    time = table[:, 0]
+    for index in range(1, len(names)):
+        if not np.array_equal(table[:, 2 * index], time):
+            raise ValueError(f"{path}: time column of {names[index]} differs from the first")
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path}: time decreases (more than one run in the file?)")
+
+    waveforms = {"time": time}
+    for index, name in enumerate(names):
+        waveforms[name] = table[:, 2 * index + 1]
+    return waveforms
+
+
+def sample_bits(t, v, times, threshold):
+    """Bits of v at the given instants (1 where above threshold), by linear interpolation."""
+    t, v = _waveform(t, v)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if not np.all(np.isfinite(times)):
+        raise ValueError("sampling instants must be finite")
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise ValueError("a sampling instant lies outside the waveform")
+    return (np.interp(times, t, v) > threshold).astype(np.int8)
+
+
+def align_and_compare(sent, received, max_lag, min_bits=127):
+    """(errors, bits_compared, lag) at the lag where received[n + lag] best matches sent[n].
+
+    Every lag from 0 to max_lag is scored over the same number of bits. Keep max_lag below
+    the pattern period, or a periodic pattern matches at two lags and raises.
+    """
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    if isinstance(max_lag, bool) or not isinstance(max_lag, (int, np.integer)) or max_lag < 0:
+        raise ValueError("max_lag must be a non-negative integer")
+    count = min(sent.size, received.size - max_lag)
+    if count < min_bits:
+        raise ValueError(f"only {max(count, 0)} bits can be compared at every lag, {min_bits} needed")
+
+    # score every lag
+    errors = [int(np.count_nonzero(sent[:count] != received[lag:lag + count])) for lag in range(max_lag + 1)]
+    fewest = min(errors)
+    best = [lag for lag, found in enumerate(errors) if found == fewest]
+    if len(best) > 1:
+        raise ValueError(f"ambiguous alignment: lags {best} each give {fewest} errors")
+    return fewest, count, best[0]
+
+
+def _crossing_phase(t, v, ui_s, t0_s, end_s):
+    below = v <= 0
+    index = np.nonzero(below[:-1] != below[1:])[0]
+    if index.size == 0:
+        raise ValueError("the waveform never crosses zero, so no eye centre can be found")
+    fraction = v[index] / (v[index] - v[index + 1])
+    crossings = t[index] + fraction * (t[index + 1] - t[index])
+    crossings = crossings[(crossings >= t0_s) & (crossings <= end_s)]
+    if crossings.size == 0:
+        raise ValueError("no zero crossing after t0_s")
+    angle = 2 * np.pi * (crossings - t0_s) / ui_s
+    return (math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi) % 1.0) * ui_s
+
+
+def _best_index(heights, tolerance, searched=None):
+    """Index of the highest point, taken at the middle of a plateau so that a flat eye is sampled at its centre."""
+    best = int(np.argmax(heights if searched is None else np.where(searched, heights, -np.inf)))
+    left = best
+    while left > 0 and abs(heights[left - 1] - heights[best]) <= tolerance:
+        left -= 1
+    right = best
+    while right < len(heights) - 1 and abs(heights[right + 1] - heights[best]) <= tolerance:
+        right += 1
+    return (left + right) // 2
+
+
+def _open_edges(phases, heights, best):
+    """Phases where the height falls to zero on either side of best, by linear interpolation."""
+    left = best
+    while left > 0 and heights[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < len(heights) - 1 and heights[right + 1] > 0:
+        right += 1
+    start, end = phases[left], phases[right]
+    if left > 0:
+        h0, h1 = heights[left - 1], heights[left]
+        start = phases[left - 1] + (phases[left] - phases[left - 1]) * (-h0) / (h1 - h0)
+    if right < len(heights) - 1:
+        h0, h1 = heights[right], heights[right + 1]
+        end = phases[right] + (phases[right + 1] - phases[right]) * h0 / (h0 - h1)
+    return float(start), float(end)
+
+
+def eye_opening(t, v, ui_s, t0_s, keep=None, bits=None, phase_steps=128):
+    """(eye_height_v, eye_width_s, best_phase_s) of a differential waveform folded at ui_s from t0_s.
+
+    UI k starts at t0_s + k * ui_s. Without bits, each UI's bit is the sign of v at the eye
+    centre (half a UI from the mean zero crossing), and best_phase_s lies in [0, ui_s); such
+    a height is never negative, so pass the sent bits to see a closed eye. With bits, bit k
+    belongs to UI k, its eye centre must lie inside that UI, and best_phase_s is searched
+    over [0, ui_s]. keep masks the first len(keep) UIs (for the DFE-conditioned eye, the UIs
+    whose previous bit was 1). Height is the lowest one minus the highest zero at the best
+    phase, negative when closed; width is the span of phases around it over which the height
+    stays positive, which may reach half a UI beyond the searched range.
+    """
+    t, v = _waveform(t, v)
+    if not ui_s > 0 or not math.isfinite(t0_s):
+        raise ValueError("ui_s must be positive and t0_s finite")
+    if t0_s < t[0] or t0_s >= t[-1]:
+        raise ValueError("t0_s lies outside the waveform")
+    if phase_steps < 8:
+        raise ValueError("phase_steps must be at least 8")
+
+    # count the UIs
+    if bits is not None:
+        bits = _bits(bits, "bits")
+        count = bits.size
+    elif keep is not None:
+        count = len(keep)
+    else:
+        count = int(math.floor((t[-1] - t0_s) / ui_s + 1e-9))
+    if keep is not None:
+        keep = np.asarray(keep)
+        if keep.ndim != 1 or keep.dtype != bool or keep.size != count:
+            raise ValueError(f"keep must be a boolean mask of {count} UIs, one per bit")
+    else:
+        keep = np.ones(count, dtype=bool)
+    if count < 2 or t0_s + count * ui_s > t[-1] + 1e-6 * ui_s:
+        raise ValueError(f"{count} UIs from t0_s do not fit in the waveform")
+    starts = t0_s + ui_s * np.arange(count)
+
+    # decide the bits and the phases to scan
+    if bits is None:
+        centre = (_crossing_phase(t, v, ui_s, t0_s, starts[-1] + ui_s) + ui_s / 2) % ui_s
+        offsets = centre + np.linspace(-ui_s / 2, ui_s / 2, phase_steps + 1)
+        inside = (starts + centre >= t[0]) & (starts + centre <= t[-1])
+        labels = np.zeros(count, dtype=np.int8)
+        labels[inside] = np.interp(starts[inside] + centre, t, v) > 0
+    else:
+        offsets = np.linspace(-ui_s / 2, 3 * ui_s / 2, 2 * phase_steps + 1)
+        searched = (offsets >= 0) & (offsets <= ui_s)
+        labels = bits
+
+    # fold the UIs that fit
+    used = keep & (starts + offsets[0] >= t[0]) & (starts + offsets[-1] <= t[-1])
+    ones = used & (labels == 1)
+    zeros = used & (labels == 0)
+    if not ones.any() or not zeros.any():
+        raise ValueError("the eye needs at least one kept one and one kept zero")
+    lowest_one = np.interp(starts[ones, None] + offsets[None, :], t, v).min(axis=0)
+    highest_zero = np.interp(starts[zeros, None] + offsets[None, :], t, v).max(axis=0)
+    heights = lowest_one - highest_zero
+
+    best = _best_index(heights, 1e-9 * np.ptp(v), None if bits is None else searched)
+    if bits is not None:
+        first, last = np.flatnonzero(searched)[[0, -1]]
+        if (best < first or best > last or (best == first and heights[first - 1] > heights[first])
+                or (best == last and heights[last + 1] > heights[last])):
+            raise ValueError("the eye is best outside the first UI after t0_s, so the bits may be misaligned")
+    best_phase = float(offsets[best])
+    if bits is None:
+        best_phase %= ui_s
+    width = 0.0
+    if heights[best] > 0:
+        start, end = _open_edges(offsets, heights, best)
+        width = end - start
+    return float(heights[best]), width, best_phase
+
+
+def energy_per_bit(t, i, v_supply, bits):
+    """Energy in J per bit drawn from a supply over the waveform; i is positive into the circuit.
+
+    ngspice gives a supply source's current as negative while it delivers power, so negate
+    i(vsource) before the call. A negative energy raises, because it nearly always means
+    that sign was missed.
+    """
+    t, i = _waveform(t, i)
+    supply = np.broadcast_to(np.asarray(v_supply, dtype=float), t.shape)
+    if not np.all(np.isfinite(supply)):
+        raise ValueError("supply voltage must be finite")
+    if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 1:
+        raise ValueError("bits must be a positive integer")
+    energy = float(np.trapezoid(supply * i, t))
+    if energy < 0:
+        raise ValueError(f"supply delivers {energy:.3g} J net into the source; check the current's sign")
+    return energy / bits

@@ -1,0 +1,63 @@
+# Design notes
+
+Each entry is a design attempt that failed, with its cause and the fix that replaced it. Figures come from the bench named in the entry, on the schematic, at the corner named.
+
+## Simulation cost of the lane
+
+A static test deck showed that every PSP transistor costs about 30 us of CPU for each transient time step in ngspice, whether or not it switches. The whole read lane therefore has to stay near 1,000 transistors to run 200 bits in about ten CPU minutes, and every block was sized against that count.
+
+## Read delay line and clock buffer
+
+A first cut of four current-starved stages at 16 LSB a stage left node ramps of 450 to 500 ps that did not settle within the 500 ps half period, so the delay collapsed at high codes. Chaining starved inverters directly made each slow ramp add delay to the next stage (205 ps against 328 ps at equal load). The line now has seven starved stages per side, each followed by a plain restoring inverter, with no stage carrying more than 12 to 15 LSB. The first cut also ran each stage at 150 uA, which gave about 620 ps of fixed delay and 1.27 ns at code 63, so the stage current was raised to 450 to 550 uA.
+
+Six stages with two thermometer segments on each put the joins at +0.6 and -0.65 LSB and the largest step at ss at 23 ps (delay bench), because a loaded stage adds less delay per capacitor. Each segment now has its own stage, and the largest join error is +0.40 LSB at ss.
+
+Taking rck straight from one line let its duty cycle drift by about 200 ps over the code range, since a starved stage delays its rising and falling edges differently. In the read lane this left rck high for only 300 ps, with both latch clocks low for 180 ps of every period (lane at tt). clk_buf is now a set-reset latch driven by the rising edges of the two lines, and rck's high time moves by 7 ps over all codes.
+
+A current-source transistor placed next to the output, with its switch at the rail, lost its headroom to the switch's drop and was dropped. clk_rx's duty error at ss was 1.47%, over the 2% budget's margin, until its cross-coupled pair was strengthened (0.90%, clock bench).
+
+While div_rst is high, ck2 stops, so a plain synchronous reset never reaches the second divider. Each divider now applies its reset two clock edges after sampling it.
+
+The mean step at ff is 8.4 ps, under the plan's 9 to 14 ps budget, and the range at ff clears the 500 ps row by 28 ps (delay bench). The step still follows transistor speed as well as MIM and VDD, and the crossed corners have not been run.
+
+## Threshold DAC
+
+The plan's single rppd string with four 7-bit binary tap trees needs about 1,000 transistors, which the read lane can't afford at 30 us a device and step. The DAC was changed to four 7-bit R-2R ladders of rppd, switched by CMOS inverters between VDDQ and a 0.38 VDDQ reference, with 112 transistors in all. The span and LSB of the plan are kept.
+
+## Driver legs
+
+The trim step at ff is 2.4 to 2.5% (zq bench), over the 2% budget of the plan. The transistor share of the leg changes by about 2.3 times from ss to ff, and keeping spare codes at ss leaves only about 24 codes in use at ff. Three rppd shares were tried (57, 59 and 62%), and the best ff step was 2.26%. Meeting 2% needs a seventh trim bit or a different leg. The step still fits the specification's 10% rows on the pull-down and termination.
+
+The first comparator wired its hold latch straight to the StrongARM nodes and showed 11 mV of hysteresis, because the latch's load followed the last decision. An inverter on each node before a NOR latch brought it under 0.3 mV. With 1u/2u transmission gates and 96 fF filter capacitors, the input settled in 1.7 ns at ss and a 2 mV decision failed. The gates were doubled and the capacitors cut to 37.5 fF, which gives about 1 ns.
+
+## Slicer and level converter
+
+With 1.5 um regeneration devices and a 2 um clock switch, a 20 mV input took 452 ps to reach 90% at ss, just over the 450 ps row (slicer bench). Widening them to 3 um and 4 um brought it to 274 ps.
+
+When the clock rises, the slave pair's gate charge depends on the previous output and kicked the master about 10 mV toward the previous bit, so a 10 mV input was decided wrongly at ss. Two half-width neutralising devices from each master output to the opposite slave output cancel the kick, and 5 mV now resolves at every corner.
+
+The first cml2cmos (2 um tail and mirror, 1/2 um inverter) took 149 ps at ss against 120 ps. A 4 um tail, a 5 um mirror and a 2/2 um inverter give 113 ps.
+
+## Threshold DAC linearity
+
+The first reference string (about 940 ohm at the tap) with 2 um leg drivers gave 0.44 LSB of DNL and 0.53 LSB of crosstalk between outputs. A string of half the resistance and 4 um drivers give 0.16 and 0.26 LSB. With the ladder terminated on the low reference, code 127 reached only 0.995 VDDQ, so the ladder now terminates on VDDQ with the low reference at 0.374 VDDQ. With 1 pF at each output, a full pad edge kicked the threshold by 7 mV through the preamp's input pair, and 3 pF brings it to 2 to 3.4 mV.
+
+## DFE and deserialiser
+
+C2MOS flops with a pass-gate select gave a 211 ps select hop at tt, too slow for 300 ps at ss, because the flop output, an inverter and the pass gates were in series. The select was built into the resolve flop's master. With the candidates still captured in flops, the hop was 304 to 326 ps at ss, so the candidates are now held in latches that are open during the opposite half-period, and the hop is 162 ps at ss (rxdig bench).
+
+The first deserialiser divided its word clock from the falling edge of ck and left only 125 ps of hold at ss, because the divider takes 444 ps. It now divides from the rising edge.
+
+## Pre-driver
+
+The extra pull-down branches of the slew control first shared switched source rails. The disabled segments' drivers tied the floating rails to the supplies, so the extra branches stayed on and the slew code did nothing. Each branch now has its own series enable transistor.
+
+Group B of the pull-down legs was first delayed by a plain inverter chain, and Miller coupling from the pad stretched its lag to 150 to 250 ps. Its control is now a NOR with a delayed copy, so it turns on two gate delays after group A and turns off with it.
+
+A weak sense inverter and a small buffer left the pull-up 200 ps late, which pushed the rising edge to 350 to 490 ps. The sense inverter now trips near 0.6 V and the buffer is larger.
+
+With the edges in their 230 to 280 ps window, the tx bench still missed 7 of 56 bits at tt and 11 at ss. A single zero takes about 200 ps longer to start pulling down than to stop, because the slew-limited gate ramps from 0 V up to the leg's threshold, so an isolated zero reached only 0.81 V at the pad against a 0.84 V threshold.
+
+## Channel
+
+The first skin-effect fit weighted the reactance fully and gave uneven branch values. Weighting it at 0.3, with the branch corners a decade apart, gave a fit within 5.4% of the square-root law in resistance from 0.1 to 4 GHz.
