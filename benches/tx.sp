@@ -4,9 +4,11 @@
 .include ../circuits/tx_path.sp
 
 * codes from the corner
-* The logic picks sr from the calibrated pd code by a fixed table, and the corner is read here from vdd.
+* The corner is read from vdd, and the pd code stands in for the calibration result.
+* The slew code follows from it by the fixed table the lane uses.
 .param slow={vdd < 1.17 ? 1 : 0} fast={vdd > 1.23 ? 1 : 0}
-.param pucode={slow ? 56 : (fast ? 24 : 37)} pdcode={slow ? 56 : (fast ? 24 : 35)} srcode={slow ? 2 : (fast ? 0 : 1)}
+.param pucode={slow ? 56 : (fast ? 24 : 37)} pdcode={slow ? 56 : (fast ? 24 : 35)}
+.param srcode={pdcode >= 46 ? 2 : (pdcode >= 30 ? 1 : 0)}
 
 * supplies and package
 * Each package node carries 10 fF, because without it the time step collapses on the inductor currents.
@@ -69,6 +71,22 @@ vpd5 pd5 0 {vdd*(floor(pdcode/32)-2*floor(pdcode/64))}
 * device under test
 xtx d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd 0 vddq vssq tx_path
+
+* decap against the package loop
+* Inject 1 A ac between the die rails of a second decap, so the loop impedance reads directly in volts.
+vq_board q_board 0 {vddq}
+lq_vddq q_vddq q_pkg_vddq 0.25n
+rq_vddq q_pkg_vddq q_board 50m
+lq_vssq q_vssq q_pkg_vssq 0.25n
+rq_vssq q_pkg_vssq 0 50m
+iq_drive q_vssq q_vddq dc 0 ac 1
+xdecap_q q_vddq q_vssq decap
+
+* decap alone, for its capacitance
+vc_board c_board 0 {vddq}
+rc_bias c_board c_top 1meg
+ic_drive 0 c_top dc 0 ac 1
+xdecap_c c_top 0 decap
 
 * load
 * The pad takes 148 fF here, because the ESD diodes in the driver add the other 52 fF of the 200 fF.
@@ -142,6 +160,34 @@ echo "edge_rise_ps = $&edge_rise_ps"
 echo "ser_out_tr_ps = $&ser_out_tr_ps"
 echo "pattern_errors = $&pattern_errors"
 echo "pattern_bits = $&pattern_bits"
+
+* measure the decap loop resonance
+* Q is taken as sqrt(L/C) over the loop resistance, with C and the ESR at the peak read from the decap alone.
+* This is the stricter figure at low Q, and the half-power ratio of the die impedance is printed beside it.
+ac dec 200 10meg 3g
+let zloop = mag(v(q_vddq) - v(q_vssq))
+meas ac decap_zpeak max zloop
+meas ac decap_fpeak max_at zloop
+let zhalf = decap_zpeak / sqrt(2)
+meas ac decap_flow when zloop=$&zhalf rise=1
+meas ac decap_fhigh when zloop=$&zhalf fall=1
+let decap_q_halfpower = decap_fpeak / (decap_fhigh - decap_flow)
+let zcap = imag(v(c_top))
+let rcap = real(v(c_top))
+meas ac zcap_10meg find zcap at=10meg
+meas ac decap_esr find rcap at=$&decap_fpeak
+let cdecap = -1 / (2 * pi * 10e6 * zcap_10meg)
+let decap_q = sqrt(0.5e-9 / cdecap) / (0.1 + decap_esr)
+let decap_pf = cdecap * 1e12
+let decap_esr_mohm = decap_esr * 1e3
+let decap_fpeak_mhz = decap_fpeak / 1e6
+let decap_zpeak_mohm = decap_zpeak * 1e3
+echo "decap_pf = $&decap_pf"
+echo "decap_esr_mohm = $&decap_esr_mohm"
+echo "decap_fpeak_mhz = $&decap_fpeak_mhz"
+echo "decap_zpeak_mohm = $&decap_zpeak_mohm"
+echo "decap_q = $&decap_q"
+echo "decap_q_halfpower = $&decap_q_halfpower"
 .endc
 
 .end

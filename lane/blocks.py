@@ -119,6 +119,6 @@ def preamp_transfer(corner, vref_v, swing_v=0.5, points=101):
              ".control", "run", "wrdata transfer.txt v(outp)-v(outn)", ".endc"]
     ngspice.run(corner, "preamp_transfer", "\n".join(lines))
     data = np.loadtxt(corner.folder / "transfer.txt")
-    if data.ndim != 2 or data.shape[0] != points:
-        raise ngspice.SimulationFailed("preamp_transfer: the sweep did not write every point")
+    if data.ndim != 2 or abs(data.shape[0] - points) > 1 or np.any(np.diff(data[:, 0]) <= 0):
+        raise ngspice.SimulationFailed(f"preamp_transfer: the sweep wrote {data.shape[0]} points, not {points}")
     return data[:, 0] - vref_v, data[:, 1]

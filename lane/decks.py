@@ -75,7 +75,7 @@ def supplies(names):
     """Pin supplies, VDDQ through the package with the decap, and the DRAM's own VDDQ."""
     lines = ["* supplies"] + [f"vsup_{name} {name} 0 {{vdd}}" for name in names]
     return lines + ["vsup_vddq vddq_board 0 {vddq}", "xpackage vddq_board 0 vddq vssq package", "xdecap vddq vssq decap",
-                    "vsup_dram vddq_dram 0 {vddq}"]
+                    "vsup_dram vddq_dram 0 {vddq}", "vsup_aggressors vddq_aggressors 0 {vddq}"]
 
 
 def channel(codes, victim_bits, aggressor_bits, start_s, read):
@@ -92,8 +92,8 @@ def channel(codes, victim_bits, aggressor_bits, start_s, read):
         lines += ["vdram_data dram_data 0 0"]
     lines.append("* aggressors")
     for name, bits in zip(("agg_a", "agg_b"), aggressor_bits):
-        lines += [f"x{name}_far {name}_far {name}_data {name}_oe_far vddq_dram 0 dram_end",
-                  f"x{name}_near {name}_near {name}_data {name}_oe_near vddq_dram 0 dram_end",
+        lines += [f"x{name}_far {name}_far {name}_data {name}_oe_far vddq_aggressors 0 dram_end",
+                  f"x{name}_near {name}_near {name}_data {name}_oe_near vddq_aggressors 0 dram_end",
                   f"x{name}_far_load {name}_far endcap", f"x{name}_near_load {name}_near endcap",
                   f"v{name}_oe_far {name}_oe_far 0 {{vddq*{int(read)}}}",
                   f"v{name}_oe_near {name}_oe_near 0 {{vddq*{int(not read)}}}"]

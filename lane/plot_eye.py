@@ -45,7 +45,9 @@ def main(argv):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("preamp output (mV)")
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.suptitle("read eye at the preamp outputs, tt lane, transistors (blue: one, red: zero)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=72)
     print(f"plot_eye: wrote {output}", flush=True)
     return 0
 

@@ -162,10 +162,17 @@ def threshold_codes(t, pad_v, bits, dac_v):
 
 
 def nearest_code(delay_s, clock_edge_s, target_s):
-    """The delay code whose latch clock edge lands nearest the target, modulo one UI (both clock phases sample)."""
+    """The delay code whose latch clock edge lands nearest the target, modulo one UI (both clock phases sample).
+
+    The range spans more than a UI, so two codes can land equally near. Within half a step of the
+    best, the code nearest mid-range is taken, leaving room to track drift either way.
+    """
     offset = (clock_edge_s + delay_s - target_s) % UI_S
     offset = np.minimum(offset, UI_S - offset)
-    return int(np.argmin(offset))
+    step = float(np.max(np.diff(delay_s)))
+    candidates = np.nonzero(offset <= offset.min() + step / 2)[0]
+    middle = (len(delay_s) - 1) / 2
+    return int(min(candidates, key=lambda code: (abs(code - middle), offset[code])))
 
 
 def measured_clock_delay(wave, expected_s):
@@ -175,10 +182,6 @@ def measured_clock_delay(wave, expected_s):
     first = clock[clock > DATA_START_S][0]
     folded = latch[latch > first][0] - first
     return folded + stimulus.CLOCK_PERIOD_S * round((expected_s - folded) / stimulus.CLOCK_PERIOD_S)
-
-
-def edge_select(probe, delay_s, code):
-    return 0
 
 
 def read_errors(wave, bits, vdd):
@@ -226,12 +229,12 @@ def write_run(corner, codes, first_rise):
     words = [bits[8 * word:8 * word + 8] for word in range(WRITE_WORDS)]
     first_change = first_rise + 2e-9
     stop_s = first_change + (WRITE_WORDS + 2) * 4e-9
-    vectors = ["v(dram_pad)", "v(dq)", "v(ck4)", "i(vsup_vdd_tx)", "i(vsup_vddq)"]
+    vectors = ["v(dram_pad)", "v(dq)", "v(ck4)", "i(vsup_vdd_tx)", "i(vsup_vddq)", "i(vsup_dram)"]
     lines = [*decks.supplies(["vdd_ck", "vdd_tx"]), *decks.write_pin(codes, words, first_change),
              *decks.channel(codes, [], aggressor_patterns(8 * WRITE_WORDS + 24), first_change, read=False),
              *decks.transient(stop_s, vectors, "write.txt")]
     ngspice.run(corner, "write", "\n".join(lines), ["clock_path", "tx_path", "pod_driver"])
-    wave = measure.read_waveforms(corner.folder / "write.txt", ["dram_pad", "dq", "ck4", "i_tx", "i_vddq"])
+    wave = measure.read_waveforms(corner.folder / "write.txt", ["dram_pad", "dq", "ck4", "i_tx", "i_vddq", "i_far"])
     start, end = first_change + 8e-9, stop_s - 2e-9
     inside = (wave["time"] >= start) & (wave["time"] <= end)
     centred = wave["dram_pad"] - THRESHOLD_NOMINAL * corner.vddq
@@ -239,8 +242,16 @@ def write_run(corner, codes, first_rise):
     _, _, phase = measure.eye_opening(wave["time"][inside], centred[inside], UI_S, start)
     instants = start + phase + UI_S * np.arange(int((end - start - phase) / UI_S))
     received = list(measure.sample_bits(wave["time"], centred, instants, 0.0))
-    errors, compared, _ = compare_stream(received, bits)
-    return errors, compared, energy(wave, ["i_tx"], "i_vddq", corner, (start, start + 128 * UI_S))
+    try:
+        errors, compared, _ = compare_stream(received, bits)
+    except ValueError as failure:
+        # An eye too closed to align is counted as every bit wrong, never skipped.
+        print(f"lane: write stream not aligned ({failure}), every bit counted as an error", flush=True)
+        errors = compared = len(received)
+    # The far-end termination current that the pull-down sinks is the driver's, so it is counted.
+    window = (start, start + 128 * UI_S)
+    far_end = energy(wave, [], "i_far", corner, window)
+    return errors, compared, energy(wave, ["i_tx"], "i_vddq", corner, window) + far_end
 
 
 def main(argv):
@@ -279,7 +290,6 @@ def main(argv):
     model_eye = preamp_eyes(pad_t, preamp.output(pad_t, pad_v, dac_v[list(codes.threshold_codes)]), bits, 0.0)
     clock_edge_s = stimulus.clock_rise_s(0)
     codes.delay_code = nearest_code(delay_s, clock_edge_s, DATA_START_S + model_eye.centre_s)
-    codes.edge_select = edge_select(probe, delay_s, codes.delay_code)
     print(f"lane: model eye {model_eye.height_v * 1e3:.1f} mV, {model_eye.width_s * 1e12:.1f} ps, centre "
           f"{model_eye.centre_s * 1e12:.1f} ps after launch; delay code {codes.delay_code}, thresholds "
           f"{codes.threshold_codes}, rx_edge_sel {codes.edge_select}", flush=True)

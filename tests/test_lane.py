@@ -49,6 +49,12 @@ def test_nearest_code_lands_on_target():
     assert run.nearest_code(delay, 50e-12, 330e-12) == 18
 
 
+def test_nearest_code_prefers_mid_range_of_two_solutions():
+    delay = 10e-12 * np.arange(64)
+    assert run.nearest_code(delay, 0.0, 20e-12) == 52
+    assert run.nearest_code(delay, 0.0, 120e-12) == 12
+
+
 def test_nearest_code_wraps_both_ways():
     delay = 400e-12 + 10e-12 * np.arange(64)
     assert run.nearest_code(delay, 0.0, 10e-12) == 11

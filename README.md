@@ -15,7 +15,34 @@ Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices
 
 ## Results
 
-RESULTS
+The figures below come from one sign-off run (`signoff run signoff/hazpod.toml`, 2026-12-20) on the schematic netlists, with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read and write lanes compare 168 and 165 bits, which proves no low error rate, and ngspice's devices are silent in transient.
+
+| Row of the specification | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Read PRBS7 errors, 2 Gb/s through pads and channel | 0 | 0 | 0 | 0 | transistors, lane |
+| Read bits compared after the preamble | at least 127 | 168 | 168 | 168 | transistors, lane |
+| Write PRBS7 errors at the DRAM end | 0 | WRITE_TT | WRITE_SS | WRITE_FF | transistors, lane |
+| Write bits compared | at least 127 | 165 | 165 | 165 | transistors, lane |
+| Read eye height at the preamp outputs, DFE-conditioned (mV) | reported | 749 | 679 | 831 | transistors, lane |
+| Read eye width at the preamp outputs (ps) | reported | 514 | 510 | 520 | transistors, lane |
+| Model against transistors, eye height (%) | at most 20 | 12.3 | 15.7 | 10.5 | model, lane |
+| Model against transistors, eye width (%) | at most 20 | 5.5 | 5.1 | 5.4 | model, lane |
+| Delay code chosen on the model, and best on transistors | | 26, 26 | 1, 0 | 53, 53 | model and transistors, lane |
+| Receiver and read clock energy, termination included (pJ/bit) | reported | 8.8 | 7.1 | 10.8 | transistors, lane |
+| Slicer, 20 mV to 90% of settled output (ps) | at most 450 | 216 | 274 | 194 | transistors, slicer bench |
+| Peak-fT density, data-pair density (mA/um) | reported | 0.34, 0.32 | 0.26, 0.19 | 0.40, 0.47 | transistors, slicer bench |
+| Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 2.9 worst | | | transistors, dac bench |
+| Threshold error before trim (mV) | reported | 26.4 worst | | | transistors, dac bench |
+| DAC lowest and highest threshold (V) | at most 0.60, at least 1.10 | 0.459, 1.200 | 0.436, 1.140 | 0.483, 1.260 | transistors, dac bench |
+| Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 39.9, 59.7 | 40.1, 59.8 | 39.4, 59.0 | transistors, zq bench |
+| Read delay range (ps) | at least 500 | 627 | 699 | 528 | transistors, delay bench |
+| Largest and smallest delay step (ps) | at most 20, at least 0 | 13.5, 8.5 | 15.5, 9.2 | 11.3, 7.1 | transistors, delay bench |
+
+The ZQ figures rest on codes that the zq bench finds with its own search, and every code of the lane on a search in the lane script, because the calibration and training logic is not built yet. The rows that are not met, and every part of the specification that is not built yet (the logic and its flow, the link model's long run, the AMI library, the IBIS file, the bounce bench and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
+
+![Read eye](doc/read_eye_tt.png)
+
+![Channel loss](doc/channel_loss.png)
 
 ## Running it
 
@@ -40,7 +67,7 @@ The lane chooses every static code itself, at its own corner, from block simulat
 | `sr_code` | a fixed table of the pull-down code (a slow die needs a high code and the fastest slew) |
 | `vth0..3_code` | the link model's DFE levels at the pad, midway between the inner levels, through the measured DAC levels |
 | `dly_code` | the link model's eye centre at the preamp output against the measured delay of the read clock |
-| `rx_edge_sel` | rising edge (see the deserialiser's retiming) |
+| `rx_edge_sel` | held at 0 (rising edge of `phy_clk`); the lane does not search it yet |
 
 ## Pin ports
 

@@ -58,6 +58,10 @@ A weak sense inverter and a small buffer left the pull-up 200 ps late, which pus
 
 With the edges in their 230 to 280 ps window, the tx bench still missed 7 of 56 bits at tt and 11 at ss. A single zero takes about 200 ps longer to start pulling down than to stop, because the slew-limited gate ramps from 0 V up to the leg's threshold, so an isolated zero reached only 0.81 V at the pad against a 0.84 V threshold.
 
+## Write lane
+
+The first write lane missed 27 of 165 bits at tt, 27 at ss and 22 at ff (lane bench, sampled at the DRAM end against 0.7 VDDQ at the eye's best phase). Every miss was an isolated bit. At ff the DRAM end saw isolated ones as low as 0.78 V and isolated zeros as high as 0.97 V against a 0.88 V threshold, so the eye was closed by 33 mV. Two causes add up: the pre-driver's late start on a single zero (above), and the channel's post-cursor, which the write path meets with no equalisation and with pad edges four times slower than the DRAM's.
+
 ## Channel
 
 The first skin-effect fit weighted the reactance fully and gave uneven branch values. Weighting it at 0.3, with the branch corners a decade apart, gave a fit within 5.4% of the square-root law in resistance from 0.1 to 4 GHz.
