@@ -19,7 +19,7 @@ First review
      - With one pull-up replica on the ZQ pad, the pull-down leg sits in parallel with the 240 ohm reference, so the node reaches only VDDQ/3 at the target and the pull-down step times out or stops at its weakest code.
      - serious
      - A second pull-up replica and the pull-down replica share an internal node, and a transmission-gate select lets one comparator serve both steps (``zq_cal``, ``zq_comp``).
-     - ``zq`` bench at tt, ss and ff. The logic bench's ZQ case is not built yet.
+     - ``zq`` bench at tt, ss and ff, whose own search stands in for the logic, and the planted fault ``zq_replica_on_pad``, which wires the pull-down replica to the pad and moves the pull-down to 30.7 ohm at tt. The logic bench's ZQ case is not built yet.
    * - F2
      - Eight zeros switching with 150 ps edges at ff bounce VSSQ by about 158 mV peak to peak through 0.125 nH, and 150 pF of decap resonates with the package near a DBI-permitted pattern's fundamental.
      - serious
@@ -39,12 +39,12 @@ First review
      - A DFE decision captured on the opposite phase has 500 ps, but the slicer, level converter, mux and setup need about 670 ps at ss.
      - serious
      - Each phase captures its candidates on its own next edge, and the select hop is one flop-to-mux-to-flop in one UI.
-     - ``slicer`` bench prints ``clk_to_q_20mv_ps``, ``rxdig`` prints ``select_hop_ps``, and ``lane`` runs at ss.
+     - ``slicer`` bench prints ``clk_to_q_20mv_ps`` (122 ps at ss), ``rxdig`` prints ``select_hop_ps`` (162 ps at ss), and the ``lane`` read run at ss compares 168 bits with no error.
    * - F6
      - The model knows the delay per code but not the clock path's latency nor the pad-to-latch delay, so a code centred on the model samples 150 to 300 ps late on transistors.
      - serious
      - The lane measures ``ck_p`` to the latch clock at the codes with the slicers as load, fits the preamp's delay on the pad, and samples at their difference.
-     - ``lane`` prints ``model_delay_code`` beside ``best_delay_code`` and the read PRBS rows.
+     - ``lane`` prints ``model_delay_code`` beside ``best_delay_code``: 27 and 27 at tt, 45 and 44 at ss, 53 and 52 at ff in the lane runs of 2026-12-20, with the read PRBS rows met at every corner.
    * - F7
      - A self-synchronising PRBS7 checker passes an all-zero stream at every code, so training picks code 31 and reports done.
      - serious

@@ -15,20 +15,21 @@ Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices
 
 ## Results
 
-The figures below come from one sign-off run (`signoff run signoff/hazpod.toml`, 2026-12-20) on the schematic netlists, with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read and write lanes compare 168 and 165 bits, which proves no low error rate, and ngspice's devices are silent in transient.
+The lane figures below come from the lane bench at each corner (`signoff sim signoff/hazpod.toml lane --corner X`, 2026-12-20), and the block figures from the sign-off run of the same day (`signoff run signoff/hazpod.toml`). Both use the schematic netlists with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read and write lanes compare 168 and 165 bits, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Read PRBS7 errors, 2 Gb/s through pads and channel | 0 | 0 | 0 | 0 | transistors, lane |
 | Read bits compared after the preamble | at least 127 | 168 | 168 | 168 | transistors, lane |
-| Write PRBS7 errors at the DRAM end | 0 | WRITE_TT | WRITE_SS | WRITE_FF | transistors, lane |
+| Write PRBS7 errors at the DRAM end (not met) | 0 | 23 | 21 | 1 | transistors, lane |
 | Write bits compared | at least 127 | 165 | 165 | 165 | transistors, lane |
-| Read eye height at the preamp outputs, DFE-conditioned (mV) | reported | 749 | 679 | 831 | transistors, lane |
-| Read eye width at the preamp outputs (ps) | reported | 514 | 510 | 520 | transistors, lane |
-| Model against transistors, eye height (%) | at most 20 | 12.3 | 15.7 | 10.5 | model, lane |
-| Model against transistors, eye width (%) | at most 20 | 5.5 | 5.1 | 5.4 | model, lane |
-| Delay code chosen on the model, and best on transistors | | 26, 26 | 1, 0 | 53, 53 | model and transistors, lane |
-| Receiver and read clock energy, termination included (pJ/bit) | reported | 8.8 | 7.1 | 10.8 | transistors, lane |
+| Read eye height at the preamp outputs, DFE-conditioned (mV) | reported | 750 | 689 | 831 | transistors, lane |
+| Read eye width at the preamp outputs (ps) | reported | 514 | 509 | 520 | transistors, lane |
+| Model against transistors, eye height (%) | at most 20 | 12.1 | 14.0 | 10.5 | model, lane |
+| Model against transistors, eye width (%) | at most 20 | 5.5 | 5.4 | 5.4 | model, lane |
+| Delay code chosen on the model, and best on transistors | | 27, 27 | 45, 44 | 53, 52 | model and transistors, lane |
+| Receiver and read clock energy, termination included (pJ/bit) | reported | 8.8 | 7.6 | 10.8 | transistors, lane |
+| Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | reported | 4.1 | 3.0 | 4.3 | transistors, lane |
 | Slicer, 20 mV to 90% of settled output (ps) | at most 450 | 216 | 274 | 194 | transistors, slicer bench |
 | Peak-fT density, data-pair density (mA/um) | reported | 0.34, 0.32 | 0.26, 0.19 | 0.40, 0.47 | transistors, slicer bench |
 | Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 2.9 worst | | | transistors, dac bench |
@@ -38,7 +39,7 @@ The figures below come from one sign-off run (`signoff run signoff/hazpod.toml`,
 | Read delay range (ps) | at least 500 | 627 | 699 | 528 | transistors, delay bench |
 | Largest and smallest delay step (ps) | at most 20, at least 0 | 13.5, 8.5 | 15.5, 9.2 | 11.3, 7.1 | transistors, delay bench |
 
-The ZQ figures rest on codes that the zq bench finds with its own search, and every code of the lane on a search in the lane script, because the calibration and training logic is not built yet. The rows that are not met, and every part of the specification that is not built yet (the logic and its flow, the link model's long run, the AMI library, the IBIS file, the bounce bench and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
+The write path still misses isolated bits at the DRAM end (see the design notes). The ZQ figures rest on codes that the zq bench finds with its own search, and every code of the lane on a search in the lane script, because the calibration and training logic is not built yet. The rows that are not met, and every part of the specification that is not built yet (the logic and its flow, the link model's long run, the AMI library, the IBIS file, the bounce bench and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
 
 ![Read eye](doc/read_eye_tt.png)
 
@@ -68,6 +69,16 @@ The lane chooses every static code itself, at its own corner, from block simulat
 | `vth0..3_code` | the link model's DFE levels at the pad, midway between the inner levels, through the measured DAC levels |
 | `dly_code` | the link model's eye centre at the preamp output against the measured delay of the read clock |
 | `rx_edge_sel` | held at 0 (rising edge of `phy_clk`); the lane does not search it yet |
+
+## Logic
+
+The SystemVerilog logic is not built yet. Its plan keeps these rules, which the lane and the pin already assume:
+
+- ZQ calibration steps `pu_code` against the 240 ohm reference on the ZQ pad, then switches the comparator to the internal node and steps `pd_code` against the second pull-up replica, so one comparator's offset cancels. A comparator that never toggles ends in the time-out flag.
+- `sr_code` is derived from the calibrated `pd_code` by a fixed table (2 from code 46 up, 1 from 30 to 45, 0 below 30), because a die cannot know its corner and the ZQ code follows its speed. The lane uses this table.
+- Read training sweeps `dly_code` with the PRBS checker, in which a run of seven zeros counts as errors and a sweep that passes at every code is a fail, then adapts the four thresholds by sign-sign updates with the checker running free from a seed.
+- A last training step, with a time-out, steps each pin's bit slip until a marked 16-bit word from the DRAM matches on all nine wires of a byte, so every wire presents the same UI and word boundary.
+- `div_rst` is retimed to the 1 GHz clock once per channel and distributed with that clock, and its setup and hold are checked at every pin's divider at each corner.
 
 ## Pin ports
 

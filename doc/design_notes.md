@@ -58,9 +58,13 @@ A weak sense inverter and a small buffer left the pull-up 200 ps late, which pus
 
 With the edges in their 230 to 280 ps window, the tx bench still missed 7 of 56 bits at tt and 11 at ss. A single zero takes about 200 ps longer to start pulling down than to stop, because the slew-limited gate ramps from 0 V up to the leg's threshold, so an isolated zero reached only 0.81 V at the pad against a 0.84 V threshold.
 
+Four attempts followed, each on the tx bench at every corner. A four-inverter turn-off delay on the pull-down enable, loaded by an AOI, added about 450 ps, so a run of eight zeros came out nine bits long. A lighter four-inverter chain of about 175 ps made isolated ones too narrow (3 misses at tt). A two-inverter chain of about 75 ps passed tt, but at ss an isolated one after a run of zeros reached only 0.67 V, since a delay only moves width from ones to zeros. The delay was removed, and the gates of pull-down segments 3 to 5 instead get a MIM kick capacitor that lifts them about 0.25 V at once, so the slow ramp starts near the leg's threshold. The tx bench now misses no bit at tt and ff and 6 of 56 at ss, and the falling edge is 293 ps at ss and 284 ps at ff, over the plan's 280 ps. The falling edge barely follows the slew drivers' sizes, and the pull-up's turn-off through the gate NANDs is the suspected limit.
+
 ## Write lane
 
 The first write lane missed 27 of 165 bits at tt, 27 at ss and 22 at ff (lane bench, sampled at the DRAM end against 0.7 VDDQ at the eye's best phase). Every miss was an isolated bit. At ff the DRAM end saw isolated ones as low as 0.78 V and isolated zeros as high as 0.97 V against a 0.88 V threshold, so the eye was closed by 33 mV. Two causes add up: the pre-driver's late start on a single zero (above), and the channel's post-cursor, which the write path meets with no equalisation and with pad edges four times slower than the DRAM's.
+
+With the second pre-driver (kick capacitors), the write lane misses 23 of 165 bits at tt, 21 at ss and 1 at ff, while the tx bench's lossless line passes tt and ff. The 8 dB channel leaves too little of an isolated bit at the DRAM end with 260 ps edges, so the next attempt is a transmit de-emphasis tap on part of the legs or faster edges with the bounce held by the decap, both to be checked against the bounce row.
 
 ## Channel
 
