@@ -2,7 +2,7 @@
 
 Hazpod is one DQ pin of a GDDR-style memory-controller PHY in IHP SG13G2 1.2 V CMOS. It sends and receives one single-ended bit at 2 Gb/s NRZ over a pseudo-open-drain (POD) link to a DRAM, and its read clock is trained against the data by a 6-bit delay line. The receiver is a half-rate speculative one-tap DFE built from four tail-less master-slave CML slicers, each behind its own complementary-input preamp and threshold DAC. The transmitter is a CMOS 8:1 serialiser driving a segmented POD driver of rppd legs, 40 ohm down and 60 ohm up, calibrated against a ZQ reference.
 
-Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices, resistors and MIM capacitors, with junction areas and estimated wire loads. The channel, package and DRAM end are the project's own bench models.
+Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices, resistors and MIM capacitors, with junction areas and, on its switching nodes, estimated wire loads. The channel, package and DRAM end are the project's own bench models.
 
 ```
  ck_p/ck_n 1 GHz --> clk_rx --+--> clk_div /2 --> clk_div /2 --> phy_clk (250 MHz)
