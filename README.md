@@ -41,6 +41,8 @@ The lane figures below come from the lane bench at each corner (`signoff sim sig
 
 The write path still misses isolated bits at the DRAM end (see the design notes). The ZQ figures rest on codes that the zq bench finds with its own search, and every code of the lane on a search in the lane script, because the calibration and training logic is not built yet. The rows that are not met, and every part of the specification that is not built yet (the logic and its flow, the link model's long run, the AMI library, the IBIS file, the bounce bench and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
 
+The read eye below is drawn by `python3 -m lane.plot_eye` from the tt read run of the sign-off run of 2026-12-20 (transistors, same circuits as the lane figures).
+
 ![Read eye](doc/read_eye_tt.png)
 
 ![Channel loss](doc/channel_loss.png)

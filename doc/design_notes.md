@@ -60,6 +60,12 @@ With the edges in their 230 to 280 ps window, the tx bench still missed 7 of 56 
 
 Four attempts followed, each on the tx bench at every corner. A four-inverter turn-off delay on the pull-down enable, loaded by an AOI, added about 450 ps, so a run of eight zeros came out nine bits long. A lighter four-inverter chain of about 175 ps made isolated ones too narrow (3 misses at tt). A two-inverter chain of about 75 ps passed tt, but at ss an isolated one after a run of zeros reached only 0.67 V, since a delay only moves width from ones to zeros. The delay was removed, and the gates of pull-down segments 3 to 5 instead get a MIM kick capacitor that lifts them about 0.25 V at once, so the slow ramp starts near the leg's threshold. The tx bench now misses no bit at tt and ff and 6 of 56 at ss, and the falling edge is 293 ps at ss and 284 ps at ff, over the plan's 280 ps. The falling edge barely follows the slew drivers' sizes, and the pull-up's turn-off through the gate NANDs is the suspected limit.
 
+A fifth attempt strengthened the base and sr2 pull-up devices. It brought the ss edges into the window (269 and 253 ps) but left 6 misses at ss and pushed the falling edge to 281 ps at tt and 293 ps at ff, so it was reverted to the fourth.
+
+## Read lane
+
+The first read lane at tt missed 75 of 168 bits. Two faults added up. The read clock's duty cycle was 30% (see the clock buffer above). The lane's pad model also took its step response past the end of the run of ones in the probe, so the falling edge entered the pulse as a false post-cursor, and the thresholds came out at DAC codes 21 and 4, near the pad's low level. The step is now cut where the run of ones ends, and the thresholds land at codes 72 and 55 (0.88 and 0.78 V at tt). With both fixed, the read lane passes at every corner.
+
 ## Write lane
 
 The first write lane missed 27 of 165 bits at tt, 27 at ss and 22 at ff (lane bench, sampled at the DRAM end against 0.7 VDDQ at the eye's best phase). Every miss was an isolated bit. At ff the DRAM end saw isolated ones as low as 0.78 V and isolated zeros as high as 0.97 V against a 0.88 V threshold, so the eye was closed by 33 mV. Two causes add up: the pre-driver's late start on a single zero (above), and the channel's post-cursor, which the write path meets with no equalisation and with pad edges four times slower than the DRAM's.
