@@ -50,6 +50,25 @@ rd6 d6_source d6 50
 vd7 d7_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1})
 rd7 d7_source d7 50
 
+* width data words
+* Only d4 flips, in the words from 10.2 ns and 22.2 ns, so each isolated bit stands between runs of at least 11 bits.
+vwidth_d0 width_d0_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+rwidth_d0 width_d0_source width_d0 50
+vwidth_d1 width_d1_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+rwidth_d1 width_d1_source width_d1 50
+vwidth_d2 width_d2_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+rwidth_d2 width_d2_source width_d2 50
+vwidth_d3 width_d3_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+rwidth_d3 width_d3_source width_d3 50
+vwidth_d4 width_d4_source 0 pwl(0n {vdd*1} 10.2n {vdd*1} 10.25n {vdd*0} 14.2n {vdd*0} 14.25n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0} 22.2n {vdd*0} 22.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
+rwidth_d4 width_d4_source width_d4 50
+vwidth_d5 width_d5_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+rwidth_d5 width_d5_source width_d5 50
+vwidth_d6 width_d6_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+rwidth_d6 width_d6_source width_d6 50
+vwidth_d7 width_d7_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+rwidth_d7 width_d7_source width_d7 50
+
 * modes and codes
 vtx_en tx_en 0 {vdd}
 vodt_en odt_en 0 0
@@ -71,6 +90,10 @@ vpd5 pd5 0 {vdd*(floor(pdcode/32)-2*floor(pdcode/64))}
 * device under test
 xtx d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd 0 vddq vssq tx_path
+
+* second pin for the isolated bit width
+xtx_width width_d0 width_d1 width_d2 width_d3 width_d4 width_d5 width_d6 width_d7 ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq_width vdd 0 vddq vssq tx_path
 
 * decap against the package loop
 * Inject 1 A ac between the die rails of a second decap, so the loop impedance reads directly in volts.
@@ -95,9 +118,14 @@ tline dq 0 far 0 z0=45 td=300p rel=10
 rterm far board_vddq 60
 cfar far 0 200f
 
-.tran 2p 34n
+* width load, termination and pad only
+rwidth_term dq_width board_vddq 60
+cwidth_pad dq_width 0 148f
+
+.tran 5p 34n
 
 .control
+set num_threads=1
 run
 let vq = v(board_vddq)[0]
 let th = 0.7 * vq
@@ -160,6 +188,76 @@ echo "edge_rise_ps = $&edge_rise_ps"
 echo "ser_out_tr_ps = $&ser_out_tr_ps"
 echo "pattern_errors = $&pattern_errors"
 echo "pattern_bits = $&pattern_bits"
+
+* isolated bit width, begin
+* Both bits are found on a coarse threshold halfway between the extremes, then timed at the midpoint of the settled levels.
+* Each time starts at -1 and is tested, because a failed meas leaves the old value in place.
+let ui = 500p
+meas tran width_top max v(dq_width) from=5n
+meas tran width_bottom min v(dq_width) from=5n
+let width_coarse = (width_top + width_bottom) / 2
+let zero_coarse = -1
+let one_coarse = -1
+meas tran zero_coarse when v(dq_width)=$&width_coarse fall=1 td=5n
+meas tran one_coarse when v(dq_width)=$&width_coarse rise=last
+let found = (zero_coarse gt 0) and (one_coarse gt zero_coarse + 8 * ui)
+
+* read the levels one bit before each isolated bit
+if found
+  let t_high = zero_coarse - ui
+  let t_low = one_coarse - ui
+  meas tran width_high find v(dq_width) at=$&t_high
+  meas tran width_low find v(dq_width) at=$&t_low
+  let found = (width_high gt width_coarse) and (width_low lt width_coarse)
+end
+if found
+  let width_mid = (width_high + width_low) / 2
+  let pad_high_v = width_high
+  let pad_low_v = width_low
+  echo "pad_high_v = $&pad_high_v"
+  echo "pad_low_v = $&pad_low_v"
+else
+  echo "Error: no settled levels around the isolated bits at dq_width"
+end
+
+* time the isolated zero
+let zero_fall = -1
+let zero_rise = -1
+if found
+  let t_start = zero_coarse - ui
+  let t_end = zero_coarse + ui
+  meas tran zero_fall when v(dq_width)=$&width_mid fall=1 from=$&t_start to=$&t_end
+end
+if zero_fall > 0
+  let t_end = zero_fall + 4 * ui
+  meas tran zero_rise when v(dq_width)=$&width_mid rise=1 from=$&zero_fall to=$&t_end
+end
+if zero_rise > zero_fall
+  let pad_zero_width_ps = (zero_rise - zero_fall) * 1e12
+  echo "pad_zero_width_ps = $&pad_zero_width_ps"
+else
+  echo "Error: the isolated zero at dq_width does not cross the midpoint and back"
+end
+
+* time the isolated one
+let one_rise = -1
+let one_fall = -1
+if found
+  let t_start = one_coarse - ui
+  let t_end = one_coarse + ui
+  meas tran one_rise when v(dq_width)=$&width_mid rise=1 from=$&t_start to=$&t_end
+end
+if one_rise > 0
+  let t_end = one_rise + 4 * ui
+  meas tran one_fall when v(dq_width)=$&width_mid fall=1 from=$&one_rise to=$&t_end
+end
+if one_fall > one_rise
+  let pad_one_width_ps = (one_fall - one_rise) * 1e12
+  echo "pad_one_width_ps = $&pad_one_width_ps"
+else
+  echo "Error: the isolated one at dq_width does not cross the midpoint and back"
+end
+* isolated bit width, end
 
 * measure the decap loop resonance
 * Q is taken as sqrt(L/C) over the loop resistance, with C and the ESR at the peak read from the decap alone.

@@ -1,0 +1,91 @@
+"""Tx bench isolated bit width"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "tx.sp"
+BEGIN = "* isolated bit width, begin"
+END = "* isolated bit width, end"
+
+HIGH = 1.2
+LOW = 0.48
+EDGE = 20e-12
+STOP = 34e-9
+
+# midpoint crossings where the bench's pattern puts them
+ZERO_AT = 14.4e-9
+RUN_AT = 20.4e-9
+ONE_AT = 26.4e-9
+
+
+def lift(text):
+    lines = text.split("\n")
+    begins = [number for number, line in enumerate(lines) if line.strip() == BEGIN]
+    ends = [number for number, line in enumerate(lines) if line.strip() == END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] <= begins[0]:
+        raise ValueError(f"the width measurement must stand once between '{BEGIN}' and '{END}'")
+    return "\n".join(lines[begins[0]:ends[0] + 1])
+
+
+def waveform(zero_width, one_width, zero_bottom=LOW):
+    """PWL points of the pad: ones, isolated zero, ones, zeros, isolated one, zeros."""
+    edges = [(ZERO_AT, HIGH, zero_bottom), (ZERO_AT + zero_width, zero_bottom, HIGH),
+             (RUN_AT, HIGH, LOW), (ONE_AT, LOW, HIGH), (ONE_AT + one_width, HIGH, LOW)]
+    points = [(0.0, HIGH)]
+    for centre, before, after in edges:
+        points += [(centre - EDGE / 2, before), (centre + EDGE / 2, after)]
+    points.append((STOP, LOW))
+    return " ".join(f"{time * 1e12:.3f}p {volts:.4f}" for time, volts in points)
+
+
+def simulate(folder, points):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = folder / "width.sp"
+    deck.write_text("* width measurement on a known pad waveform\n"
+                    f"vpad source 0 pwl({points})\n"
+                    "rpad source dq_width 1\n"
+                    "cpad dq_width 0 200f\n"
+                    f".tran 1p {STOP * 1e9:g}n\n"
+                    ".control\nset num_threads=1\nrun\n"
+                    f"{lift(BENCH.read_text())}\n"
+                    ".endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(pad_\w+) = (\S+)$", output)}
+    errors = [line for line in output.split("\n") if line.startswith("Error")]
+    print(f"tx width: ngspice exit {done.returncode}, figures {figures}, {len(errors)} error lines", flush=True)
+    return done.returncode, figures, errors
+
+
+@pytest.mark.parametrize("zero_width, one_width", [(528e-12, 472e-12), (470e-12, 530e-12)])
+def test_widths_of_known_bits(tmp_path, zero_width, one_width):
+    print(f"tx width: isolated zero {zero_width * 1e12:.0f} ps, isolated one {one_width * 1e12:.0f} ps", flush=True)
+    code, figures, errors = simulate(tmp_path, waveform(zero_width, one_width))
+    assert code == 0 and errors == []
+    assert figures["pad_zero_width_ps"] == pytest.approx(zero_width * 1e12, abs=2)
+    assert figures["pad_one_width_ps"] == pytest.approx(one_width * 1e12, abs=2)
+    assert figures["pad_high_v"] == pytest.approx(HIGH, abs=1e-3)
+    assert figures["pad_low_v"] == pytest.approx(LOW, abs=1e-3)
+
+
+def test_shallow_zero_gives_no_width(tmp_path):
+    bottom = HIGH - 0.3 * (HIGH - LOW)
+    print(f"tx width: isolated zero stops at {bottom:.3f} V, above the midpoint", flush=True)
+    _, figures, errors = simulate(tmp_path, waveform(528e-12, 472e-12, zero_bottom=bottom))
+    assert "pad_zero_width_ps" not in figures
+    assert any("isolated zero" in line for line in errors)
+    assert figures["pad_one_width_ps"] == pytest.approx(472, abs=2)
+
+
+@pytest.mark.parametrize("marker", [BEGIN, END])
+def test_missing_marker_fails(marker):
+    print(f"tx width: bench without '{marker}'", flush=True)
+    text = BENCH.read_text()
+    assert text.count(marker) == 1
+    with pytest.raises(ValueError):
+        lift(text.replace(marker, "* isolated bit width"))
