@@ -106,6 +106,9 @@ echo "rck_rise_ps = $&rise"
 echo "rck_fall_ps = $&fall"
 echo "rckb_rise_ps = $&riseb"
 echo "rckb_fall_ps = $&fallb"
+
+* report the analysis time
+rusage time
 .endc
 
 .end

@@ -314,5 +314,8 @@ echo "crosstalk_lsb = $&crosstalk_lsb"
 echo "trim_error_mv = $&trim_error_mv"
 echo "raw_error_mv = $&raw_error_mv"
 echo "kick_mv = $kick_mv"
+
+* report the analysis time
+rusage time
 .endc
 .end

@@ -123,6 +123,9 @@ let shortest = vecmin(high)
 let longest = vecmax(high)
 echo "rck_high_min_ps = $&shortest"
 echo "rck_high_max_ps = $&longest"
+
+* report the analysis time
+rusage time
 .endc
 
 .end

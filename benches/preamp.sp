@@ -102,5 +102,8 @@ echo "gain_at_043 = $gain_at_043"
 echo "gain_min_over_range = $gain_min"
 echo "bw_min_over_range_ghz = $bw_min"
 echo "pad_to_latch_ps = $pad_to_latch_ps"
+
+* report the analysis time
+rusage time
 .endc
 .end

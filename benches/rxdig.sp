@@ -191,6 +191,9 @@ while group lt 2
   let group = group + 1
 end
 echo "deser_errors = $&deser_errors"
+
+* report the analysis time
+rusage time
 .endc
 
 .end

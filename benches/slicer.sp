@@ -136,5 +136,8 @@ echo "preamp_common_mode_v = $common_mode"
 echo "peak_ft_ghz = $ft_peak_ghz"
 echo "peak_ft_density_ma_per_um = $peak_density"
 echo "data_density_ma_per_um = $pair_ma"
+
+* report the analysis time
+rusage time
 .endc
 .end

@@ -286,6 +286,9 @@ echo "decap_fpeak_mhz = $&decap_fpeak_mhz"
 echo "decap_zpeak_mohm = $&decap_zpeak_mohm"
 echo "decap_q = $&decap_q"
 echo "decap_q_halfpower = $&decap_q_halfpower"
+
+* report the analysis time
+rusage time
 .endc
 
 .end

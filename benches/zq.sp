@@ -232,5 +232,8 @@ let crossing = vecmin(time + 1 - rising)
 let decision_ns = (crossing - 9.05n)*1e9
 print decision_ns
 print aborted_runs
+
+* report the analysis time
+rusage time
 .endc
 .end

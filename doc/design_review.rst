@@ -23,7 +23,7 @@ First review
    * - F2
      - Eight zeros switching with 150 ps edges at ff bounce VSSQ by about 158 mV peak to peak through 0.125 nH, and 150 pF of decap resonates with the package near a DBI-permitted pattern's fundamental.
      - serious
-     - Pad edges of 230 to 280 ps set by ``sr_code``, pull-down legs fired in two groups, at least 1 nF of decap damped to Q under 1.5.
+     - Pad edges of 230 to 280 ps set by ``sr_code``, pull-down legs fired one after another in six staggered segments, at least 1 nF of decap damped to Q under 1.5.
      - Not yet covered: the ``sso`` bench is not built.
    * - F3
      - A DAC span of 0.476 to 0.965 VDDQ meets the span rows by 0.1 mV, and the 0-after-0 level lies below its floor.
@@ -83,3 +83,43 @@ Second review
      - serious
      - Retime ``div_rst`` to the 1 GHz clock once per channel and distribute it with that clock, with setup and hold checked at every pin's divider.
      - Not yet covered: the logic and the channel-level clock distribution are not built.
+
+Write equaliser review
+----------------------
+
+The first transistor write lane missed isolated bits, so the plan gained the staggered pre-driver and, in reserve, a one-tap transmit de-emphasis. The amended plan was reviewed by hand (W1 to W4), and a switch-level simulation of the write path found W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Building both lane directions on the whole pin puts about 1,330 transistors in each deck, over 2 s a bit, and the serialiser in the read run and the slicers in the write run never touch the pad.
+     - serious
+     - The read run keeps the whole ``pod_driver`` as termination, and the write run adds the four preamps with ``vref_dac`` on the pad, their static current left out of the TX energy.
+     - Not yet covered: the write run does not carry the receiver's pad load yet. The read run has the whole ``pod_driver`` on its pad.
+   * - W2
+     - With one pull-up leg in a de-emphasis post tap, the run levels' midpoint sits under the DRAM's fixed 0.7 VDDQ, and an isolated one after zeros still fails at ff.
+     - serious
+     - ``tx_deemph`` selects one or two pull-up legs for the post tap, chosen on the model from the lane's own DRAM-end pulse.
+     - Not built: the write rows were met without de-emphasis, so it stays a later mode (see the lane's write figures).
+   * - W3
+     - A post-tap pull-down carries 4.6 mA at ff for a whole run of ones, against a leg rppd sized for 2 mA.
+     - moderate
+     - Size every leg's rppd for the largest DC current of any state at the same number of squares.
+     - Not built with de-emphasis. Without it a leg carries at most the 3 mA of read termination, which its 6 um rppd was sized for.
+   * - W4
+     - Moving the edge floor from 230 to 200 ps raises the eight-driver bounce at ff to about 119 mV and buys nothing.
+     - moderate
+     - The edge window stays at 230 to 280 ps.
+     - ``tx`` bench edges at tt, ss and ff. The ``sso`` bench is not built yet.
+   * - W5
+     - The first pre-driver's slow gate ramps shrink an isolated bit at the pad by about 200 ps, which de-emphasis cannot restore.
+     - serious
+     - Stagger fast-switching leg segments on and off in the same order, with the spacing set by the slew bias and a MIM.
+     - ``tx`` bench prints ``pad_zero_width_ps`` and ``pad_one_width_ps`` at every corner, and the ``lane`` write rows.

@@ -1,6 +1,7 @@
 """Hazpod lane at the corner that signoff sets."""
 
 import math
+import resource
 import sys
 
 import numpy as np
@@ -254,6 +255,12 @@ def write_run(corner, codes, first_rise):
     return errors, compared, energy(wave, ["i_tx"], "i_vddq", corner, window) + far_end
 
 
+def cpu_seconds():
+    """CPU time of this script and every ngspice run it waited for."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                                                              resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def main(argv):
     corner = ngspice.Corner.from_environment()
     print(f"lane: corner {corner.name}, vdd {corner.vdd} V, vddq {corner.vddq} V, {corner.temp} C", flush=True)
@@ -321,6 +328,7 @@ def main(argv):
         "clock_latency_ps": clock_latency_s * 1e12,
         "rx_energy_pj_per_bit": rx_energy * 1e12, "tx_energy_pj_per_bit": tx_energy * 1e12,
         "pull_up_code": pull_up_code, "pull_down_code": pull_down_code, "slew_code": codes.slew_code,
+        "cpu_s": cpu_seconds(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

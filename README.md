@@ -1,6 +1,6 @@
 # Hazpod
 
-Hazpod is one DQ pin of a GDDR-style memory-controller PHY in IHP SG13G2 1.2 V CMOS. It sends and receives one single-ended bit at 2 Gb/s NRZ over a pseudo-open-drain (POD) link to a DRAM, and its read clock is trained against the data by a 6-bit delay line. The receiver is a half-rate speculative one-tap DFE built from four tail-less master-slave CML slicers, each behind its own complementary-input preamp and threshold DAC. The transmitter is a CMOS 8:1 serialiser driving a segmented POD driver of rppd legs, 40 ohm down and 60 ohm up, calibrated against a ZQ reference.
+Hazpod is one DQ pin of a GDDR-style memory-controller PHY in IHP SG13G2 1.2 V CMOS. It sends and receives one single-ended bit at 2 Gb/s NRZ over a pseudo-open-drain (POD) link to a DRAM, and its read clock is trained against the data by a 6-bit delay line. The receiver is a half-rate speculative one-tap DFE built from four tail-less master-slave CML slicers, each behind its own complementary-input preamp and threshold DAC. The transmitter is a CMOS 8:1 serialiser driving a segmented POD driver of rppd legs, 40 ohm down and 60 ohm up, calibrated against a ZQ reference. Its pre-driver sets the pad's edge rate by switching the legs one after another in fast steps, each leg on for exactly one bit, so an isolated bit keeps its width at the pad.
 
 Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices, resistors and MIM capacitors, with junction areas and, on its switching nodes, estimated wire loads. The channel, package and DRAM end are the project's own bench models.
 
@@ -39,6 +39,14 @@ The lane figures below come from the lane bench at each corner (`signoff sim sig
 | Read delay range (ps) | at least 500 | 627 | 699 | 528 | transistors, delay bench |
 | Largest and smallest delay step (ps) | at most 20, at least 0 | 13.5, 8.5 | 15.5, 9.2 | 11.3, 7.1 | transistors, delay bench |
 
+The write driver is held to the plan's budgets by the tx bench (`signoff sim signoff/hazpod.toml tx --corner X`, 2026-12-20, schematic transistors). These are budgets of the design, not rows of the specification.
+
+| Figure | Budget | tt | ss | ff |
+|---|---|---|---|---|
+| Pad edge 10 to 90% into the 45 ohm line, fall and rise (ps) | 230 to 280 | 242, 245 | 236, 254 | 254, 245 |
+| Isolated zero and one at the pad into 60 ohm and 200 fF, no line (ps) | 440 to 560 | 479, 496 | 491, 457 | 485, 510 |
+| Bits missed on the lossless line | 0 of 56 | 0 | 0 | 0 |
+
 The write path still misses isolated bits at the DRAM end (see the design notes). The ZQ figures rest on codes that the zq bench finds with its own search, and every code of the lane on a search in the lane script, because the calibration and training logic is not built yet. The rows that are not met, and every part of the specification that is not built yet (the logic and its flow, the link model's long run, the AMI library, the IBIS file, the bounce bench and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
 
 The read eye below is drawn by `python3 -m lane.plot_eye` from the tt read run of the sign-off run of 2026-12-20 (transistors, same circuits as the lane figures).
@@ -58,7 +66,7 @@ make lane            # the whole lane at tt: block measurements, code choice, tr
 make test            # the project's tests (channel, link model, measurements, lane helpers)
 ```
 
-`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. Continuous integration runs `.ci/run`, which builds everything, runs `signoff run` on each configuration in `signoff/` and then `make test`.
+`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. Continuous integration runs `.ci/run`, which builds everything, runs `signoff run` on each configuration in `signoff/`, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for the lane) and then runs `make test`.
 
 ## Codes
 

@@ -62,6 +62,16 @@ Four attempts followed, each on the tx bench at every corner. A four-inverter tu
 
 A fifth attempt strengthened the base and sr2 pull-up devices. It brought the ss edges into the window (269 and 253 ps) but left 6 misses at ss and pushed the falling edge to 281 ps at tt and 293 ps at ff, so it was reverted to the fourth.
 
+The tx bench's isolated bit, measured at the pad into 60 ohm to VDDQ and 200 fF with no line, showed the cause that the edge figures hid. With the fourth pre-driver an isolated zero was 312 ps wide and an isolated one 331 ps at tt, against 472 and 528 ps for a switch-level driver with 260 ps conductance edges. Every gate ramped slowly from the rail and reached the leg's threshold late on turn-on and early on turn-off, so each segment lost about 200 ps of a lone bit. Slowing the gates is therefore the wrong way to set the edge rate, and the pre-driver was redesigned.
+
+The new pre-driver gives each pull-down leg and each pull-up leg its own gates, switches every gate in about 60 ps, and turns the six segments on one after another and off in the same order (segment k holds pull-down leg k and, for k up to 3, pull-up leg k). Each leg is then on for exactly one bit whatever the stagger, and the edge rate is set by the spacing between segments. Three ways of making that spacing failed before the one that was kept. Figures are from a development deck with the serialiser's output inverter in front of `pod_driver`, the same loads as the tx bench, and a 45 ohm line for the edges.
+
+1. A chain of current-starved inverters with a tap buffer at each stage. Pairs of inverters took about 110 ps a stage at tt, and single inverters with alternate three-inverter taps 65 ps. Either way the inverters' own drive and load set most of the delay. A bias current 1.7 times larger shortened the whole stagger by 12%, so `sr_code` could not pull ss (88 ps a stage at code 2, edges 402 and 398 ps) and ff (53 ps at code 0) together.
+2. A separate delay for each segment from the common data node, two starved inverters in series with a MIM on each output. A slow ramp into the second starved inverter left it waiting on its input, and at ss the spacing only fell from 81 to 73 ps a segment with 1.6 times the current. The edges at ss stayed at 328 ps or more, and the isolated bits were 424 to 437 ps wide because the stagger took most of a bit.
+3. The same with two plain inverters restoring the first ramp before the second starved inverter. The edges came into the window at tt and ff, but ss read 280 to 298 ps and barely moved with more bias current, because the 1.2/0.6 um ramp devices, not the bias, limited the current at 125 C. Ramp devices of 2.4/1.2 um with footers and headers twice the bias diode let the bias set the current, and the MIMs were resized for 55 ps a segment.
+
+The kept pre-driver reads 242 and 245 ps edges and 479 and 496 ps isolated zero and one at tt on the tx bench (signoff sim of 2026-12-20, schematic). Its static bias current is 96 uA from VDDQ at tt, code 1. Each pull-down gate driver's nmos is a quarter of its pmos, because the weaker turn-off lengthens a zero a little and brought the zero and one to within 10 ps of each other at tt.
+
 ## Read lane
 
 The first read lane at tt missed 75 of 168 bits. Two faults added up. The read clock's duty cycle was 30% (see the clock buffer above). The lane's pad model also took its step response past the end of the run of ones in the probe, so the falling edge entered the pulse as a false post-cursor, and the thresholds came out at DAC codes 21 and 4, near the pad's low level. The step is now cut where the run of ones ends, and the thresholds land at codes 72 and 55 (0.88 and 0.78 V at tt). With both fixed, the read lane passes at every corner.
