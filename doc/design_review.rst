@@ -107,7 +107,7 @@ The first transistor write lane missed isolated bits, so the plan gained the sta
      - With one pull-up leg in a de-emphasis post tap, the run levels' midpoint sits under the DRAM's fixed 0.7 VDDQ, and an isolated one after zeros still fails at ff.
      - serious
      - ``tx_deemph`` selects one or two pull-up legs for the post tap, chosen on the model from the lane's own DRAM-end pulse.
-     - Not built: the write rows were met without de-emphasis, so it stays a later mode (see the lane's write figures).
+     - Not built: the ``lane`` write rows are met without de-emphasis at tt, ss and ff (0 errors in 165 bits each), so it stays a later mode.
    * - W3
      - A post-tap pull-down carries 4.6 mA at ff for a whole run of ones, against a leg rppd sized for 2 mA.
      - moderate
@@ -122,4 +122,4 @@ The first transistor write lane missed isolated bits, so the plan gained the sta
      - The first pre-driver's slow gate ramps shrink an isolated bit at the pad by about 200 ps, which de-emphasis cannot restore.
      - serious
      - Stagger fast-switching leg segments on and off in the same order, with the spacing set by the slew bias and a MIM.
-     - ``tx`` bench prints ``pad_zero_width_ps`` and ``pad_one_width_ps`` at every corner, and the ``lane`` write rows.
+     - ``tx`` bench prints ``pad_zero_width_ps`` and ``pad_one_width_ps`` at every corner (479 to 491 ps and 457 to 510 ps over tt, ss and ff, against 312 and 331 ps at tt before), and the ``lane`` write rows, met at tt, ss and ff.

@@ -21,15 +21,15 @@ The lane figures below come from the lane bench at each corner (`signoff sim sig
 |---|---|---|---|---|---|
 | Read PRBS7 errors, 2 Gb/s through pads and channel | 0 | 0 | 0 | 0 | transistors, lane |
 | Read bits compared after the preamble | at least 127 | 168 | 168 | 168 | transistors, lane |
-| Write PRBS7 errors at the DRAM end (not met) | 0 | 23 | 21 | 1 | transistors, lane |
+| Write PRBS7 errors at the DRAM end | 0 | 0 | 0 | 0 | transistors, lane |
 | Write bits compared | at least 127 | 165 | 165 | 165 | transistors, lane |
 | Read eye height at the preamp outputs, DFE-conditioned (mV) | reported | 750 | 689 | 831 | transistors, lane |
 | Read eye width at the preamp outputs (ps) | reported | 514 | 509 | 520 | transistors, lane |
 | Model against transistors, eye height (%) | at most 20 | 12.1 | 14.0 | 10.5 | model, lane |
 | Model against transistors, eye width (%) | at most 20 | 5.5 | 5.4 | 5.4 | model, lane |
 | Delay code chosen on the model, and best on transistors | | 27, 27 | 45, 44 | 53, 52 | model and transistors, lane |
-| Receiver and read clock energy, termination included (pJ/bit) | reported | 8.8 | 7.6 | 10.8 | transistors, lane |
-| Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | reported | 4.1 | 3.0 | 4.3 | transistors, lane |
+| Receiver and read clock energy, termination included (pJ/bit) | reported | 8.9 | 7.7 | 10.9 | transistors, lane |
+| Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | reported | 4.3 | 4.0 | 4.7 | transistors, lane |
 | Slicer, 20 mV to 90% of settled output (ps) | at most 450 | 216 | 274 | 194 | transistors, slicer bench |
 | Peak-fT density, data-pair density (mA/um) | reported | 0.34, 0.32 | 0.26, 0.19 | 0.40, 0.47 | transistors, slicer bench |
 | Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 2.9 worst | | | transistors, dac bench |
@@ -47,7 +47,7 @@ The write driver is held to the plan's budgets by the tx bench (`signoff sim sig
 | Isolated zero and one at the pad into 60 ohm and 200 fF, no line (ps) | 440 to 560 | 479, 496 | 491, 457 | 485, 510 |
 | Bits missed on the lossless line | 0 of 56 | 0 | 0 | 0 |
 
-The write path still misses isolated bits at the DRAM end (see the design notes). The ZQ figures rest on codes that the zq bench finds with its own search, and every code of the lane on a search in the lane script, because the calibration and training logic is not built yet. The rows that are not met, and every part of the specification that is not built yet (the logic and its flow, the link model's long run, the AMI library, the IBIS file, the bounce bench and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
+The write path carries PRBS7 without de-emphasis at every corner, with the least margin at ss (see the design notes). The ZQ figures rest on codes that the zq bench finds with its own search, and every code of the lane on a search in the lane script, because the calibration and training logic is not built yet. The rows that are not met, and every part of the specification that is not built yet (the logic and its flow, the link model's long run, the AMI library, the IBIS file, the bounce bench and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
 
 The read eye below is drawn by `python3 -m lane.plot_eye` from the tt read run of the sign-off run of 2026-12-20 (transistors, same circuits as the lane figures).
 

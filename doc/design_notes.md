@@ -72,6 +72,8 @@ The new pre-driver gives each pull-down leg and each pull-up leg its own gates, 
 
 The kept pre-driver reads 242 and 245 ps edges and 479 and 496 ps isolated zero and one at tt on the tx bench (signoff sim of 2026-12-20, schematic). Its static bias current is 96 uA from VDDQ at tt, code 1. Each pull-down gate driver's nmos is a quarter of its pmos, because the weaker turn-off lengthens a zero a little and brought the zero and one to within 10 ps of each other at tt.
 
+The plan's break-before-make gives way to the stagger. A segment turns its pull-up off as it turns its pull-down on, so the two overlap only during a 60 ps gate edge, through two 240 ohm legs, and every state between a one and a zero draws less current than a driven zero.
+
 ## Read lane
 
 The first read lane at tt missed 75 of 168 bits. Two faults added up. The read clock's duty cycle was 30% (see the clock buffer above). The lane's pad model also took its step response past the end of the run of ones in the probe, so the falling edge entered the pulse as a false post-cursor, and the thresholds came out at DAC codes 21 and 4, near the pad's low level. The step is now cut where the run of ones ends, and the thresholds land at codes 72 and 55 (0.88 and 0.78 V at tt). With both fixed, the read lane passes at every corner.
@@ -80,7 +82,9 @@ The first read lane at tt missed 75 of 168 bits. Two faults added up. The read c
 
 The first write lane missed 27 of 165 bits at tt, 27 at ss and 22 at ff (lane bench, sampled at the DRAM end against 0.7 VDDQ at the eye's best phase). Every miss was an isolated bit. At ff the DRAM end saw isolated ones as low as 0.78 V and isolated zeros as high as 0.97 V against a 0.88 V threshold, so the eye was closed by 33 mV. Two causes add up: the pre-driver's late start on a single zero (above), and the channel's post-cursor, which the write path meets with no equalisation and with pad edges four times slower than the DRAM's.
 
-With the second pre-driver (kick capacitors), the write lane misses 23 of 165 bits at tt, 21 at ss and 1 at ff, while the tx bench's lossless line passes tt and ff. The 8 dB channel leaves too little of an isolated bit at the DRAM end with 260 ps edges, so the next attempt is a transmit de-emphasis tap on part of the legs or faster edges with the bounce held by the decap, both to be checked against the bounce row.
+With the second pre-driver (kick capacitors), the write lane misses 23 of 165 bits at tt, 21 at ss and 1 at ff, while the tx bench's lossless line passes tt and ff. A switch-level check of the same channel then showed the eye open at tt without de-emphasis, so the loss lay in the pre-driver's shrunken isolated bits rather than in the channel (see the pre-driver above).
+
+With the staggered pre-driver and no de-emphasis, the write lane compares 165 bits with no error at tt, ss and ff (lane runs of 2026-12-20, schematic transistors). The margin is smallest at ss. A one-off fold of the lane's ss write waveform at 0.7 VDDQ, outside the project's measurements, left about 20 mV on each side and 146 ps of phase, against about 60 mV and 262 ps at tt. De-emphasis therefore stays in reserve as the next step if the receiver's pad load in the write run, the crossed corners or the extracted layout close the ss eye.
 
 ## Channel
 
