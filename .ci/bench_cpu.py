@@ -1,4 +1,4 @@
-"""Analysis time of every bench run in a signoff folder, summed over its corners and samples."""
+"""Bench CPU times"""
 
 import re
 import sys
@@ -20,7 +20,8 @@ def bench_seconds(folder):
             times = COMMAND.findall(command.read_text(errors="replace"))
         else:
             continue
-        found[run.parent.name][run.name] = float(times[-1]) if times else None
+        # A deck that resets its circuit prints the time after each run, so every line is added up.
+        found[run.parent.name][run.name] = sum(map(float, times)) if times else None
     return found
 
 

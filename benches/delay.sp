@@ -77,6 +77,9 @@ while k < 64
     let stop = 2.9e-9 + previous * 1e-12
   end
   tran 2p $&stop 0 5p
+
+  * report this run's analysis time, because reset clears it
+  rusage time
   meas tran tck when v(ck_p)=0.6 rise=3
   if k = 0
     let start = tck + 400e-12
@@ -124,8 +127,6 @@ let longest = vecmax(high)
 echo "rck_high_min_ps = $&shortest"
 echo "rck_high_max_ps = $&longest"
 
-* report the analysis time
-rusage time
 .endc
 
 .end

@@ -18,8 +18,8 @@ def write(folder, bench, run, name, text):
 
 
 def test_sums_decks_and_commands(tmp_path):
-    print("bench cpu: two deck corners, one command corner, one log without a time", flush=True)
-    write(tmp_path, "tx", "tt", "run.log", "Total analysis time (seconds) = 10\nedge_fall_ps = 240\nTotal analysis time (seconds) = 300.5\n")
+    print("bench cpu: two deck corners, one with two reset runs, one command corner, one log without a time", flush=True)
+    write(tmp_path, "tx", "tt", "run.log", "Total analysis time (seconds) = 10\nedge_fall_ps = 240\nTotal analysis time (seconds) = 290.5\n")
     write(tmp_path, "tx", "ss", "run.log", "Total analysis time (seconds) = 120\n")
     write(tmp_path, "lane", "tt", "command.log", "read_errors = 0\ncpu_s = 1620.25\n")
     write(tmp_path, "zq", "ff", "run.log", "pulldown_ohm = 39.4\n")

@@ -6,6 +6,8 @@ Each entry is a design attempt that failed, with its cause and the fix that repl
 
 A static test deck showed that every PSP transistor costs about 30 us of CPU for each transient time step in ngspice, whether or not it switches. The whole read lane therefore has to stay near 1,000 transistors to run 200 bits in about ten CPU minutes, and every block was sized against that count.
 
+The staggered pre-driver has 385 transistors against the first pre-driver's 227, and both lane directions carry it. The lane then took 83 CPU minutes over its three corners in the clean-clone sign-off run of 2026-12-20, most of it in the read run, and the whole run 112 CPU minutes as printed by CI, before the delay bench's time was counted across its resets (6 CPU minutes a corner).
+
 ## Read delay line and clock buffer
 
 A first cut of four current-starved stages at 16 LSB a stage left node ramps of 450 to 500 ps that did not settle within the 500 ps half period, so the delay collapsed at high codes. Chaining starved inverters directly made each slow ramp add delay to the next stage (205 ps against 328 ps at equal load). The line now has seven starved stages per side, each followed by a plain restoring inverter, with no stage carrying more than 12 to 15 LSB. The first cut also ran each stage at 150 uA, which gave about 620 ps of fixed delay and 1.27 ns at code 63, so the stage current was raised to 450 to 550 uA.
