@@ -28,7 +28,7 @@ xcramp_b ramp_b vssq cap_cmim w={side} l={side}
 * tap buffer
 xmp_tap tap ramp_b vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 2:1, so it trips where the restorers do
 xmn_tap tap ramp_b vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_tap
-xmp_out out tap vddq vddq sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; ten gate drivers, about 40 fF
+xmp_out out tap vddq vddq sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; up to twelve gate drivers, about 40 fF
 xmn_out out tap vssq vssq sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; as xmp_out
 
 * wire loads
@@ -196,7 +196,7 @@ xmn_hold_pd5_code hold_pd5 pd5 hold_pd5_stack vssq sg13_lv_nmos w=0.5u l=0.13u n
 xmn_hold_pd5_tx hold_pd5_stack tx_en vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
 xmp_rail_pd5 rail_pd5 hold_pd5 vddq vddq sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; scaled with the bit
 xmn_rail_pd5 rail_pd5 hold_pd5 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
-xcrail_pd5 rail_pd5 vssq cap_cmim w=40u l=40u  ; 2.4 pF, droop about 30 mV with six 25 fF gates
+xcrail_pd5 rail_pd5 vssq cap_cmim w=40u l=40u  ; 2.4 pF, six gates pull it down about 60 mV for 2 ns
 
 * pull-up code rails
 * Each rail is low while its pu bit is set. The pu bit itself holds the gates of a cleared bit high.
