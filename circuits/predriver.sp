@@ -3,7 +3,7 @@
 .subckt predriver_delay in out vsn vsp vddq vssq side=1.505u
 
 * first ramp
-* The ramp current comes from the slew bias, so the delay follows the MIM and the rppd bias, not the transistor corner.
+* The ramp current comes from the slew bias, so the delay follows the MIM and the rppd bias more than the transistor corner.
 xmp_head_a head_a vsp vddq vddq sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; twice the bias diode
 xmp_ramp_a ramp_a in head_a vddq sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  ; switch, well above the ramp current
 xmn_ramp_a ramp_a in foot_a vssq sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; as xmp_ramp_a
@@ -33,7 +33,10 @@ xmn_out out tap vssq vssq sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.
 
 * wire loads
 cw_ramp_a ramp_a vssq 1f
+cw_restored_a restored_a vssq 1f
+cw_restored_b restored_b vssq 1f
 cw_ramp_b ramp_b vssq 1f
+cw_tap tap vssq 1f
 cw_out out vssq 4f
 .ends predriver_delay
 
@@ -113,7 +116,7 @@ cw_gate5 gate5 vssq 4.5f
 + gd4_0 gd4_1 gd4_2 gd4_3 gd4_4 gd4_5 gd5_0 gd5_1 gd5_2 gd5_3 gd5_4 gd5_5 vddq vssq
 
 * mode decode
-* The chain carries tx_en ? din : odt_en, so read termination holds every pull-up on through the same path.
+* The data node carries tx_en ? din : odt_en, so read termination holds every pull-up on through the same path.
 xmp_txb txb tx_en vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum inverter
 xmn_txb txb tx_en vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_txb
 xmp_up_tx upb_p tx_en vddq vddq sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; aoi22 pmos, two in series
@@ -145,7 +148,7 @@ xmp_diode vsp vsp vddq vddq sg13_lv_pmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=
 
 * segment delays
 * Every segment has its own delay from data, and only its MIM differs (3.4 fF for each step of 55 ps at tt).
-* The delays therefore add no floor from segment to segment, and the edge rate follows only the bias and the MIM.
+* The delays therefore add no floor from segment to segment.
 xdelay0 data seg0 vsn vsp vddq vssq predriver_delay side=1.505u
 xdelay1 data seg1 vsn vsp vddq vssq predriver_delay side=2.13u
 xdelay2 data seg2 vsn vsp vddq vssq predriver_delay side=2.61u
@@ -235,7 +238,7 @@ xpd_gates5 seg5 rail_pd0 rail_pd1 rail_pd2 rail_pd3 rail_pd4 rail_pd5 hold_pd0 h
 
 * pull-up segments, one leg each
 * A segment turns its pull-up off as it turns its pull-down on, so the pad passes through intermediate
-* impedances and no state draws more than a driven zero.
+* impedances and no static state draws more than a driven zero.
 xpu_gates0 seg0 rail_pu0 rail_pu1 rail_pu2 rail_pu3 rail_pu4 rail_pu5 pu0 pu1 pu2 pu3 pu4 pu5
 + gu0_0 gu0_1 gu0_2 gu0_3 gu0_4 gu0_5 vddq vssq predriver_pu_gates
 xpu_gates1 seg1 rail_pu0 rail_pu1 rail_pu2 rail_pu3 rail_pu4 rail_pu5 pu0 pu1 pu2 pu3 pu4 pu5

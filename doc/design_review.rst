@@ -122,4 +122,4 @@ The first transistor write lane missed isolated bits, so the plan gained the sta
      - The first pre-driver's slow gate ramps shrink an isolated bit at the pad by about 200 ps, which de-emphasis cannot restore.
      - serious
      - Stagger fast-switching leg segments on and off in the same order, with the spacing set by the slew bias and a MIM.
-     - ``tx`` bench prints ``pad_zero_width_ps`` and ``pad_one_width_ps`` at every corner (479 to 491 ps and 457 to 510 ps over tt, ss and ff, against 312 and 331 ps at tt before), and the ``lane`` write rows, met at tt, ss and ff.
+     - ``tx`` bench prints ``pad_zero_width_ps`` and ``pad_one_width_ps`` at every corner (477 to 489 ps and 455 to 508 ps over tt, ss and ff, against 312 and 331 ps at tt before), and the ``lane`` write rows, met at tt, ss and ff.

@@ -43,8 +43,8 @@ The write driver is held to the plan's budgets by the tx bench (`signoff sim sig
 
 | Figure | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| Pad edge 10 to 90% into the 45 ohm line, fall and rise (ps) | 230 to 280 | 242, 245 | 236, 254 | 254, 245 |
-| Isolated zero and one at the pad into 60 ohm and 200 fF, no line (ps) | 440 to 560 | 479, 496 | 491, 457 | 485, 510 |
+| Pad edge 10 to 90% into the 45 ohm line, fall and rise (ps) | 230 to 280 | 249, 254 | 243, 262 | 261, 254 |
+| Isolated zero and one at the pad into 60 ohm and 200 fF, no line (ps) | 440 to 560 | 477, 493 | 489, 455 | 483, 508 |
 | Bits missed on the lossless line | 0 of 56 | 0 | 0 | 0 |
 
 The write path carries PRBS7 without de-emphasis at every corner, with the least margin at ss (see the design notes). The ZQ figures rest on codes that the zq bench finds with its own search, and every code of the lane on a search in the lane script, because the calibration and training logic is not built yet. The rows that are not met, and every part of the specification that is not built yet (the logic and its flow, the link model's long run, the AMI library, the IBIS file, the bounce bench and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.

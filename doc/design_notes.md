@@ -72,7 +72,7 @@ The new pre-driver gives each pull-down leg and each pull-up leg its own gates, 
 2. A separate delay for each segment from the common data node, two starved inverters in series with a MIM on each output. A slow ramp into the second starved inverter left it waiting on its input, and at ss the spacing only fell from 81 to 73 ps a segment with 1.6 times the current. The edges at ss stayed at 328 ps or more, and the isolated bits were 424 to 437 ps wide because the stagger took most of a bit.
 3. The same with two plain inverters restoring the first ramp before the second starved inverter. The edges came into the window at tt and ff, but ss read 280 to 298 ps and barely moved with more bias current, because the 1.2/0.6 um ramp devices, not the bias, limited the current at 125 C. Ramp devices of 2.4/1.2 um with footers and headers twice the bias diode let the bias set the current, and the MIMs were resized for 55 ps a segment.
 
-The kept pre-driver reads 242 and 245 ps edges and 479 and 496 ps isolated zero and one at tt on the tx bench (signoff sim of 2026-12-20, schematic). Its static bias current is 96 uA from VDDQ at tt, code 1. Each pull-down gate driver's nmos is a quarter of its pmos. The slower turn-off lengthens a zero a little, which moved the development deck's isolated zero and one at tt from 480 and 511 ps to 490 and 496 ps.
+The kept pre-driver reads 249 and 254 ps edges and 477 and 493 ps isolated zero and one at tt on the tx bench (signoff sim of 2026-12-20, schematic, with wire loads on the restoring and tap nodes of each delay). Its static bias current is 96 uA from VDDQ at tt, code 1. Each pull-down gate driver's nmos is a quarter of its pmos. The slower turn-off lengthens a zero a little, which moved the development deck's isolated zero and one at tt from 480 and 511 ps to 490 and 496 ps.
 
 The plan's break-before-make gives way to the stagger. A segment turns its pull-up off as it turns its pull-down on, so the two overlap only during a 60 ps gate edge, through two 240 ohm legs, and every state between a one and a zero draws less current than a driven zero.
 
