@@ -6,7 +6,7 @@ Each entry is a design attempt that failed, with its cause and the fix that repl
 
 A static test deck showed that every PSP transistor costs about 30 us of CPU for each transient time step in ngspice, whether or not it switches. The whole read lane therefore has to stay near 1,000 transistors to run 200 bits in about ten CPU minutes, and every block was sized against that count.
 
-The staggered pre-driver has 385 transistors against 227 in the pre-driver it replaced, and both lane directions carry it. In the last clean-clone CI run of 2026-12-20 the lane took 87 CPU minutes over its three corners, most of it in the read runs, and every bench together 136 CPU minutes as CI prints them (the delay bench 22, the dac bench's 20 mismatch samples 14). That leaves little room under the 150 CPU minutes that keep CI inside its time on a two-core machine.
+The staggered pre-driver has 385 transistors against 227 in the pre-driver it replaced, and both lane directions carry it. In the last clean-clone CI run of 2026-12-20 the lane took 78 CPU minutes over its three corners, most of it in the read runs, and every bench together 125 CPU minutes as CI prints them (the delay bench 22, the dac bench's 20 mismatch samples 13). That leaves little room under the 150 CPU minutes that keep CI inside its time on a two-core machine.
 
 ## Read delay line and clock buffer
 
