@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := clock delay tx preamp slicer dac rxdig zq
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test lane signoff plots clean $(BENCHES)
+.PHONY: all test lane turnaround codescan signoff plots clean $(BENCHES)
 
 all: $(VENV)/ready
 	$(PYTHON) -m compileall -q lane model channel
@@ -21,6 +21,13 @@ test: $(VENV)/ready
 
 lane: $(VENV)/ready
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# lane runs outside CI
+turnaround: $(VENV)/ready
+	signoff sim $(CONFIG) turnaround --corner tt,ss,ff -j 3 --out build/signoff/turnaround
+
+codescan: $(VENV)/ready
+	signoff sim $(CONFIG) codescan --corner tt --out build/signoff/codescan
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

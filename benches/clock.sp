@@ -30,7 +30,7 @@ rdly5 dly5 0 1k
 
 * clock path
 xbias iref vbn vbp vdd 0 bias
-xclock ck_p ck_n div_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp ck1 ck1b ck2 ck4 rck rckb vdd 0 clock_path
+xclock ck_p ck_n div_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd 0 clock_path
 
 * serialiser clock inputs
 xser_n1 0 ck1 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
@@ -57,7 +57,7 @@ set num_threads=1
 let vhalf = vddc / 2
 let v20 = vddc * 0.2
 let v80 = vddc * 0.8
-tran 2p 36n 0 5p
+tran 2p 40n 0 5p
 
 * duty cycle of ck1 and ck1b
 meas tran rise_a when v(ck1)=$&vhalf rise=3

@@ -1,4 +1,5 @@
 rxdig: DFE select and 2:8 deserialiser, digital back end of the read path
+* lane/rxdig.py runs this deck with the corner's models and cells.
 
 * supply
 vsupply vdd 0 {vdd}
@@ -62,7 +63,10 @@ rol ol_source ol 1k
 
 * blocks under test
 xdfe eh el oh ol ck ckb de dod vdd 0 dfe_mux
-xdeser de dod ck ckb phy_clk sel q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 deser
+xdeser de dod ck ckb phy_clk sel rst q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 deser
+
+* deserialiser reset held low, so its divider keeps whatever phase it starts in
+rrst rst 0 1k
 
 * logic inputs on q0..q7
 .subckt logic_input in vdd vss
@@ -81,7 +85,7 @@ xload7 q7 vdd 0 logic_input
 
 .control
 set norefvalue
-tran 5p 67n
+tran 5p 67n 0 20p
 linearize v(vdd) v(de) v(dod) v(xdfe.even_next_b) v(xdfe.odd_next_b) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 * expected bits
 compose pattern values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0

@@ -89,11 +89,11 @@ vpd5 pd5 0 {vdd*(floor(pdcode/32)-2*floor(pdcode/64))}
 
 * device under test
 xtx d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1
-+ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd 0 vddq vssq tx_path
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd 0 vddq vssq vddq tx_path
 
 * second pin for the isolated bit width
 xtx_width width_d0 width_d1 width_d2 width_d3 width_d4 width_d5 width_d6 width_d7 ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1
-+ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq_width vdd 0 vddq vssq tx_path
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq_width vdd 0 vddq vssq vddq tx_path
 
 * decap against the package loop
 * Inject 1 A ac between the die rails of a second decap, so the loop impedance reads directly in volts.

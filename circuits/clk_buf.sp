@@ -29,6 +29,8 @@ xmoutb_n outb midb vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=
 * wire loads
 cw_q q vss 2f
 cw_qb qb vss 2f
+cw_mid mid vss 1f
+cw_midb midb vss 1f
 cw_out out vss 20f
 cw_outb outb vss 20f
 

@@ -50,6 +50,15 @@ xmkeep_p tz qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.
 xmkeep_n tz qb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak, as the PMOS
 
 * wire loads
+cw_r1x r1x vss 0.5f
+cw_r1y r1y vss 0.5f
+cw_r1z r1z vss 1f
+cw_r1zb r1zb vss 0.5f
+cw_r2x r2x vss 0.5f
+cw_r2y r2y vss 0.5f
+cw_reset reset vss 1f
+cw_tx tx vss 0.5f
+cw_ty ty vss 0.5f
 cw_tz tz vss 1f
 cw_q q vss 5f
 cw_qb qb vss 2f

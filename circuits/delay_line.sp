@@ -1,7 +1,7 @@
 * Switched-capacitor delay line
 .subckt delay_line in inb d0 d1 d2 d3 d4 d5 vbn vbp out outb vdd vss
 
-.param cunit=2.3u  ; side of one LSB of MIM, about 10 ps
+.param cunit=2.43u  ; side of one LSB of MIM, about 11 ps at tt and 9 ps at ff
 
 * inverted MSBs
 xminv_p3 d3b d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; logic only, minimum
@@ -101,13 +101,14 @@ xmrestore_na7 out sa7 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p p
 * so a thermometer join never trades capacitance between stages of different load.
 * Segments are 8.5 LSB of MIM because a stage that drives the next stage delays
 * 6% less for the same capacitance than the last stage, which drives the latch.
+* t7 sits on that last stage with the LSBs, so it is 8 LSB.
 xca_t1 sa1 ba_t1 cap_cmim w={2*cunit} l={4.25*cunit}
 xca_t2 sa2 ba_t2 cap_cmim w={2*cunit} l={4.25*cunit}
 xca_t3 sa3 ba_t3 cap_cmim w={2*cunit} l={4.25*cunit}
 xca_d5 sa4 ba_d5 cap_cmim w={2*cunit} l={4.25*cunit}
 xca_t5 sa5 ba_t5 cap_cmim w={2*cunit} l={4.25*cunit}
 xca_t6 sa6 ba_t6 cap_cmim w={2*cunit} l={4.25*cunit}
-xca_t7 sa7 ba_t7 cap_cmim w={2*cunit} l={4.25*cunit}
+xca_t7 sa7 ba_t7 cap_cmim w={2*cunit} l={4*cunit}
 xca_d2 sa7 ba_d2 cap_cmim w={2*cunit} l={2*cunit}
 xca_d1 sa7 ba_d1 cap_cmim w={cunit} l={2*cunit}
 xca_d0 sa7 ba_d0 cap_cmim w={cunit} l={cunit}
@@ -119,7 +120,7 @@ xmswa_t3 ba_t3 t3 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16
 xmswa_d5 ba_d5 d5 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; width follows the capacitor, so every switch has the same RC
 xmswa_t5 ba_t5 t5 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; width follows the capacitor, so every switch has the same RC
 xmswa_t6 ba_t6 t6 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; width follows the capacitor, so every switch has the same RC
-xmswa_t7 ba_t7 t7 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; width follows the capacitor, so every switch has the same RC
+xmswa_t7 ba_t7 t7 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u  ; width follows the capacitor, so every switch has the same RC
 xmswa_d2 ba_d2 d2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; width follows the capacitor, so every switch has the same RC
 xmswa_d1 ba_d1 d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; width follows the capacitor, so every switch has the same RC
 xmswa_d0 ba_d0 d0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; width follows the capacitor, so every switch has the same RC
@@ -175,7 +176,7 @@ xcb_t3 sb3 bb_t3 cap_cmim w={2*cunit} l={4.25*cunit}
 xcb_d5 sb4 bb_d5 cap_cmim w={2*cunit} l={4.25*cunit}
 xcb_t5 sb5 bb_t5 cap_cmim w={2*cunit} l={4.25*cunit}
 xcb_t6 sb6 bb_t6 cap_cmim w={2*cunit} l={4.25*cunit}
-xcb_t7 sb7 bb_t7 cap_cmim w={2*cunit} l={4.25*cunit}
+xcb_t7 sb7 bb_t7 cap_cmim w={2*cunit} l={4*cunit}
 xcb_d2 sb7 bb_d2 cap_cmim w={2*cunit} l={2*cunit}
 xcb_d1 sb7 bb_d1 cap_cmim w={cunit} l={2*cunit}
 xcb_d0 sb7 bb_d0 cap_cmim w={cunit} l={cunit}
@@ -187,12 +188,24 @@ xmswb_t3 bb_t3 t3 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16
 xmswb_d5 bb_d5 d5 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; width follows the capacitor, so every switch has the same RC
 xmswb_t5 bb_t5 t5 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; width follows the capacitor, so every switch has the same RC
 xmswb_t6 bb_t6 t6 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; width follows the capacitor, so every switch has the same RC
-xmswb_t7 bb_t7 t7 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; width follows the capacitor, so every switch has the same RC
+xmswb_t7 bb_t7 t7 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u  ; width follows the capacitor, so every switch has the same RC
 xmswb_d2 bb_d2 d2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; width follows the capacitor, so every switch has the same RC
 xmswb_d1 bb_d1 d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; width follows the capacitor, so every switch has the same RC
 xmswb_d0 bb_d0 d0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; width follows the capacitor, so every switch has the same RC
 
-* wire loads
+* decoder wire loads
+cw_d3b d3b vss 1f
+cw_d4b d4b vss 1f
+cw_d5b d5b vss 1f
+* Each select runs to the switches of both lines.
+cw_t1 t1 vss 3f
+cw_t2 t2 vss 3f
+cw_t3 t3 vss 3f
+cw_t5 t5 vss 3f
+cw_t6 t6 vss 3f
+cw_t7 t7 vss 3f
+
+* line a wire loads
 cw_sa1 sa1 vss 2f
 cw_sa2 sa2 vss 2f
 cw_sa3 sa3 vss 2f
@@ -200,6 +213,25 @@ cw_sa4 sa4 vss 2f
 cw_sa5 sa5 vss 2f
 cw_sa6 sa6 vss 2f
 cw_sa7 sa7 vss 2f
+cw_a1 a1 vss 1f
+cw_a2 a2 vss 1f
+cw_a3 a3 vss 1f
+cw_a4 a4 vss 1f
+cw_a5 a5 vss 1f
+cw_a6 a6 vss 1f
+cw_out out vss 2f
+cw_ba_t1 ba_t1 vss 0.5f
+cw_ba_t2 ba_t2 vss 0.5f
+cw_ba_t3 ba_t3 vss 0.5f
+cw_ba_d5 ba_d5 vss 0.5f
+cw_ba_t5 ba_t5 vss 0.5f
+cw_ba_t6 ba_t6 vss 0.5f
+cw_ba_t7 ba_t7 vss 0.5f
+cw_ba_d2 ba_d2 vss 0.5f
+cw_ba_d1 ba_d1 vss 0.5f
+cw_ba_d0 ba_d0 vss 0.5f
+
+* line b wire loads
 cw_sb1 sb1 vss 2f
 cw_sb2 sb2 vss 2f
 cw_sb3 sb3 vss 2f
@@ -207,5 +239,22 @@ cw_sb4 sb4 vss 2f
 cw_sb5 sb5 vss 2f
 cw_sb6 sb6 vss 2f
 cw_sb7 sb7 vss 2f
+cw_b1 b1 vss 1f
+cw_b2 b2 vss 1f
+cw_b3 b3 vss 1f
+cw_b4 b4 vss 1f
+cw_b5 b5 vss 1f
+cw_b6 b6 vss 1f
+cw_outb outb vss 2f
+cw_bb_t1 bb_t1 vss 0.5f
+cw_bb_t2 bb_t2 vss 0.5f
+cw_bb_t3 bb_t3 vss 0.5f
+cw_bb_d5 bb_d5 vss 0.5f
+cw_bb_t5 bb_t5 vss 0.5f
+cw_bb_t6 bb_t6 vss 0.5f
+cw_bb_t7 bb_t7 vss 0.5f
+cw_bb_d2 bb_d2 vss 0.5f
+cw_bb_d1 bb_d1 vss 0.5f
+cw_bb_d0 bb_d0 vss 0.5f
 
 .ends delay_line

@@ -1,5 +1,5 @@
 * CMOS 2:8 deserialiser
-.subckt deser de dod ck ckb phy_clk sel q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
+.subckt deser de dod ck ckb phy_clk sel rst q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
 * odd lockup latch
 * dod leaves on the rising edge of ck, so it is held through ck low before it
@@ -24,10 +24,17 @@ xodd3 odd2 odd3 ck ckb vdd vss deser_flop
 * word clock, ck divided by four
 * The word is taken one divider delay (about 230 to 450 ps) after the chains
 * shift, which leaves at least 180 ps of setup and 600 ps of hold.
-xdivide0 count1_b count0 ck ckb vdd vss deser_flop
+xdivide0 count0_next count0 ck ckb vdd vss deser_flop
 xdivide1 count0 count1 ck ckb vdd vss deser_flop
-xmcount1_b_n count1_b count1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one flop input
-xmcount1_b_p count1_b count1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; balanced edges
+
+* divider reset
+* rst must already be retimed to ck and stay high for two of its rising edges,
+* so that both counter flops clear. The first rising edge that finds it low then
+* raises the word clock, so the word boundary is set by the release of rst.
+xmcount_rst_p count_up rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; two in series
+xmcount_next_p count0_next count1 count_up vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; two in series
+xmcount_next_n count0_next count1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one flop input
+xmcount_rst_n count0_next rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one flop input
 xmword_ck_b_n word_ck_b count0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; eight flop clocks
 xmword_ck_b_p word_ck_b count0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; balanced edges
 xmword_ck_n word_ck word_ck_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; eight flop clocks
@@ -72,9 +79,17 @@ xretime6 word6 q6 retime_ck retime_ck_b vdd vss deser_flop
 xretime7 word7 q7 retime_ck retime_ck_b vdd vss deser_flop
 
 * wire loads
-cw_de de vss 3f
-cw_dod dod vss 3f
+cw_lockup_b lockup_b vss 0.5f
 cw_odd_held odd_held vss 1f
+cw_even0 even0 vss 1f
+cw_even1 even1 vss 1f
+cw_even2 even2 vss 1f
+cw_even3 even3 vss 1f
+cw_odd0 odd0 vss 1f
+cw_odd1 odd1 vss 1f
+cw_odd2 odd2 vss 1f
+cw_odd3 odd3 vss 1f
+cw_count0_next count0_next vss 0.5f
 cw_count0 count0 vss 2f
 cw_count1 count1 vss 1f
 cw_word_ck word_ck vss 8f
@@ -106,4 +121,7 @@ xmslave_data_p slave_up master vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204
 xmslave_clock_p q ckb slave_up vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; as the master
 xmslave_clock_n q ck slave_down vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as the master
 xmslave_data_n slave_down master vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; a whole ck period to settle
+
+* wire loads
+cw_master master vss 0.5f
 .ends deser_flop

@@ -29,6 +29,7 @@ cw_even_next even_next vss 1f
 cw_odd_next odd_next vss 1f
 cw_even_next_b even_next_b vss 1f
 cw_odd_next_b odd_next_b vss 1f
+* de and dod carry the whole wire to the deserialiser
 cw_de de vss 4f
 cw_dod dod vss 4f
 .ends dfe_mux
@@ -45,6 +46,9 @@ xmlatch_data_n latch_down d vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p a
 * output
 xmout_n q held_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; drives one select gate pair
 xmout_p q held_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; balanced edges
+
+* wire load
+cw_held_b held_b vss 0.5f
 .ends dfe_mux_capture
 
 * C2MOS flop with the 2:1 select folded into its master

@@ -20,12 +20,23 @@ xmfold_p outp foldp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=
 xmdiode_n foldn foldn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as xmdiode_p
 xmfold_n outn foldn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; one to one with xmdiode_n
 
+* fold standing current
+* Each fold diode carries about 13 uA of its own, so it never cuts off. At the 0.7 vddq threshold
+* the p pair gives only about 3 uA a side, too little to recharge a cut-off fold node within a UI.
+xmstand_p foldp vbp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; a quarter of the bias block's 12u/0.5u unit
+xmstand_n foldn vbp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matches xmstand_p
+
 * loads
 * About 2.9 kohm, sets the output common mode near 0.8 vdd for the slicer's data pair.
+* The mirrored standing current lowers it by about 45 mV.
 xrload_p vdd outp vss rppd w=1u l=11u b=0
 xrload_n vdd outn vss rppd w=1u l=11u b=0
 
 * wire loads
 cw_outp outp vss 5f
 cw_outn outn vss 5f
+cw_foldp foldp vss 1f
+cw_foldn foldn vss 1f
+cw_tailn tailn vss 1f
+cw_tailp tailp vss 1f
 .ends

@@ -9,6 +9,9 @@ xmn_data nn d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 * restore
 xmp_out q m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter, 2:1
 xmn_out q m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_out
+
+* wire load
+cw_m m vss 0.5f
 .ends serialiser_latch
 
 .subckt serialiser_mux x y out ck ckb vdd vss
@@ -73,13 +76,29 @@ xmn_odd no odd_held vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xmp_dout dout outb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; edge under 150 ps at ss into the pre-driver
 xmn_dout dout outb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u  ; as xmp_dout
 
-* wire loads
+* clock wire loads
+* ck4b_i and ck2b_i run beside ck4_i and ck2_i to every latch and mux of their stage.
+cw_ck4b ck4b_i vss 4f
 cw_ck4 ck4_i vss 4f
+cw_ck2b ck2b_i vss 3f
 cw_ck2 ck2_i vss 3f
 cw_ck1 ck1_i vss 2f
 cw_ck1b ck1b_i vss 2f
+
+* data wire loads
+cw_d4_held d4_held vss 1f
+cw_d6_held d6_held vss 1f
+cw_d5_held d5_held vss 1f
+cw_d7_held d7_held vss 1f
+cw_sa sa vss 1f
+cw_sb sb vss 1f
+cw_sc sc vss 1f
+cw_sd sd vss 1f
+cw_sb_held sb_held vss 1f
+cw_sd_held sd_held vss 1f
 cw_even even vss 2f
-cw_odd odd_held vss 2f
+cw_odd odd vss 1f
+cw_odd_held odd_held vss 2f
 cw_outb outb vss 2f
 cw_dout dout vss 5f
 .ends serialiser

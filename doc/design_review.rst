@@ -39,12 +39,12 @@ First review
      - A DFE decision captured on the opposite phase has 500 ps, but the slicer, level converter, mux and setup need about 670 ps at ss.
      - serious
      - Each phase captures its candidates on its own next edge, and the select hop is one flop-to-mux-to-flop in one UI.
-     - ``slicer`` bench prints ``clk_to_q_20mv_ps`` (122 ps at ss), ``rxdig`` prints ``select_hop_ps`` (162 ps at ss), and the ``lane`` read run at ss compares 168 bits with no error.
+     - ``slicer`` bench prints ``clk_to_q_20mv_ps`` (141 ps at ss after a full-swing bit), ``rxdig`` prints ``select_hop_ps`` (167 ps at ss), and the ``lane`` read run at ss compares 141 bits with no error.
    * - F6
      - The model knows the delay per code but not the clock path's latency nor the pad-to-latch delay, so a code centred on the model samples 150 to 300 ps late on transistors.
      - serious
      - The lane measures ``ck_p`` to the latch clock at the codes with the slicers as load, fits the preamp's delay on the pad, and samples at their difference.
-     - ``lane`` prints ``model_delay_code`` beside ``best_delay_code``: 27 and 27 at tt, 45 and 44 at ss, 53 and 52 at ff in the lane runs of 2026-12-20, with the read PRBS rows met at every corner.
+     - ``lane`` prints ``model_delay_code`` beside ``best_delay_code``: 18 and 16 at tt, 35 and 33 at ss, 41 and 39 at ff in the lane runs of 2026-12-20, with the read PRBS rows met at every corner. ``make codescan`` runs the codes on transistors around the chosen one.
    * - F7
      - A self-synchronising PRBS7 checker passes an all-zero stream at every code, so training picks code 31 and reports done.
      - serious
@@ -102,12 +102,12 @@ The first transistor write lane missed isolated bits, so the plan gained the sta
      - Building both lane directions on the whole pin puts about 1,330 transistors in each deck, over 2 s a bit, and the serialiser in the read run and the slicers in the write run never touch the pad.
      - serious
      - The read run keeps the whole ``pod_driver`` as termination, and the write run adds the four preamps with ``vref_dac`` on the pad, their static current left out of the TX energy.
-     - Not yet covered: the write run does not carry the receiver's pad load yet. The read run has the whole ``pod_driver`` on its pad.
+     - ``lane`` write run with the preamps and the DAC on the pad (first lane review, L3), and its CPU per bit in the run log (5.2 to 5.7 s at 10 ps steps). The read run has the whole ``pod_driver`` on its pad.
    * - W2
      - With one pull-up leg in a de-emphasis post tap, the run levels' midpoint sits under the DRAM's fixed 0.7 VDDQ, and an isolated one after zeros still fails at ff.
      - serious
      - ``tx_deemph`` selects one or two pull-up legs for the post tap, chosen on the model from the lane's own DRAM-end pulse.
-     - Not built: the ``lane`` write rows are met without de-emphasis at tt, ss and ff (0 errors in 165 bits each), so it stays a later mode.
+     - Not built. Without the receiver on the pad the ``lane`` write rows were met at tt, ss and ff (0 errors in 165 bits each). With it, ss misses 2 of 141 bits, so de-emphasis is needed and is on the pending list.
    * - W3
      - A post-tap pull-down carries 4.6 mA at ff for a whole run of ones, against a leg rppd sized for 2 mA.
      - moderate
@@ -123,3 +123,63 @@ The first transistor write lane missed isolated bits, so the plan gained the sta
      - serious
      - Stagger fast-switching leg segments on and off in the same order, with the spacing set by the slew bias and a MIM.
      - ``tx`` bench prints ``pad_zero_width_ps`` and ``pad_one_width_ps`` at every corner (477 to 489 ps and 455 to 508 ps over tt, ss and ff, against 312 and 331 ps at tt before), and the ``lane`` write rows, met at tt, ss and ff.
+
+First lane review
+-----------------
+
+The first lane, read and write, was read against its netlists, benches and measurements as a design review would, and each fault below was worked from its failing case. W1 of the table above belongs to the same work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The eye width let the threshold float at each phase (lowest one less highest zero), so a DFE-conditioned eye read 509 to 520 ps on transistors and 542 ps on the model against a 500 ps UI, and the delay code was centred on that eye.
+     - moderate
+     - Each path's eye is measured at its own decision level, 0 V differential at the preamp output, and the width is the span of phases open on all four paths, because one delay code serves them all. The height is given as the two half-openings about that level.
+     - ``tests/test_measure.py``: a conditioned eye with a 0.2 post-cursor whose shared width is 440 ps to a picosecond, the same eye reading 561 ps with a floating threshold, and no width over a UI on five random cases. The ``lane`` runs of 2026-12-20 read 411, 400 and 410 ps at tt, ss and ff on transistors and 427, 423 and 422 ps on the model, with the model's height 10.7, 11.4 and 4.3% and its width 3.8, 5.7 and 3.1% off.
+   * - L2
+     - The deserialiser's divide-by-4 had no reset, so its phase against ``phy_clk`` was whatever the operating point found, and ``rx_edge_sel`` held at 0 in the lane proved nothing for silicon. ``div_rst`` reached each divider unretimed (R3).
+     - serious
+     - ``div_rst`` is retimed once on ck1 (``rst_sync`` in the clock path), resets both dividers, and reaches the deserialiser's divider through a two-flop synchroniser on rck. ``rx_edge_sel`` follows a rule from the delay code and the clock latency.
+     - ``rxdig`` sweeps the read clock's latency from 0.4 to 2.6 ns and all eight reset phases at each corner and prints ``retime_failures`` for ``read_retiming``: 0 of 9 cases (33 to 34 words) at tt, ss and ff, with the nearest word change 1.20, 1.05 and 1.31 ns from a retiming edge. ``tests/test_retime.py`` tests the rule and the word checks. A delay change after the reset and the channel-wide distribution of ``ck1_rst`` are not covered.
+   * - L3
+     - The write run left the receiver off the pad.
+     - moderate
+     - The write run carries the four preamps and ``vref_dac`` on the pad, with their current metered apart from the transmitter's (W1).
+     - ``lane`` write rows: 0 of 141 bits wrong at tt and ff, and 2 of 141 at ss, where the four preamps add 95 to 123 fF to the pad and close the DRAM-end eye by 29 mV. The row is on the pending list until the plan's de-emphasis is built.
+   * - L4
+     - No run changed mode, so a threshold kicked by the write burst or a slow termination turn-on was never seen.
+     - moderate
+     - ``make turnaround`` reads, writes a burst and reads again on the whole pin.
+     - ``make turnaround`` at tt, ss and ff, recorded in the README [fill].
+   * - L5
+     - Energy was reported only as two totals, so the clock path, the receiver's idle power during writes and the termination could not be told apart, and the level converter's tail took its gate from VDD.
+     - minor
+     - The lane meters each supply and the DAC string's and pre-driver's VDDQ apart, and prints the read and write energy split. The level converter's tail mirrors the bias block.
+     - ``lane`` prints ``rx_core_energy_pj_per_bit`` (3.3, 2.5 and 4.2 at tt, ss and ff), ``tx_core_energy_pj_per_bit`` (2.4, 2.4 and 3.0) and the line, clock and idle figures of each run, recorded in the README. ``tests/test_lane.py`` tests the split on known currents.
+   * - L6
+     - The slicer bench held 10 mV of either sign through tracking from a linear source, so the master never saw a full-swing previous bit, the preamp's recovery or the real clock buffer.
+     - serious
+     - The bench drives the real preamp from the pad and clocks the slicer through ``clk_buf``, with the small bit arriving 250 ps before the edge after a long one or a long zero. It found the preamp's fold diodes cutting off (L7) and a converter at 137 ps, which was resized.
+     - ``slicer`` bench at tt, ss and ff: ``settle_90_ps`` 256, 328 and 227 ps, ``cml2cmos_delay_ps`` 92, 119 and 78 ps.
+   * - L7
+     - After a long one the preamp's p-pair fold diode cut off and took over a UI to recover, so a small zero at the pad level for 20 mV reached the slicer with the wrong sign (+2.0, +1.6 and +14.9 mV at tt, ss and ff).
+     - serious
+     - A quarter bias unit (about 13 uA) stands in each fold diode.
+     - ``slicer`` bench ``dc_level_input_mv`` +12.9, +11.8 and +13.8 mV, and the ``preamp`` bench's gain, bandwidth and supply current over the input range.
+   * - L8
+     - The best delay code on transistors was computed from the eye's centre and never run.
+     - moderate
+     - ``make codescan`` steps the code on transistors each way to the first error.
+     - ``make codescan`` at tt (15 read runs of 142 bits, 2026-12-20): error-free from code 4 to code 34 (340 ps, under 363 ps to the first errors) against codes 0 to 36 (408 ps) inside the model's eye, with the model's code 18 one code below the window's centre. Recorded in the README.
+   * - L9
+     - ``test_channel`` skipped without ngspice, the model held equations that the lane never called beside its own copies, some switching nodes had no wire load, and the lane's CPU per bit was not printed.
+     - minor
+     - The test fails without ngspice, the lane's preamp, code choice and eye live once in the model, the clock path and flops carry wire loads, and the lane prints ``read_cpu_s_per_bit`` and ``write_cpu_s_per_bit``.
+     - ``tests/test_channel.py``, ``tests/test_link.py``, the pending list's ``wire_loads`` entry for the stack nodes left, and the lane log.

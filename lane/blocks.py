@@ -71,7 +71,7 @@ def delay_table(corner, codes):
              f"vdiv_rst div_rst_src 0 pwl(0 {{vdd}} {codes.reset_release_s:.4g} {{vdd}} {codes.reset_release_s + 50e-12:.4g} 0)",
              "rdiv_rst div_rst_src div_rst 1k",
              "xbias iref vbn vbp vdd_ck 0 bias",
-             f"xclock ck_p ck_n div_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb vdd_ck 0 clock_path"]
+             f"xclock ck_p ck_n div_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd_ck 0 clock_path"]
     for bit in range(6):
         lines += [f"vcode{bit} code{bit}_src 0 0", f"rcode{bit} code{bit}_src dly{bit} 1k"]
     lines += ["* latch clock load", "vdata_common data_common 0 {0.8*vdd}"]

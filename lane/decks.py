@@ -36,7 +36,7 @@ def clock_front(codes):
         f"vdiv_rst div_rst_src 0 pwl(0 {{vdd}} {codes.reset_release_s:.4g} {{vdd}} {codes.reset_release_s + 50e-12:.4g} 0)",
         "rdiv_rst div_rst_src div_rst 1k",
         "xbias iref vbn vbp vdd_ck 0 bias",
-        f"xclock ck_p ck_n div_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb vdd_ck 0 clock_path",
+        f"xclock ck_p ck_n div_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd_ck 0 clock_path",
         *stimulus.static_code("dly", codes.delay_code, 6, "vdd_ck"),
     ]
 
@@ -48,13 +48,38 @@ def driver_inputs(codes, transmit):
             *stimulus.static_code("pd", codes.pull_down_code, 6, "vdd_tx")]
 
 
+def predriver_meter():
+    """The pre-driver's VDDQ, metered apart from the legs' so that the line's energy excludes it."""
+    return ["vmeter_vddq_pre vddq vddq_pre 0"]
+
+
 def read_pin(codes):
     """The pin in read mode: pull-up legs as termination, receiver and its codes."""
     lines = [*clock_front(codes), "* pin in read mode",
-             f"xdriver din tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} dq vdd_tx 0 vddq vssq pod_driver",
+             *predriver_meter(),
+             f"xdriver din tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} dq vdd_tx 0 vddq vssq vddq_pre pod_driver",
              *stimulus.static_level("din", False, "vdd_tx"), *driver_inputs(codes, False),
-             f"xrx dq vbn vbp rck rckb ck4 rx_edge_sel {threshold_ports()} {bus('q', 8)} vdd_rx 0 vddq vssq rx_path",
+             "* the DAC string's VDDQ current is metered apart from the termination's",
+             "vmeter_vddq_rx vddq vddq_rx 0",
+             f"xrx dq vbn vbp rck rckb rck_rst ck4 rx_edge_sel {threshold_ports()} {bus('q', 8)} vdd_rx 0 vddq_rx vssq rx_path",
              *stimulus.static_level("rx_edge_sel", codes.edge_select, "vdd_rx")]
+    for path, value in enumerate(codes.threshold_codes):
+        lines += stimulus.static_code(f"vth{path}_", value, 7, "vdd_rx")
+    return lines
+
+
+def receiver_front(codes):
+    """The receiver's load on the pad in write mode: the DAC and four preamps, idle on their read codes.
+
+    The slicers stay out to keep the run short, so each preamp output carries a MIM of about a slicer's
+    data-gate capacitance. The DAC string's VDDQ current is metered apart from the driver's.
+    """
+    lines = ["* receiver idle on the pad", "vmeter_vddq_rx vddq vddq_rx 0",
+             f"xdac {threshold_ports()} v0 v1 v2 v3 vdd_rx 0 vddq_rx vssq vref_dac"]
+    for path in range(4):
+        lines += [f"xpre{path} dq v{path} vbn vbp pre{path}p pre{path}n vdd_rx 0 preamp",
+                  f"xslicer_gate{path}p pre{path}p 0 cap_cmim w=1.4u l=1.4u",
+                  f"xslicer_gate{path}n pre{path}n 0 cap_cmim w=1.4u l=1.4u"]
     for path, value in enumerate(codes.threshold_codes):
         lines += stimulus.static_code(f"vth{path}_", value, 7, "vdd_rx")
     return lines
@@ -62,9 +87,9 @@ def read_pin(codes):
 
 def write_pin(codes, words, first_change_s):
     """The pin in write mode: serialiser fed with words that change on phy_clk falling edges."""
-    lines = [*clock_front(codes), "* pin in write mode",
-             f"xtx {bus('tx', 8)} ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} dq vdd_tx 0 vddq vssq tx_path",
-             *driver_inputs(codes, True)]
+    lines = [*clock_front(codes), "* pin in write mode", *predriver_meter(),
+             f"xtx {bus('tx', 8)} ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} dq vdd_tx 0 vddq vssq vddq_pre tx_path",
+             *driver_inputs(codes, True), *receiver_front(codes)]
     for bit in range(8):
         lines += stimulus.bit_stream(f"tx{bit}_word", f"tx{bit}", [word[bit] for word in words], first_change_s,
                                      codes.vddq, ui_s=4e-9, edge_s=50e-12, resistance=1000)
@@ -103,14 +128,14 @@ def channel(codes, victim_bits, aggressor_bits, start_s, read):
 
 def transient(stop_s, vectors, data_file, step_s=10e-12):
     """Run the transient, saving only the named vectors, and write them as time-value pairs."""
-    return [f".tran {step_s:.3g} {stop_s:.6g}", ".control", "save " + " ".join(vectors), "run",
-            "wrdata " + data_file + " " + " ".join(vectors), ".endc"]
+    return [f".tran {step_s:.3g} {stop_s:.6g}", ".control", "set num_threads=1", "save " + " ".join(vectors), "run",
+            "wrdata " + data_file + " " + " ".join(vectors), "rusage time", ".endc"]
 
 
 def pad_front(codes):
     """Termination, pad and the four preamps with their DAC and slicer loads, for the probe of the pad's response."""
     lines = [*stimulus.reference_current(), "xbias iref vbn vbp vdd_ck 0 bias", "* pin in read mode",
-             f"xdriver din tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} dq vdd_tx 0 vddq vssq pod_driver",
+             f"xdriver din tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} dq vdd_tx 0 vddq vssq vddq pod_driver",
              *stimulus.static_level("din", False, "vdd_tx"), *driver_inputs(codes, False),
              f"xdac {threshold_ports()} v0 v1 v2 v3 vdd_rx 0 vddq vssq vref_dac",
              "* slicers held tracking", *stimulus.static_level("track", False, "vdd_rx"),

@@ -4,6 +4,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
@@ -42,6 +43,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def run(corner, name, body, parents=()):
     """Run one deck in the corner's folder and return its log text; any ngspice error raises."""
+    return run_timed(corner, name, body, parents)[0]
+
+
+def run_timed(corner, name, body, parents=()):
+    """Run one deck as run does, and return its log text and the CPU seconds that its ngspice process used."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     lines = [f"* {name} at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
@@ -50,13 +56,16 @@ def run(corner, name, body, parents=()):
     deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
     print(f"lane: running {name} at {corner.name}", flush=True)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # Wait on this process alone, so that its own CPU time comes back even with runs side by side.
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or (error := ERROR.search(text)):
-        found = error.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+    if process.returncode != 0 or (error := ERROR.search(text)):
+        found = error.group(0).strip() if process.returncode == 0 else f"exit code {process.returncode}"
         raise SimulationFailed(f"{name}: ngspice failed ({found}); see {log}")
-    return text
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def measures(text, names):
@@ -66,3 +75,18 @@ def measures(text, names):
     if missing:
         raise SimulationFailed(f"measures not found: {', '.join(missing)}")
     return {name: found[name.lower()] for name in names}
+
+
+def report(figures):
+    """Print each figure as the 'name = value' line that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def exit_with(main, name):
+    """Run a script's main and exit with its status; a failed simulation or a bad input exits with 1."""
+    try:
+        sys.exit(main(sys.argv))
+    except (SimulationFailed, ValueError, OSError) as failure:
+        print(f"{name}: failed: {failure}", flush=True)
+        sys.exit(1)

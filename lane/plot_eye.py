@@ -10,17 +10,17 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from model import measure
+from model import link, measure
 
 from . import prbs, run
 
 NAMES = ["dq", "ck_p", "rck", "ck4", *(f"pre{path}p" for path in range(4)), *(f"pre{path}n" for path in range(4)),
-         *(f"q{bit}" for bit in range(8)), "i_ck", "i_rx", "i_vddq"]
+         *(f"q{bit}" for bit in range(8)), *run.READ_SUPPLIES]
 LABELS = ("even high, after a one", "even low, after a zero")
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/hazpod.sim.lane/spec/lane/tt")
+    folder = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/hazpod/spec/lane/tt")
     output = Path(argv[2]) if len(argv) > 2 else Path("doc/read_eye_tt.png")
     print(f"plot_eye: reading {folder / 'read.txt'}", flush=True)
     wave = measure.read_waveforms(folder / "read.txt", NAMES)
@@ -31,7 +31,7 @@ def main(argv):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for path, axis in enumerate(axes):
         v = wave[f"pre{path}p"] - wave[f"pre{path}n"]
-        start = run.eye_start_s(t, v, bits, 0.0)
+        start = link.eye_start_s(t, v, bits, 0.0, run.UI_S)
         wanted = 1 if path == 0 else 0
         for index in range(8, len(bits) - 2):
             if previous[index] != wanted:
@@ -40,12 +40,13 @@ def main(argv):
             inside = (t >= left) & (t <= left + 2 * run.UI_S)
             axis.plot((t[inside] - left) * 1e12, v[inside] * 1e3, color="tab:blue" if bits[index] else "tab:red",
                       linewidth=0.4, alpha=0.5)
+        axis.axhline(0.0, color="black", linewidth=0.6)
         axis.set_title(LABELS[path], fontsize=9)
         axis.set_xlabel("time (ps)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("preamp output (mV)")
     figure.tight_layout()
-    figure.suptitle("read eye at the preamp outputs, tt lane, transistors (blue: one, red: zero)", fontsize=9)
+    figure.suptitle("read eye at the preamp outputs against the 0 V decision level, tt lane, transistors (blue: one, red: zero)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=72)
     print(f"plot_eye: wrote {output}", flush=True)

@@ -1,24 +1,27 @@
 """Hazpod lane at the corner that signoff sets."""
 
-import math
+import concurrent.futures
+import dataclasses
 import resource
-import sys
 
 import numpy as np
-from scipy import signal
 
 from model import link, measure
-from model.params import ChannelParams, ClockParams, PadToLatchParams
 
-from . import blocks, decks, ngspice, prbs, stimulus
+from . import blocks, decks, ngspice, prbs, retime, stimulus
 
 UI_S = stimulus.UI_S
 PAD_END_F = 200e-15
 THRESHOLD_NOMINAL = 0.7
-READ_BITS = 176
-WRITE_WORDS = 22
+READ_BITS = 152
+WRITE_WORDS = 19
 DATA_START_S = 8.1e-9
 SAMPLE_BEFORE_EDGE_S = 30e-12
+
+# The long read and write runs take time steps of up to 20 ps, which cost 22% less CPU than 10 ps.
+# Against 10 ps over 40 ns of the read at tt, the pad moved by at most 2.7 mV, the preamp output
+# by 7.4 mV and the read clock's edges by 5.8 ps.
+LONG_RUN_STEP_S = 20e-12
 
 # sr_code from the calibrated pull-down code: a slow die needs a high pd_code and the fastest pre-driver slew
 SLEW_TABLE = ((46, 2), (30, 1), (0, 0))
@@ -41,17 +44,21 @@ def edges(t, v, level, rising=True):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
+READ_SUPPLIES = {"i_ck": "i(vsup_vdd_ck)", "i_rx": "i(vsup_vdd_rx)", "i_tx": "i(vsup_vdd_tx)",
+                 "i_vddq": "i(vsup_vddq)", "i_dac": "i(vmeter_vddq_rx)", "i_pre": "i(vmeter_vddq_pre)"}
+
+
 def read_deck(corner, codes, bits, stop_s, name):
-    vectors = ["v(dq)", "v(ck_p)", "v(rck)", "v(ck4)", *(f"v(xrx.pre{path}p)" for path in range(4)),
-               *(f"v(xrx.pre{path}n)" for path in range(4)), *(f"v(q{bit})" for bit in range(8)),
-               "i(vsup_vdd_ck)", "i(vsup_vdd_rx)", "i(vsup_vddq)"]
+    """The pin reading a stream from the DRAM: waveforms, and the run's analysis time."""
+    probes = {"dq": "v(dq)", "ck_p": "v(ck_p)", "rck": "v(rck)", "ck4": "v(ck4)",
+              **{f"pre{path}p": f"v(xrx.pre{path}p)" for path in range(4)},
+              **{f"pre{path}n": f"v(xrx.pre{path}n)" for path in range(4)},
+              **{f"q{bit}": f"v(q{bit})" for bit in range(8)}, **READ_SUPPLIES}
     lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *decks.read_pin(codes),
              *decks.channel(codes, bits, aggressor_patterns(len(bits)), DATA_START_S, read=True),
-             *decks.transient(stop_s, vectors, f"{name}.txt")]
-    ngspice.run(corner, name, "\n".join(lines), ["clock_path", "rx_path", "pod_driver"])
-    names = ["dq", "ck_p", "rck", "ck4", *(f"pre{path}p" for path in range(4)), *(f"pre{path}n" for path in range(4)),
-             *(f"q{bit}" for bit in range(8)), "i_ck", "i_rx", "i_vddq"]
-    return measure.read_waveforms(corner.folder / f"{name}.txt", names)
+             *decks.transient(stop_s, list(probes.values()), f"{name}.txt", step_s=LONG_RUN_STEP_S)]
+    _, seconds = ngspice.run_timed(corner, name, "\n".join(lines), ["clock_path", "rx_path", "pod_driver"])
+    return measure.read_waveforms(corner.folder / f"{name}.txt", list(probes)), seconds
 
 
 def probe_deck(corner, codes, bits, stop_s):
@@ -78,102 +85,13 @@ SAMPLES_PER_UI = 50
 FIT_STEP_S = 2e-12
 
 
-class Preamp:
-    """The preamp as its static transfer followed by one pole and a delay, fitted on the probe run."""
-
-    def __init__(self, transfer, tau_s, delay_s):
-        self.input_v, self.output_v = transfer
-        self.tau_s, self.delay_s = tau_s, delay_s
-
-    def respond(self, t, difference_v):
-        """Output for a uniformly sampled input difference (pad minus reference)."""
-        step = t[1] - t[0]
-        static = np.interp(difference_v, self.input_v, self.output_v)
-        alpha = 1 - math.exp(-step / self.tau_s)
-        smooth, _ = signal.lfilter([alpha], [1, alpha - 1], static, zi=[(1 - alpha) * static[0]])
-        return np.interp(t - self.delay_s, t, smooth, left=smooth[0])
-
-    def output(self, t, pad_v, references_v):
-        return [self.respond(t, pad_v - reference) for reference in references_v]
-
-
 def fit_preamp(probe, transfer, reference_v):
-    """Pole and delay that best turn the probe's transistor pad waveform into its preamp 0 output."""
+    """The preamp model's pole and delay, fitted on the probe run's pad and preamp 0 output."""
     launch = DATA_START_S + 4 * UI_S
     t = np.arange(launch - 1e-9, launch + 4e-9, FIT_STEP_S)
     pad = np.interp(t, probe["time"], probe["dq"])
     target = np.interp(t, probe["time"], probe["pre0p"] - probe["pre0n"])
-    best = None
-    for tau_s in np.arange(4e-12, 150e-12, 2e-12):
-        for delay_s in np.arange(0, 80e-12, 2e-12):
-            model = Preamp(transfer, tau_s, delay_s)
-            error = float(np.sqrt(np.mean((model.respond(t, pad - reference_v) - target) ** 2)))
-            if best is None or error < best[0]:
-                best = (error, model)
-    return best[1]
-
-
-class Eye:
-    def __init__(self, height_v, width_s, centre_s):
-        self.height_v, self.width_s, self.centre_s = height_v, width_s, centre_s
-
-
-def eye_start_s(t, v, bits, launch_s):
-    """Where to start folding: half a UI before the phase that best correlates v with the bits."""
-    signs = 2 * np.asarray(bits, dtype=float) - 1
-    instants = launch_s + UI_S * np.arange(len(bits))
-    phases = np.arange(0, 3 * UI_S, UI_S / 32)
-    scores = [float(np.dot(signs, np.interp(instants + phase, t, v))) for phase in phases]
-    return launch_s + phases[int(np.argmax(scores))] - UI_S / 2
-
-
-def preamp_eyes(t, outputs, bits, launch_s):
-    """The worst DFE-conditioned eye of the four preamp outputs: high paths after a one, low paths after a zero."""
-    previous = np.concatenate(([0], bits[:-1]))
-    heights, widths, centres = [], [], []
-    for path, v in enumerate(outputs):
-        keep = previous == (1 if path % 2 == 0 else 0)
-        keep[:8] = False
-        start = eye_start_s(t, v, bits, launch_s)
-        height, width, phase = measure.eye_opening(t, v, UI_S, start, keep=keep, bits=np.asarray(bits))
-        heights.append(height)
-        widths.append(width)
-        centres.append(start - launch_s + phase)
-    return Eye(min(heights), min(widths), float(np.mean(centres)))
-
-
-def threshold_codes(t, pad_v, bits, dac_v):
-    """DAC codes midway between the inner DFE levels at the pad's best phase: (even-high, even-low, odd-high, odd-low)."""
-    bits = np.asarray(bits)
-    previous = np.concatenate(([0], bits[:-1]))
-    used = np.arange(len(bits)) >= 8
-    best = None
-    for phase in np.arange(0, 2 * UI_S, UI_S / 50):
-        level = np.interp(UI_S * np.arange(len(bits)) + phase, t, pad_v)
-        sides = []
-        for before in (1, 0):
-            ones = level[used & (previous == before) & (bits == 1)]
-            zeros = level[used & (previous == before) & (bits == 0)]
-            sides.append((ones.min() - zeros.max(), (ones.min() + zeros.max()) / 2))
-        opening = min(side[0] for side in sides)
-        if best is None or opening > best[0]:
-            best = (opening, [side[1] for side in sides])
-    high, low = (int(np.argmin(abs(dac_v - level))) for level in best[1])
-    return (high, low, high, low)
-
-
-def nearest_code(delay_s, clock_edge_s, target_s):
-    """The delay code whose latch clock edge lands nearest the target, modulo one UI (both clock phases sample).
-
-    The range spans more than a UI, so two codes can land equally near. Within half a step of the
-    best, the code nearest mid-range is taken, leaving room to track drift either way.
-    """
-    offset = (clock_edge_s + delay_s - target_s) % UI_S
-    offset = np.minimum(offset, UI_S - offset)
-    step = float(np.max(np.diff(delay_s)))
-    candidates = np.nonzero(offset <= offset.min() + step / 2)[0]
-    middle = (len(delay_s) - 1) / 2
-    return int(min(candidates, key=lambda code: (abs(code - middle), offset[code])))
+    return link.fit_preamp(t, pad, target, transfer, reference_v, np.arange(4e-12, 150e-12, 2e-12), np.arange(0, 80e-12, 2e-12))
 
 
 def measured_clock_delay(wave, expected_s):
@@ -212,47 +130,100 @@ def compare_stream(received, bits):
     return errors, usable, offset
 
 
-def energy(wave, core, io, corner, window):
+def energy(wave, name, volts, window, delivered=True):
+    """Energy per bit over the window from one supply current; a supply source's current is negative while it
+    delivers, so it is negated, and a series meter's current (delivered=False) is taken as it is."""
     inside = (wave["time"] >= window[0]) & (wave["time"] <= window[1])
     bits = round((window[1] - window[0]) / UI_S)
-    t = wave["time"][inside]
-    total = sum(measure.energy_per_bit(t, -wave[name][inside], corner.vdd, bits) for name in core)
-    return total + measure.energy_per_bit(t, -wave[io][inside], corner.vddq, bits)
+    current = -wave[name][inside] if delivered else wave[name][inside]
+    return measure.energy_per_bit(wave["time"][inside], current, volts, bits)
+
+
+def read_energy(wave, corner, window):
+    """Read energy per bit by supply: line and termination, receiver core with its DAC string, clock path, idle driver.
+
+    The DAC string and the pre-driver hang on VDDQ, so their metered currents are moved out of the line's.
+    The read deck has no serialiser, so its VDD_TX feeds only static code inputs and is left out.
+    """
+    dac = energy(wave, "i_dac", corner.vddq, window, delivered=False)
+    predriver = energy(wave, "i_pre", corner.vddq, window, delivered=False)
+    split = {"read_line_energy_pj_per_bit": energy(wave, "i_vddq", corner.vddq, window) - dac - predriver,
+             "rx_core_energy_pj_per_bit": energy(wave, "i_rx", corner.vdd, window) + dac,
+             "read_clock_energy_pj_per_bit": energy(wave, "i_ck", corner.vdd, window),
+             "read_tx_idle_energy_pj_per_bit": predriver}
+    split = {name: value * 1e12 for name, value in split.items()}
+    # the specification's figure: receiver, read clock and every VDDQ current
+    split["rx_energy_pj_per_bit"] = (split["read_line_energy_pj_per_bit"] + split["rx_core_energy_pj_per_bit"]
+                                     + split["read_clock_energy_pj_per_bit"] + predriver * 1e12)
+    return split
+
+
+def write_energy(wave, corner, window):
+    """Write energy per bit by supply: line with the DRAM's termination, driver, clock path and the idle receiver.
+
+    The far-end termination current that the pull-down sinks is the driver's, so it is counted in the line.
+    The receiver's DAC string and the pre-driver hang on VDDQ, so their metered currents are moved from the
+    line to the receiver and the transmitter.
+    """
+    dac = energy(wave, "i_dac", corner.vddq, window, delivered=False)
+    predriver = energy(wave, "i_pre", corner.vddq, window, delivered=False)
+    split = {"write_line_energy_pj_per_bit": energy(wave, "i_vddq", corner.vddq, window) - dac - predriver
+             + energy(wave, "i_far", corner.vddq, window),
+             "write_transmitter_energy_pj_per_bit": energy(wave, "i_tx", corner.vdd, window) + predriver,
+             "write_clock_energy_pj_per_bit": energy(wave, "i_ck", corner.vdd, window),
+             "write_rx_idle_energy_pj_per_bit": energy(wave, "i_rx", corner.vdd, window) + dac}
+    split = {name: value * 1e12 for name, value in split.items()}
+    split["tx_core_energy_pj_per_bit"] = split["write_transmitter_energy_pj_per_bit"] + split["write_clock_energy_pj_per_bit"]
+    # the specification's figure: serialiser, pre-driver, driver and the far-end termination
+    split["tx_energy_pj_per_bit"] = split["write_transmitter_energy_pj_per_bit"] + split["write_line_energy_pj_per_bit"]
+    return split
 
 
 def percent_error(model, transistors):
     return 100 * abs(model - transistors) / abs(transistors)
 
 
+def write_eye(wave, bits, offset, instants, level_v):
+    """The DRAM-end eye at its fixed threshold, over the bits that the sampling instants received."""
+    sent = np.asarray(bits[offset:offset + len(instants)])
+    keep = np.ones(sent.size, dtype=bool)
+    keep[:2] = False
+    return measure.eye_at_level(wave["time"], [wave["dram_pad"]], sent, [keep], UI_S, instants[0] - UI_S / 2, level_v)
+
+
 def write_run(corner, codes, first_rise):
-    """PRBS7 words into the serialiser, sampled at the DRAM end at its best phase."""
+    """PRBS7 words into the serialiser, sampled at the DRAM end at its best phase, with the receiver idle on the pad."""
     bits = prbs.prbs7(8 * WRITE_WORDS)
     words = [bits[8 * word:8 * word + 8] for word in range(WRITE_WORDS)]
     first_change = first_rise + 2e-9
     stop_s = first_change + (WRITE_WORDS + 2) * 4e-9
-    vectors = ["v(dram_pad)", "v(dq)", "v(ck4)", "i(vsup_vdd_tx)", "i(vsup_vddq)", "i(vsup_dram)"]
-    lines = [*decks.supplies(["vdd_ck", "vdd_tx"]), *decks.write_pin(codes, words, first_change),
+    probes = {"dram_pad": "v(dram_pad)", "dq": "v(dq)", "ck4": "v(ck4)", **READ_SUPPLIES, "i_far": "i(vsup_dram)"}
+    lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *decks.write_pin(codes, words, first_change),
              *decks.channel(codes, [], aggressor_patterns(8 * WRITE_WORDS + 24), first_change, read=False),
-             *decks.transient(stop_s, vectors, "write.txt")]
-    ngspice.run(corner, "write", "\n".join(lines), ["clock_path", "tx_path", "pod_driver"])
-    wave = measure.read_waveforms(corner.folder / "write.txt", ["dram_pad", "dq", "ck4", "i_tx", "i_vddq", "i_far"])
+             *decks.transient(stop_s, list(probes.values()), "write.txt", step_s=LONG_RUN_STEP_S)]
+    _, seconds = ngspice.run_timed(corner, "write", "\n".join(lines), ["clock_path", "tx_path", "pod_driver"])
+    wave = measure.read_waveforms(corner.folder / "write.txt", list(probes))
     start, end = first_change + 8e-9, stop_s - 2e-9
     inside = (wave["time"] >= start) & (wave["time"] <= end)
-    centred = wave["dram_pad"] - THRESHOLD_NOMINAL * corner.vddq
+    level = THRESHOLD_NOMINAL * corner.vddq
+    centred = wave["dram_pad"] - level
     start = wave["time"][inside][0]
     _, _, phase = measure.eye_opening(wave["time"][inside], centred[inside], UI_S, start)
     instants = start + phase + UI_S * np.arange(int((end - start - phase) / UI_S))
     received = list(measure.sample_bits(wave["time"], centred, instants, 0.0))
     try:
-        errors, compared, _ = compare_stream(received, bits)
+        errors, compared, offset = compare_stream(received, bits)
+        eye = write_eye(wave, bits, offset, instants[:compared], level)
     except ValueError as failure:
         # An eye too closed to align is counted as every bit wrong, never skipped.
         print(f"lane: write stream not aligned ({failure}), every bit counted as an error", flush=True)
         errors = compared = len(received)
-    # The far-end termination current that the pull-down sinks is the driver's, so it is counted.
-    window = (start, start + 128 * UI_S)
-    far_end = energy(wave, [], "i_far", corner, window)
-    return errors, compared, energy(wave, ["i_tx"], "i_vddq", corner, window) + far_end
+        eye = (float("nan"),) * 4
+    result = {"write_errors": errors, "write_bits": compared, "write_eye_one_half_mv": eye[0] * 1e3,
+              "write_eye_zero_half_mv": eye[1] * 1e3, "write_eye_width_ps": eye[2] * 1e12}
+    result.update(write_energy(wave, corner, (start, start + 128 * UI_S)))
+    result["write_cpu_s_per_bit"] = seconds / (stop_s / UI_S)
+    return result
 
 
 def cpu_seconds():
@@ -261,8 +232,21 @@ def cpu_seconds():
                                                               resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
-def main(argv):
-    corner = ngspice.Corner.from_environment()
+@dataclasses.dataclass
+class Setup:
+    """What the lane knows before its transistor runs: codes, block tables and the model's choice."""
+
+    corner: ngspice.Corner
+    codes: decks.Codes
+    dac_v: np.ndarray
+    delay_s: np.ndarray
+    phy_clk_rise_s: float
+    model_eye: link.Eye
+    bits: list
+
+
+def prepare(corner):
+    """Measure the blocks at the corner, fit the model on the probe run, and choose every code on the model."""
     print(f"lane: corner {corner.name}, vdd {corner.vdd} V, vddq {corner.vddq} V, {corner.temp} C", flush=True)
 
     # driver codes and slew
@@ -293,51 +277,69 @@ def main(argv):
     # codes chosen on the model
     bits = prbs.prbs7(READ_BITS)
     pad_t, pad_v = link.waveform(bits, pulse, UI_S, SAMPLES_PER_UI, baseline_v=low_v)
-    codes.threshold_codes = threshold_codes(pad_t, pad_v, bits, dac_v)
-    model_eye = preamp_eyes(pad_t, preamp.output(pad_t, pad_v, dac_v[list(codes.threshold_codes)]), bits, 0.0)
+    codes.threshold_codes = link.threshold_codes(pad_t, pad_v, bits, dac_v, UI_S)
+    model_eye = link.preamp_eyes(pad_t, preamp.output(pad_t, pad_v, dac_v[list(codes.threshold_codes)]), bits, 0.0, UI_S)
     clock_edge_s = stimulus.clock_rise_s(0)
-    codes.delay_code = nearest_code(delay_s, clock_edge_s, DATA_START_S + model_eye.centre_s)
-    print(f"lane: model eye {model_eye.height_v * 1e3:.1f} mV, {model_eye.width_s * 1e12:.1f} ps, centre "
-          f"{model_eye.centre_s * 1e12:.1f} ps after launch; delay code {codes.delay_code}, thresholds "
-          f"{codes.threshold_codes}, rx_edge_sel {codes.edge_select}", flush=True)
+    codes.delay_code = link.nearest_code(delay_s, clock_edge_s, DATA_START_S + model_eye.centre_s, UI_S)
+    codes.edge_select = retime.edge_select(codes.delay_code, delay_s[codes.delay_code])
+    print(f"lane: model eye {model_eye.one_half_v * 1e3:.1f} and {model_eye.zero_half_v * 1e3:.1f} mV about 0 V, "
+          f"{model_eye.width_s * 1e12:.1f} ps, centre {model_eye.centre_s * 1e12:.1f} ps after launch; delay code "
+          f"{codes.delay_code}, thresholds {codes.threshold_codes}, rx_edge_sel {codes.edge_select}", flush=True)
+    return Setup(corner, codes, dac_v, delay_s, phy_clk_rise_s, model_eye, bits)
 
-    # read on transistors
+
+def read_run(setup, name="read"):
+    """The transistor read with the setup's codes: errors, the shared eye at the preamp outputs and the energy split."""
+    corner, codes, bits = setup.corner, setup.codes, setup.bits
     stop_s = DATA_START_S + (len(bits) + 20) * UI_S
-    read = read_deck(corner, codes, bits, stop_s, "read")
-    errors, compared, lag = read_errors(read, bits, corner.vdd)
-    eye = preamp_eyes(read["time"] - DATA_START_S, [read[f"pre{path}p"] - read[f"pre{path}n"] for path in range(4)], bits, 0.0)
-    clock_latency_s = measured_clock_delay(read, delay_s[codes.delay_code])
-    best_code = nearest_code(delay_s + clock_latency_s - delay_s[codes.delay_code], clock_edge_s, DATA_START_S + eye.centre_s)
-    window = (DATA_START_S + 16 * UI_S, DATA_START_S + (16 + 128) * UI_S)
-    rx_energy = energy(read, ["i_ck", "i_rx"], "i_vddq", corner, window)
-    print(f"lane: read {errors} errors in {compared} bits, eye {eye.height_v * 1e3:.1f} mV and {eye.width_s * 1e12:.1f} ps "
-          f"at the preamp outputs, best code on transistors {best_code}", flush=True)
+    wave, seconds = read_deck(corner, codes, bits, stop_s, name)
+    errors, compared, lag = read_errors(wave, bits, corner.vdd)
+    eye = link.preamp_eyes(wave["time"] - DATA_START_S, [wave[f"pre{path}p"] - wave[f"pre{path}n"] for path in range(4)],
+                           bits, 0.0, UI_S)
+    clock_latency_s = measured_clock_delay(wave, setup.delay_s[codes.delay_code])
+    best_code = link.nearest_code(setup.delay_s + clock_latency_s - setup.delay_s[codes.delay_code],
+                                  stimulus.clock_rise_s(0), DATA_START_S + eye.centre_s, UI_S)
+    result = {"read_errors": errors, "read_bits": compared, "read_lag_bits": lag,
+              "eye_height_mv": eye.height_v * 1e3, "eye_one_half_mv": eye.one_half_v * 1e3,
+              "eye_zero_half_mv": eye.zero_half_v * 1e3, "eye_width_ps": eye.width_s * 1e12,
+              "best_delay_code": best_code, "clock_latency_ps": clock_latency_s * 1e12}
+    result.update(read_energy(wave, corner, (DATA_START_S + 16 * UI_S, DATA_START_S + (16 + 128) * UI_S)))
+    result["read_cpu_s_per_bit"] = seconds / (stop_s / UI_S)
+    print(f"lane: read {errors} errors in {compared} bits, eye {eye.one_half_v * 1e3:.1f} and "
+          f"{eye.zero_half_v * 1e3:.1f} mV about 0 V and {eye.width_s * 1e12:.1f} ps at the preamp outputs, "
+          f"best code on transistors {best_code}", flush=True)
+    return result
 
-    # write on transistors
-    write_errors, write_compared, tx_energy = write_run(corner, codes, phy_clk_rise_s)
+
+def main(argv):
+    setup = prepare(ngspice.Corner.from_environment())
+    codes, model_eye = setup.codes, setup.model_eye
+
+    # read and write on transistors, side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        read = pool.submit(read_run, setup)
+        write = pool.submit(write_run, setup.corner, codes, setup.phy_clk_rise_s)
+        read, write = read.result(), write.result()
 
     # figures
     figures = {
-        "read_errors": errors, "read_bits": compared, "read_lag_bits": lag,
-        "write_errors": write_errors, "write_bits": write_compared,
-        "eye_height_mv": eye.height_v * 1e3, "eye_width_ps": eye.width_s * 1e12,
+        **{name: read[name] for name in ("read_errors", "read_bits", "read_lag_bits")},
+        **{name: write[name] for name in ("write_errors", "write_bits")},
+        **{name: read[name] for name in ("eye_height_mv", "eye_one_half_mv", "eye_zero_half_mv", "eye_width_ps")},
         "model_eye_height_mv": model_eye.height_v * 1e3, "model_eye_width_ps": model_eye.width_s * 1e12,
-        "model_eye_height_error_pct": percent_error(model_eye.height_v, eye.height_v),
-        "model_eye_width_error_pct": percent_error(model_eye.width_s, eye.width_s),
-        "model_delay_code": codes.delay_code, "best_delay_code": best_code,
-        "clock_latency_ps": clock_latency_s * 1e12,
-        "rx_energy_pj_per_bit": rx_energy * 1e12, "tx_energy_pj_per_bit": tx_energy * 1e12,
-        "pull_up_code": pull_up_code, "pull_down_code": pull_down_code, "slew_code": codes.slew_code,
+        "model_eye_height_error_pct": percent_error(model_eye.height_v, read["eye_height_mv"] * 1e-3),
+        "model_eye_width_error_pct": percent_error(model_eye.width_s, read["eye_width_ps"] * 1e-12),
+        "model_delay_code": codes.delay_code, "best_delay_code": read["best_delay_code"],
+        "edge_select": codes.edge_select, "clock_latency_ps": read["clock_latency_ps"],
+        **{name: value for name, value in read.items() if "energy" in name},
+        **{name: value for name, value in write.items() if name.startswith("write_eye") or "energy" in name},
+        "pull_up_code": codes.pull_up_code, "pull_down_code": codes.pull_down_code, "slew_code": codes.slew_code,
+        "read_cpu_s_per_bit": read["read_cpu_s_per_bit"], "write_cpu_s_per_bit": write["write_cpu_s_per_bit"],
         "cpu_s": cpu_seconds(),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    ngspice.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except (ngspice.SimulationFailed, ValueError, OSError) as failure:
-        print(f"lane: failed: {failure}", flush=True)
-        sys.exit(1)
+    ngspice.exit_with(main, "lane")

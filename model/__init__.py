@@ -1,7 +1,5 @@
 """Hazpod link model."""
 
-from .link import (choose_delay_code, choose_threshold_codes, dfe_levels, preamp_response, pulse_cursors,
-                   pulse_precursors, pulse_response, statistical_eye, timing_margin_s, waveform)
-from .measure import align_and_compare, energy_per_bit, eye_opening, read_waveforms, sample_bits
-from .params import (ChannelParams, ClockParams, DacParams, DriverParams, PadToLatchParams, PreampParams,
-                     SlicerParams)
+from .link import Eye, Preamp, fit_preamp, nearest_code, preamp_eyes, pulse_response, threshold_codes, waveform
+from .measure import align_and_compare, energy_per_bit, eye_at_level, eye_opening, read_waveforms, sample_bits
+from .params import ChannelParams

@@ -239,3 +239,75 @@ def energy_per_bit(t, i, v_supply, bits):
     if energy < 0:
         raise ValueError(f"supply delivers {energy:.3g} J net into the source; check the current's sign")
     return energy / bits
+
+
+def _margin_profile(t, waveforms, keeps, labels, starts, offsets, level_v, fits):
+    """Per phase, the lowest kept one less the level and the level less the highest kept zero, worst over the paths."""
+    ones_margin, zeros_margin = [], []
+    for v, keep in zip(waveforms, keeps):
+        used = keep & fits
+        ones = used & (labels == 1)
+        zeros = used & (labels == 0)
+        if not ones.any() or not zeros.any():
+            raise ValueError("every path needs at least one kept one and one kept zero")
+        ones_margin.append(np.interp(starts[ones, None] + offsets[None, :], t, v).min(axis=0) - level_v)
+        zeros_margin.append(level_v - np.interp(starts[zeros, None] + offsets[None, :], t, v).max(axis=0))
+    return np.min(ones_margin, axis=0), np.min(zeros_margin, axis=0)
+
+
+def eye_at_level(t, waveforms, bits, keeps, ui_s, t0_s, level_v=0.0, phase_steps=256):
+    """(one_half_v, zero_half_v, width_s, centre_s) of paths that share one sampling phase, each judged at a fixed level.
+
+    UI k of every waveform starts at t0_s + k * ui_s and carries bits[k]; keeps[p] marks the UIs that path p
+    decides. A phase is open when, on every path, each kept one lies above level_v and each kept zero below it.
+    The width is the longest open span of phases, searched from half a UI before t0_s to one and a half UIs
+    after, with its ends interpolated; centre_s is its middle, which must fall within the first UI after t0_s.
+    The halves are the smallest distance of a kept one above the level and of a kept zero below it, over the
+    paths, at the centre. A closed eye has no width, and its halves are taken at the phase where the smaller
+    half is largest, one of them then negative.
+    """
+    waveforms = [_waveform(t, v)[1] for v in waveforms]
+    t = np.asarray(t, dtype=float)
+    bits = _bits(bits, "bits")
+    if not waveforms or len(keeps) != len(waveforms):
+        raise ValueError("give one keep mask per waveform, and at least one waveform")
+    keeps = [np.asarray(keep) for keep in keeps]
+    for keep in keeps:
+        if keep.ndim != 1 or keep.dtype != bool or keep.size != bits.size:
+            raise ValueError(f"each keep must be a boolean mask of {bits.size} UIs, one per bit")
+    if not ui_s > 0 or not math.isfinite(t0_s) or not math.isfinite(level_v):
+        raise ValueError("ui_s must be positive, and t0_s and level_v finite")
+    if t0_s < t[0] or t0_s + bits.size * ui_s > t[-1] + 1e-6 * ui_s:
+        raise ValueError(f"{bits.size} UIs from t0_s do not fit in the waveform")
+    if phase_steps < 8:
+        raise ValueError("phase_steps must be at least 8")
+
+    # margins on a grid of phases
+    starts = t0_s + ui_s * np.arange(bits.size)
+    offsets = np.linspace(-ui_s / 2, 3 * ui_s / 2, 2 * phase_steps + 1)
+    fits = (starts + offsets[0] >= t[0]) & (starts + offsets[-1] <= t[-1])
+    one_half, zero_half = _margin_profile(t, waveforms, keeps, bits, starts, offsets, level_v, fits)
+    margin = np.minimum(one_half, zero_half)
+
+    # longest open span
+    open_phase = margin > 0
+    if not open_phase.any():
+        best = int(np.argmax(margin))
+        if not 0 <= offsets[best] <= ui_s:
+            raise ValueError("the eye is best outside the first UI after t0_s, so the bits may be misaligned")
+        return float(one_half[best]), float(zero_half[best]), 0.0, float(offsets[best])
+    edges = np.diff(np.concatenate(([0], open_phase.astype(np.int8), [0])))
+    first, last = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1) - 1
+    longest = int(np.argmax(last - first))
+    first, last = int(first[longest]), int(last[longest])
+    if first == 0 or last == offsets.size - 1:
+        raise ValueError("the open span reaches the end of the phase search, so the bits may be misaligned")
+
+    # ends where the margin crosses zero
+    start = offsets[first - 1] + (offsets[first] - offsets[first - 1]) * -margin[first - 1] / (margin[first] - margin[first - 1])
+    end = offsets[last] + (offsets[last + 1] - offsets[last]) * margin[last] / (margin[last] - margin[last + 1])
+    centre = (start + end) / 2
+    if not 0 <= centre <= ui_s:
+        raise ValueError("the eye's centre lies outside the first UI after t0_s, so the bits may be misaligned")
+    one_at, zero_at = _margin_profile(t, waveforms, keeps, bits, starts, np.array([centre]), level_v, fits)
+    return float(one_at[0]), float(zero_at[0]), float(end - start), float(centre)

@@ -13,8 +13,6 @@ sys.path.insert(0, str(ROOT / "channel"))
 
 import response  # noqa: E402
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-
 WINDOW = 20e-9  # the pulse tail is under 0.05% of its peak by then
 TOP = 32e9
 WIDTH = 500e-12
@@ -23,8 +21,14 @@ START = 100e-12
 TOLERANCE = 0.02  # of the pulse peak; a 10 ps shift already gives 3.7%
 
 
+def require_ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the channel checks cannot run", pytrace=False)
+
+
 @pytest.fixture(scope="module")
 def sweep(tmp_path_factory):
+    require_ngspice()
     folder = tmp_path_factory.mktemp("channel_ac")
     points = int(round(TOP * WINDOW))
     print(f"channel: ac sweep, {points + 1} points to {TOP / 1e9:g} GHz", flush=True)
@@ -92,12 +96,22 @@ def test_bad_output_raises(case):
 
 
 def test_failed_run_raises(tmp_path):
+    require_ngspice()
     print("channel: deck with a missing include")
     deck = (CASES / "channel_missing_include.cir").read_text()
     with pytest.raises(response.SpiceError):
         response.run_deck(deck, tmp_path, "channel_missing")
     with pytest.raises(response.SpiceError):
         response.read_table(tmp_path / "channel_missing.txt", ["frequency", "v(v_far)", "v(v_far)"])
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    print("channel: ac sweep and check with PATH emptied")
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(FileNotFoundError):
+        response.ac_response("lin 11 0 1e9", tmp_path)
+    with pytest.raises(pytest.fail.Exception, match="ngspice is not on PATH"):
+        require_ngspice()
 
 
 DRAM_BENCH = """dram end bench
@@ -136,6 +150,7 @@ def crossing(time, wave, level, rising):
 
 
 def test_dram_end(tmp_path):
+    require_ngspice()
     print("channel: dram_end read into 60 ohm termination", flush=True)
     time, pad, drive = dram_run(tmp_path, "dram_read", 1.2, "vddq", 60)
     low = np.interp(0.9e-9, time, pad)

@@ -6,8 +6,6 @@ import numpy as np
 import pytest
 
 from lane import prbs, run, stimulus
-from model import link
-from model.params import ChannelParams
 
 UI = run.UI_S
 
@@ -40,26 +38,7 @@ def test_edges_interpolates_level():
     assert run.edges(t, v, 0.5) == pytest.approx([0.5])
 
 
-# code choice
-
-def test_nearest_code_lands_on_target():
-    delay = 100e-12 + 10e-12 * np.arange(64)
-    assert run.nearest_code(delay, 0.0, 330e-12) == 23
-    assert run.nearest_code(delay, 0.0, 330e-12 + UI) == 23
-    assert run.nearest_code(delay, 50e-12, 330e-12) == 18
-
-
-def test_nearest_code_prefers_mid_range_of_two_solutions():
-    delay = 10e-12 * np.arange(64)
-    assert run.nearest_code(delay, 0.0, 20e-12) == 52
-    assert run.nearest_code(delay, 0.0, 120e-12) == 12
-
-
-def test_nearest_code_wraps_both_ways():
-    delay = 400e-12 + 10e-12 * np.arange(64)
-    assert run.nearest_code(delay, 0.0, 10e-12) == 11
-    assert run.nearest_code(delay, 0.0, 990e-12) == 9
-
+# slew
 
 def test_slew_code_follows_die_speed():
     assert run.slew_code(63) == 2
@@ -68,42 +47,6 @@ def test_slew_code_follows_die_speed():
     assert run.slew_code(35) == 1
     assert run.slew_code(29) == 0
     assert run.slew_code(0) == 0
-
-
-def test_threshold_codes_sit_midway_between_inner_levels():
-    # main cursor 0.5 V, post-cursor 0.1 V, baseline 0.5 V, so levels are 0.5, 0.6, 1.0, 1.1 V
-    samples = 50
-    pulse = np.zeros(4 * samples)
-    pulse[:samples] = 0.5
-    pulse[samples:2 * samples] = 0.1
-    bits = prbs.prbs7(127)
-    t, v = link.waveform(bits, ChannelParams(pulse, UI / samples), UI, samples, baseline_v=0.5)
-    dac = 0.4 + 0.005 * np.arange(128)
-    high, low, odd_high, odd_low = run.threshold_codes(t, v, bits, dac)
-    assert dac[high] == pytest.approx(0.85, abs=0.003)
-    assert dac[low] == pytest.approx(0.75, abs=0.003)
-    assert (odd_high, odd_low) == (high, low)
-
-
-# preamp model
-
-def test_preamp_pole_reaches_63_percent_in_one_time_constant():
-    transfer = (np.array([-1.0, 1.0]), np.array([-2.0, 2.0]))
-    model = run.Preamp(transfer, 50e-12, 0.0)
-    t = np.arange(0, 1e-9, 1e-12)
-    step = np.where(t >= 100e-12, 0.1, -0.1)
-    out = model.respond(t, step)
-    assert out[0] == pytest.approx(-0.2)
-    assert np.interp(150e-12, t, out) == pytest.approx(-0.2 + 0.4 * (1 - math.exp(-1)), abs=0.01)
-
-
-def test_preamp_delay_shifts_later():
-    transfer = (np.array([-1.0, 1.0]), np.array([-1.0, 1.0]))
-    t = np.arange(0, 1e-9, 1e-12)
-    step = np.where(t >= 100e-12, 0.1, -0.1)
-    early = run.Preamp(transfer, 1e-12, 0.0).respond(t, step)
-    late = run.Preamp(transfer, 1e-12, 40e-12).respond(t, step)
-    assert run.edges(t, late, 0.0)[0] - run.edges(t, early, 0.0)[0] == pytest.approx(40e-12, abs=2e-12)
 
 
 # read comparison
@@ -178,16 +121,63 @@ def test_percent_error_is_relative_to_transistors():
     assert run.percent_error(-0.05, 0.1) == pytest.approx(150.0)
 
 
-def test_energy_counts_core_and_io_supplies():
-    class Corner:
-        vdd, vddq = 1.2, 1.0
+class Corner:
+    vdd, vddq = 1.2, 1.0
+
+
+def supply_wave(**currents):
     t = np.linspace(0, 64e-9, 6401)
-    wave = {"time": t, "i_core": np.full_like(t, -1e-3), "i_io": np.full_like(t, -2e-3)}
-    energy = run.energy(wave, ["i_core"], "i_io", Corner, (0.0, 64e-9))
-    assert energy == pytest.approx((1.2e-3 + 2e-3) * 64e-9 / 128, rel=1e-3)
+    return {"time": t, **{name: np.full_like(t, value) for name, value in currents.items()}}
+
+
+def test_energy_negates_a_supply_and_keeps_a_meter():
+    wave = supply_wave(i_supply=-1e-3, i_meter=2e-3)
+    assert run.energy(wave, "i_supply", 1.2, (0.0, 64e-9)) == pytest.approx(1.2e-3 * 0.5e-9, rel=1e-3)
+    assert run.energy(wave, "i_meter", 1.0, (0.0, 64e-9), delivered=False) == pytest.approx(2e-3 * 0.5e-9, rel=1e-3)
+    with pytest.raises(ValueError):
+        run.energy(wave, "i_meter", 1.0, (0.0, 64e-9))
+
+
+def test_read_energy_moves_the_dac_string_from_line_to_receiver():
+    # 10 mA of VDDQ of which 1 mA is the DAC string and 0.25 mA the pre-driver, 2 mA of receiver,
+    # 3 mA of clock, and static code inputs on VDD_TX, which are left out
+    wave = supply_wave(i_vddq=-10e-3, i_dac=1e-3, i_pre=0.25e-3, i_rx=-2e-3, i_ck=-3e-3, i_tx=-0.5e-3)
+    split = run.read_energy(wave, Corner, (0.0, 64e-9))
+    pj = 0.5e-9 * 1e12
+    assert split["read_line_energy_pj_per_bit"] == pytest.approx(8.75e-3 * 1.0 * pj, rel=1e-3)
+    assert split["rx_core_energy_pj_per_bit"] == pytest.approx((2e-3 * 1.2 + 1e-3 * 1.0) * pj, rel=1e-3)
+    assert split["read_clock_energy_pj_per_bit"] == pytest.approx(3e-3 * 1.2 * pj, rel=1e-3)
+    assert split["read_tx_idle_energy_pj_per_bit"] == pytest.approx(0.25e-3 * pj, rel=1e-3)
+    assert split["rx_energy_pj_per_bit"] == pytest.approx((10e-3 * 1.0 + 5e-3 * 1.2) * pj, rel=1e-3)
+
+
+def test_write_energy_leaves_the_receiver_out_of_the_transmitter():
+    wave = supply_wave(i_vddq=-10e-3, i_dac=1e-3, i_pre=0.5e-3, i_far=-4e-3, i_tx=-2e-3, i_ck=-3e-3, i_rx=-0.5e-3)
+    split = run.write_energy(wave, Corner, (0.0, 64e-9))
+    pj = 0.5e-9 * 1e12
+    assert split["write_line_energy_pj_per_bit"] == pytest.approx(12.5e-3 * 1.0 * pj, rel=1e-3)
+    assert split["write_transmitter_energy_pj_per_bit"] == pytest.approx((2e-3 * 1.2 + 0.5e-3) * pj, rel=1e-3)
+    assert split["tx_core_energy_pj_per_bit"] == pytest.approx((5e-3 * 1.2 + 0.5e-3) * pj, rel=1e-3)
+    assert split["write_rx_idle_energy_pj_per_bit"] == pytest.approx((0.5e-3 * 1.2 + 1e-3) * pj, rel=1e-3)
+    assert split["tx_energy_pj_per_bit"] == pytest.approx((13e-3 * 1.0 + 2e-3 * 1.2) * pj, rel=1e-3)
 
 
 def test_clock_source_rises_where_stated():
     lines = stimulus.clock()
     assert "pulse(0.3 0.9 2e-10" in lines[1]
     assert stimulus.clock_rise_s(3) == pytest.approx(0.2e-9 + 25e-12 + 3e-9)
+
+
+# ngspice runs
+
+def test_run_timed_returns_the_log_and_the_run_s_own_cpu(tmp_path):
+    from lane import ngspice
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    corner = ngspice.Corner("tt", 1.2, 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text, seconds = ngspice.run_timed(corner, "divider", "vsupply top 0 1\nrtop top middle 1k\nrbottom middle 0 1k\n"
+                                      ".control\nop\nlet middle = v(middle)\nprint middle\n.endc")
+    assert ngspice.measures(text, ["middle"]) == {"middle": pytest.approx(0.5)}
+    assert 0 <= seconds < 60
+    with pytest.raises(ngspice.SimulationFailed):
+        ngspice.run_timed(corner, "broken", "xmissing top 0 nosuch\n.control\nop\n.endc")

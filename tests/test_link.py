@@ -4,11 +4,11 @@ import math
 
 import numpy as np
 import pytest
-from scipy.special import ndtri
 
-from model.link import (choose_delay_code, choose_threshold_codes, dfe_levels, preamp_response, pulse_cursors,
-                        pulse_precursors, pulse_response, statistical_eye, timing_margin_s, waveform)
-from model.params import ChannelParams, ClockParams, DacParams, PadToLatchParams, PreampParams
+from lane import prbs
+from model import link
+from model.link import pulse_response, waveform
+from model.params import ChannelParams
 
 UI = 500e-12
 TAU = UI
@@ -54,38 +54,6 @@ def test_pulse_garbled():
         ChannelParams(np.array([0.0, np.inf]), 1e-12)
 
 
-# preamp_response
-
-def ramp_response(t, gain, omegas):
-    """Response to a unit ramp of gain / prod(1 + s / w) for one or two distinct poles."""
-    t = np.maximum(t, 0.0)
-    if len(omegas) == 1:
-        (w,) = omegas
-        return gain * (t - (1 - np.exp(-w * t)) / w)
-    w1, w2 = omegas
-    return gain * (t - (w2 / w1 * (1 - np.exp(-w1 * t)) - w1 / w2 * (1 - np.exp(-w2 * t))) / (w2 - w1))
-
-
-@pytest.mark.parametrize("poles_hz", [(1.5e9,), (2e9, 5e9)])
-def test_preamp_is_exact_for_a_sampled_step(poles_hz):
-    step_s = UI / 64
-    samples = np.ones(400)
-    samples[0] = 0.0
-    out = preamp_response(ChannelParams(samples, step_s), PreampParams(2.5, poles_hz, 0.8))
-    t = step_s * np.arange(out.pulse_v.size)
-    omegas = [2 * np.pi * f for f in poles_hz]
-    expected = (ramp_response(t, 2.5, omegas) - ramp_response(t - step_s, 2.5, omegas)) / step_s
-    assert np.allclose(out.pulse_v[:400], expected[:400], atol=1e-9)
-    assert out.pulse_v[399] == pytest.approx(2.5, rel=1e-6)
-
-
-def test_preamp_garbled():
-    pulse = ChannelParams(np.ones(10), 1e-12)
-    for poles in ((), (0.0,), (-1e9,), (np.nan,)):
-        with pytest.raises(ValueError):
-            preamp_response(pulse, PreampParams(2.0, poles, 0.8))
-
-
 # waveform
 
 def test_waveform_superposes_bits():
@@ -111,146 +79,95 @@ def test_waveform_garbled():
         waveform([], pulse, UI, 4)
 
 
-# cursors and DFE levels
+# code choice
 
-def test_cursors_of_single_pole():
-    pulse = single_pole_pulse()
-    cursors = pulse_cursors(pulse, UI, UI)
-    assert np.allclose(cursors[:4], (1 - A) * A ** np.arange(4), atol=1e-6)
-    assert np.allclose(pulse_precursors(pulse, UI, 1.5 * UI), [1 - math.exp(-0.5 * UI / TAU)], atol=1e-6)
+def test_nearest_code_lands_on_target():
+    delay = 100e-12 + 10e-12 * np.arange(64)
+    assert link.nearest_code(delay, 0.0, 330e-12, UI) == 23
+    assert link.nearest_code(delay, 0.0, 330e-12 + UI, UI) == 23
+    assert link.nearest_code(delay, 50e-12, 330e-12, UI) == 18
+
+
+def test_nearest_code_prefers_mid_range_of_two_solutions():
+    delay = 10e-12 * np.arange(64)
+    assert link.nearest_code(delay, 0.0, 20e-12, UI) == 52
+    assert link.nearest_code(delay, 0.0, 120e-12, UI) == 12
+
+
+def test_nearest_code_wraps_both_ways():
+    delay = 400e-12 + 10e-12 * np.arange(64)
+    assert link.nearest_code(delay, 0.0, 10e-12, UI) == 11
+    assert link.nearest_code(delay, 0.0, 990e-12, UI) == 9
+
+
+def test_threshold_codes_sit_midway_between_inner_levels():
+    # main cursor 0.5 V, post-cursor 0.1 V, baseline 0.5 V, so levels are 0.5, 0.6, 1.0, 1.1 V
+    samples = 50
+    pulse = np.zeros(4 * samples)
+    pulse[:samples] = 0.5
+    pulse[samples:2 * samples] = 0.1
+    bits = prbs.prbs7(127)
+    t, v = waveform(bits, ChannelParams(pulse, UI / samples), UI, samples, baseline_v=0.5)
+    dac = 0.4 + 0.005 * np.arange(128)
+    high, low, odd_high, odd_low = link.threshold_codes(t, v, bits, dac, UI)
+    assert dac[high] == pytest.approx(0.85, abs=0.003)
+    assert dac[low] == pytest.approx(0.75, abs=0.003)
+    assert (odd_high, odd_low) == (high, low)
+
+
+# preamp model
+
+def crossing(t, v):
+    index = int(np.flatnonzero((v[:-1] <= 0) & (v[1:] > 0))[0])
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def test_preamp_pole_reaches_63_percent_in_one_time_constant():
+    transfer = (np.array([-1.0, 1.0]), np.array([-2.0, 2.0]))
+    model = link.Preamp(transfer, 50e-12, 0.0)
+    t = np.arange(0, 1e-9, 1e-12)
+    step = np.where(t >= 100e-12, 0.1, -0.1)
+    out = model.respond(t, step)
+    assert out[0] == pytest.approx(-0.2)
+    assert np.interp(150e-12, t, out) == pytest.approx(-0.2 + 0.4 * (1 - math.exp(-1)), abs=0.01)
+
+
+def test_preamp_delay_shifts_later():
+    transfer = (np.array([-1.0, 1.0]), np.array([-1.0, 1.0]))
+    t = np.arange(0, 1e-9, 1e-12)
+    step = np.where(t >= 100e-12, 0.1, -0.1)
+    early = link.Preamp(transfer, 1e-12, 0.0).respond(t, step)
+    late = link.Preamp(transfer, 1e-12, 40e-12).respond(t, step)
+    assert crossing(t, late) - crossing(t, early) == pytest.approx(40e-12, abs=2e-12)
+
+
+def test_fit_preamp_recovers_pole_and_delay():
+    transfer = (np.array([-1.0, 1.0]), np.array([-2.0, 2.0]))
+    t = np.arange(0, 2e-9, 2e-12)
+    pad = np.where((t >= 300e-12) & (t < 1.1e-9), 0.1, -0.1)
+    target = link.Preamp(transfer, 40e-12, 20e-12).respond(t, pad)
+    fitted = link.fit_preamp(t, pad, target, transfer, 0.0, np.arange(10e-12, 80e-12, 10e-12), np.arange(0, 50e-12, 10e-12))
+    assert (fitted.tau_s, fitted.delay_s) == (pytest.approx(40e-12), pytest.approx(20e-12))
     with pytest.raises(ValueError):
-        pulse_cursors(pulse, UI, -UI)
+        link.fit_preamp(t, pad, target, transfer, 0.0, [], [0.0])
 
 
-@pytest.mark.parametrize("post", [0.1, -0.08])
-def test_dfe_levels_known_post_cursor(post):
-    levels = dfe_levels([0.4, post, 0.02], precursors_v=[0.01], baseline_v=0.48)
-    rest = 0.48 + 0.015
-    assert levels[0, 0] == pytest.approx(rest)
-    assert levels[0, 1] == pytest.approx(rest + 0.4)
-    assert levels[1, 0] == pytest.approx(rest + post)
-    assert levels[1, 1] == pytest.approx(rest + post + 0.4)
+# shared eye of the four paths
 
-
-# statistical_eye
-
-def test_statistical_eye_of_single_pole():
-    pulse = single_pole_pulse()
-    height, width, phase = statistical_eye(pulse, UI, 0.0, 0.0, 1e-12)
-    assert height == pytest.approx(1 - 2 * A, abs=1e-3)
-    assert width == pytest.approx(UI + TAU * math.log(1 - A), abs=1e-12)
-    assert phase == pytest.approx(UI, abs=UI / 128)
-
-    # train one tap at the best phase
-    left = -TAU * math.log((1 + A - A * A) / 2)
-    right = -TAU * math.log((1 + A - A * A) / (2 * (1 - A * A)))
-    height, width, phase = statistical_eye(pulse, UI, 0.0, 0.0, 1e-12, dfe_taps=1)
-    assert height == pytest.approx(1 - A - A * A, abs=1e-3)
-    assert width == pytest.approx(UI + right - left, abs=1e-12)
-    assert phase == pytest.approx(UI, abs=UI / 128)
-
-
-@pytest.mark.parametrize("post", [0.1, -0.1])
-def test_statistical_eye_known_post_cursor(post):
-    pulse = trapezoid_pulse(0.5, post)
-    assert statistical_eye(pulse, UI, 0.0, 0.0, 1e-12)[0] == pytest.approx(0.5 - abs(post), abs=1e-3)
-    assert statistical_eye(pulse, UI, 0.0, 0.0, 1e-12, dfe_taps=1)[0] == pytest.approx(0.5, abs=1e-3)
-
-
-def test_statistical_eye_noise_and_jitter():
-    pulse = trapezoid_pulse()
-    both_tails = -ndtri(1e-12)
-    one_pattern = -ndtri(2e-12)  # half the ones (those after a zero) lie on the edge
-
-    height, width, phase = statistical_eye(pulse, UI, 0.01, 0.0, 1e-12)
-    assert height == pytest.approx(0.5 - 2 * both_tails * 0.01, abs=1e-3)
-    assert width == pytest.approx(UI - 2 * one_pattern * 0.01 * 100e-12 / 0.5, abs=1e-12)
-    assert phase == pytest.approx(350e-12, abs=UI / 128)
-
-    height, width, _ = statistical_eye(pulse, UI, 0.0, 4e-12, 1e-12)
-    assert height == pytest.approx(0.5, abs=1e-3)
-    assert width == pytest.approx(UI - 2 * one_pattern * 4e-12, abs=1.5e-12)
-
-
-def test_timing_margin_of_single_pole():
-    pulse = single_pole_pulse()
-    left = TAU * math.log(2)
-    right = UI + TAU * math.log(2 * (1 - A))
-    assert timing_margin_s(pulse, UI, 0.0, 0.0, 1e-12, UI) == pytest.approx(right - UI, abs=1e-12)
-    assert timing_margin_s(pulse, UI, 0.0, 0.0, 1e-12, 0.5 * UI) == pytest.approx(0.5 * UI - left, abs=1e-12)
-    assert timing_margin_s(pulse, UI, 0.0, 0.0, 1e-12, 0.1 * UI) < 0
-
-
-def test_statistical_eye_garbled():
-    pulse = single_pole_pulse()
-    for noise, jitter, ber in ((-0.01, 0.0, 1e-12), (0.0, -1e-12, 1e-12), (0.0, 0.0, 0.0), (0.0, 0.0, 0.7)):
-        with pytest.raises(ValueError):
-            statistical_eye(pulse, UI, noise, jitter, ber)
-    with pytest.raises(ValueError):
-        statistical_eye(ChannelParams(np.zeros(100), UI / 64), UI, 0.0, 0.0, 1e-12)
-
-
-# delay code
-
-def linear_clock(first_s, step_s=10e-12):
-    return ClockParams(first_s + step_s * np.arange(64))
-
-
-def test_delay_code_keeps_the_even_bit():
-    # an edge exactly on the odd centre (code 45) must lose to a far edge on the even one
-    code, sample = choose_delay_code(linear_clock(450e-12), PadToLatchParams(100e-12), 300e-12, UI)
-    assert (code, sample) == (0, pytest.approx(350e-12))
-
-    # a whole clock period later is the same bit parity
-    code, sample = choose_delay_code(linear_clock(1000e-12), PadToLatchParams(100e-12), 300e-12, UI)
-    assert (code, sample) == (40, pytest.approx(1300e-12))
-
-
-@pytest.mark.parametrize("first, expected", [(203e-12, 20), (207e-12, 19)])
-def test_delay_code_nearest_from_either_side(first, expected):
-    # the target of 400 ps at the latch lies 3 ps from the code above it or the code below it
-    code, sample = choose_delay_code(linear_clock(first), PadToLatchParams(100e-12), 300e-12, UI)
-    assert code == expected
-    assert sample == pytest.approx(first + 10e-12 * expected - 100e-12)
-
-
-def test_delay_code_garbled():
-    with pytest.raises(ValueError):
-        choose_delay_code(linear_clock(0.0), PadToLatchParams(float("nan")), 300e-12, UI)
-    with pytest.raises(ValueError):
-        ClockParams(np.array([]))
-
-
-# threshold codes
-
-LSB_V = 0.0059
-
-
-def linear_dac(reverse=False):
-    levels = 0.456 + LSB_V * np.arange(128)
-    return DacParams(levels[::-1] if reverse else levels)
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_threshold_codes_at_midpoints(reverse):
-    levels = dfe_levels([0.45, 0.12, 0.01], baseline_v=0.48)
-    high = (levels[1, 0] + levels[1, 1]) / 2
-    low = (levels[0, 0] + levels[0, 1]) / 2
-    expected = [round((high - 0.456) / LSB_V), round((low - 0.456) / LSB_V)]
-    if reverse:
-        expected = [127 - code for code in expected]
-    assert choose_threshold_codes(linear_dac(reverse), levels) == tuple(expected)
-
-
-def test_threshold_codes_follow_a_negative_post_cursor():
-    high_code, low_code = choose_threshold_codes(linear_dac(), dfe_levels([0.45, -0.06], baseline_v=0.6))
-    assert high_code < low_code
-    high_code, low_code = choose_threshold_codes(linear_dac(), dfe_levels([0.45, 0.06], baseline_v=0.6))
-    assert high_code > low_code
-
-
-def test_threshold_codes_garbled():
-    with pytest.raises(ValueError):
-        choose_threshold_codes(linear_dac(), dfe_levels([0.9, 0.1], baseline_v=0.8))
-    with pytest.raises(ValueError):
-        choose_threshold_codes(linear_dac(), np.zeros(4))
+def test_preamp_eyes_share_one_phase():
+    # Two paths a quarter UI apart in time share only the overlap of their eyes.
+    samples = 50
+    step_t = np.linspace(0, 4 * UI, 4 * samples + 1)
+    pulse = pulse_response(step_t, np.clip(step_t / 100e-12, 0, 1) * 0.5, UI, samples)
+    bits = prbs.prbs7(127)
+    t, v = waveform(bits, pulse, UI, samples)
+    t = np.concatenate((np.arange(-2 * UI, 0, UI / samples), t)) + 2 * UI
+    v = np.concatenate((np.zeros(2 * samples), v))
+    centred = v - 0.25
+    late = np.interp(t - UI / 4, t, centred, left=centred[0])
+    alone = link.preamp_eyes(t, [centred] * 4, bits[:120], 2 * UI, UI)
+    shared = link.preamp_eyes(t, [centred, centred, late, late], bits[:120], 2 * UI, UI)
+    assert alone.width_s == pytest.approx(UI, abs=4e-12)
+    assert shared.width_s == pytest.approx(0.75 * UI, abs=4e-12)
+    assert alone.height_v == pytest.approx(0.5)
+    assert shared.one_half_v == pytest.approx(0.25)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.measure import align_and_compare, energy_per_bit, eye_opening, read_waveforms, sample_bits
+from model.measure import align_and_compare, energy_per_bit, eye_at_level, eye_opening, read_waveforms, sample_bits
 
 UI = 500e-12
 
@@ -239,3 +239,108 @@ def test_eye_with_bits_refuses_a_misaligned_start():
     bits, t, v = jittered_eye(0.7 * UI)
     with pytest.raises(ValueError):
         eye_opening(t, v, UI, 0.0, bits=bits)
+
+
+# eye at a fixed decision level
+
+def conditioned(bits, cursor, fall_delay_s, edge_s=200e-12):
+    """Linear edges from level s[k] + cursor * s[k-1] (s = +-1), falling edges fall_delay_s late, on a 1 ps grid."""
+    s = 2 * np.asarray(bits, dtype=float) - 1
+    levels = s + cursor * np.concatenate(([s[0]], s[:-1]))
+    t = np.arange(-UI, (len(bits) + 1) * UI, 1e-12)
+    v = np.full(t.shape, levels[0])
+    for k in range(1, len(bits)):
+        if levels[k] == levels[k - 1]:
+            continue
+        begin = k * UI + (fall_delay_s if levels[k] < levels[k - 1] else 0.0)
+        ramp = np.clip((t - begin) / edge_s, 0, 1)
+        v = np.where(t >= begin, levels[k - 1] + (levels[k] - levels[k - 1]) * ramp, v)
+    return t, v
+
+
+def dfe_paths(bits, cursor, fall_delay_s):
+    """The high path (after a one, level +cursor) and the low path (after a zero, level -cursor), as the preamps see them."""
+    t, v = conditioned(bits, cursor, fall_delay_s)
+    previous = np.concatenate(([0], bits[:-1]))
+    after_one, after_zero = previous == 1, previous == 0
+    after_one[:4] = after_zero[:4] = False
+    return t, [v - cursor, v + cursor], [after_one, after_zero]
+
+
+PRBS = np.array([int(bit) for bit in "1111111000000100000110000101000111100100010110011101010011111010000111000100100"
+                                     "110110110101101111011000110100101110111001100101"])
+
+
+def test_level_eye_of_known_post_cursor():
+    # With 200 ps edges, a 0.2 post-cursor and falling edges 60 ps late, the high path opens from 160 ps
+    # (the latest fall of a 1-0 through its level) to 625 ps (a 0-1 rising into 1 - 0.4), and the low
+    # path from 100 to 600 ps, so the shared span is 160 to 600 ps.
+    t, paths, keeps = dfe_paths(PRBS, 0.2, 60e-12)
+    _, _, high_width, _ = eye_at_level(t, paths[:1], PRBS, keeps[:1], UI, 0.0)
+    _, _, low_width, _ = eye_at_level(t, paths[1:], PRBS, keeps[1:], UI, 0.0)
+    one_half, zero_half, width, centre = eye_at_level(t, paths, PRBS, keeps, UI, 0.0)
+    assert high_width == pytest.approx(465e-12, abs=1e-12)
+    assert low_width == pytest.approx(500e-12, abs=1e-12)
+    assert width == pytest.approx(440e-12, abs=1e-12)
+    assert centre == pytest.approx(380e-12, abs=1e-12)
+    assert (one_half, zero_half) == (pytest.approx(1.0), pytest.approx(1.0))
+
+
+def test_level_eye_halves_about_an_offset_level():
+    t, paths, keeps = dfe_paths(PRBS, 0.2, 60e-12)
+    one_half, zero_half, _, _ = eye_at_level(t, paths, PRBS, keeps, UI, 0.0, level_v=0.1)
+    assert (one_half, zero_half) == (pytest.approx(0.9), pytest.approx(1.1))
+
+
+def test_floating_threshold_reads_wider_than_a_ui():
+    t, paths, keeps = dfe_paths(PRBS, 0.2, 60e-12)
+    _, floating, _ = eye_opening(t, paths[0], UI, 0.0, keep=keeps[0], bits=PRBS)
+    _, _, fixed, _ = eye_at_level(t, paths[:1], PRBS, keeps[:1], UI, 0.0)
+    assert floating > UI * 1.1
+    assert fixed <= UI
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_level_eye_takes_the_narrower_path_in_either_order(order):
+    t, paths, keeps = dfe_paths(PRBS, 0.2, 60e-12)
+    _, _, width, centre = eye_at_level(t, [paths[i] for i in order], PRBS, [keeps[i] for i in order], UI, 0.0)
+    assert width == pytest.approx(440e-12, abs=1e-12)
+    assert centre == pytest.approx(380e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("cursor, fall_delay_s, seed", [(0.0, 0.0, 1), (0.1, 30e-12, 2), (0.3, -40e-12, 3),
+                                                        (0.45, 90e-12, 4), (0.2, 0.0, 5)])
+def test_level_eye_never_wider_than_a_ui(cursor, fall_delay_s, seed):
+    bits = random_bits(200, seed)
+    t, paths, keeps = dfe_paths(bits, cursor, fall_delay_s)
+    _, _, width, _ = eye_at_level(t, paths, bits, keeps, UI, 0.0)
+    assert 0 < width <= UI + 1e-13
+
+
+def test_level_eye_closed_has_no_width():
+    # Without DFE a 0.6 post-cursor leaves a one after a zero at 0.4, under a level of 0.5,
+    # and a zero after a one at -0.4.
+    t, v = conditioned(PRBS, 0.6, 0.0)
+    keep = np.ones(PRBS.size, dtype=bool)
+    keep[:4] = False
+    one_half, zero_half, width, _ = eye_at_level(t, [v], PRBS, [keep], UI, 0.0, level_v=0.5)
+    assert width == 0.0
+    assert one_half == pytest.approx(-0.1, abs=1e-3)
+    assert zero_half == pytest.approx(0.9, abs=1e-3)
+
+
+def test_level_eye_garbled_inputs_raise():
+    t, paths, keeps = dfe_paths(PRBS, 0.2, 60e-12)
+    with pytest.raises(ValueError):
+        eye_at_level(t, paths, PRBS, keeps[:1], UI, 0.0)
+    with pytest.raises(ValueError):
+        eye_at_level(t, paths, PRBS, [keep[:-1] for keep in keeps], UI, 0.0)
+    with pytest.raises(ValueError):
+        eye_at_level(t, [paths[0][:-5], paths[1]], PRBS, keeps, UI, 0.0)
+    with pytest.raises(ValueError):
+        eye_at_level(t, [np.where(t > 1e-9, np.nan, paths[0]), paths[1]], PRBS, keeps, UI, 0.0)
+    with pytest.raises(ValueError):
+        eye_at_level(t, paths, np.append(PRBS[:-1], 2), keeps, UI, 0.0)
+    # bits one UI late against the waveform
+    with pytest.raises(ValueError):
+        eye_at_level(t, paths, np.roll(PRBS, 1), keeps, UI, 0.0)

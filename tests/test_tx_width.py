@@ -1,11 +1,10 @@
 """Tx bench isolated bit width"""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from benchtext import lift, run_deck
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "tx.sp"
 BEGIN = "* isolated bit width, begin"
@@ -22,15 +21,6 @@ RUN_AT = 20.4e-9
 ONE_AT = 26.4e-9
 
 
-def lift(text):
-    lines = text.split("\n")
-    begins = [number for number, line in enumerate(lines) if line.strip() == BEGIN]
-    ends = [number for number, line in enumerate(lines) if line.strip() == END]
-    if len(begins) != 1 or len(ends) != 1 or ends[0] <= begins[0]:
-        raise ValueError(f"the width measurement must stand once between '{BEGIN}' and '{END}'")
-    return "\n".join(lines[begins[0]:ends[0] + 1])
-
-
 def waveform(zero_width, one_width, zero_bottom=LOW):
     """PWL points of the pad: ones, isolated zero, ones, zeros, isolated one, zeros."""
     edges = [(ZERO_AT, HIGH, zero_bottom), (ZERO_AT + zero_width, zero_bottom, HIGH),
@@ -43,23 +33,18 @@ def waveform(zero_width, one_width, zero_bottom=LOW):
 
 
 def simulate(folder, points):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = folder / "width.sp"
-    deck.write_text("* width measurement on a known pad waveform\n"
-                    f"vpad source 0 pwl({points})\n"
-                    "rpad source dq_width 1\n"
-                    "cpad dq_width 0 200f\n"
-                    f".tran 1p {STOP * 1e9:g}n\n"
-                    ".control\nset num_threads=1\nrun\n"
-                    f"{lift(BENCH.read_text())}\n"
-                    ".endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(pad_\w+) = (\S+)$", output)}
-    errors = [line for line in output.split("\n") if line.startswith("Error")]
-    print(f"tx width: ngspice exit {done.returncode}, figures {figures}, {len(errors)} error lines", flush=True)
-    return done.returncode, figures, errors
+    text = ("* width measurement on a known pad waveform\n"
+            f"vpad source 0 pwl({points})\n"
+            "rpad source dq_width 1\n"
+            "cpad dq_width 0 200f\n"
+            f".tran 1p {STOP * 1e9:g}n\n"
+            ".control\nset num_threads=1\nrun\n"
+            f"{lift(BENCH.read_text(), (BEGIN, END))}\n"
+            ".endc\n.end\n")
+    code, figures, errors = run_deck(folder, "width", text, timeout=120)
+    figures = {name: value for name, value in figures.items() if name.startswith("pad_")}
+    print(f"tx width: ngspice exit {code}, figures {figures}, {len(errors)} error lines", flush=True)
+    return code, figures, errors
 
 
 @pytest.mark.parametrize("zero_width, one_width", [(528e-12, 472e-12), (470e-12, 530e-12)])
@@ -88,4 +73,4 @@ def test_missing_marker_fails(marker):
     text = BENCH.read_text()
     assert text.count(marker) == 1
     with pytest.raises(ValueError):
-        lift(text.replace(marker, "* isolated bit width"))
+        lift(text.replace(marker, "* isolated bit width"), (BEGIN, END))

@@ -15,29 +15,50 @@ Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices
 
 ## Results
 
-The lane figures below come from the lane bench at each corner (`signoff sim signoff/hazpod.toml lane --corner X`, 2026-12-20), and the block figures from the sign-off run of the same day (`signoff run signoff/hazpod.toml`). Both use the schematic netlists with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read and write lanes compare 168 and 165 bits, which proves no low error rate, and ngspice's devices are silent in transient.
+The lane figures below come from the lane bench at each corner (`signoff sim signoff/hazpod.toml lane --corner X`, 2026-12-20), and the block figures from `signoff sim` runs of each bench of the same day. All use the schematic netlists with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read and write lanes compare about 141 bits each, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Read PRBS7 errors, 2 Gb/s through pads and channel | 0 | 0 | 0 | 0 | transistors, lane |
-| Read bits compared after the preamble | at least 127 | 168 | 168 | 168 | transistors, lane |
-| Write PRBS7 errors at the DRAM end | 0 | 0 | 0 | 0 | transistors, lane |
-| Write bits compared | at least 127 | 165 | 165 | 165 | transistors, lane |
-| Read eye height at the preamp outputs, DFE-conditioned (mV) | reported | 750 | 689 | 831 | transistors, lane |
-| Read eye width at the preamp outputs (ps) | reported | 514 | 509 | 520 | transistors, lane |
-| Model against transistors, eye height (%) | at most 20 | 12.1 | 14.0 | 10.5 | model, lane |
-| Model against transistors, eye width (%) | at most 20 | 5.5 | 5.4 | 5.4 | model, lane |
-| Delay code chosen on the model, and best on transistors | | 27, 27 | 45, 44 | 53, 52 | model and transistors, lane |
-| Receiver and read clock energy, termination included (pJ/bit) | reported | 8.9 | 7.7 | 10.9 | transistors, lane |
+| Read bits compared after the preamble | at least 127 | 142 | 141 | 142 | transistors, lane |
+| Write PRBS7 errors at the DRAM end, receiver on the pad | 0 | 0 | **2** | 0 | transistors, lane |
+| Write bits compared | at least 127 | 141 | 141 | 141 | transistors, lane |
+| Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 343, 324 | 304, 299 | 395, 375 | transistors, lane |
+| Read eye width at 0 V, shared by the four paths (ps) | reported | 411 | 400 | 410 | transistors, lane |
+| Model against transistors, eye height (%) | at most 20 | 10.7 | 11.4 | 4.3 | model, lane |
+| Model against transistors, eye width (%) | at most 20 | 3.8 | 5.7 | 3.1 | model, lane |
+| Delay code chosen on the model, and best on transistors | | 18, 16 | 35, 33 | 41, 39 | model and transistors, lane |
+| Read words retimed wrongly, whole delay range and every reset phase | 0 | 0 | 0 | 0 | transistors, rxdig bench |
+| Receiver and read clock energy, termination included (pJ/bit) | reported | 9.0 | 7.9 | 10.9 | transistors, lane |
 | Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | reported | 4.3 | 4.0 | 4.7 | transistors, lane |
-| Slicer, 20 mV to 90% of settled output (ps) | at most 450 | 216 | 274 | 194 | transistors, slicer bench |
-| Peak-fT density, data-pair density (mA/um) | reported | 0.34, 0.32 | 0.26, 0.19 | 0.40, 0.47 | transistors, slicer bench |
+| Slicer, 20 mV to 90% of settled output after a full-swing bit (ps) | at most 450 | 256 | 328 | 227 | transistors, slicer bench |
+| Peak-fT density, data-pair density (mA/um) | reported | 0.34, 0.28 | 0.26, 0.16 | 0.40, 0.42 | transistors, slicer bench |
 | Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 2.9 worst | | | transistors, dac bench |
 | Threshold error before trim (mV) | reported | 26.4 worst | | | transistors, dac bench |
 | DAC lowest and highest threshold (V) | at most 0.60, at least 1.10 | 0.459, 1.200 | 0.436, 1.140 | 0.483, 1.260 | transistors, dac bench |
 | Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 39.9, 59.7 | 40.1, 59.8 | 39.4, 59.0 | transistors, zq bench |
-| Read delay range (ps) | at least 500 | 627 | 699 | 528 | transistors, delay bench |
-| Largest and smallest delay step (ps) | at most 20, at least 0 | 13.5, 8.5 | 15.5, 9.2 | 11.3, 7.1 | transistors, delay bench |
+| Read delay range (ps) | at least 500 | 690 | 763 | 576 | transistors, delay bench |
+| Largest and smallest delay step (ps) | at most 20, at least 0 | 14.0, 9.4 | 16.3, 9.6 | 10.8, 7.9 | transistors, delay bench |
+
+The write row misses at ss. With the receiver's four preamps and DAC on the pad, which add 95 to 123 fF to the pad's 200 fF at ss, the DRAM-end eye at 0.7 VDDQ closes on the zero side by 29 mV. The plan's one-tap transmit de-emphasis is the fix, and the row is on the pending list until it is built (see the design notes).
+
+The slicer bench drives the real preamp from the pad and clocks the slicer through `clk_buf`, with the 20 mV input arriving 250 ps before the clock edge after a long run of the other bit. It follows the density convention of the decision-circuit reference: with the data pair balanced, each side runs at half the peak-fT density, so the fully switched device runs at the peak. The data-pair density above is therefore the pair's whole current over one data device's width, to be compared directly with the peak-fT density.
+
+### Energy by supply
+
+The lane meters each supply of the same runs, and the DAC string's and the pre-driver's share of VDDQ apart. The line is the termination and driver current through the pad (with the DRAM's termination on write), the receiver core is VDD_RX with the DAC string, the clock path is VDD_CK (receiver, dividers, read delay line and buffer, which run in both modes), and the transmitter is the serialiser and the pre-driver. Figures in pJ/bit, lane runs of 2026-12-20.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Read: line and termination | 3.64 | 3.27 | 4.00 |
+| Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.29 | 2.52 | 4.21 |
+| Read: clock path | 2.03 | 1.99 | 2.60 |
+| Read: idle pre-driver | 0.06 | 0.07 | 0.05 |
+| Write: line, with the DRAM's termination | 3.83 | 3.44 | 4.21 |
+| Write: serialiser and pre-driver | 0.50 | 0.53 | 0.50 |
+| Write: clock path | 1.92 | 1.91 | 2.49 |
+| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 2.43 | 2.43 | 2.99 |
+| Write: idle receiver | 1.14 | 0.96 | 1.39 |
 
 The write driver is held to the plan's budgets by the tx bench (`signoff sim signoff/hazpod.toml tx --corner X`, 2026-12-20, schematic transistors). These are budgets of the design, not rows of the specification.
 
@@ -47,9 +68,24 @@ The write driver is held to the plan's budgets by the tx bench (`signoff sim sig
 | Isolated zero and one at the pad into 60 ohm and 200 fF, no line (ps) | 440 to 560 | 477, 493 | 489, 455 | 483, 508 |
 | Bits missed on the lossless line | 0 of 56 | 0 | 0 | 0 |
 
-The write path carries PRBS7 without de-emphasis at every corner, with the least margin at ss (see the design notes). The ZQ figures rest on codes that the zq bench finds with its own search, and every code of the lane on a search in the lane script, because the calibration and training logic is not built yet. The rows that are not met, and every part of the specification that is not built yet (the logic and its flow, the link model's long run, the AMI library, the IBIS file, the bounce bench and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
+The ZQ figures rest on codes that the zq bench finds with its own search, and every code of the lane on a search in the lane script, because the calibration and training logic is not built yet. The rows that are not met, and every part of the specification that is not built yet (the logic and its flow, the link model's long run, the AMI library, the IBIS file, the bounce bench, the write de-emphasis and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
 
-The read eye below is drawn by `python3 -m lane.plot_eye` from the tt read run of the sign-off run of 2026-12-20 (transistors, same circuits as the lane figures).
+### Mode change and code scan
+
+These runs are make targets outside CI.
+
+`make codescan` steps the delay code on transistors away from the code chosen on the model (18) at tt, until the first read error each way, with the lane's read run at each code (`signoff sim signoff/hazpod.toml codescan --corner tt`, 2026-12-20, schematic, 15 read runs of 142 bits). Codes 0 to 10 and 18 to 34 ran with the lane's earlier 10 ps time step, and codes 3 to 5 and 35 to 38 with the 20 ps step it takes now.
+
+| Code | 0 | 2 | 3 | 4 to 34 | 35 | 36 | 38 |
+|---|---|---|---|---|---|---|---|
+| Delay (ps) | 64 | 87 | 98 | 110 to 450 | 461 | 472 | 494 |
+| Read errors in 142 bits | 12 | 2 | 1 | 0 (codes 4, 5, 6, 8, 10, 18, 26, 34 run) | 1 | 9 | 23 |
+
+The error-free window on transistors runs from code 4 to code 34, 340 ps between the last error-free codes and under 363 ps to the first errors. The model puts codes 0 to 36 (408 ps) inside its eye, whose width is 421 ps at the decision level, so on 142 bits the transistor window is about 70 ps narrower than the model's and centred one code above the model's choice.
+
+[turnaround results]
+
+The read eye below is drawn by `python3 -m lane.plot_eye` from the tt read run of the lane runs of 2026-12-20 (transistors). Each path decides against 0 V, because its preamp subtracts the path's threshold.
 
 ![Read eye](doc/read_eye_tt.png)
 
@@ -66,7 +102,7 @@ make lane            # the whole lane at tt: block measurements, code choice, tr
 make test            # the project's tests (channel, link model, measurements, lane helpers)
 ```
 
-`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. Continuous integration runs `.ci/run`, which builds everything, runs `signoff run` on each configuration in `signoff/`, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for the lane) and then runs `make test`.
+`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make. Continuous integration runs `.ci/run`, which builds everything, runs `signoff run` on each configuration in `signoff/`, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for the lane) and then runs `make test`.
 
 ## Codes
 
@@ -78,7 +114,7 @@ The lane chooses every static code itself, at its own corner, from block simulat
 | `sr_code` | a fixed table of the pull-down code (a slow die needs a high code and the fastest slew) |
 | `vth0..3_code` | the link model's DFE levels at the pad, midway between the inner levels, through the measured DAC levels |
 | `dly_code` | the link model's eye centre at the preamp output against the measured delay of the read clock |
-| `rx_edge_sel` | held at 0 (rising edge of `phy_clk`); the lane does not search it yet |
+| `rx_edge_sel` | the retiming rule of the delay code and the clock latency, which gives 1 (falling edge of `phy_clk`) at every code, because the dividers and the deserialiser restart from one retimed reset and the words always change near the rising edge |
 
 ## Logic
 
@@ -88,7 +124,7 @@ The SystemVerilog logic is not built yet. Its plan keeps these rules, which the 
 - `sr_code` is derived from the calibrated `pd_code` by a fixed table (2 from code 46 up, 1 from 30 to 45, 0 below 30), because a die cannot know its corner and the ZQ code follows its speed. The lane uses this table.
 - Read training sweeps `dly_code` with the PRBS checker, in which a run of seven zeros counts as errors and a sweep that passes at every code is a fail, then adapts the four thresholds by sign-sign updates with the checker running free from a seed.
 - A last training step, with a time-out, steps each pin's bit slip until a marked 16-bit word from the DRAM matches on all nine wires of a byte, so every wire presents the same UI and word boundary.
-- `div_rst` is retimed to the 1 GHz clock once per channel and distributed with that clock, and its setup and hold are checked at every pin's divider at each corner.
+- `div_rst` is retimed to the 1 GHz clock once per channel and distributed with that clock. In the pin, one `rst_sync` on ck1 stands in for that retimer, resets both dividers and, through a second synchroniser on the read clock, the deserialiser. The logic must drop the first read word after a reset.
 
 ## Pin ports
 

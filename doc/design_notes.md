@@ -20,7 +20,7 @@ A current-source transistor placed next to the output, with its switch at the ra
 
 While div_rst is high, ck2 stops, so a plain synchronous reset never reaches the second divider. Each divider now applies its reset two clock edges after sampling it.
 
-The mean step at ff is 8.4 ps, under the plan's 9 to 14 ps budget, and the range at ff clears the 500 ps row by 28 ps (delay bench). The step still follows transistor speed as well as MIM and VDD, and the crossed corners have not been run.
+The mean step at ff was 8.4 ps, under the plan's 9 to 14 ps budget, with the range at ff 28 ps over the 500 ps row (delay bench). With wire loads on the restoring nodes, the select lines and the capacitor bottom plates, the join from code 55 to 56 then reached +0.47 LSB at tt and +0.50 LSB at ss. The last thermometer segment had 8.5 LSB, sized for the faster stages, although it shares the last stage with the binary bits. It now has 8 LSB, which brings that join to +0.02 LSB, and the unit MIM's side was raised from 2.3 to 2.43 um so that the mean step at ff is 9.1 ps. The worst join is now +0.35 LSB at ss (code 48), and the range 690, 763 and 576 ps at tt, ss and ff. The step still follows transistor speed as well as MIM and VDD, and the crossed corners have not been run.
 
 ## Threshold DAC
 
@@ -38,7 +38,13 @@ With 1.5 um regeneration devices and a 2 um clock switch, a 20 mV input took 452
 
 When the clock rises, the slave pair's gate charge depends on the previous output and kicked the master about 10 mV toward the previous bit, so a 10 mV input was decided wrongly at ss. Two half-width neutralising devices from each master output to the opposite slave output cancel the kick, and 5 mV now resolves at every corner.
 
-The first cml2cmos (2 um tail and mirror, 1/2 um inverter) took 149 ps at ss against 120 ps. A 4 um tail, a 5 um mirror and a 2/2 um inverter give 113 ps.
+The first cml2cmos (2 um tail and mirror, 1/2 um inverter) took 149 ps at ss against 120 ps. A 4 um tail, a 5 um mirror and a 2/2 um inverter gave 113 ps, with the tail's gate on VDD, so its current followed the latch's common mode and the supply.
+
+The slicer bench first held 10 mV of either sign from a copy of the preamp's output impedance, so the master tracked a clean 20 mV for a whole half period and never saw a full-swing previous bit. It now drives the real preamp from a 25 ohm pad with 100 ps edges, clocks the slicer through `clk_buf` with three more slicers and the flops' clock inputs on it, and brings the small bit to the slicer 250 ps (plus the preamp's measured delay) before the clock edge, after a long one and after a long zero. Under that stimulus the slicer settles in 325 ps at ss against 274 ps before, and the VDD-gated converter took 137 ps at ss. A six-unit mirror tail from the bias block with the 2 um pair took 144 ps, because the pair left the tail in triode. A 4 um pair, a tail of ten bias units (500 uA), a 6 um mirror and a 3/2 um inverter give 119 ps at ss and slow the slicer by 11 ps. Tails of that size straight on `vbn` moved it by 33 mV over a pattern with long runs, so each tail's gate has its own 52 kohm and 600 fF filter, which holds `vbn` within 2.4 mV (scratch decks at ss).
+
+The same bench showed a memory in the preamp. After a long one at the 0.7 VDDQ threshold, the input-side p device is off and the p pair carries about 3 uA a side at tt, so the fold diode on `foldp` cut off and its node fell to about 0.1 V. It took more than a UI to recharge while the other fold mirror pulled harder, so a small zero at the pad level that gives 20 mV in steady state reached the slicer with the wrong sign at every corner (+2.0, +1.6 and +14.9 mV at tt, ss and ff). Each fold diode now has a standing PMOS source of a quarter bias unit (3u/0.5u, about 13 uA), so it never cuts off, and the same case gives +12.9, +11.8 and +13.8 mV (slicer bench, `dc_level_input_mv`). An eighth of a unit recovered too slowly (+7.6 mV at ss). Return sources into the outputs restored the 45 mV of common mode that the fix costs, but took 11 to 13% of the bandwidth, so they were left out. The slicer settles in 328 ps at ss with the mended preamp.
+
+The preamp draws 208 to 242 uA at the nominal threshold but up to 479 uA over its input range (ff at 0.58 V), over the plan's 0.3 mA, because the fold mirrors copy the p pair's current into the loads while the n pair also conducts in the hand-over region. It drew 303 to 425 uA there before the standing sources (preamp bench, `supply_max_over_range_ua`).
 
 ## Threshold DAC linearity
 
@@ -49,6 +55,8 @@ The first reference string (about 940 ohm at the tap) with 2 um leg drivers gave
 C2MOS flops with a pass-gate select gave a 211 ps select hop at tt, too slow for 300 ps at ss, because the flop output, an inverter and the pass gates were in series. The select was built into the resolve flop's master. With the candidates still captured in flops, the hop was 304 to 326 ps at ss, so the candidates are now held in latches that are open during the opposite half-period, and the hop is 162 ps at ss (rxdig bench).
 
 The first deserialiser divided its word clock from the falling edge of ck and left only 125 ps of hold at ss, because the divider takes 444 ps. It now divides from the rising edge.
+
+The deserialiser's divide-by-4 had no reset, so its words changed wherever the operating point left them against `phy_clk`, and each divider sampled `div_rst` from the word-clock domain on its own edge. `div_rst` is now sampled once on the falling edge of ck1 by a two-flop synchroniser (`rst_sync`), which stands in for the channel's retimer. Its output `ck1_rst` resets both dividers and, through a second `rst_sync` on rck, the deserialiser's counter. The word clock restarts two rck edges after the first one that finds `ck1_rst` low, so at every delay the words change in the same 1 ns window, from about 0.4 ns before to 0.9 ns after `phy_clk` rises, and `rx_edge_sel` is 1 (falling edge) at every code. The rxdig bench finds no wrong word at tt, ss and ff, and the nearest word change is 1.05 ns from a retiming edge at ss. The synchroniser's first flop needs 100 to 200 ps of setup, and 20 flop loads on `ck1_rst` moved its boundary from 140 to 262 ps at tt, so that net is kept lightly loaded. When `phy_clk` is held high through a reset, its falling edge out of reset can meet the deserialiser's first word, so the logic must drop the first word after a reset. The sweep pairs each of the eight reset phases with one read clock latency, chosen on both sides of the synchroniser's boundaries and at the ends of the range, because the full grid would cost about 55 CPU minutes a corner.
 
 ## Pre-driver
 
@@ -87,6 +95,24 @@ The first write lane missed 27 of 165 bits at tt, 27 at ss and 22 at ff (lane be
 With the second pre-driver (kick capacitors), the write lane misses 23 of 165 bits at tt, 21 at ss and 1 at ff, while the tx bench's lossless line passes tt and ff. A switch-level check of the same channel then showed the eye open at tt without de-emphasis, so the loss lay in the pre-driver's shrunken isolated bits rather than in the channel (see the pre-driver above).
 
 With the staggered pre-driver and no de-emphasis, the write lane compares 165 bits with no error at tt, ss and ff (lane runs of 2026-12-20, schematic transistors). The margin is smallest at ss. A one-off fold of the lane's ss write waveform at 0.7 VDDQ, outside the project's measurements, left about 20 mV on each side and 146 ps of phase, against about 60 mV and 262 ps at tt. De-emphasis therefore stays in reserve as the next step if the receiver's pad load in the write run, the crossed corners or the extracted layout close the ss eye.
+
+## Lane measurements
+
+The lane first measured the read eye with a threshold that floated at each phase (lowest one less highest zero), so a DFE-conditioned eye read 509 to 520 ps on transistors and 542 ps on the model, wider than the 500 ps UI, and the delay code was centred on that eye. The eye is now measured at each path's own decision level, 0 V at the preamp output, and intersected over the four paths. On that definition the lane runs of 2026-12-20 (schematic, `signoff sim` of the lane at each corner) read 411, 400 and 410 ps at tt, ss and ff against 427, 423 and 422 ps on the model, and the model's height is 10.7, 11.4 and 4.3% off the transistors'. The model's delay code lands two codes from the best on transistors at every corner (18 and 16 at tt). Run code by code at tt (`make codescan`), the transistors read error-free from code 4 to code 34 (340 ps) where the model's eye holds codes 0 to 36 (408 ps), so the model is about 70 ps optimistic on the window while its width agrees within 4% at the preamp output. The extra closing on transistors is likely to come after the preamp (the slicer's aperture and kickback and the clock's edge), which the model does not hold yet; this was not run apart.
+
+The model's zero half on the high paths at tt was 412 mV against 298 mV on transistors before the preamp's fold diodes got their standing current (see the slicer above). With measured transfers at each path's own threshold it was still 387 mV, so the difference lay in the preamp's memory rather than in its static transfer.
+
+The read and write runs now run side by side, and the lane prints each run's own CPU seconds per simulated bit (read 6.6 to 7.2 s, write 5.2 to 5.7 s at 10 ps steps, on a loaded machine). A 40 ns stretch of the tt read deck took 651 s at 10 ps steps and 506 s at 20 ps, with the pad within 2.7 mV, the preamp output within 7.4 mV and the read clock's edges within 5.8 ps of each other, so the long runs take 20 ps steps. The read run compares 142 bits and the write run 141, against 168 and 165 before, to keep CI inside its CPU budget.
+
+## Write lane with the receiver on the pad
+
+With the four preamps and the DAC on the pad in the write run, the write lane misses 2 of 141 bits at ss (lane run of 2026-12-20), and the DRAM-end eye at 0.7 VDDQ is closed, with the ones 34 mV above the threshold and the zeros 29 mV above it at the best phase. tt and ff still pass with 81 and 71 mV (tt) and 88 and 78 mV (ff) on the two sides and 292 and 302 ps of width. An ac run of the four preamps alone puts 95 to 123 fF on the pad at ss over its range of levels, against 200 fF for the pad and its ESD, so the receiver adds about half the pad's own load. Three attempts were recorded before the row went back on the pending list.
+
+1. The write run as it stands: 2 of 141 bits wrong at ss, all on the zero side.
+2. Slew code 3, which the table never uses, at ss (pre-driver bias with both slew legs on, write run and tx bench at ss of 2026-12-20): 3 of 141 bits wrong, with the ones 38 mV above the threshold and the zeros 17.5 mV above it, and the pad's falling edge at 226 ps, under the 230 ps floor that holds the bounce. Faster edges alone do not open the eye.
+3. Turning the preamps' tails off during writes, by ac runs at ss: the same four preamps still show 76 fF, so a receiver switched off during writes would win back only 20 to 45 fF of the 95 to 123 fF.
+
+The plan's one-tap de-emphasis (setting 1 raises the switch-level eye at tt from about 80 to 120 mV) aims at exactly this zero-side loss, and the row stays on the pending list until it is built.
 
 ## Channel
 
