@@ -2,7 +2,6 @@
 
 import concurrent.futures
 import dataclasses
-import sys
 
 from . import ngspice, retime, run, stimulus
 
@@ -198,14 +197,9 @@ def main(argv):
     figures.update({"model_eye_width_ps": eye.width_s * 1e12, "model_low_code": model_low, "model_high_code": model_high,
                     "model_window_ps": (setup.delay_s[model_high] - setup.delay_s[model_low]) * 1e12,
                     "scan_runs": len(results), "cpu_s": run.cpu_seconds()})
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    ngspice.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except (ngspice.SimulationFailed, ValueError, OSError) as failure:
-        print(f"codescan: failed: {failure}", flush=True)
-        sys.exit(1)
+    ngspice.exit_with(main, "codescan")

@@ -26,11 +26,11 @@ SETTLE_UI = 24
 # A read bit n reaches the q outputs by about n + 35 UI (lane read at every corner).
 READ_LATENCY_UI = 40
 
-# Estimates that place the bench's mode edges; the run measures the real timing at the pads.
-# A tx word reaches dq about 6 ns after it is applied (tt write lane), and the line with the
-# DRAM driver's shaping takes about 0.4 ns.
-WRITE_LATENCY_S = 6.0e-9
-FLIGHT_S = 0.4e-9
+# These estimates place the bench's mode edges, and the run measures the real timing at the pads.
+# A tx word's first bit reaches dq about 2.1 ns after the word is applied, and a DRAM bit reaches
+# dq about 0.55 ns after its data edge (tt and ss).
+WRITE_LATENCY_S = 2.1e-9
+FLIGHT_S = 0.55e-9
 
 
 @dataclasses.dataclass
@@ -169,11 +169,24 @@ def bits_after(received, lag, sent, first_bit, count=AFTER_BITS):
     return sum(int(received[first_bit - lag + index] != sent[first_bit + index]) for index in range(count))
 
 
-def burst_timing(t, v, level_v, bits, start_s, end_s, margin_ui=8):
+def crossing_phase(t, v, level_v, start_s, end_s):
+    """Where v crosses level_v between start_s and end_s, in either direction, as a phase in [0, UI) from start_s.
+
+    The phase is the circular mean, so crossings on both sides of a UI boundary average correctly.
+    """
+    inside = (t >= start_s) & (t <= end_s)
+    crossings = np.concatenate([run.edges(t[inside], v[inside], level_v, rising) for rising in (True, False)])
+    if crossings.size < 2:
+        raise ValueError(f"{crossings.size} crossings of {level_v:.3g} V between {start_s:.4g} and {end_s:.4g} s")
+    angle = 2 * np.pi * (crossings - start_s) / UI_S
+    return float(np.arctan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * np.pi) % 1.0 * UI_S)
+
+
+def burst_timing(t, v, level_v, bits, start_s, end_s, margin_ui=16):
     """(errors, first bit's start, last bit's end) of a burst at one pad, sampled at the centre of its own eye.
 
-    start_s and end_s bound a stretch inside the burst, used to find the eye's phase. The burst itself is
-    searched within margin_ui either side of start_s.
+    start_s and end_s bound a stretch inside the burst, used to find the eye's phase and the crossings. The
+    burst is searched within margin_ui either side of start_s. Its bits start and end at the mean crossing.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -181,11 +194,23 @@ def burst_timing(t, v, level_v, bits, start_s, end_s, margin_ui=8):
     if np.count_nonzero(inside) < 2:
         raise ValueError("the burst window holds no waveform")
     origin = t[inside][0]
+
+    # sample at the eye's centre and align
     _, _, phase = measure.eye_opening(t[inside], v[inside] - level_v, UI_S, origin)
     instants = origin + phase + UI_S * (np.arange(len(bits) + 2 * margin_ui) - margin_ui)
     received = measure.sample_bits(t, v, instants, level_v)
     errors, _, lag = measure.align_and_compare(bits, received, 2 * margin_ui, min_bits=len(bits))
-    return errors, float(instants[lag] - UI_S / 2), float(instants[lag + len(bits) - 1] + UI_S / 2)
+
+    # move the first bit's start to the nearest crossing
+    crossing = origin + crossing_phase(t, v, level_v, origin, end_s)
+    first_s = crossing + UI_S * round((instants[lag] - UI_S / 2 - crossing) / UI_S)
+    return errors, float(first_s), float(first_s + len(bits) * UI_S)
+
+
+def arrival_delay(t, v, level_v, launch_s, start_s, end_s, near_s):
+    """Delay from a launch grid (launch_s + k UI) to the crossings of v, the whole UIs taken nearest near_s."""
+    phase = (start_s + crossing_phase(t, v, level_v, start_s, end_s) - launch_s) % UI_S
+    return phase + UI_S * round((near_s - phase) / UI_S)
 
 
 def window_mean(t, v, start_s, end_s, points=201):
@@ -231,20 +256,33 @@ def turnaround_run(setup):
              *decks.transient(schedule.stop_s, list(probes.values()), "turnaround.txt")]
     _, seconds = ngspice.run_timed(corner, "turnaround", "\n".join(lines), ["clock_path", "tx_path", "rx_path", "pod_driver"])
     wave = measure.read_waveforms(corner.folder / "turnaround.txt", list(probes))
+    figures = turnaround_figures(wave, schedule, dram_bits, burst, corner.vdd, corner.vddq)
+    figures.update({"turnaround_bits": schedule.stop_s / UI_S, "turnaround_cpu_s_per_bit": seconds / (schedule.stop_s / UI_S)})
+    return figures
+
+
+def turnaround_figures(wave, schedule, dram_bits, burst, vdd, vddq):
+    """Errors, threshold shifts and the gaps at dq, from the turnaround run's waveforms."""
+    enable_s, release_s = schedule.word_s(schedule.enable_word), schedule.word_s(schedule.release_word)
 
     # find the write burst at both pads
-    level = run.THRESHOLD_NOMINAL * corner.vddq
+    level = run.THRESHOLD_NOMINAL * vddq
     start_s = schedule.word_s(schedule.burst_word) + WRITE_LATENCY_S + 4 * UI_S
     end_s = schedule.word_s(schedule.burst_word + BURST_WORDS) + WRITE_LATENCY_S - 4 * UI_S
-    write_errors, dram_first_s, dram_last_s = burst_timing(wave["time"], wave["dram_pad"], level, burst,
-                                                           start_s + FLIGHT_S, end_s + FLIGHT_S)
+    write_errors, dram_first_s, _ = burst_timing(wave["time"], wave["dram_pad"], level, burst,
+                                                 start_s + FLIGHT_S, end_s + FLIGHT_S)
     _, pin_first_s, pin_last_s = burst_timing(wave["time"], wave["dq"], level, burst, start_s, end_s)
     flight_s = dram_first_s - pin_first_s
     print(f"turnaround: write {write_errors} errors in {len(burst)} bits at the DRAM, burst at dq from "
           f"{pin_first_s * 1e9:.3f} to {pin_last_s * 1e9:.3f} ns, flight {flight_s * 1e12:.0f} ps", flush=True)
 
+    # time the first read at dq
+    read_end_s = schedule.bit_s(schedule.read_end_bit)
+    arrival_s = arrival_delay(wave["time"], wave["dq"], level, run.DATA_START_S, read_end_s - 48 * UI_S, read_end_s,
+                              flight_s)
+
     # compare the reads
-    received = received_bits(wave, corner.vdd)
+    received = received_bits(wave, vdd)
     read_errors, read_compared, lag = first_read(received, dram_bits, schedule.read_end_bit)
     after_errors = bits_after(received, lag, dram_bits, schedule.read_start_bit)
     print(f"turnaround: first read {read_errors} errors in {read_compared} bits at lag {lag}, "
@@ -255,8 +293,8 @@ def turnaround_run(setup):
     shifts = {f"threshold_shift_v{path}_mv": 1e3 * threshold_shift(wave["time"], wave[f"v{path}"], enable_s, after_s)
               for path in range(4)}
 
-    read_clear_s = schedule.bit_s(schedule.read_end_bit) + flight_s
-    read_arrival_s = schedule.bit_s(schedule.read_start_bit) + flight_s
+    read_clear_s = read_end_s + arrival_s
+    read_arrival_s = schedule.bit_s(schedule.read_start_bit) + arrival_s
     return {"first_read_errors": read_errors, "first_read_bits": read_compared, "read_lag_bits": lag,
             "write_errors": write_errors, "write_bits": len(burst),
             "turnaround_read_errors": after_errors, "turnaround_read_bits": AFTER_BITS, **shifts,
@@ -264,8 +302,7 @@ def turnaround_run(setup):
             "tx_en_to_write_ui": (pin_first_s - enable_s) / UI_S,
             "write_to_odt_en_ui": (release_s - pin_last_s) / UI_S,
             "write_to_read_gap_ui": (read_arrival_s - pin_last_s) / UI_S,
-            "flight_ps": flight_s * 1e12, "turnaround_bits": schedule.stop_s / UI_S,
-            "turnaround_cpu_s_per_bit": seconds / (schedule.stop_s / UI_S)}
+            "flight_ps": flight_s * 1e12, "read_arrival_ps": arrival_s * 1e12}
 
 
 def main(argv):

@@ -9,19 +9,19 @@ import pytest
 from lane import decks, prbs, run, turnaround
 
 UI = run.UI_S
-FIRST_CHANGE = 8.84e-9
+FIRST_CHANGE = 13.85e-9
 
 
 # schedule
 
 def test_schedule_at_typical():
     schedule = turnaround.plan(FIRST_CHANGE)
-    assert (schedule.burst_word, schedule.enable_word, schedule.release_word) == (14, 15, 26)
-    assert (schedule.read_end_bit, schedule.read_start_bit) == (118, 211)
+    assert (schedule.burst_word, schedule.enable_word, schedule.release_word) == (13, 13, 24)
+    assert (schedule.read_end_bit, schedule.read_start_bit) == (112, 205)
 
 
-@pytest.mark.parametrize("first_change", [6.1e-9, 8.84e-9, 9.9e-9, 11.3e-9])
-@pytest.mark.parametrize("latency", [4.5e-9, 6.0e-9, 7.9e-9])
+@pytest.mark.parametrize("first_change", [6.1e-9, 8.84e-9, 11.3e-9, 13.85e-9])
+@pytest.mark.parametrize("latency", [1.6e-9, 2.1e-9, 2.9e-9, 6.0e-9])
 def test_schedule_leaves_the_idle_gaps(first_change, latency):
     schedule = turnaround.plan(first_change, latency_s=latency)
     idle = turnaround.IDLE_UI * UI
@@ -183,8 +183,8 @@ def test_burst_timing_finds_the_bits_and_their_span():
     t, v = pad_wave(burst, start)
     errors, first, last = turnaround.burst_timing(t, v, 0.84, burst, start + 3.5e-9, start + 36e-9)
     assert errors == 0
-    # the crossing lags the bit boundary by half the edge, so the eye's centre does too
-    assert first == pytest.approx(start + 100e-12, abs=15e-12)
+    # the ramps cross 0.84 V half an edge after each bit boundary
+    assert first == pytest.approx(start + 100e-12, abs=2e-12)
     assert last - first == pytest.approx(80 * UI, abs=1e-12)
     # a window guessed a few UI off still finds the same bits
     assert turnaround.burst_timing(t, v, 0.84, burst, start + 1.5e-9, start + 30e-9)[1] == pytest.approx(first)
@@ -197,6 +197,43 @@ def test_burst_timing_counts_flipped_bits():
     damaged[61] ^= 1
     t, v = pad_wave(damaged, 71.37e-9)
     assert turnaround.burst_timing(t, v, 0.84, burst, 74e-9, 105e-9)[0] == 2
+
+
+def test_burst_timing_moves_with_the_burst():
+    burst = prbs.prbs7(80)
+    t, v = pad_wave(burst, 71.37e-9)
+    later_t, later_v = pad_wave(burst, 71.37e-9 + 2.75e-9)
+    first = turnaround.burst_timing(t, v, 0.84, burst, 75e-9, 100e-9)[1]
+    assert turnaround.burst_timing(later_t, later_v, 0.84, burst, 75e-9, 100e-9)[1] - first == pytest.approx(2.75e-9, abs=2e-12)
+
+
+def test_crossing_phase_of_both_edges_and_across_the_boundary():
+    bits = prbs.prbs7(60)
+    t, v = pad_wave(bits, 20e-9 + 130e-12, edge_s=100e-12)
+    # ramps cross half an edge after a boundary that sits 130 ps into each UI from 20 ns
+    assert turnaround.crossing_phase(t, v, 0.84, 20e-9, 45e-9) == pytest.approx(180e-12, abs=1e-12)
+    t, v = pad_wave(bits, 20e-9 + 440e-12, edge_s=100e-12)
+    assert turnaround.crossing_phase(t, v, 0.84, 20e-9, 45e-9) == pytest.approx(-10e-12 % UI, abs=1e-12)
+    # a falling edge crossing late and a rising one crossing early still average to the boundary
+    low, high = 0.48, 1.2
+    t = np.array([0, 1.0, 1.02, 2.0, 2.48, 2.5, 4.0]) * 1e-9
+    v = np.array([high, high, low, low, low, high, high])
+    phase = turnaround.crossing_phase(t, v, 0.84, 0.0, 4e-9)
+    assert (phase + UI / 2) % UI - UI / 2 == pytest.approx(0.0, abs=1e-12)
+
+
+def test_crossing_phase_needs_crossings():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError):
+        turnaround.crossing_phase(t, np.full_like(t, 1.2), 0.84, 0.0, 10e-9)
+
+
+def test_arrival_delay_takes_whole_uis_from_the_estimate():
+    bits = prbs.prbs7(60)
+    t, v = pad_wave(bits, 8.1e-9 + 593e-12 - 50e-12, edge_s=100e-12)
+    assert turnaround.arrival_delay(t, v, 0.84, 8.1e-9, 12e-9, 30e-9, 525e-12) == pytest.approx(593e-12, abs=1e-12)
+    assert turnaround.arrival_delay(t, v, 0.84, 8.1e-9, 12e-9, 30e-9, 0.0) == pytest.approx(93e-12, abs=1e-12)
+    assert turnaround.arrival_delay(t, v, 0.84, 8.1e-9, 12e-9, 30e-9, 1.2e-9) == pytest.approx(1093e-12, abs=1e-12)
 
 
 def test_burst_timing_fails_outside_the_waveform():

@@ -15,7 +15,7 @@ Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices
 
 ## Results
 
-The lane figures below come from the lane bench at each corner (`signoff sim signoff/hazpod.toml lane --corner X`, 2026-12-20), and the block figures from `signoff sim` runs of each bench of the same day. All use the schematic netlists with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read and write lanes compare about 141 bits each, which proves no low error rate, and ngspice's devices are silent in transient.
+The figures below come from the sign-off run of a clean-clone CI run of 2026-12-21 (`signoff run signoff/hazpod.toml`), except the preamp and tx figures, which come from `signoff sim` runs of those benches of 2026-12-20, because no row uses them. All use the schematic netlists with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read and write lanes compare about 141 bits each, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -23,18 +23,18 @@ The lane figures below come from the lane bench at each corner (`signoff sim sig
 | Read bits compared after the preamble | at least 127 | 142 | 141 | 142 | transistors, lane |
 | Write PRBS7 errors at the DRAM end, receiver on the pad | 0 | 0 | **2** | 0 | transistors, lane |
 | Write bits compared | at least 127 | 141 | 141 | 141 | transistors, lane |
-| Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 343, 324 | 304, 299 | 395, 375 | transistors, lane |
+| Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 345, 324 | 305, 300 | 396, 375 | transistors, lane |
 | Read eye width at 0 V, shared by the four paths (ps) | reported | 411 | 400 | 410 | transistors, lane |
-| Model against transistors, eye height (%) | at most 20 | 10.7 | 11.4 | 4.3 | model, lane |
-| Model against transistors, eye width (%) | at most 20 | 3.8 | 5.7 | 3.1 | model, lane |
+| Model against transistors, eye height (%) | at most 20 | 10.5 | 11.1 | 4.1 | model, lane |
+| Model against transistors, eye width (%) | at most 20 | 3.8 | 5.6 | 3.0 | model, lane |
 | Delay code chosen on the model, and best on transistors | | 18, 16 | 35, 33 | 41, 39 | model and transistors, lane |
 | Read words retimed wrongly, whole delay range and every reset phase | 0 | 0 | 0 | 0 | transistors, rxdig bench |
 | Receiver and read clock energy, termination included (pJ/bit) | reported | 9.0 | 7.9 | 10.9 | transistors, lane |
 | Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | reported | 4.3 | 4.0 | 4.7 | transistors, lane |
 | Slicer, 20 mV to 90% of settled output after a full-swing bit (ps) | at most 450 | 256 | 328 | 227 | transistors, slicer bench |
 | Peak-fT density, data-pair density (mA/um) | reported | 0.34, 0.28 | 0.26, 0.16 | 0.40, 0.42 | transistors, slicer bench |
-| Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 2.9 worst | | | transistors, dac bench |
-| Threshold error before trim (mV) | reported | 26.4 worst | | | transistors, dac bench |
+| Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 3.0 worst | | | transistors, dac bench |
+| Threshold error before trim (mV) | reported | 23.0 worst | | | transistors, dac bench |
 | DAC lowest and highest threshold (V) | at most 0.60, at least 1.10 | 0.459, 1.200 | 0.436, 1.140 | 0.483, 1.260 | transistors, dac bench |
 | Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 39.9, 59.7 | 40.1, 59.8 | 39.4, 59.0 | transistors, zq bench |
 | Read delay range (ps) | at least 500 | 690 | 763 | 576 | transistors, delay bench |
@@ -46,18 +46,18 @@ The slicer bench drives the real preamp from the pad and clocks the slicer throu
 
 ### Energy by supply
 
-The lane meters each supply of the same runs, and the DAC string's and the pre-driver's share of VDDQ apart. The line is the termination and driver current through the pad (with the DRAM's termination on write), the receiver core is VDD_RX with the DAC string, the clock path is VDD_CK (receiver, dividers, read delay line and buffer, which run in both modes), and the transmitter is the serialiser and the pre-driver. Figures in pJ/bit, lane runs of 2026-12-20.
+The lane meters each supply of the same runs, and the DAC string's and the pre-driver's share of VDDQ apart (the CI run above). The line is the termination and driver current through the pad (with the DRAM's termination on write), the receiver core is VDD_RX with the DAC string, the clock path is VDD_CK (receiver, dividers, read delay line and buffer, which run in both modes), and the transmitter is the serialiser and the pre-driver. Figures in pJ/bit.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Read: line and termination | 3.64 | 3.27 | 4.00 |
-| Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.29 | 2.52 | 4.21 |
-| Read: clock path | 2.03 | 1.99 | 2.60 |
+| Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.29 | 2.52 | 4.20 |
+| Read: clock path | 2.03 | 2.00 | 2.61 |
 | Read: idle pre-driver | 0.06 | 0.07 | 0.05 |
 | Write: line, with the DRAM's termination | 3.83 | 3.44 | 4.21 |
 | Write: serialiser and pre-driver | 0.50 | 0.53 | 0.50 |
-| Write: clock path | 1.92 | 1.91 | 2.49 |
-| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 2.43 | 2.43 | 2.99 |
+| Write: clock path | 1.93 | 1.91 | 2.50 |
+| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 2.43 | 2.44 | 2.99 |
 | Write: idle receiver | 1.14 | 0.96 | 1.39 |
 
 The write driver is held to the plan's budgets by the tx bench (`signoff sim signoff/hazpod.toml tx --corner X`, 2026-12-20, schematic transistors). These are budgets of the design, not rows of the specification.
@@ -85,7 +85,7 @@ The error-free window on transistors runs from code 4 to code 34, 340 ps between
 
 [turnaround results]
 
-The read eye below is drawn by `python3 -m lane.plot_eye` from the tt read run of the lane runs of 2026-12-20 (transistors). Each path decides against 0 V, because its preamp subtracts the path's threshold.
+The read eye below is drawn by `python3 -m lane.plot_eye` from the tt read run of a lane run of 2026-12-20 with 10 ps time steps (transistors), whose figures are within 2 mV and 1 ps of the CI run's. Each path decides against 0 V, because its preamp subtracts the path's threshold.
 
 ![Read eye](doc/read_eye_tt.png)
 
