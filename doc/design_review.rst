@@ -157,7 +157,7 @@ The first lane, read and write, was read against its netlists, benches and measu
      - No run changed mode, so a threshold kicked by the write burst or a slow termination turn-on was never seen.
      - moderate
      - ``make turnaround`` reads, writes a burst and reads again on the whole pin.
-     - ``make turnaround`` at tt, ss and ff, recorded in the README [fill].
+     - ``make turnaround`` at tt, ss and ff (2026-12-21): no error in the first 32 read bits after the burst and thresholds within 0.71 mV of their level before it at every corner. The burst's first zero after ``tx_en`` rises misses at tt and ss (1 and 3 of 80 write bits wrong). That miss is open and recorded in the README and the design notes.
    * - L5
      - Energy was reported only as two totals, so the clock path, the receiver's idle power during writes and the termination could not be told apart, and the level converter's tail took its gate from VDD.
      - minor

@@ -3,7 +3,6 @@
 import dataclasses
 import math
 import re
-import sys
 
 import numpy as np
 
@@ -309,14 +308,9 @@ def main(argv):
     setup = run.prepare(ngspice.Corner.from_environment())
     figures = turnaround_run(setup)
     figures.update({"delay_code": setup.codes.delay_code, "cpu_s": run.cpu_seconds()})
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    ngspice.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except (ngspice.SimulationFailed, ValueError, OSError) as failure:
-        print(f"turnaround: failed: {failure}", flush=True)
-        sys.exit(1)
+    ngspice.exit_with(main, "turnaround")

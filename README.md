@@ -83,7 +83,15 @@ These runs are make targets outside CI.
 
 The error-free window on transistors runs from code 4 to code 34, 340 ps between the last error-free codes and under 363 ps to the first errors. The model puts codes 0 to 36 (408 ps) inside its eye, whose width is 421 ps at the decision level, so on 142 bits the transistor window is about 70 ps narrower than the model's and centred one code above the model's choice.
 
-[turnaround results]
+`make turnaround` reads 112 bits on the whole pin (clock path, transmit and receive paths on one pad), writes an 80-bit burst and reads again, at tt, ss and ff (`signoff sim signoff/hazpod.toml turnaround --corner tt,ss,ff`, 2026-12-21, schematic transistors, 293 UI a corner). `tx_en` and `odt_en` switch on word boundaries through 1 kohm with 50 ps edges, and the line is idle at the pin for at least 2 UI on each side of the burst.
+
+| Corner | First read errors | Write errors at the DRAM, 80 bits | Errors in the first 32 read bits after the burst | Threshold shift 8 ns after the last write bit (mV) | CPU s |
+|---|---|---|---|---|---|
+| tt | 0 in 102 | **1** | 0 | -0.33 to -0.22 | 1977 |
+| ss | 0 in 101 | **3** | 0 | +0.49 to +0.58 | 1934 |
+| ff | 0 in 102 | 0 | 0 | -0.71 to -0.61 | 2283 |
+
+The reads after the burst are clean and the thresholds move by less than 1 mV. The write misses at tt and ss are the burst's first zero (and at ss its second), about 4 UI after `tx_en` rises, where the first pull-down reaches the DRAM 50 mV short, and at ss one zero after five ones in the middle of the burst, the same case that the lane's write run misses there. Until the first case is mended, the controller must raise `tx_en` at least one word before the burst (see the design notes).
 
 The read eye below is drawn by `python3 -m lane.plot_eye` from the tt read run of a lane run of 2026-12-20 with 10 ps time steps (transistors), whose figures are within 2 mV and 1 ps of the CI run's. Each path decides against 0 V, because its preamp subtracts the path's threshold.
 

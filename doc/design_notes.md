@@ -6,7 +6,9 @@ Each entry is a design attempt that failed, with its cause and the fix that repl
 
 A static test deck showed that every PSP transistor costs about 30 us of CPU for each transient time step in ngspice, whether or not it switches. The whole read lane therefore has to stay near 1,000 transistors to run 200 bits in about ten CPU minutes, and every block was sized against that count.
 
-The staggered pre-driver has 385 transistors against 227 in the pre-driver it replaced, and both lane directions carry it. In the last clean-clone CI run of 2026-12-20 the lane took 78 CPU minutes over its three corners, most of it in the read runs, and every bench together 125 CPU minutes as CI prints them (the delay bench 22, the dac bench's 20 mismatch samples 13). That leaves little room under the 150 CPU minutes that keep CI inside its time on a two-core machine.
+The staggered pre-driver has 385 transistors against 227 in the pre-driver it replaced, and both lane directions carry it. In the clean-clone CI run of 2026-12-20 the lane took 78 CPU minutes over its three corners and every bench together 125 CPU minutes as CI prints them.
+
+The lane now carries the receiver on the pad in its write run and the retimed reset in both, but compares about 141 bits a direction instead of 168, takes 20 ps steps and runs its read and write side by side. In the final clean-clone CI run of 2026-12-21 (34 minutes on 8 cores) it took 79 CPU minutes, with reads at 3.6 to 4.5 CPU s a bit and writes at 2.6 to 3.6 s. That run printed 183 CPU minutes for every bench (delay 47, rxdig 25, dac 24, zq 6, slicer 2), but three turnaround runs shared the machine for its first 22 minutes, and a deck's CPU time rises with the load here (the zq bench's tt deck took 46 s alone and 70 s in CI). Run again four benches at a time afterwards, the delay bench took 7.4 to 8.2 CPU minutes a corner, zq 3.8 in all and rxdig 8.1 to 8.7 a corner, which puts a quiet CI run near 145 CPU minutes, at the edge of the 150 budget. The rxdig sweep (about 6 of its 8.4 minutes a corner) and the delay bench's wire loads, which raised it from about 6 to 8 minutes a corner, are where the next cut must come from.
 
 ## Read delay line and clock buffer
 
@@ -113,6 +115,12 @@ With the four preamps and the DAC on the pad in the write run, the write lane mi
 3. Turning the preamps' tails off during writes, by ac runs at ss: the same four preamps still show 76 fF, so a receiver switched off during writes would win back only 20 to 45 fF of the 95 to 123 fF.
 
 The plan's one-tap de-emphasis (setting 1 raises the switch-level eye at tt from about 80 to 120 mV) aims at exactly this zero-side loss, and the row stays on the pending list until it is built.
+
+## Turnaround
+
+The first turnaround run took the write latency as 6 ns, but a word reaches the pin 2.05 ns (tt) to 2.15 ns (ss) after it is applied, so the burst started before `tx_en` rose and its leading zeros were lost, and the alignment failed. The schedule now uses 2.1 ns and times the burst from the mean crossing.
+
+With `tx_en` raised one word (about 4 UI) ahead of the burst, the first zero is weak. At the pin the fall starts about 2.0 ns (tt) and 2.3 ns (ss) after `tx_en` rises, and at ss it takes about 1.5 ns to settle against 0.3 ns for later zeros, so the DRAM end reads the first zero at 0.892 V against its 0.84 V threshold at tt (turnaround runs of 2026-12-21). The likely cause is the pre-driver's pull-down code rails, which charge their decoupling MIMs only once `tx_en` is set. That was not probed. Either gating those rails by the code bits alone or raising `tx_en` one word earlier should mend it, and the controller must do the latter until the pre-driver is changed.
 
 ## Channel
 
