@@ -1,5 +1,6 @@
 Clock receiver, dividers and read clock buffer
 
+.include ../circuits/clock_dividers.sp
 .include ../circuits/clock_path.sp
 .csparam vddc={vdd}
 

@@ -88,7 +88,7 @@ def delay_table(corner, codes):
         if index == 0:
             lines.append(f"meas tran phy_clk_rise when v(ck4)={corner.vdd / 2} rise=1 td={codes.reset_release_s:.4g}")
     lines.append(".endc")
-    text = ngspice.run(corner, "delay_table", "\n".join(lines), ["clock_path"])
+    text = ngspice.run(corner, "delay_table", "\n".join(lines), ["clock_dividers", "clock_path"])
     measured = ngspice.measures(text, [f"delay_{code}" for code in DELAY_CODES])
     # The measure finds the first rck edge after the ck_p edge, so a delay past one period wraps.
     delays = np.array([measured[f"delay_{code}"] for code in DELAY_CODES])

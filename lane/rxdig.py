@@ -95,26 +95,23 @@ def resolve_check(corner):
 
 
 def chain(vdd):
-    """ck1 from the clock receiver, the divider reset's retimer and the two dividers, loaded as in the pin."""
+    """ck1 from the pin's own receiver, retimed reset and dividers, loaded as in the pin."""
     lines = [f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP_S:.3g} {vdd})", *stimulus.clock(),
-             "xrx ck_p ck_n ck1 ck1b vdd 0 clk_rx",
-             "xretime div_rst ck1b ck1 ck1_rst vdd 0 rst_sync",
-             "xdiv2 ck1 ck1_rst ck2 ck2b vdd 0 clk_div",
-             "xdiv4 ck2 ck1_rst ck4 ck4b vdd 0 clk_div",
-             "* delay line input and serialiser on ck1",
-             "xline_p vdd ck1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4",
-             "xline_n 0 ck1 0 0 sg13_lv_nmos w=8u l=0.13u ng=2",
-             "xline_pb vdd ck1b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4",
-             "xline_nb 0 ck1b 0 0 sg13_lv_nmos w=8u l=0.13u ng=2",
-             "xser_p1 vdd ck1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4",
-             "xser_n1 0 ck1 0 0 sg13_lv_nmos w=4u l=0.13u ng=4",
-             "xser_p1b vdd ck1b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4",
-             "xser_n1b 0 ck1b 0 0 sg13_lv_nmos w=4u l=0.13u ng=4",
-             "xser_p2 vdd ck2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2",
-             "xser_n2 0 ck2 0 0 sg13_lv_nmos w=2u l=0.13u ng=2",
+             "xdividers ck_p ck_n div_rst ck1 ck1b ck1_rst ck2 ck4 vdd 0 clock_dividers",
+             "* delay line input and serialiser on ck1, as gate loads",
+             "xline_p vdd ck1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u",
+             "xline_n 0 ck1 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
+             "xline_pb vdd ck1b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u",
+             "xline_nb 0 ck1b 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
+             "xser_p1 vdd ck1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.02p ad=0.57p ps=7.36u pd=3.76u",
+             "xser_n1 0 ck1 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.57p ps=7.36u pd=3.76u",
+             "xser_p1b vdd ck1b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.02p ad=0.57p ps=7.36u pd=3.76u",
+             "xser_n1b 0 ck1b 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.57p ps=7.36u pd=3.76u",
+             "xser_p2 vdd ck2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u",
+             "xser_n2 0 ck2 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u",
              "* logic clock tree on phy_clk",
-             "xtree_p vdd ck4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4",
-             "xtree_n 0 ck4 0 0 sg13_lv_nmos w=4u l=0.13u ng=4"]
+             "xtree_p vdd ck4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=13.06u pd=8.76u",
+             "xtree_n 0 ck4 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.57p ps=7.36u pd=3.76u"]
     return lines
 
 
@@ -146,7 +143,7 @@ def reset_timing(corner):
              f".tran {STEP_S:.3g} {release_s + 4e-9:.4g} uic",
              f".meas tran sample_edge when v(ck1b)={corner.vdd / 2} rise=1 td={release_s - PERIOD_S:.4g}",
              f".meas tran release when v(ck1_rst)={corner.vdd / 2} fall=1"]
-    found = ngspice.measures(ngspice.run(corner, "reset_timing", "\n".join(lines)), ["sample_edge", "release"])
+    found = ngspice.measures(ngspice.run(corner, "reset_timing", "\n".join(lines), ["clock_dividers"]), ["sample_edge", "release"])
     reference = stimulus.clock_rise_s(0)
     return (found["sample_edge"] - reference) % PERIOD_S, (found["release"] - reference) % PERIOD_S
 
@@ -179,7 +176,7 @@ def scan_synchroniser(corner, release_s, offsets_s, name="synchroniser_scan"):
     lines += [f".meas tran release when v(ck1_rst)={corner.vdd / 2} fall=1 td={released:.4g}",
               f".tran {STEP_S:.3g} {released + 4e-9:.4g} uic"]
     names = ["release", *(f"fall{index}" for index in range(len(offsets_s)))]
-    found = ngspice.measures(ngspice.run(corner, name, "\n".join(lines)), names)
+    found = ngspice.measures(ngspice.run(corner, name, "\n".join(lines), ["clock_dividers"]), names)
     return [caught_early(offset, found[f"fall{index}"], found["release"]) for index, offset in enumerate(offsets_s)]
 
 
@@ -383,7 +380,7 @@ def main(argv):
 
     # sweep
     lines, bits = sweep_deck(cases, corner.vdd)
-    ngspice.run(corner, "sweep", "\n".join(lines))
+    ngspice.run(corner, "sweep", "\n".join(lines), ["clock_dividers"])
     wave = measure.read_waveforms(corner.folder / "sweep.txt", SWEEP_VECTORS)
     results = []
     for case in cases:

@@ -15,7 +15,7 @@ Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices
 
 ## Results
 
-The figures below come from the sign-off run of a clean-clone CI run of 2026-12-21 (`signoff run signoff/hazpod.toml`), except the preamp and tx figures, which come from `signoff sim` runs of those benches of 2026-12-20, because no row uses them. All use the schematic netlists with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read and write lanes compare about 141 bits each, which proves no low error rate, and ngspice's devices are silent in transient.
+The figures below come from the sign-off run of a clean-clone CI run of 2026-12-21 (`signoff run signoff/hazpod.toml`), except the tx figures, which come from a `signoff sim` run of that bench of 2026-12-21, because no row uses it. All use the schematic netlists with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read and write lanes compare about 141 bits each, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures below come from the sign-off run of a clean-clone CI run of 2026-12-
 | Read delay range (ps) | at least 500 | 690 | 763 | 576 | transistors, delay bench |
 | Largest and smallest delay step (ps) | at most 20, at least 0 | 14.0, 9.4 | 16.3, 9.6 | 10.8, 7.9 | transistors, delay bench |
 
-The write row misses at ss. With the receiver's four preamps and DAC on the pad, which add 95 to 123 fF to the pad's 200 fF at ss, the DRAM-end eye at 0.7 VDDQ closes on the zero side by 29 mV. The plan's one-tap transmit de-emphasis is the fix, and the row is on the pending list until it is built (see the design notes).
+The write row misses at ss. With the receiver's four preamps and DAC on the pad, which add 95 to 123 fF to the pad's 200 fF at ss (an ac run of the four preamps at ss of 2026-12-20, outside the project's benches), the DRAM-end eye at 0.7 VDDQ closes on the zero side by 29 mV. The plan's one-tap transmit de-emphasis is the fix, and the row is on the pending list until it is built (see the design notes).
 
 The slicer bench drives the real preamp from the pad and clocks the slicer through `clk_buf`, with the 20 mV input arriving 250 ps before the clock edge after a long run of the other bit. It follows the density convention of the decision-circuit reference: with the data pair balanced, each side runs at half the peak-fT density, so the fully switched device runs at the peak. The data-pair density above is therefore the pair's whole current over one data device's width, to be compared directly with the peak-fT density.
 
@@ -60,7 +60,7 @@ The lane meters each supply of the same runs, and the DAC string's and the pre-d
 | Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 2.43 | 2.44 | 2.99 |
 | Write: idle receiver | 1.14 | 0.96 | 1.39 |
 
-The write driver is held to the plan's budgets by the tx bench (`signoff sim signoff/hazpod.toml tx --corner X`, 2026-12-20, schematic transistors). These are budgets of the design, not rows of the specification.
+The write driver is held to the plan's budgets by the tx bench (`signoff sim signoff/hazpod.toml tx --corner tt,ss,ff`, 2026-12-21, schematic transistors). These are budgets of the design, not rows of the specification.
 
 | Figure | Budget | tt | ss | ff |
 |---|---|---|---|---|
@@ -110,7 +110,7 @@ make lane            # the whole lane at tt: block measurements, code choice, tr
 make test            # the project's tests (channel, link model, measurements, lane helpers)
 ```
 
-`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make. Continuous integration runs `.ci/run`, which builds everything, runs `signoff run` on each configuration in `signoff/`, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for the lane) and then runs `make test`.
+`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make. Continuous integration runs `.ci/run`, which builds everything, runs `signoff run` on each configuration in `signoff/`, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for the lane and rxdig) and then runs `make test`.
 
 ## Codes
 
@@ -156,7 +156,7 @@ The SystemVerilog logic is not built yet. Its plan keeps these rules, which the 
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file: the leaves, and the parents `clock_path`, `tx_path`, `pod_driver`, `rx_path`, `zq_cal` that only wire them |
+| `circuits/` | one subcircuit a file: the leaves, and the parents `clock_dividers`, `clock_path`, `tx_path`, `pod_driver`, `rx_path`, `zq_cal`, `hazpod_pin` that only wire them |
 | `benches/` | plain ngspice block benches |
 | `channel/` | coupled RLGC channel, package, DRAM end, and the loss plot's generator |
 | `lane/` | the lane script: block measurements, code choice, read and write runs |

@@ -104,6 +104,8 @@ The lane first measured the read eye with a threshold that floated at each phase
 
 The model's zero half on the high paths at tt was 412 mV against 298 mV on transistors before the preamp's fold diodes got their standing current (see the slicer above). With measured transfers at each path's own threshold it was still 387 mV, so the difference lay in the preamp's memory rather than in its static transfer.
 
+The first energy split counted the read run's VDD_TX, which feeds only the static code inputs there. At ss its net energy came out at -1.7e-17 J, and the energy check, which refuses a negative energy, stopped the lane (lane run at ss of 2026-12-20). The idle transmitter in a read is now the pre-driver's metered VDDQ alone.
+
 The read and write runs now run side by side, and the lane prints each run's own CPU seconds per simulated bit (read 6.6 to 7.2 s, write 5.2 to 5.7 s at 10 ps steps, on a loaded machine). A 40 ns stretch of the tt read deck took 651 s at 10 ps steps and 506 s at 20 ps, with the pad within 2.7 mV, the preamp output within 7.4 mV and the read clock's edges within 5.8 ps of each other, so the long runs take 20 ps steps. The read run compares 142 bits and the write run 141, against 168 and 165 before, to keep CI inside its CPU budget.
 
 ## Write lane with the receiver on the pad
