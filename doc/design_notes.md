@@ -8,7 +8,7 @@ A static test deck showed that every PSP transistor costs about 30 us of CPU for
 
 The staggered pre-driver has 385 transistors against 227 in the pre-driver it replaced, and both lane directions carry it. In the clean-clone CI run of 2026-12-20 the lane took 78 CPU minutes over its three corners and every bench together 125 CPU minutes as CI prints them.
 
-The lane now carries the receiver on the pad in its write run and the retimed reset in both, but compares about 141 bits a direction instead of 168, takes 20 ps steps and runs its read and write side by side. In the final clean-clone CI run of 2026-12-21 (34 minutes on 8 cores) it took 79 CPU minutes, with reads at 3.6 to 4.5 CPU s a bit and writes at 2.6 to 3.6 s. That run printed 183 CPU minutes for every bench (delay 47, rxdig 25, dac 24, zq 6, slicer 2), but three turnaround runs shared the machine for its first 22 minutes, and a deck's CPU time rises with the load here (the zq bench's tt deck took 46 s alone and 70 s in CI). Run again four benches at a time afterwards, the delay bench took 7.4 to 8.2 CPU minutes a corner, zq 3.8 in all and rxdig 8.1 to 8.7 a corner, which puts a quiet CI run near 145 CPU minutes, at the edge of the 150 budget. The rxdig sweep (about 6 of its 8.4 minutes a corner) and the delay bench's wire loads, which raised it from about 6 to 8 minutes a corner, are where the next cut must come from.
+The lane now carries the receiver on the pad in its write run and the retimed reset in both, but compares about 141 bits a direction instead of 168, takes 20 ps steps and runs its read and write side by side. In the clean-clone CI run of 2026-12-21 on a quiet machine (27 minutes on 8 cores) the lane took 78 CPU minutes, with reads at 3.6 to 4.5 CPU s a bit and writes at 2.6 to 3.6 s, and every bench together 156 CPU minutes (delay 33, rxdig 25, dac 16, zq 4, slicer 1). That is 6 minutes over the 150 budget. An earlier CI run with three turnaround runs sharing the machine printed 183, because a deck's CPU time rises with the load here (the zq bench's tt deck took 46 s alone and 70 s in that run). The rxdig sweep (about 6 of its 8.2 minutes a corner) and the delay bench, whose new wire loads raised it from about 7 to 11 minutes a corner, are where the next cut must come from.
 
 ## Read delay line and clock buffer
 
