@@ -6,10 +6,10 @@ PYTHON := $(VENV)/bin/python
 BENCHES := clock delay tx preamp slicer dac rxdig zq
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test lane turnaround codescan signoff plots clean $(BENCHES)
+.PHONY: all test lane turnaround codescan model-cases signoff plots clean lint synth logic $(BENCHES)
 
 all: $(VENV)/ready
-	$(PYTHON) -m compileall -q lane model channel
+	$(PYTHON) -m compileall -q lane model channel tb
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -26,6 +26,11 @@ lane: $(VENV)/ready
 turnaround: $(VENV)/ready
 	signoff sim $(CONFIG) turnaround --corner tt,ss,ff -j 3 --out build/signoff/turnaround
 
+# link model files of tt, ss and ff for the logic bench, from the lane's block runs
+model-cases: $(VENV)/ready
+	signoff sim $(CONFIG) fit --corner tt,ss,ff -j 3 --out build/signoff/fit
+	for corner in tt ss ff; do cp build/signoff/fit/spec/fit/$$corner/model.json tests/cases/model_$$corner.json; done
+
 codescan: $(VENV)/ready
 	signoff sim $(CONFIG) codescan --corner tt --out build/signoff/codescan
 
@@ -35,8 +40,28 @@ $(BENCHES):
 signoff: $(VENV)/ready
 	signoff run $(CONFIG)
 
+# channel logic
+RTL := $(addprefix rtl/,reset_sync.sv prbs.sv dbi_dc.sv tx_gear.sv rx_gear.sv hazpod_regs.sv hazpod_train.sv hazpod_channel.sv)
+PLANNED_CELLS := 6000
+
+lint:
+	verilator --lint-only -Wall --top-module hazpod_channel $(RTL)
+
+# The count is printed against the plan's budget; a count that is over it stays on signoff/pending.
+synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -s rtl/synth.ys >/dev/null
+	@cells=$$(awk '$$NF == "cells" && $$1 ~ /^[0-9]+$$/ { count = $$1 } END { print count }' build/logic/synth.log); \
+	if [ -z "$$cells" ]; then echo "synth: no cell count in build/logic/synth.log"; exit 1; fi; \
+	echo "cells = $$cells"; \
+	if [ "$$cells" -ge $(PLANNED_CELLS) ]; then echo "synth: over the $(PLANNED_CELLS) cells planned, see signoff/pending"; fi
+
+logic: $(VENV)/ready
+	$(PYTHON) -m tb.logic
+
 plots: $(VENV)/ready
 	$(PYTHON) channel/plot_loss.py
+	$(PYTHON) -m lane.plot_training
 
 clean:
 	rm -rf build

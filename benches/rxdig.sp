@@ -84,6 +84,7 @@ xload6 q6 vdd 0 logic_input
 xload7 q7 vdd 0 logic_input
 
 .control
+set num_threads=1
 set norefvalue
 tran 5p 67n 0 20p
 linearize v(vdd) v(de) v(dod) v(xdfe.even_next_b) v(xdfe.odd_next_b) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

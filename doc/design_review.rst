@@ -19,7 +19,7 @@ First review
      - With one pull-up replica on the ZQ pad, the pull-down leg sits in parallel with the 240 ohm reference, so the node reaches only VDDQ/3 at the target and the pull-down step times out or stops at its weakest code.
      - serious
      - A second pull-up replica and the pull-down replica share an internal node, and a transmission-gate select lets one comparator serve both steps (``zq_cal``, ``zq_comp``).
-     - ``zq`` bench at tt, ss and ff, whose own search stands in for the logic, and the planted fault ``zq_replica_on_pad``, which wires the pull-down replica to the pad and moves the pull-down to 30.7 ohm at tt. The logic bench's ZQ case is not built yet.
+     - ``zq`` bench at tt, ss and ff on the codes that the logic finds on the ZQ block's own tables, with ``toggle_misses`` checking on transistors that the comparator toggles at both codes. The logic bench's cases ``zq_tt``, ``zq_ss`` and ``zq_ff``, where the pull-down step must end done on the replica node. The planted fault ``zq_replica_on_pad`` wires the pull-down replica to the pad, so the pull-down search runs into its end stop and the ``zq`` bench reads the driver at that code.
    * - F2
      - Eight zeros switching with 150 ps edges at ff bounce VSSQ by about 158 mV peak to peak through 0.125 nH, and 150 pF of decap resonates with the package near a DBI-permitted pattern's fundamental.
      - serious
@@ -29,7 +29,7 @@ First review
      - A DAC span of 0.476 to 0.965 VDDQ meets the span rows by 0.1 mV, and the 0-after-0 level lies below its floor.
      - serious
      - DAC span 0.38 to 1.00 VDDQ, preamp input range 0.40 to 1.26 V, a level at an end stop is a fail.
-     - ``dac`` bench span figures and the ``preamp`` bench at 0.43 V input at ss. The logic case is not built yet.
+     - ``dac`` bench span figures and the ``preamp`` bench at 0.43 V input at ss. The logic bench's case ``dac_end_stop`` raises the model's DAC by 19 codes, so the low paths' lower level lies below code 0, and the threshold step must end in fail.
    * - F4
      - 9 ps delay steps with a 1.6 spread give 474 ps of range at ff, and a current-starved line with bcs MIM at 1.14 V gives 485 ps.
      - serious
@@ -44,17 +44,17 @@ First review
      - The model knows the delay per code but not the clock path's latency nor the pad-to-latch delay, so a code centred on the model samples 150 to 300 ps late on transistors.
      - serious
      - The lane measures ``ck_p`` to the latch clock at the codes with the slicers as load, fits the preamp's delay on the pad, and samples at their difference.
-     - ``lane`` prints ``model_delay_code`` beside ``best_delay_code``: 18 and 16 at tt, 35 and 33 at ss, 41 and 39 at ff in the lane runs of 2026-12-20, with the read PRBS rows met at every corner. ``make codescan`` runs the codes on transistors around the chosen one.
+     - ``lane`` prints the code that the logic trains on the model (``model_delay_code``) beside ``best_delay_code`` on transistors: 19 and 15 at tt, 36 and 32 at ss, 43 and 37 at ff in the lane runs of 2026-12-21, with the read PRBS rows met at every corner. ``make codescan`` runs the codes on transistors around the chosen one (error-free from 4 to 34 at tt).
    * - F7
      - A self-synchronising PRBS7 checker passes an all-zero stream at every code, so training picks code 31 and reports done.
      - serious
      - A run of seven zeros counts as errors, and a sweep that passes at every code is a fail.
-     - Not yet covered: the logic is not built.
+     - The logic bench's cases ``silent_dram`` (pad at the termination level) and ``stuck_low_line`` (pad at 0 V), where the delay step must end in fail or time-out, ``delay_fails`` (all-ones, all-zero and always-clean streams on the digital bench) and ``prbs_checker`` (320 errors for 20 stuck-low words).
    * - F8
      - During adaptation the tracking slicer misdecides half its bits, so a self-synchronising checker's expected bits are about 12% wrong.
      - minor
      - After lock the checker runs free from a seed.
-     - Not yet covered: the logic is not built.
+     - The logic bench's case ``whole_training_tt``: every threshold of every pin lands within 1 LSB of the midpoints that the model gives at the trained delay code.
 
 Second review
 -------------
@@ -72,7 +72,7 @@ Second review
      - Read training on PRBS7 sets no bit slip, so two pins of a byte can capture bits one UI apart while both pass, and DBI bits invert the wrong UI.
      - serious
      - A last training step with a time-out steps each pin's slip until a marked 16-bit word matches on all nine wires.
-     - Not yet covered: the logic is not built. The rule is part of the training sequence's description.
+     - The logic bench's cases ``pins_one_ui_apart`` (alternate pins and a DBI pin one UI late, every pin then reads its marked word and neighbouring slips differ by one) and ``gears_slip`` (a digital loopback with per-pin delays of 0 to 17 UI, written and read back on every pin after the slip step). Skew of a whole word or more is left to the controller.
    * - R2
      - ``sr_code`` set from the simulation corner leaves a fast, cold die on the slow code, with edges near 130 ps and about 185 mV of bounce.
      - serious
@@ -82,7 +82,7 @@ Second review
      - ``div_rst`` from the word clock is sampled by each pin's 1 GHz divider without retiming, so pins can leave reset on different edges and write 2 UI apart.
      - serious
      - Retime ``div_rst`` to the 1 GHz clock once per channel and distribute it with that clock, with setup and hold checked at every pin's divider.
-     - Not yet covered: the logic and the channel-level clock distribution are not built.
+     - Partly covered. The logic drives ``div_rst`` from a word-clock flop and holds it for four word clocks, and each pin retimes it once on ck1 (first lane review, L2). The channel-level retimer and its distribution to 18 pins are not built.
 
 Write equaliser review
 ----------------------

@@ -5,32 +5,6 @@ import numpy as np
 from . import ngspice, stimulus
 from .decks import bus
 
-LEG_TARGET_OHM = 240.0
-
-
-def driver_codes(corner):
-    """Codes of the pull-up and pull-down legs nearest 240 ohm at VDDQ/2, from all 64 codes of each."""
-    lines = ["* every code of each leg at VDDQ/2", "vsup_vddq vddq 0 {vddq}", "vsup_vdd gate_high 0 {vddq}"]
-    for code in range(64):
-        gates_pd = " ".join("gate_high" if code >> bit & 1 else "0" for bit in range(6))
-        gates_pu = " ".join("0" if code >> bit & 1 else "gate_high" for bit in range(6))
-        lines += [f"xpd{code} pad_pd{code} {gates_pd} 0 leg_pd", f"vpd{code} pad_pd{code} 0 {{vddq/2}}",
-                  f"xpu{code} pad_pu{code} {gates_pu} vddq leg_pu", f"vpu{code} pad_pu{code} 0 {{vddq/2}}"]
-    lines += [".control", "op"]
-    lines += [f"print i(vpd{code}) i(vpu{code})" for code in range(64)]
-    lines += [".endc"]
-    text = ngspice.run(corner, "legs", "\n".join(lines))
-    currents = {}
-    for name, value in ngspice.VALUE_ANY.findall(text):
-        currents[name.lower()] = float(value)
-    half = corner.vddq / 2
-    pull_down = np.array([half / -currents[f"i(vpd{code})"] if currents.get(f"i(vpd{code})") else np.inf for code in range(64)])
-    pull_up = np.array([half / currents[f"i(vpu{code})"] if currents.get(f"i(vpu{code})") else np.inf for code in range(64)])
-    if len(currents) < 128:
-        raise ngspice.SimulationFailed(f"legs: {len(currents)} of 128 leg currents were printed")
-    return int(np.argmin(abs(pull_up - LEG_TARGET_OHM))), int(np.argmin(abs(pull_down - LEG_TARGET_OHM))), pull_up, pull_down
-
-
 DAC_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 120, 127)
 
 

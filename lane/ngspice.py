@@ -84,9 +84,9 @@ def report(figures):
 
 
 def exit_with(main, name):
-    """Run a script's main and exit with its status; a failed simulation or a bad input exits with 1."""
+    """Run a script's main and exit with its status; a failed simulation or training, or a bad input, exits with 1."""
     try:
         sys.exit(main(sys.argv))
-    except (SimulationFailed, ValueError, OSError) as failure:
+    except (RuntimeError, ValueError, OSError) as failure:
         print(f"{name}: failed: {failure}", flush=True)
         sys.exit(1)

@@ -6,9 +6,10 @@ import resource
 
 import numpy as np
 
-from model import link, measure
+from model import files, link, measure, readpath
+from tb import train
 
-from . import blocks, decks, ngspice, prbs, retime, stimulus
+from . import blocks, decks, ngspice, prbs, stimulus, zqcal
 
 UI_S = stimulus.UI_S
 PAD_END_F = 200e-15
@@ -22,15 +23,6 @@ SAMPLE_BEFORE_EDGE_S = 30e-12
 # Against 10 ps over 40 ns of the read at tt, the pad moved by at most 2.7 mV, the preamp output
 # by 7.4 mV and the read clock's edges by 5.8 ps.
 LONG_RUN_STEP_S = 20e-12
-
-# sr_code from the calibrated pull-down code: a slow die needs a high pd_code and the fastest pre-driver slew
-SLEW_TABLE = ((46, 2), (30, 1), (0, 0))
-
-
-def slew_code(pull_down_code):
-    """The pre-driver slew code for a calibrated pull-down code, by a fixed table."""
-    return next(code for least, code in SLEW_TABLE if pull_down_code >= least)
-
 
 def aggressor_patterns(count):
     return prbs.prbs7(count, 0x15), prbs.prbs7(count, 0x4A)
@@ -234,7 +226,7 @@ def cpu_seconds():
 
 @dataclasses.dataclass
 class Setup:
-    """What the lane knows before its transistor runs: codes, block tables and the model's choice."""
+    """What the lane knows before its transistor runs: codes, block tables, the model's eye and the training."""
 
     corner: ngspice.Corner
     codes: decks.Codes
@@ -243,17 +235,33 @@ class Setup:
     phy_clk_rise_s: float
     model_eye: link.Eye
     bits: list
+    training: train.Training
 
 
-def prepare(corner):
-    """Measure the blocks at the corner, fit the model on the probe run, and choose every code on the model."""
+@dataclasses.dataclass
+class Fit:
+    """The blocks measured at the corner and the model file made from them, at the logic's ZQ codes."""
+
+    codes: decks.Codes
+    dac_v: np.ndarray
+    delay_s: np.ndarray
+    phy_clk_rise_s: float
+    pulse: object
+    low_v: float
+    preamp: link.Preamp
+    model_path: object
+
+
+def fit(corner):
+    """Calibrate ZQ with the logic on the ZQ block's own tables, then measure the blocks at those codes and fit the model."""
     print(f"lane: corner {corner.name}, vdd {corner.vdd} V, vddq {corner.vddq} V, {corner.temp} C", flush=True)
 
-    # driver codes and slew
-    pull_up_code, pull_down_code, pull_up, pull_down = blocks.driver_codes(corner)
-    codes = decks.Codes(corner.vddq, pull_up_code, pull_down_code, slew_code(pull_down_code))
-    print(f"lane: pull-up code {pull_up_code} ({pull_up[pull_up_code]:.1f} ohm a leg), pull-down code "
-          f"{pull_down_code} ({pull_down[pull_down_code]:.1f} ohm a leg), slew code {codes.slew_code}", flush=True)
+    # ZQ on the logic
+    zq = zqcal.zq_tables(corner)
+    calibration = train.run(corner.folder / "logic_zq", zq=zq, steps=("zq",))
+    train.require(calibration, ("zq",))
+    codes = decks.Codes(corner.vddq, calibration.pu_code, calibration.pd_code, calibration.sr_code)
+    print(f"lane: logic's ZQ codes pu {codes.pull_up_code}, pd {codes.pull_down_code}, sr {codes.slew_code}", flush=True)
 
     # pad load, DAC and clock
     esd_f = blocks.esd_capacitance(corner, THRESHOLD_NOMINAL * corner.vddq)
@@ -274,18 +282,36 @@ def prepare(corner):
     print(f"lane: pad low level {low_v:.3f} V, main cursor {pulse.pulse_v.max():.3f} V, "
           f"preamp pole {preamp.tau_s * 1e12:.1f} ps and delay {preamp.delay_s * 1e12:.1f} ps", flush=True)
 
-    # codes chosen on the model
+    # model file
+    read = readpath.ReadPath(UI_S, pulse.pulse_v, pulse.time_step_s, low_v, preamp, dac_v, delay_s,
+                             stimulus.clock_rise_s(0), DATA_START_S, phy_clk_rise_s - codes.reset_release_s)
+    model_path = corner.folder / "model.json"
+    generator = "lane.run.fit at the lane's corner (make model-cases copies it to tests/cases)"
+    files.save_model(model_path, zq, read, {"corner": corner.name, "generator": generator})
+    return Fit(codes, dac_v, delay_s, phy_clk_rise_s, pulse, low_v, preamp, model_path)
+
+
+def prepare(corner):
+    """Fit the model at the corner and train the logic on it for every code."""
+    fitted = fit(corner)
+    codes, pulse, low_v, preamp, dac_v = fitted.codes, fitted.pulse, fitted.low_v, fitted.preamp, fitted.dac_v
+
+    # the whole training on the model
+    training = train.run(corner.folder / "logic", model=fitted.model_path)
+    train.require(training, train.STEPS)
+    if (training.pu_code, training.pd_code, training.sr_code) != (codes.pull_up_code, codes.pull_down_code, codes.slew_code):
+        raise ngspice.SimulationFailed("the whole training found other ZQ codes than its ZQ step alone on the same tables")
+    pin = training.pins[0]
+    codes.delay_code, codes.edge_select, codes.threshold_codes = pin.dly_code, pin.edge_select, tuple(pin.vth_codes)
+
+    # the model's eye at the logic's codes
     bits = prbs.prbs7(READ_BITS)
     pad_t, pad_v = link.waveform(bits, pulse, UI_S, SAMPLES_PER_UI, baseline_v=low_v)
-    codes.threshold_codes = link.threshold_codes(pad_t, pad_v, bits, dac_v, UI_S)
     model_eye = link.preamp_eyes(pad_t, preamp.output(pad_t, pad_v, dac_v[list(codes.threshold_codes)]), bits, 0.0, UI_S)
-    clock_edge_s = stimulus.clock_rise_s(0)
-    codes.delay_code = link.nearest_code(delay_s, clock_edge_s, DATA_START_S + model_eye.centre_s, UI_S)
-    codes.edge_select = retime.edge_select(codes.delay_code, delay_s[codes.delay_code])
-    print(f"lane: model eye {model_eye.one_half_v * 1e3:.1f} and {model_eye.zero_half_v * 1e3:.1f} mV about 0 V, "
-          f"{model_eye.width_s * 1e12:.1f} ps, centre {model_eye.centre_s * 1e12:.1f} ps after launch; delay code "
-          f"{codes.delay_code}, thresholds {codes.threshold_codes}, rx_edge_sel {codes.edge_select}", flush=True)
-    return Setup(corner, codes, dac_v, delay_s, phy_clk_rise_s, model_eye, bits)
+    print(f"lane: logic trained in {training.time_words} word clocks: delay code {codes.delay_code}, thresholds "
+          f"{codes.threshold_codes}, rx_edge_sel {codes.edge_select}; model eye {model_eye.one_half_v * 1e3:.1f} and "
+          f"{model_eye.zero_half_v * 1e3:.1f} mV about 0 V, {model_eye.width_s * 1e12:.1f} ps", flush=True)
+    return Setup(corner, codes, dac_v, fitted.delay_s, fitted.phy_clk_rise_s, model_eye, bits, training)
 
 
 def read_run(setup, name="read"):
@@ -334,6 +360,9 @@ def main(argv):
         **{name: value for name, value in read.items() if "energy" in name},
         **{name: value for name, value in write.items() if name.startswith("write_eye") or "energy" in name},
         "pull_up_code": codes.pull_up_code, "pull_down_code": codes.pull_down_code, "slew_code": codes.slew_code,
+        "threshold_code_even_high": codes.threshold_codes[0], "threshold_code_even_low": codes.threshold_codes[1],
+        "threshold_code_odd_high": codes.threshold_codes[2], "threshold_code_odd_low": codes.threshold_codes[3],
+        "training_words": setup.training.time_words,
         "read_cpu_s_per_bit": read["read_cpu_s_per_bit"], "write_cpu_s_per_bit": write["write_cpu_s_per_bit"],
         "cpu_s": cpu_seconds(),
     }

@@ -63,6 +63,12 @@ SUPPLY_RAMP_S = 200e-12
 SOURCE_EDGE_S = 50e-12
 PERIOD_S = stimulus.CLOCK_PERIOD_S
 
+# The sweep takes steps of up to 30 ps, which cost about 15% less CPU than 20 ps.
+# Against 20 ps the nearest word change to an edge moved by at most 6 ps in each
+# case at tt, ss and ff, but at tt the dividers powered up in another phase, so the
+# first case checked 3 words instead of 4.
+SWEEP_STEP_S = 30e-12
+
 
 @dataclasses.dataclass(frozen=True)
 class Case:
@@ -283,8 +289,8 @@ def sweep_deck(cases, vdd):
                   f"xload{bit}_p load{bit} q{bit} vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
                   f"cwire{bit} q{bit} 0 5f"]
     vectors = " ".join(f"v({name})" for name in SWEEP_VECTORS)
-    lines += [f".tran {STEP_S:.3g} {stop_s:.6g} uic", ".control", f"save {vectors}", "run", f"wrdata sweep.txt {vectors}",
-              "rusage time", ".endc"]
+    lines += [f".tran {STEP_S:.3g} {stop_s:.6g} 0 {SWEEP_STEP_S:.3g} uic", ".control", "set num_threads=1",
+              f"save {vectors}", "run", f"wrdata sweep.txt {vectors}", "rusage time", ".endc"]
     return lines, bits
 
 

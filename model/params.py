@@ -1,8 +1,22 @@
 """Block parameters of the link model."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
+
+
+def finite_number(value, name, positive=False):
+    """A float from value, or ValueError naming the parameter."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not a number") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name}: non-finite value")
+    if positive and not number > 0:
+        raise ValueError(f"{name}: must be positive")
+    return number
 
 
 def _samples(values, name):

@@ -38,17 +38,6 @@ def test_edges_interpolates_level():
     assert run.edges(t, v, 0.5) == pytest.approx([0.5])
 
 
-# slew
-
-def test_slew_code_follows_die_speed():
-    assert run.slew_code(63) == 2
-    assert run.slew_code(46) == 2
-    assert run.slew_code(45) == 1
-    assert run.slew_code(35) == 1
-    assert run.slew_code(29) == 0
-    assert run.slew_code(0) == 0
-
-
 # read comparison
 
 def words_waveform(bits, first_edge_s, period_s=4e-9, vdd=1.2, corrupt=None):

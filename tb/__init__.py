@@ -1,0 +1,1 @@
+"""Hazpod channel logic bench"""

@@ -2,9 +2,11 @@
 
 Hazpod is one DQ pin of a GDDR-style memory-controller PHY in IHP SG13G2 1.2 V CMOS. It sends and receives one single-ended bit at 2 Gb/s NRZ over a pseudo-open-drain (POD) link to a DRAM, and its read clock is trained against the data by a 6-bit delay line. The receiver is a half-rate speculative one-tap DFE built from four tail-less master-slave CML slicers, each behind its own complementary-input preamp and threshold DAC. The transmitter is a CMOS 8:1 serialiser driving a segmented POD driver of rppd legs, 40 ohm down and 60 ohm up, calibrated against a ZQ reference. Its pre-driver sets the pad's edge rate by switching the legs one after another in fast steps, each leg on for exactly one bit, so an isolated bit keeps its width at the pad.
 
-Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices, resistors and MIM capacitors, with junction areas and, on its switching nodes, estimated wire loads. The channel, package and DRAM end are the project's own bench models.
+Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices, resistors and MIM capacitors, with junction areas and, on its switching nodes, estimated wire loads. The channel, package and DRAM end are the project's own bench models. One SystemVerilog block per channel of 18 pins calibrates the drivers against the ZQ reference and trains each pin's read delay, thresholds and bit slip on the link model.
 
 ```
+ word_clk 125 MHz --> channel logic (rtl/, 18 pins): regs, training, PRBS, DBI-DC, gears --> codes of every pin
+                        ^ tx_data[7:0], rx_data[7:0] at phy_clk, div_rst      zq_cmp ^ | pu/pd codes, zq_sel
  ck_p/ck_n 1 GHz --> clk_rx --+--> clk_div /2 --> clk_div /2 --> phy_clk (250 MHz)
                               +--> serialiser 8:1 --> predriver --> 4 x leg_pu, 6 x leg_pd --+
                               +--> delay_line (6 b) --> clk_buf --> rck, rckb              |
@@ -23,14 +25,16 @@ The figures below come from the sign-off run of a clean-clone CI run of 2026-12-
 | Read bits compared after the preamble | at least 127 | 142 | 141 | 142 | transistors, lane |
 | Write PRBS7 errors at the DRAM end, receiver on the pad | 0 | 0 | **2** | 0 | transistors, lane |
 | Write bits compared | at least 127 | 141 | 141 | 141 | transistors, lane |
-| Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 345, 324 | 305, 300 | 396, 375 | transistors, lane |
-| Read eye width at 0 V, shared by the four paths (ps) | reported | 411 | 400 | 410 | transistors, lane |
-| Model against transistors, eye height (%) | at most 20 | 10.5 | 11.1 | 4.1 | model, lane |
-| Model against transistors, eye width (%) | at most 20 | 3.8 | 5.6 | 3.0 | model, lane |
-| Delay code chosen on the model, and best on transistors | | 18, 16 | 35, 33 | 41, 39 | model and transistors, lane |
+| Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 342, 334 | 314, 312 | 374, 380 | transistors, lane |
+| Read eye width at 0 V, shared by the four paths (ps) | reported | 401 | 393 | 410 | transistors, lane |
+| Model against transistors, eye height (%) | at most 20 | 11.5 | 10.6 | 8.9 | model, lane |
+| Model against transistors, eye width (%) | at most 20 | 3.2 | 5.8 | 1.3 | model, lane |
+| Delay code trained by the logic on the model, and best on transistors | | 19, 15 | 36, 32 | 43, 37 | logic on the model, and transistors, lane |
+| Thresholds trained by the logic (even high, even low, odd high, odd low) | | 74, 55, 75, 55 | 74, 55, 75, 55 | 74, 55, 74, 55 | logic on the model, lane |
+| `pu_code`, `pd_code`, `sr_code` found by the logic | | 37, 35, 1 | 57, 56, 2 | 24, 25, 0 | logic on the ZQ tables, lane and zq bench |
 | Read words retimed wrongly, whole delay range and every reset phase | 0 | 0 | 0 | 0 | transistors, rxdig bench |
 | Receiver and read clock energy, termination included (pJ/bit) | reported | 9.0 | 7.9 | 10.9 | transistors, lane |
-| Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | reported | 4.3 | 4.0 | 4.7 | transistors, lane |
+| Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | reported | 4.3 | 4.0 | 4.8 | transistors, lane |
 | Slicer, 20 mV to 90% of settled output after a full-swing bit (ps) | at most 450 | 256 | 328 | 227 | transistors, slicer bench |
 | Peak-fT density, data-pair density (mA/um) | reported | 0.34, 0.28 | 0.26, 0.16 | 0.40, 0.42 | transistors, slicer bench |
 | Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 3.0 worst | | | transistors, dac bench |
@@ -39,6 +43,10 @@ The figures below come from the sign-off run of a clean-clone CI run of 2026-12-
 | Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 39.9, 59.7 | 40.1, 59.8 | 39.4, 59.0 | transistors, zq bench |
 | Read delay range (ps) | at least 500 | 690 | 763 | 576 | transistors, delay bench |
 | Largest and smallest delay step (ps) | at most 20, at least 0 | 14.0, 9.4 | 16.3, 9.6 | 10.8, 7.9 | transistors, delay bench |
+| Logic bench cases failed, of those run | 0, at least 8 | 0 of 16 | | | RTL in Icarus against the model, logic bench |
+| Logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench |
+| Missing reference resistor ending in the ZQ time-out flag | at least 1 | 1 | | | RTL in Icarus, logic bench |
+| Whole training of 18 pins on the model (word clocks) | reported | 49,435 | 49,526 | 49,315 | logic on the model, logic bench (tt) and lane |
 
 The write row misses at ss. With the receiver's four preamps and DAC on the pad, which add 95 to 123 fF to the pad's 200 fF at ss (an ac run of the four preamps at ss of 2026-12-20, outside the project's benches), the DRAM-end eye at 0.7 VDDQ closes on the zero side by 29 mV. The plan's one-tap transmit de-emphasis is the fix, and the row is on the pending list until it is built (see the design notes).
 
@@ -68,7 +76,7 @@ The write driver is held to the plan's budgets by the tx bench (`signoff sim sig
 | Isolated zero and one at the pad into 60 ohm and 200 fF, no line (ps) | 440 to 560 | 477, 493 | 489, 455 | 483, 508 |
 | Bits missed on the lossless line | 0 of 56 | 0 | 0 | 0 |
 
-The ZQ figures rest on codes that the zq bench finds with its own search, and every code of the lane on a search in the lane script, because the calibration and training logic is not built yet. The rows that are not met, and every part of the specification that is not built yet (the logic and its flow, the link model's long run, the AMI library, the IBIS file, the bounce bench, the write de-emphasis and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
+The rows that are not met, and every part of the specification that is not built yet (the logic's flow, the link model's long run, the AMI library, the IBIS file, the bounce bench, the write de-emphasis and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
 
 ### Mode change and code scan
 
@@ -103,36 +111,101 @@ The read eye below is drawn by `python3 -m lane.plot_eye` from the tt read run o
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3.11 and `signoff`, the sign-off command that judges the project against its specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list `signoff/pending`.
 
-On a fresh machine these two commands do all the set-up and run what matters:
+On a fresh machine these commands do all the set-up and run what matters:
 
 ```
-make lane            # the whole lane at tt: block measurements, code choice, transistor read and write runs
-make test            # the project's tests (channel, link model, measurements, lane helpers)
+make lane            # the whole lane at tt: block runs, model fit, training on the logic, transistor read and write
+make logic           # the channel logic's cocotb bench on Icarus against the link model
+make test            # the project's tests (channel, link model, measurements, lane and bench helpers)
 ```
 
-`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make. Continuous integration runs `.ci/run`, which builds everything, runs `signoff run` on each configuration in `signoff/`, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for the lane and rxdig) and then runs `make test`.
+`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make lint` runs Verilator on the logic and `make synth` maps it with Yosys onto the typical IHP library and prints its cell count. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make, and `make model-cases` refits the link model at tt, ss and ff and copies the three model files that the logic bench reads into `tests/cases/`. You also need Icarus Verilog 13, Verilator and Yosys with `read_slang`. Continuous integration runs `.ci/run`, which builds everything, lints and maps the logic, runs `signoff run` on each configuration in `signoff/`, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for a command bench) and then runs `make test`.
 
 ## Codes
 
-The lane chooses every static code itself, at its own corner, from block simulations of the same run. The calibration and training logic does not exist yet, so these codes come from a search in the lane script and not from the logic, and the specification's rows that ask for codes found by the logic stay on the pending list.
+Every static code of the lane comes from the channel logic, trained in Icarus on the link model that the lane fits from its own block runs at the same corner. The lane first runs the ZQ step alone on the ZQ block's tables, because the probe run that gives the model its pad pulse needs the termination's code, and then the whole training on the finished model. A step that ends in fail or time-out stops the lane with the step named, and no code is ever searched for in the script.
 
-| Code | Chosen by |
+| Code | Found by |
 |---|---|
-| `pu_code`, `pd_code` | all 64 codes of one leg of each kind at VDDQ/2, nearest 240 ohm |
-| `sr_code` | a fixed table of the pull-down code (a slow die needs a high code and the fastest slew) |
-| `vth0..3_code` | the link model's DFE levels at the pad, midway between the inner levels, through the measured DAC levels |
-| `dly_code` | the link model's eye centre at the preamp output against the measured delay of the read clock |
-| `rx_edge_sel` | the retiming rule of the delay code and the clock latency, which gives 1 (falling edge of `phy_clk`) at every code, because the dividers and the deserialiser restart from one retimed reset and the words always change near the rising edge |
+| `pu_code`, `pd_code` | the logic's ZQ step on the comparator's input at every code of `zq_cal` (a dc sweep of the block on transistors) and the comparator's trip offset (a transient bisection) |
+| `sr_code` | the logic's fixed table of the calibrated `pd_code` |
+| `dly_code` | the logic's sweep of 64 codes on the model, centre of the widest error-free window (pin 0; every pin gets the same code on one model) |
+| `vth0..3_code` | the logic's sign-sign adaptation on the model at the trained delay code |
+| `rx_edge_sel` | the logic, by the pin's retiming rule (1, the falling edge of `phy_clk`, at every code, because the dividers and the deserialiser restart from one retimed reset and the words always change near the rising edge) |
 
-## Logic
+The `zq` bench calibrates the same way and then measures the driver's legs at the logic's codes on transistors, and checks that the transistor comparator toggles between each code and its neighbour (`toggle_misses`).
 
-The SystemVerilog logic is not built yet. Its plan keeps these rules, which the lane and the pin already assume:
+## Channel logic
 
-- ZQ calibration steps `pu_code` against the 240 ohm reference on the ZQ pad, then switches the comparator to the internal node and steps `pd_code` against the second pull-up replica, so one comparator's offset cancels. A comparator that never toggles ends in the time-out flag.
-- `sr_code` is derived from the calibrated `pd_code` by a fixed table (2 from code 46 up, 1 from 30 to 45, 0 below 30), because a die cannot know its corner and the ZQ code follows its speed. The lane uses this table.
-- Read training sweeps `dly_code` with the PRBS checker, in which a run of seven zeros counts as errors and a sweep that passes at every code is a fail, then adapts the four thresholds by sign-sign updates with the checker running free from a seed.
-- A last training step, with a time-out, steps each pin's bit slip until a marked 16-bit word from the DRAM matches on all nine wires of a byte, so every wire presents the same UI and word boundary.
-- `div_rst` is retimed to the 1 GHz clock once per channel and distributed with that clock. In the pin, one `rst_sync` on ck1 stands in for that retimer, resets both dividers and, through a second synchroniser on the read clock, the deserialiser. The logic must drop the first read word after a reset.
+One SystemVerilog block, `hazpod_channel` in `rtl/`, serves the 18 pins of a channel (16 DQ and the DBI pin of each byte), with the channel's ZQ block. It runs on the bench's 125 MHz `word_clk` and on pin 0's 250 MHz `phy_clk`. `div_rst` comes from a word-clock flop and holds the pins' dividers for four word clocks after reset, so `phy_clk` starts a fixed latency after a word edge (7.99 to 8.37 ns over tt, ss and ff in the lane's delay runs), and the gears cross on the `phy_clk` edge farthest from the word edges, chosen by `gear_phase`. In each pin one `rst_sync` on ck1 retimes `div_rst` for both dividers and, through a second synchroniser on the read clock, for the deserialiser, standing in for the channel-level retimer that is not built. The first read word after a reset carries no data. `wr_data` must come from `word_clk` flops, because the phy domain takes the encoder's output on its crossing edge, and `rd_data` is valid from that edge to the next word edge, so your logic takes it on `word_clk`.
+
+```
+ wr_data 16 x 16 b --> DBI-DC encode --> tx_gear 16:8 --------------------> tx_data  (18 pins, phy_clk)
+ rd_data 16 x 16 b <-- DBI-DC decode <-- slip <-- rx_gear 8:16 <------------ rx_data  (18 pins, phy_clk)
+                                          |
+ reg bus <--> hazpod_regs <--> hazpod_train <--> prbs (generator, checker) --> pu/pd/sr codes, zq_sel <-- zq_cmp
+                                                                          --> dly_code, rx_edge_sel, vth0..3_code a pin
+```
+
+| Module | Function |
+|---|---|
+| `hazpod_regs` | modes, codes, status flags, checker error count and training time |
+| `hazpod_train` | ZQ, read delay sweep, threshold adaptation and bit slip, each step ending in done, fail or time-out |
+| `prbs` | PRBS7 and PRBS15 generator, and a self-synchronising checker that also counts every run of 7 (15) zeros, with a free-running mode seeded at lock |
+| `dbi_dc` | DBI-DC encoder and decoder of one byte, at most four zeros on nine wires |
+| `tx_gear`, `rx_gear` | 16 to 8 bits and 8 to 16 bits across the crossing edge, the read side with a slip of 0 to 15 bits |
+| `reset_sync` | reset synchroniser of the word domain |
+
+### Ports
+
+| Port | Direction | Domain | Use |
+|---|---|---|---|
+| `word_clk`, `rst_n` | in | | 125 MHz word clock, reset (low) |
+| `phy_clk` | in | | 250 MHz from pin 0's divider |
+| `reg_write`, `reg_addr[7:0]`, `reg_wdata[15:0]` | in | `word_clk` | register writes |
+| `reg_rdata[15:0]` | out | `word_clk` | register read of `reg_addr` |
+| `wr_data[15:0][15:0]` | in | `word_clk` | 16 UIs of each DQ pin, UI 0 first |
+| `rd_data[15:0][15:0]` | out | `word_clk` | read words after slip and DBI-DC decoding |
+| `dram_pattern[1:0]` | out | `word_clk` | what the DRAM must send: data (0), PRBS7 (1), the marked word (2) |
+| `tx_data[17:0][7:0]`, `rx_data[17:0][7:0]` | out, in | `phy_clk` | to and from each pin |
+| `div_rst`, `tx_en`, `odt_en` | out | `word_clk` | divider reset, write drive, read termination |
+| `pu_code[5:0]`, `pd_code[5:0]`, `sr_code[1:0]` | out | static | every pin's legs and `zq_cal` |
+| `zq_sel`, `zq_cmp` | out, in | `word_clk` | comparator select (0 pad, 1 internal node) and its decision |
+| `dly_code[17:0][5:0]`, `rx_edge_sel[17:0]` | out | static | each pin's read delay and retiming edge |
+| `vth0_code` to `vth3_code`, each `[17:0][6:0]` | out | static | each pin's four thresholds |
+
+### Training
+
+Writing CTRL.start runs the enabled steps in order. The first step that ends in fail or time-out stops the training with its flag set, and PIN[12:8] names the pin.
+
+1. ZQ. `pu_code` steps from 32 against the 240 ohm reference on the ZQ pad until the comparator toggles, and the weakest code that reaches 240 ohm is kept. The comparator then looks at the internal node, and `pd_code` steps against the second pull-up replica, keeping the strongest code at or above it. Each decision waits four word clocks. A code that would pass 63 ends in fail. Code 0 turns every segment of a leg off, so the comparator must toggle there, and a search that reaches 0 keeps deciding until its time-out of 512 word clocks (a missing reference resistor ends here). `sr_code` follows `pd_code` by a fixed table (2 from code 46 up, 1 from 30 to 45, 0 below 30), because the ZQ code tracks the die's speed.
+2. Read delay, each pin in turn, with the DRAM sending PRBS7. All four thresholds sit at VTH_START (0.7 VDDQ). At each of the 64 codes the checker is held for four words, resynchronises for one and counts errors over eight (128 bits). The centre of the widest run of error-free codes is kept. No passing code, or all 64 passing, is a fail, because the range is longer than a UI. `rx_edge_sel` is set to 1, the falling edge of `phy_clk`, by the retiming rule of the pin.
+3. Thresholds, each pin in turn. The checker locks on four clean words and then runs free from that state, giving the expected bits. Each path's slicer tracks the upper and then the lower data level by sign-sign votes (four votes a step, 160 words, then a 64-word mean), on bits whose expected and received previous bits select that path. The path's threshold is the mean of its two levels. A tracked level at code 0 or 127 is a fail.
+4. Bit slip, each pin in turn. The DRAM sends the marked word 0x17AF on every wire, rotated by the wire's place in its byte so that no UI holds more than four zeros on nine wires. Each pin's slip steps from 0 until its word matches for four words in a row. This aligns every wire of a byte to the DRAM's word boundary, and skew of a whole word is left to the controller.
+
+A whole training takes about 49,400 word clocks (0.40 ms) on the link model. The trace below shows pin 0 in the lane's tt run of 2026-12-21 (the logic in Icarus on the model fitted from that run's block simulations), drawn by `python3 -m lane.plot_training` from the training's trace file. The delay sweep errs at codes 0 to 3 and 35 to 48, and the centre of the window between them, code 19, is kept. Each path's threshold then tracks its upper level, its lower level and settles at their mean.
+
+![Training trace](doc/training_trace.png)
+
+### Registers
+
+16-bit registers on the word clock. Writes to the codes are ignored while a training runs.
+
+| Address | Name | Fields | Reset |
+|---|---|---|---|
+| 0x00 | CTRL | [0] start, [1] tx_en, [2] odt_en, [3] dbi_en, [4] prbs15, [5] gear_phase, [6] prbs_tx on the selected pin, [7] check_run on the selected pin, [11:8] step enables (ZQ, delay, thresholds, slip) | 0x0F20 |
+| 0x01 | STATUS | [0] busy, then done, fail and time-out of ZQ [3:1], delay [6:4], thresholds [9:7] and slip [12:10] | 0 |
+| 0x02 | ZQ | [5:0] `pu_code`, [11:6] `pd_code`, [13:12] `sr_code`, [14] `zq_sel` | 32, 32, 1, 0 |
+| 0x03 | PIN | [4:0] selected pin, [12:8] pin of the last fail or time-out | 0 |
+| 0x04 | ERRORS | checker errors while check_run is set, saturating; a write clears it | 0 |
+| 0x05, 0x06 | TIME_LO, TIME_HI | word clocks of the last training | 0 |
+| 0x07 | VTH_START | [6:0] threshold code for 0.7 VDDQ | 66 |
+| 0x40 + 4p | PIN_DELAY | [5:0] `dly_code`, [8] `rx_edge_sel`, [15:12] slip | 32, 1, 0 |
+| 0x41 + 4p | PIN_VTH_EVEN | [6:0] `vth0_code`, [14:8] `vth1_code` | 66, 66 |
+| 0x42 + 4p | PIN_VTH_ODD | [6:0] `vth2_code`, [14:8] `vth3_code` | 66, 66 |
+| 0x43 + 4p | PIN_WINDOW | [6:0] widest passing window, [13:8] its first code | 0 |
+
+Pins 0 to 7 are byte 0's DQ, 8 to 15 byte 1's, 16 and 17 the two DBI pins. In each 16-bit word bit 0 is the earliest, and its even bits come from the slicers on `rckb` (paths 2 and 3), the odd bits from those on `rck` (paths 0 and 1), as the deserialiser orders them.
 
 ## Pin ports
 
@@ -159,7 +232,10 @@ The SystemVerilog logic is not built yet. Its plan keeps these rules, which the 
 | `circuits/` | one subcircuit a file: the leaves, and the parents `clock_dividers`, `clock_path`, `tx_path`, `pod_driver`, `rx_path`, `zq_cal`, `hazpod_pin` that only wire them |
 | `benches/` | plain ngspice block benches |
 | `channel/` | coupled RLGC channel, package, DRAM end, and the loss plot's generator |
-| `lane/` | the lane script: block measurements, code choice, read and write runs |
-| `model/` | the link model and the lane's measurements |
+| `lane/` | the lane script: block measurements, model fit, training on the logic, read and write runs; the `zq` and `rxdig` command benches |
+| `model/` | the link model (pad pulse, preamp, DAC, delay, ZQ tables, the bit-by-bit read path) and the lane's measurements |
+| `rtl/` | the channel logic in SystemVerilog and its Yosys script |
+| `tb/` | the logic's cocotb bench: channel driver, DRAM and link sources, cases, the training entry that the lane calls and the `logic` command bench |
+| `tests/` | pytest tests, planted faults (`tests/faults/`), and inputs written here (`tests/cases/`), among them the link model files of tt, ss and ff made by `make model-cases` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table, design notes and plots |

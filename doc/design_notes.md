@@ -124,6 +124,26 @@ The first turnaround run took the write latency as 6 ns, but a word reaches the 
 
 With `tx_en` raised one word (about 4 UI) ahead of the burst, the first zero is weak. At the pin the fall starts about 2.0 ns (tt) and 2.3 ns (ss) after `tx_en` rises, and at ss it takes about 1.5 ns to settle against 0.3 ns for later zeros, so the DRAM end reads the first zero at 0.892 V against its 0.84 V threshold at tt (turnaround runs of 2026-12-21). The likely cause is the pre-driver's pull-down code rails, which charge their decoupling MIMs only once `tx_en` is set. That was not probed. Either gating those rails by the code bits alone or raising `tx_en` one word earlier should mend it, and the controller must do the latter until the pre-driver is changed.
 
+## Channel logic
+
+The first mapping of the channel logic came to 11,337 cells (Yosys and abc on the typical IHP library, `make synth`) against the plan's 6,000, which had been set so that the logic's flow ends in about ten minutes. Five cuts that remove no register, field, flag or step brought it to 9,685 cells (203,738 um2 of cell area against 241,199 before):
+
+1. The register read selects a pin first and then a field, in place of a flat 72-way case (11,018 cells).
+2. The transmit word register was dropped, so the phy domain takes the DBI encoder's output on its crossing edge, half a word clock from the word edge, and `wr_data` must come from `word_clk` flops (10,910).
+3. The DBI-DC encoder moved into the phy domain, eight UIs a byte at 250 MHz instead of sixteen in the word domain (9,904).
+4. `rd_data` became a function of the receive window, the slip and the decoder, without its own 256 flops, which makes it one word clock earlier (9,843).
+5. Narrower vote and time-out counters and shared adders in the sequencer (9,654).
+
+Cuts 2 and 3 left the transmit mode bits (`dbi_en`, `prbs_tx` and the selected pin) reaching the phy flops on the edge 0.15 ns after a word edge at tt, where before they passed through the word register. They are now copied on the crossing edge too (9,685 cells). Two other mappings of the same logic give 9,350 cells (abc per module, then flattened) and 8,335 (abc costing every cell as one, 2% more area). The per-pin registers need 936 flops, the receive gears 720 and the transmit gears 280, and the library has neither an enable nor a set flop, so each held bit costs a flop and two gates. About 9,700 cells is therefore the figure for this function set, and the plan's 6,000 stays on the pending list.
+
+The ZQ tables were first measured with 64 copies of `zq_cal` in one deck, one per pull-up code, and an operating point for each pull-down code, which took about 13 s an operating point (about 14 minutes a corner). One `zq_cal` with its codes following two swept sources in a nested dc sweep gives the same values within a few microvolts near the toggle in 20 CPU s.
+
+## Read delay on the logic's codes
+
+On the logic's codes the lane reads PRBS7 with no error at tt, ss and ff (lane runs of 2026-12-21, schematic, 142, 141 and 142 bits), but the code that the logic trains on the model sits 4 to 6 codes above the best code on transistors (19 and 15, 36 and 32, 43 and 37), against 2 codes when the lane chose the code at the model's eye centre. Two things can move it, and neither has been run apart. The logic centres the widest error-free window with all four thresholds at 0.7 VDDQ, without the DFE, whose centre need not be the DFE eye's, and the delay table comes from runs that measure the third to fifth clock edge after the operating point. The delay line's bias (`vbn`, `vbp`) relaxes with time constants of tens of nanoseconds once the clock runs, and at tt code 63 reads 1756 ps at the third edge and 1856 ps at the 38th, still rising by 2.9 ps a cycle, while code 0 moves by 7 ps (a delay bench run of 2026-12-21 that measured edges 3 to 38). The long read runs sample with the settled, longer delay, so the model's code lands late. The delay rows and the lane's table therefore rest on unsettled delays; the steady-state steps are likely about 13% larger, which at ss brings the largest step (16.3 ps) near the 20 ps row. This has not been measured at steady state yet and is on the pending list.
+
+The delay bench now takes the KLU solver and time steps of up to 7 ps (from 5 ps), and the rxdig sweep steps of up to 30 ps (from 20 ps). Against runs before the change at tt, ss and ff, no delay step moved by more than 0.2 ps and no delay by more than 0.71 ps, and no word change of the sweep moved by more than 6 ps, for about 14 CPU-minutes less over the three corners.
+
 ## Channel
 
 The first skin-effect fit weighted the reactance fully and gave uneven branch values. Weighting it at 0.3, with the branch corners a decade apart, gave a fit within 5.4% of the square-root law in resistance from 0.1 to 4 GHz.
