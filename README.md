@@ -41,8 +41,8 @@ The figures below come from the sign-off run of a clean-clone CI run of 2026-12-
 | Threshold error before trim (mV) | reported | 23.0 worst | | | transistors, dac bench |
 | DAC lowest and highest threshold (V) | at most 0.60, at least 1.10 | 0.459, 1.200 | 0.436, 1.140 | 0.483, 1.260 | transistors, dac bench |
 | Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 39.9, 59.7 | 40.1, 59.8 | 39.4, 59.0 | transistors, zq bench |
-| Read delay range (ps) | at least 500 | 690 | 763 | 576 | transistors, delay bench |
-| Largest and smallest delay step (ps) | at most 20, at least 0 | 14.0, 9.4 | 16.3, 9.6 | 10.8, 7.9 | transistors, delay bench |
+| Read delay range (ps) | at least 500 | 689 | 762 | 575 | transistors, delay bench |
+| Largest and smallest delay step (ps) | at most 20, at least 0 | 13.8, 9.5 | 16.3, 9.6 | 10.7, 7.8 | transistors, delay bench |
 | Logic bench cases failed, of those run | 0, at least 8 | 0 of 16 | | | RTL in Icarus against the model, logic bench |
 | Logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench |
 | Missing reference resistor ending in the ZQ time-out flag | at least 1 | 1 | | | RTL in Icarus, logic bench |
@@ -58,15 +58,15 @@ The lane meters each supply of the same runs, and the DAC string's and the pre-d
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Read: line and termination | 3.64 | 3.27 | 4.00 |
+| Read: line and termination | 3.64 | 3.27 | 4.05 |
 | Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.29 | 2.52 | 4.20 |
-| Read: clock path | 2.03 | 2.00 | 2.61 |
+| Read: clock path | 2.04 | 2.01 | 2.64 |
 | Read: idle pre-driver | 0.06 | 0.07 | 0.05 |
-| Write: line, with the DRAM's termination | 3.83 | 3.44 | 4.21 |
+| Write: line, with the DRAM's termination | 3.83 | 3.44 | 4.27 |
 | Write: serialiser and pre-driver | 0.50 | 0.53 | 0.50 |
-| Write: clock path | 1.93 | 1.91 | 2.50 |
-| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 2.43 | 2.44 | 2.99 |
-| Write: idle receiver | 1.14 | 0.96 | 1.39 |
+| Write: clock path | 1.94 | 1.92 | 2.52 |
+| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 2.44 | 2.45 | 3.02 |
+| Write: idle receiver | 1.14 | 0.95 | 1.39 |
 
 The write driver is held to the plan's budgets by the tx bench (`signoff sim signoff/hazpod.toml tx --corner tt,ss,ff`, 2026-12-21, schematic transistors). These are budgets of the design, not rows of the specification.
 
@@ -206,6 +206,25 @@ A whole training takes about 49,400 word clocks (0.40 ms) on the link model. The
 | 0x43 + 4p | PIN_WINDOW | [6:0] widest passing window, [13:8] its first code | 0 |
 
 Pins 0 to 7 are byte 0's DQ, 8 to 15 byte 1's, 16 and 17 the two DBI pins. In each 16-bit word bit 0 is the earliest, and its even bits come from the slicers on `rckb` (paths 2 and 3), the odd bits from those on `rck` (paths 0 and 1), as the deserialiser orders them.
+
+### Bench
+
+`make logic` (the `logic` command bench) runs the logic in Icarus under cocotb. At every `phy_clk` edge each pin's DRAM and read line come from the bit-by-bit link model of `model/readpath.py`, which decides each latch edge with the speculative DFE from the pad pulse, the preamp, the DAC levels and the delay table, and the ZQ comparator from the tables of `model/zq.py`. The model files are those of tt, ss and ff in `tests/cases/`. The bench prints `failures`, `cases`, `unknown_outputs`, `missing_resistor_timeouts` and `training_words`.
+
+| Case | Must end |
+|---|---|
+| `reset` | with no output unknown after reset |
+| `registers` | with every register's reset value, writes and read-only fields as in the table above |
+| `dbi_dc` | with at most four zeros on nine wires in every UI and the data back after decoding |
+| `gears_slip` | with written words read back on every pin after the slip step, over a loopback with delays of 0 to 17 UI |
+| `prbs_checker` | with 0 errors on a clean stream, 3 for one wrong bit, and zero runs counted as errors |
+| `delay_window`, `delay_fails` | with the centre of the widest window, and in fail on all-ones, all-zero and always-clean streams |
+| `zq_tt`, `zq_ss`, `zq_ff` | done, with the codes that the search rule gives on each corner's tables |
+| `missing_resistor` | in the ZQ time-out flag |
+| `silent_dram`, `stuck_low_line` | in fail or time-out of the delay step |
+| `dac_end_stop` | in fail of the threshold step |
+| `whole_training_tt` | done, with the delay code at the model's window centre and every threshold within 1 LSB of the model's midpoints |
+| `pins_one_ui_apart` | done, with every pin reading its marked word |
 
 ## Pin ports
 
