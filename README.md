@@ -119,7 +119,7 @@ make logic           # the channel logic's cocotb bench on Icarus against the li
 make test            # the project's tests (channel, link model, measurements, lane and bench helpers)
 ```
 
-`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make lint` runs Verilator on the logic and `make synth` maps it with Yosys onto the typical IHP library and prints its cell count. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make, and `make model-cases` refits the link model at tt, ss and ff and copies the three model files that the logic bench reads into `tests/cases/`. You also need Icarus Verilog 13, Verilator and Yosys with `read_slang`. Continuous integration runs `.ci/run`, which builds everything, lints and maps the logic, runs `signoff run` on each configuration in `signoff/`, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for a command bench) and then runs `make test`.
+`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make lint` runs Verilator on the logic and `make synth` maps it with Yosys onto the typical IHP library and prints its cell count. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make, and `make model-cases` refits the link model at tt, ss and ff and copies the three model files that the logic bench reads into `tests/cases/`. You also need Icarus Verilog 13, Verilator and Yosys with `read_slang`. Continuous integration runs `.ci/run`, which builds everything, lints and maps the logic, runs `signoff run` on each configuration in `signoff/` with half the machine's cores as jobs, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for a command bench) and then runs `make test`.
 
 ## Codes
 
@@ -183,7 +183,7 @@ Writing CTRL.start runs the enabled steps in order. The first step that ends in 
 3. Thresholds, each pin in turn. The checker locks on four clean words and then runs free from that state, giving the expected bits. Each path's slicer tracks the upper and then the lower data level by sign-sign votes (four votes a step, 160 words, then a 64-word mean), on bits whose expected and received previous bits select that path. The path's threshold is the mean of its two levels. A tracked level at code 0 or 127 is a fail.
 4. Bit slip, each pin in turn. The DRAM sends the marked word 0x17AF on every wire, rotated by the wire's place in its byte so that no UI holds more than four zeros on nine wires. Each pin's slip steps from 0 until its word matches for four words in a row. This aligns every wire of a byte to the DRAM's word boundary, and skew of a whole word is left to the controller.
 
-A whole training takes about 49,400 word clocks (0.40 ms) on the link model. The trace below shows pin 0 in the lane's tt run of 2026-12-21 (the logic in Icarus on the model fitted from that run's block simulations), drawn by `python3 -m lane.plot_training` from the training's trace file. The delay sweep errs at codes 0 to 3 and 35 to 48, and the centre of the window between them, code 19, is kept. Each path's threshold then tracks its upper level, its lower level and settles at their mean.
+A whole training takes about 49,400 word clocks (0.40 ms) on the link model. The trace below shows pin 0 in a lane run at tt of 2026-12-21 (`signoff sim signoff/hazpod.toml lane`, the logic in Icarus on the model fitted from that run's block simulations, the same codes as the CI run), drawn by `python3 -m lane.plot_training` from the training's trace file. The delay sweep errs at codes 0 to 3 and 35 to 48, and the centre of the window between them, code 19, is kept. Each path's threshold then tracks its upper level, its lower level and settles at their mean.
 
 ![Training trace](doc/training_trace.png)
 

@@ -10,6 +10,8 @@ The staggered pre-driver has 385 transistors against 227 in the pre-driver it re
 
 The lane now carries the receiver on the pad in its write run and the retimed reset in both, but compares about 141 bits a direction instead of 168, takes 20 ps steps and runs its read and write side by side. In the clean-clone CI run of 2026-12-21 on a quiet machine (27 minutes on 8 cores) the lane took 78 CPU minutes, with reads at 3.6 to 4.5 CPU s a bit and writes at 2.6 to 3.6 s, and every bench together 156 CPU minutes (delay 33, rxdig 25, dac 16, zq 4, slicer 1). That is 6 minutes over the 150 budget. An earlier CI run with three turnaround runs sharing the machine printed 183, because a deck's CPU time rises with the load here (the zq bench's tt deck took 46 s alone and 70 s in that run). The rxdig sweep (about 6 of its 8.2 minutes a corner) and the delay bench, whose new wire loads raised it from about 7 to 11 minutes a corner, are where the next cut must come from.
 
+The lane now also measures the ZQ block's tables (about 30 CPU s a corner) and trains the channel logic twice on the model through cocotb and Icarus (about 100 CPU s a corner), and the logic bench adds about 2 CPU minutes. The delay bench (KLU, 7 ps steps) and the rxdig sweep (30 ps steps) took about 14 CPU minutes off on a quiet machine, and CI now runs signoff on half the cores, since a CI run at 8 jobs (the lane's read and write side by side on top) printed 168 CPU minutes for the same work. The clean-clone CI run of 2026-12-21 on 4 jobs (40 minutes) printed 156 CPU minutes: lane 88, rxdig 25, delay 20, dac 17, zq 3, logic 2 and slicer 1. That is still 6 over the budget. The next cuts are the lane's bit counts, which can come down to about 134 read and 133 write bits compared while keeping one PRBS7 period with margin, and the cocotb bench's Python cost at each phy edge, about 40% of a training.
+
 ## Read delay line and clock buffer
 
 A first cut of four current-starved stages at 16 LSB a stage left node ramps of 450 to 500 ps that did not settle within the 500 ps half period, so the delay collapsed at high codes. Chaining starved inverters directly made each slow ramp add delay to the next stage (205 ps against 328 ps at equal load). The line now has seven starved stages per side, each followed by a plain restoring inverter, with no stage carrying more than 12 to 15 LSB. The first cut also ran each stage at 150 uA, which gave about 620 ps of fixed delay and 1.27 ns at code 63, so the stage current was raised to 450 to 550 uA.
