@@ -19,7 +19,7 @@ First review
      - With one pull-up replica on the ZQ pad, the pull-down leg sits in parallel with the 240 ohm reference, so the node reaches only VDDQ/3 at the target and the pull-down step times out or stops at its weakest code.
      - serious
      - A second pull-up replica and the pull-down replica share an internal node, and a transmission-gate select lets one comparator serve both steps (``zq_cal``, ``zq_comp``).
-     - ``zq`` bench at tt, ss and ff on the codes that the logic finds on the ZQ block's own tables, with ``toggle_misses`` checking on transistors that the comparator toggles at both codes. The logic bench's cases ``zq_tt``, ``zq_ss`` and ``zq_ff``, where the pull-down step must end done on the replica node. The planted fault ``zq_replica_on_pad`` wires the pull-down replica to the pad, so the pull-down search runs into its end stop and the ``zq`` bench reads the driver at that code.
+     - ``zq`` bench at tt, ss and ff on the codes that the logic finds on the ZQ block's own tables, with ``toggle_misses`` checking on transistors that the comparator toggles at both codes. The logic bench's cases ``zq_tt``, ``zq_ss`` and ``zq_ff``, where the pull-down step must end done on the replica node. The planted fault ``zq_replica_on_pad`` wires the pull-down replica to the pad, so the logic's pull-down search ends in fail at code 63 and the ``zq`` bench reads the pull-down at 30.7, 37.9 and 26.6 ohm at tt, ss and ff (the fault run of the clean-clone CI run of 2026-12-21), outside the row at tt and ff. The planted fault ``zq_timeout_restarted`` restarts the ZQ time-out at every decision, and the logic bench's ``missing_resistor`` case then counts no time-out.
    * - F2
      - Eight zeros switching with 150 ps edges at ff bounce VSSQ by about 158 mV peak to peak through 0.125 nH, and 150 pF of decap resonates with the package near a DBI-permitted pattern's fundamental.
      - serious

@@ -1,6 +1,6 @@
 """Hazpod ZQ calibration on the logic, measured on transistors."""
 
-from model.zq import CODES, REFERENCE_OHM
+from model.zq import CODES
 from tb import train
 
 from . import ngspice, run, zqcal
@@ -16,7 +16,8 @@ def gates(code, active_low):
 
 def driver_deck(pull_up_code, pull_down_code):
     """The driver's six pull-down and four pull-up legs at VDDQ/2, on the logic's codes."""
-    lines = ["* legs at VDDQ/2", "vsup_vddq vddq 0 {vddq}", "vgate_high gate_high 0 {vddq}",
+    lines = ["* legs at VDDQ/2", "vsup_vddq vddq 0 {vddq}",
+             "* gate level through 1 kohm", "vgate_high gate_source 0 {vddq}", "rgate_high gate_source gate_high 1k",
              "vpad_down pad_down 0 {vddq/2}", "vpad_up pad_up 0 {vddq/2}"]
     lines += [f"xdown{leg} pad_down {gates(pull_down_code, False)} 0 leg_pd" for leg in range(PULL_DOWN_LEGS)]
     lines += [f"xup{leg} pad_up {gates(pull_up_code, True)} vddq leg_pu" for leg in range(PULL_UP_LEGS)]
@@ -32,21 +33,8 @@ def toggle_deck(pull_up_code, pull_down_code):
     """
     cases = [(0, pull_up_code - 1, pull_down_code), (0, pull_up_code, pull_down_code),
              (1, pull_up_code, pull_down_code), (1, pull_up_code, pull_down_code + 1)]
-    lines = ["* supplies and bias", "vsup_vdd vdd 0 {vdd}", "vsup_vddq vddq 0 {vddq}",
-             "iref vdd iref 50u", "ciref iref 0 1p", "xbias iref vbn vbp vdd 0 bias",
-             "* clock at 125 MHz through 50 ohm",
-             "vclock_source clock_source 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)", "rclock clock_source clk 50",
-             "* codes and select through 1 kohm", "vsel sel_src 0 0", "rsel sel_src sel 1k"]
-    for name in ("pu", "pd"):
-        lines += [f"v{name}{bit} {name}{bit}_src 0 0" for bit in range(6)]
-        lines += [f"r{name}{bit} {name}{bit}_src {name}{bit} 1k" for bit in range(6)]
-    lines += ["xzq zq pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 sel clk vbn cmp vdd 0 vddq 0 zq_cal",
-              f"rreference zq 0 {REFERENCE_OHM:g}", "cboard zq 0 2p",
-              "* load cmp with a logic input",
-              "xmload_n cmp_load cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u",
-              "xmload_p cmp_load cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-              ".control", "set num_threads=1",
-              "op", "let supply_now = v(vddq)", 'set supply = "$&supply_now"', "setplot const", "let vq = $supply"]
+    lines = [*zqcal.comparator_bench(), ".control", "set num_threads=1", "let aborted_runs = 0",
+             "op", "let supply_now = v(vddq)", 'set supply = "$&supply_now"', "setplot const", "let vq = $supply"]
     for index, (select, pull_up, pull_down) in enumerate(cases):
         if not (0 <= pull_up < CODES and 0 <= pull_down < CODES):
             lines.append(f"echo decision_{index} = -1")
@@ -55,9 +43,8 @@ def toggle_deck(pull_up_code, pull_down_code):
         for bit in range(6):
             lines += [f"let level = {pull_up >> bit & 1}*vq", f"alter vpu{bit} dc = $&level",
                       f"let level = {pull_down >> bit & 1}*vq", f"alter vpd{bit} dc = $&level"]
-        lines += ["tran 10p 8.8n 0 20p", "let cmp_end = v(cmp)[length(v(cmp))-1]", 'set cmp_now = "$&cmp_end"',
-                  "destroy all", "setplot const", f"let decision_{index} = $cmp_now gt vq/2", f"print decision_{index}"]
-    lines += ["rusage time", ".endc"]
+        lines += [*zqcal.decide(), f"let decision_{index} = $cmp_now gt vq/2", f"print decision_{index}"]
+    lines += ["print aborted_runs", "rusage time", ".endc"]
     return "\n".join(lines), cases
 
 
@@ -65,7 +52,9 @@ def toggle_misses(text, cases):
     """Codes of the logic where the transistor comparator does not toggle: the pull-up must read high at its code
     and low one code weaker, the pull-down high at its code and low one code stronger. A neighbour past the end
     of the range reads -1 and counts as toggled."""
-    decisions = ngspice.measures(text, [f"decision_{index}" for index in range(len(cases))])
+    decisions = ngspice.measures(text, [f"decision_{index}" for index in range(len(cases))] + ["aborted_runs"])
+    if decisions["aborted_runs"]:
+        raise ngspice.SimulationFailed(f"zq_toggle: {decisions['aborted_runs']:.0f} decisions ended early")
     value = [int(decisions[f"decision_{index}"]) for index in range(len(cases))]
     misses = int(value[0] not in (-1, 0) or value[1] != 1) + int(value[2] != 1 or value[3] not in (-1, 0))
     return misses, value
@@ -73,7 +62,7 @@ def toggle_misses(text, cases):
 
 def main(argv):
     corner = ngspice.Corner.from_environment()
-    zq = zqcal.zq_tables(corner)
+    zq, _, decision_ns = zqcal.zq_tables_timed(corner)
 
     # calibrate on the logic
     training = train.run(corner.folder / "logic_zq", zq=zq, steps=("zq",))
@@ -92,7 +81,7 @@ def main(argv):
 
     ngspice.report({**legs, "pull_up_code": training.pu_code, "pull_down_code": training.pd_code,
                     "slew_code": training.sr_code, "zq_done": int(outcome == "done"),
-                    "comp_offset_mv": zq.offset_v * 1e3, "toggle_misses": misses, "cpu_s": run.cpu_seconds()})
+                    "comp_offset_mv": zq.offset_v * 1e3, "decision_ns": decision_ns, "toggle_misses": misses, "cpu_s": run.cpu_seconds()})
     return 0
 
 

@@ -8,6 +8,8 @@ from . import ngspice
 
 OFFSET_WINDOW_V = 0.02
 OFFSET_STEPS = 8
+# the decision run ends 1.45 ns after the clock edge it times
+DECISION_WINDOW_NS = 1.45
 DIFFERENCE = "v(xzq.xcomp.sense)-v(xzq.xcomp.vref)"
 
 
@@ -25,10 +27,12 @@ def table_deck(vddq):
     far less than as many operating points.
     """
     lines = ["* supplies and bias", "vsup_vdd vdd 0 {vdd}", "vsup_vddq vddq 0 {vddq}", "iref vdd iref 50u",
-             "xbias iref vbn vbp vdd 0 bias", "vclock clk 0 0", "vsel sel 0 0",
-             "* codes from the swept sources", "vpu_code pu_code 0 0", "vpd_code pd_code 0 0"]
-    lines += [f"bpu{bit} pu{bit} 0 v={code_bit('pu_code', bit)}" for bit in range(6)]
-    lines += [f"bpd{bit} pd{bit} 0 v={code_bit('pd_code', bit)}" for bit in range(6)]
+             "xbias iref vbn vbp vdd 0 bias", "* clock held low and select, through their sources' 50 ohm and 1 kohm",
+             "vclock clock_source 0 0", "rclock clock_source clk 50", "vsel sel_src 0 0", "rsel sel_src sel 1k",
+             "* codes from the swept sources, each bit through 1 kohm", "vpu_code pu_code 0 0", "vpd_code pd_code 0 0"]
+    for name in ("pu", "pd"):
+        lines += [f"b{name}{bit} {name}{bit}_src 0 v={code_bit(f'{name}_code', bit)}" for bit in range(6)]
+        lines += [f"r{name}{bit} {name}{bit}_src {name}{bit} 1k" for bit in range(6)]
     lines += ["* reference resistor on the pad",
               "xzq zq pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 sel clk vbn cmp vdd 0 vddq 0 zq_cal",
               f"rreference zq 0 {REFERENCE_OHM:g}"]
@@ -40,51 +44,79 @@ def table_deck(vddq):
     return "\n".join(lines)
 
 
-def offset_deck():
-    """The comparator's trip point on the pad, by bisection of the pad level with every pull-up segment off.
-
-    Every decision is one transient from the operating point, read just before the second clock edge,
-    as in the ZQ bench. Both ends of the window are decided first, so that a trip point outside it
-    fails instead of reading as the end.
-    """
+def comparator_bench(reference_v="0"):
+    """zq_cal clocked at 125 MHz with its reference resistor on the pad, its codes and select each from a
+    source through 1 kohm (vpu0 to vpu5, vpd0 to vpd5, vsel, all at 0 V), the reference returning through
+    vreturn at reference_v, and a logic input on cmp, up to the control block."""
     lines = ["* supplies and bias", "vsup_vdd vdd 0 {vdd}", "vsup_vddq vddq 0 {vddq}",
              "iref vdd iref 50u", "ciref iref 0 1p", "xbias iref vbn vbp vdd 0 bias",
-             "* clock at 125 MHz through 50 ohm",
+             "* clock at 125 MHz through 50 ohm, first rising edge at 1 ns",
              "vclock_source clock_source 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)", "rclock clock_source clk 50",
-             "* every segment off, pad set through the reference",
-             "vsel sel 0 0", "vcode code 0 0",
-             "xzq zq code code code code code code code code code code code code sel clk vbn cmp vdd 0 vddq 0 zq_cal",
-             f"rreference zq reference_return {REFERENCE_OHM:g}", "vreturn reference_return 0 {vddq/2}",
-             "cboard zq 0 2p",
-             "* load cmp with a logic input",
-             "xmload_n cmp_load cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u",
-             "xmload_p cmp_load cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-             ".control", "set num_threads=1",
-             "* read the supply and the reference",
-             "op", "let supply_now = v(vddq)", "let reference_now = v(xzq.xcomp.vref)",
-             'set supply = "$&supply_now"', 'set reference = "$&reference_now"', "setplot const",
-             "let vq = $supply", "let vref_level = $reference",
-             "* decide at both ends, then bisect",
-             f"let low = {-OFFSET_WINDOW_V}", f"let high = {OFFSET_WINDOW_V}",
-             "let aborted_runs = 0", "let low_end = -1", "let high_end = -1", "let count = -2",
-             f"while count lt {OFFSET_STEPS}",
-             "  let middle = (low + high)/2",
-             "  if count eq -2", "    let middle = low", "  end",
-             "  if count eq -1", "    let middle = high", "  end",
-             "  let level = vq/2 + middle", "  alter vreturn dc = $&level",
-             "  tran 10p 8.8n 0 20p",
-             "  let cmp_end = v(cmp)[length(v(cmp))-1]", "  let time_end = time[length(time)-1]",
-             '  set cmp_now = "$&cmp_end"', '  set time_now = "$&time_end"', "  destroy all", "  setplot const",
-             "  if $time_now lt 8.7n", "    let aborted_runs = aborted_runs + 1", "  end",
-             "  let decision = $cmp_now gt vq/2",
-             "  if count eq -2", "    let low_end = decision", "  end",
-             "  if count eq -1", "    let high_end = decision", "  end",
-             "  if count ge 0", "    if decision", "      let high = middle", "    else", "      let low = middle",
-             "    end", "  end",
-             "  let count = count + 1",
-             "end",
-             "let offset_v = vq/2 + (low + high)/2 - vref_level",
-             "print offset_v low_end high_end aborted_runs", "rusage time", ".endc"]
+             "* codes and select through 1 kohm", "vsel sel_src 0 0", "rsel sel_src sel 1k"]
+    for name in ("pu", "pd"):
+        lines += [f"v{name}{bit} {name}{bit}_src 0 0" for bit in range(6)]
+        lines += [f"r{name}{bit} {name}{bit}_src {name}{bit} 1k" for bit in range(6)]
+    lines += ["* reference resistor, returned through a source so the pad can be set directly",
+              "xzq zq pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 sel clk vbn cmp vdd 0 vddq 0 zq_cal",
+              f"rreference zq reference_return {REFERENCE_OHM:g}", f"vreturn reference_return 0 {reference_v}",
+              "cboard zq 0 2p",
+              "* load cmp with a logic input",
+              "xmload_n cmp_load cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+              "xmload_p cmp_load cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"]
+    return lines
+
+
+def decide(prefix=""):
+    """Control lines for one decision: a transient from the operating point, with cmp read just before the
+    second clock edge into the string variable cmp_now and a count of runs that ended early."""
+    return [f"{prefix}tran 10p 8.8n 0 20p",
+            f"{prefix}let cmp_end = v(cmp)[length(v(cmp))-1]", f"{prefix}let time_end = time[length(time)-1]",
+            f'{prefix}set cmp_now = "$&cmp_end"', f'{prefix}set time_now = "$&time_end"',
+            f"{prefix}destroy all", f"{prefix}setplot const",
+            f"{prefix}if $time_now lt 8.7n", f"{prefix}  let aborted_runs = aborted_runs + 1", f"{prefix}end"]
+
+
+def offset_deck():
+    """The comparator's trip point on the pad, by bisection of the pad level with every pull-up segment off, and
+    the time of one decision at 2 mV overdrive.
+
+    Both ends of the window are decided first, so that a trip point outside it fails instead of reading
+    as the end. For the decision time the pad steps up by 12 mV just after the first clock edge, as after a
+    code change, and the second edge must flip the output.
+    """
+    lines = comparator_bench("{vddq/2}")
+    lines += [".control", "set num_threads=1",
+              "* read the supply and the reference",
+              "op", "let supply_now = v(vddq)", "let reference_now = v(xzq.xcomp.vref)",
+              'set supply = "$&supply_now"', 'set reference = "$&reference_now"', "setplot const",
+              "let vq = $supply", "let vref_level = $reference",
+              "* decide at both ends, then bisect",
+              f"let low = {-OFFSET_WINDOW_V}", f"let high = {OFFSET_WINDOW_V}",
+              "let aborted_runs = 0", "let low_end = -1", "let high_end = -1", "let count = -2",
+              f"while count lt {OFFSET_STEPS}",
+              "  let middle = (low + high)/2",
+              "  if count eq -2", "    let middle = low", "  end",
+              "  if count eq -1", "    let middle = high", "  end",
+              "  let level = vq/2 + middle", "  alter vreturn dc = $&level",
+              *decide("  "),
+              "  let decision = $cmp_now gt vq/2",
+              "  if count eq -2", "    let low_end = decision", "  end",
+              "  if count eq -1", "    let high_end = decision", "  end",
+              "  if count ge 0", "    if decision", "      let high = middle", "    else", "      let low = middle",
+              "    end", "  end",
+              "  let count = count + 1",
+              "end",
+              "let trip = vq/2 + (low + high)/2",
+              "let offset_v = trip - vref_level",
+              "print offset_v low_end high_end aborted_runs",
+              "* time one decision at 2 mV overdrive",
+              "let start = trip - 0.01", "let finish = trip + 0.002",
+              "alter @vreturn[pwl] = [ 0 $&start 1.05n $&start 1.15n $&finish ]",
+              "tran 1p 10.5n 0 5p",
+              "let rising = (v(cmp) gt vq/2)*(time gt 9.05n)",
+              "let crossing = vecmin(time + 1 - rising)",
+              "let decision_ns = (crossing - 9.05n)*1e9",
+              "print decision_ns", "rusage time", ".endc"]
     return "\n".join(lines)
 
 
@@ -105,7 +137,7 @@ def read_sweep(path, grid):
 
 
 def zq_tables_timed(corner):
-    """The ZQ model on transistors and the CPU seconds of its runs."""
+    """The ZQ model on transistors, the CPU seconds of its runs and the comparator's decision time in ns."""
     _, table_seconds = ngspice.run_timed(corner, "zq_tables", table_deck(corner.vddq), ["zq_cal"])
     codes = np.arange(CODES)
     pad_v = read_sweep(corner.folder / "zq_pad.txt", codes[:, None])
@@ -113,16 +145,19 @@ def zq_tables_timed(corner):
     replica_v = read_sweep(corner.folder / "zq_replica.txt", pairs).reshape(CODES, CODES)
 
     text, offset_seconds = ngspice.run_timed(corner, "zq_offset", offset_deck(), ["zq_cal"])
-    figures = ngspice.measures(text, ["offset_v", "low_end", "high_end", "aborted_runs"])
+    figures = ngspice.measures(text, ["offset_v", "low_end", "high_end", "aborted_runs", "decision_ns"])
     if figures["aborted_runs"]:
         raise ngspice.SimulationFailed(f"zq_offset: {figures['aborted_runs']:.0f} decisions ended early")
     if figures["low_end"] != 0 or figures["high_end"] != 1:
         raise ngspice.SimulationFailed(f"zq_offset: the trip point lies outside +-{OFFSET_WINDOW_V * 1e3:.0f} mV")
+    if not 0 < figures["decision_ns"] < DECISION_WINDOW_NS:
+        raise ngspice.SimulationFailed(f"zq_offset: the comparator did not decide within {DECISION_WINDOW_NS} ns "
+                                       "of the clock edge at 2 mV overdrive")
 
     seconds = table_seconds + offset_seconds
-    print(f"lane: ZQ tables in {table_seconds:.1f} CPU s and the comparator offset, "
-          f"{figures['offset_v'] * 1e3:.2f} mV, in {offset_seconds:.1f} CPU s", flush=True)
-    return ZqModel(pad_v, replica_v, figures["offset_v"], corner.vddq), seconds
+    print(f"lane: ZQ tables in {table_seconds:.1f} CPU s, and the comparator's offset ({figures['offset_v'] * 1e3:.2f} mV) "
+          f"and decision time ({figures['decision_ns']:.2f} ns at 2 mV) in {offset_seconds:.1f} CPU s", flush=True)
+    return ZqModel(pad_v, replica_v, figures["offset_v"], corner.vddq), seconds, figures["decision_ns"]
 
 
 def zq_tables(corner):
@@ -132,7 +167,7 @@ def zq_tables(corner):
 
 
 def main(argv):
-    model, seconds = zq_tables_timed(ngspice.Corner.from_environment())
+    model, seconds, _ = zq_tables_timed(ngspice.Corner.from_environment())
     result = model.expected_codes()
     print(f"lane: ZQ search on the tables ends {result.outcome}, pu_code {result.pu}, pd_code {result.pd}, "
           f"sr_code {result.sr}", flush=True)

@@ -2,11 +2,11 @@
 
 import pytest
 
-from lane import ngspice, zq
+from lane import ngspice, zq, zqcal
 
 
-def log(values):
-    return "\n".join(f"decision_{index} = {value}" for index, value in enumerate(values))
+def log(values, aborted=0):
+    return "\n".join([f"decision_{index} = {value}" for index, value in enumerate(values)] + [f"aborted_runs = {aborted}"])
 
 
 def cases():
@@ -37,6 +37,18 @@ def test_neighbour_past_the_range_counts_as_toggled():
     deck, edge_cases = zq.toggle_deck(0, 63)
     assert "echo decision_0 = -1" in deck and "echo decision_3 = -1" in deck
     assert zq.toggle_misses(log([-1, 1, 1, -1]), edge_cases)[0] == 0
+
+
+def test_decision_cut_short_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        zq.toggle_misses(log([0, 1, 1, 0], aborted=1), cases())
+
+
+def test_comparator_bench_drives_every_input_through_a_resistance():
+    deck = "\n".join(zqcal.comparator_bench())
+    for node in ["sel", *(f"pu{bit}" for bit in range(6)), *(f"pd{bit}" for bit in range(6))]:
+        assert f" {node}_src {node} 1k" in deck
+    assert "rclock clock_source clk 50" in deck
 
 
 def test_missing_decision_fails():

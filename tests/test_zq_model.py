@@ -236,7 +236,7 @@ def test_tables_of_linear_legs(tmp_path, offset_v, pull_up_code):
     # The pad sits 4 mV above VDDQ/2 at code 38 and 4 mV below it at 37.
     from lane import zqcal
 
-    model, seconds = zqcal.zq_tables_timed(stand_in_corner(tmp_path, offset_v))
+    model, seconds, decision_ns = zqcal.zq_tables_timed(stand_in_corner(tmp_path, offset_v))
     print(f"stand-in tables in {seconds:.1f} CPU s, offset {model.offset_v * 1e3:.2f} mV")
     ideal = ZqModel.resistive(np.arange(64) * PULL_UP_UNIT, np.arange(64) * PULL_DOWN_UNIT, VDDQ, offset_v)
     assert np.max(abs(model.pad_v - ideal.pad_v)) < 1e-4
@@ -244,6 +244,8 @@ def test_tables_of_linear_legs(tmp_path, offset_v, pull_up_code):
     assert model.offset_v == pytest.approx(offset_v, abs=0.2e-3)
     assert model.expected_codes() == ideal.expected_codes()
     assert model.expected_codes().pu == pull_up_code
+    # the stand-in comparator decides as soon as its input crosses, so the first sample after the edge reads
+    assert 0 < decision_ns < 0.05
 
 
 def test_offset_outside_the_window_fails(tmp_path):

@@ -48,7 +48,7 @@ The figures below come from the sign-off run of a clean-clone CI run of 2026-12-
 | Missing reference resistor ending in the ZQ time-out flag | at least 1 | 1 | | | RTL in Icarus, logic bench |
 | Whole training of 18 pins on the model (word clocks) | reported | 49,435 | 49,526 | 49,315 | logic on the model, logic bench (tt) and lane |
 
-The write row misses at ss. With the receiver's four preamps and DAC on the pad, which add 95 to 123 fF to the pad's 200 fF at ss (an ac run of the four preamps at ss of 2026-12-20, outside the project's benches), the DRAM-end eye at 0.7 VDDQ closes on the zero side by 29 mV. The plan's one-tap transmit de-emphasis is the fix, and the row is on the pending list until it is built (see the design notes).
+The delay rows are met as the delay bench measures them, but the bench and the lane's delay table read each code within five clock edges of the operating point, before the delay line's bias has settled, so the settled range and steps are larger than these figures (see the design notes and the pending list). The write row misses at ss. With the receiver's four preamps and DAC on the pad, which add 95 to 123 fF to the pad's 200 fF at ss (an ac run of the four preamps at ss of 2026-12-20, outside the project's benches), the DRAM-end eye at 0.7 VDDQ closes on the zero side by 29 mV. The plan's one-tap transmit de-emphasis is the fix, and the row is on the pending list until it is built (see the design notes).
 
 The slicer bench drives the real preamp from the pad and clocks the slicer through `clk_buf`, with the 20 mV input arriving 250 ps before the clock edge after a long run of the other bit. It follows the density convention of the decision-circuit reference: with the data pair balanced, each side runs at half the peak-fT density, so the fully switched device runs at the peak. The data-pair density above is therefore the pair's whole current over one data device's width, to be compared directly with the peak-fT density.
 
@@ -133,7 +133,7 @@ Every static code of the lane comes from the channel logic, trained in Icarus on
 | `vth0..3_code` | the logic's sign-sign adaptation on the model at the trained delay code |
 | `rx_edge_sel` | the logic, by the pin's retiming rule (1, the falling edge of `phy_clk`, at every code, because the dividers and the deserialiser restart from one retimed reset and the words always change near the rising edge) |
 
-The `zq` bench calibrates the same way and then measures the driver's legs at the logic's codes on transistors, and checks that the transistor comparator toggles between each code and its neighbour (`toggle_misses`).
+The `zq` bench calibrates the same way and then measures the driver's legs at the logic's codes on transistors, and checks that the transistor comparator toggles between each code and its neighbour (`toggle_misses`). It also times one comparator decision at 2 mV overdrive (`decision_ns`), which must fit well inside the four word clocks that the logic waits after a code change: 0.32, 0.49 and 0.22 ns at tt, ss and ff (`signoff sim signoff/hazpod.toml zq` of 2026-12-21, transistors).
 
 ## Channel logic
 
