@@ -10,7 +10,7 @@ The staggered pre-driver has 385 transistors against 227 in the pre-driver it re
 
 The lane now carries the receiver on the pad in its write run and the retimed reset in both, but compares about 141 bits a direction instead of 168, takes 20 ps steps and runs its read and write side by side. In the clean-clone CI run of 2026-12-21 on a quiet machine (27 minutes on 8 cores) the lane took 78 CPU minutes, with reads at 3.6 to 4.5 CPU s a bit and writes at 2.6 to 3.6 s, and every bench together 156 CPU minutes (delay 33, rxdig 25, dac 16, zq 4, slicer 1). That is 6 minutes over the 150 budget. An earlier CI run with three turnaround runs sharing the machine printed 183, because a deck's CPU time rises with the load here (the zq bench's tt deck took 46 s alone and 70 s in that run). The rxdig sweep (about 6 of its 8.2 minutes a corner) and the delay bench, whose new wire loads raised it from about 7 to 11 minutes a corner, are where the next cut must come from.
 
-The lane now also measures the ZQ block's tables (about 30 CPU s a corner) and trains the channel logic twice on the model through cocotb and Icarus (about 100 CPU s a corner), and the logic bench adds about 2 CPU minutes. The delay bench (KLU, 7 ps steps) and the rxdig sweep (30 ps steps) took about 14 CPU minutes off on a quiet machine, and CI now runs signoff on half the cores, since a CI run at 8 jobs (the lane's read and write side by side on top) printed 168 CPU minutes for the same work. The clean-clone CI run of 2026-12-21 on 4 jobs (40 minutes) printed 156 CPU minutes: lane 88, rxdig 25, delay 20, dac 17, zq 3, logic 2 and slicer 1. That is still 6 over the budget. The next cuts are the lane's bit counts, which can come down to about 134 read and 133 write bits compared while keeping one PRBS7 period with margin, and the cocotb bench's Python cost at each phy edge, about 40% of a training.
+The lane now also measures the ZQ block's tables (about 30 CPU s a corner) and trains the channel logic twice on the model through cocotb and Icarus (about 100 CPU s a corner), and the logic bench adds about 2 CPU minutes. The delay bench (KLU, 7 ps steps) and the rxdig sweep (30 ps steps) took about 14 CPU minutes off on a quiet machine, and CI now runs signoff on half the cores, since a CI run at 8 jobs (the lane's read and write side by side on top) printed 168 CPU minutes for the same work. The clean-clone CI run of 2026-12-21 on 4 jobs (40 minutes) printed 156 CPU minutes: lane 88, rxdig 25, delay 20, dac 17, zq 3, logic 2 and slicer 1. The final clean-clone CI run, with only the ZQ benches changed, printed 145 for the same work on the same 4 jobs (lane 84, rxdig 22, delay 18, dac 16, zq 3, logic 2 and slicer 1), so the run-to-run spread here is about 7% and the budget is met only narrowly. The next cuts are the lane's bit counts, which can come down to about 134 read and 133 write bits compared while keeping one PRBS7 period with margin, and the cocotb bench's Python cost at each phy edge, about 40% of a training.
 
 ## Read delay line and clock buffer
 
