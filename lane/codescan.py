@@ -138,10 +138,10 @@ def codes_at(setup, code):
 def read_at(setup, code):
     """(errors, bits compared) of the lane's read at one delay code; errors is None when the bits cannot be aligned."""
     corner, bits = setup.corner, setup.bits
-    stop_s = run.DATA_START_S + (len(bits) + 20) * UI_S
+    first_s, stop_s = run.read_window(setup.phy_clk_rise_s)
     wave, _ = run.read_deck(corner, codes_at(setup, code), bits, stop_s, f"read_code{code:02d}")
     try:
-        errors, compared, _ = run.read_errors(wave, bits, corner.vdd)
+        errors, compared, _ = run.read_errors(wave, bits, corner.vdd, first_s)
     except ValueError as failure:
         print(f"codescan: code {code} not aligned ({failure})", flush=True)
         return None, 0

@@ -12,9 +12,9 @@ import matplotlib.pyplot as plt
 
 from model import link, measure
 
-from . import prbs, run
+from . import run
 
-NAMES = ["dq", "ck_p", "rck", "ck4", *(f"pre{path}p" for path in range(4)), *(f"pre{path}n" for path in range(4)),
+NAMES = ["dq", "ck_p", "rckb", "ck4", *(f"pre{path}p" for path in range(4)), *(f"pre{path}n" for path in range(4)),
          *(f"q{bit}" for bit in range(8)), *run.READ_SUPPLIES]
 LABELS = ("even high, after a one", "even low, after a zero")
 
@@ -24,7 +24,7 @@ def main(argv):
     output = Path(argv[2]) if len(argv) > 2 else Path("doc/read_eye_tt.png")
     print(f"plot_eye: reading {folder / 'read.txt'}", flush=True)
     wave = measure.read_waveforms(folder / "read.txt", NAMES)
-    bits = np.array(prbs.prbs7(run.READ_BITS))
+    bits = np.array(run.read_stream(wave["time"][-1]))
     previous = np.concatenate(([0], bits[:-1]))
     t = wave["time"] - run.DATA_START_S
 

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import dataclasses
+import math
 import resource
 
 import numpy as np
@@ -14,9 +15,10 @@ from . import blocks, decks, ngspice, prbs, stimulus, zqcal
 UI_S = stimulus.UI_S
 PAD_END_F = 200e-15
 THRESHOLD_NOMINAL = 0.7
-READ_BITS = 152
+READ_WORDS = 17
 WRITE_WORDS = 19
-DATA_START_S = 8.1e-9
+WORD_S = 8 * UI_S
+DATA_START_S = 4.1e-9
 SAMPLE_BEFORE_EDGE_S = 30e-12
 
 # The long read and write runs take time steps of up to 20 ps, which cost 22% less CPU than 10 ps.
@@ -42,7 +44,7 @@ READ_SUPPLIES = {"i_ck": "i(vsup_vdd_ck)", "i_rx": "i(vsup_vdd_rx)", "i_tx": "i(
 
 def read_deck(corner, codes, bits, stop_s, name):
     """The pin reading a stream from the DRAM: waveforms, and the run's analysis time."""
-    probes = {"dq": "v(dq)", "ck_p": "v(ck_p)", "rck": "v(rck)", "ck4": "v(ck4)",
+    probes = {"dq": "v(dq)", "ck_p": "v(ck_p)", "rckb": "v(rckb)", "ck4": "v(ck4)",
               **{f"pre{path}p": f"v(xrx.pre{path}p)" for path in range(4)},
               **{f"pre{path}n": f"v(xrx.pre{path}n)" for path in range(4)},
               **{f"q{bit}": f"v(q{bit})" for bit in range(8)}, **READ_SUPPLIES}
@@ -87,18 +89,30 @@ def fit_preamp(probe, transfer, reference_v):
 
 
 def measured_clock_delay(wave, expected_s):
-    """ck_p rising to rck rising in a run, the period ambiguity resolved by the delay table."""
+    """ck_p rising to the closing edge of the masters of paths 0 and 1 (rckb falling) in a run, the period
+    ambiguity resolved by the delay table."""
     clock = edges(wave["time"], wave["ck_p"], 0.6)
-    latch = edges(wave["time"], wave["rck"], 0.5 * wave["rck"].max())
+    latch = edges(wave["time"], wave["rckb"], 0.5 * wave["rckb"].max(), rising=False)
     first = clock[clock > DATA_START_S][0]
     folded = latch[latch > first][0] - first
     return folded + stimulus.CLOCK_PERIOD_S * round((expected_s - folded) / stimulus.CLOCK_PERIOD_S)
 
 
-def read_errors(wave, bits, vdd):
-    """Bits of the q outputs at phy_clk rising edges, aligned with and compared to the PRBS7 stream."""
+def read_window(phy_clk_rise_s):
+    """(first, stop) of the read run's comparison: from the second phy_clk rising edge after the divider
+    reset, because the first word after a reset carries no data, to just after the last compared word."""
+    return phy_clk_rise_s + WORD_S / 2, phy_clk_rise_s + READ_WORDS * WORD_S + 0.3e-9
+
+
+def read_stream(stop_s):
+    """The DRAM's PRBS7 stream, long enough to reach the end of the run."""
+    return prbs.prbs7(math.ceil((stop_s - DATA_START_S) / UI_S) + 1)
+
+
+def read_errors(wave, bits, vdd, first_s):
+    """Bits of the q outputs at phy_clk rising edges after first_s, aligned with and compared to the PRBS7 stream."""
     clock = edges(wave["time"], wave["ck4"], vdd / 2)
-    clock = clock[(clock > DATA_START_S + 24 * UI_S) & (clock < wave["time"][-1])]
+    clock = clock[(clock > first_s) & (clock < wave["time"][-1])]
     received = []
     for instant in clock:
         received += [int(np.interp(instant - SAMPLE_BEFORE_EDGE_S, wave["time"], wave[f"q{bit}"]) > vdd / 2) for bit in range(8)]
@@ -189,7 +203,8 @@ def write_run(corner, codes, first_rise):
     words = [bits[8 * word:8 * word + 8] for word in range(WRITE_WORDS)]
     first_change = first_rise + 2e-9
     stop_s = first_change + (WRITE_WORDS + 2) * 4e-9
-    probes = {"dram_pad": "v(dram_pad)", "dq": "v(dq)", "ck4": "v(ck4)", **READ_SUPPLIES, "i_far": "i(vsup_dram)"}
+    probes = {"dram_pad": "v(dram_pad)", "dq": "v(dq)", "ser_out": "v(xtx.ser_out)", "ck4": "v(ck4)", **READ_SUPPLIES,
+              "i_far": "i(vsup_dram)"}
     lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *decks.write_pin(codes, words, first_change),
              *decks.channel(codes, [], aggressor_patterns(8 * WRITE_WORDS + 24), first_change, read=False),
              *decks.transient(stop_s, list(probes.values()), "write.txt", step_s=LONG_RUN_STEP_S)]
@@ -214,8 +229,22 @@ def write_run(corner, codes, first_rise):
     result = {"write_errors": errors, "write_bits": compared, "write_eye_one_half_mv": eye[0] * 1e3,
               "write_eye_zero_half_mv": eye[1] * 1e3, "write_eye_width_ps": eye[2] * 1e12}
     result.update(write_energy(wave, corner, (start, start + 128 * UI_S)))
+    result.update(write_widths(wave, bits, first_change))
     result["write_cpu_s_per_bit"] = seconds / (stop_s / UI_S)
     return result
+
+
+def write_widths(wave, bits, first_change):
+    """Mean widths of the even and odd bits at the serialiser output and at dq, each at the midpoint of its levels."""
+    window = (first_change + 8e-9, first_change + 70e-9)
+    widths = {}
+    for node, name in (("ser_out", "ser"), ("dq", "pad")):
+        even, odd, _ = measure.phase_widths(wave["time"], wave[node], bits, UI_S, *window, max_lag=24)
+        widths[f"{name}_even_width_ps"], widths[f"{name}_odd_width_ps"] = even * 1e12, odd * 1e12
+    print(f"lane: write bit widths, even and odd, serialiser {widths['ser_even_width_ps']:.1f} and "
+          f"{widths['ser_odd_width_ps']:.1f} ps, pad {widths['pad_even_width_ps']:.1f} and "
+          f"{widths['pad_odd_width_ps']:.1f} ps", flush=True)
+    return widths
 
 
 def cpu_seconds():
@@ -305,7 +334,7 @@ def prepare(corner):
     codes.delay_code, codes.edge_select, codes.threshold_codes = pin.dly_code, pin.edge_select, tuple(pin.vth_codes)
 
     # the model's eye at the logic's codes
-    bits = prbs.prbs7(READ_BITS)
+    bits = read_stream(read_window(fitted.phy_clk_rise_s)[1])
     pad_t, pad_v = link.waveform(bits, pulse, UI_S, SAMPLES_PER_UI, baseline_v=low_v)
     model_eye = link.preamp_eyes(pad_t, preamp.output(pad_t, pad_v, dac_v[list(codes.threshold_codes)]), bits, 0.0, UI_S)
     print(f"lane: logic trained in {training.time_words} word clocks: delay code {codes.delay_code}, thresholds "
@@ -317,9 +346,9 @@ def prepare(corner):
 def read_run(setup, name="read"):
     """The transistor read with the setup's codes: errors, the shared eye at the preamp outputs and the energy split."""
     corner, codes, bits = setup.corner, setup.codes, setup.bits
-    stop_s = DATA_START_S + (len(bits) + 20) * UI_S
+    first_s, stop_s = read_window(setup.phy_clk_rise_s)
     wave, seconds = read_deck(corner, codes, bits, stop_s, name)
-    errors, compared, lag = read_errors(wave, bits, corner.vdd)
+    errors, compared, lag = read_errors(wave, bits, corner.vdd, first_s)
     eye = link.preamp_eyes(wave["time"] - DATA_START_S, [wave[f"pre{path}p"] - wave[f"pre{path}n"] for path in range(4)],
                            bits, 0.0, UI_S)
     clock_latency_s = measured_clock_delay(wave, setup.delay_s[codes.delay_code])

@@ -60,7 +60,7 @@ def words_waveform(bits, first_edge_s, period_s=4e-9, vdd=1.2, corrupt=None):
 def test_read_errors_counts_none_on_a_clean_word_stream():
     bits = prbs.prbs7(400)[37:397]
     wave = words_waveform(bits, run.DATA_START_S + 26 * UI)
-    errors, compared, _ = run.read_errors(wave, bits, 1.2)
+    errors, compared, _ = run.read_errors(wave, bits, 1.2, run.DATA_START_S + 24 * UI)
     assert errors == 0
     assert compared >= 127
 
@@ -68,7 +68,7 @@ def test_read_errors_counts_none_on_a_clean_word_stream():
 def test_read_errors_counts_one_flipped_bit():
     bits = prbs.prbs7(400)[37:397]
     wave = words_waveform(bits, run.DATA_START_S + 26 * UI, corrupt=(20, 3))
-    errors, _, _ = run.read_errors(wave, bits, 1.2)
+    errors, _, _ = run.read_errors(wave, bits, 1.2, run.DATA_START_S + 24 * UI)
     assert errors == 1
 
 
@@ -77,7 +77,7 @@ def test_read_errors_fails_without_a_word_output():
     wave = words_waveform(bits, run.DATA_START_S + 26 * UI)
     del wave["q5"]
     with pytest.raises(KeyError):
-        run.read_errors(wave, bits, 1.2)
+        run.read_errors(wave, bits, 1.2, run.DATA_START_S + 24 * UI)
 
 
 def test_compare_stream_ignores_bits_past_the_stream():
@@ -99,7 +99,7 @@ def test_read_errors_fails_when_too_few_words():
     bits = prbs.prbs7(96)
     wave = words_waveform(bits, run.DATA_START_S + 26 * UI)
     with pytest.raises(ValueError):
-        run.read_errors(wave, bits, 1.2)
+        run.read_errors(wave, bits, 1.2, run.DATA_START_S + 24 * UI)
 
 
 # figures
@@ -170,3 +170,37 @@ def test_run_timed_returns_the_log_and_the_run_s_own_cpu(tmp_path):
     assert 0 <= seconds < 60
     with pytest.raises(ngspice.SimulationFailed):
         ngspice.run_timed(corner, "broken", "xmissing top 0 nosuch\n.control\nop\n.endc")
+
+
+# sampling instant
+
+def clock_wave(closing_delay_s, stop_s=6e-9, rckb_rise_s=None):
+    """ck_p from the bench source and a latch clock rckb falling closing_delay_s after each ck_p rising edge."""
+    t = np.arange(0, stop_s, 1e-12)
+    phase = (t - stimulus.clock_rise_s(0)) % stimulus.CLOCK_PERIOD_S
+    ck_p = np.where(phase < stimulus.CLOCK_PERIOD_S / 2, 0.9, 0.3)
+    rise = closing_delay_s + stimulus.CLOCK_PERIOD_S / 2 if rckb_rise_s is None else rckb_rise_s
+    latch_phase = (t - stimulus.clock_rise_s(0) - closing_delay_s) % stimulus.CLOCK_PERIOD_S
+    rckb = np.where(latch_phase < rise - closing_delay_s, 0.0, 1.2)
+    return {"time": t, "ck_p": ck_p, "rckb": rckb}
+
+
+def test_clock_delay_is_taken_at_the_falling_edge_of_rckb(monkeypatch):
+    monkeypatch.setattr(run, "DATA_START_S", 1e-9)
+    wave = clock_wave(0.37e-9, rckb_rise_s=0.6e-9)
+    assert run.measured_clock_delay(wave, 0.4e-9) == pytest.approx(0.37e-9, abs=2e-12)
+
+
+def test_clock_delay_past_a_period_follows_the_table(monkeypatch):
+    monkeypatch.setattr(run, "DATA_START_S", 1e-9)
+    wave = clock_wave(0.37e-9)
+    assert run.measured_clock_delay(wave, 1.3e-9) == pytest.approx(1.37e-9, abs=2e-12)
+    assert run.measured_clock_delay(wave, 0.2e-9) == pytest.approx(0.37e-9, abs=2e-12)
+
+
+def test_clock_delay_fails_without_the_latch_clock(monkeypatch):
+    monkeypatch.setattr(run, "DATA_START_S", 1e-9)
+    wave = clock_wave(0.37e-9)
+    del wave["rckb"]
+    with pytest.raises(KeyError):
+        run.measured_clock_delay(wave, 0.4e-9)

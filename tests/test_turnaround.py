@@ -16,7 +16,7 @@ FIRST_CHANGE = 13.85e-9
 
 def test_schedule_at_typical():
     schedule = turnaround.plan(FIRST_CHANGE)
-    assert (schedule.burst_word, schedule.enable_word, schedule.release_word) == (13, 13, 24)
+    assert (schedule.burst_word, schedule.enable_word, schedule.release_word) == (12, 12, 23)
     assert (schedule.read_end_bit, schedule.read_start_bit) == (112, 205)
 
 
