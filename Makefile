@@ -1,4 +1,5 @@
 # Hazpod benches, lane and tests
+SHELL := /bin/bash
 CORNER ?= tt
 CONFIG := signoff/hazpod.toml
 VENV := build/venv
@@ -6,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := clock delay tx preamp slicer dac rxdig zq
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test lane turnaround codescan model-cases signoff plots clean lint synth logic $(BENCHES)
+.PHONY: all test lane turnaround codescan model-cases crossed signoff plots clean lint synth logic $(BENCHES)
 
 all: $(VENV)/ready
 	$(PYTHON) -m compileall -q lane model channel tb
@@ -33,6 +34,15 @@ model-cases: $(VENV)/ready
 
 codescan: $(VENV)/ready
 	signoff sim $(CONFIG) codescan --corner tt --out build/signoff/codescan
+
+# block benches at the crossed corners, outside CI (the DAC bench runs its span only); signoff's own
+# table and log of the run are kept in build/signoff/crossed
+CROSSED_BENCHES := rxdig clock delay tx preamp slicer dac zq
+CROSSED_CORNERS := slow_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives
+crossed: $(VENV)/ready
+	@mkdir -p build/signoff
+	signoff sim crossed/hazpod-crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 2 \
+		--out build/signoff/crossed 2>&1 | tee build/signoff/crossed.log; exit $${PIPESTATUS[0]}
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -45,9 +45,9 @@ xser_p2 vdd ck2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xphy_n 0 ck4 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
 xphy_p vdd ck4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
-* 8 latch clock pairs and 10 flop clock inputs a phase
-xlatch_p 0 rck 0 0 sg13_lv_nmos w=32u l=0.13u ng=16
-xlatch_n 0 rckb 0 0 sg13_lv_nmos w=32u l=0.13u ng=16
+* the four slicers' clock switches and 10 flop clock inputs a phase
+xlatch_p 0 rck 0 0 sg13_lv_nmos w=36u l=0.13u ng=18
+xlatch_n 0 rckb 0 0 sg13_lv_nmos w=36u l=0.13u ng=18
 xflop_np 0 rck 0 0 sg13_lv_nmos w=10u l=0.13u ng=10
 xflop_pp vdd rck vdd vdd sg13_lv_pmos w=15u l=0.13u ng=10
 xflop_nn 0 rckb 0 0 sg13_lv_nmos w=10u l=0.13u ng=10
@@ -107,6 +107,50 @@ echo "rck_rise_ps = $&rise"
 echo "rck_fall_ps = $&fall"
 echo "rckb_rise_ps = $&riseb"
 echo "rckb_fall_ps = $&fallb"
+
+* clock gap, begin
+* A crossing's gap runs from the falling phase's half-supply point to the rising phase's, so both
+* phases are low for that time and a negative gap is an overlap. Three periods from the tenth rck
+* rise are read, and the largest gap of either crossing is kept. Each search starts 200 ps ahead,
+* so a gap beyond 200 ps either way means the phases are not complementary.
+let gap_worst = -1e3
+let gap_found = 1
+let k = 10
+while k < 13
+  let rck_up = -1e3
+  let rckb_down = -1e3
+  let rck_down = -1e3
+  let rckb_up = -1e3
+  meas tran rck_up when v(rck)=$&vhalf rise=$&k
+  if rck_up ne -1e3
+    let start = rck_up - 200p
+    meas tran rckb_down when v(rckb)=$&vhalf fall=1 td=$&start
+    meas tran rck_down when v(rck)=$&vhalf fall=1 td=$&rck_up
+  end
+  if rck_down ne -1e3
+    let start = rck_down - 200p
+    meas tran rckb_up when v(rckb)=$&vhalf rise=1 td=$&start
+  end
+  if rck_up eq -1e3 or rckb_down eq -1e3 or rck_down eq -1e3 or rckb_up eq -1e3
+    echo "Error: rck rise $&k has no complete pair of crossings"
+    let gap_found = 0
+    break
+  end
+  let gap_up = (rck_up - rckb_down)*1e12
+  let gap_down = (rckb_up - rck_down)*1e12
+  echo "progress: rck rise $&k, gap $&gap_up ps as rck rises and $&gap_down ps as it falls"
+  if abs(gap_up) gt 200 or abs(gap_down) gt 200
+    echo "Error: rck and rckb are not complementary at rck rise $&k"
+    let gap_found = 0
+    break
+  end
+  let gap_worst = max(gap_worst, max(gap_up, gap_down))
+  let k = k + 1
+end
+if gap_found
+  echo "clock_gap_ps = $&gap_worst"
+end
+* clock gap, end
 
 * report the analysis time
 rusage time

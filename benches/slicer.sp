@@ -1,4 +1,4 @@
-Slicer resolution after a full-swing bit, clock to output and peak-fT density
+Slicer resolution, latch swing, smallest input and peak-fT density
 vsupply vdd 0 {vdd}
 vrail vddq 0 {vddq}
 
@@ -114,7 +114,7 @@ if clock_level gt 0.1*$supply
   echo "Error: the read clock is high at the operating point, so the master is not tracking"
 end
 * width of xmm_data_p
-let data_width_um = 1
+let data_width_um = 2
 let data_density = pair_volts/$load_ohm*1e3/data_width_um
 let gain = 0.04/(pad_high - pad_low)
 set common_mode = "$&common_mode"
@@ -126,7 +126,7 @@ echo "progress: preamp gain $&gain, common mode $common_mode V"
 echo "progress: data pair $&data_density mA per um of one data device"
 destroy all
 
-* time the clock and the preamp on 100 mV steps about the threshold
+* time the clock, the preamp and the pad on 100 mV steps about the threshold
 let step_high = $vref + 0.1
 let step_low = $vref - 0.1
 alterparam one_level = $&step_high
@@ -172,212 +172,364 @@ set delay_b = "$&delay_b"
 let delay_a_ps = delay_a*1e12
 let delay_b_ps = delay_b*1e12
 echo "progress: preamp delay $&delay_a_ps ps falling and $&delay_b_ps ps rising"
+
+* take the pad's time constant from the lag at mid-ramp
+let tau_a = pad_a - 1.2n - 50p
+let tau_b = pad_b - 1.7n - 50p
+if tau_a lt 1p or tau_a gt 30p or tau_b lt 1p or tau_b gt 30p
+  echo "Error: the pad lagged its ramps by $&tau_a and $&tau_b s in the step run"
+  let tau_a = 6p
+  let tau_b = 6p
+end
+set tau_a = "$&tau_a"
+set tau_b = "$&tau_b"
+let tau_a_ps = tau_a*1e12
+let tau_b_ps = tau_b*1e12
+echo "progress: pad lag $&tau_a_ps ps falling and $&tau_b_ps ps rising at mid-ramp"
 destroy all
 
-* find the pad levels for 20 mV just before the clock edges after the long bits
-* The first run keeps the dc levels and the second moves them by the dc gain. The final levels
-* come from the secant through both runs, because the preamp's loss after a long bit changes
-* with the level. The inputs are read 20 ps before the edges, ahead of the edges' own kick,
-* and each ramp crosses the threshold at its fraction of 100 ps, plus the pad's RC lag.
+* set each level's pad levels and ramps by a short search
+* Each side is searched on its own. The pad level follows the secant through the side's last two
+* runs, carried from level to level. The ramp start follows a model of the pad's RC lag, because a
+* step that ends a millivolt or two past the threshold crosses it on the RC tail, well after the
+* ramp ends, where a small change of level moves the crossing by several ps. The model's miss in
+* the last run is carried as a residual. A level is placed within 3 ps of the 250 ps lead and
+* within 5% plus 0.5 mV of its input, the rule that the decision timing below checks.
 let zero_level = 0.4*$rail
 set zero_level = "$&zero_level"
 set low = "$pad_low"
 set high = "$pad_high"
-set lag_a = 8p
-set lag_b = 8p
-set round = 0
-repeat 3
-  let cross_a = ($rail - $vref)/($rail - $low)
-  let cross_b = ($vref - $zero_level)/($high - $zero_level)
-  let fall_at = $edge_a - 250p - $delay_a - cross_a*100p - $lag_a
-  let zero_at = $edge_a + 500p
-  let rise_at = $edge_b - 250p - $delay_b - cross_b*100p - $lag_b
+let slope = 1/$gain
+set slope_a = "$&slope"
+set slope_b = "$&slope"
+let slope_least = slope/3
+let slope_most = 3*slope
+set slope_least = "$&slope_least"
+set slope_most = "$&slope_most"
+set residual_a = 0
+set residual_b = 0
+set points = 0
+set smallest = 0
+set searching = 1
+foreach level 20 10 5 2
+  if $level eq 20
+    set tries = 4
+  else
+    set tries = 3
+  end
+  set attempt = 0
   alterparam one_level = $rail
   alterparam zero_level = $zero_level
-  alterparam pad_low = $low
-  alterparam pad_high = $high
-  alterparam fall_at = $&fall_at
-  alterparam zero_at = $&zero_at
-  alterparam rise_at = $&rise_at
-  rusage time
-  reset
-  if $round eq 2
-    let low_mv = ($low - $vref)*1e3
-    let high_mv = ($high - $vref)*1e3
-    echo "progress: final pad levels $&low_mv and $&high_mv mV from the threshold"
-    break
+
+  * start from the last run along the secant
+  if $points gt 0
+    let low_next = $low_last + (-$level*1e-3 - ($input_a_last))*($slope_a)
+    let high_next = $high_last + ($level*1e-3 - ($input_b_last))*($slope_b)
+    set low = "$&low_next"
+    set high = "$&high_next"
   end
-  tran 5p 5.3n
-  let pre_diff = v(pre_p) - v(pre_n)
+
+  repeat 4
+    * keep both levels on their own side of the threshold
+    let near_a = max($vref - $low, 0.25m)
+    let near_b = max($high - $vref, 0.25m)
+    let level_low = $vref - near_a
+    let level_high = $vref + near_b
+    set low = "$&level_low"
+    set high = "$&level_high"
+
+    * place each ramp so the pad crosses the threshold 250 ps plus the preamp's delay before the edge
+    let rate_a = ($rail - $low)/100p
+    let rate_b = ($high - $zero_level)/100p
+    if near_a gt rate_a*$tau_a
+      let ramp_a = 100p - near_a/rate_a + $tau_a
+    else
+      let ramp_a = 100p + $tau_a*ln(rate_a*$tau_a/near_a)
+    end
+    if near_b gt rate_b*$tau_b
+      let ramp_b = 100p - near_b/rate_b + $tau_b
+    else
+      let ramp_b = 100p + $tau_b*ln(rate_b*$tau_b/near_b)
+    end
+    let fall_at = $edge_a - 250p - $delay_a - ramp_a - ($residual_a)
+    let zero_at = $edge_a + 500p
+    let rise_at = $edge_b - 250p - $delay_b - ramp_b - ($residual_b)
+    set ramp_a = "$&ramp_a"
+    set ramp_b = "$&ramp_b"
+    set fall_at = "$&fall_at"
+    set rise_at = "$&rise_at"
+    alterparam pad_low = $low
+    alterparam pad_high = $high
+    alterparam fall_at = $&fall_at
+    alterparam zero_at = $&zero_at
+    alterparam rise_at = $&rise_at
+    rusage time
+    reset
+    tran 5p 6.3n
+
+    * read the crossings and the inputs
+    let pad_diff = v(pad) - v(threshold)
+    let pre_diff = v(pre_p) - v(pre_n)
+    let half = $supply/2
+    let edge_a = -1e3
+    let edge_b = -1e3
+    let pad_a = -1e3
+    let pad_b = -1e3
+    let input_a = -1e3
+    let input_b = -1e3
+    meas tran edge_a when v(rck)=half rise=3
+    meas tran edge_b when v(rck)=half rise=5
+    meas tran pad_a when pad_diff=0 fall=1 td=2n
+    meas tran pad_b when pad_diff=0 rise=1 td=4n
+    if edge_a eq -1e3 or edge_b eq -1e3 or pad_a eq -1e3 or pad_b eq -1e3
+      break
+    end
+    let sample_a = edge_a - 20p
+    let sample_b = edge_b - 20p
+    meas tran input_a find pre_diff at=$&sample_a
+    meas tran input_b find pre_diff at=$&sample_b
+    if input_a eq -1e3 or input_b eq -1e3
+      break
+    end
+    set edge_a = "$&edge_a"
+    set edge_b = "$&edge_b"
+    let lead_a = (edge_a - pad_a - $delay_a)*1e12
+    let lead_b = (edge_b - pad_b - $delay_b)*1e12
+    let input_a_mv = input_a*1e3
+    let input_b_mv = input_b*1e3
+    let pad_low_mv = ($low - $vref)*1e3
+    let pad_high_mv = ($high - $vref)*1e3
+    echo "progress: $level mV try $attempt, pad at $&pad_low_mv and $&pad_high_mv mV gives $&input_a_mv and $&input_b_mv mV with leads of $&lead_a and $&lead_b ps"
+    if $level eq 20 and $attempt eq 0
+      let dc_level_input_mv = min(-input_a, input_b)*1e3
+      set dc_level_input_mv = "$&dc_level_input_mv"
+    end
+
+    * refine the secant slopes where the inputs moved enough to read one
+    if $points gt 0
+      if abs(input_a - ($input_a_last)) gt 0.2m
+        let slope = ($low - $low_last)/(input_a - ($input_a_last))
+        let slope = min(max(slope, $slope_least), $slope_most)
+        set slope_a = "$&slope"
+      end
+      if abs(input_b - ($input_b_last)) gt 0.2m
+        let slope = ($high - $high_last)/(input_b - ($input_b_last))
+        let slope = min(max(slope, $slope_least), $slope_most)
+        set slope_b = "$&slope"
+      end
+    end
+    set low_last = "$low"
+    set high_last = "$high"
+    set input_a_last = "$&input_a"
+    set input_b_last = "$&input_b"
+    set points = 1
+
+    * carry the model's miss and stop once the level is placed
+    let residual = pad_a - $fall_at - $ramp_a
+    set residual_a = "$&residual"
+    let residual = pad_b - $rise_at - $ramp_b
+    set residual_b = "$&residual"
+    let tolerance_mv = 0.05*$level + 0.5
+    if abs(lead_a - 250) le 3 and abs(lead_b - 250) le 3 and abs(input_a_mv + $level) le tolerance_mv and abs(input_b_mv - $level) le tolerance_mv
+      break
+    end
+    let next_attempt = $attempt + 1
+    if next_attempt ge $tries
+      break
+    end
+    set attempt = "$&next_attempt"
+
+    * move both levels along the secant
+    let low_next = $low + (-$level*1e-3 - input_a)*($slope_a)
+    let high_next = $high + ($level*1e-3 - input_b)*($slope_b)
+    set low = "$&low_next"
+    set high = "$&high_next"
+    destroy all
+  end
+
+  * decision timing, begin
+  * A is the small zero after a long one and B the small one after a long zero, each $level mV
+  * at the slicer 20 ps before its clock edge. The held levels are read midway through the
+  * slave's hold while the master still tracks the long bit, because the slave's hold drops as
+  * the master nears balance. The tracked levels are read 50 ps before the slave closes. Each
+  * decision is timed to 90% of the held level of its own sign, searched up to 50 ps before the
+  * next sampling edge, ahead of that edge's own disturbance, so a slow decision gives no figure.
+  * A failed meas keeps its old value, so every result starts at -1e3 and is tested.
+  let half = v(vdd)[0]/2
   let pad_diff = v(pad) - v(threshold)
-  let pad_a = -1e3
-  let pad_b = -1e3
-  let input_a = -1e3
-  let input_b = -1e3
-  let sample_a = $edge_a - 20p
-  let sample_b = $edge_b - 20p
+  let pre_diff = v(pre_p) - v(pre_n)
+  let out_diff = v(outp) - v(outn)
+  let timed = 1
+  foreach name edge_long open_long edge_a edge_next open_next edge_b edge_after pad_a pad_b
+    let $name = -1e3
+  end
+  meas tran edge_long when v(rck)=half rise=2
+  meas tran open_long when v(rck)=half fall=2
+  meas tran edge_a when v(rck)=half rise=3
+  meas tran edge_next when v(rck)=half rise=4
+  meas tran open_next when v(rck)=half fall=4
+  meas tran edge_b when v(rck)=half rise=5
+  meas tran edge_after when v(rck)=half rise=6
   meas tran pad_a when pad_diff=0 fall=1 td=2n
   meas tran pad_b when pad_diff=0 rise=1 td=4n
-  meas tran input_a find pre_diff at=$&sample_a
-  meas tran input_b find pre_diff at=$&sample_b
-  foreach name pad_a pad_b input_a input_b
+  foreach name edge_long open_long edge_a edge_next open_next edge_b edge_after pad_a pad_b
     if $name eq -1e3
-      echo "Error: level search run $round found no $name"
-    end
-  end
-  let input_a_mv = input_a*1e3
-  let input_b_mv = input_b*1e3
-  let low_mv = ($low - $vref)*1e3
-  let high_mv = ($high - $vref)*1e3
-  echo "progress: pad at $&low_mv and $&high_mv mV gives $&input_a_mv and $&input_b_mv mV before the edges"
-  let lag = pad_a - fall_at - cross_a*100p
-  set lag_a = "$&lag"
-  let lag = pad_b - rise_at - cross_b*100p
-  set lag_b = "$&lag"
-  if $round eq 0
-    let dc_level_input_mv = min(-input_a, input_b)*1e3
-    set dc_level_input_mv = "$&dc_level_input_mv"
-    let low_next = $low + (-0.02 - input_a)/$gain
-    let high_next = $high + (0.02 - input_b)/$gain
-  else
-    if abs(input_a - $input_a_first) lt 1e-4 or abs(input_b - $input_b_first) lt 1e-4
-      echo "Error: the slicer input did not follow the pad level"
-    end
-    let low_next = $low + (-0.02 - input_a)*($low - $low_first)/(input_a - $input_a_first)
-    let high_next = $high + (0.02 - input_b)*($high - $high_first)/(input_b - $input_b_first)
-  end
-  set input_a_first = "$&input_a"
-  set input_b_first = "$&input_b"
-  set low_first = "$low"
-  set high_first = "$high"
-  set low = "$&low_next"
-  set high = "$&high_next"
-  let next_round = $round + 1
-  set round = "$&next_round"
-  destroy all
-end
-
-* decide after a long one and after a long zero
-tran 2p 5.8n
-
-* decision timing, begin
-* A is the small zero after a long one, B the small one after a long zero. The pad must cross
-* its threshold 250 ps plus the preamp's delay before each clock edge, and the slicer input
-* must be 20 mV just before the edge. Every result starts at -1e3 and is tested, because a
-* failed meas keeps its old value.
-let half = v(vdd)[0]/2
-let pad_diff = v(pad) - v(threshold)
-let pre_diff = v(pre_p) - v(pre_n)
-let out_diff = v(outp) - v(outn)
-let edge_a = -1e3
-let edge_next = -1e3
-let edge_b = -1e3
-let open_a = -1e3
-let open_b = -1e3
-let pad_a = -1e3
-let pad_b = -1e3
-meas tran edge_a when v(rck)=half rise=3
-meas tran edge_next when v(rck)=half rise=4
-meas tran edge_b when v(rck)=half rise=5
-meas tran open_a when v(rck)=half fall=3
-meas tran open_b when v(rck)=half fall=5
-meas tran pad_a when pad_diff=0 fall=1 td=2n
-meas tran pad_b when pad_diff=0 rise=1 td=4n
-let timed = 1
-foreach name edge_a edge_next edge_b open_a open_b pad_a pad_b
-  if $name eq -1e3
-    echo "Error: no $name in the decision run"
-    let timed = 0
-  end
-end
-
-* read the inputs before the edges, the outputs before the master reopens and the holds midway
-let settled_a = -1e3
-let settled_b = -1e3
-let hold_one = -1e3
-let hold_zero = -1e3
-let input_a = -1e3
-let input_b = -1e3
-if timed
-  let at_a = open_a - 40p
-  let at_b = open_b - 40p
-  let before_a = edge_a - 250p
-  let before_next = edge_next - 250p
-  meas tran settled_a find out_diff at=$&at_a
-  meas tran settled_b find out_diff at=$&at_b
-  meas tran hold_one find out_diff at=$&before_a
-  meas tran hold_zero find out_diff at=$&before_next
-  let sample_a = edge_a - 20p
-  let sample_b = edge_b - 20p
-  meas tran input_a find pre_diff at=$&sample_a
-  meas tran input_b find pre_diff at=$&sample_b
-  foreach name settled_a settled_b hold_one hold_zero input_a input_b
-    if $name eq -1e3
-      echo "Error: no $name in the decision run"
+      echo "Error: no $name in the $level mV run"
       let timed = 0
     end
   end
-end
-if timed
-  let lead_a = (edge_a - pad_a - $delay_a)*1e12
-  let lead_b = (edge_b - pad_b - $delay_b)*1e12
-  let input_a_mv = input_a*1e3
-  let input_b_mv = input_b*1e3
-  echo "progress: $&input_a_mv and $&input_b_mv mV into the slicer before the clock edges, which came $&lead_a and $&lead_b ps after the inputs arrived"
-  if abs(lead_a - 250) gt 3 or abs(lead_b - 250) gt 3
-    echo "Error: the small inputs arrived $&lead_a and $&lead_b ps before the clock edges, not 250 ps"
-    let timed = 0
-  end
-  if abs(input_a_mv + 20) gt 1.5 or abs(input_b_mv - 20) gt 1.5
-    echo "Error: the slicer inputs are $&input_a_mv and $&input_b_mv mV before the clock edges, not -20 and 20 mV"
-    let timed = 0
-  end
-end
-let decided = timed
-if decided
-  if settled_a gt -0.1 or settled_b lt 0.1 or hold_one lt 0.1 or hold_zero gt -0.1
-    echo "Error: wrong or unsettled decisions, $&settled_a and $&settled_b V after the small inputs"
-    let decided = 0
-  end
-end
 
-* time the two decisions
-let t90_a = -1e3
-let t90_b = -1e3
-let zero_a = -1e3
-let zero_b = -1e3
-let q_a = -1e3
-let q_b = -1e3
-if decided
-  let target_a = 0.9*settled_a
-  let target_b = 0.9*settled_b
-  meas tran t90_a when out_diff=$&target_a cross=last from=$&edge_a to=$&at_a
-  meas tran t90_b when out_diff=$&target_b cross=last from=$&edge_b to=$&at_b
-  meas tran zero_a when out_diff=0 cross=last from=$&edge_a to=$&at_a
-  meas tran zero_b when out_diff=0 cross=last from=$&edge_b to=$&at_b
-  meas tran q_a when v(q)=half fall=last from=$&edge_a to=$&edge_next
-  meas tran q_b when v(q)=half rise=last from=$&edge_b
-  foreach name t90_a t90_b zero_a zero_b q_a q_b
-    if $name eq -1e3
-      echo "Error: no $name in the decision run"
-      let decided = 0
+  * read the long bits held and tracked, and the inputs and outputs just before the edges
+  foreach name hold_one hold_zero track_one track_zero input_a input_b end_a end_b
+    let $name = -1e3
+  end
+  if timed
+    let moment = open_long + 250p
+    meas tran hold_one find out_diff at=$&moment
+    let moment = open_next + 250p
+    meas tran hold_zero find out_diff at=$&moment
+    let moment = open_long - 50p
+    meas tran track_one find out_diff at=$&moment
+    let moment = open_next - 50p
+    meas tran track_zero find out_diff at=$&moment
+    let moment = edge_a - 20p
+    meas tran input_a find pre_diff at=$&moment
+    let moment = edge_b - 20p
+    meas tran input_b find pre_diff at=$&moment
+    let close_a = edge_next - 50p
+    let close_b = edge_after - 50p
+    meas tran end_a find out_diff at=$&close_a
+    meas tran end_b find out_diff at=$&close_b
+    foreach name hold_one hold_zero track_one track_zero input_a input_b end_a end_b
+      if $name eq -1e3
+        echo "Error: no $name in the $level mV run"
+        let timed = 0
+      end
     end
   end
+
+  * check the stimulus and the long bits
+  if timed
+    let lead_a = (edge_a - pad_a - $delay_a)*1e12
+    let lead_b = (edge_b - pad_b - $delay_b)*1e12
+    let input_a_mv = input_a*1e3
+    let input_b_mv = input_b*1e3
+    let tolerance_mv = 0.05*$level + 0.5
+    echo "progress: $&input_a_mv and $&input_b_mv mV into the slicer before the clock edges, which came $&lead_a and $&lead_b ps after the inputs arrived"
+    let placed = 1
+    if abs(lead_a - 250) gt 3 or abs(lead_b - 250) gt 3
+      let placed = 0
+      if $level eq 20
+        echo "Error: the small inputs arrived $&lead_a and $&lead_b ps before the clock edges, not 250 ps"
+      end
+    end
+    if abs(input_a_mv + $level) gt tolerance_mv or abs(input_b_mv - $level) gt tolerance_mv
+      let placed = 0
+      if $level eq 20
+        echo "Error: the slicer inputs are $&input_a_mv and $&input_b_mv mV before the clock edges, not -$level and $level mV"
+      end
+    end
+
+    * end the search at a smaller level that could not be placed
+    * Such a level is reported and left out of min_input_mv rather than voiding the run, because its
+    * stimulus, not the slicer, missed. The 20 mV level has no such exception.
+    if placed eq 0
+      let timed = 0
+      if $level ne 20
+        echo "progress: the $level mV stimulus stayed outside 3 ps and $&tolerance_mv mV of its target, so min_input_mv stays at $smallest mV"
+      end
+    end
+    echo "progress: the long bits gave $&hold_one and $&hold_zero V held, $&track_one and $&track_zero V tracked"
+    if hold_one lt 0.1 or hold_zero gt -0.1 or track_one lt 0.1 or track_zero gt -0.1
+      echo "Error: the long bits were not held or tracked"
+      let timed = 0
+    end
+  end
+
+  * find both decisions at 90% of the held level by the next sampling edge
+  * Each output starts from the other sign, so a crossing exists wherever the output ends beyond its
+  * target, and the crossing is only searched there, because a failed meas prints an error.
+  let decided = 0
+  let t90_a = -1e3
+  let t90_b = -1e3
+  if timed
+    let target_a = 0.9*hold_zero
+    let target_b = 0.9*hold_one
+    if end_a lt target_a and end_b gt target_b
+      meas tran t90_a when out_diff=$&target_a cross=last from=$&edge_a to=$&close_a
+      meas tran t90_b when out_diff=$&target_b cross=last from=$&edge_b to=$&close_b
+      if t90_a ne -1e3 and t90_b ne -1e3
+        let decided = 1
+      end
+    end
+    if decided
+      echo "progress: $level mV decided after both long bits"
+    else
+      echo "progress: $level mV not decided by the next sampling edge, outputs $&end_a and $&end_b V there"
+    end
+  end
+  if timed eq 0
+    set searching = 0
+  end
+  if decided eq 0
+    set searching = 0
+  end
+
+  * time the 20 mV decisions
+  if $level eq 20
+    if timed
+      if decided eq 0
+        echo "Error: the 20 mV decisions did not reach 90% of the held level before the next sampling edge"
+      end
+    end
+    let zero_a = -1e3
+    let zero_b = -1e3
+    let q_a = -1e3
+    let q_b = -1e3
+    if decided
+      meas tran zero_a when out_diff=0 cross=last from=$&edge_a to=$&t90_a
+      meas tran zero_b when out_diff=0 cross=last from=$&edge_b to=$&t90_b
+      meas tran q_a when v(q)=half fall=last from=$&edge_a to=$&edge_next
+      meas tran q_b when v(q)=half rise=last from=$&edge_b to=$&edge_after
+      foreach name zero_a zero_b q_a q_b
+        if $name eq -1e3
+          echo "Error: no $name in the 20 mV run"
+          let decided = 0
+          set searching = 0
+        end
+      end
+    end
+    if decided
+      let settle_90_ps = max(t90_a - edge_a, t90_b - edge_b)*1e12
+      let clk_to_q_20mv_ps = max(zero_a - edge_a, zero_b - edge_b)*1e12
+      let cml2cmos_delay_ps = max(q_a - zero_a, q_b - zero_b)*1e12
+      let hold_swing_v = min(hold_one, -hold_zero)
+      let track_swing_v = min(track_one, -track_zero)
+      let track_hold_ratio = min(track_one/hold_one, track_zero/hold_zero)
+      echo "settle_90_ps = $&settle_90_ps"
+      echo "clk_to_q_20mv_ps = $&clk_to_q_20mv_ps"
+      echo "cml2cmos_delay_ps = $&cml2cmos_delay_ps"
+      echo "hold_swing_v = $&hold_swing_v"
+      echo "track_swing_v = $&track_swing_v"
+      echo "track_hold_ratio = $&track_hold_ratio"
+    end
+  end
+
+  * keep the smallest level decided
+  if decided
+    let smallest_mv = max(-input_a, input_b)*1e3
+    set smallest = "$&smallest_mv"
+  end
+  * decision timing, end
+
+  destroy all
+  if $searching eq 0
+    break
+  end
 end
-if decided
-  let settle_90_ps = max(t90_a - edge_a, t90_b - edge_b)*1e12
-  let clk_to_q_20mv_ps = max(zero_a - edge_a, zero_b - edge_b)*1e12
-  let cml2cmos_delay_ps = max(q_a - zero_a, q_b - zero_b)*1e12
-  let latch_swing_v = min(hold_one, -hold_zero)
-  let transparent_swing_v = min(-settled_a, settled_b)
-  echo "settle_90_ps = $&settle_90_ps"
-  echo "clk_to_q_20mv_ps = $&clk_to_q_20mv_ps"
-  echo "cml2cmos_delay_ps = $&cml2cmos_delay_ps"
-  echo "latch_swing_v = $&latch_swing_v"
-  echo "transparent_swing_v = $&transparent_swing_v"
+if $smallest gt 0
+  echo "min_input_mv = $smallest"
 end
-* decision timing, end
-destroy all
 
 * fT sweep, begin
 * The device's own unity-gain frequency (gm over the whole gate capacitance) stands in for an

@@ -5,8 +5,6 @@
 xmref iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; NMOS unit mirror 4u/0.5u, long L for output resistance
 
 * gate filters
-* The delay line kicks both mirror gates on every clock edge. The filter and
-* the 600 fF capacitors hold vbn and vbp within 10 mV.
 xrfilt_n iref vbn vss rppd w=0.5u l=10u b=0
 xcfilt_n vbn vss cap_cmim w=20u l=20u
 xcfilt_p vdd vbp cap_cmim w=20u l=20u

@@ -2,8 +2,8 @@
 .subckt cml2cmos inp inn vbn out vdd vss
 
 * input pair
-xmin_n mirror inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; low overdrive, so a small slicer output already steers the tail
-xmin_p stage inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matches xmin_n
+xmin_n mirror inn tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; low overdrive at the slicer's 0.7 V common mode, 116 ps at ss
+xmin_p stage inp tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matches xmin_n
 xmtail tail tail_gate vss vss sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; ten of the bias block's 4u/0.5u units, 500 uA
 
 * tail gate filter

@@ -52,47 +52,58 @@ xmt7_n1 t7 d5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xmt7_n2 t7 d4b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; logic only
 xmt7_n3 t7 d3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; logic only
 
+* local bias
+* The 28 source gates (about 4.5 pF of NMOS and 10 pF of PMOS) take a charge step
+* whenever the clock starts or the code changes. Behind the bias block's filtered
+* 50 uA diode they took 30 to 50 ns to recover, so each side has its own wide
+* diode here, fed by a copy of the bias current. A millivolt on either node moves
+* code 63 by several picoseconds.
+xmcopy_n vbp_local vbn vss vss sg13_lv_nmos w=128u l=0.5u ng=64 as=24.92p ad=24.32p ps=156.92u pd=152.32u  ; 32 NMOS units, 1.6 mA into the PMOS diode
+xmdiode_p vbp_local vbp_local vdd vdd sg13_lv_pmos w=384u l=0.5u ng=128 as=73.86p ad=72.96p ps=439.24u pd=432.64u  ; 32 PMOS units, about 1 ns to settle 10 pF of gates
+xmcopy_p vbn_local vbp vdd vdd sg13_lv_pmos w=192u l=0.5u ng=64 as=37.38p ad=36.48p ps=222.92u pd=216.32u  ; 16 PMOS units, 800 uA into the NMOS diode
+xmdiode_n vbn_local vbn_local vss vss sg13_lv_nmos w=64u l=0.5u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u  ; 16 NMOS units, about 0.5 ns to settle 4.5 pF of gates
+
 * line a stages
-xmsrc_pa1 upa1 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pa1 upa1 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pa1 sa1 in upa1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_na1 sa1 in dna1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_na1 dna1 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_na1 dna1 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pa1 a1 sa1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_na1 a1 sa1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pa2 upa2 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pa2 upa2 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pa2 sa2 a1 upa2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_na2 sa2 a1 dna2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_na2 dna2 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_na2 dna2 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pa2 a2 sa2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_na2 a2 sa2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pa3 upa3 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pa3 upa3 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pa3 sa3 a2 upa3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_na3 sa3 a2 dna3 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_na3 dna3 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_na3 dna3 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pa3 a3 sa3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_na3 a3 sa3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pa4 upa4 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pa4 upa4 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pa4 sa4 a3 upa4 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_na4 sa4 a3 dna4 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_na4 dna4 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_na4 dna4 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pa4 a4 sa4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_na4 a4 sa4 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pa5 upa5 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pa5 upa5 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pa5 sa5 a4 upa5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_na5 sa5 a4 dna5 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_na5 dna5 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_na5 dna5 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pa5 a5 sa5 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_na5 a5 sa5 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pa6 upa6 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pa6 upa6 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pa6 sa6 a5 upa6 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_na6 sa6 a5 dna6 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_na6 dna6 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_na6 dna6 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pa6 a6 sa6 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_na6 a6 sa6 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pa7 upa7 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pa7 upa7 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pa7 sa7 a6 upa7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_na7 sa7 a6 dna7 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_na7 dna7 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_na7 dna7 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pa7 out sa7 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_na7 out sa7 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
 
@@ -126,46 +137,46 @@ xmswa_d1 ba_d1 d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 xmswa_d0 ba_d0 d0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; width follows the capacitor, so every switch has the same RC
 
 * line b stages
-xmsrc_pb1 upb1 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pb1 upb1 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pb1 sb1 inb upb1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_nb1 sb1 inb dnb1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_nb1 dnb1 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_nb1 dnb1 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pb1 b1 sb1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_nb1 b1 sb1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pb2 upb2 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pb2 upb2 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pb2 sb2 b1 upb2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_nb2 sb2 b1 dnb2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_nb2 dnb2 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_nb2 dnb2 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pb2 b2 sb2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_nb2 b2 sb2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pb3 upb3 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pb3 upb3 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pb3 sb3 b2 upb3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_nb3 sb3 b2 dnb3 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_nb3 dnb3 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_nb3 dnb3 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pb3 b3 sb3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_nb3 b3 sb3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pb4 upb4 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pb4 upb4 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pb4 sb4 b3 upb4 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_nb4 sb4 b3 dnb4 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_nb4 dnb4 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_nb4 dnb4 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pb4 b4 sb4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_nb4 b4 sb4 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pb5 upb5 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pb5 upb5 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pb5 sb5 b4 upb5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_nb5 sb5 b4 dnb5 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_nb5 dnb5 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_nb5 dnb5 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pb5 b5 sb5 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_nb5 b5 sb5 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pb6 upb6 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pb6 upb6 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pb6 sb6 b5 upb6 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_nb6 sb6 b5 dnb6 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_nb6 dnb6 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_nb6 dnb6 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pb6 b6 sb6 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_nb6 b6 sb6 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
-xmsrc_pb7 upb7 vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
+xmsrc_pb7 upb7 vbp_local vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36 as=21.42p ad=20.52p ps=128.28u pd=121.68u  ; nine PMOS units, so the reset edge is faster than the delayed edge
 xmstarve_pb7 sb7 b6 upb7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; under 0.1 V drop at 450 uA
 xmstarve_nb7 sb7 b6 dnb7 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; under 0.1 V drop at 550 uA
-xmsrc_nb7 dnb7 vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
+xmsrc_nb7 dnb7 vbn_local vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; eleven NMOS units, 550 uA
 xmrestore_pb7 outb sb7 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sharp edge into the next stage
 xmrestore_nb7 outb sb7 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sharp edge into the next stage
 
@@ -192,6 +203,11 @@ xmswb_t7 bb_t7 t7 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=
 xmswb_d2 bb_d2 d2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; width follows the capacitor, so every switch has the same RC
 xmswb_d1 bb_d1 d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; width follows the capacitor, so every switch has the same RC
 xmswb_d0 bb_d0 d0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; width follows the capacitor, so every switch has the same RC
+
+* bias wire loads
+* Each local bias runs along the 14 stages of both lines.
+cw_vbn_local vbn_local vss 20f
+cw_vbp_local vbp_local vss 20f
 
 * decoder wire loads
 cw_d3b d3b vss 1f

@@ -2,12 +2,15 @@
 .subckt slicer inp inn ck ckb outp outn vdd vss
 
 * master data pair, tracks while ck is low
-xmm_data_p mn inp mdata vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near half the peak-fT density a side at the preamp's common mode
-xmm_data_n mp inn mdata vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches xmm_data_p
-xmm_clk_data mdata ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; four times the data device, holds the pair's source near 50 mV
+* The pair's current at the preamp's common mode sets the master's level while it tracks. That
+* level also sets how far the slave data pair conducts between the slave outputs while the slave
+* holds, through their shared source, so the master tracks low enough to keep that path weak.
+xmm_data_p mn inp mdata vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; master tracks near 0.75 V at ss, resolves 2 mV after a long run
+xmm_data_n mp inn mdata vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches xmm_data_p
+xmm_clk_data mdata ckb vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; three times the data device, keeps the pair's density up at ss
 
 * master regeneration
-xmm_regen_p mn mp mregen vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; resolves 20 mV to 90% in under 300 ps at ss
+xmm_regen_p mn mp mregen vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; slave crosses zero 115 ps after the edge at 20 mV, ss
 xmm_regen_n mp mn mregen vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; matches xmm_regen_p
 xmm_clk_regen mregen ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; full switch, source below 0.1 V
 
@@ -16,13 +19,18 @@ xrm_load_p vdd mp vss rppd w=1u l=9u b=0
 xrm_load_n vdd mn vss rppd w=1u l=9u b=0
 
 * slave data pair, transparent while ck is high
-xms_data_p outn mp sdata vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as the master, small kick back into it
-xms_data_n outp mn sdata vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches xms_data_p
-xms_clk_data sdata ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; same ratio as the master
+* The slave's tracked level is set here and its held level by the regeneration pair, both with
+* their gates near vdd, so their widths set the ratio of the two swings. The tracked level is kept
+* about 20% above the held one, because the output dips by up to 0.17 V while the current passes
+* from one clock switch to the other. The dip stays above 90% of the held level from 12 ps of
+* clock overlap to 8 ps of clock gap at ss.
+xms_data_p outn mp sdata vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; tracks at 0.94 V at ss
+xms_data_n outp mn sdata vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matches xms_data_p
+xms_clk_data sdata ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; as wide as one data device
 
 * slave regeneration
-xms_regen_p outn outp sregen vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; hold swing over 0.8 V at ss
-xms_regen_n outp outn sregen vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; matches xms_regen_p
+xms_regen_p outn outp sregen vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; holds 0.78 V at ss
+xms_regen_n outp outn sregen vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches xms_regen_p
 xms_clk_regen sregen ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; full switch
 
 * slave loads
@@ -31,10 +39,10 @@ xrs_load_n vdd outn vss rppd w=1u l=9u b=0
 
 * neutralization
 * When ck rises, the slave pair's gate charge depends on the previous output and kicks the
-* master by about 10 mV toward the previous bit. Half-width devices from each master output
-* to the other slave output cancel that kick.
-xms_neut_p outp mp outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of xms_data_p, both overlaps count
-xms_neut_n outn mn outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of xms_data_n
+* master toward the previous bit. Half-width devices from each master output to the other
+* slave output cancel that kick. Without them a 20 mV input after a long run was decided wrongly at ss.
+xms_neut_p outp mp outp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half of xms_data_p, both overlaps count
+xms_neut_n outn mn outn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half of xms_data_n
 
 * wire loads
 cw_mp mp vss 3f

@@ -35,11 +35,45 @@ def dac_levels(corner):
 
 
 DELAY_CODES = (0, 13, 26, 38, 51, 63)
+DELAY_FIRST_HOLD_S = 16.9e-9
+DELAY_HOLD_S = 9e-9
+DELAY_READINGS = 4
+DELAY_SPREAD_S = 0.3e-12
+
+
+def delay_schedule():
+    """Start of each code's hold: the first code from the operating point, the others every DELAY_HOLD_S.
+    Changes fall 0.675 ns after a ck_p edge, so that no edge is launched while the code bits move."""
+    return [0.0] + [DELAY_FIRST_HOLD_S + index * DELAY_HOLD_S for index in range(len(DELAY_CODES) - 1)]
+
+
+def delay_code_bits(corner, bit):
+    """PWL source of one code bit through the schedule."""
+    points = []
+    for change, code in zip(delay_schedule(), DELAY_CODES):
+        level = corner.vdd if code >> bit & 1 else 0.0
+        if points:
+            points.append((change, points[-1][1]))
+        points.append((change + 50e-12 if points else 0.0, level))
+    return " ".join(f"{time:.6g} {volts:.4g}" for time, volts in points)
+
+
+def settled_delay(code, delays_s):
+    """One code's delay, the mean of its last four edges (a cycle of ck4), whose readings two edges apart
+    must agree within DELAY_SPREAD_S."""
+    # Bring each reading within half a period of the first, because the measure wraps at one period.
+    period = stimulus.CLOCK_PERIOD_S
+    readings = np.array([value + period * round((delays_s[0] - value) / period) for value in delays_s])
+    spread = np.max(np.abs(readings[2:] - readings[:-2]))
+    if spread > DELAY_SPREAD_S:
+        raise ngspice.SimulationFailed(f"delay_table: code {code} had not settled, "
+                                       f"its readings two edges apart differ by {spread * 1e12:.2f} ps")
+    return np.mean(readings) % period
 
 
 def delay_table(corner, codes):
-    """ck_p rising to rck rising at a few codes, with the slicers as the clock load, interpolated to all 64 codes,
-    and the first phy_clk rising edge after the divider reset."""
+    """ck_p rising to rckb falling, the master's closing edge, at a few codes with the slicers as the clock
+    load, interpolated to all 64 codes, and the first phy_clk rising edge after the divider reset."""
     lines = ["* clock path with the latch clock load", "vsup_vdd_ck vdd_ck 0 {vdd}", "vsup_vdd_rx vdd_rx 0 {vdd}",
              *stimulus.clock(), *stimulus.reference_current(),
              f"vdiv_rst div_rst_src 0 pwl(0 {{vdd}} {codes.reset_release_s:.4g} {{vdd}} {codes.reset_release_s + 50e-12:.4g} 0)",
@@ -47,30 +81,41 @@ def delay_table(corner, codes):
              "xbias iref vbn vbp vdd_ck 0 bias",
              f"xclock ck_p ck_n div_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd_ck 0 clock_path"]
     for bit in range(6):
-        lines += [f"vcode{bit} code{bit}_src 0 0", f"rcode{bit} code{bit}_src dly{bit} 1k"]
+        lines += [f"vcode{bit} code{bit}_src 0 pwl({delay_code_bits(corner, bit)})",
+                  f"rcode{bit} code{bit}_src dly{bit} 1k"]
     lines += ["* latch clock load", "vdata_common data_common 0 {0.8*vdd}"]
     for index in range(4):
         clocks = "rck rckb" if index < 2 else "rckb rck"
         lines.append(f"xslicer{index} data_common data_common {clocks} slice{index}p slice{index}n vdd_rx 0 slicer")
-    # The first run goes on until phy_clk has risen after the divider reset.
-    lines += [".tran 5p 6n", ".control"]
-    for index, code in enumerate(DELAY_CODES):
-        for bit in range(6):
-            lines.append(f"alter vcode{bit} dc = {corner.vdd if code >> bit & 1 else 0}")
-        lines += ["tran 5p 14n" if index == 0 else "tran 5p 6n",
-                  f"meas tran delay_{code} trig v(ck_p) val=0.6 rise=5 targ v(rck) val={corner.vdd / 2} rise=1 td=4.225n"]
-        if index == 0:
-            lines.append(f"meas tran phy_clk_rise when v(ck4)={corner.vdd / 2} rise=1 td={codes.reset_release_s:.4g}")
+
+    # Each code is read on its last edges that leave the line before the next change, with up to 2.5 ns in flight.
+    schedule = delay_schedule()
+    stop_s = schedule[-1] + DELAY_HOLD_S
+    lines += [f".tran 5p {stop_s:.4g}", ".control", "run"]
+    names = []
+    for index, (change, code) in enumerate(zip(schedule, DELAY_CODES)):
+        end = schedule[index + 1] if index + 1 < len(schedule) else stop_s
+        last = int((end - 2.5e-9 - stimulus.clock_rise_s(0)) // stimulus.CLOCK_PERIOD_S)
+        for reading in range(DELAY_READINGS):
+            cycle = last - DELAY_READINGS + 1 + reading
+            if stimulus.clock_rise_s(cycle) < change:
+                raise ValueError(f"delay_table: code {code} holds too few clock edges")
+            name = f"ck_p_to_rckb_fall_{code}_{reading}"
+            names.append(name)
+            lines.append(f"meas tran {name} trig v(ck_p) val=0.6 rise={cycle + 1} "
+                         f"targ v(rckb) val={corner.vdd / 2} fall=1 td={stimulus.clock_rise_s(cycle):.6g}")
+    lines.append(f"meas tran phy_clk_rise when v(ck4)={corner.vdd / 2} rise=1 td={codes.reset_release_s:.4g}")
     lines.append(".endc")
     text = ngspice.run(corner, "delay_table", "\n".join(lines), ["clock_dividers", "clock_path"])
-    measured = ngspice.measures(text, [f"delay_{code}" for code in DELAY_CODES])
-    # The measure finds the first rck edge after the ck_p edge, so a delay past one period wraps.
-    delays = np.array([measured[f"delay_{code}"] for code in DELAY_CODES])
+    measured = ngspice.measures(text, names + ["phy_clk_rise"])
+    delays = np.array([settled_delay(code, [measured[f"ck_p_to_rckb_fall_{code}_{reading}"]
+                                            for reading in range(DELAY_READINGS)]) for code in DELAY_CODES])
+
+    # The measure finds the first rckb fall after the ck_p edge, so a delay past one period wraps.
     delays = delays + stimulus.CLOCK_PERIOD_S * np.cumsum(np.concatenate(([0], np.diff(delays) < 0)))
     if np.any(np.diff(delays) <= 0):
         raise ngspice.SimulationFailed(f"delay_table: the delay does not rise with the code: {delays}")
-    first_rise = ngspice.measures(text, ["phy_clk_rise"])["phy_clk_rise"]
-    return np.interp(np.arange(64), DELAY_CODES, delays), first_rise
+    return np.interp(np.arange(64), DELAY_CODES, delays), measured["phy_clk_rise"]
 
 
 def esd_capacitance(corner, bias_v):

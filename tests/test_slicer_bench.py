@@ -20,33 +20,59 @@ DELAY = 50e-12
 PERIOD = 1e-9
 EDGE_A = 3e-9
 EDGE_B = 5e-9
-STOP = 5.8e-9
-FIGURES = ("settle_90_ps", "clk_to_q_20mv_ps", "cml2cmos_delay_ps", "latch_swing_v", "transparent_swing_v")
+STOP = 6.4e-9
+FIGURES = ("settle_90_ps", "clk_to_q_20mv_ps", "cml2cmos_delay_ps", "hold_swing_v", "track_swing_v",
+           "track_hold_ratio")
+HOLD_ONE = 0.8
+HOLD_ZERO = -0.7
+TRACK_ONE = 0.84
+TRACK_ZERO = -0.77
 
 
 def pwl(points):
     return " ".join(f"{time * 1e12:.3f}p {volts:.5f}" for time, volts in points)
 
 
-def decision(edge, start, zero, ninety, settled):
-    """Differential slave output from start at the edge, through zero and 90% to settled."""
-    return [(edge, start), (edge + zero, 0.0), (edge + ninety, 0.9 * settled), (edge + ninety + 40e-12, settled)]
+def decision(edge, start, zero, ninety, held, reach=1.0, dip=None):
+    """Slave output from start at the edge, through zero and 90% of held, to reach times held.
+
+    A dip takes the output back to 80% of held at that time after the edge and returns it 100 ps later.
+    """
+    points = [(edge, start), (edge + zero, 0.0)]
+    if reach < 0.9:
+        return points + [(edge + ninety, reach * held), (edge + PERIOD - 10e-12, reach * held)]
+    points += [(edge + ninety, 0.9 * held), (edge + ninety + 40e-12, reach * held)]
+    if dip is not None:
+        points += [(edge + dip, reach * held), (edge + dip + 30e-12, 0.8 * held), (edge + dip + 70e-12, 0.8 * held),
+                   (edge + dip + 100e-12, reach * held)]
+    return points
 
 
-def waveforms(timing_a, timing_b, settled_a=-0.6, settled_b=0.62, hold_one=0.8, hold_zero=-0.7,
-              input_a=-0.02, input_b=0.02, pad_late=0.0, q_falls=True):
-    """Known node waveforms around the two decisions. timing is (zero, ninety, converter) in seconds."""
+def waveforms(timing_a, timing_b, level=0.02, input_a=None, input_b=None, pad_late=0.0, q_falls=True,
+              hold_one=HOLD_ONE, hold_zero=HOLD_ZERO, reach_a=1.0, reach_b=1.0, dip_a=None, wrong_a=False,
+              late_a=0.0, late_b=0.0, pad_crosses=True):
+    """Known node waveforms around the two decisions. timing is (zero, ninety, converter) in seconds.
+
+    Before each decision the slave holds the long bit, tracks it while transparent and holds it again.
+    """
     zero_a, ninety_a, converter_a = timing_a
     zero_b, ninety_b, converter_b = timing_b
-    cross_a = EDGE_A - 250e-12 - DELAY + pad_late
-    cross_b = EDGE_B - 250e-12 - DELAY + pad_late
+    input_a = -level if input_a is None else input_a
+    input_b = level if input_b is None else input_b
+    cross_a = EDGE_A - 250e-12 - DELAY + pad_late + late_a
+    cross_b = EDGE_B - 250e-12 - DELAY + pad_late + late_b
     pad = [(0, SUPPLY), (cross_a - 10e-12, THRESHOLD + 0.01), (cross_a + 10e-12, THRESHOLD - 0.01),
            (3.5e-9, THRESHOLD - 0.01), (3.6e-9, 0.48), (cross_b - 10e-12, THRESHOLD - 0.01),
            (cross_b + 10e-12, THRESHOLD + 0.01), (STOP, THRESHOLD + 0.01)]
+    if not pad_crosses:
+        pad = [(0, SUPPLY), (STOP, SUPPLY)]
     pre = [(0, 0.4), (cross_a, 0.4), (cross_a + 100e-12, input_a), (3.5e-9, input_a), (3.6e-9, -0.4),
            (cross_b, -0.4), (cross_b + 100e-12, input_b), (STOP, input_b)]
-    out = [(0, hold_one), *decision(EDGE_A, hold_one, zero_a, ninety_a, settled_a), (3.5e-9, settled_a),
-           (3.6e-9, hold_zero), *decision(EDGE_B, hold_zero, zero_b, ninety_b, settled_b), (STOP, settled_b)]
+    held_a = -hold_zero if wrong_a else hold_zero
+    out = [(0, hold_one), (2.0e-9, hold_one), (2.05e-9, TRACK_ONE), (2.49e-9, TRACK_ONE), (2.54e-9, hold_one),
+           *decision(EDGE_A, hold_one, zero_a, ninety_a, held_a, reach_a, dip_a),
+           (4.0e-9, hold_zero), (4.05e-9, TRACK_ZERO), (4.49e-9, TRACK_ZERO), (4.54e-9, hold_zero),
+           *decision(EDGE_B, hold_zero, zero_b, ninety_b, hold_one, reach_b), (STOP, reach_b * hold_one)]
     fall = EDGE_A + zero_a + converter_a
     rise = EDGE_B + zero_b + converter_b
     q = [(0, SUPPLY), (fall - 10e-12, SUPPLY), (fall + 10e-12, 0.0), (rise - 10e-12, 0.0), (rise + 10e-12, SUPPLY),
@@ -56,11 +82,13 @@ def waveforms(timing_a, timing_b, settled_a=-0.6, settled_b=0.62, hold_one=0.8, 
     return pad, pre, out, q
 
 
-def simulate_timing(folder, pad, pre, out, q):
+def simulate_timing(folder, pad, pre, out, q, level=20, clocked=True, smallest=0):
     half_period = PERIOD / 2
+    clock = (f"vrck rck 0 pulse(0 {SUPPLY} {PERIOD - 10e-12:.4g} 20p 20p {half_period - 20e-12:.4g} {PERIOD:.4g})\n"
+             if clocked else "vrck rck 0 0\n")
     text = ("* decision timing on known waveforms\n"
             f"vdd vdd 0 {SUPPLY}\n"
-            f"vrck rck 0 pulse(0 {SUPPLY} {PERIOD - 10e-12:.4g} 20p 20p {half_period - 20e-12:.4g} {PERIOD:.4g})\n"
+            f"{clock}"
             f"vthreshold threshold 0 {THRESHOLD}\n"
             f"vpad pad 0 pwl({pwl(pad)})\n"
             "vpre_n pre_n 0 1\n"
@@ -70,8 +98,11 @@ def simulate_timing(folder, pad, pre, out, q):
             f"vq q 0 pwl({pwl(q)})\n"
             ".control\nset num_threads=1\n"
             f"set delay_a = {DELAY:.4g}\nset delay_b = {DELAY:.4g}\n"
+            f"set level = {level}\nset smallest = {smallest}\nset searching = 1\n"
             f"tran 1p {STOP * 1e9:g}n\n"
             f"{lift(BENCH.read_text(), TIMING)}\n"
+            "echo \"smallest = $smallest\"\n"
+            "echo \"searching = $searching\"\n"
             ".endc\n.end\n")
     code, figures, errors = run_deck(folder, "timing", text)
     print(f"slicer timing: ngspice exit {code}, figures {figures}, errors {errors}", flush=True)
@@ -89,16 +120,68 @@ def test_worst_of_both_decisions(tmp_path, timing_a, timing_b):
     assert figures["settle_90_ps"] == pytest.approx(300, abs=1)
     assert figures["clk_to_q_20mv_ps"] == pytest.approx(150, abs=1)
     assert figures["cml2cmos_delay_ps"] == pytest.approx(110, abs=1)
-    assert figures["latch_swing_v"] == pytest.approx(0.7, abs=1e-3)
-    assert figures["transparent_swing_v"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["hold_swing_v"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["track_swing_v"] == pytest.approx(0.77, abs=1e-3)
+    assert figures["track_hold_ratio"] == pytest.approx(min(TRACK_ONE / HOLD_ONE, TRACK_ZERO / HOLD_ZERO), abs=1e-3)
+    assert figures["smallest"] == pytest.approx(20, abs=0.01)
+    assert figures["searching"] == 1
+
+
+@pytest.mark.parametrize("hold_one, hold_zero, smaller", [(0.8, -0.7, 0.7), (0.7, -0.8, 0.7)])
+def test_target_is_the_held_level_of_each_sign(tmp_path, hold_one, hold_zero, smaller):
+    print(f"slicer timing: held at {hold_one} and {hold_zero} V", flush=True)
+    timing = (100e-12, 250e-12, 80e-12)
+    code, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, hold_one=hold_one,
+                                                                 hold_zero=hold_zero))
+    assert code == 0 and errors == []
+    assert figures["settle_90_ps"] == pytest.approx(250, abs=1)
+    assert figures["hold_swing_v"] == pytest.approx(smaller, abs=1e-3)
+
+
+def test_slow_decision_fails(tmp_path):
+    print("slicer timing: the small zero reaches only 85% of the held level before the next edge", flush=True)
+    timing = (100e-12, 300e-12, 80e-12)
+    _, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, reach_a=0.85))
+    assert not any(name in figures for name in FIGURES)
+    assert any("did not reach 90%" in line for line in errors)
+    assert figures["searching"] == 0 and figures["smallest"] == 0
+
+
+def test_decision_that_falls_back_is_timed_from_its_last_crossing(tmp_path):
+    print("slicer timing: the small zero reaches 90% at 300 ps, falls to 80% at 600 ps and returns", flush=True)
+    timing = (100e-12, 300e-12, 80e-12)
+    code, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, dip_a=600e-12))
+    assert code == 0 and errors == []
+    assert figures["settle_90_ps"] == pytest.approx(685, abs=2)
 
 
 def test_wrong_decision_fails(tmp_path):
     print("slicer timing: the small zero after a long one settles as a one", flush=True)
     timing = (100e-12, 300e-12, 80e-12)
-    _, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, settled_a=0.6))
+    _, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, wrong_a=True))
     assert not any(name in figures for name in FIGURES)
-    assert any("wrong or unsettled" in line for line in errors)
+    assert any("did not reach 90%" in line for line in errors)
+
+
+def test_smaller_level_decided(tmp_path):
+    print("slicer timing: 5 mV decided", flush=True)
+    timing = (150e-12, 400e-12, 80e-12)
+    code, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, level=0.005, input_a=-0.0052),
+                                            level=5)
+    assert code == 0 and errors == []
+    assert not any(name in figures for name in FIGURES)
+    assert figures["smallest"] == pytest.approx(5.2, abs=0.01)
+    assert figures["searching"] == 1
+
+
+def test_smaller_level_missed_ends_the_search(tmp_path):
+    print("slicer timing: 5 mV decided wrongly ends the search with no error", flush=True)
+    timing = (150e-12, 400e-12, 80e-12)
+    code, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, level=0.005, wrong_a=True),
+                                            level=5)
+    assert code == 0 and errors == []
+    assert figures["smallest"] == 0
+    assert figures["searching"] == 0
 
 
 def test_missing_converter_edge_fails(tmp_path):
@@ -109,20 +192,88 @@ def test_missing_converter_edge_fails(tmp_path):
     assert any("no q_a" in line for line in errors)
 
 
-def test_late_input_fails(tmp_path):
-    print("slicer timing: the pad crosses its threshold 20 ps late", flush=True)
+def test_missing_clock_fails(tmp_path):
+    print("slicer timing: the read clock never toggles", flush=True)
     timing = (100e-12, 300e-12, 80e-12)
-    _, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, pad_late=20e-12))
+    _, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing), clocked=False)
+    assert not any(name in figures for name in FIGURES)
+    assert any("no edge_long" in line for line in errors)
+    assert figures["searching"] == 0
+
+
+def test_unheld_long_bit_fails(tmp_path):
+    print("slicer timing: the slave holds the long one at only 50 mV", flush=True)
+    timing = (100e-12, 300e-12, 80e-12)
+    _, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, hold_one=0.05))
+    assert not any(name in figures for name in FIGURES)
+    assert any("not held or tracked" in line for line in errors)
+
+
+@pytest.mark.parametrize("late_a, late_b", [(20e-12, 0.0), (0.0, 20e-12)])
+def test_late_input_fails(tmp_path, late_a, late_b):
+    print(f"slicer timing: the pad crosses its threshold {late_a * 1e12:g} and {late_b * 1e12:g} ps late", flush=True)
+    timing = (100e-12, 300e-12, 80e-12)
+    _, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, late_a=late_a, late_b=late_b))
     assert "settle_90_ps" not in figures
     assert any("not 250 ps" in line for line in errors)
+    assert figures["searching"] == 0
 
 
-def test_small_input_fails(tmp_path):
-    print("slicer timing: 10 mV instead of 20 mV before the first edge", flush=True)
+@pytest.mark.parametrize("input_a, input_b", [(-0.01, 0.02), (-0.02, 0.01)])
+def test_small_input_fails(tmp_path, input_a, input_b):
+    print(f"slicer timing: {input_a * 1e3:g} and {input_b * 1e3:g} mV instead of -20 and 20 mV", flush=True)
     timing = (100e-12, 300e-12, 80e-12)
-    _, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, input_a=-0.01))
+    _, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, input_a=input_a, input_b=input_b))
     assert "settle_90_ps" not in figures
     assert any("not -20 and 20 mV" in line for line in errors)
+
+
+def test_input_off_target_within_tolerance_is_timed(tmp_path):
+    print("slicer timing: -21.4 mV and a lead of 252.5 ps, inside 1.5 mV and 3 ps", flush=True)
+    timing = (100e-12, 300e-12, 80e-12)
+    code, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, input_a=-0.0214, late_b=-2.5e-12))
+    assert code == 0 and errors == []
+    assert figures["settle_90_ps"] == pytest.approx(300, abs=1)
+    assert figures["smallest"] == pytest.approx(21.4, abs=0.01)
+
+
+@pytest.mark.parametrize("input_a, input_b", [(-0.0057, 0.0052), (-0.0052, 0.0057)])
+def test_smaller_level_off_target_within_tolerance(tmp_path, input_a, input_b):
+    print(f"slicer timing: 5 mV placed at {input_a * 1e3:g} and {input_b * 1e3:g} mV, inside 0.75 mV", flush=True)
+    timing = (150e-12, 400e-12, 80e-12)
+    code, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, level=0.005, input_a=input_a,
+                                                                 input_b=input_b), level=5, smallest=10.1)
+    assert code == 0 and errors == []
+    assert figures["smallest"] == pytest.approx(5.7, abs=0.01)
+    assert figures["searching"] == 1
+
+
+@pytest.mark.parametrize("input_a, input_b, late_a, late_b", [
+    (-0.0059, 0.005, 0.0, 0.0),
+    (-0.005, 0.0059, 0.0, 0.0),
+    (-0.005, 0.005, 4e-12, 0.0),
+    (-0.005, 0.005, 0.0, -4e-12),
+])
+def test_smaller_level_beyond_tolerance_ends_the_search(tmp_path, input_a, input_b, late_a, late_b):
+    print(f"slicer timing: 5 mV placed at {input_a * 1e3:g} and {input_b * 1e3:g} mV, "
+          f"{late_a * 1e12:g} and {late_b * 1e12:g} ps late", flush=True)
+    timing = (150e-12, 400e-12, 80e-12)
+    code, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, level=0.005, input_a=input_a,
+                                                                 input_b=input_b, late_a=late_a, late_b=late_b),
+                                            level=5, smallest=10.1)
+    assert code == 0 and errors == []
+    assert figures["smallest"] == pytest.approx(10.1, abs=0.01)
+    assert figures["searching"] == 0
+
+
+def test_smaller_level_without_its_pad_crossing_fails(tmp_path):
+    print("slicer timing: the pad never crosses its threshold in the 5 mV run", flush=True)
+    timing = (150e-12, 400e-12, 80e-12)
+    _, figures, errors = simulate_timing(tmp_path, *waveforms(timing, timing, level=0.005, pad_crosses=False),
+                                         level=5, smallest=10.1)
+    assert any("no pad_a in the 5 mV run" in line for line in errors)
+    assert figures["smallest"] == pytest.approx(10.1, abs=0.01)
+    assert figures["searching"] == 0
 
 
 @pytest.mark.parametrize("markers", [TIMING, FT])
