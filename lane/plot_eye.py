@@ -24,7 +24,7 @@ def main(argv):
     output = Path(argv[2]) if len(argv) > 2 else Path("doc/read_eye_tt.png")
     print(f"plot_eye: reading {folder / 'read.txt'}", flush=True)
     wave = measure.read_waveforms(folder / "read.txt", NAMES)
-    bits = np.array(run.read_stream(wave["time"][-1]))
+    bits = np.array(run.eye_bits(run.read_stream(wave["time"][-1])))
     previous = np.concatenate(([0], bits[:-1]))
     t = wave["time"] - run.DATA_START_S
 

@@ -109,6 +109,14 @@ def read_stream(stop_s):
     return prbs.prbs7(math.ceil((stop_s - DATA_START_S) / UI_S) + 1)
 
 
+# The eye's fold may start up to 2.5 UI after a bit's launch, so the last bits of the stream are left out of it.
+EYE_TAIL_BITS = 6
+
+
+def eye_bits(bits):
+    return bits[:len(bits) - EYE_TAIL_BITS]
+
+
 def read_errors(wave, bits, vdd, first_s):
     """Bits of the q outputs at phy_clk rising edges after first_s, aligned with and compared to the PRBS7 stream."""
     clock = edges(wave["time"], wave["ck4"], vdd / 2)
@@ -336,7 +344,8 @@ def prepare(corner):
     # the model's eye at the logic's codes
     bits = read_stream(read_window(fitted.phy_clk_rise_s)[1])
     pad_t, pad_v = link.waveform(bits, pulse, UI_S, SAMPLES_PER_UI, baseline_v=low_v)
-    model_eye = link.preamp_eyes(pad_t, preamp.output(pad_t, pad_v, dac_v[list(codes.threshold_codes)]), bits, 0.0, UI_S)
+    model_eye = link.preamp_eyes(pad_t, preamp.output(pad_t, pad_v, dac_v[list(codes.threshold_codes)]), eye_bits(bits),
+                                 0.0, UI_S)
     print(f"lane: logic trained in {training.time_words} word clocks: delay code {codes.delay_code}, thresholds "
           f"{codes.threshold_codes}, rx_edge_sel {codes.edge_select}; model eye {model_eye.one_half_v * 1e3:.1f} and "
           f"{model_eye.zero_half_v * 1e3:.1f} mV about 0 V, {model_eye.width_s * 1e12:.1f} ps", flush=True)
@@ -350,7 +359,7 @@ def read_run(setup, name="read"):
     wave, seconds = read_deck(corner, codes, bits, stop_s, name)
     errors, compared, lag = read_errors(wave, bits, corner.vdd, first_s)
     eye = link.preamp_eyes(wave["time"] - DATA_START_S, [wave[f"pre{path}p"] - wave[f"pre{path}n"] for path in range(4)],
-                           bits, 0.0, UI_S)
+                           eye_bits(bits), 0.0, UI_S)
     clock_latency_s = measured_clock_delay(wave, setup.delay_s[codes.delay_code])
     best_code = link.nearest_code(setup.delay_s + clock_latency_s - setup.delay_s[codes.delay_code],
                                   stimulus.clock_rise_s(0), DATA_START_S + eye.centre_s, UI_S)

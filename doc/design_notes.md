@@ -26,9 +26,24 @@ While div_rst is high, ck2 stops, so a plain synchronous reset never reaches the
 
 The mean step at ff was 8.4 ps, under the plan's 9 to 14 ps budget, with the range at ff 28 ps over the 500 ps row (delay bench). With wire loads on the restoring nodes, the select lines and the capacitor bottom plates, the join from code 55 to 56 then reached +0.47 LSB at tt and +0.50 LSB at ss. The last thermometer segment had 8.5 LSB, sized for the faster stages, although it shares the last stage with the binary bits. It now has 8 LSB, which brings that join to +0.02 LSB, and the unit MIM's side was raised from 2.3 to 2.43 um so that the mean step at ff is 9.1 ps. The worst join is now +0.35 LSB at ss (code 48), and the range 690, 763 and 576 ps at tt, ss and ff. The step still follows transistor speed as well as MIM and VDD, and the crossed corners have not been run.
 
+The 28 current-source gates of the line first hung on the bias block's `vbn` and `vbp`, one 50 uA diode behind about 5 kohm, so the delays relaxed with time constants of 30 to 50 ns after the clock started or the code changed. The delay bench read each code at the third edge after an operating point and never saw it. Settled, the old line read 793 ps over codes 1 to 63 at tt with a 30.6 ps top step (62 to 63), 654 ps and 12.1 ps at ff, and about 837 ps with a 17.0 ps step (47 to 48) at ss (scratch copies of the new bench on the old cells, 2026-12-21, codes stepped after 200 ns; the ss run stalled at code 62 after about 500 ns, so its figures are the review's). The line now takes its gates from local nodes `vbn_local` and `vbp_local`, each on a wide diode fed by a copy of the bias current, so the ports did not change. With ideal bias sources the third edge lands within 0.05 ps of settled, so the bias's recovery after the clock starts is the whole fault, and only more diode current shortens it. Code 63's third-edge error against settled went as follows for local diodes of n and p units (scratch decks at tt and ss).
+
+| Local diodes (n, p units) | Extra current | tt (ps) | ss (ps) |
+|---|---|---|---|
+| 8, 8 | 0.8 mA | -6.4 | +32 |
+| 16, 16 | 1.6 mA | +3.5 | +17 |
+| 16, 24 | 2.0 mA | +1.6 | +7.6 |
+| 16, 32 (kept) | 2.4 mA | +0.04 | +4.5 |
+
+Three other ways were tried. A 4.5 pF MIM on each local node with 8, 8 diodes gave -15 ps at tt, because the capacitance slows the recovery more than it cuts the step. Source devices of 0.25 um length at half width gave -0.9 ps at tt, but at ss code 63 stopped toggling, and 0.18 um PMOS sources stopped it at tt. Sources of 0.35 um with the kept diodes gave -0.6 ps at tt and -2.6 ps at ss, still over the 1 ps budget, at the cost of changing all 28 source devices, so they were not taken. With the kept bias the delay bench reads a drift of 0.04, 4.5 and 0.38 ps at the third edge after the clock starts and 0.06, 0.08 and 0.05 ps 32 ns after a jump from code 63 to 0 at tt, ss and ff, so the start budget of 1 ps is missed at ss and stays on the pending list. Settled, the range is 750, 831 and 605 ps and the largest step 13.7, 15.3 and 10.5 ps (delay bench at tt, ss and ff of 2026-12-21). The line draws about 5.5 mA at tt against 2.9 mA before.
+
+Inside `clk_buf` each output first rose one gate later than the other fell, so `rck` and `rckb` were both low for 64, 45 and 32 ps at ss, tt and ff (clock bench). The master stops tracking when `rckb` falls, so the slicer saw a 20 mV input for less time than the model assumed, by a different amount at each corner. A 2.7 um NMOS on each side now pulls `mid` and `midb` down as soon as its input rises, so `rck` rises as `rckb` falls, with an overlap of 5.0, 5.5 and 3.3 ps at tt, ss and ff. Helpers of 2 and 2.4 um left gaps of 9.8 and 0.8 ps at ss and 3 um an overlap of 11.6 ps. The slicer needs the small overlap, because at ss it settles in 536 ps with a 9.8 ps gap. The lane now takes the sampling instant at the master's closing edge, `ck_p` rising to `rckb` falling.
+
 ## Threshold DAC
 
 The plan's single rppd string with four 7-bit binary tap trees needs about 1,000 transistors, which the read lane can't afford at 30 us a device and step. The DAC was changed to four 7-bit R-2R ladders of rppd, switched by CMOS inverters between VDDQ and a 0.38 VDDQ reference, with 112 transistors in all. The span and LSB of the plan are kept.
+
+The trim figure first took the better of the trim code and the next one up, from decisions one edge after an operating point at 0.7 VDDQ. It now trims each path to its trained level (codes 74 and 55), each decision made after three UI of a one and after three UI of a zero, and gives the error at the code the search ends on, the worse of the two thresholds. On the same mismatch sample the old rule read 2.2 mV and the new one 5.8 mV, and the threshold after a long zero sits 1.9 to 3.4 mV above the one after a long one at tt. Two first cuts failed. Timing the decision without the preamp's delay counted about 50 ps of it against the bit and widened that band to 5.7 mV, and a guard against an unresolved decision at 0.1 V rejected real decisions near the threshold, where the latch regenerates slowly, so it is now 1 mV. Each slicer drives its level converter in the bench, which moved the worst sample from 6.6 to 5.8 mV.
 
 ## Driver legs
 
@@ -49,6 +64,18 @@ The slicer bench first held 10 mV of either sign from a copy of the preamp's out
 The same bench showed a memory in the preamp. After a long one at the 0.7 VDDQ threshold, the input-side p device is off and the p pair carries about 3 uA a side at tt, so the fold diode on `foldp` cut off and its node fell to about 0.1 V. It took more than a UI to recharge while the other fold mirror pulled harder, so a small zero at the pad level that gives 20 mV in steady state reached the slicer with the wrong sign at every corner (+2.0, +1.6 and +14.9 mV at tt, ss and ff). Each fold diode now has a standing PMOS source of a quarter bias unit (3u/0.5u, about 13 uA), so it never cuts off, and the same case gives +12.9, +11.8 and +13.8 mV (slicer bench, `dc_level_input_mv`). An eighth of a unit recovered too slowly (+7.6 mV at ss). Return sources into the outputs restored the 45 mV of common mode that the fix costs, but took 11 to 13% of the bandwidth, so they were left out. The slicer settles in 328 ps at ss with the mended preamp.
 
 The preamp draws 208 to 242 uA at the nominal threshold but up to 479 uA over its input range (ff at 0.58 V), over the plan's 0.3 mA, because the fold mirrors copy the p pair's current into the loads while the n pair also conducts in the hand-over region. It drew 303 to 425 uA there before the standing sources (preamp bench, `supply_max_over_range_ua`).
+
+The slicer bench then took its "settled" output 40 ps before the master reopened and looked for the 90% crossing only up to there, so the figure could not exceed about 396 ps at ss however slow the slicer was. Timed to 90% of the held output after a large input, searched up to the next sampling edge, the same slicer took 599 ps at tt and 568 ps at ff and never reached 90% at ss, because it tracked at 0.52 V and held 0.81 V, so the slave reached its held level only after it closed. The tracking current is set by the data pair at the preamp's common mode and the hold current by the regeneration pair at the output common mode, so their widths set the ratio. Five sizings failed at ss before the one kept.
+
+1. A 3 um slave data pair with the old `clk_buf` was never decided, because the 64 ps gap collapsed the slave's output at every edge.
+2. A 3 um slave data pair and a 3.5 um regeneration pair gave 263 ps, but the held level fell from 0.89 to 0.79 V whenever the master neared balance, because the slave's data pair conducts between the outputs through its shared source.
+3. One clock switch per slave data device removed that leak, but the slave's common mode collapsed on an unresolved master, and 10 mV was decided wrongly.
+4. With a 2 um master data pair, slave data and regeneration pairs of 2.5 to 4 um and 2.5 to 3.5 um gave 534 to 553 ps, because the slave's output dipped 0.12 to 0.17 V while its current passed between the clock switches.
+5. Without the neutralising devices a 20 mV input after a long run was decided wrongly, and quarter-width ones gave 546 ps.
+
+The kept slicer has a 2 um master data pair on a 6 um switch, a 4 um slave data pair, a 2 um slave regeneration pair and 2 um neutralising devices. It settles in 198, 236 and 183 ps at tt, ss and ff, holds 0.92, 0.78 and 1.00 V and tracks at 1.12, 1.20 and 1.10 times its held swing (slicer bench of 2026-12-21). Its common mode fell to about 0.7 V, so the level converter's pair went from 4 to 6 um (116 ps at ss against 123 ps with 4 um). The data pair now runs at 0.24, 0.15 and 0.36 mA/um against a peak-fT density of 0.34, 0.26 and 0.40 mA/um, further below the peak than before, and an 8 um master switch raised ss only from 0.146 to 0.154 mA/um.
+
+At the crossed corners the bench's own stimulus check voided every run, because for a level of 1 to 3 mV the pad crosses the threshold on its RC tail, where a small change of level moves the crossing by several ps, and the linear estimate could land on the wrong side. Each level is now set by a secant search with the pad's measured lag, and a small level that stays off target ends the search for the smallest input with a progress line, while the 20 mV decision still fails the run when it is off target, slow or wrong.
 
 ## Threshold DAC linearity
 
