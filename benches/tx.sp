@@ -1,5 +1,7 @@
 * tx bench: serialiser, pre-driver and legs into a terminated line
 
+.include ../circuits/clock_dividers.sp
+.include ../circuits/clock_path.sp
 .include ../circuits/pod_driver.sp
 .include ../circuits/tx_path.sp
 
@@ -22,51 +24,73 @@ rpkg_vssq vssq pkg_vssq 50m
 cpkg_vssq pkg_vssq 0 10f
 xdecap vddq vssq decap
 
-* clocks, all rising together
-vck1 ck1_source 0 pulse(0 {vdd} 0.2n 0.05n 0.05n 0.45n 1n)
-rck1 ck1_source ck1 50
-vck1b ck1b_source 0 pulse({vdd} 0 0.2n 0.05n 0.05n 0.45n 1n)
-rck1b ck1b_source ck1b 50
-vck2 ck2_source 0 pulse(0 {vdd} 0.2n 0.05n 0.05n 0.95n 2n)
-rck2 ck2_source ck2 50
-vck4 ck4_source 0 pulse(0 {vdd} 0.2n 0.05n 0.05n 1.95n 4n)
-rck4 ck4_source ck4 50
+* reference and bias
+iref_src vdd iref 50u
+rref_src vdd iref 1meg
+xbias iref vbn vbp vdd 0 bias
+
+* clock, 50 ohm source
+vck_p ck_p_src 0 pulse(0.3 0.9 0.2n 50p 50p 450p 1n)
+vck_n ck_n_src 0 pulse(0.9 0.3 0.2n 50p 50p 450p 1n)
+rck_p ck_p_src ck_p 50
+rck_n ck_n_src ck_n 50
+rck_p_width ck_p_src ck_p_width 50
+rck_n_width ck_n_src ck_n_width 50
+
+* divider reset, released between clock edges as in the lane
+* ck4 first rises near 12 ns, so the words start at 14.2 ns after one word of ones, and every measure starts at 13 ns.
+vdiv_rst div_rst_src 0 pwl(0 {vdd} 3.7n {vdd} 3.75n 0)
+rdiv_rst div_rst_src div_rst 1k
+
+* read delay code 21, idle
+vdly_high dly_high 0 {vdd}
+rdly0 dly_high dly0 1k
+rdly1 dly1 0 1k
+rdly2 dly_high dly2 1k
+rdly3 dly3 0 1k
+rdly4 dly_high dly4 1k
+rdly5 dly5 0 1k
+
+* clock path of each pin
+xclock ck_p ck_n div_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd 0 clock_path
+xclock_width ck_p_width ck_n_width div_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp
++ ck1_width ck1b_width ck2_width ck4_width rck_width rckb_width rck_rst_width vdd 0 clock_path
 
 * data words, changing at ck4 falling
-vd0 d0_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
+vd0 d0_source 0 pwl(0n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 34.2n {vdd*1} 34.25n {vdd*0})
 rd0 d0_source d0 50
-vd1 d1_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
+vd1 d1_source 0 pwl(0n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 22.2n {vdd*1} 22.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1} 34.2n {vdd*1} 34.25n {vdd*0})
 rd1 d1_source d1 50
-vd2 d2_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1})
+vd2 d2_source 0 pwl(0n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0} 34.2n {vdd*0} 34.25n {vdd*1})
 rd2 d2_source d2 50
-vd3 d3_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 22.2n {vdd*1} 22.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1})
+vd3 d3_source 0 pwl(0n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 22.2n {vdd*1} 22.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1} 30.2n {vdd*1} 30.25n {vdd*0} 34.2n {vdd*0} 34.25n {vdd*1})
 rd3 d3_source d3 50
-vd4 d4_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 22.2n {vdd*1} 22.25n {vdd*0})
+vd4 d4_source 0 pwl(0n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 30.2n {vdd*1} 30.25n {vdd*0})
 rd4 d4_source d4 50
-vd5 d5_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
+vd5 d5_source 0 pwl(0n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 22.2n {vdd*1} 22.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1} 34.2n {vdd*1} 34.25n {vdd*0})
 rd5 d5_source d5 50
-vd6 d6_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
+vd6 d6_source 0 pwl(0n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 34.2n {vdd*1} 34.25n {vdd*0})
 rd6 d6_source d6 50
-vd7 d7_source 0 pwl(0n {vdd*1} 6.2n {vdd*1} 6.25n {vdd*0} 10.2n {vdd*0} 10.25n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1})
+vd7 d7_source 0 pwl(0n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 22.2n {vdd*1} 22.25n {vdd*0} 34.2n {vdd*0} 34.25n {vdd*1})
 rd7 d7_source d7 50
 
 * width data words
-* Only d4 flips, in the words from 10.2 ns and 22.2 ns, so each isolated bit stands between runs of at least 11 bits.
-vwidth_d0 width_d0_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+* Only d4 flips, in the words from 18.2 ns and 30.2 ns, so each isolated bit stands between runs of at least 11 bits.
+vwidth_d0 width_d0_source 0 pwl(0n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
 rwidth_d0 width_d0_source width_d0 50
-vwidth_d1 width_d1_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+vwidth_d1 width_d1_source 0 pwl(0n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
 rwidth_d1 width_d1_source width_d1 50
-vwidth_d2 width_d2_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+vwidth_d2 width_d2_source 0 pwl(0n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
 rwidth_d2 width_d2_source width_d2 50
-vwidth_d3 width_d3_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+vwidth_d3 width_d3_source 0 pwl(0n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
 rwidth_d3 width_d3_source width_d3 50
-vwidth_d4 width_d4_source 0 pwl(0n {vdd*1} 10.2n {vdd*1} 10.25n {vdd*0} 14.2n {vdd*0} 14.25n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0} 22.2n {vdd*0} 22.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
+vwidth_d4 width_d4_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0} 22.2n {vdd*0} 22.25n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0} 30.2n {vdd*0} 30.25n {vdd*1} 34.2n {vdd*1} 34.25n {vdd*0})
 rwidth_d4 width_d4_source width_d4 50
-vwidth_d5 width_d5_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+vwidth_d5 width_d5_source 0 pwl(0n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
 rwidth_d5 width_d5_source width_d5 50
-vwidth_d6 width_d6_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+vwidth_d6 width_d6_source 0 pwl(0n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
 rwidth_d6 width_d6_source width_d6 50
-vwidth_d7 width_d7_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0})
+vwidth_d7 width_d7_source 0 pwl(0n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
 rwidth_d7 width_d7_source width_d7 50
 
 * modes and codes
@@ -92,7 +116,7 @@ xtx d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd 0 vddq vssq vddq tx_path
 
 * second pin for the isolated bit width
-xtx_width width_d0 width_d1 width_d2 width_d3 width_d4 width_d5 width_d6 width_d7 ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1
+xtx_width width_d0 width_d1 width_d2 width_d3 width_d4 width_d5 width_d6 width_d7 ck1_width ck1b_width ck2_width ck4_width tx_en odt_en sr0 sr1
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq_width vdd 0 vddq vssq vddq tx_path
 
 * decap against the package loop
@@ -122,7 +146,7 @@ cfar far 0 200f
 rwidth_term dq_width board_vddq 60
 cwidth_pad dq_width 0 148f
 
-.tran 5p 34n
+.tran 5p 42n
 
 .control
 set num_threads=1
@@ -131,20 +155,20 @@ let vq = v(board_vddq)[0]
 let th = 0.7 * vq
 
 * find the long fall and rise at the pad
-meas tran pad_fall when v(dq)=$&th fall=1 td=5n
-meas tran pad_rise when v(dq)=$&th rise=1 td=5n
+meas tran pad_fall when v(dq)=$&th fall=1 td=13n
+meas tran pad_rise when v(dq)=$&th rise=1 td=13n
 
 * time the fall between the level before it and the level just before its reflection returns
 let t_before = pad_fall - 400p
 meas tran fall_high find v(dq) at=$&t_before
 let level = fall_high - 0.018 * vq
-meas tran fall_start when v(dq)=$&level fall=1 td=5n
+meas tran fall_start when v(dq)=$&level fall=1 td=13n
 let t_after = fall_start + 580p
 meas tran fall_low find v(dq) at=$&t_after
 let level90 = fall_low + 0.9 * (fall_high - fall_low)
 let level10 = fall_low + 0.1 * (fall_high - fall_low)
-meas tran fall_90 when v(dq)=$&level90 fall=1 td=5n
-meas tran fall_10 when v(dq)=$&level10 fall=1 td=5n
+meas tran fall_90 when v(dq)=$&level90 fall=1 td=13n
+meas tran fall_10 when v(dq)=$&level10 fall=1 td=13n
 let edge_fall_ps = (fall_10 - fall_90) * 1e12
 
 * time the rise the same way
@@ -163,13 +187,13 @@ let edge_rise_ps = (rise_90 - rise_10) * 1e12
 * time the serialiser output
 let s10 = 0.1 * v(vdd)[0]
 let s90 = 0.9 * v(vdd)[0]
-meas tran ser_rise trig v(xtx.ser_out) val=$&s10 rise=3 targ v(xtx.ser_out) val=$&s90 rise=3
-meas tran ser_fall trig v(xtx.ser_out) val=$&s90 fall=3 targ v(xtx.ser_out) val=$&s10 fall=3
+meas tran ser_rise trig v(xtx.ser_out) val=$&s10 rise=1 td=13n targ v(xtx.ser_out) val=$&s90 rise=1 td=13n
+meas tran ser_fall trig v(xtx.ser_out) val=$&s90 fall=1 td=13n targ v(xtx.ser_out) val=$&s10 fall=1 td=13n
 let ser_out_tr_ps = 0.5e12 * (ser_rise + ser_fall + abs(ser_rise - ser_fall))
 
 * sample the far end at each bit centre, counted from the long fall
 compose expected values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 0 1 0 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 0 0 1 1 0 0 0 1
-meas tran far_fall when v(far)=$&th fall=1 td=5n
+meas tran far_fall when v(far)=$&th fall=1 td=13n
 let errors = 0
 let n = 8
 while n < 64
@@ -193,12 +217,12 @@ echo "pattern_bits = $&pattern_bits"
 * Both bits are found on a coarse threshold halfway between the extremes, then timed at the midpoint of the settled levels.
 * Each time starts at -1 and is tested, because a failed meas leaves the old value in place.
 let ui = 500p
-meas tran width_top max v(dq_width) from=5n
-meas tran width_bottom min v(dq_width) from=5n
+meas tran width_top max v(dq_width) from=13n
+meas tran width_bottom min v(dq_width) from=13n
 let width_coarse = (width_top + width_bottom) / 2
 let zero_coarse = -1
 let one_coarse = -1
-meas tran zero_coarse when v(dq_width)=$&width_coarse fall=1 td=5n
+meas tran zero_coarse when v(dq_width)=$&width_coarse fall=1 td=13n
 meas tran one_coarse when v(dq_width)=$&width_coarse rise=last
 let found = (zero_coarse gt 0) and (one_coarse gt zero_coarse + 8 * ui)
 

@@ -116,19 +116,26 @@ cw_gate5 gate5 vssq 4.5f
 + gd4_0 gd4_1 gd4_2 gd4_3 gd4_4 gd4_5 gd5_0 gd5_1 gd5_2 gd5_3 gd5_4 gd5_5 vddq vssq
 
 * mode decode
-* The data node carries tx_en ? din : odt_en, so read termination holds every pull-up on through the same path.
+* The data node carries din while tx_en is set and is held high otherwise, so the pull-downs stay off.
+* Read termination comes from the pull-up rails, which are live while tx_en or odt_en is set.
 xmp_txb txb tx_en vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum inverter
 xmn_txb txb tx_en vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_txb
-xmp_up_tx upb_p tx_en vddq vddq sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; aoi22 pmos, two in series
+xmp_up_tx upb_p tx_en vddq vddq sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; aoi21 pmos, two in series
 xmp_up_din upb_p din vddq vddq sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; as xmp_up_tx
-xmp_up_txb upb txb upb_p vddq sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; as xmp_up_tx
-xmp_up_odt upb odt_en upb_p vddq sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; as xmp_up_tx
-xmn_up_tx upb tx_en upb_n1 vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; aoi22 nmos, two in series
-xmn_up_din upb_n1 din vssq vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmn_up_tx
-xmn_up_txb upb txb upb_n2 vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmn_up_tx
-xmn_up_odt upb_n2 odt_en vssq vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmn_up_tx
+xmp_up_txb upb txb upb_p vddq sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; twice xmp_up_tx, the data edges' former timing
+xmn_up_tx upb tx_en upb_n vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; aoi21 nmos, two in series
+xmn_up_din upb_n din vssq vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmn_up_tx
+xmn_up_txb upb txb vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xmp_data data upb vddq vddq sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; six delay inputs, about 25 fF
 xmn_data data upb vssq vssq sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; as xmp_data
+
+* pull-up enable
+xmp_drive_odt drive_p odt_en vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static nor2
+xmp_drive_tx driveb tx_en drive_p vddq sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmp_drive_odt
+xmn_drive_odt driveb odt_en vssq vssq sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static
+xmn_drive_tx driveb tx_en vssq vssq sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static
+xmp_drive drive driveb vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; six rail nands
+xmn_drive drive driveb vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_drive
 
 * slew bias
 * The bias is set by rppd from vddq into a diode, 30, 48 and 82 uA at codes 0, 1 and 2 (tt), and vddq carries twice that.
@@ -157,69 +164,82 @@ xdelay4 data seg4 vsn vsp vddq vssq predriver_delay side=3.365u
 xdelay5 data seg5 vsn vsp vddq vssq predriver_delay side=3.69u
 
 * pull-down code rails
-* Each rail is high only while its pd bit and tx_en are set, and its MIM holds it while six segments draw from it.
-xmp_hold_pd0_code hold_pd0 pd0 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static nand2
-xmp_hold_pd0_tx hold_pd0 tx_en vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd0_code hold_pd0 pd0 hold_pd0_stack vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd0_tx hold_pd0_stack tx_en vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
+* Each rail follows its pd bit alone and is charged when the code is written, never when tx_en rises.
+* Its MIM holds it while six segments draw from it.
+xmp_hold_pd0 hold_pd0 pd0 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_hold_pd0 hold_pd0 pd0 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xmp_rail_pd0 rail_pd0 hold_pd0 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; recharges the MIM between bits
 xmn_rail_pd0 rail_pd0 hold_pd0 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xcrail_pd0 rail_pd0 vssq cap_cmim w=10u l=10u  ; 150 fF
-xmp_hold_pd1_code hold_pd1 pd1 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmp_hold_pd1_tx hold_pd1 tx_en vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd1_code hold_pd1 pd1 hold_pd1_stack vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd1_tx hold_pd1_stack tx_en vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
+xmp_hold_pd1 hold_pd1 pd1 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_hold_pd1 hold_pd1 pd1 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xmp_rail_pd1 rail_pd1 hold_pd1 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_rail_pd0
 xmn_rail_pd1 rail_pd1 hold_pd1 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xcrail_pd1 rail_pd1 vssq cap_cmim w=10u l=10u  ; as xcrail_pd0
-xmp_hold_pd2_code hold_pd2 pd2 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmp_hold_pd2_tx hold_pd2 tx_en vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd2_code hold_pd2 pd2 hold_pd2_stack vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd2_tx hold_pd2_stack tx_en vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
+xmp_hold_pd2 hold_pd2 pd2 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_hold_pd2 hold_pd2 pd2 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xmp_rail_pd2 rail_pd2 hold_pd2 vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; scaled with the bit
 xmn_rail_pd2 rail_pd2 hold_pd2 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xcrail_pd2 rail_pd2 vssq cap_cmim w=14u l=14u  ; 290 fF
-xmp_hold_pd3_code hold_pd3 pd3 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmp_hold_pd3_tx hold_pd3 tx_en vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd3_code hold_pd3 pd3 hold_pd3_stack vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd3_tx hold_pd3_stack tx_en vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
+xmp_hold_pd3 hold_pd3 pd3 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_hold_pd3 hold_pd3 pd3 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xmp_rail_pd3 rail_pd3 hold_pd3 vddq vddq sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; scaled with the bit
 xmn_rail_pd3 rail_pd3 hold_pd3 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xcrail_pd3 rail_pd3 vssq cap_cmim w=20u l=20u  ; 600 fF
-xmp_hold_pd4_code hold_pd4 pd4 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmp_hold_pd4_tx hold_pd4 tx_en vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd4_code hold_pd4 pd4 hold_pd4_stack vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd4_tx hold_pd4_stack tx_en vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
+xmp_hold_pd4 hold_pd4 pd4 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_hold_pd4 hold_pd4 pd4 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xmp_rail_pd4 rail_pd4 hold_pd4 vddq vddq sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; scaled with the bit
 xmn_rail_pd4 rail_pd4 hold_pd4 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xcrail_pd4 rail_pd4 vssq cap_cmim w=28u l=28u  ; 1.2 pF
-xmp_hold_pd5_code hold_pd5 pd5 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmp_hold_pd5_tx hold_pd5 tx_en vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd5_code hold_pd5 pd5 hold_pd5_stack vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
-xmn_hold_pd5_tx hold_pd5_stack tx_en vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_hold_pd0_code
+xmp_hold_pd5 hold_pd5 pd5 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_hold_pd5 hold_pd5 pd5 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xmp_rail_pd5 rail_pd5 hold_pd5 vddq vddq sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; scaled with the bit
 xmn_rail_pd5 rail_pd5 hold_pd5 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 xcrail_pd5 rail_pd5 vssq cap_cmim w=40u l=40u  ; 2.4 pF, six gates pull it down about 60 mV for 2 ns
 
 * pull-up code rails
-* Each rail is low while its pu bit is set. The pu bit itself holds the gates of a cleared bit high.
-xmp_rail_pu0 rail_pu0 pu0 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
-xmn_rail_pu0 rail_pu0 pu0 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; recharges the MIM between bits
+* Each rail is low while its pu bit and drive are set, and act_pu holds the gates of an idle bit high.
+xmp_rail_pu0_code rail_pu0 pu0 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static nand2
+xmp_rail_pu0_drive rail_pu0 drive vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_rail_pu0_code rail_pu0 pu0 rail_pu0_stack vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; twice the former inverter, for the stack
+xmn_rail_pu0_drive rail_pu0_stack drive vssq vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmn_rail_pu0_code
+xmp_act_pu0 act_pu0 rail_pu0 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_act_pu0 act_pu0 rail_pu0 vssq vssq sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static
 xcrail_pu0 rail_pu0 vssq cap_cmim w=10u l=10u  ; as xcrail_pd0
-xmp_rail_pu1 rail_pu1 pu1 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
-xmn_rail_pu1 rail_pu1 pu1 vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmn_rail_pu0
+xmp_rail_pu1_code rail_pu1 pu1 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static nand2
+xmp_rail_pu1_drive rail_pu1 drive vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_rail_pu1_code rail_pu1 pu1 rail_pu1_stack vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; twice the former inverter, for the stack
+xmn_rail_pu1_drive rail_pu1_stack drive vssq vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmn_rail_pu1_code
+xmp_act_pu1 act_pu1 rail_pu1 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_act_pu1 act_pu1 rail_pu1 vssq vssq sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static
 xcrail_pu1 rail_pu1 vssq cap_cmim w=10u l=10u  ; as xcrail_pd1
-xmp_rail_pu2 rail_pu2 pu2 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
-xmn_rail_pu2 rail_pu2 pu2 vssq vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; scaled with the bit
+xmp_rail_pu2_code rail_pu2 pu2 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static nand2
+xmp_rail_pu2_drive rail_pu2 drive vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_rail_pu2_code rail_pu2 pu2 rail_pu2_stack vssq sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; twice the former inverter, for the stack
+xmn_rail_pu2_drive rail_pu2_stack drive vssq vssq sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; as xmn_rail_pu2_code
+xmp_act_pu2 act_pu2 rail_pu2 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_act_pu2 act_pu2 rail_pu2 vssq vssq sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static
 xcrail_pu2 rail_pu2 vssq cap_cmim w=14u l=14u  ; as xcrail_pd2
-xmp_rail_pu3 rail_pu3 pu3 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
-xmn_rail_pu3 rail_pu3 pu3 vssq vssq sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; scaled with the bit
+xmp_rail_pu3_code rail_pu3 pu3 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static nand2
+xmp_rail_pu3_drive rail_pu3 drive vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_rail_pu3_code rail_pu3 pu3 rail_pu3_stack vssq sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  ; twice the former inverter, for the stack
+xmn_rail_pu3_drive rail_pu3_stack drive vssq vssq sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  ; as xmn_rail_pu3_code
+xmp_act_pu3 act_pu3 rail_pu3 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_act_pu3 act_pu3 rail_pu3 vssq vssq sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static
 xcrail_pu3 rail_pu3 vssq cap_cmim w=20u l=20u  ; as xcrail_pd3
-xmp_rail_pu4 rail_pu4 pu4 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
-xmn_rail_pu4 rail_pu4 pu4 vssq vssq sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; scaled with the bit
+xmp_rail_pu4_code rail_pu4 pu4 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static nand2
+xmp_rail_pu4_drive rail_pu4 drive vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_rail_pu4_code rail_pu4 pu4 rail_pu4_stack vssq sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; twice the former inverter, for the stack
+xmn_rail_pu4_drive rail_pu4_stack drive vssq vssq sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; as xmn_rail_pu4_code
+xmp_act_pu4 act_pu4 rail_pu4 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_act_pu4 act_pu4 rail_pu4 vssq vssq sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static
 xcrail_pu4 rail_pu4 vssq cap_cmim w=28u l=28u  ; as xcrail_pd4
-xmp_rail_pu5 rail_pu5 pu5 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
-xmn_rail_pu5 rail_pu5 pu5 vssq vssq sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; scaled with the bit
+xmp_rail_pu5_code rail_pu5 pu5 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static nand2
+xmp_rail_pu5_drive rail_pu5 drive vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_rail_pu5_code rail_pu5 pu5 rail_pu5_stack vssq sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; twice the former inverter, for the stack
+xmn_rail_pu5_drive rail_pu5_stack drive vssq vssq sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; as xmn_rail_pu5_code
+xmp_act_pu5 act_pu5 rail_pu5 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+xmn_act_pu5 act_pu5 rail_pu5 vssq vssq sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static
 xcrail_pu5 rail_pu5 vssq cap_cmim w=40u l=40u  ; four 50 fF gates
 
 * pull-down segments, one leg each
@@ -239,18 +259,19 @@ xpd_gates5 seg5 rail_pd0 rail_pd1 rail_pd2 rail_pd3 rail_pd4 rail_pd5 hold_pd0 h
 * pull-up segments, one leg each
 * A segment turns its pull-up off as it turns its pull-down on, so the pad passes through intermediate
 * impedances and no static state draws more than a driven zero.
-xpu_gates0 seg0 rail_pu0 rail_pu1 rail_pu2 rail_pu3 rail_pu4 rail_pu5 pu0 pu1 pu2 pu3 pu4 pu5
+xpu_gates0 seg0 rail_pu0 rail_pu1 rail_pu2 rail_pu3 rail_pu4 rail_pu5 act_pu0 act_pu1 act_pu2 act_pu3 act_pu4 act_pu5
 + gu0_0 gu0_1 gu0_2 gu0_3 gu0_4 gu0_5 vddq vssq predriver_pu_gates
-xpu_gates1 seg1 rail_pu0 rail_pu1 rail_pu2 rail_pu3 rail_pu4 rail_pu5 pu0 pu1 pu2 pu3 pu4 pu5
+xpu_gates1 seg1 rail_pu0 rail_pu1 rail_pu2 rail_pu3 rail_pu4 rail_pu5 act_pu0 act_pu1 act_pu2 act_pu3 act_pu4 act_pu5
 + gu1_0 gu1_1 gu1_2 gu1_3 gu1_4 gu1_5 vddq vssq predriver_pu_gates
-xpu_gates2 seg2 rail_pu0 rail_pu1 rail_pu2 rail_pu3 rail_pu4 rail_pu5 pu0 pu1 pu2 pu3 pu4 pu5
+xpu_gates2 seg2 rail_pu0 rail_pu1 rail_pu2 rail_pu3 rail_pu4 rail_pu5 act_pu0 act_pu1 act_pu2 act_pu3 act_pu4 act_pu5
 + gu2_0 gu2_1 gu2_2 gu2_3 gu2_4 gu2_5 vddq vssq predriver_pu_gates
-xpu_gates3 seg3 rail_pu0 rail_pu1 rail_pu2 rail_pu3 rail_pu4 rail_pu5 pu0 pu1 pu2 pu3 pu4 pu5
+xpu_gates3 seg3 rail_pu0 rail_pu1 rail_pu2 rail_pu3 rail_pu4 rail_pu5 act_pu0 act_pu1 act_pu2 act_pu3 act_pu4 act_pu5
 + gu3_0 gu3_1 gu3_2 gu3_3 gu3_4 gu3_5 vddq vssq predriver_pu_gates
 
 * wire loads
 cw_data data vssq 6f
 cw_upb upb vssq 1f
+cw_drive drive vssq 3f
 cw_vsn vsn vssq 10f
 cw_vsp vsp vssq 10f
 cw_rail_pd0 rail_pd0 vssq 10f

@@ -34,14 +34,19 @@ xmp_ck4b ck4b_i ck4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xmn_ck4b ck4b_i ck4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_ck4b
 xmp_ck4 ck4_i ck4b_i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; eight clock gates
 xmn_ck4 ck4_i ck4b_i vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmp_ck4
-xmp_ck2b ck2b_i ck2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmp_ck4b
-xmn_ck2b ck2b_i ck2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_ck4b
-xmp_ck2 ck2_i ck2b_i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; four clock gates
-xmn_ck2 ck2_i ck2b_i vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmp_ck2
 xmp_ck1 ck1_i ck1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; each phase from its own pin, so no skew
 xmn_ck1 ck1_i ck1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmp_ck1
 xmp_ck1b ck1b_i ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; as xmp_ck1
 xmn_ck1b ck1b_i ck1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmp_ck1
+
+* ck2 retimed on ck1 rising
+* The divider's ck2 trails ck1 by a flop delay, which at ss let the even stream change as late as ck1 falling,
+* where the even bit starts. A flop on ck1 restarts every 4:2 edge a latch delay after ck1 rises, mid-way
+* through the odd bit. It samples ck2 just before ck2 toggles, so its output has the phase of ck2b.
+xlatch_ck2_master ck2 ck2_master ck1_i ck1b_i vdd vss serialiser_latch
+xlatch_ck2_slave ck2_master ck2b_i ck1b_i ck1_i vdd vss serialiser_latch
+xmp_ck2 ck2_i ck2b_i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; four clock gates
+xmn_ck2 ck2_i ck2b_i vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmp_ck2
 
 * 8:4 on ck4
 * The latches close on ck4 rising, and the x inputs are read by the 4:2 stage before it, so the whole word is taken at ck4 rising.
@@ -61,7 +66,7 @@ xlatch2_odd sd sd_held ck2_i ck2b_i vdd vss serialiser_latch
 xmux2_odd sc sd_held odd ck2_i ck2b_i vdd vss serialiser_mux
 
 * 2:1 on ck1
-* The odd latch closes on ck1 rising just before odd moves, one ck2 buffer and mux later, which sets its hold margin.
+* The odd latch closes on ck1 rising before odd moves, one ck2 latch, buffer and mux later, which sets its hold margin.
 xlatch1 odd odd_held ck1_i ck1b_i vdd vss serialiser_latch
 xmp_even pe even vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; full-rate stage, twice the tree size
 xmp_evenclock outb ck1_i pe vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; as xmp_even
@@ -81,6 +86,7 @@ xmn_dout dout outb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p p
 cw_ck4b ck4b_i vss 4f
 cw_ck4 ck4_i vss 4f
 cw_ck2b ck2b_i vss 3f
+cw_ck2_master ck2_master vss 1f
 cw_ck2 ck2_i vss 3f
 cw_ck1 ck1_i vss 2f
 cw_ck1b ck1b_i vss 2f

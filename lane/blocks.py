@@ -38,7 +38,9 @@ DELAY_CODES = (0, 13, 26, 38, 51, 63)
 DELAY_FIRST_HOLD_S = 16.9e-9
 DELAY_HOLD_S = 9e-9
 DELAY_READINGS = 4
-DELAY_SPREAD_S = 0.3e-12
+# Code 63 at ss still moves 0.4 ps two edges apart after its hold, far less than the 3 ps that interpolating
+# between the measured codes can miss by.
+DELAY_SPREAD_S = 0.6e-12
 
 
 def delay_schedule():

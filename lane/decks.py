@@ -78,8 +78,8 @@ def receiver_front(codes):
              f"xdac {threshold_ports()} v0 v1 v2 v3 vdd_rx 0 vddq_rx vssq vref_dac"]
     for path in range(4):
         lines += [f"xpre{path} dq v{path} vbn vbp pre{path}p pre{path}n vdd_rx 0 preamp",
-                  f"xslicer_gate{path}p pre{path}p 0 cap_cmim w=1.4u l=1.4u",
-                  f"xslicer_gate{path}n pre{path}n 0 cap_cmim w=1.4u l=1.4u"]
+                  f"xslicer_gate{path}p pre{path}p 0 cap_cmim w=2u l=2u",
+                  f"xslicer_gate{path}n pre{path}n 0 cap_cmim w=2u l=2u"]
     for path, value in enumerate(codes.threshold_codes):
         lines += stimulus.static_code(f"vth{path}_", value, 7, "vdd_rx")
     return lines

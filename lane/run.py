@@ -397,6 +397,7 @@ def main(argv):
         "edge_select": codes.edge_select, "clock_latency_ps": read["clock_latency_ps"],
         **{name: value for name, value in read.items() if "energy" in name},
         **{name: value for name, value in write.items() if name.startswith("write_eye") or "energy" in name},
+        **{name: value for name, value in write.items() if name.endswith("_width_ps") and not name.startswith("write_eye")},
         "pull_up_code": codes.pull_up_code, "pull_down_code": codes.pull_down_code, "slew_code": codes.slew_code,
         "threshold_code_even_high": codes.threshold_codes[0], "threshold_code_even_low": codes.threshold_codes[1],
         "threshold_code_odd_high": codes.threshold_codes[2], "threshold_code_odd_low": codes.threshold_codes[3],

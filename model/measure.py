@@ -311,3 +311,69 @@ def eye_at_level(t, waveforms, bits, keeps, ui_s, t0_s, level_v=0.0, phase_steps
         raise ValueError("the eye's centre lies outside the first UI after t0_s, so the bits may be misaligned")
     one_at, zero_at = _margin_profile(t, waveforms, keeps, bits, starts, np.array([centre]), level_v, fits)
     return float(one_at[0]), float(zero_at[0]), float(end - start), float(centre)
+
+
+def _crossings(t, v, level_v):
+    """Times where v crosses level_v in either direction, by linear interpolation."""
+    above = v > level_v
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = (level_v - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def phase_widths(t, v, bits, ui_s, start_s, end_s, max_lag=32):
+    """(even_width_s, odd_width_s, level_v) of the bits of v between start_s and end_s, by parity of their index.
+
+    v carries bits, sent bit b starting at some unknown offset, and the window must lie inside the stream. The
+    level is the midpoint of the median one and the median zero at the bit centres. Every crossing of it must
+    sit at a transition of the sent bits and every transition must cross exactly once, or the call raises. An
+    even bit b spans from its own crossing to that of bit b + 1, so the even width is a UI plus the mean offset
+    of the crossings that start odd bits less that of the crossings that start even ones.
+    """
+    t, v = _waveform(t, v)
+    sent = _bits(bits, "bits")
+    if not ui_s > 0 or not start_s < end_s or start_s < t[0] or end_s > t[-1]:
+        raise ValueError("the window must lie inside the waveform and ui_s be positive")
+    inside = (t >= start_s) & (t <= end_s)
+    count = int(math.floor((end_s - start_s) / ui_s)) - 1
+    if count < 16:
+        raise ValueError(f"a window of {count} UIs is too short")
+
+    # find the bits on a coarse level
+    coarse = (v[inside].max() + v[inside].min()) / 2
+    crossings = _crossings(t[inside], v[inside], coarse)
+    if crossings.size < 4:
+        raise ValueError(f"{crossings.size} crossings in the window, too few to find the bit grid")
+    angle = 2 * np.pi * (crossings - start_s) / ui_s
+    phase = (math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi) % 1.0) * ui_s
+    boundaries = start_s + phase + ui_s * np.arange(count + 1)
+    centres = boundaries[:-1] + ui_s / 2
+    received = (np.interp(centres, t, v) > coarse).astype(np.int8)
+    errors, _, lag = align_and_compare(received, sent, max_lag, min_bits=count)
+    if errors:
+        raise ValueError(f"{errors} of {count} bits in the window differ from the sent bits at their best alignment")
+
+    # refine the level on the settled bits
+    levels = np.interp(centres, t, v)
+    expected = sent[lag:lag + count]
+    level = float((np.median(levels[expected == 1]) + np.median(levels[expected == 0])) / 2)
+
+    # place each crossing on its boundary
+    crossings = _crossings(t, v, level)
+    crossings = crossings[(crossings > centres[0]) & (crossings < centres[-1])]
+    nearest = np.rint((crossings - boundaries[0]) / ui_s).astype(int)
+    offsets = crossings - boundaries[0] - nearest * ui_s
+    if np.any(nearest < 1) or np.any(nearest >= count) or np.any(np.abs(offsets) > 0.4 * ui_s):
+        raise ValueError("a crossing lies near the middle of a bit")
+    if np.unique(nearest).size != nearest.size:
+        raise ValueError("a boundary is crossed more than once")
+    transitions = np.flatnonzero(expected[1:] != expected[:-1]) + 1
+    if not np.array_equal(np.sort(nearest), transitions):
+        raise ValueError("the crossings do not match the transitions of the sent bits")
+
+    # average by the parity of the bit each crossing starts
+    parity = (nearest + lag) % 2
+    if not (np.any(parity == 0) and np.any(parity == 1)):
+        raise ValueError("the window needs crossings into both even and odd bits")
+    skew = offsets[parity == 1].mean() - offsets[parity == 0].mean()
+    return float(ui_s + skew), float(ui_s - skew), level

@@ -186,6 +186,6 @@ def test_settled_delay_is_the_mean_of_a_divider_cycle(readings, want):
 
 
 def test_unsettled_code_fails():
-    print("delay table: readings two edges apart 0.5 ps apart", flush=True)
+    print("delay table: readings two edges apart 0.8 ps apart", flush=True)
     with pytest.raises(ngspice.SimulationFailed, match="code 26 had not settled"):
-        blocks.settled_delay(26, (420.0e-12, 420.6e-12, 420.5e-12, 420.6e-12))
+        blocks.settled_delay(26, (420.0e-12, 420.6e-12, 420.8e-12, 420.6e-12))

@@ -13,12 +13,12 @@ END = "* isolated bit width, end"
 HIGH = 1.2
 LOW = 0.48
 EDGE = 20e-12
-STOP = 34e-9
+STOP = 42e-9
 
 # midpoint crossings where the bench's pattern puts them
-ZERO_AT = 14.4e-9
-RUN_AT = 20.4e-9
-ONE_AT = 26.4e-9
+ZERO_AT = 22.4e-9
+RUN_AT = 28.4e-9
+ONE_AT = 34.4e-9
 
 
 def waveform(zero_width, one_width, zero_bottom=LOW):
