@@ -83,6 +83,12 @@ xload5 q5 vdd 0 logic_input
 xload6 q6 vdd 0 logic_input
 xload7 q7 vdd 0 logic_input
 
+* operating point aid
+* With both clocks parked the C2MOS outputs have no DC path, and at ss and -40 C
+* their leakage is too small for the operating point to converge. A 1 Tohm shunt
+* on every node gives them one and moves a 2 fF node by under 1 mV in 1 ns.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 set norefvalue

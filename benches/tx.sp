@@ -146,6 +146,11 @@ cfar far 0 200f
 rwidth_term dq_width board_vddq 60
 cwidth_pad dq_width 0 148f
 
+* operating point aid
+* With the clocks parked the dividers' dynamic nodes have no DC path, and at ss and -40 C the
+* operating point does not converge without a shunt on every node.
+.options rshunt=1e12
+
 .tran 5p 42n
 
 .control

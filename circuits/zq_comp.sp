@@ -2,12 +2,14 @@
 .subckt zq_comp zq replica sel clk vbn pu0 pu1 pu2 pu3 pu4 pu5 pu_gate0 pu_gate1 pu_gate2 pu_gate3 pu_gate4 pu_gate5 cmp vdd vss vddq vssq
 
 * select the input
+* The pass gates are four times the size that settled at ss and 125 C, because at ss and -40 C both
+* devices are near threshold at mid-rail and the 2 mV decision missed the next clock edge.
 xmselect_n selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static, minimum
 xmselect_p selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; twice the NMOS for even edges
-xmpass_pad_n zq selb sense vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; settles the input within 2 ns at ss
-xmpass_pad_p zq sel sense vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  ; matches the NMOS at mid-rail
-xmpass_replica_n replica sel sense vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; same as the pad switch
-xmpass_replica_p replica selb sense vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  ; same as the pad switch
+xmpass_pad_n zq selb sense vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; near threshold at mid-rail at ss and -40 C
+xmpass_pad_p zq sel sense vdd sg13_lv_pmos w=16u l=0.13u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u  ; matches the NMOS at mid-rail
+xmpass_replica_n replica sel sense vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; same as the pad switch
+xmpass_replica_p replica selb sense vdd sg13_lv_pmos w=16u l=0.13u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u  ; same as the pad switch
 
 * divide VDDQ by two
 xrdivider_top vddq vref vssq rppd w=1u l=76u b=0  ; 20 kohm, 30 uA through the pair

@@ -183,3 +183,58 @@ The first lane, read and write, was read against its netlists, benches and measu
      - minor
      - The test fails without ngspice, the lane's preamp, code choice and eye live once in the model, the clock path and flops carry wire loads, and the lane prints ``read_cpu_s_per_bit`` and ``write_cpu_s_per_bit``.
      - ``tests/test_channel.py``, ``tests/test_link.py``, the pending list's ``wire_loads`` entry for the stack nodes left, and the lane log.
+
+Trained lane review
+-------------------
+
+The lane trained by the logic on the link model was read block by block with short runs at one corner each, and a second reading broke four of the first fixes (T13 to T16). T7 to T11, T13, T14 and T16 concern the model and the logic, which are not rebuilt yet, and stay open on the pending list. Figures below come from ``signoff sim`` runs of 2026-12-21 on the schematic, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The slicer bench took its "settled" output 40 ps before the master reopened and looked for the 90% crossing only up to there, so ``settle_90_ps`` could not exceed about 396 ps at ss however slow the slicer was. Timed to its held output, the slicer never reached 90% at ss.
+     - serious
+     - The bench times 20 mV to 90% of the held output after a large input at the same corner, searching from the sampling edge to the next one, and prints the swing in both phases and the smallest input decided after a long run of the other bit. The slicer was resized (master data pair 2 um on a 6 um switch, slave data pair 4 um, slave regeneration pair 2 um).
+     - ``slicer`` bench at tt, ss and ff: ``settle_90_ps`` 198, 236 and 183 ps, where the old slicer read 599 ps at tt, 568 ps at ff and no figure at ss. ``min_input_mv`` 2.1, 2.0 and 2.1 mV. ``tests/test_slicer_bench.py`` feeds the timing block known waveforms, a slow and a wrong decision that must fail, both orders and garbled inputs. At the four crossed corners the slicer settles in 204 to 219 ps.
+   * - T2
+     - Each ``clk_buf`` output rose one gate after the other fell, so ``rck`` and ``rckb`` were both low for 64, 45 and 32 ps at ss, tt and ff, and the master stopped tracking early by a different time at each corner.
+     - moderate
+     - A pull-down on each side of ``clk_buf``'s output stage starts the rising output as the other input rises, and the lane takes the sampling instant at the master's closing edge (``ck_p`` rising to ``rckb`` falling) in its delay table and in its read run.
+     - ``clock`` bench ``clock_gap_ps`` -5.0, -5.5 and -3.3 ps (an overlap) at tt, ss and ff, with ``tests/test_clock_bench.py``. ``lane`` prints the model's delay code beside the best code on transistors. ``tests/test_lane.py`` checks that the read run's clock latency is taken at ``rckb`` falling.
+   * - T3
+     - The delay line's 28 current-source gates hung on one 50 uA diode behind 5 kohm, so the delays relaxed for 30 to 50 ns after the clock started or the code changed, while the bench and the lane's table read the third edge.
+     - serious
+     - The gates hang on local nodes, each on a wide diode fed by a copy of the bias current (2.4 mA more at tt). The delay bench and the lane's table read settled delays, and the bench prints the drift.
+     - ``delay`` bench at tt, ss and ff: settled range 750, 831 and 605 ps and largest step 13.7, 15.3 and 10.5 ps. ``drift_jump_ps`` 32 ns after a jump from code 63 to 0 is 0.06, 0.08 and 0.05 ps. ``drift_start_ps`` at the third edge after the clock starts is 0.04, 4.5 and 0.38 ps, so the 1 ps budget is missed at ss and stays on the pending list with the attempts in the design notes. ``tests/test_delay_bench.py`` tests the settling rule, the drift figures in both orders and the table's readings. The sequencer's wait after a code jump is not built.
+   * - T4
+     - The write missed at ss (2 of 141 bits) with a cause other than the receiver's pad load.
+     - serious
+     - The lane's write run prints the even and odd bit widths at the serialiser output and at the pad. They showed the even bits cut to 471 ps at the serialiser and 446 ps at the pad at ss, because ``ck2`` from the divider trailed ``ck1`` by up to 500 ps after its buffers, so the even stream changed after ``ck1`` fell. ``ck2`` is now retimed on ``ck1`` inside the serialiser. The tx bench runs on the real clock path.
+     - ``lane`` write rows at tt, ss and ff and its width figures (``ser_even_width_ps`` and the others): at ss 500.5 and 499.5 ps at the serialiser and 492.3 and 507.7 ps at the pad, with no error in 141 bits (write runs of the lane script on the final circuits). ``tests/test_phase_widths.py`` tests the width measurement. ``tx`` bench at tt, ss and ff on the real clock path: edges and isolated bits inside the plan's budgets. De-emphasis was not needed and is not built.
+   * - T5
+     - The pull-down code rails were gated by ``tx_en`` and charged 4.8 pF of MIM only after it rose, so the burst's first zero reached the DRAM 335 ps late at ss.
+     - serious
+     - The pull-down code rails follow the codes alone, ``tx_en`` gates the data node, and the pull-up rails hold on ``tx_en`` or ``odt_en``.
+     - ``make turnaround`` at tt, ss and ff with ``tx_en`` rising on the burst's first word boundary: 0 write errors in 80 bits, 0 errors in the reads before and after. The rails' charge at a code change belongs to the ``sso`` bench, which is not built.
+   * - T6
+     - The DAC trim figure took the better of the trim code and the next one, from decisions one edge after an operating point, at 0.7 VDDQ.
+     - serious
+     - The error at the code that the trim search chooses, each decision made after three UI of a one and after three UI of a zero, at the trained threshold levels (codes 74 and 55), the worse of the two thresholds.
+     - ``dac`` bench over 20 mismatch samples at tt: ``trim_error_mv`` 5.8 mV worst, against 2.2 mV by the old rule on the same sample. ``tests/test_dac_bench.py`` tests the chosen-code rule, both orders and a search that never toggles.
+   * - T12
+     - The lane's decks ran the default solver and simulated 188 UI to compare 142 bits.
+     - moderate
+     - KLU in every lane transient, and a read stream that starts 4 ns earlier and is compared from the second word after the divider reset.
+     - CI prints each bench's CPU. The read run simulates 160 UI to compare 136 bits.
+   * - T15
+     - A budget of 0.55 V in both phases still allowed a slicer that tracks at 0.49 V and holds 0.856 V, whose slave reaches 90% of its held level only after it closes.
+     - serious
+     - The tracking swing is held to at least 95% of the held swing, both at least 0.55 V.
+     - ``slicer`` bench ``hold_swing_v``, ``track_swing_v`` and ``track_hold_ratio``: 0.92, 1.03 V and 1.12 at tt, 0.78, 0.94 V and 1.20 at ss, 1.00, 1.09 V and 1.10 at ff, and at least 0.69 V and 1.07 at the crossed corners.
