@@ -39,9 +39,10 @@ codescan: $(VENV)/ready
 # table and log of the run are kept in build/signoff/crossed
 CROSSED_BENCHES := rxdig clock delay tx preamp slicer dac zq
 CROSSED_CORNERS := slow_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives
+CROSSED_JOBS ?= 2
 crossed: $(VENV)/ready
 	@mkdir -p build/signoff
-	signoff sim crossed/hazpod-crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 2 \
+	signoff sim crossed/hazpod-crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(CROSSED_JOBS) \
 		--out build/signoff/crossed 2>&1 | tee build/signoff/crossed.log; exit $${PIPESTATUS[0]}
 
 $(BENCHES):

@@ -159,6 +159,7 @@ run
 let vq = v(board_vddq)[0]
 let th = 0.7 * vq
 
+* pad edges, begin
 * find the long fall and rise at the pad
 meas tran pad_fall when v(dq)=$&th fall=1 td=13n
 meas tran pad_rise when v(dq)=$&th rise=1 td=13n
@@ -189,6 +190,26 @@ meas tran rise_10 when v(dq)=$&level10 rise=1 td=$&pad_fall
 meas tran rise_90 when v(dq)=$&level90 rise=1 td=$&pad_fall
 let edge_rise_ps = (rise_90 - rise_10) * 1e12
 
+* check that each edge's levels had settled
+* An edge still moving 100 ps before either level is read is timed against a wrong level, so
+* the bench prints an error and no edge figure.
+let t_early = t_after - 100p
+meas tran rise_high_early find v(dq) at=$&t_early
+let t_early = fall_start + 480p
+meas tran fall_low_early find v(dq) at=$&t_early
+let t_early = pad_rise - 500p
+meas tran rise_low_early find v(dq) at=$&t_early
+let limit = 0.02 * vq
+let moving = (abs(fall_low - fall_low_early) gt limit) + (abs(rise_low - rise_low_early) gt limit)
+let moving = moving + (abs(rise_high - rise_high_early) gt limit)
+if moving > 0
+  echo "Error: a pad edge had not settled where its level is read (fall low $&fall_low V, rise low $&rise_low V, rise high $&rise_high V)"
+else
+  echo "edge_fall_ps = $&edge_fall_ps"
+  echo "edge_rise_ps = $&edge_rise_ps"
+end
+* pad edges, end
+
 * time the serialiser output
 let s10 = 0.1 * v(vdd)[0]
 let s90 = 0.9 * v(vdd)[0]
@@ -212,8 +233,6 @@ let pattern_errors = errors
 let pattern_bits = 56
 
 * report
-echo "edge_fall_ps = $&edge_fall_ps"
-echo "edge_rise_ps = $&edge_rise_ps"
 echo "ser_out_tr_ps = $&ser_out_tr_ps"
 echo "pattern_errors = $&pattern_errors"
 echo "pattern_bits = $&pattern_bits"

@@ -34,7 +34,7 @@ First review
      - 9 ps delay steps with a 1.6 spread give 474 ps of range at ff, and a current-starved line with bcs MIM at 1.14 V gives 485 ps.
      - serious
      - 11 ps typical step, mean step 9 to 14 ps at every corner, at most 0.4 LSB of DNL at the thermometer joins.
-     - ``delay`` bench at tt, ss and ff. The crossed corners are not run yet.
+     - ``delay`` bench at tt, ss and ff on settled delays (range 750, 831 and 605 ps, mean step 11.9, 13.2 and 9.6 ps), and ``make crossed`` at the four crossed corners, where the range is 542 to 980 ps and the largest step 17.8 ps (2026-12-21).
    * - F5
      - A DFE decision captured on the opposite phase has 500 ps, but the slicer, level converter, mux and setup need about 670 ps at ss.
      - serious
@@ -152,12 +152,12 @@ The first lane, read and write, was read against its netlists, benches and measu
      - The write run left the receiver off the pad.
      - moderate
      - The write run carries the four preamps and ``vref_dac`` on the pad, with their current metered apart from the transmitter's (W1).
-     - ``lane`` write rows: 0 of 141 bits wrong at tt and ff, and 2 of 141 at ss, where the four preamps add 95 to 123 fF to the pad and close the DRAM-end eye by 29 mV. The row is on the pending list until the plan's de-emphasis is built.
+     - ``lane`` write rows with the receiver on the pad. The miss at ss that this first showed came from the serialiser's clocking, not from the receiver's load (T4), and the write is now error-free at tt, ss and ff.
    * - L4
      - No run changed mode, so a threshold kicked by the write burst or a slow termination turn-on was never seen.
      - moderate
      - ``make turnaround`` reads, writes a burst and reads again on the whole pin.
-     - ``make turnaround`` at tt, ss and ff (2026-12-21): no error in the first 32 read bits after the burst and thresholds within 0.71 mV of their level before it at every corner. The burst's first zero after ``tx_en`` rises misses at tt and ss (1 and 3 of 80 write bits wrong). That miss is open and recorded in the README and the design notes.
+     - ``make turnaround`` at tt, ss and ff (2026-12-21): no error in the first 32 read bits after the burst and thresholds within 0.67 mV of their level before it at every corner. The burst's first zero, which missed at tt and ss, is whole since the pre-driver's code rails follow the codes alone (T5), and the burst is written with no error at every corner.
    * - L5
      - Energy was reported only as two totals, so the clock path, the receiver's idle power during writes and the termination could not be told apart, and the level converter's tail took its gate from VDD.
      - minor

@@ -74,3 +74,61 @@ def test_missing_marker_fails(marker):
     assert text.count(marker) == 1
     with pytest.raises(ValueError):
         lift(text.replace(marker, "* isolated bit width"), (BEGIN, END))
+
+
+# pad edges
+
+EDGES = ("* pad edges, begin", "* pad edges, end")
+FALL_AT = 14e-9
+RISE_AT = 20e-9
+
+
+def edge_waveform(fall_ramp, rise_ramp, fall_low=LOW, rise_at=RISE_AT):
+    """PWL points of the pad: a long one, a linear fall to fall_low, a long zero, a linear rise."""
+    points = [(0.0, HIGH), (FALL_AT, HIGH), (FALL_AT + fall_ramp, fall_low), (rise_at, fall_low),
+              (rise_at + rise_ramp, HIGH), (STOP, HIGH)]
+    return " ".join(f"{time * 1e12:.3f}p {volts:.4f}" for time, volts in points)
+
+
+def simulate_edges(folder, points):
+    text = ("* edge measurement on a known pad waveform\n"
+            f"vpad dq 0 pwl({points})\n"
+            f"vboard board_vddq 0 {HIGH}\n"
+            f".tran 1p {STOP * 1e9:g}n\n"
+            ".control\nset num_threads=1\nrun\n"
+            "let vq = v(board_vddq)[0]\nlet th = 0.7 * vq\n"
+            f"{lift(BENCH.read_text(), EDGES)}\n"
+            ".endc\n.end\n")
+    code, figures, errors = run_deck(folder, "edges", text, timeout=120)
+    figures = {name: value for name, value in figures.items() if name.startswith("edge_")}
+    print(f"tx edges: ngspice exit {code}, figures {figures}, {len(errors)} error lines", flush=True)
+    return code, figures, errors
+
+
+@pytest.mark.parametrize("fall_ramp, rise_ramp", [(300e-12, 330e-12), (330e-12, 300e-12)])
+def test_edges_of_known_ramps(tmp_path, fall_ramp, rise_ramp):
+    print(f"tx edges: ramps of {fall_ramp * 1e12:.0f} and {rise_ramp * 1e12:.0f} ps", flush=True)
+    code, figures, errors = simulate_edges(tmp_path, edge_waveform(fall_ramp, rise_ramp))
+    assert errors == []
+    assert figures["edge_fall_ps"] == pytest.approx(0.8 * fall_ramp * 1e12, abs=2)
+    assert figures["edge_rise_ps"] == pytest.approx(0.8 * rise_ramp * 1e12, abs=2)
+
+
+def test_a_fall_still_moving_gives_no_edge(tmp_path):
+    print("tx edges: a fall of 1.2 ns, read 580 ps after it starts", flush=True)
+    _, figures, errors = simulate_edges(tmp_path, edge_waveform(1.2e-9, 300e-12))
+    assert errors and "edge_fall_ps" not in figures and "edge_rise_ps" not in figures
+
+
+def test_a_rise_from_an_unsettled_low_gives_no_edge(tmp_path):
+    print("tx edges: a rise that starts on the fall's slow tail", flush=True)
+    points = [(0.0, HIGH), (FALL_AT, HIGH), (FALL_AT + 200e-12, 0.8), (FALL_AT + 900e-12, 0.52),
+              (FALL_AT + 1.2e-9, HIGH), (STOP, HIGH)]
+    _, figures, errors = simulate_edges(tmp_path, " ".join(f"{time * 1e12:.3f}p {volts:.4f}" for time, volts in points))
+    assert errors and "edge_rise_ps" not in figures
+
+
+def test_edges_fail_without_the_pad(tmp_path):
+    print("tx edges: the pad never falls", flush=True)
+    _, figures, errors = simulate_edges(tmp_path, f"0 {HIGH} {STOP * 1e12:.0f}p {HIGH}")
+    assert errors and not figures

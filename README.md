@@ -17,91 +17,136 @@ Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices
 
 ## Results
 
-The figures below come from the sign-off run of a clean-clone CI run of 2026-12-21 (`signoff run signoff/hazpod.toml`), except the tx figures, which come from a `signoff sim` run of that bench of 2026-12-21, because no row uses it. All use the schematic netlists with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read and write lanes compare about 141 bits each, which proves no low error rate, and ngspice's devices are silent in transient.
+The figures below come from the sign-off run of a clean-clone CI run of 2026-12-21 (`signoff run signoff/hazpod.toml`). All use the schematic netlists with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read lane compares 136 bits and the write lane 133, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Read PRBS7 errors, 2 Gb/s through pads and channel | 0 | 0 | 0 | 0 | transistors, lane |
-| Read bits compared after the preamble | at least 127 | 142 | 141 | 142 | transistors, lane |
-| Write PRBS7 errors at the DRAM end, receiver on the pad | 0 | 0 | **2** | 0 | transistors, lane |
-| Write bits compared | at least 127 | 141 | 141 | 141 | transistors, lane |
-| Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 342, 334 | 314, 312 | 374, 380 | transistors, lane |
-| Read eye width at 0 V, shared by the four paths (ps) | reported | 401 | 393 | 410 | transistors, lane |
-| Model against transistors, eye height (%) | at most 20 | 11.5 | 10.6 | 8.9 | model, lane |
-| Model against transistors, eye width (%) | at most 20 | 3.2 | 5.8 | 1.3 | model, lane |
-| Delay code trained by the logic on the model, and best on transistors | | 19, 15 | 36, 32 | 43, 37 | logic on the model, and transistors, lane |
-| Thresholds trained by the logic (even high, even low, odd high, odd low) | | 74, 55, 75, 55 | 74, 55, 75, 55 | 74, 55, 74, 55 | logic on the model, lane |
-| `pu_code`, `pd_code`, `sr_code` found by the logic | | 37, 35, 1 | 57, 56, 2 | 24, 25, 0 | logic on the ZQ tables, lane and zq bench |
+| Read bits compared after the preamble | at least 127 | 136 | 136 | 136 | transistors, lane |
+| Write PRBS7 errors at the DRAM end, receiver on the pad | 0 | 0 | 0 | 0 | transistors, lane |
+| Write bits compared | at least 127 | 133 | 133 | 133 | transistors, lane |
+| Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 336, 328 | 315, 314 | 354, 366 | transistors, lane |
+| Read eye width at 0 V, shared by the four paths (ps) | reported | 400 | 394 | 407 | transistors, lane |
+| Model against transistors, eye height (%) | at most 20 | 12.2 | 10.5 | 14.9 | model, lane |
+| Model against transistors, eye width (%) | at most 20 | 2.7 | 4.7 | 2.0 | model, lane |
+| Delay code trained by the logic on the model, and best on transistors | | 22, 20 | 37, 35 | 46, 44 | logic on the model, and transistors, lane |
+| Thresholds trained by the logic (even high, even low, odd high, odd low) | | 74, 55, 75, 55 | 75, 54, 75, 55 | 75, 54, 75, 54 | logic on the model, lane |
+| `pu_code`, `pd_code`, `sr_code` found by the logic | | 37, 34, 1 | 57, 56, 2 | 24, 25, 0 | logic on the ZQ tables, lane and zq bench |
 | Read words retimed wrongly, whole delay range and every reset phase | 0 | 0 | 0 | 0 | transistors, rxdig bench |
-| Receiver and read clock energy, termination included (pJ/bit) | reported | 9.0 | 7.9 | 10.9 | transistors, lane |
+| Receiver and read clock energy, termination included (pJ/bit) | reported | 11.0 | 9.6 | 13.2 | transistors, lane |
 | Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | reported | 4.3 | 4.0 | 4.8 | transistors, lane |
-| Slicer, 20 mV to 90% of settled output after a full-swing bit (ps) | at most 450 | 256 | 328 | 227 | transistors, slicer bench |
-| Peak-fT density, data-pair density (mA/um) | reported | 0.34, 0.28 | 0.26, 0.16 | 0.40, 0.42 | transistors, slicer bench |
-| Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 3.0 worst | | | transistors, dac bench |
-| Threshold error before trim (mV) | reported | 23.0 worst | | | transistors, dac bench |
+| Slicer, 20 mV to 90% of its held output after a large input (ps) | at most 450 | 198 | 236 | 183 | transistors, slicer bench |
+| Peak-fT density, data-pair density (mA/um) | reported | 0.34, 0.24 | 0.26, 0.15 | 0.40, 0.36 | transistors, slicer bench |
+| Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 5.8 worst | | | transistors, dac bench |
+| Threshold error before trim (mV) | reported | 19.2 worst | | | transistors, dac bench |
 | DAC lowest and highest threshold (V) | at most 0.60, at least 1.10 | 0.459, 1.200 | 0.436, 1.140 | 0.483, 1.260 | transistors, dac bench |
-| Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 39.9, 59.7 | 40.1, 59.8 | 39.4, 59.0 | transistors, zq bench |
-| Read delay range (ps) | at least 500 | 689 | 762 | 575 | transistors, delay bench |
-| Largest and smallest delay step (ps) | at most 20, at least 0 | 13.8, 9.5 | 16.3, 9.6 | 10.7, 7.8 | transistors, delay bench |
+| Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 40.6, 59.7 | 40.1, 59.8 | 39.4, 59.0 | transistors, zq bench |
+| Read delay range, settled (ps) | at least 500 | 750 | 831 | 605 | transistors, delay bench |
+| Largest and smallest delay step, settled (ps) | at most 20, at least 0 | 13.7, 10.1 | 15.3, 10.0 | 10.5, 8.2 | transistors, delay bench |
 | Logic bench cases failed, of those run | 0, at least 8 | 0 of 16 | | | RTL in Icarus against the model, logic bench |
 | Logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench |
 | Missing reference resistor ending in the ZQ time-out flag | at least 1 | 1 | | | RTL in Icarus, logic bench |
-| Whole training of 18 pins on the model (word clocks) | reported | 49,435 | 49,526 | 49,315 | logic on the model, logic bench (tt) and lane |
+| Whole training of 18 pins on the model (word clocks) | reported | 49,435 | 50,100 | 49,890 | logic on the model, logic bench (tt, on the model files in `tests/cases/`) and lane |
 
-The delay rows are met as the delay bench measures them, but the bench and the lane's delay table read each code within five clock edges of the operating point, before the delay line's bias has settled, so the settled range and steps are larger than these figures (see the design notes and the pending list). The write row misses at ss. With the receiver's four preamps and DAC on the pad, which add 95 to 123 fF to the pad's 200 fF at ss (an ac run of the four preamps at ss of 2026-12-20, outside the project's benches), the DRAM-end eye at 0.7 VDDQ closes on the zero side by 29 mV. The plan's one-tap transmit de-emphasis is the fix, and the row is on the pending list until it is built (see the design notes).
+These are the block budgets of the design that the benches print beside the rows. They are not rows of the specification.
 
-The slicer bench drives the real preamp from the pad and clocks the slicer through `clk_buf`, with the 20 mV input arriving 250 ps before the clock edge after a long run of the other bit. It follows the density convention of the decision-circuit reference: with the data pair balanced, each side runs at half the peak-fT density, so the fully switched device runs at the peak. The data-pair density above is therefore the pair's whole current over one data device's width, to be compared directly with the peak-fT density.
+| Figure | Budget | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Slicer's held and tracking swing (V) | at least 0.55 | 0.92, 1.03 | 0.78, 0.94 | 1.00, 1.09 | slicer bench |
+| Slicer's tracking swing over its held swing | at least 0.95 | 1.12 | 1.20 | 1.10 | slicer bench |
+| Smallest input decided right after a long run of the other bit (mV) | | 2.1 | 2.0 | 2.1 | slicer bench |
+| Both-low gap of `rck` and `rckb` (ps, negative is an overlap) | under 10 | -5.0 | -5.5 | -3.3 | clock bench |
+| Delay drift at the third edge after the clock starts (ps) | at most 1 | 0.04 | **4.5** | 0.38 | delay bench |
+| Delay drift 32 ns after a jump from code 63 to 0 (ps) | at most 1 | 0.06 | 0.08 | 0.05 | delay bench |
+| Even and odd bit widths at the serialiser output (ps) | | 504, 496 | 501, 499 | 503, 497 | lane's write run |
+| Even and odd bit widths at the pad (ps) | | 502, 498 | 492, 508 | 500, 500 | lane's write run |
+
+The clock and tx benches run outside the sign-off, because no row uses them, so their figures come from `signoff sim` runs of 2026-12-21. The delay drift misses its budget at ss after three attempts, which the design notes record with their figures, and it is on the pending list.
+
+The delay bench and the lane's delay table read settled delays. The bench starts the clock at code 63 and holds it for 20 ns, jumps to code 0 for 44 ns and then steps through codes 1 to 63, 5 ns each. A phase has settled when its last eight edges lie within 0.2 ps, and the bench prints an error and no figure where one has not. The lane's sampling instant is the closing edge of the master latch, `ck_p` rising to `rckb` falling.
+
+The slicer bench drives the real preamp from the pad and clocks the slicer through `clk_buf`, with the small input arriving 250 ps (plus the preamp's delay) before the clock edge after a long run of the other bit. It first reads the held output after a 1 V step at the pad, then times the 20 mV decision to 90% of that level, searching from the sampling edge to the next one, so a slow decision prints an error and no figure. It follows the density convention of the decision-circuit reference: with the data pair balanced, each side runs at half the peak-fT density, so the fully switched device runs at the peak. The data-pair density above is therefore the pair's whole current over one data device's width, to be compared directly with the peak-fT density.
+
+The DAC bench trims each path to its trained level (codes 74 and 55), with every decision made after three UI of a one and after three UI of a zero, and gives the error at the code that its search ends on, the worse of the two thresholds.
 
 ### Energy by supply
 
-The lane meters each supply of the same runs, and the DAC string's and the pre-driver's share of VDDQ apart (the CI run above). The line is the termination and driver current through the pad (with the DRAM's termination on write), the receiver core is VDD_RX with the DAC string, the clock path is VDD_CK (receiver, dividers, read delay line and buffer, which run in both modes), and the transmitter is the serialiser and the pre-driver. Figures in pJ/bit.
+The lane meters each supply of the same runs, and the DAC string's and the pre-driver's share of VDDQ apart. The line is the termination and driver current through the pad (with the DRAM's termination on write), the receiver core is VDD_RX with the DAC string, the clock path is VDD_CK (receiver, dividers, read delay line and buffer, which run in both modes), and the transmitter is the serialiser and the pre-driver. Figures in pJ/bit. The clock path rose by about 1.5 pJ/bit with the delay line's local bias, which draws 2.4 mA more at tt.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Read: line and termination | 3.64 | 3.27 | 4.05 |
-| Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.29 | 2.52 | 4.20 |
-| Read: clock path | 2.04 | 2.01 | 2.64 |
+| Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.68 | 2.81 | 4.64 |
+| Read: clock path | 3.66 | 3.46 | 4.44 |
 | Read: idle pre-driver | 0.06 | 0.07 | 0.05 |
-| Write: line, with the DRAM's termination | 3.83 | 3.44 | 4.27 |
-| Write: serialiser and pre-driver | 0.50 | 0.53 | 0.50 |
-| Write: clock path | 1.94 | 1.92 | 2.52 |
-| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 2.44 | 2.45 | 3.02 |
-| Write: idle receiver | 1.14 | 0.95 | 1.39 |
+| Write: line, with the DRAM's termination | 3.79 | 3.49 | 4.26 |
+| Write: serialiser and pre-driver | 0.50 | 0.54 | 0.51 |
+| Write: clock path | 3.57 | 3.37 | 4.33 |
+| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.07 | 3.91 | 4.84 |
+| Write: idle receiver | 1.13 | 0.95 | 1.39 |
 
-The write driver is held to the plan's budgets by the tx bench (`signoff sim signoff/hazpod.toml tx --corner tt,ss,ff`, 2026-12-21, schematic transistors). These are budgets of the design, not rows of the specification.
+The write driver is held to the plan's budgets by the tx bench, which clocks the serialiser from the bench's 1 GHz clock through the real clock receiver and dividers (`signoff sim signoff/hazpod.toml tx --corner tt,ss,ff`, 2026-12-21, schematic transistors).
 
 | Figure | Budget | tt | ss | ff |
 |---|---|---|---|---|
 | Pad edge 10 to 90% into the 45 ohm line, fall and rise (ps) | 230 to 280 | 249, 254 | 243, 262 | 261, 254 |
-| Isolated zero and one at the pad into 60 ohm and 200 fF, no line (ps) | 440 to 560 | 477, 493 | 489, 455 | 483, 508 |
+| Isolated zero and one at the pad into 60 ohm and 200 fF, no line (ps) | 440 to 560 | 468, 505 | 484, 462 | 472, 520 |
 | Bits missed on the lossless line | 0 of 56 | 0 | 0 | 0 |
 
-The rows that are not met, and every part of the specification that is not built yet (the logic's flow, the link model's long run, the AMI library, the IBIS file, the bounce bench, the write de-emphasis and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
+The rows that are not met, and every part of the specification that is not built yet (the link model's long run, the AMI library, the IBIS file, the bounce bench, the logic's flow and the slicer's layout), are listed in `signoff/pending`, which continuous integration prints.
+
+### Crossed corners
+
+`make crossed` runs the block benches once at four crossings of the specification's ranges, outside CI, with the configuration `crossed/hazpod-crossed.toml`, which adds these corners to the sign-off configuration. The DAC bench runs without its mismatch samples there.
+
+| Corner | Transistors | VDD and VDDQ (V) | Temperature (C) | rppd, MIM |
+|---|---|---|---|---|
+| slow and cold | ss | 1.14 | -40 | wcs |
+| fast and hot at low supply | ff | 1.14 | 125 | bcs |
+| slow transistors, fast passives | ss | 1.14 | 125 | bcs |
+| fast transistors, slow passives | ff | 1.26 | -40 | wcs |
+
+The figures below come from `make crossed` of 2026-12-21 on the netlists of the CI run (schematic transistors). Every row of the specification that these benches print holds at every crossed corner.
+
+| Figure | Limit or budget | slow and cold | fast, hot, low supply | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|---|
+| Read delay range, settled (ps) | at least 500 | 980 | 542 | 696 | 725 |
+| Largest and smallest delay step (ps) | at most 20, at least 0 | 17.8, 11.0 | 10.1, 7.3 | 13.8, 9.1 | 12.8, 8.4 |
+| Delay drift at the third edge after the clock starts (ps) | at most 1 | **13.7** | -0.6 | -0.9 | **1.7** |
+| Delay drift 32 ns after a jump from code 63 to 0 (ps) | at most 1 | 0.06 | 0.06 | 0.09 | 0.05 |
+| Slicer, 20 mV to 90% of its held output (ps) | at most 450 | 209 | 204 | 217 | 218 |
+| Slicer's held swing and tracking over held | at least 0.55 V and 0.95 | 0.83 V, 1.18 | 0.80 V, 1.15 | 0.69 V, 1.29 | 1.05 V, 1.07 |
+| Both-low gap of `rck` and `rckb` (ps) | under 10 | -6.5 | -3.1 | -5.5 | -3.3 |
+| Clock receiver's duty error (%) | under 2 | 1.13 | 0.53 | 0.89 | 0.34 |
+| Preamp's lowest bandwidth over its input range (GHz) | at least 2 | 2.08 | 2.81 | 2.64 | 2.28 |
+| DAC lowest and highest threshold (V) | at most 0.60, at least 1.10 | 0.436, 1.140 | 0.436, 1.140 | 0.436, 1.140 | 0.482, 1.260 |
+| Threshold error after trim, nominal sample (mV) | at most 10 | 5.1 | 2.8 | 3.2 | 4.7 |
+| Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 39.7, 59.4 | 40.0, 59.3 | 40.1, 59.5 | 40.2, 59.8 |
+| ZQ comparator's decision at 2 mV (ns) | | 0.53 | 0.28 | 0.46 | 0.23 |
+| Read words retimed wrongly | 0 | 0 | 0 | 0 | 0 |
+| Pad edge into the 45 ohm line, fall and rise (ps) | 230 to 280 | 261, 275 | **123, 152** | **198, 206** | **not timed** |
+| Isolated zero and one at the pad (ps) | 440 to 560 | 472, 479 | 534, 452 | 480, 473 | 463, 497 |
+| Bits missed on the tx bench's lossless line | 0 of 56 | 0 | 0 | 0 | 0 |
+
+The first run of the crossed corners, on the netlists of the same day before the repairs above were finished, found three benches that stopped working at slow and cold. The ZQ comparator decided one clock late, because its input gates follow the pad slowly at ss and -40 C, and its gates are now four times as wide. The operating points of the rxdig deck and of the tx bench did not converge, because the dynamic nodes of the dividers and the deserialiser have no DC path while the clocks are parked, and both decks now carry a shunt of 1 Tohm on every node. The slicer bench's own stimulus check voided its runs at every crossed corner, and each small level is now set by a short search. The delay drift at the third edge after the clock starts grows to 13.7 ps at slow and cold, where the local bias diodes are slowest, and stays on the pending list with the ss figure. The tx bench takes its codes from the supply, so at the crossed corners it drives the ss or ff codes, not those that the ZQ step finds there, and `sr_code` follows those codes. With fast transistors and slow passives the pad's fall is still moving 580 ps after it starts, because the pre-driver's stagger runs on MIM ramps fed from an rppd bias, which the slew table does not see, so the bench gives no edge figure there. The edges miss their budget of 230 to 280 ps at three crossed corners and are on the pending list, while no bit is missed at any of them.
 
 ### Mode change and code scan
 
 These runs are make targets outside CI.
 
-`make codescan` steps the delay code on transistors away from the code chosen on the model (18) at tt, until the first read error each way, with the lane's read run at each code (`signoff sim signoff/hazpod.toml codescan --corner tt`, 2026-12-20, schematic, 15 read runs of 142 bits). Codes 0 to 10 and 18 to 34 ran with the lane's earlier 10 ps time step, and codes 3 to 5 and 35 to 38 with the 20 ps step it takes now.
-
-| Code | 0 | 2 | 3 | 4 to 34 | 35 | 36 | 38 |
-|---|---|---|---|---|---|---|---|
-| Delay (ps) | 64 | 87 | 98 | 110 to 450 | 461 | 472 | 494 |
-| Read errors in 142 bits | 12 | 2 | 1 | 0 (codes 4, 5, 6, 8, 10, 18, 26, 34 run) | 1 | 9 | 23 |
-
-The error-free window on transistors runs from code 4 to code 34, 340 ps between the last error-free codes and under 363 ps to the first errors. The model puts codes 0 to 36 (408 ps) inside its eye, whose width is 421 ps at the decision level, so on 142 bits the transistor window is about 70 ps narrower than the model's and centred one code above the model's choice.
-
-`make turnaround` reads 112 bits on the whole pin (clock path, transmit and receive paths on one pad), writes an 80-bit burst and reads again, at tt, ss and ff (`signoff sim signoff/hazpod.toml turnaround --corner tt,ss,ff`, 2026-12-21, schematic transistors, 293 UI a corner). `tx_en` and `odt_en` switch on word boundaries through 1 kohm with 50 ps edges, and the line is idle at the pin for at least 2 UI on each side of the burst.
+`make turnaround` reads 112 bits on the whole pin (clock path, transmit and receive paths on one pad), writes an 80-bit burst and reads again, at tt, ss and ff (`signoff sim signoff/hazpod.toml turnaround --corner tt,ss,ff` of 2026-12-21 with the tt and ff rows, and the ss row from the same script on the same netlists with the delay table's settling tolerance at 0.5 ps, schematic transistors). `tx_en` and `odt_en` switch on word boundaries through 1 kohm with 50 ps edges, `tx_en` rises on the burst's first word boundary, and the line is idle at the pin for at least 2 UI on each side of the burst.
 
 | Corner | First read errors | Write errors at the DRAM, 80 bits | Errors in the first 32 read bits after the burst | Threshold shift 8 ns after the last write bit (mV) | CPU s |
 |---|---|---|---|---|---|
-| tt | 0 in 102 | **1** | 0 | -0.33 to -0.22 | 1977 |
-| ss | 0 in 101 | **3** | 0 | +0.49 to +0.58 | 1934 |
-| ff | 0 in 102 | 0 | 0 | -0.71 to -0.61 | 2283 |
+| tt | 0 in 102 | 0 | 0 | -0.33 to -0.21 | 1530 |
+| ss | 0 in 101 | 0 | 0 | +0.47 to +0.58 | 1395 |
+| ff | 0 in 102 | 0 | 0 | -0.67 to -0.56 | 1579 |
 
-The reads after the burst are clean and the thresholds move by less than 1 mV. The write misses at tt and ss are the burst's first zero (and at ss its second), about 4 UI after `tx_en` rises, where the first pull-down reaches the DRAM 50 mV short, and at ss one zero after five ones in the middle of the burst, the same case that the lane's write run misses there. Until the first case is mended, the controller must raise `tx_en` at least one word before the burst (see the design notes).
+The pre-driver's code rails follow the codes alone and `tx_en` gates only the data, so no rail charges when `tx_en` rises, and the burst's first bit is whole.
 
-The read eye below is drawn by `python3 -m lane.plot_eye` from the tt read run of a lane run of 2026-12-20 with 10 ps time steps (transistors), whose figures are within 2 mV and 1 ps of the CI run's. Each path decides against 0 V, because its preamp subtracts the path's threshold.
+`make codescan` steps the delay code on transistors away from the code chosen on the model at tt, until the first read error each way. Its last run (2026-12-20) used the slicer, clock buffer and delay line as they were before the settled delay table, and has not been repeated on the present ones. It found error-free codes 4 to 34 (340 ps) against codes 0 to 36 (408 ps) inside the model's eye, with the model's code 18.
+
+The read eye below is drawn by `python3 -m lane.plot_eye` from the tt read run of a lane run of 2026-12-21 (`signoff sim signoff/hazpod.toml lane --corner tt,ss,ff`, transistors, the same netlists and codes as the CI run). Each path decides against 0 V, because its preamp subtracts the path's threshold.
 
 ![Read eye](doc/read_eye_tt.png)
 
@@ -119,7 +164,7 @@ make logic           # the channel logic's cocotb bench on Icarus against the li
 make test            # the project's tests (channel, link model, measurements, lane and bench helpers)
 ```
 
-`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make lint` runs Verilator on the logic and `make synth` maps it with Yosys onto the typical IHP library and prints its cell count. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make, and `make model-cases` refits the link model at tt, ss and ff and copies the three model files that the logic bench reads into `tests/cases/`. You also need Icarus Verilog 13, Verilator and Yosys with `read_slang`. Continuous integration runs `.ci/run`, which builds everything, lints and maps the logic, runs `signoff run` on each configuration in `signoff/` with half the machine's cores as jobs, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for a command bench) and then runs `make test`.
+`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make lint` runs Verilator on the logic and `make synth` maps it with Yosys onto the typical IHP library and prints its cell count. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make, `make crossed` runs the block benches at the crossed corners, and `make model-cases` refits the link model at tt, ss and ff and copies the three model files that the logic bench reads into `tests/cases/`. You also need Icarus Verilog 13, Verilator and Yosys with `read_slang`. Continuous integration runs `.ci/run`, which builds everything, lints and maps the logic, runs `signoff run` on each configuration in `signoff/` with half the machine's cores as jobs, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for a command bench) and then runs `make test`.
 
 ## Codes
 
@@ -133,7 +178,7 @@ Every static code of the lane comes from the channel logic, trained in Icarus on
 | `vth0..3_code` | the logic's sign-sign adaptation on the model at the trained delay code |
 | `rx_edge_sel` | the logic, by the pin's retiming rule (1, the falling edge of `phy_clk`, at every code, because the dividers and the deserialiser restart from one retimed reset and the words always change near the rising edge) |
 
-The `zq` bench calibrates the same way and then measures the driver's legs at the logic's codes on transistors, and checks that the transistor comparator toggles between each code and its neighbour (`toggle_misses`). It also times one comparator decision at 2 mV overdrive (`decision_ns`), which must fit well inside the four word clocks that the logic waits after a code change: 0.32, 0.49 and 0.22 ns at tt, ss and ff (`signoff sim signoff/hazpod.toml zq` of 2026-12-21, transistors).
+The `zq` bench calibrates the same way and then measures the driver's legs at the logic's codes on transistors, and checks that the transistor comparator toggles between each code and its neighbour (`toggle_misses`). It also times one comparator decision at 2 mV overdrive (`decision_ns`), which must fit well inside the four word clocks that the logic waits after a code change: 0.31, 0.48 and 0.21 ns at tt, ss and ff (`signoff sim signoff/hazpod.toml zq` of 2026-12-21, transistors).
 
 ## Channel logic
 
@@ -183,7 +228,7 @@ Writing CTRL.start runs the enabled steps in order. The first step that ends in 
 3. Thresholds, each pin in turn. The checker locks on four clean words and then runs free from that state, giving the expected bits. Each path's slicer tracks the upper and then the lower data level by sign-sign votes (four votes a step, 160 words, then a 64-word mean), on bits whose expected and received previous bits select that path. The path's threshold is the mean of its two levels. A tracked level at code 0 or 127 is a fail.
 4. Bit slip, each pin in turn. The DRAM sends the marked word 0x17AF on every wire, rotated by the wire's place in its byte so that no UI holds more than four zeros on nine wires. Each pin's slip steps from 0 until its word matches for four words in a row. This aligns every wire of a byte to the DRAM's word boundary, and skew of a whole word is left to the controller.
 
-A whole training takes about 49,400 word clocks (0.40 ms) on the link model. The trace below shows pin 0 in a lane run at tt of 2026-12-21 (`signoff sim signoff/hazpod.toml lane`, the logic in Icarus on the model fitted from that run's block simulations, the same codes as the CI run), drawn by `python3 -m lane.plot_training` from the training's trace file. The delay sweep errs at codes 0 to 3 and 35 to 48, and the centre of the window between them, code 19, is kept. Each path's threshold then tracks its upper level, its lower level and settles at their mean.
+A whole training takes about 49,000 word clocks (0.39 ms) on the link model. The trace below shows pin 0 in a lane run at tt of 2026-12-21 (`signoff sim signoff/hazpod.toml lane`, the logic in Icarus on the model fitted from that run's block simulations, the same codes as the CI run), drawn by `python3 -m lane.plot_training` from the training's trace file. The delay sweep errs at codes 0 to 7 and from 37 up, and the centre of the window between them, code 22, is kept. Each path's threshold then tracks its upper level, its lower level and settles at their mean.
 
 ![Training trace](doc/training_trace.png)
 
@@ -257,4 +302,5 @@ Pins 0 to 7 are byte 0's DQ, 8 to 15 byte 1's, 16 and 17 the two DBI pins. In ea
 | `tb/` | the logic's cocotb bench: channel driver, DRAM and link sources, cases, the training entry that the lane calls and the `logic` command bench |
 | `tests/` | pytest tests, planted faults (`tests/faults/`), and inputs written here (`tests/cases/`), among them the link model files of tt, ss and ff made by `make model-cases` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossed/` | the configuration of the crossed corners, which adds four corners to the sign-off configuration for `make crossed` |
 | `doc/` | design review table, design notes and plots |

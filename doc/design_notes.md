@@ -51,6 +51,8 @@ The trim step at ff is 2.4 to 2.5% (zq bench), over the 2% budget of the plan. T
 
 The first comparator wired its hold latch straight to the StrongARM nodes and showed 11 mV of hysteresis, because the latch's load followed the last decision. An inverter on each node before a NOR latch brought it under 0.3 mV. With 1u/2u transmission gates and 96 fF filter capacitors, the input settled in 1.7 ns at ss and a 2 mV decision failed. The gates were doubled and the capacitors cut to 37.5 fF, which gives about 1 ns.
 
+At ss and -40 C with a 1.14 V supply both devices of each input gate sit near threshold at mid-rail, and the comparator's input followed the pad with a time constant of several ns. At the edge 8 ns after a 12 mV step its input had -0.36 mV where +1.9 mV was wanted, and it decided only at the next edge (zq bench at the slow and cold crossed corner). Gates twice as wide left 1.13 mV of the 2 mV at that edge, and four times as wide (8 um NMOS, 16 um PMOS) leave 1.80 mV, so the comparator decides on the first edge in 0.53 ns there. The hysteresis at that corner fell from 9.8 to 0.9 mV (a scratch bisection deck). The wider gates raised the offset by 0.5 to 1.1 mV at every corner, to 1.33 mV at worst, because the clock's kick no longer lands equally on both inputs, and the tt pull-down code moved from 35 to 34.
+
 ## Slicer and level converter
 
 With 1.5 um regeneration devices and a 2 um clock switch, a 20 mV input took 452 ps to reach 90% at ss, just over the 450 ps row (slicer bench). Widening them to 3 um and 4 um brought it to 274 ps.
@@ -88,6 +90,8 @@ C2MOS flops with a pass-gate select gave a 211 ps select hop at tt, too slow for
 The first deserialiser divided its word clock from the falling edge of ck and left only 125 ps of hold at ss, because the divider takes 444 ps. It now divides from the rising edge.
 
 The deserialiser's divide-by-4 had no reset, so its words changed wherever the operating point left them against `phy_clk`, and each divider sampled `div_rst` from the word-clock domain on its own edge. `div_rst` is now sampled once on the falling edge of ck1 by a two-flop synchroniser (`rst_sync`), which stands in for the channel's retimer. Its output `ck1_rst` resets both dividers and, through a second `rst_sync` on rck, the deserialiser's counter. The word clock restarts two rck edges after the first one that finds `ck1_rst` low, so at every delay the words change in the same 1 ns window, from about 0.4 ns before to 0.9 ns after `phy_clk` rises, and `rx_edge_sel` is 1 (falling edge) at every code. The rxdig bench finds no wrong word at tt, ss and ff, and the nearest word change is 1.05 ns from a retiming edge at ss. The synchroniser's first flop needs 100 to 200 ps of setup, and 20 flop loads on `ck1_rst` moved its boundary from 140 to 262 ps at tt, so that net is kept lightly loaded. When `phy_clk` is held high through a reset, its falling edge out of reset can meet the deserialiser's first word, so the logic must drop the first word after a reset. The sweep pairs each of the eight reset phases with one read clock latency, chosen on both sides of the synchroniser's boundaries and at the ends of the range, because the full grid would cost about 55 CPU minutes a corner.
+
+At ss and -40 C the operating point of the rxdig deck and of the tx bench did not converge. With the clocks parked, the outputs of the deserialiser's C2MOS flops and the dividers' retiming nodes (`reset`, `r1z`) have no DC path, and their leakage there is too small for the solver. Both decks now carry `.options rshunt=1e12`, which moves a 2 fF node by under 1 mV in a nanosecond, and the figures at the corners that ran before did not move. The circuits were left dynamic.
 
 ## Pre-driver
 
@@ -145,13 +149,13 @@ With the four preamps and the DAC on the pad in the write run, the write lane mi
 2. Slew code 3, which the table never uses, at ss (pre-driver bias with both slew legs on, write run and tx bench at ss of 2026-12-20): 3 of 141 bits wrong, with the ones 38 mV above the threshold and the zeros 17.5 mV above it, and the pad's falling edge at 226 ps, under the 230 ps floor that holds the bounce. Faster edges alone do not open the eye.
 3. Turning the preamps' tails off during writes, by ac runs at ss: the same four preamps still show 76 fF, so a receiver switched off during writes would win back only 20 to 45 fF of the 95 to 123 fF.
 
-The plan's one-tap de-emphasis (setting 1 raises the switch-level eye at tt from about 80 to 120 mV) aims at exactly this zero-side loss, and the row stays on the pending list until it is built.
+The receiver's load was not the cause. A cut-down write deck at ss with the whole receiver load on the pad and ideal clocks stayed open, and the lane's write run now prints the mean width of the bits launched on each half-rate phase at the serialiser output and at the pad. At ss the even bits were 471 ps at the serialiser and 446 ps at the pad, the odd bits 529 and 554 ps, while tt and ff were within 4 ps of a UI. The divider's `ck2` trails `ck1` by 191 to 309 ps at ss, and the serialiser's `ck2` buffers bring that to 362 to 501 ps, so the even stream changed 418 to 629 ps after `ck1` rose, after `ck1` had already fallen and started the even bit. Two latches on `ck1` now retime `ck2` inside the serialiser, so the even stream changes 352 to 448 ps after `ck1` rises. The ss widths are 500.6 and 499.4 ps at the serialiser and 492.3 and 507.7 ps at the pad, and the write lane compares 141 bits with no error at tt, ss and ff with an eye of 65 and 67 mV and 280 ps at ss (lane runs of 2026-12-21). De-emphasis was therefore not built and stays a mode for later.
 
 ## Turnaround
 
 The first turnaround run took the write latency as 6 ns, but a word reaches the pin 2.05 ns (tt) to 2.15 ns (ss) after it is applied, so the burst started before `tx_en` rose and its leading zeros were lost, and the alignment failed. The schedule now uses 2.1 ns and times the burst from the mean crossing.
 
-With `tx_en` raised one word (about 4 UI) ahead of the burst, the first zero is weak. At the pin the fall starts about 2.0 ns (tt) and 2.3 ns (ss) after `tx_en` rises, and at ss it takes about 1.5 ns to settle against 0.3 ns for later zeros, so the DRAM end reads the first zero at 0.892 V against its 0.84 V threshold at tt (turnaround runs of 2026-12-21). The likely cause is the pre-driver's pull-down code rails, which charge their decoupling MIMs only once `tx_en` is set. That was not probed. Either gating those rails by the code bits alone or raising `tx_en` one word earlier should mend it, and the controller must do the latter until the pre-driver is changed.
+With `tx_en` raised on the burst's first word boundary, the first zero was weak. At the pin the fall started about 2.0 ns (tt) and 2.3 ns (ss) after `tx_en` rose, and at ss it took about 1.5 ns to settle against 0.3 ns for later zeros, so the DRAM end read the first zero at 0.892 V against its 0.84 V threshold at tt (turnaround runs of 2026-12-21). The pull-down code rails were gated by `tx_en` and charged 4.8 pF of MIM only after it rose, and at ss they reached 0.56 to 0.60 V of 1.14 V when the first zero arrived. The rails now follow the pd bits alone, the data node is `tx_en ? din : 1` (an aoi21 that keeps the former data stack), and the pull-up rails hold on `tx_en` or `odt_en`, so a pin with neither is high-impedance. The burst is then written with no error at tt, ss and ff. A NOR2 data gate with one 0.5 um nmos on `din` was tried first, and the isolated one at ss shrank to 440 ps on the tx bench, at the edge of its budget, because the single nmos pulls the data node down more weakly than the former stack of two 1 um devices. The rails' charge now moves when the codes are written, which the bounce bench has still to cover.
 
 ## Channel logic
 
@@ -169,7 +173,7 @@ The ZQ tables were first measured with 64 copies of `zq_cal` in one deck, one pe
 
 ## Read delay on the logic's codes
 
-On the logic's codes the lane reads PRBS7 with no error at tt, ss and ff (lane runs of 2026-12-21, schematic, 142, 141 and 142 bits), but the code that the logic trains on the model sits 4 to 6 codes above the best code on transistors (19 and 15, 36 and 32, 43 and 37), against 2 codes when the lane chose the code at the model's eye centre. Two things can move it, and neither has been run apart. The logic centres the widest error-free window with all four thresholds at 0.7 VDDQ, without the DFE, whose centre need not be the DFE eye's, and the delay table comes from runs that measure the third to fifth clock edge after the operating point. The delay line's bias (`vbn`, `vbp`) relaxes with time constants of tens of nanoseconds once the clock runs, and at tt code 63 reads 1756 ps at the third edge and 1856 ps at the 38th, still rising by 2.9 ps a cycle, while code 0 moves by 7 ps (a delay bench run of 2026-12-21 that measured edges 3 to 38). The long read runs sample with the settled, longer delay, so the model's code lands late. The delay rows and the lane's table therefore rest on unsettled delays; the steady-state steps are likely about 13% larger, which at ss brings the largest step (16.3 ps) near the 20 ps row. This has not been measured at steady state yet and is on the pending list.
+On the logic's codes the lane first read PRBS7 with no error at every corner, but the code that the logic trained on the model sat 4 to 6 codes above the best code on transistors (19 and 15, 36 and 32, 43 and 37 at tt, ss and ff). The delay table then read each code at the third to fifth edge after an operating point, while the delay line's bias was still relaxing, and it timed the sampling instant at `rck` rising, one gate after the master had actually closed on `rckb` falling. With settled delays, the complementary clock buffer and the sampling instant at `rckb` falling, the model's code sits 2 codes above the best code on transistors at every corner (22 and 20, 37 and 35, 46 and 44, lane runs of 2026-12-21). The rest is likely the logic's window, which is centred with all four thresholds at 0.7 VDDQ and without the DFE, whose centre need not be the DFE eye's. That has not been run apart.
 
 The delay bench now takes the KLU solver and time steps of up to 7 ps (from 5 ps), and the rxdig sweep steps of up to 30 ps (from 20 ps). Against runs before the change at tt, ss and ff, no delay step moved by more than 0.2 ps and no delay by more than 0.71 ps, and no word change of the sweep moved by more than 6 ps, for about 14 CPU-minutes less over the three corners.
 
