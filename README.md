@@ -17,14 +17,14 @@ Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices
 
 ## Results
 
-The figures below come from the sign-off run of a clean-clone CI run of 2026-12-21 (`signoff run signoff/hazpod.toml`). All use the schematic netlists with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read lane compares 136 bits and the write lane 133, which proves no low error rate, and ngspice's devices are silent in transient.
+The figures below come from the sign-off run of a clean-clone CI run of 2026-12-21 (`signoff run signoff/hazpod.toml`). All use the schematic netlists with estimated wire loads and no extracted layout. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model fitted in the same run. The read lane compares 136 bits and the write lane 141, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Read PRBS7 errors, 2 Gb/s through pads and channel | 0 | 0 | 0 | 0 | transistors, lane |
 | Read bits compared after the preamble | at least 127 | 136 | 136 | 136 | transistors, lane |
 | Write PRBS7 errors at the DRAM end, receiver on the pad | 0 | 0 | 0 | 0 | transistors, lane |
-| Write bits compared | at least 127 | 133 | 133 | 133 | transistors, lane |
+| Write bits compared | at least 127 | 141 | 141 | 141 | transistors, lane |
 | Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 336, 328 | 315, 314 | 354, 366 | transistors, lane |
 | Read eye width at 0 V, shared by the four paths (ps) | reported | 400 | 394 | 407 | transistors, lane |
 | Model against transistors, eye height (%) | at most 20 | 12.2 | 10.5 | 14.9 | model, lane |
