@@ -12,6 +12,8 @@ The lane now carries the receiver on the pad in its write run and the retimed re
 
 The lane now also measures the ZQ block's tables (about 30 CPU s a corner) and trains the channel logic twice on the model through cocotb and Icarus (about 100 CPU s a corner), and the logic bench adds about 2 CPU minutes. The delay bench (KLU, 7 ps steps) and the rxdig sweep (30 ps steps) took about 14 CPU minutes off on a quiet machine, and CI now runs signoff on half the cores, since a CI run at 8 jobs (the lane's read and write side by side on top) printed 168 CPU minutes for the same work. The clean-clone CI run of 2026-12-21 on 4 jobs (40 minutes) printed 156 CPU minutes: lane 88, rxdig 25, delay 20, dac 17, zq 3, logic 2 and slicer 1. The final clean-clone CI run, with only the ZQ benches changed, printed 145 for the same work on the same 4 jobs (lane 84, rxdig 22, delay 18, dac 16, zq 3, logic 2 and slicer 1), so the run-to-run spread here is about 7% and the budget is met only narrowly. The next cuts are the lane's bit counts, which can come down to about 134 read and 133 write bits compared while keeping one PRBS7 period with margin, and the cocotb bench's Python cost at each phy edge, about 40% of a training.
 
+Every lane transient now takes KLU, and the read stream starts 4 ns earlier (4.1 ns) and is compared from the second `phy_clk` word after the divider reset, because the first word after a reset carries no data and the old window skipped a further valid word. The read run simulates 160 UI to compare 136 bits, against 188 UI for 142 bits, and a lane corner took 984 to 1,243 CPU s in a `signoff sim` run of the three corners on 8 cores (lane runs of 2026-12-21), against about 1,700 CPU s before. Cutting the write run from 19 to 18 words stopped the lane in a CI run, because the write run's width window of 62 ns needs 147 sent bits and 18 words hold 144, so the write run stays at 19 words and compares 141 bits. The clean-clone CI run of 2026-12-21 on 4 jobs printed 132 CPU minutes for every bench (lane 64, rxdig 23, dac 20, delay 20, zq 2, logic 2, slicer 1), against 145 before, and took 40 minutes.
+
 ## Read delay line and clock buffer
 
 A first cut of four current-starved stages at 16 LSB a stage left node ramps of 450 to 500 ps that did not settle within the 500 ps half period, so the delay collapsed at high codes. Chaining starved inverters directly made each slow ramp add delay to the next stage (205 ps against 328 ps at equal load). The line now has seven starved stages per side, each followed by a plain restoring inverter, with no stage carrying more than 12 to 15 LSB. The first cut also ran each stage at 150 uA, which gave about 620 ps of fixed delay and 1.27 ns at code 63, so the stage current was raised to 450 to 550 uA.
