@@ -39,6 +39,8 @@ The 28 current-source gates of the line first hung on the bias block's `vbn` and
 
 Three other ways were tried. A 4.5 pF MIM on each local node with 8, 8 diodes gave -15 ps at tt, because the capacitance slows the recovery more than it cuts the step. Source devices of 0.25 um length at half width gave -0.9 ps at tt, but at ss code 63 stopped toggling, and 0.18 um PMOS sources stopped it at tt. Sources of 0.35 um with the kept diodes gave -0.6 ps at tt and -2.6 ps at ss, still over the 1 ps budget, at the cost of changing all 28 source devices, so they were not taken. With the kept bias the delay bench reads a drift of 0.04, 4.5 and 0.38 ps at the third edge after the clock starts and 0.06, 0.08 and 0.05 ps 32 ns after a jump from code 63 to 0 at tt, ss and ff, so the start budget of 1 ps is missed at ss and stays on the pending list. Settled, the range is 750, 831 and 605 ps and the largest step 13.7, 15.3 and 10.5 ps (delay bench at tt, ss and ff of 2026-12-21). The line draws about 5.5 mA at tt against 2.9 mA before.
 
+The first settled bench took each delay as the difference of two absolute times, and past 100 ns `meas` kept them to 0.1 ps, so each delay is now measured directly as a trig and targ pair. The lane's delay table first compared three consecutive edges and failed by 0.72 ps at tt, because the dividers make alternate edges differ by about 0.7 ps, so it now reads four edges (one `phy_clk` cycle), compares readings two edges apart and takes their mean.
+
 Inside `clk_buf` each output first rose one gate later than the other fell, so `rck` and `rckb` were both low for 64, 45 and 32 ps at ss, tt and ff (clock bench). The master stops tracking when `rckb` falls, so the slicer saw a 20 mV input for less time than the model assumed, by a different amount at each corner. A 2.7 um NMOS on each side now pulls `mid` and `midb` down as soon as its input rises, so `rck` rises as `rckb` falls, with an overlap of 5.0, 5.5 and 3.3 ps at tt, ss and ff. Helpers of 2 and 2.4 um left gaps of 9.8 and 0.8 ps at ss and 3 um an overlap of 11.6 ps. The slicer needs the small overlap, because at ss it settles in 536 ps with a 9.8 ps gap. The lane now takes the sampling instant at the master's closing edge, `ck_p` rising to `rckb` falling.
 
 ## Threshold DAC
