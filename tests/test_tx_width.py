@@ -32,19 +32,22 @@ def waveform(zero_width, one_width, zero_bottom=LOW):
     return " ".join(f"{time * 1e12:.3f}p {volts:.4f}" for time, volts in points)
 
 
-def simulate(folder, points):
-    text = ("* width measurement on a known pad waveform\n"
-            f"vpad source 0 pwl({points})\n"
-            "rpad source dq_width 1\n"
-            "cpad dq_width 0 200f\n"
+def run_block(folder, name, sources, setup, markers, prefix):
+    """(exit code, figures starting with prefix, error lines) of one bench block on known sources."""
+    text = (f"* {name} measurement on a known pad waveform\n{sources}\n"
             f".tran 1p {STOP * 1e9:g}n\n"
-            ".control\nset num_threads=1\nrun\n"
-            f"{lift(BENCH.read_text(), (BEGIN, END))}\n"
+            f".control\nset num_threads=1\nrun\n{setup}"
+            f"{lift(BENCH.read_text(), markers)}\n"
             ".endc\n.end\n")
-    code, figures, errors = run_deck(folder, "width", text, timeout=120)
-    figures = {name: value for name, value in figures.items() if name.startswith("pad_")}
-    print(f"tx width: ngspice exit {code}, figures {figures}, {len(errors)} error lines", flush=True)
+    code, figures, errors = run_deck(folder, name, text, timeout=120)
+    figures = {key: value for key, value in figures.items() if key.startswith(prefix)}
+    print(f"tx {name}: ngspice exit {code}, figures {figures}, {len(errors)} error lines", flush=True)
     return code, figures, errors
+
+
+def simulate(folder, points):
+    sources = f"vpad source 0 pwl({points})\nrpad source dq_width 1\ncpad dq_width 0 200f"
+    return run_block(folder, "width", sources, "", (BEGIN, END), "pad_")
 
 
 @pytest.mark.parametrize("zero_width, one_width", [(528e-12, 472e-12), (470e-12, 530e-12)])
@@ -91,18 +94,8 @@ def edge_waveform(fall_ramp, rise_ramp, fall_low=LOW, rise_at=RISE_AT):
 
 
 def simulate_edges(folder, points):
-    text = ("* edge measurement on a known pad waveform\n"
-            f"vpad dq 0 pwl({points})\n"
-            f"vboard board_vddq 0 {HIGH}\n"
-            f".tran 1p {STOP * 1e9:g}n\n"
-            ".control\nset num_threads=1\nrun\n"
-            "let vq = v(board_vddq)[0]\nlet th = 0.7 * vq\n"
-            f"{lift(BENCH.read_text(), EDGES)}\n"
-            ".endc\n.end\n")
-    code, figures, errors = run_deck(folder, "edges", text, timeout=120)
-    figures = {name: value for name, value in figures.items() if name.startswith("edge_")}
-    print(f"tx edges: ngspice exit {code}, figures {figures}, {len(errors)} error lines", flush=True)
-    return code, figures, errors
+    sources = f"vpad dq 0 pwl({points})\nvboard board_vddq 0 {HIGH}"
+    return run_block(folder, "edges", sources, "let vq = v(board_vddq)[0]\nlet th = 0.7 * vq\n", EDGES, "edge_")
 
 
 @pytest.mark.parametrize("fall_ramp, rise_ramp", [(300e-12, 330e-12), (330e-12, 300e-12)])

@@ -81,7 +81,7 @@ The slicer bench then took its "settled" output 40 ps before the master reopened
 
 The kept slicer has a 2 um master data pair on a 6 um switch, a 4 um slave data pair, a 2 um slave regeneration pair and 2 um neutralising devices. It settles in 198, 236 and 183 ps at tt, ss and ff, holds 0.92, 0.78 and 1.00 V and tracks at 1.12, 1.20 and 1.10 times its held swing (slicer bench of 2026-12-21). Its common mode fell to about 0.7 V, so the level converter's pair went from 4 to 6 um (116 ps at ss against 123 ps with 4 um). The data pair now runs at 0.24, 0.15 and 0.36 mA/um against a peak-fT density of 0.34, 0.26 and 0.40 mA/um, further below the peak than before, and an 8 um master switch raised ss only from 0.146 to 0.154 mA/um.
 
-At the crossed corners the bench's own stimulus check voided every run, because for a level of 1 to 3 mV the pad crosses the threshold on its RC tail, where a small change of level moves the crossing by several ps, and the linear estimate could land on the wrong side. Each level is now set by a secant search with the pad's measured lag, and a small level that stays off target ends the search for the smallest input with a progress line, while the 20 mV decision still fails the run when it is off target, slow or wrong.
+At the crossed corners the bench's own stimulus check voided every run, because for a level of 1 to 3 mV the pad crosses the threshold on its RC tail, where a small change of level moves the crossing by several ps, and the linear estimate could land on the wrong side. Each level is now set by a secant search with the pad's measured lag, and a small level that stays off target ends the search for the smallest input with a progress line, while the 20 mV decision still fails the run when it is off target, slow or wrong. The first such search read the lead at edges predicted from the step run, which differ from each run's own by 0.2 to 0.5 ps, so a level it accepted could fail the decision's own check, and every search run now measures its own edges.
 
 ## Threshold DAC linearity
 
@@ -159,7 +159,7 @@ The receiver's load was not the cause. A cut-down write deck at ss with the whol
 
 The first turnaround run took the write latency as 6 ns, but a word reaches the pin 2.05 ns (tt) to 2.15 ns (ss) after it is applied, so the burst started before `tx_en` rose and its leading zeros were lost, and the alignment failed. The schedule now uses 2.1 ns and times the burst from the mean crossing.
 
-With `tx_en` raised on the burst's first word boundary, the first zero was weak. At the pin the fall started about 2.0 ns (tt) and 2.3 ns (ss) after `tx_en` rose, and at ss it took about 1.5 ns to settle against 0.3 ns for later zeros, so the DRAM end read the first zero at 0.892 V against its 0.84 V threshold at tt (turnaround runs of 2026-12-21). The pull-down code rails were gated by `tx_en` and charged 4.8 pF of MIM only after it rose, and at ss they reached 0.56 to 0.60 V of 1.14 V when the first zero arrived. The rails now follow the pd bits alone, the data node is `tx_en ? din : 1` (an aoi21 that keeps the former data stack), and the pull-up rails hold on `tx_en` or `odt_en`, so a pin with neither is high-impedance. The burst is then written with no error at tt, ss and ff. A NOR2 data gate with one 0.5 um nmos on `din` was tried first, and the isolated one at ss shrank to 440 ps on the tx bench, at the edge of its budget, because the single nmos pulls the data node down more weakly than the former stack of two 1 um devices. The rails' charge now moves when the codes are written, which the bounce bench has still to cover.
+With `tx_en` raised on the burst's first word boundary, the first zero was weak. At the pin the fall started about 2.0 ns (tt) and 2.3 ns (ss) after `tx_en` rose, and at ss it took about 1.5 ns to settle against 0.3 ns for later zeros, so the DRAM end read the first zero at 0.892 V against its 0.84 V threshold at tt (turnaround runs of 2026-12-21). The pull-down code rails were gated by `tx_en` and charged 4.8 pF of MIM only after it rose, and at ss they reached 0.56 to 0.60 V of 1.14 V when the first zero arrived. The rails now follow the pd bits alone, the data node is `tx_en ? din : 1` (an aoi21 that keeps the former data stack), and the pull-up rails hold on `tx_en` or `odt_en`, so a pin with neither is high-impedance. The burst is then written with no error at tt, ss and ff. The tx bench on the real clock path first applied its words before the dividers had left reset, so its first word was never taken, and its words now start 8 ns later. A NOR2 data gate with one 0.5 um nmos on `din` was tried first, and the isolated one at ss shrank to 440 ps on the tx bench, at the edge of its budget, because the single nmos pulls the data node down more weakly than the former stack of two 1 um devices. The rails' charge now moves when the codes are written, which the bounce bench has still to cover.
 
 ## Channel logic
 
