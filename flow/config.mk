@@ -8,7 +8,9 @@ export PLATFORM        = ihp-sg13g2
 # sources, passed in by flow/run.py from rtl/synth.ys
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
-export HAZPOD_SDC         = $(SDC_FILE)
+
+# post_cts.tcl sources the SDC by a name of its own, because the flow unsets SDC_FILE before CTS.
+export HAZPOD_SDC = $(SDC_FILE)
 
 # Map for the phy period. abc maps on the typical library, and the slow corner is half as slow
 # again, so the word domain's training logic needs this target too.
@@ -38,5 +40,5 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells placed before detailed routing leave shorts, so only fillers are used.
+# filler cells only, no decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -4,12 +4,11 @@
 create_clock -name word_clk -period 8.0 [get_ports word_clk]
 create_clock -name phy_clk -period 4.0 [get_ports phy_clk]
 
-# phy_clk starts the divider latency after the word edge that releases div_rst (ss the longest,
-# ff the shortest), and its period divides the word period, so its edges fall that latency less
-# one word period after every word edge. The default setup edge from word_clk is then the
-# crossing edge, the one farthest from the word edges. A session that loads one corner names it
-# in SIGNOFF_ROLE. One that loads both (the flow's) takes the slow latency, because the hold
-# checks across the crossing no longer depend on it and the fast corner has setup to spare.
+# phy_clk follows each word edge by the divider latency less one word period, because the dividers
+# start it that latency after the word edge that releases div_rst. The default setup edge from
+# word_clk is then the crossing edge. A session with one corner loaded names it in SIGNOFF_ROLE.
+# The flow loads both and takes the slow latency, because no hold check across the crossing
+# depends on it and the fast corner has setup to spare.
 set divider_latency {slow 8.37 fast 7.99}
 set word_period 8.0
 set corner slow
@@ -51,9 +50,9 @@ set_input_delay {*}$phy -min 0.0 [get_ports {rx_data[*]}]
 set_output_delay {*}$phy -max 0.8 [get_ports {tx_data[*]}]
 set_output_delay {*}$phy -min 0.0 [get_ports {tx_data[*]}]
 
-# The toggle's first synchroniser stage is treated as asynchronous, with no hold check. Its
-# bound keeps the change a nanosecond clear of the falling edge that samples it, so that every
-# reset finds the same crossing edge.
+# The toggle's first synchroniser stage is asynchronous and has no hold check. Its bound keeps the
+# change a nanosecond clear of the falling edge that samples it, so every reset finds the same
+# crossing edge.
 set_max_delay 1.0 -ignore_clock_latency -from [get_cells {word_toggle_q*}] -to [get_pins {toggle_q[0]*/D}]
 set_false_path -hold -to [get_pins {toggle_q[0]*/D}]
 

@@ -113,6 +113,16 @@ module hazpod_channel #(
 
   assign crossing = crossing_q;
 
+  // The gears take their select from the rising edge before the crossing edge instead, because the
+  // DBI encoders and the byte pairs behind it need a whole phy cycle. toggle_q changes only on
+  // falling edges, so this copy and crossing_q agree at every rising edge.
+  logic gear_crossing_q;
+
+  always_ff @(posedge phy_clk or negedge phy_rst_n) begin
+    if (!phy_rst_n) gear_crossing_q <= 1'b0;
+    else            gear_crossing_q <= toggle_q[1] ^ toggle_q[2];
+  end
+
   // synchronise the comparator
   logic [1:0] zq_cmp_q;
 
@@ -206,8 +216,8 @@ module hazpod_channel #(
   logic [4:0]        check_pin;
   logic [15:0]       check_word_q;
   logic [15:0]       gen_word;
-  logic [15:0]       expect_word;
-  logic              expect_last;
+  logic [15:0]       track_word;
+  logic              track_last;
   logic              received_last;
   logic              check_free;
   logic [17:0]       slip_odd;
@@ -229,8 +239,8 @@ module hazpod_channel #(
     .check_prbs15  (prbs15 && !busy),
     .check_free    (check_free),
     .check_word    (check_word_q),
-    .expect_word   (expect_word),
-    .expect_last   (expect_last),
+    .track_word    (track_word),
+    .track_last    (track_last),
     .received_last (received_last),
     .errors        (check_errors)
   );
@@ -271,8 +281,8 @@ module hazpod_channel #(
     .pin            (train_pin),
     .check_free     (check_free),
     .check_word     (check_word_q),
-    .expect_word    (expect_word),
-    .expect_last    (expect_last),
+    .track_word     (track_word),
+    .track_last     (track_last),
     .received_last  (received_last),
     .check_errors   (check_errors),
     .check_slip_odd (slip_odd[train_pin]),
@@ -299,7 +309,7 @@ module hazpod_channel #(
     .word      ({gen_word, wr_data}),
     .phy_clk   (phy_clk),
     .phy_rst_n (phy_rst_n),
-    .crossing  (crossing),
+    .crossing  (gear_crossing_q),
     .half      ({gen_half, write_half})
   );
 
@@ -315,9 +325,9 @@ module hazpod_channel #(
     else if (crossing) tx_mode_q <= {dbi_en, prbs_tx, pin_select};
   end
 
-  assign tx_dbi  = crossing ? dbi_en : tx_mode_q[6];
-  assign tx_prbs = crossing ? prbs_tx : tx_mode_q[5];
-  assign tx_pin  = crossing ? pin_select : tx_mode_q[4:0];
+  assign tx_dbi  = gear_crossing_q ? dbi_en : tx_mode_q[6];
+  assign tx_prbs = gear_crossing_q ? prbs_tx : tx_mode_q[5];
+  assign tx_pin  = gear_crossing_q ? pin_select : tx_mode_q[4:0];
 
   // encode and decode each byte
   logic [17:0][7:0] tx_byte;
@@ -360,7 +370,7 @@ module hazpod_channel #(
     rx_gear u_rx_gear (
       .phy_clk    (phy_clk),
       .phy_rst_n  (phy_rst_n),
-      .crossing   (crossing),
+      .crossing   (gear_crossing_q),
       .rx_data    (rx_data[p]),
       .word_clk   (word_clk),
       .word_rst_n (word_rst_n),

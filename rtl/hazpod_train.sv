@@ -42,8 +42,8 @@ module hazpod_train #(
   output logic [4:0]  pin,
   output logic        check_free,
   input  logic [15:0] check_word,
-  input  logic [15:0] expect_word,
-  input  logic        expect_last,
+  input  logic [15:0] track_word,
+  input  logic        track_last,
   input  logic        received_last,
   input  logic [5:0]  check_errors,
   input  logic        check_slip_odd,
@@ -260,48 +260,113 @@ module hazpod_train #(
   logic                  odd_positions;
   logic [VOTE_WIDTH-1:0] vote_next;
   logic [STEP_WIDTH-1:0] steps;
-  logic [7:0]            tracked_raw;
   logic [6:0]            tracked_next;
   logic                  tracked_at_stop;
   logic [SUM_WIDTH-1:0]  level_sum;
   logic [6:0]            level_average;
   logic [6:0]            threshold;
 
-  assign expected_bits = {expect_word, expect_last};
+  assign expected_bits = {track_word, track_last};
   assign received_bits = {check_word, received_last};
   assign odd_positions = !path_q[1] ^ check_slip_odd;
 
-  // Bit u of the word is bit u + 1 here, so its previous bit is bit u. A vote that would reach
-  // VOTE steps the code and clears the votes, so the votes never hold VOTE itself.
-  always_comb begin
-    vote_next = vote_q;
-    steps     = '0;
-    for (int k = 0; k < 8; k++) begin
-      if (expected_bits[2 * k + int'(odd_positions)] == !path_q[0]
-          && received_bits[2 * k + int'(odd_positions)] == expected_bits[2 * k + int'(odd_positions)]
-          && expected_bits[2 * k + int'(odd_positions) + 1] == upper_q) begin
-        if (received_bits[2 * k + int'(odd_positions) + 1]) begin
-          if (vote_next == VOTE_TOP) begin
-            steps     = steps + 1'b1;
-            vote_next = '0;
-          end else begin
-            vote_next = vote_next + 1'b1;
-          end
+  // A vote that would reach VOTE steps the code and clears the votes, so the votes never hold VOTE
+  // itself. Returns the steps and the votes left after four bit pairs.
+  function automatic logic [STEP_WIDTH+VOTE_WIDTH-1:0] count_votes(input logic [VOTE_WIDTH-1:0] initial_vote,
+                                                                   input logic [3:0] up,
+                                                                   input logic [3:0] down);
+    logic [VOTE_WIDTH-1:0] vote;
+    logic [STEP_WIDTH-1:0] step;
+    vote = initial_vote;
+    step = '0;
+    for (int k = 0; k < 4; k++) begin
+      if (up[k]) begin
+        if (vote == VOTE_TOP) begin
+          step = step + 1'b1;
+          vote = '0;
         end else begin
-          if (vote_next == VOTE_BOTTOM) begin
-            steps     = steps - 1'b1;
-            vote_next = '0;
-          end else begin
-            vote_next = vote_next - 1'b1;
-          end
+          vote = vote + 1'b1;
+        end
+      end else if (down[k]) begin
+        if (vote == VOTE_BOTTOM) begin
+          step = step - 1'b1;
+          vote = '0;
+        end else begin
+          vote = vote - 1'b1;
         end
       end
     end
+    return {step, vote};
+  endfunction
+
+  // Count the votes at both bit positions and let odd_positions pick one count at the end, because
+  // the selected pin's slip reaches it late. Each half of the word is counted from every count it
+  // can start at, and the halves are picked by vote_q and by the first half's result, because the
+  // serial count of the eight bit pairs was over a nanosecond too slow at the slow corner. The
+  // counts are registered and used a word later, because the count, the picks and the code
+  // register's write still missed the slow corner's word period together.
+  localparam int unsigned COUNTS = 2 * VOTE - 1;
+
+  logic [1:0][VOTE_WIDTH-1:0] position_votes;
+  logic [1:0][STEP_WIDTH-1:0] position_steps;
+
+  for (genvar o = 0; o < 2; o++) begin : g_position
+    logic [7:0]                                   chosen;
+    logic [7:0]                                   vote_up;
+    logic [7:0]                                   vote_down;
+    logic [COUNTS-1:0][STEP_WIDTH+VOTE_WIDTH-1:0] first_counts_q;
+    logic [COUNTS-1:0][STEP_WIDTH+VOTE_WIDTH-1:0] second_counts_q;
+    logic [STEP_WIDTH+VOTE_WIDTH-1:0]             first_count;
+    logic [STEP_WIDTH+VOTE_WIDTH-1:0]             second_count;
+
+    // Bit u of the word is bit u + 1 here, so its previous bit is bit u. No votes are taken
+    // outside the tracking state.
+    for (genvar k = 0; k < 8; k++) begin : g_pair
+      assign chosen[k]    = state_q == VthTrack
+                            && expected_bits[2 * k + o] == !path_q[0]
+                            && received_bits[2 * k + o] == expected_bits[2 * k + o]
+                            && expected_bits[2 * k + o + 1] == upper_q;
+      assign vote_up[k]   = chosen[k] && received_bits[2 * k + o + 1];
+      assign vote_down[k] = chosen[k] && !received_bits[2 * k + o + 1];
+    end
+
+    for (genvar c = 0; c < COUNTS; c++) begin : g_count
+      localparam logic [VOTE_WIDTH-1:0] START = VOTE_BOTTOM + VOTE_WIDTH'(c);
+
+      always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+          first_counts_q[c]  <= {STEP_WIDTH'(0), START};
+          second_counts_q[c] <= {STEP_WIDTH'(0), START};
+        end else begin
+          first_counts_q[c]  <= count_votes(START, vote_up[3:0], vote_down[3:0]);
+          second_counts_q[c] <= count_votes(START, vote_up[7:4], vote_down[7:4]);
+        end
+      end
+    end
+
+    assign first_count       = first_counts_q[vote_q - VOTE_BOTTOM];
+    assign second_count      = second_counts_q[first_count[VOTE_WIDTH-1:0] - VOTE_BOTTOM];
+    assign position_votes[o] = second_count[VOTE_WIDTH-1:0];
+    assign position_steps[o] = first_count[STEP_WIDTH+VOTE_WIDTH-1:VOTE_WIDTH]
+                               + second_count[STEP_WIDTH+VOTE_WIDTH-1:VOTE_WIDTH];
   end
 
-  // hold the code inside the DAC's range
-  assign tracked_raw     = {1'b0, tracked_q} + 8'(signed'(steps));
-  assign tracked_next    = tracked_raw[7] ? (steps[STEP_WIDTH-1] ? 7'd0 : VTH_TOP) : tracked_raw[6:0];
+  assign vote_next = position_votes[odd_positions];
+  assign steps     = position_steps[odd_positions];
+
+  // Hold the code inside the DAC's range, for every step count ahead of the count itself.
+  logic [2*STEP_MAX:0][6:0] tracked_steps;
+
+  for (genvar s = 0; s <= 2 * STEP_MAX; s++) begin : g_step
+    localparam int STEP = s - int'(STEP_MAX);
+
+    logic [7:0] raw;
+
+    assign raw              = {1'b0, tracked_q} + 8'(STEP);
+    assign tracked_steps[s] = raw[7] ? (STEP < 0 ? 7'd0 : VTH_TOP) : raw[6:0];
+  end
+
+  assign tracked_next    = tracked_steps[steps + STEP_WIDTH'(STEP_MAX)];
   assign tracked_at_stop = tracked_next == '0 || tracked_next == VTH_TOP;
   assign level_sum       = sum_q + SUM_WIDTH'(tracked_q);
   assign level_average   = 7'(level_sum >> AVG_SHIFT);

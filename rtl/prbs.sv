@@ -12,8 +12,8 @@ module prbs (
   input  logic        check_prbs15,
   input  logic        check_free,
   input  logic [15:0] check_word,
-  output logic [15:0] expect_word,
-  output logic        expect_last,
+  output logic [15:0] track_word,
+  output logic        track_last,
   output logic        received_last,
   output logic [5:0]  errors
 );
@@ -52,6 +52,7 @@ module prbs (
   logic [30:0] received;
   logic [15:0] predicted;
   logic [15:0] free_word;
+  logic [15:0] expect_word;
   logic [15:0] mismatch;
   logic [15:0] zero_run;
 
@@ -72,10 +73,15 @@ module prbs (
   end
 
   assign expect_word   = check_free ? free_word : predicted;
-  assign expect_last   = check_free ? free_q[14] : received_q[14];
   assign received_last = received_q[14];
   assign mismatch      = check_word ^ expect_word;
   assign errors        = ones16(mismatch) + ones16(zero_run);
+
+  // The threshold step tracks on the free-running PRBS7 expectation, taken straight from its
+  // history. It runs only while training, when the checker runs free on PRBS7, so that no mode
+  // select lengthens the vote count's path.
+  assign track_word = prbs_next(free_q, 1'b0);
+  assign track_last = free_q[14];
 
   // Free running takes the received history as its seed, so both histories follow the
   // received bits until check_free rises.

@@ -223,7 +223,19 @@ The delay bench now takes the KLU solver and time steps of up to 7 ps (from 5 ps
 
 ## Logic flow
 
-The channel logic goes through the kit's stock OpenROAD flow by `flow/run.py` at 2 threads, with the slow and fast Liberty corners, a 5% derate and the gears' crossing timed with the divider latency of each corner. On this RTL the first run routed with no violation but missed slow setup by 2.30 ns (flow bench run of 2026-12-22). The gears take their select from a falling-edge flop, which leaves 2 ns for the DBI encoders, the eight-vote count of the threshold step is serial, and the DBI threshold is a popcount. A rising-edge copy of the crossing flag for the gears, split vote counts, a thermometer DBI threshold and votes that read the free-running PRBS7 prediction closed both corners in a later run of the same day (slow setup +0.06 ns, 16,367 cells, 30 minutes of wall time), with the logic bench passing. Those changes have not yet been through a clean-clone CI run, so this RTL does not hold them and the flow bench is not in the sign-off.
+The channel logic goes through the kit's stock OpenROAD flow by `flow/run.py` at 2 threads, with the slow and fast Liberty corners, a 5% derate and the gears' crossing timed with the divider latency of each corner. Nine runs were needed to close it (flow bench runs of 2026-12-22).
+
+1. The report reader stopped on 263 unannotated drivers. They were the clock tree's dummy loads, which drive no net, so drivers with no load are now left out of the count.
+2. Routing was clean but slow setup was -2.30 ns. The gears took their select from a falling-edge flop, which left 2 ns for the DBI encoders, the eight-vote count missed by 1.5 ns, and hold repair, seeing the whole latency range, put a 0.9 ns delay cell on the `div_rst` trunk. The gears now take their select from a rising-edge copy of the crossing flag (`gear_crossing_q`), each direction of the crossing has a hold multicycle of 1 and the flow takes the slow latency.
+3. Setup repair's buffering built a chain of 50 buffers on a training state net (-1.46 ns) while buffering was left out.
+4. The serial eight-vote count gave -1.17 ns and the DBI popcount -0.84 ns. Each half of the votes is now counted from every start and picked, and the DBI threshold is two four-bit thermometers (shown equal by Yosys).
+5. The slip-parity pick ahead of the count gave -0.81 ns and the receive gears' enable, a half-cycle path, -0.42 ns. The parity is picked at the end, the codes are precomputed for each step count, and the receive gears take the rising-edge select.
+6. The state decode that fed the votes' expected bits gave -0.73 ns and `wr_data` at a 1.6 ns budget -0.28 ns. The votes now read the free-running PRBS7 prediction directly (`track_word`), and `wr_data` gets 0.8 ns because it must come straight from word-clock flops.
+7. `rd_data` missed by 0.99 ns from a weak gate on a long wire with buffering off. Buffering is back, and `rd_data` gets 0.8 ns with a repair margin of 0.1 ns.
+8. The read-back missed by 0.27 ns and the votes by 0.14 ns at the slow corner. `reg_rdata` gets 0.8 ns.
+9. Registering the votes gained nothing, because count, pick and code write still took about 7 ns. The candidate counts are registered instead, which uses each count one word later, and a whole training takes 50,301 word clocks against 50,303.
+
+The last run routed 16,367 cells with no violation and no antenna violation, with slack of +0.06 and +0.31 ns (setup and hold) at the slow corner and +0.80 and +0.09 ns at the fast one, in 30 minutes of wall time and 57 CPU minutes. The slow setup margin is thin.
 
 ## Channel
 
