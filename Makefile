@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/hazpod.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-BENCHES := clock delay tx preamp slicer dac rxdig zq sso model
+BENCHES := clock reset delay tx preamp slicer dac rxdig zq sso model
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all layout ami ibis flow test lane turnaround codescan model-cases crossed signoff plots clean lint synth logic $(BENCHES)

@@ -1,5 +1,6 @@
 Clock receiver, dividers and read clock buffer
 
+.include ../circuits/reset_retimer.sp
 .include ../circuits/clock_dividers.sp
 .include ../circuits/clock_path.sp
 .csparam vddc={vdd}
@@ -20,6 +21,12 @@ rck_n ck_n_src ck_n 50
 vrst rst_src 0 pwl(0 {vdd} 6.8n {vdd} 6.85n 0 20.3n 0 20.35n {vdd} 27.8n {vdd} 27.85n 0)
 rrst rst_src div_rst 1k
 
+* channel reset retimer on the same clock
+* Its line carries the other 17 pins' flop inputs (1.7 fF each) and about
+* 1.2 mm of wire at 0.2 fF/um, 270 fF in all, an estimate.
+xretimer ck_p ck_n div_rst retimed_rst vdd 0 reset_retimer
+cline_retimed_rst retimed_rst 0 270f
+
 * delay code 21
 vdly_high dly_high 0 {vdd}
 rdly0 dly_high dly0 1k
@@ -31,7 +38,7 @@ rdly5 dly5 0 1k
 
 * clock path
 xbias iref vbn vbp vdd 0 bias
-xclock ck_p ck_n div_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd 0 clock_path
+xclock ck_p ck_n retimed_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd 0 clock_path
 
 * serialiser clock inputs
 xser_n1 0 ck1 0 0 sg13_lv_nmos w=4u l=0.13u ng=4

@@ -1,5 +1,6 @@
 * tx bench: serialiser, pre-driver and legs into a terminated line
 
+.include ../circuits/reset_retimer.sp
 .include ../circuits/clock_dividers.sp
 .include ../circuits/clock_path.sp
 .include ../circuits/pod_driver.sp
@@ -42,6 +43,12 @@ rck_n_width ck_n_src ck_n_width 50
 vdiv_rst div_rst_src 0 pwl(0 {vdd} 3.7n {vdd} 3.75n 0)
 rdiv_rst div_rst_src div_rst 1k
 
+* channel reset retimer, one for both pins
+* Its line carries the other 16 pins' flop inputs (1.7 fF each) and about
+* 1.2 mm of wire at 0.2 fF/um, 270 fF in all, an estimate.
+xretimer ck_p ck_n div_rst retimed_rst vdd 0 reset_retimer
+cline_retimed_rst retimed_rst 0 270f
+
 * read delay code 21, idle
 vdly_high dly_high 0 {vdd}
 rdly0 dly_high dly0 1k
@@ -52,8 +59,8 @@ rdly4 dly_high dly4 1k
 rdly5 dly5 0 1k
 
 * clock path of each pin
-xclock ck_p ck_n div_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd 0 clock_path
-xclock_width ck_p_width ck_n_width div_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp
+xclock ck_p ck_n retimed_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd 0 clock_path
+xclock_width ck_p_width ck_n_width retimed_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp
 + ck1_width ck1b_width ck2_width ck4_width rck_width rckb_width rck_rst_width vdd 0 clock_path
 
 * data words, changing at ck4 falling
@@ -310,6 +317,8 @@ end
 * measure the decap loop resonance
 * Q is taken as sqrt(L/C) over the loop resistance, with C and the ESR at the peak read from the decap alone.
 * This is the stricter figure at low Q, and the half-power ratio of the die impedance is printed beside it.
+* Start the ac operating point afresh, because from the transient's last state it does not converge.
+reset
 ac dec 200 10meg 3g
 let zloop = mag(v(q_vddq) - v(q_vssq))
 meas ac decap_zpeak max zloop

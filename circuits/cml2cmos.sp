@@ -26,4 +26,5 @@ cw_mirror mirror vss 1f
 cw_tail tail vss 1f
 cw_stage stage vss 1f
 cw_out out vss 3f
+cw_tail_gate tail_gate vss 2f
 .ends

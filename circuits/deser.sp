@@ -105,6 +105,7 @@ cw_word4 word4 vss 1f
 cw_word5 word5 vss 1f
 cw_word6 word6 vss 1f
 cw_word7 word7 vss 1f
+cw_sel_b sel_b vss 1f
 .ends deser
 
 * C2MOS flop, rising edge of ck

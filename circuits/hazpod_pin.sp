@@ -1,5 +1,5 @@
 * Hazpod DQ pin
-.subckt hazpod_pin dq ck_p ck_n iref div_rst tx_data0 tx_data1 tx_data2 tx_data3 tx_data4
+.subckt hazpod_pin dq ck_p ck_n iref retimed_rst tx_data0 tx_data1 tx_data2 tx_data3 tx_data4
 + tx_data5 tx_data6 tx_data7 rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6
 + rx_data7 phy_clk tx_en odt_en sr0 sr1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dly0 dly1
 + dly2 dly3 dly4 dly5 rx_edge_sel vth0_0 vth0_1 vth0_2 vth0_3 vth0_4 vth0_5 vth0_6 vth1_0 vth1_1
@@ -8,7 +8,7 @@
 
 * bias and clocks
 xbias iref vbn vbp vdd vss bias
-xclock ck_p ck_n div_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp ck1 ck1b ck2 phy_clk rck rckb rck_rst
+xclock ck_p ck_n retimed_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp ck1 ck1b ck2 phy_clk rck rckb rck_rst
 + vdd vss clock_path
 
 * write path and pad

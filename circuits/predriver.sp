@@ -286,4 +286,22 @@ cw_rail_pu2 rail_pu2 vssq 10f
 cw_rail_pu3 rail_pu3 vssq 10f
 cw_rail_pu4 rail_pu4 vssq 10f
 cw_rail_pu5 rail_pu5 vssq 10f
+cw_txb txb vssq 2f
+cw_driveb driveb vssq 1f
+cw_sr0b sr0b vssq 1f
+cw_sr1b sr1b vssq 1f
+cw_bias_sr0 bias_sr0 vssq 1f
+cw_bias_sr1 bias_sr1 vssq 1f
+cw_hold_pd0 hold_pd0 vssq 4f
+cw_hold_pd1 hold_pd1 vssq 4f
+cw_hold_pd2 hold_pd2 vssq 4f
+cw_hold_pd3 hold_pd3 vssq 4f
+cw_hold_pd4 hold_pd4 vssq 4f
+cw_hold_pd5 hold_pd5 vssq 4f
+cw_act_pu0 act_pu0 vssq 4f
+cw_act_pu1 act_pu1 vssq 4f
+cw_act_pu2 act_pu2 vssq 4f
+cw_act_pu3 act_pu3 vssq 4f
+cw_act_pu4 act_pu4 vssq 4f
+cw_act_pu5 act_pu5 vssq 4f
 .ends predriver

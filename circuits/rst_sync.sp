@@ -44,7 +44,7 @@ xmkeep_clock_n slave ckb keep_down vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102
 xmkeep_data_n keep_down slave_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as the slave input
 
 * output
-xmq_p q slave_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; the next flop, or three reset inputs and their wire
+xmq_p q slave_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; the next flop, the reset line driver, or three reset inputs and their wire
 xmq_n q slave_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; half the PMOS
 
 * wire loads

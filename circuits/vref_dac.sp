@@ -62,6 +62,28 @@ xrseries2 node2 node3 vssq rppd w=0.5u l=196u b=0
 xrseries3 node3 node4 vssq rppd w=0.5u l=196u b=0
 xrseries4 node4 node5 vssq rppd w=0.5u l=196u b=0
 xrseries5 node5 out vssq rppd w=0.5u l=196u b=0
+
+* wire loads
+cw_bar0 bar0 vss 0.5f
+cw_bar1 bar1 vss 0.5f
+cw_bar2 bar2 vss 0.5f
+cw_bar3 bar3 vss 0.5f
+cw_bar4 bar4 vss 0.5f
+cw_bar5 bar5 vss 0.5f
+cw_bar6 bar6 vss 0.5f
+cw_leg0 leg0 vssq 0.5f
+cw_leg1 leg1 vssq 0.5f
+cw_leg2 leg2 vssq 0.5f
+cw_leg3 leg3 vssq 0.5f
+cw_leg4 leg4 vssq 0.5f
+cw_leg5 leg5 vssq 0.5f
+cw_leg6 leg6 vssq 0.5f
+cw_node0 node0 vssq 0.5f
+cw_node1 node1 vssq 0.5f
+cw_node2 node2 vssq 0.5f
+cw_node3 node3 vssq 0.5f
+cw_node4 node4 vssq 0.5f
+cw_node5 node5 vssq 0.5f
 .ends
 
 .subckt vref_dac c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6
@@ -89,4 +111,11 @@ xcfilter0 v0 vssq cap_cmim w=45u l=45u
 xcfilter1 v1 vssq cap_cmim w=45u l=45u
 xcfilter2 v2 vssq cap_cmim w=45u l=45u
 xcfilter3 v3 vssq cap_cmim w=45u l=45u
+
+* wire loads
+cw_low low vssq 10f
+cw_v0 v0 vssq 5f
+cw_v1 v1 vssq 5f
+cw_v2 v2 vssq 5f
+cw_v3 v3 vssq 5f
 .ends

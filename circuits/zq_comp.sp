@@ -85,5 +85,12 @@ cw_pre_n pre_n vss 3f
 cw_latch_p latch_p vss 2f
 cw_latch_n latch_n vss 2f
 cw_cmp cmp vss 3f
+cw_selb selb vss 1f
+cw_tail tail vss 1f
+cw_foot foot vss 1f
+cw_set set vss 1f
+cw_clear clear vss 1f
+cw_hold_p hold_p vss 1f
+cw_hold_n hold_n vss 1f
 
 .ends zq_comp

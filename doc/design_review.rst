@@ -242,7 +242,7 @@ The lane trained by the logic on the link model was read block by block with sho
      - The gears crossed on the ``phy_clk`` edge chosen by the register bit ``gear_phase``, and with the model's divider latencies of 7.99 to 8.37 ns the other edge lay 9 to 370 ps from the word edge.
      - serious
      - ``gear_phase`` is removed. The crossing edge is found at reset from a word-clock toggle sampled on ``phy_clk``'s falling edges (T13).
-     - The logic bench's cases ``crossing_low``, ``crossing_between``, ``crossing_high`` and ``crossing_corners`` at latencies of 7.99, 8.08, 8.18, 8.28 and 8.37 ns and those of the tt, ss and ff model files, with ``wr_data`` unknown from 0.5 ns before to 1 ns after each word edge: the gears cross 3.63 to 3.99 ns from the nearest word edge, and every word reads back whole at one latency. The flow's constraint on the crossing waits for the flow, which is not built.
+     - The logic bench's cases ``crossing_low``, ``crossing_between``, ``crossing_high`` and ``crossing_corners`` at latencies of 7.99, 8.08, 8.18, 8.28 and 8.37 ns and those of the tt, ss and ff model files, with ``wr_data`` unknown from 0.5 ns before to 1 ns after each word edge: the gears cross 3.63 to 3.99 ns from the nearest word edge, and every word reads back whole at one latency. In the flow, ``flow/constraint.sdc`` gives ``phy_clk`` the divider latency less one word period as its source latency, so the default setup edge from ``word_clk`` is the crossing edge, and each direction of the crossing has a hold multicycle of one. The ``flow`` bench meets setup and hold with it at the slow and fast Liberty corners.
    * - T10
      - The reset test sampled once, four words after ``div_rst`` fell, with every input at 0, so a mutant with the resets removed from two gear registers read no unknown output.
      - moderate

@@ -25,8 +25,8 @@ export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT    = 100
 
 # floorplan and placement
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.50
 
 # Port budgets follow the built tree, so timing is repaired after CTS in post_cts.tcl.
 export SKIP_CTS_REPAIR_TIMING = 1

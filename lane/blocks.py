@@ -85,9 +85,9 @@ def delay_table(corner, codes):
     lines = ["* clock path with the latch clock load", "vsup_vdd_ck vdd_ck 0 {vdd}", "vsup_vdd_rx vdd_rx 0 {vdd}",
              *stimulus.clock(), *stimulus.reference_current(),
              f"vdiv_rst div_rst_src 0 pwl(0 {{vdd}} {codes.reset_release_s:.4g} {{vdd}} {codes.reset_release_s + 50e-12:.4g} 0)",
-             "rdiv_rst div_rst_src div_rst 1k",
+             "rdiv_rst div_rst_src div_rst 1k", *decks.reset_retimer("vdd_ck"),
              "xbias iref vbn vbp vdd_ck 0 bias",
-             f"xclock ck_p ck_n div_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd_ck 0 clock_path"]
+             f"xclock ck_p ck_n retimed_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd_ck 0 clock_path"]
     for bit in range(6):
         lines += [f"vcode{bit} code{bit}_src 0 pwl({delay_code_bits(corner, bit)})",
                   f"rcode{bit} code{bit}_src dly{bit} 1k"]
@@ -114,7 +114,7 @@ def delay_table(corner, codes):
                          f"targ v(rckb) val={corner.vdd / 2} fall=1 td={stimulus.clock_rise_s(cycle):.6g}")
     lines.append(f"meas tran phy_clk_rise when v(ck4)={corner.vdd / 2} rise=1 td={codes.reset_release_s:.4g}")
     lines.append(".endc")
-    text = ngspice.run(corner, "delay_table", "\n".join(lines), ["clock_dividers", "clock_path"])
+    text = ngspice.run(corner, "delay_table", "\n".join(lines), ["reset_retimer", "clock_dividers", "clock_path"])
     measured = ngspice.measures(text, names + ["phy_clk_rise"])
     delays = np.array([settled_delay(code, [measured[f"ck_p_to_rckb_fall_{code}_{reading}"]
                                             for reading in range(DELAY_READINGS)]) for code in DELAY_CODES])

@@ -20,12 +20,24 @@ class Codes:
     phy_end_cap_f: float = 100e-15
 
 
+# The retimed reset's load beside the pin's own flop: the other 17 pins' flop inputs (1.7 fF each) and
+# about 1.2 mm of line at 0.2 fF/um, an estimate.
+RETIMED_RST_LOAD_F = 270e-15
+
+
 def bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width))
 
 
 def threshold_ports():
     return " ".join(f"vth{path}_{bit}" for path in range(4) for bit in range(7))
+
+
+def reset_retimer(supply):
+    """The channel's reset retimer on the bench clock, its line loaded as by the other 17 pins."""
+    return ["* channel reset retimer",
+            f"xretimer ck_p ck_n div_rst retimed_rst {supply} 0 reset_retimer",
+            f"cline_retimed_rst retimed_rst 0 {RETIMED_RST_LOAD_F:.3g}"]
 
 
 def clock_front(codes):
@@ -35,8 +47,11 @@ def clock_front(codes):
         "* divider reset, released between clock edges",
         f"vdiv_rst div_rst_src 0 pwl(0 {{vdd}} {codes.reset_release_s:.4g} {{vdd}} {codes.reset_release_s + 50e-12:.4g} 0)",
         "rdiv_rst div_rst_src div_rst 1k",
+        "* The retimer serves 18 pins, so its supply is kept out of the pin's clock energy.",
+        "vsup_vdd_retimer vdd_retimer 0 {vdd}",
+        *reset_retimer("vdd_retimer"),
         "xbias iref vbn vbp vdd_ck 0 bias",
-        f"xclock ck_p ck_n div_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd_ck 0 clock_path",
+        f"xclock ck_p ck_n retimed_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd_ck 0 clock_path",
         *stimulus.static_code("dly", codes.delay_code, 6, "vdd_ck"),
     ]
 

@@ -2,7 +2,7 @@
 
 import math
 
-from . import ngspice, stimulus
+from . import decks, ngspice, stimulus
 from .decks import bus
 
 BAND_HZ = (1e6, 20e9)
@@ -60,8 +60,8 @@ def front_noise(corner, threshold_v):
 def clock_front(dly_code):
     """The clock path at a static delay code with the four slicers as its latch load."""
     return ["vsup_vdd_ck vdd_ck 0 {vdd}", "vsup_vdd_rx vdd_rx 0 {vdd}", *stimulus.reference_current(),
-            "rdiv_rst div_rst 0 1k", "xbias iref vbn vbp vdd_ck 0 bias",
-            f"xclock ck_p ck_n div_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd_ck 0 clock_path",
+            "rdiv_rst div_rst 0 1k", *decks.reset_retimer("vdd_ck"), "xbias iref vbn vbp vdd_ck 0 bias",
+            f"xclock ck_p ck_n retimed_rst {bus('dly', 6)} vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd_ck 0 clock_path",
             *stimulus.static_code("dly", dly_code, 6, "vdd_ck"), *latch_load("rck", "rckb")]
 
 
@@ -133,7 +133,7 @@ def stage_slopes(corner, dly_code):
                       f"meas tran end{index}_{edge} when v({node})={second:.4g} {edge}=1 td=$&start{index}_{edge}",
                       f"let {name} = end{index}_{edge} - start{index}_{edge}", f"print {name}"]
     lines.append(".endc")
-    text = ngspice.run(corner, "clock_slopes", "\n".join(lines), ["clock_dividers", "clock_path"])
+    text = ngspice.run(corner, "clock_slopes", "\n".join(lines), ["reset_retimer", "clock_dividers", "clock_path"])
     found = ngspice.measures(text, names)
     slopes = []
     for index in range(len(CLOCK_STAGES)):

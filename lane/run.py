@@ -51,7 +51,7 @@ def read_deck(corner, codes, bits, stop_s, name):
     lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *decks.read_pin(codes),
              *decks.channel(codes, bits, aggressor_patterns(len(bits)), DATA_START_S, read=True),
              *decks.transient(stop_s, list(probes.values()), f"{name}.txt", step_s=LONG_RUN_STEP_S)]
-    _, seconds = ngspice.run_timed(corner, name, "\n".join(lines), ["clock_dividers", "clock_path", "rx_path", "pod_driver"])
+    _, seconds = ngspice.run_timed(corner, name, "\n".join(lines), ["reset_retimer", "clock_dividers", "clock_path", "rx_path", "pod_driver"])
     return measure.read_waveforms(corner.folder / f"{name}.txt", list(probes)), seconds
 
 
@@ -212,7 +212,7 @@ def write_run(corner, codes, first_rise):
     lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *decks.write_pin(codes, words, first_change),
              *decks.channel(codes, [], aggressor_patterns(8 * WRITE_WORDS + 24), first_change, read=False),
              *decks.transient(stop_s, list(probes.values()), "write.txt", step_s=LONG_RUN_STEP_S)]
-    _, seconds = ngspice.run_timed(corner, "write", "\n".join(lines), ["clock_dividers", "clock_path", "tx_path", "pod_driver"])
+    _, seconds = ngspice.run_timed(corner, "write", "\n".join(lines), ["reset_retimer", "clock_dividers", "clock_path", "tx_path", "pod_driver"])
     wave = measure.read_waveforms(corner.folder / "write.txt", list(probes))
     start, end = first_change + 8e-9, stop_s - 2e-9
     inside = (wave["time"] >= start) & (wave["time"] <= end)

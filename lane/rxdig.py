@@ -7,7 +7,7 @@ import numpy as np
 
 from model import measure
 
-from . import ngspice, prbs, retime, stimulus
+from . import decks, ngspice, prbs, retime, stimulus
 from .run import cpu_seconds, edges
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,8 +30,8 @@ SCAN_ROUNDS = 5
 # before, so the eight steps put it at every 500 ps position across the phy_clk
 # period that the previous reset set up, and the dividers are stopped and
 # restarted from each state they can hold. About half the releases fall on the
-# retimer's sampling edge (ck1 falling) and the rest midway. A slot holds three
-# words even where phy_clk was held high through the reset and restarts late.
+# retimer's sampling edge (its own ck1 falling) and the rest midway. A slot holds
+# three words even where phy_clk was held high through the reset and restarts late.
 PHASES = 8
 PHASE_STEP_S = 500e-12
 SLOT_S = 23e-9
@@ -101,9 +101,9 @@ def resolve_check(corner):
 
 
 def chain(vdd):
-    """ck1 from the pin's own receiver, retimed reset and dividers, loaded as in the pin."""
-    lines = [f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP_S:.3g} {vdd})", *stimulus.clock(),
-             "xdividers ck_p ck_n div_rst ck1 ck1b ck1_rst ck2 ck4 vdd 0 clock_dividers",
+    """The channel's retimer, and ck1 from the pin's own receiver with its divider reset and dividers, loaded as in the pin."""
+    lines = [f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP_S:.3g} {vdd})", *stimulus.clock(), *decks.reset_retimer("vdd"),
+             "xdividers ck_p ck_n retimed_rst ck1 ck1b ck1_rst ck2 ck4 vdd 0 clock_dividers",
              "* delay line input and serialiser on ck1, as gate loads",
              "xline_p vdd ck1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u",
              "xline_n 0 ck1 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
@@ -140,16 +140,16 @@ def steps(levels, initial):
 
 
 def reset_timing(corner):
-    """ck1b's rising edge, on which the retimer samples, and ck1_rst's release, each as a delay after ck_p rising."""
+    """The retimer's ck1b rising edge, on which it samples div_rst, and ck1_rst's release, each as a delay after ck_p rising."""
     release_s = FIRST_RELEASE_S
     lines = ["* retimer and dividers", *chain(corner.vdd),
              *pwl("div_rst", "div_rst", steps([(release_s, 0.0)], corner.vdd), "1k"),
-             "* read clock synchroniser as the retimer's load",
+             "* read clock synchroniser as the divider reset's load",
              "xread_sync ck1_rst ck1 ck1b rck_rst vdd 0 rst_sync",
              f".tran {STEP_S:.3g} {release_s + 4e-9:.4g} uic",
-             f".meas tran sample_edge when v(ck1b)={corner.vdd / 2} rise=1 td={release_s - PERIOD_S:.4g}",
+             f".meas tran sample_edge when v(xretimer.ck1b)={corner.vdd / 2} rise=1 td={release_s - PERIOD_S:.4g}",
              f".meas tran release when v(ck1_rst)={corner.vdd / 2} fall=1"]
-    found = ngspice.measures(ngspice.run(corner, "reset_timing", "\n".join(lines), ["clock_dividers"]), ["sample_edge", "release"])
+    found = ngspice.measures(ngspice.run(corner, "reset_timing", "\n".join(lines), ["reset_retimer", "clock_dividers"]), ["sample_edge", "release"])
     reference = stimulus.clock_rise_s(0)
     return (found["sample_edge"] - reference) % PERIOD_S, (found["release"] - reference) % PERIOD_S
 
@@ -182,7 +182,7 @@ def scan_synchroniser(corner, release_s, offsets_s, name="synchroniser_scan"):
     lines += [f".meas tran release when v(ck1_rst)={corner.vdd / 2} fall=1 td={released:.4g}",
               f".tran {STEP_S:.3g} {released + 4e-9:.4g} uic"]
     names = ["release", *(f"fall{index}" for index in range(len(offsets_s)))]
-    found = ngspice.measures(ngspice.run(corner, name, "\n".join(lines), ["clock_dividers"]), names)
+    found = ngspice.measures(ngspice.run(corner, name, "\n".join(lines), ["reset_retimer", "clock_dividers"]), names)
     return [caught_early(offset, found[f"fall{index}"], found["release"]) for index, offset in enumerate(offsets_s)]
 
 
@@ -386,7 +386,7 @@ def main(argv):
 
     # sweep
     lines, bits = sweep_deck(cases, corner.vdd)
-    ngspice.run(corner, "sweep", "\n".join(lines), ["clock_dividers"])
+    ngspice.run(corner, "sweep", "\n".join(lines), ["reset_retimer", "clock_dividers"])
     wave = measure.read_waveforms(corner.folder / "sweep.txt", SWEEP_VECTORS)
     results = []
     for case in cases:

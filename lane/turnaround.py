@@ -253,7 +253,7 @@ def turnaround_run(setup):
              "* mode inputs", *modes,
              *replace_elements(decks.channel(codes, dram_bits, aggressors, run.DATA_START_S, read=True), replacements),
              *decks.transient(schedule.stop_s, list(probes.values()), "turnaround.txt")]
-    _, seconds = ngspice.run_timed(corner, "turnaround", "\n".join(lines), ["clock_dividers", "clock_path", "tx_path", "rx_path", "pod_driver"])
+    _, seconds = ngspice.run_timed(corner, "turnaround", "\n".join(lines), ["reset_retimer", "clock_dividers", "clock_path", "tx_path", "rx_path", "pod_driver"])
     wave = measure.read_waveforms(corner.folder / "turnaround.txt", list(probes))
     figures = turnaround_figures(wave, schedule, dram_bits, burst, corner.vdd, corner.vddq)
     figures.update({"turnaround_bits": schedule.stop_s / UI_S, "turnaround_cpu_s_per_bit": seconds / (schedule.stop_s / UI_S)})

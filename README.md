@@ -2,7 +2,7 @@
 
 Hazpod is one DQ pin of a GDDR-style memory-controller PHY in IHP SG13G2 1.2 V CMOS. It sends and receives one single-ended bit at 2 Gb/s NRZ over a pseudo-open-drain (POD) link to a DRAM, and its read clock is trained against the data by a 6-bit delay line. The receiver is a half-rate speculative one-tap DFE built from four tail-less master-slave CML slicers, each behind its own complementary-input preamp and threshold DAC. The transmitter is a CMOS 8:1 serialiser driving a segmented POD driver of rppd legs, 40 ohm down and 60 ohm up, calibrated against a ZQ reference. Its pre-driver sets the pad's edge rate by switching the legs one after another in fast steps, each leg on for exactly one bit, so an isolated bit keeps its width at the pad.
 
-Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices, resistors and MIM capacitors, with junction areas and, on its switching nodes, estimated wire loads. The channel, package and DRAM end are the project's own bench models. One SystemVerilog block per channel of 18 pins calibrates the drivers against the ZQ reference and trains each pin's read delay, thresholds and bit slip on the link model.
+Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices, resistors and MIM capacitors, with junction areas and estimated wire loads. Nodes inside one gate's series stack are shared diffusion and carry their junction areas alone, and the wiring of the pad and supply nodes is part of the pad and supply models. The channel, package and DRAM end are the project's own bench models. One SystemVerilog block per channel of 18 pins calibrates the drivers against the ZQ reference and trains each pin's read delay, thresholds and bit slip on the link model.
 
 ```
  word_clk 125 MHz --> channel logic (rtl/, 18 pins): regs, training, PRBS, DBI-DC, gears --> codes of every pin
@@ -121,7 +121,7 @@ The write driver is held to the plan's budgets by the tx bench, which clocks the
 | Isolated zero and one at the pad into 60 ohm and 200 fF, no line (ps) | 440 to 560 | 468, 505 | 484, 462 | 472, 520 |
 | Bits missed on the lossless line | 0 of 56 | 0 | 0 | 0 |
 
-The rows that are not met, and every part of the specification that is not built yet (the logic's flow), are listed in `signoff/pending`, which continuous integration prints.
+The rows that are not met and the budgets of the design that are missed are listed in `signoff/pending`, which continuous integration prints.
 
 ### Crossed corners
 
@@ -219,7 +219,7 @@ make logic           # the channel logic's cocotb bench on Icarus against the li
 make test            # the project's tests (channel, link model, measurements, lane and bench helpers)
 ```
 
-`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `sso`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make flow` takes the channel logic through the kit's stock OpenROAD flow (it does not close timing yet, see `signoff/pending`). `make layout` draws the slicer into `build/gds/slicer.gds`, and `signoff run signoff/slicer.toml` checks and simulates it alone. `make lint` runs Verilator on the logic and `make synth` maps it with Yosys onto the typical IHP library and prints its cell count. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make, `make crossed` runs the block benches at the crossed corners, and `make model-cases` rebuilds the link model at tt, ss and ff and copies the three model files that the logic bench reads into `tests/cases/`. You also need Icarus Verilog 13, Verilator and Yosys with `read_slang`. Continuous integration runs `.ci/run`, which builds everything, lints and maps the logic, runs `signoff run` on each configuration in `signoff/` with half the machine's cores as jobs, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for a command bench) and then runs `make test`.
+`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `sso`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make flow` takes the channel logic through the kit's stock OpenROAD flow and times it at the slow and fast Liberty corners, as the sign-off's `flow` bench does. `make layout` draws the slicer into `build/gds/slicer.gds`, and `signoff run signoff/slicer.toml` checks and simulates it alone. `make lint` runs Verilator on the logic and `make synth` maps it with Yosys onto the typical IHP library and prints its cell count. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make, `make crossed` runs the block benches at the crossed corners, and `make model-cases` rebuilds the link model at tt, ss and ff and copies the three model files that the logic bench reads into `tests/cases/`. You also need Icarus Verilog 13, Verilator and Yosys with `read_slang`. Continuous integration runs `.ci/run`, which builds everything, lints and maps the logic, runs `signoff run` on each configuration in `signoff/` with half the machine's cores as jobs, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for a command bench) and then runs `make test`.
 
 ## Codes
 

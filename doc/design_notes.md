@@ -197,6 +197,14 @@ The first turnaround run took the write latency as 6 ns, but a word reaches the 
 
 With `tx_en` raised on the burst's first word boundary, the first zero was weak. At the pin the fall started about 2.0 ns (tt) and 2.3 ns (ss) after `tx_en` rose, and at ss it took about 1.5 ns to settle against 0.3 ns for later zeros, so the DRAM end read the first zero at 0.892 V against its 0.84 V threshold at tt (turnaround runs of 2026-12-21). The pull-down code rails were gated by `tx_en` and charged 4.8 pF of MIM only after it rose, and at ss they reached 0.56 to 0.60 V of 1.14 V when the first zero arrived. The rails now follow the pd bits alone, the data node is `tx_en ? din : 1` (an aoi21 that keeps the former data stack), and the pull-up rails hold on `tx_en` or `odt_en`, so a pin with neither is high-impedance. The burst is then written with no error at tt, ss and ff. The tx bench on the real clock path first applied its words before the dividers had left reset, so its first word was never taken, and its words now start 8 ns later. A NOR2 data gate with one 0.5 um nmos on `din` was tried first, and the isolated one at ss shrank to 440 ps on the tx bench, at the edge of its budget, because the single nmos pulls the data node down more weakly than the former stack of two 1 um devices. The rails' charge now moves when the codes are written, which the bounce bench has still to cover.
 
+## Reset retimer
+
+Each pin first retimed `div_rst` with its own two-flop synchroniser on its own ck1, so a release that lands within the pins' clock skew of a ck1 falling edge could start some pins' dividers one ck1 period later than others, 2 UI apart. The first flop now sits once in the channel (`reset_retimer`, with its own clock receiver at the clock entry and `rst_driver` on a line beside the clock pair), and each pin keeps one flop on its own ck1 falling edge, which samples a signal that changed a period earlier. The path from `div_rst` to `phy_clk` still passes two falling-edge flops, so the latency is unchanged: in the tt lane the trained delay code stayed 24, `phy_clk` moved by -0.4 ps and the read and write runs were error-free (lane run of 2026-12-22). The reset bench puts 18 pins at 60 um pitch on wire estimates of the pair and the line, releases `div_rst` midway in the ck1 period, on the retimer's own decision instant and on the instant where the pins' own flops used to decide, and finds every pin's first `phy_clk` edge within 35 ps (the clock skew along the pair), with at least 387 ps of setup and 210 ps of hold at the pins' flops (`signoff sim` runs of 2026-12-22 at tt, ss and ff). The retimer's lightly loaded receiver decides about 20 ps earlier than a pin's flop did, which moves the release instant at which one more ck1 period of latency is added. A reset while the dividers run restarts `phy_clk` about 4 ns after the release instead of 8.6 ns, because the divide-by-4 captures the reset in one stage only before ck2 stops, but at the same phase, so the gears' crossing edge does not change.
+
+## Wire loads on static nodes
+
+The bias outputs, the DAC's ladders and outputs, the pre-driver's code and mode nodes, the ZQ comparator's buffers and hold latch, the level converter's tail gate and the deserialiser's select first carried no wire load, because their nodes are static or already filtered by MIM capacitors. They now carry estimates. With them the tx bench's ac operating point, which started from the transient's last state, no longer converged, and it now starts afresh. The ZQ codes did not move, and `make ibis` wrote the driver's tables again.
+
 ## Channel logic
 
 The first mapping of the channel logic came to 11,337 cells (Yosys and abc on the typical IHP library, `make synth`) against the plan's 6,000, which had been set so that the logic's flow ends in about ten minutes. Five cuts that remove no register, field, flag or step brought it to 9,685 cells (203,738 um2 of cell area against 241,199 before):
@@ -211,7 +219,7 @@ Cuts 2 and 3 left the transmit mode bits (`dbi_en`, `prbs_tx` and the selected p
 
 The ZQ tables were first measured with 64 copies of `zq_cal` in one deck, one per pull-up code, and an operating point for each pull-down code, which took about 13 s an operating point (about 14 minutes a corner). One `zq_cal` with its codes following two swept sources in a nested dc sweep gives the same values within a few microvolts near the toggle in 20 CPU s.
 
-The byte-wide bit slip (a whole-word delay of 16 flops a pin and a slip of 0 to 31) and the 32-UI marked pattern raised the count to 10,562 cells, although the training time counter went from 32 to 20 bits and the window register from 13 to 7 bits a pin, and `gear_phase` went away with its register bit. The count stays on the pending list.
+The byte-wide bit slip (a whole-word delay of 16 flops a pin and a slip of 0 to 31) and the 32-UI marked pattern raised the count to 10,562 cells, although the training time counter went from 32 to 20 bits and the window register from 13 to 7 bits a pin, and `gear_phase` went away with its register bit. The count stays on the pending list. The timing changes that closed the logic's flow (below) raised it to 11,296 cells.
 
 A detector that takes the `phy_clk` edge that first sees a word-clock toggle picks opposite edges at the two ends of the model's divider latencies (7.99 and 8.37 ns), because the near rising edge lies 10 ps before to 370 ps after the word edge. The toggle is therefore sampled on the falling edges, which lie at least 1.6 ns from its change at every latency, and the logic bench's crossing cases put the crossing 3.63 to 3.99 ns from the nearest word edge.
 
@@ -236,6 +244,8 @@ The channel logic goes through the kit's stock OpenROAD flow by `flow/run.py` at
 9. Registering the votes gained nothing, because count, pick and code write still took about 7 ns. The candidate counts are registered instead, which uses each count one word later, and a whole training takes 50,301 word clocks against 50,303.
 
 The last run routed 16,367 cells with no violation and no antenna violation, with slack of +0.06 and +0.31 ns (setup and hold) at the slow corner and +0.80 and +0.09 ns at the fast one, in 30 minutes of wall time and 57 CPU minutes. The slow setup margin is thin.
+
+The first clean-clone CI run with the flow (2026-12-22) printed 64.5 CPU minutes for it, 27 minutes of them in detailed routing, which began with about 6,800 violations at 45% core utilisation and a placement density of 0.60. That put the whole run at 160 CPU minutes, over the budget of about 150. At 35% and 0.50 the same RTL routes with no violation in 27 minutes of wall time and 50 CPU minutes (flow run of 2026-12-22, beside another flow run and a lane run), with slow setup and hold slack of +0.06 and +0.31 ns and fast +0.80 and +0.09 ns, and 16,477 cells. 38% at 0.60 took 56 CPU minutes.
 
 ## Channel
 
