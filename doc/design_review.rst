@@ -24,7 +24,7 @@ First review
      - Eight zeros switching with 150 ps edges at ff bounce VSSQ by about 158 mV peak to peak through 0.125 nH, and 150 pF of decap resonates with the package near a DBI-permitted pattern's fundamental.
      - serious
      - Pad edges of 230 to 280 ps set by ``sr_code``, pull-down legs fired one after another in six staggered segments, at least 1 nF of decap damped to Q under 1.5.
-     - ``sso`` bench at tt, ss and ff: eight transistor drivers with their pre-drivers on the shared package and the ``decap`` block (1,215, 1,337 and 1,094 pF), switching together in DBI-permitted periods of 2 to 8 UI and stepping ``tx_en`` and the codes at once. The worst VSSQ bounce is 136.7, 136.2 and 142.6 mV peak to peak, in the 2 UI period at every corner (``vssq_bounce``). ``tests/test_sso.py`` tests the bench's peak-to-peak measurement, its choice of the worst case in both orders and its reading of garbled runs.
+     - ``sso`` bench at tt, ss and ff: eight transistor drivers with their pre-drivers on the shared package and the ``decap`` block (1,215, 1,337 and 1,094 pF), switching together in DBI-permitted periods of 2 to 8 UI and stepping ``tx_en`` and the codes at once. The worst VSSQ bounce is 136.7, 136.0 and 142.7 mV peak to peak, in the 2 UI period at every corner (``vssq_bounce``). ``tests/test_sso.py`` tests the bench's peak-to-peak measurement, its choice of the worst case in both orders and its reading of garbled runs.
    * - F3
      - A DAC span of 0.476 to 0.965 VDDQ meets the span rows by 0.1 mV, and the 0-after-0 level lies below its floor.
      - serious
@@ -82,7 +82,7 @@ Second review
      - ``div_rst`` from the word clock is sampled by each pin's 1 GHz divider without retiming, so pins can leave reset on different edges and write 2 UI apart.
      - serious
      - Retime ``div_rst`` to the 1 GHz clock once per channel and distribute it with that clock, with setup and hold checked at every pin's divider.
-     - Partly covered. The logic drives ``div_rst`` from a word-clock flop and holds it for four word clocks, and each pin retimes it once on ck1 (first lane review, L2). The channel-level retimer and its distribution to 18 pins are not built.
+     - The ``reset`` bench (``signoff sim signoff/hazpod.toml reset --corner tt,ss,ff`` of 2026-12-22): the channel's ``reset_retimer`` and 18 pins at a 60 um pitch on wire estimates of the clock pair and the reset line, with ``div_rst`` released midway in the ck1 period, at the retimer's decision instant and at the instant where flops inside the pins would decide. Every pin's first ``phy_clk`` edge lies within 34.6, 31.6 and 34.7 ps of the others at tt, ss and ff (one period off would give about 1,000 ps), with at least 387 ps of setup and 210 ps of hold at the pins' flops. The logic drives ``div_rst`` from a word-clock flop and holds it for four word clocks.
 
 Write equaliser review
 ----------------------
@@ -117,7 +117,7 @@ The first transistor write lane missed isolated bits, so the plan gained the sta
      - Moving the edge floor from 230 to 200 ps raises the eight-driver bounce at ff to about 119 mV and buys nothing.
      - moderate
      - The edge window stays at 230 to 280 ps.
-     - ``tx`` bench edges at tt, ss and ff, and the ``sso`` bench's bounce of at most 142.6 mV at ff with those edges.
+     - ``tx`` bench edges at tt, ss and ff, and the ``sso`` bench's bounce of at most 142.7 mV at ff with those edges.
    * - W5
      - The first pre-driver's slow gate ramps shrink an isolated bit at the pad by about 200 ps, which de-emphasis cannot restore.
      - serious
@@ -146,8 +146,8 @@ The first lane, read and write, was read against its netlists, benches and measu
    * - L2
      - The deserialiser's divide-by-4 had no reset, so its phase against ``phy_clk`` was whatever the operating point found, and ``rx_edge_sel`` held at 0 in the lane proved nothing for silicon. ``div_rst`` reached each divider unretimed (R3).
      - serious
-     - ``div_rst`` is retimed once on ck1 (``rst_sync`` in the clock path), resets both dividers, and reaches the deserialiser's divider through a two-flop synchroniser on rck. ``rx_edge_sel`` follows a rule from the delay code and the clock latency.
-     - ``rxdig`` sweeps the read clock's latency from 0.4 to 2.6 ns and all eight reset phases at each corner and prints ``retime_failures`` for ``read_retiming``: 0 of 9 cases (33 to 34 words) at tt, ss and ff, with the nearest word change 1.20, 1.05 and 1.31 ns from a retiming edge. ``tests/test_retime.py`` tests the rule and the word checks. A delay change after the reset and the channel-wide distribution of ``ck1_rst`` are not covered.
+     - ``div_rst`` is retimed once on ck1 (the channel's ``reset_retimer`` and one flop a pin on its own ck1), resets both dividers, and reaches the deserialiser's divider through a two-flop synchroniser on rck. ``rx_edge_sel`` follows a rule from the delay code and the clock latency.
+     - ``rxdig`` sweeps the read clock's latency from 0.4 to 2.6 ns and all eight reset phases at each corner and prints ``retime_failures`` for ``read_retiming``: 0 of 9 cases (33 to 34 words) at tt, ss and ff, with the nearest word change 1.20, 1.05 and 1.31 ns from a retiming edge. ``tests/test_retime.py`` tests the rule and the word checks. The channel-wide distribution of the retimed reset is covered by the ``reset`` bench (R3). A delay change after the reset is not covered.
    * - L3
      - The write run left the receiver off the pad.
      - moderate
@@ -252,7 +252,7 @@ The lane trained by the logic on the link model was read block by block with sho
      - The model's pad pulse came from a transistor probe of the same front end, channel and DRAM, and its preamp pole and delay were fitted to that probe, so the agreement rows compared the transistors with themselves. The zero half-opening disagreed by 20 to 26%, hidden by summing the halves.
      - serious
      - The model is built from block runs alone: the channel's six-port S-parameters from an ngspice ``.ac`` of the ladder with its pad loads, held and transformed with scikit-rf, the DRAM driver's rising and falling edges apart, the two aggressors' crosstalk as separate responses, the preamp's static transfer at seven thresholds with the pole of the preamp bench's bandwidth and the rest of its pad-to-latch delay, the slicer's sampling instant and aperture from its step and pulse decisions, the DAC levels and the settled delay table. The probe now only checks the model's pad and prints the difference. The height agreement is the worse of the two half-openings.
-     - ``lane`` rows ``model_eye_height`` and ``model_eye_width`` (worse half-opening within 13.8, 11.2 and 13.6 % and width within 8.8, 11.4 and 7.3 % at tt, ss and ff, in the clean-clone CI run of 2026-12-21). The probe check prints the model's pad within 12.8, 10.3 and 16.7 mV of the transistors' over 20 bits. The ``model`` bench runs 500,118 bits with no error at tt, ss and ff in the same CI run, whose fault check also caught this fault. ``tests/test_model_channel.py``, ``tests/test_characterise.py`` and ``tests/test_readpath.py`` test the S-parameter responses, the preamp and slicer models and the edge responses on known inputs. The planted fault ``preamp_wire_load`` enters the preamp's output wire loads as 100 fF instead of 5 fF, which reaches the model through the preamp bench (a pole of 277 ps at tt), and the model bench then counts every one of its 500,118 bits as an error, because the logic's delay step fails on the model (model bench run of 2026-12-21 on a patched copy).
+     - ``lane`` rows ``model_eye_height`` and ``model_eye_width`` (worse half-opening within 13.8, 11.1 and 13.2 % and width within 8.8, 11.3 and 7.6 % at tt, ss and ff, in the clean-clone CI run of 2026-12-22). The probe check prints the model's pad within 12.8, 10.3 and 16.7 mV of the transistors' over 20 bits. The ``model`` bench runs 500,118 bits with no error at tt, ss and ff in the same CI run, whose fault check also caught this fault. ``tests/test_model_channel.py``, ``tests/test_characterise.py`` and ``tests/test_readpath.py`` test the S-parameter responses, the preamp and slicer models and the edge responses on known inputs. The planted fault ``preamp_wire_load`` enters the preamp's output wire loads as 100 fF instead of 5 fF, which reaches the model through the preamp bench (a pole of 277 ps at tt), and the model bench then counts every one of its 500,118 bits as an error, because the logic's delay step fails on the model (model bench run of 2026-12-21 on a patched copy).
    * - T12
      - The lane's decks ran the default solver and simulated 188 UI to compare 142 bits.
      - moderate

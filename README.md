@@ -19,7 +19,7 @@ Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices
 
 The datasheet, `doc/datasheet.md`, gives the pin's ports, modes, supplies and every row with its figure for users of the IP.
 
-The figures below come from the sign-off run of a clean-clone CI run of 2026-12-21 (`signoff run signoff/hazpod.toml`). The slicer is simulated from its extracted layout in every bench and in the lane, and every other block from its schematic with estimated wire loads. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model, built from the block simulations of the same run at the same corner. The read lane compares 136 bits and the write lane 141, which proves no low error rate, and ngspice's devices are silent in transient.
+The figures below come from the sign-off run of a clean-clone CI run of 2026-12-22 (`signoff run signoff/hazpod.toml`). The slicer is simulated from its extracted layout in every bench and in the lane, and every other block from its schematic with estimated wire loads. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model, built from the block simulations of the same run at the same corner. The read lane compares 136 bits and the write lane 141, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -27,18 +27,18 @@ The figures below come from the sign-off run of a clean-clone CI run of 2026-12-
 | Read bits compared after the preamble | at least 127 | 136 | 136 | 136 | transistors, lane |
 | Write PRBS7 errors at the DRAM end, receiver on the pad | 0 | 0 | 0 | 0 | transistors, lane |
 | Write bits compared | at least 127 | 141 | 141 | 141 | transistors, lane |
-| Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 308, 350 | 273, 336 | 335, 383 | transistors, lane |
-| Read eye width at 0 V, shared by the four paths (ps) | reported | 374 | 362 | 381 | transistors, lane |
-| Model against transistors, eye height, the worse half (%) | at most 20 | 13.8 | 11.2 | 13.6 | model, lane |
-| Model against transistors, eye width (%) | at most 20 | 8.8 | 11.4 | 7.3 | model, lane |
-| AMI library against transistors, eye height, the worse half (%) | at most 20 | 13.8 | 11.2 | 13.6 | AMI library on the model's pad, lane |
-| AMI library against transistors, eye width (%) | at most 20 | 8.8 | 11.4 | 7.2 | AMI library on the model's pad, lane |
-| IBIS tables against a fresh run of the driver (% of full scale) | at most 2 | 0.0009 | 0.0007 | 0.0006 | transistors, ibis bench |
+| Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 308, 350 | 273, 336 | 334, 387 | transistors, lane |
+| Read eye width at 0 V, shared by the four paths (ps) | reported | 374 | 362 | 375 | transistors, lane |
+| Model against transistors, eye height, the worse half (%) | at most 20 | 13.8 | 11.1 | 13.2 | model, lane |
+| Model against transistors, eye width (%) | at most 20 | 8.8 | 11.3 | 7.6 | model, lane |
+| AMI library against transistors, eye height, the worse half (%) | at most 20 | 13.7 | 11.1 | 13.2 | AMI library on the model's pad, lane |
+| AMI library against transistors, eye width (%) | at most 20 | 8.8 | 11.3 | 7.5 | AMI library on the model's pad, lane |
+| IBIS tables against a fresh run of the driver (% of full scale) | at most 2 | 0.0007 | 0.0007 | 0.0009 | transistors, ibis bench |
 | Model read errors after training by the logic, with the stated noise and jitter | 0 | 0 | 0 | 0 | model, model bench |
 | Model bits compared | at least 100,000 | 500,118 | 500,118 | 500,118 | model, model bench |
-| Model timing margin at a bit error ratio of 1e-12 (UI) | at least 0.25 (stretch) | 0.79 | 0.77 | 0.80 | model estimate, model bench |
+| Model timing margin at a bit error ratio of 1e-12 (UI) | at least 0.25 (stretch) | 0.79 | 0.77 | 0.78 | model estimate, model bench |
 | Delay code trained by the logic on the model, and best on transistors | | 24, 20 | 39, 35 | 49, 44 | logic on the model, and transistors, lane |
-| Thresholds trained by the logic (even high, even low, odd high, odd low) | | 77, 57, 77, 57 | 77, 58, 77, 58 | 77, 57, 77, 57 | logic on the model, lane |
+| Thresholds trained by the logic (even high, even low, odd high, odd low) | | 77, 57, 77, 57 | 77, 58, 77, 57 | 77, 58, 77, 58 | logic on the model, lane |
 | `pu_code`, `pd_code`, `sr_code` found by the logic | | 37, 34, 1 | 57, 56, 2 | 24, 25, 0 | logic on the ZQ tables, lane and zq bench |
 | Read words retimed wrongly, whole delay range and every reset phase | 0 | 0 | 0 | 0 | transistors, rxdig bench |
 | Receiver and read clock energy, termination included (pJ/bit) | reported | 11.1 | 9.6 | 13.2 | transistors, lane |
@@ -47,17 +47,21 @@ The figures below come from the sign-off run of a clean-clone CI run of 2026-12-
 | Slicer layout area (um2) and extracted wiring capacitance (fF) | reported | 405.8, 40.8 | | | layout, slicer configuration |
 | Peak-fT density, data-pair density (mA/um) | reported | 0.34, 0.24 | 0.26, 0.15 | 0.40, 0.36 | transistors, slicer bench |
 | Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 5.8 worst | | | transistors, dac bench |
-| Threshold error before trim (mV) | reported | 19.2 worst | | | transistors, dac bench |
+| Threshold error before trim (mV) | reported | 20.6 worst | | | transistors, dac bench |
 | DAC lowest and highest threshold (V) | at most 0.60, at least 1.10 | 0.459, 1.200 | 0.436, 1.140 | 0.483, 1.260 | transistors, dac bench |
 | Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 40.6, 59.7 | 40.1, 59.8 | 39.4, 59.0 | transistors, zq bench |
-| VSSQ bounce, eight drivers, worst DBI-permitted pattern (mV peak to peak) | at most 150 | 136.7 | 136.2 | 142.6 | transistors, sso bench |
+| VSSQ bounce, eight drivers, worst DBI-permitted pattern (mV peak to peak) | at most 150 | 136.7 | 136.0 | 142.7 | transistors, sso bench |
 | On-die decoupling in the bounce bench (pF) | reported | 1,215 | 1,337 | 1,094 | transistors, sso bench |
 | Read delay range, settled (ps) | at least 500 | 750 | 831 | 605 | transistors, delay bench |
 | Largest and smallest delay step, settled (ps) | at most 20, at least 0 | 13.7, 10.1 | 15.3, 10.0 | 10.5, 8.2 | transistors, delay bench |
 | Logic bench cases failed, of those run | 0, at least 8 | 0 of 23 | | | RTL in Icarus against the model, logic bench |
 | Logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench |
 | Missing reference resistor ending in the ZQ time-out flag | at least 1 | 4 | | | RTL in Icarus, logic bench |
-| Whole training of 18 pins on the model (word clocks) | reported | 50,303 | 50,384 | 50,156 | logic on the model, logic bench (tt, on the model files in `tests/cases/`) and lane |
+| Whole training of 18 pins on the model (word clocks) | reported | 50,301 | 50,384 | 50,156 | logic on the model, logic bench (tt, on the model files in `tests/cases/`) and lane |
+| Routed logic, detailed-route DRC and antenna violations | 0, 0 | 0, 0 | | | routed logic, flow bench |
+| Setup slack with a 5% derate, slow and fast Liberty (ns) | at least 0 | +0.059, +0.802 | | | routed logic, flow bench |
+| Hold slack with a 5% derate, slow and fast Liberty (ns) | at least 0 | +0.307, +0.091 | | | routed logic, flow bench |
+| Standard cells of the routed logic | reported | 16,477 | | | routed logic, flow bench |
 
 These are the block budgets of the design that the benches print beside the rows. They are not rows of the specification.
 
@@ -68,18 +72,22 @@ These are the block budgets of the design that the benches print beside the rows
 | Smallest input decided right after a long run of the other bit (mV) | | 2.1 | 2.0 | 2.1 | extracted slicer, slicer bench |
 | Both-low gap of `rck` and `rckb` (ps, negative is an overlap) | under 10 | -5.4 | -6.1 | -3.6 | clock bench |
 | `rck` rise and fall, 20 to 80%, into the four drawn slicers and the flops (ps) | under 60 | 34, 36 | 46, 50 | 26, 28 | clock bench |
-| Delay drift at the third edge after the clock starts (ps) | at most 1 | 0.04 | **4.5** | 0.38 | delay bench |
+| Delay drift at the third edge after the clock starts (ps) | at most 1 | 0.02 | **4.5** | 0.36 | delay bench |
 | Delay drift 32 ns after a jump from code 63 to 0 (ps) | at most 1 | 0.06 | 0.08 | 0.05 | delay bench |
 | Even and odd bit widths at the serialiser output (ps) | | 504, 496 | 501, 499 | 503, 497 | lane's write run |
-| Even and odd bit widths at the pad (ps) | | 502, 498 | 492, 508 | 500, 500 | lane's write run |
+| Even and odd bit widths at the pad (ps) | | 503, 497 | 492, 508 | 500, 500 | lane's write run |
 
-The clock and tx benches run outside the sign-off, because no row uses them, so their figures come from `signoff sim` runs of 2026-12-21. The delay drift misses its budget at ss after three attempts, which the design notes record with their figures, and it is on the pending list.
+The clock and tx benches run outside the sign-off, because no row uses them, so their figures come from `signoff sim` runs of 2026-12-22 on the netlists of that CI run. The delay drift misses its budget at ss after three attempts, which the design notes record with their figures, and it is on the pending list.
 
 The delay bench and the lane's delay table read settled delays. The bench starts the clock at code 63 and holds it for 20 ns, jumps to code 0 for 44 ns and then steps through codes 1 to 63, 5 ns each. A phase has settled when its last eight edges lie within 0.2 ps, and the bench prints an error and no figure where one has not. The lane's sampling instant is the closing edge of the master latch, `ck_p` rising to `rckb` falling.
 
 The slicer bench drives the real preamp from the pad and clocks the slicer through `clk_buf`, with the small input arriving 250 ps (plus the preamp's delay) before the clock edge after a long run of the other bit. It first reads the held output after a 1 V step at the pad, then times the 20 mV decision to 90% of that level, searching from the sampling edge to the next one, so a slow decision prints an error and no figure. It follows the density convention of the decision-circuit reference: with the data pair balanced, each side runs at half the peak-fT density, so the fully switched device runs at the peak. The data-pair density above is therefore the pair's whole current over one data device's width, to be compared directly with the peak-fT density.
 
 The DAC bench trims each path to its trained level (codes 74 and 55), with every decision made after three UI of a one and after three UI of a zero, and gives the error at the code that its search ends on, the worse of the two thresholds.
+
+### Logic flow
+
+`flow/run.py` takes `rtl/` through the PDK's stock OpenROAD flow with the IHP settings at 35% core utilisation, and times the routed logic with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. `flow/constraint.sdc` constrains `word_clk` at 125 MHz and `phy_clk` at 250 MHz. `phy_clk` follows the word edge by the divider latency less one word period, so the gears' crossing edge is the default setup edge, and each direction of the crossing has a hold multicycle of one. `wr_data`, `rd_data` and the register read-back get 0.8 ns of the word period, because they must come straight from or go straight to `word_clk` flops. The flow ran in 31 minutes of wall time and 57 CPU minutes at 2 threads in the CI run, most of it in detailed routing, against the plan's 10 minutes for a logic of 6,000 cells. The slow setup slack is thin, so a change to the training logic's vote count or code write must be timed again.
 
 ### Slicer layout
 
@@ -97,6 +105,17 @@ The slicer is drawn by `layout/slicer.py` with the kit's PCells as one column on
 
 The schematic figures come from the slicer bench of the clean-clone CI run of 2026-12-21, with the slicer's estimated wire loads (3 fF on each master output and 5 fF on each slave output). The extracted ones come from `signoff run signoff/slicer.toml` of 2026-12-21. The density is the data pair's current read from the master's load drop against a copy of its load resistor, so it does not see the wiring. The layout covers 13.7 by 29.6 um (405.8 um2) and its extraction holds 40.8 fF of wiring capacitance, 6.0 and 6.3 fF on the master outputs and 4.3 and 4.7 fF on the slave outputs. Each clock adds 5.1 fF (`ck`) and 5.4 fF (`ckb`) of wiring a slicer, which the clock and delay benches add to their gate loads in place of the four slicers.
 
+### Reset retimer
+
+The channel's `reset_retimer` holds its own clock receiver, the flop that samples `div_rst` on the falling edge of ck1 and takes its metastability, and `rst_driver`, which drives the line beside the clock pair to the 18 pins. Each pin keeps one flop on the falling edge of its own ck1, so the path from `div_rst` to `phy_clk` still passes two falling-edge flops and its latency is unchanged. The `reset` bench places 18 pins' receivers, reset flops and dividers at a 60 um pitch on wire estimates of the pair and the line, with the near and far pins' clock loads as gate devices. It releases `div_rst` midway in the ck1 period, at the retimer's own decision instant and at the instant where flops inside the pins would decide, where pins that retimed on their own could split by one period. It is outside the sign-off, because no row uses it (`signoff sim signoff/hazpod.toml reset --corner tt,ss,ff` of 2026-12-22, schematic transistors, about 2.3 CPU minutes a corner).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Spread of the 18 pins' first `phy_clk` rising edge, worst phase (ps) | 34.6 | 31.6 | 34.7 |
+| Setup of the retimed reset at the pins' flops, smallest (ps) | 617 | 387 | 719 |
+| Hold of the retimed reset at the pins' flops, smallest (ps) | 305 | 442 | 210 |
+| `div_rst` release to pin 0's first `phy_clk` rising edge (ns) | 8.62 | 8.85 | 8.45 |
+
 ### Energy by supply
 
 The lane meters each supply of the same runs, and the DAC string's and the pre-driver's share of VDDQ apart. The line is the termination and driver current through the pad (with the DRAM's termination on write), the receiver core is VDD_RX with the DAC string, the clock path is VDD_CK (receiver, dividers, read delay line and buffer, which run in both modes), and the transmitter is the serialiser and the pre-driver. Figures in pJ/bit. The clock path rose by about 1.5 pJ/bit with the delay line's local bias, which draws 2.4 mA more at tt, and by about 0.05 pJ/bit more with the drawn slicers' clock wiring.
@@ -105,15 +124,15 @@ The lane meters each supply of the same runs, and the DAC string's and the pre-d
 |---|---|---|---|
 | Read: line and termination | 3.64 | 3.27 | 4.05 |
 | Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.67 | 2.80 | 4.63 |
-| Read: clock path | 3.72 | 3.50 | 4.51 |
+| Read: clock path | 3.71 | 3.50 | 4.50 |
 | Read: idle pre-driver | 0.06 | 0.07 | 0.05 |
-| Write: line, with the DRAM's termination | 3.78 | 3.49 | 4.26 |
+| Write: line, with the DRAM's termination | 3.79 | 3.49 | 4.26 |
 | Write: serialiser and pre-driver | 0.50 | 0.54 | 0.51 |
-| Write: clock path | 3.60 | 3.39 | 4.37 |
-| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.10 | 3.93 | 4.89 |
+| Write: clock path | 3.59 | 3.39 | 4.37 |
+| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.10 | 3.93 | 4.88 |
 | Write: idle receiver | 1.13 | 0.94 | 1.38 |
 
-The write driver is held to the plan's budgets by the tx bench, which clocks the serialiser from the bench's 1 GHz clock through the real clock receiver and dividers (`signoff sim signoff/hazpod.toml tx --corner tt,ss,ff`, 2026-12-21, schematic transistors).
+The write driver is held to the plan's budgets by the tx bench, which clocks the serialiser from the bench's 1 GHz clock through the real clock receiver and dividers (`signoff sim signoff/hazpod.toml tx --corner tt,ss,ff`, 2026-12-22, schematic transistors).
 
 | Figure | Budget | tt | ss | ff |
 |---|---|---|---|---|
@@ -134,7 +153,7 @@ The rows that are not met and the budgets of the design that are missed are list
 | slow transistors, fast passives | ss | 1.14 | 125 | bcs |
 | fast transistors, slow passives | ff | 1.26 | -40 | wcs |
 
-The figures below come from `make crossed` of 2026-12-21 on the netlists of the CI run (schematic transistors). Every row of the specification that these benches print holds at every crossed corner.
+The figures below come from `make crossed` of 2026-12-21 (schematic transistors), on the netlists before the channel's reset retimer and the wire loads of the static nodes were added, and that run has not been repeated. Every row of the specification that these benches print holds at every crossed corner.
 
 | Figure | Limit or budget | slow and cold | fast, hot, low supply | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|---|
@@ -166,11 +185,11 @@ The `model` bench trains the logic on the model and then decides 500,126 bits of
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Noise at the decision (mV rms) | 1.24 | 1.38 | 1.16 | the preamp's `.noise` output from 1 MHz to 20 GHz into the slicer, or the slicer master's over its gain if larger, with the pad at the trained thresholds |
+| Noise at the decision (mV rms) | 1.24 | 1.39 | 1.15 | the preamp's `.noise` output from 1 MHz to 20 GHz into the slicer, or the slicer master's over its gain if larger, with the pad at the trained thresholds |
 | Jitter of the sampling instant (ps rms) | 0.47 | 0.64 | 0.52 | each clock-path stage's `.noise` at VDD/2 over its slower edge, `ck_p` to `rckb` at the trained code, summed in power, with a clean bench clock |
 | Read errors in 500,118 bits | 0 | 0 | 0 | model bench |
-| Opening at 1e-12, early and late of the trained instant (UI) | 0.43, 0.36 | 0.43, 0.35 | 0.45, 0.35 | model estimate |
-| CPU of the long run (s per million bits) | 0.24 | 0.22 | 0.23 | model bench |
+| Opening at 1e-12, early and late of the trained instant (UI) | 0.43, 0.36 | 0.43, 0.35 | 0.44, 0.35 | model estimate |
+| CPU of the long run (s per million bits) | 0.26 | 0.26 | 0.42 | model bench, beside the flow's routing |
 
 These come from the model bench of the CI run, built from block runs with the extracted slicer. The noise and jitter leave out supply noise, the DRAM's own jitter and the reference clock's, so the margin is an estimate of what the front end allows. The bathtub below is drawn by `python3 -m lane.plot_bathtub` from the CI run's tt `bathtub.json`.
 
@@ -182,13 +201,13 @@ These come from the model bench of the CI run, built from block runs with the ex
 
 ### Supply bounce
 
-The `sso` bench drives eight `pod_driver`s, each with its own pre-driver and input sources behind 1 kohm with 50 ps edges, from one VDDQ and VSSQ through the shared package model with the `decap` block, each into its own 45 ohm line and 60 ohm DRAM termination. The eight are separate transistor instances, because ngspice takes no multiplier on a subcircuit without parameters. All eight step `tx_en` and their codes together, then send the same pattern in lockstep: periods of 2 to 8 UI with half of each period zero, the shortest repeated until its bounce stops growing. The eight stand for four wires of each of the channel's two bytes, the most zeros that DBI-DC lets a byte hold on its nine wires, so every pattern is DBI-permitted. The worst case is the 2 UI period at every corner (136.7, 136.2 and 142.6 mV at tt, ss and ff), and the enable step gives about 72 mV at tt.
+The `sso` bench drives eight `pod_driver`s, each with its own pre-driver and input sources behind 1 kohm with 50 ps edges, from one VDDQ and VSSQ through the shared package model with the `decap` block, each into its own 45 ohm line and 60 ohm DRAM termination. The eight are separate transistor instances, because ngspice takes no multiplier on a subcircuit without parameters. All eight step `tx_en` and their codes together, then send the same pattern in lockstep: periods of 2 to 8 UI with half of each period zero, the shortest repeated until its bounce stops growing. The eight stand for four wires of each of the channel's two bytes, the most zeros that DBI-DC lets a byte hold on its nine wires, so every pattern is DBI-permitted. The worst case is the 2 UI period at every corner (136.7, 136.0 and 142.7 mV at tt, ss and ff), and the enable step gives about 72 mV at tt.
 
 ### Mode change and code scan
 
 These runs are make targets outside CI.
 
-`make turnaround` reads 112 bits on the whole pin (clock path, transmit and receive paths on one pad), writes an 80-bit burst and reads again, at tt, ss and ff (`signoff sim signoff/hazpod.toml turnaround --corner tt,ss,ff` of 2026-12-21 with the tt and ff rows, and the ss row from the same script on the same netlists with the delay table's settling tolerance at 0.5 ps, schematic transistors). `tx_en` and `odt_en` switch on word boundaries through 1 kohm with 50 ps edges, `tx_en` rises on the burst's first word boundary, and the line is idle at the pin for at least 2 UI on each side of the burst.
+`make turnaround` reads 112 bits on the whole pin (clock path, transmit and receive paths on one pad), writes an 80-bit burst and reads again, at tt, ss and ff (`signoff sim signoff/hazpod.toml turnaround --corner tt,ss,ff` of 2026-12-21 with the tt and ff rows, and the ss row from the same script on the same netlists with the delay table's settling tolerance at 0.5 ps, schematic transistors, on the netlists before the channel's reset retimer and the wire loads of the static nodes were added). `tx_en` and `odt_en` switch on word boundaries through 1 kohm with 50 ps edges, `tx_en` rises on the burst's first word boundary, and the line is idle at the pin for at least 2 UI on each side of the burst.
 
 | Corner | First read errors | Write errors at the DRAM, 80 bits | Errors in the first 32 read bits after the burst | Threshold shift 8 ns after the last write bit (mV) | CPU s |
 |---|---|---|---|---|---|
@@ -219,7 +238,7 @@ make logic           # the channel logic's cocotb bench on Icarus against the li
 make test            # the project's tests (channel, link model, measurements, lane and bench helpers)
 ```
 
-`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `sso`, `tx`, `clock`) one block bench, and `make signoff` the whole sign-off. `make flow` takes the channel logic through the kit's stock OpenROAD flow and times it at the slow and fast Liberty corners, as the sign-off's `flow` bench does. `make layout` draws the slicer into `build/gds/slicer.gds`, and `signoff run signoff/slicer.toml` checks and simulates it alone. `make lint` runs Verilator on the logic and `make synth` maps it with Yosys onto the typical IHP library and prints its cell count. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make, `make crossed` runs the block benches at the crossed corners, and `make model-cases` rebuilds the link model at tt, ss and ff and copies the three model files that the logic bench reads into `tests/cases/`. You also need Icarus Verilog 13, Verilator and Yosys with `read_slang`. Continuous integration runs `.ci/run`, which builds everything, lints and maps the logic, runs `signoff run` on each configuration in `signoff/` with half the machine's cores as jobs, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for a command bench) and then runs `make test`.
+`make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `sso`, `tx`, `clock`, `reset`) one block bench, and `make signoff` the whole sign-off. `make flow` takes the channel logic through the kit's stock OpenROAD flow and times it at the slow and fast Liberty corners, as the sign-off's `flow` bench does. `make layout` draws the slicer into `build/gds/slicer.gds`, and `signoff run signoff/slicer.toml` checks and simulates it alone. `make lint` runs Verilator on the logic and `make synth` maps it with Yosys onto the typical IHP library and prints its cell count. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make, `make crossed` runs the block benches at the crossed corners, and `make model-cases` rebuilds the link model at tt, ss and ff and copies the three model files that the logic bench reads into `tests/cases/`. You also need Icarus Verilog 13, Verilator and Yosys with `read_slang`. Continuous integration runs `.ci/run`, which builds everything, lints and maps the logic, runs `signoff run` on each configuration in `signoff/` with half the machine's cores as jobs, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for a command bench) and then runs `make test`.
 
 ## Codes
 
@@ -233,11 +252,11 @@ Every static code of the lane comes from the channel logic, trained in Icarus on
 | `vth0..3_code` | the logic's sign-sign adaptation on the model at the trained delay code |
 | `rx_edge_sel` | the logic, by the pin's retiming rule (1, the falling edge of `phy_clk`, at every code, because the dividers and the deserialiser restart from one retimed reset and the words always change near the rising edge) |
 
-The `zq` bench calibrates the same way and then measures the driver's legs at the logic's codes on transistors, and checks that the transistor comparator toggles between each code and its neighbour (`toggle_misses`). It also times one comparator decision at 2 mV overdrive (`decision_ns`), which must fit well inside the four word clocks that the logic waits after a code change: 0.31, 0.48 and 0.21 ns at tt, ss and ff (`signoff sim signoff/hazpod.toml zq` of 2026-12-21, transistors).
+The `zq` bench calibrates the same way and then measures the driver's legs at the logic's codes on transistors, and checks that the transistor comparator toggles between each code and its neighbour (`toggle_misses`). It also times one comparator decision at 2 mV overdrive (`decision_ns`), which must fit well inside the four word clocks that the logic waits after a code change: 0.33, 0.50 and 0.22 ns at tt, ss and ff (zq bench of the CI run, transistors).
 
 ## Channel logic
 
-One SystemVerilog block, `hazpod_channel` in `rtl/`, serves the 18 pins of a channel (16 DQ and the DBI pin of each byte), with the channel's ZQ block. It runs on the bench's 125 MHz `word_clk` and on pin 0's 250 MHz `phy_clk`. `div_rst` comes from a word-clock flop and holds the pins' dividers for four word clocks after reset, so `phy_clk` starts a fixed latency after a word edge (7.99 to 8.37 ns over tt, ss and ff in the lane's delay runs), and the gears cross on the `phy_clk` rising edge farthest from the word edges. That edge is found at reset: a word-clock toggle is sampled on `phy_clk`'s falling edges, which lie at least 1.6 ns from its change at every latency, and the gears cross on the rising edge after the falling edge that first sees it. In each pin one `rst_sync` on ck1 retimes `div_rst` for both dividers and, through a second synchroniser on the read clock, for the deserialiser, standing in for the channel-level retimer that is not built. The first read word after a reset carries no data. `wr_data` must come from `word_clk` flops, because the phy domain takes the encoder's output on its crossing edge, and `rd_data` is valid from that edge to the next word edge, so your logic takes it on `word_clk`.
+One SystemVerilog block, `hazpod_channel` in `rtl/`, serves the 18 pins of a channel (16 DQ and the DBI pin of each byte), with the channel's ZQ block. It runs on the bench's 125 MHz `word_clk` and on pin 0's 250 MHz `phy_clk`. `div_rst` comes from a word-clock flop and holds the pins' dividers for four word clocks after reset, so `phy_clk` starts a fixed latency after a word edge (7.99 to 8.37 ns over tt, ss and ff in the lane's delay runs), and the gears cross on the `phy_clk` rising edge farthest from the word edges. That edge is found at reset: a word-clock toggle is sampled on `phy_clk`'s falling edges, which lie at least 1.6 ns from its change at every latency, and the gears cross on the rising edge after the falling edge that first sees it. The channel's `reset_retimer` samples `div_rst` once on its own ck1 where the clock pair enters the channel, and its line runs beside the pair to the pins. Each pin takes it again on the falling edge of its own ck1 for both dividers and, through a second synchroniser on the read clock, for the deserialiser, so every pin leaves reset on the same ck1 edge. The first read word after a reset carries no data. `wr_data` must come from `word_clk` flops, because the phy domain takes the encoder's output on its crossing edge, and `rd_data` is valid from that edge to the next word edge, so your logic takes it on `word_clk`.
 
 ```
  wr_data 16 x 16 b --> DBI-DC encode --> tx_gear 16:8 --------------------> tx_data  (18 pins, phy_clk)
@@ -353,7 +372,7 @@ Pins 0 to 7 are byte 0's DQ, 8 to 15 byte 1's, 16 and 17 the two DBI pins. In ea
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file: the leaves, and the parents `clock_dividers`, `clock_path`, `tx_path`, `pod_driver`, `rx_path`, `zq_cal`, `hazpod_pin` that only wire them |
+| `circuits/` | one subcircuit a file: the leaves, and the parents `reset_retimer`, `clock_dividers`, `clock_path`, `tx_path`, `pod_driver`, `rx_path`, `zq_cal`, `hazpod_pin` that only wire them |
 | `benches/` | plain ngspice block benches |
 | `layout/` | the slicer's layout script and the script of its picture |
 | `ibis/` | the IBIS file, its generator and the `ibis` bench |

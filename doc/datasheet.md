@@ -2,7 +2,7 @@
 
 Hazpod is one DQ pin of a GDDR-style memory-controller PHY in IHP SG13G2 1.2 V CMOS. It writes and reads one single-ended bit at 2 Gb/s NRZ, a UI of 500 ps, over a pseudo-open-drain (POD) link to a DRAM. The write path is a CMOS 8:1 serialiser, a staggered pre-driver and a POD driver made of rppd legs, 40 ohm to VSSQ and 60 ohm to VDDQ. The pre-driver turns the legs on one after another in short steps to set the edge rate at the pad, and each leg stays on for one bit, so an isolated bit keeps its width. The read path is a half-rate speculative one-tap DFE with four paths. Each path has a complementary-input preamp with its own 7-bit threshold DAC and a master-slave CML slicer. The read clock reaches the slicers through a 6-bit delay line that is trained against the data.
 
-Eighteen pins form a channel (16 DQ and the DBI pin of each byte). The channel shares one ZQ block, calibrated against an off-chip 240 ohm resistor, and one block of SystemVerilog channel logic, `hazpod_channel`. The logic calibrates the drivers, trains the read delay, thresholds and bit slip of every pin, converts between the pins' 8-bit words and 16-bit words on the word clock, and applies DBI-DC coding.
+Eighteen pins form a channel (16 DQ and the DBI pin of each byte). The channel shares one ZQ block, calibrated against an off-chip 240 ohm resistor, one reset retimer, and one block of SystemVerilog channel logic, `hazpod_channel`. The logic calibrates the drivers, trains the read delay, thresholds and bit slip of every pin, converts between the pins' 8-bit words and 16-bit words on the word clock, and applies DBI-DC coding.
 
 ```
  ck_p, ck_n 1 GHz --> clk_rx --> dividers --> phy_clk 250 MHz to the logic
@@ -12,7 +12,7 @@ Eighteen pins form a channel (16 DQ and the DBI pin of each byte). The channel s
  zq --> zq_cal (replica legs, comparator) --> zq_cmp to the logic
 ```
 
-Every block is an ngspice subcircuit on the thin-oxide devices, resistors and MIM capacitors of the PDK. The slicer is drawn, and the sign-off run simulates its extracted layout wherever a slicer is placed. The other blocks are schematics with junction areas and estimated wire loads on their switching nodes. The channel, package and DRAM end behind every result are models of this project, and no compliance with any memory interface standard is claimed.
+Every block is an ngspice subcircuit on the thin-oxide devices, resistors and MIM capacitors of the PDK. The slicer is drawn, and the sign-off run simulates its extracted layout wherever a slicer is placed. The other blocks are schematics with junction areas and estimated wire loads. Nodes inside one gate's series stack are shared diffusion and carry their junction areas alone, and the wiring of the pad and supply nodes is part of the pad and supply models. The channel, package and DRAM end behind every result are models of this project, and no compliance with any memory interface standard is claimed.
 
 ## Operating conditions
 
@@ -39,7 +39,7 @@ The results are given at three corners. The ss and ff corners pair the low suppl
 
 Connect `dq` to the line, and connect the ZQ block's `zq` pad to VSSQ through the 240 ohm reference resistor. Every pin takes the 1 GHz half-rate clock on `ck_p` and `ck_n` and 50 uA on `iref`. The channel logic runs on the 125 MHz `word_clk` and on the 250 MHz `phy_clk` of pin 0. Take `word_clk` from the same source as `ck_p`, at one eighth of its frequency, because the logic picks the edge on which its gears cross once, at reset.
 
-Wire the logic's ports of each pin (`tx_data`, `rx_data`, `dly_code`, `rx_edge_sel`, `vth0_code` to `vth3_code`) to that pin, and its shared outputs (`div_rst`, `tx_en`, `odt_en`, `pu_code`, `pd_code`, `sr_code`) to every pin. `pu_code` and `pd_code` also drive the ZQ block, whose `cmp` output returns to the logic as `zq_cmp`.
+Wire the logic's ports of each pin (`tx_data`, `rx_data`, `dly_code`, `rx_edge_sel`, `vth0_code` to `vth3_code`) to that pin, and its shared outputs (`tx_en`, `odt_en`, `pu_code`, `pd_code`, `sr_code`) to every pin. `div_rst` goes to the channel's one [reset retimer](#reset-retimer) at the clock entry, whose `retimed_rst` line runs beside `ck_p` and `ck_n` to every pin. `pu_code` and `pd_code` also drive the ZQ block, whose `cmp` output returns to the logic as `zq_cmp`.
 
 To bring up a channel:
 
@@ -83,7 +83,7 @@ The subcircuit is `hazpod_pin` in `circuits/hazpod_pin.sp`. Bus bit 0 is the net
 | `dq` | | inout | pad | data |
 | `ck_p`, `ck_n` | | in | 1 GHz | half-rate clock |
 | `iref` | | in | 50 uA | bias reference |
-| `div_rst` | | in | `word_clk` | holds the dividers, retimed inside the pin on ck1 |
+| `retimed_rst` | | in | ck1 | holds the dividers, from the channel's reset retimer, taken again on the falling edge of the pin's own ck1 |
 | `tx_data0` to `tx_data7` | `tx_data[7:0]` | in | `phy_clk` | write word, bit 0 sent first |
 | `rx_data0` to `rx_data7` | `rx_data[7:0]` | out | `phy_clk` | read word, bit 0 received first |
 | `phy_clk` | | out | 250 MHz | divided clock for the logic |
@@ -96,6 +96,28 @@ The subcircuit is `hazpod_pin` in `circuits/hazpod_pin.sp`. Bus bit 0 is the net
 | `vth0_0` to `vth3_6` | `vth0_code[6:0]` to `vth3_code[6:0]` | in | static | thresholds of the even-high, even-low, odd-high and odd-low paths |
 | `vdd`, `vss` | | supply | 1.2 V | core |
 | `vddq`, `vssq` | | supply | 1.2 V | driver, pre-driver, termination and threshold DAC |
+
+## Reset retimer
+
+The subcircuit is `reset_retimer` in `circuits/reset_retimer.sp`, one a channel, placed where the clock pair enters the channel. Its own clock receiver clocks one flop that samples the logic's `div_rst` on the falling edge of ck1 and takes its metastability, and `rst_driver` drives the line to the 18 pins. Route `retimed_rst` beside `ck_p` and `ck_n`, so that each pin's flop, on the falling edge of its own ck1, samples a signal that changed one period earlier and every pin leaves reset on the same edge. The path from `div_rst` to `phy_clk` passes two falling-edge flops, as a synchroniser inside each pin would, so the latency of step 2 of the bring-up holds.
+
+| Port | Direction | Use |
+|---|---|---|
+| `ck_p`, `ck_n` | in | the channel's 1 GHz clock at its entry |
+| `div_rst` | in | from the logic's `word_clk` flop |
+| `retimed_rst` | out | to `retimed_rst` of every pin, about 270 fF of line and flop inputs |
+| `vdd`, `vss` | supply | core |
+
+The reset bench places 18 pins at a 60 um pitch on wire estimates of the clock pair and the line, and releases `div_rst` midway in the ck1 period, at the retimer's own decision instant and at the instant where flops inside the pins would decide (`signoff sim signoff/hazpod.toml reset --corner tt,ss,ff` of 2026-12-22, transistors). It is outside the sign-off, because no row of the specification uses it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Spread of the 18 pins' first `phy_clk` rising edge, worst phase (ps) | 34.6 | 31.6 | 34.7 |
+| Setup of `retimed_rst` at the pins' flops, smallest (ps) | 617 | 387 | 719 |
+| Hold of `retimed_rst` at the pins' flops, smallest (ps) | 305 | 442 | 210 |
+| `div_rst` release to pin 0's first `phy_clk` rising edge (ns) | 8.62 | 8.85 | 8.45 |
+
+One pin a ck1 period off would show a spread of about 1,000 ps. The spread is the clock skew along the pair.
 
 ## ZQ block
 
@@ -111,7 +133,7 @@ The subcircuit is `zq_cal` in `circuits/zq_cal.sp`, one a channel. A second pull
 | `cmp` | out | `zq_cmp`, high when the selected node is above VDDQ/2 |
 | `vdd`, `vss`, `vddq`, `vssq` | supply | core and I/O supplies |
 
-One comparator decision at 2 mV overdrive takes 0.31, 0.48 and 0.21 ns at tt, ss and ff (`signoff sim signoff/hazpod.toml zq` of 2026-12-21, transistors), well inside the four word clocks that the logic waits after each code change.
+One comparator decision at 2 mV overdrive takes 0.33, 0.50 and 0.22 ns at tt, ss and ff (zq bench of the sign-off run of 2026-12-22, transistors), well inside the four word clocks that the logic waits after each code change.
 
 ## Channel logic
 
@@ -194,12 +216,12 @@ The lane meters each supply in its read and write runs, and meters the share of 
 |---|---|---|---|
 | Read: line and termination | 3.64 | 3.27 | 4.05 |
 | Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.67 | 2.80 | 4.63 |
-| Read: clock path | 3.72 | 3.50 | 4.51 |
+| Read: clock path | 3.71 | 3.50 | 4.50 |
 | Read: idle pre-driver | 0.06 | 0.07 | 0.05 |
-| Write: line, with the DRAM termination | 3.78 | 3.49 | 4.26 |
+| Write: line, with the DRAM termination | 3.79 | 3.49 | 4.26 |
 | Write: serialiser and pre-driver | 0.50 | 0.54 | 0.51 |
-| Write: clock path | 3.60 | 3.39 | 4.37 |
-| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.10 | 3.93 | 4.89 |
+| Write: clock path | 3.59 | 3.39 | 4.37 |
+| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.10 | 3.93 | 4.88 |
 | Write: idle receiver | 1.13 | 0.94 | 1.38 |
 
 The local bias of the delay line draws 2.4 mA more at tt and adds about 1.5 pJ/bit to the clock path. The clock wiring of the drawn slicers adds about 0.05 pJ/bit more. The bounce bench places the `decap` block on VDDQ, 1,215, 1,337 and 1,094 pF at tt, ss and ff.
@@ -250,7 +272,7 @@ At each corner the lane writes the parameter file from the model it has just bui
 
 ## Results
 
-The figures come from the sign-off run of the clean-clone CI run of 2026-12-21 (`signoff run signoff/hazpod.toml`), unless a table names another run. The source column names the bench and what it simulates:
+The figures come from the sign-off run of the clean-clone CI run of 2026-12-22 (`signoff run signoff/hazpod.toml`), unless a table names another run. The source column names the bench and what it simulates:
 
 - Transistors: an ngspice run of the PDK devices, with every block from its schematic and estimated wire loads, and the slicer from its extracted layout wherever the bench holds a slicer.
 - Extracted slicer: the slicer alone from its extracted layout, in the slicer bench.
@@ -268,33 +290,33 @@ The read lane compares 136 bits and the write lane 141. This shows that the link
 | Read bits compared after the preamble | `read_prbs_bits` | at least 127 | 136 | 136 | 136 | transistors, lane |
 | Write PRBS7 errors at the DRAM end, receiver on the pad | `write_prbs_corners` | 0 | 0 | 0 | 0 | transistors, lane |
 | Write bits compared | `write_prbs_bits` | at least 127 | 141 | 141 | 141 | transistors, lane |
-| Read eye at the preamp outputs, halves above and below 0 V (mV) | `read_eye_height` | reported | 308, 350 | 273, 336 | 335, 383 | transistors, lane |
-| Read eye width at 0 V, common to the four paths (ps) | `read_eye_width` | reported | 374 | 362 | 381 | transistors, lane |
-| Model against transistors, eye height of the worse half (%) | `model_eye_height` | at most 20 | 13.8 | 11.2 | 13.6 | model and transistors, lane |
-| Model against transistors, eye width (%) | `model_eye_width` | at most 20 | 8.8 | 11.4 | 7.3 | model and transistors, lane |
-| AMI library against transistors, eye height of the worse half (%) | `ami_eye_height` | at most 20 | 13.8 | 11.2 | 13.6 | AMI library on the model's pad, lane |
-| AMI library against transistors, eye width (%) | `ami_eye_width` | at most 20 | 8.8 | 11.4 | 7.2 | AMI library on the model's pad, lane |
+| Read eye at the preamp outputs, halves above and below 0 V (mV) | `read_eye_height` | reported | 308, 350 | 273, 336 | 334, 387 | transistors, lane |
+| Read eye width at 0 V, common to the four paths (ps) | `read_eye_width` | reported | 374 | 362 | 375 | transistors, lane |
+| Model against transistors, eye height of the worse half (%) | `model_eye_height` | at most 20 | 13.8 | 11.1 | 13.2 | model and transistors, lane |
+| Model against transistors, eye width (%) | `model_eye_width` | at most 20 | 8.8 | 11.3 | 7.6 | model and transistors, lane |
+| AMI library against transistors, eye height of the worse half (%) | `ami_eye_height` | at most 20 | 13.7 | 11.1 | 13.2 | AMI library on the model's pad, lane |
+| AMI library against transistors, eye width (%) | `ami_eye_width` | at most 20 | 8.8 | 11.3 | 7.5 | AMI library on the model's pad, lane |
 | Receiver and read clock energy, termination included (pJ/bit) | `rx_energy` | reported | 11.1 | 9.6 | 13.2 | transistors, lane |
 | Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | `tx_energy` | reported | 4.3 | 4.0 | 4.8 | transistors, lane |
 | Read errors after training by the logic, with the stated noise and jitter | `model_read_errors` | 0 | 0 | 0 | 0 | model, model bench |
 | Bits compared in the long run | `model_read_bits` | at least 100,000 | 500,118 | 500,118 | 500,118 | model, model bench |
-| Timing margin at a bit error ratio of 1e-12 (UI) | `model_margin` | at least 0.25 (stretch) | 0.79 | 0.77 | 0.80 | model estimate, model bench |
+| Timing margin at a bit error ratio of 1e-12 (UI) | `model_margin` | at least 0.25 (stretch) | 0.79 | 0.77 | 0.78 | model estimate, model bench |
 | Slicer, 20 mV input to 90% of its held output after a large input (ps) | `slicer_resolution` | at most 450 | 197 | 245 | 178 | extracted slicer, slicer bench |
 | Peak-fT current density of the data device (mA/um) | `slicer_peak_ft_density` | reported | 0.34 | 0.26 | 0.40 | transistors, slicer bench |
 | Data-pair current density (mA/um) | `slicer_data_density` | reported | 0.24 | 0.15 | 0.36 | transistors, slicer bench |
 | Threshold error after 7-bit trim, worst of 20 mismatch samples (mV) | `threshold_trim` | at most 10 | 5.8 | | | transistors, dac bench |
-| Threshold error before trim, worst of 20 mismatch samples (mV) | `threshold_raw_error` | reported | 19.2 | | | transistors, dac bench |
+| Threshold error before trim, worst of 20 mismatch samples (mV) | `threshold_raw_error` | reported | 20.6 | | | transistors, dac bench |
 | Lowest threshold of the DAC (V) | `dac_span_low` | at most 0.60 | 0.459 | 0.436 | 0.483 | transistors, dac bench |
 | Highest threshold of the DAC (V) | `dac_span_high` | at least 1.10 | 1.200 | 1.140 | 1.260 | transistors, dac bench |
 | Pull-down at VDDQ/2 (ohm) | `zq_pulldown` | 36 to 44 | 40.6 | 40.1 | 39.4 | transistors, zq bench |
 | Termination at VDDQ/2 (ohm) | `zq_termination` | 54 to 66 | 59.7 | 59.8 | 59.0 | transistors, zq bench |
-| VSSQ bounce, eight drivers, worst DBI-permitted pattern (mV peak to peak) | `vssq_bounce` | at most 150 | 136.7 | 136.2 | 142.6 | transistors, sso bench |
+| VSSQ bounce, eight drivers, worst DBI-permitted pattern (mV peak to peak) | `vssq_bounce` | at most 150 | 136.7 | 136.0 | 142.7 | transistors, sso bench |
 | On-die decoupling in the bounce bench (pF) | `sso_decap` | reported | 1,215 | 1,337 | 1,094 | transistors, sso bench |
 | Read delay range, settled (ps) | `read_delay_range` | at least 500 | 750 | 831 | 605 | transistors, delay bench |
 | Largest delay step, settled (ps) | `read_delay_step` | at most 20 | 13.7 | 15.3 | 10.5 | transistors, delay bench |
 | Smallest delay step, settled (ps) | `read_delay_monotonic` | at least 0 | 10.1 | 10.0 | 8.2 | transistors, delay bench |
 | Read words retimed wrongly over the whole delay range and every reset phase | `read_retiming` | 0 | 0 | 0 | 0 | transistors, rxdig bench |
-| IBIS tables against a fresh ngspice run of the driver, of full scale (%) | `ibis_tables` | at most 2 | 0.0009 | 0.0007 | 0.0006 | transistors, ibis bench |
+| IBIS tables against a fresh ngspice run of the driver, of full scale (%) | `ibis_tables` | at most 2 | 0.0007 | 0.0007 | 0.0009 | transistors, ibis bench |
 | Logic bench cases failed | `logic_bench` | 0 | 0 | | | RTL, logic bench |
 | Logic bench cases run | `logic_cases` | at least 8 | 23 | | | RTL, logic bench |
 | Logic outputs unknown after reset | `logic_reset` | 0 | 0 | | | RTL, logic bench |
@@ -302,22 +324,20 @@ The read lane compares 136 bits and the write lane 141. This shows that the link
 
 The logic rows are judged at tt only, because no corner bears on RTL. The mismatch run of the DAC bench is recorded at tt only. The read eye and its width are taken at the decision level of each path, 0 V at the preamp output, because each preamp subtracts the threshold of its path.
 
-### Rows not yet run
+### Logic flow
 
-> **Not yet run.** The channel logic's flow script (`make flow`) takes the logic through the stock OpenROAD flow but does not close timing yet, so its rows have no figures and are on the open items.
+`make flow` takes the channel logic through the PDK's stock OpenROAD flow and times the routed logic at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, as the sign-off's `flow` bench does. `word_clk` is constrained at 125 MHz and `phy_clk` at 250 MHz, with `phy_clk` following the word edge by the divider latency less one word period, so the gears cross on the default setup edge.
 
-| Figure | Row | Limit | tt | ss | ff | Reason |
-|---|---|---|---|---|---|---|
-| Routed logic, detailed-route DRC violations | `flow_route` | 0 | not yet run | | | the flow does not close timing yet |
-| Routed logic, antenna violations | `flow_antenna` | 0 | not yet run | | | the flow does not close timing yet |
-| Setup slack, slow Liberty, 5% derate (ns) | `flow_setup_slow` | at least 0 | not yet run | | | the flow does not close timing yet |
-| Hold slack, slow Liberty, 5% derate (ns) | `flow_hold_slow` | at least 0 | not yet run | | | the flow does not close timing yet |
-| Setup slack, fast Liberty, 5% derate (ns) | `flow_setup_fast` | at least 0 | not yet run | | | the flow does not close timing yet |
-| Hold slack, fast Liberty, 5% derate (ns) | `flow_hold_fast` | at least 0 | not yet run | | | the flow does not close timing yet |
-| On-chip variation derate applied by OpenSTA (%) | `flow_derate` | at least 5 | not yet run | | | the flow does not close timing yet |
-| Standard cells of the routed logic | `flow_cells` | reported | not yet run | | | the flow does not close timing yet |
+| Figure | Row | Limit | Slow | Fast | Source |
+|---|---|---|---|---|---|
+| Detailed-route DRC violations | `flow_route` | 0 | 0 | | routed logic, flow bench |
+| Antenna violations | `flow_antenna` | 0 | 0 | | routed logic, flow bench |
+| Setup slack with a 5% derate (ns) | `flow_setup_slow`, `flow_setup_fast` | at least 0 | +0.059 | +0.802 | routed logic, flow bench |
+| Hold slack with a 5% derate (ns) | `flow_hold_slow`, `flow_hold_fast` | at least 0 | +0.307 | +0.091 | routed logic, flow bench |
+| On-chip variation derate applied by OpenSTA (%) | `flow_derate` | at least 5 | 5 | | routed logic, flow bench |
+| Standard cells of the routed logic | `flow_cells` | reported | 16,477 | | routed logic, flow bench |
 
-The flow rows are judged once, because the flow times its own slow and fast Liberty corners.
+The flow rows are judged once, because the flow times its own corners. The flow ran in 31 minutes of wall time and 57 CPU minutes at 2 threads.
 
 ### Trained codes
 
@@ -326,13 +346,13 @@ Every static code comes from the channel logic, trained in Icarus on the link mo
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | `dly_code` trained on the model, and the best code on transistors | 24, 20 | 39, 35 | 49, 44 | logic on the model, and transistors, lane |
-| Thresholds (`vth0_code` to `vth3_code`) | 77, 57, 77, 57 | 77, 58, 77, 58 | 77, 57, 77, 57 | logic on the model, lane |
+| Thresholds (`vth0_code` to `vth3_code`) | 77, 57, 77, 57 | 77, 58, 77, 57 | 77, 58, 77, 58 | logic on the model, lane |
 | `pu_code`, `pd_code`, `sr_code` | 37, 34, 1 | 57, 56, 2 | 24, 25, 0 | logic on the ZQ tables, lane and zq bench |
-| Whole training of 18 pins (word clocks) | 50,303 | 50,384 | 50,156 | logic on the model, logic bench at tt (model files in `tests/cases/`) and lane |
+| Whole training of 18 pins (word clocks) | 50,301 | 50,384 | 50,156 | logic on the model, logic bench at tt (model files in `tests/cases/`) and lane |
 
 ### Driver edges
 
-The tx bench clocks the serialiser from a 1 GHz clock through the real clock receiver and dividers (`signoff sim signoff/hazpod.toml tx --corner tt,ss,ff` of 2026-12-21, transistors). These are budgets of the design, not rows of the specification.
+The tx bench clocks the serialiser from a 1 GHz clock through the real clock receiver and dividers (`signoff sim signoff/hazpod.toml tx --corner tt,ss,ff` of 2026-12-22, transistors). These are budgets of the design, not rows of the specification.
 
 | Figure | Budget | tt | ss | ff |
 |---|---|---|---|---|
@@ -350,10 +370,10 @@ The model bench trains the logic on the model and then decides 500,126 bits of P
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Noise at the decision (mV rms) | 1.24 | 1.38 | 1.16 | preamp `.noise` from 1 MHz to 20 GHz into the slicer, or the slicer master's over its gain if larger, at the trained thresholds |
+| Noise at the decision (mV rms) | 1.24 | 1.39 | 1.15 | preamp `.noise` from 1 MHz to 20 GHz into the slicer, or the slicer master's over its gain if larger, at the trained thresholds |
 | Jitter of the sampling instant (ps rms) | 0.47 | 0.64 | 0.52 | `.noise` of each clock-path stage at VDD/2 over its slower edge, `ck_p` to `rckb` at the trained code, summed in power, with a clean clock |
 | Read errors in 500,118 bits | 0 | 0 | 0 | model bench |
-| Opening at 1e-12, early and late of the trained instant (UI) | 0.43, 0.36 | 0.43, 0.35 | 0.45, 0.35 | model estimate |
+| Opening at 1e-12, early and late of the trained instant (UI) | 0.43, 0.36 | 0.43, 0.35 | 0.44, 0.35 | model estimate |
 
 These figures come from the model bench of the sign-off run, built from block runs with the extracted slicer. The noise and jitter leave out supply noise and the jitter of the DRAM and of the reference clock. The margin is therefore an estimate of what the front end allows, not of a system.
 
@@ -367,7 +387,7 @@ The read eye is drawn from the tt read run of the lane on transistors. The batht
 
 ### Crossed corners
 
-`make crossed` runs the block benches at four more crossings of the supply and temperature range, outside the sign-off, with `crossed/hazpod-crossed.toml`. The figures come from the run of 2026-12-21 on the netlists of the CI run (schematic transistors). The DAC bench runs without its mismatch samples there.
+`make crossed` runs the block benches at four more crossings of the supply and temperature range, outside the sign-off, with `crossed/hazpod-crossed.toml`. The figures come from the run of 2026-12-21 (schematic transistors), on the netlists before the channel's reset retimer and the wire loads of the static nodes were added, and that run has not been repeated. The DAC bench runs without its mismatch samples there.
 
 | Corner | Devices | VDD and VDDQ (V) | Temperature (C) | rppd, MIM |
 |---|---|---|---|---|
@@ -394,7 +414,7 @@ Every row of the specification that these benches print holds at every crossed c
 
 ### Mode changes
 
-`make turnaround` reads 112 bits on the whole pin, writes an 80-bit burst and reads again. `tx_en` and `odt_en` switch on word boundaries, `tx_en` rises on the first word boundary of the burst, and the line is idle at the pin for at least 2 UI on each side of the burst. The tt and ff rows come from `signoff sim signoff/hazpod.toml turnaround --corner tt,ss,ff` of 2026-12-21, and the ss row from the same script on the same netlists with the settling tolerance of the delay table at 0.5 ps (schematic transistors). This run is outside the sign-off.
+`make turnaround` reads 112 bits on the whole pin, writes an 80-bit burst and reads again. `tx_en` and `odt_en` switch on word boundaries, `tx_en` rises on the first word boundary of the burst, and the line is idle at the pin for at least 2 UI on each side of the burst. The tt and ff rows come from `signoff sim signoff/hazpod.toml turnaround --corner tt,ss,ff` of 2026-12-21, and the ss row from the same script on the same netlists with the settling tolerance of the delay table at 0.5 ps (schematic transistors), on the netlists before the channel's reset retimer and the wire loads of the static nodes were added. This run is outside the sign-off.
 
 | Corner | First read errors | Write errors at the DRAM, 80 bits | Errors in the first 32 read bits after the burst | Threshold shift 8 ns after the last write bit (mV) |
 |---|---|---|---|---|
@@ -420,26 +440,25 @@ The cell covers 13.7 by 29.6 um (405.8 um2). Its extraction holds 40.8 fF of wir
 
 ## Open items
 
-The rows of the logic's flow are listed under [Rows not yet run](#rows-not-yet-run). The items below are not rows of the specification, but they bear on how you use the pin.
+Every row of the specification is met. The items below are budgets of the design that are missed, and they bear on how you use the pin.
 
 | Item | State |
 |---|---|
 | Delay drift after the clock starts | At the third clock edge after the clock starts, the read delay lies 4.5 ps from its settled value at ss, against a budget of 1 ps, and 13.7 ps at the slow and cold crossed corner. tt and ff are within 0.4 ps. Every corner settles within 0.1 ps 32 ns after a full code jump, and the training waits that long after each jump. This is the best of three recorded attempts (local bias diodes of 2.4 mA, longer source devices, MIM on the bias nodes). If you change a delay code by hand, wait 32 ns before you read. |
 | Pad edges at the crossed corners | The pad edges miss the 230 to 280 ps budget at three crossed corners (123 and 152 ps fast and hot at low supply, 198 and 206 ps with ss devices and fast passives, and a fall still moving 580 ps after it starts with ff devices and slow passives). The tx bench drives the codes of the locked corners there, and `sr_code` follows `pd_code`, which does not see the MIM and rppd of the pre-driver stagger. No bit is missed. The bounce bench that the edge floor protects runs at tt, ss and ff only. |
-| Reset retiming | `div_rst` is retimed once on ck1 inside each pin, standing in for one retimer per channel. The channel-level retimer and the distribution of its output beside ck1 to 18 pins are not built. |
-| Logic size | The channel logic maps to 10,562 cells (Yosys and abc on the typical IHP library, `make synth`) against a plan of 6,000. The per-pin registers, the crossing registers of the gears and the slip multiplexers alone come to about 7,000, and the whole-word slip added one 16-bit register a pin. |
-| Wire loads | `bias`, `vref_dac`, `pad_esd` and `decap` carry no estimated wire loads, because their nodes are static or already counted in the pad and supply models. The static nodes of the pre-driver and the stack nodes inside one gate carry none either. |
+| Logic size | The channel logic maps to 11,296 cells (Yosys and abc on the typical IHP library, `make synth`) against a plan of 6,000, which was set so that the flow ends in about 10 minutes. The flow takes about 30 minutes at 2 threads. The per-pin registers, the crossing registers of the gears and the slip multiplexers alone come to about 7,000, the whole-word slip added one 16-bit register a pin, and the changes that close the flow's timing added about 730. |
 
 ## Views
 
 | View | Files | State |
 |---|---|---|
 | Pin netlist | `circuits/`, parent `hazpod_pin` | ships |
-| Channel logic | `rtl/`, top `hazpod_channel` | ships, lint with `make lint` and map with `make synth` |
+| Channel reset retimer | `circuits/reset_retimer.sp`, one a channel | ships, checked by the reset bench (`make reset`) |
+| Channel logic | `rtl/`, top `hazpod_channel` | ships, lint with `make lint`, map with `make synth`, place and route with `make flow` |
 | Slicer layout | `layout/slicer.py`, drawn into `build/gds/slicer.gds` by `make layout` | ships |
 | Link model | `model/`, with the model files of tt, ss and ff in `tests/cases/` (`make model-cases`) | ships, long run with `make model` |
 | IBIS model of the pin | `ibis/hazpod.ibs`, with typical, slow and fast tables | ships, written with `make ibis` and checked by the ibis bench |
 | IBIS-AMI receiver | `build/ami/hazpod_rx.so` built from `ami/hazpod_rx.cpp` by `make ami`, with `ami/hazpod_rx.ami` | ships, checked against the transistors in the lane |
 | Datasheet | `doc/datasheet.md` | this file |
 
-The link model holds the channel S-parameters and edge responses, the preamp, slicer, DAC, delay and ZQ tables, the bit-by-bit read path, and the long run with its statistical eye. To reproduce the results you need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3.11, g++, Icarus Verilog 13, Verilator, Yosys with `read_slang` and the `signoff` command. `signoff run signoff/hazpod.toml` runs every row above. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list `signoff/pending`, where the rows not yet run are listed.
+The link model holds the channel S-parameters and edge responses, the preamp, slicer, DAC, delay and ZQ tables, the bit-by-bit read path, and the long run with its statistical eye. To reproduce the results you need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3.11, g++, Icarus Verilog 13, Verilator, Yosys with `read_slang` and the `signoff` command. `signoff run signoff/hazpod.toml` runs every row above. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list `signoff/pending`, which also lists the budgets of the design that are missed.

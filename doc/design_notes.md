@@ -20,6 +20,8 @@ The clean-clone CI run of 2026-12-21 with the mended slicer timing took 36 minut
 
 The clean-clone CI run of 2026-12-22 with the IBIS bench and the AMI library in the lane took 39 minutes on 8 cores and printed 84.6 CPU minutes: lane 31.9, model 12.1, sso 11.1, dac 8.8, delay 8.0, rxdig 7.9, ibis 2.0, zq 1.1, slicer 0.9 and logic 0.9, with 0.8 more for the slicer configuration. The logic's flow, once it joins the sign-off, adds about 57 CPU minutes and 30 minutes of wall time at 2 threads.
 
+The clean-clone CI run of 2026-12-22 with the flow bench, the channel's reset retimer and the wire loads of the static nodes took 79 minutes on 8 cores and printed 168.9 CPU minutes: flow 57.1, lane 44.4, model 18.0, sso 13.2, rxdig 11.0, dac 10.2, delay 9.1, ibis 2.6, zq 1.2, logic 1.1 and slicer 1.0, with 1.0 more for the slicer configuration. The fault check took 1,032 s. This is over the budget of about 150 CPU minutes. The benches other than the flow printed 111.8 against 84.6 in the run before, while the lane at tt printed 706 CPU s in a `signoff sim` run beside only the model bench against 844 s in CI, and the model bench 294 s against 378 s. So about a fifth of each bench's CPU time in that run comes from four jobs running beside the flow's two routing threads on 8 cores, and the benches' own cost is about 94 CPU minutes, which with the flow's 50 to 57 puts a run near 150. With 2 cores CI runs one job at a time. Leaving two cores to the flow in `.ci/run` has not been tried in a CI run.
+
 ## Read delay line and clock buffer
 
 A first cut of four current-starved stages at 16 LSB a stage left node ramps of 450 to 500 ps that did not settle within the 500 ps half period, so the delay collapsed at high codes. Chaining starved inverters directly made each slow ramp add delay to the next stage (205 ps against 328 ps at equal load). The line now has seven starved stages per side, each followed by a plain restoring inverter, with no stage carrying more than 12 to 15 LSB. The first cut also ran each stage at 150 uA, which gave about 620 ps of fixed delay and 1.27 ns at code 63, so the stage current was raised to 450 to 550 uA.
