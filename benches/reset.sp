@@ -192,88 +192,232 @@ xphy_n17 0 ck4_17 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
 xphy_p17 vdd ck4_17 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xread_sync17 ck1_rst_17 ck1_17 ck1b_17 rck_rst_17 vdd 0 rst_sync
 
-* next stages of the other pins, as capacitors
-* Each is the gate capacitance of the same load at tt.
-cload_ck1_1 ck1_1 0 43f
-cload_ck1b_1 ck1b_1 0 43f
-cload_ck2_1 ck2_1 0 6f
-cload_ck4_1 ck4_1 0 16f
-cload_rst_1 ck1_rst_1 0 2f
-cload_ck1_2 ck1_2 0 43f
-cload_ck1b_2 ck1b_2 0 43f
-cload_ck2_2 ck2_2 0 6f
-cload_ck4_2 ck4_2 0 16f
-cload_rst_2 ck1_rst_2 0 2f
-cload_ck1_3 ck1_3 0 43f
-cload_ck1b_3 ck1b_3 0 43f
-cload_ck2_3 ck2_3 0 6f
-cload_ck4_3 ck4_3 0 16f
-cload_rst_3 ck1_rst_3 0 2f
-cload_ck1_4 ck1_4 0 43f
-cload_ck1b_4 ck1b_4 0 43f
-cload_ck2_4 ck2_4 0 6f
-cload_ck4_4 ck4_4 0 16f
-cload_rst_4 ck1_rst_4 0 2f
-cload_ck1_5 ck1_5 0 43f
-cload_ck1b_5 ck1b_5 0 43f
-cload_ck2_5 ck2_5 0 6f
-cload_ck4_5 ck4_5 0 16f
-cload_rst_5 ck1_rst_5 0 2f
-cload_ck1_6 ck1_6 0 43f
-cload_ck1b_6 ck1b_6 0 43f
-cload_ck2_6 ck2_6 0 6f
-cload_ck4_6 ck4_6 0 16f
-cload_rst_6 ck1_rst_6 0 2f
-cload_ck1_7 ck1_7 0 43f
-cload_ck1b_7 ck1b_7 0 43f
-cload_ck2_7 ck2_7 0 6f
-cload_ck4_7 ck4_7 0 16f
-cload_rst_7 ck1_rst_7 0 2f
-cload_ck1_8 ck1_8 0 43f
-cload_ck1b_8 ck1b_8 0 43f
-cload_ck2_8 ck2_8 0 6f
-cload_ck4_8 ck4_8 0 16f
-cload_rst_8 ck1_rst_8 0 2f
-cload_ck1_9 ck1_9 0 43f
-cload_ck1b_9 ck1b_9 0 43f
-cload_ck2_9 ck2_9 0 6f
-cload_ck4_9 ck4_9 0 16f
-cload_rst_9 ck1_rst_9 0 2f
-cload_ck1_10 ck1_10 0 43f
-cload_ck1b_10 ck1b_10 0 43f
-cload_ck2_10 ck2_10 0 6f
-cload_ck4_10 ck4_10 0 16f
-cload_rst_10 ck1_rst_10 0 2f
-cload_ck1_11 ck1_11 0 43f
-cload_ck1b_11 ck1b_11 0 43f
-cload_ck2_11 ck2_11 0 6f
-cload_ck4_11 ck4_11 0 16f
-cload_rst_11 ck1_rst_11 0 2f
-cload_ck1_12 ck1_12 0 43f
-cload_ck1b_12 ck1b_12 0 43f
-cload_ck2_12 ck2_12 0 6f
-cload_ck4_12 ck4_12 0 16f
-cload_rst_12 ck1_rst_12 0 2f
-cload_ck1_13 ck1_13 0 43f
-cload_ck1b_13 ck1b_13 0 43f
-cload_ck2_13 ck2_13 0 6f
-cload_ck4_13 ck4_13 0 16f
-cload_rst_13 ck1_rst_13 0 2f
-cload_ck1_14 ck1_14 0 43f
-cload_ck1b_14 ck1b_14 0 43f
-cload_ck2_14 ck2_14 0 6f
-cload_ck4_14 ck4_14 0 16f
-cload_rst_14 ck1_rst_14 0 2f
-cload_ck1_15 ck1_15 0 43f
-cload_ck1b_15 ck1b_15 0 43f
-cload_ck2_15 ck2_15 0 6f
-cload_ck4_15 ck4_15 0 16f
-cload_rst_15 ck1_rst_15 0 2f
-cload_ck1_16 ck1_16 0 43f
-cload_ck1b_16 ck1b_16 0 43f
-cload_ck2_16 ck2_16 0 6f
-cload_ck4_16 ck4_16 0 16f
-cload_rst_16 ck1_rst_16 0 2f
+* next stages of the other pins
+* The same gate loads, with the read clock synchroniser's first flop input on ck1_rst.
+xline_p1 vdd ck1_1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n1 0 ck1_1 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb1 vdd ck1b_1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb1 0 ck1b_1 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_1 0 ck1_1 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_1 vdd ck1_1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_1 0 ck1b_1 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_1 vdd ck1b_1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_1 0 ck2_1 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_1 vdd ck2_1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n1 0 ck4_1 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p1 vdd ck4_1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n1 0 ck1_rst_1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p1 vdd ck1_rst_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p2 vdd ck1_2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n2 0 ck1_2 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb2 vdd ck1b_2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb2 0 ck1b_2 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_2 0 ck1_2 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_2 vdd ck1_2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_2 0 ck1b_2 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_2 vdd ck1b_2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_2 0 ck2_2 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_2 vdd ck2_2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n2 0 ck4_2 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p2 vdd ck4_2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n2 0 ck1_rst_2 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p2 vdd ck1_rst_2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p3 vdd ck1_3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n3 0 ck1_3 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb3 vdd ck1b_3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb3 0 ck1b_3 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_3 0 ck1_3 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_3 vdd ck1_3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_3 0 ck1b_3 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_3 vdd ck1b_3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_3 0 ck2_3 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_3 vdd ck2_3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n3 0 ck4_3 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p3 vdd ck4_3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n3 0 ck1_rst_3 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p3 vdd ck1_rst_3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p4 vdd ck1_4 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n4 0 ck1_4 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb4 vdd ck1b_4 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb4 0 ck1b_4 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_4 0 ck1_4 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_4 vdd ck1_4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_4 0 ck1b_4 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_4 vdd ck1b_4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_4 0 ck2_4 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_4 vdd ck2_4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n4 0 ck4_4 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p4 vdd ck4_4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n4 0 ck1_rst_4 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p4 vdd ck1_rst_4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p5 vdd ck1_5 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n5 0 ck1_5 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb5 vdd ck1b_5 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb5 0 ck1b_5 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_5 0 ck1_5 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_5 vdd ck1_5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_5 0 ck1b_5 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_5 vdd ck1b_5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_5 0 ck2_5 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_5 vdd ck2_5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n5 0 ck4_5 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p5 vdd ck4_5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n5 0 ck1_rst_5 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p5 vdd ck1_rst_5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p6 vdd ck1_6 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n6 0 ck1_6 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb6 vdd ck1b_6 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb6 0 ck1b_6 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_6 0 ck1_6 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_6 vdd ck1_6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_6 0 ck1b_6 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_6 vdd ck1b_6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_6 0 ck2_6 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_6 vdd ck2_6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n6 0 ck4_6 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p6 vdd ck4_6 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n6 0 ck1_rst_6 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p6 vdd ck1_rst_6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p7 vdd ck1_7 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n7 0 ck1_7 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb7 vdd ck1b_7 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb7 0 ck1b_7 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_7 0 ck1_7 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_7 vdd ck1_7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_7 0 ck1b_7 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_7 vdd ck1b_7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_7 0 ck2_7 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_7 vdd ck2_7 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n7 0 ck4_7 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p7 vdd ck4_7 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n7 0 ck1_rst_7 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p7 vdd ck1_rst_7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p8 vdd ck1_8 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n8 0 ck1_8 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb8 vdd ck1b_8 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb8 0 ck1b_8 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_8 0 ck1_8 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_8 vdd ck1_8 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_8 0 ck1b_8 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_8 vdd ck1b_8 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_8 0 ck2_8 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_8 vdd ck2_8 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n8 0 ck4_8 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p8 vdd ck4_8 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n8 0 ck1_rst_8 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p8 vdd ck1_rst_8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p9 vdd ck1_9 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n9 0 ck1_9 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb9 vdd ck1b_9 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb9 0 ck1b_9 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_9 0 ck1_9 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_9 vdd ck1_9 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_9 0 ck1b_9 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_9 vdd ck1b_9 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_9 0 ck2_9 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_9 vdd ck2_9 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n9 0 ck4_9 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p9 vdd ck4_9 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n9 0 ck1_rst_9 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p9 vdd ck1_rst_9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p10 vdd ck1_10 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n10 0 ck1_10 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb10 vdd ck1b_10 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb10 0 ck1b_10 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_10 0 ck1_10 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_10 vdd ck1_10 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_10 0 ck1b_10 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_10 vdd ck1b_10 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_10 0 ck2_10 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_10 vdd ck2_10 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n10 0 ck4_10 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p10 vdd ck4_10 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n10 0 ck1_rst_10 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p10 vdd ck1_rst_10 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p11 vdd ck1_11 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n11 0 ck1_11 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb11 vdd ck1b_11 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb11 0 ck1b_11 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_11 0 ck1_11 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_11 vdd ck1_11 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_11 0 ck1b_11 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_11 vdd ck1b_11 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_11 0 ck2_11 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_11 vdd ck2_11 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n11 0 ck4_11 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p11 vdd ck4_11 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n11 0 ck1_rst_11 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p11 vdd ck1_rst_11 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p12 vdd ck1_12 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n12 0 ck1_12 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb12 vdd ck1b_12 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb12 0 ck1b_12 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_12 0 ck1_12 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_12 vdd ck1_12 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_12 0 ck1b_12 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_12 vdd ck1b_12 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_12 0 ck2_12 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_12 vdd ck2_12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n12 0 ck4_12 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p12 vdd ck4_12 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n12 0 ck1_rst_12 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p12 vdd ck1_rst_12 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p13 vdd ck1_13 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n13 0 ck1_13 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb13 vdd ck1b_13 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb13 0 ck1b_13 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_13 0 ck1_13 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_13 vdd ck1_13 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_13 0 ck1b_13 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_13 vdd ck1b_13 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_13 0 ck2_13 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_13 vdd ck2_13 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n13 0 ck4_13 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p13 vdd ck4_13 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n13 0 ck1_rst_13 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p13 vdd ck1_rst_13 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p14 vdd ck1_14 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n14 0 ck1_14 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb14 vdd ck1b_14 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb14 0 ck1b_14 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_14 0 ck1_14 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_14 vdd ck1_14 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_14 0 ck1b_14 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_14 vdd ck1b_14 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_14 0 ck2_14 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_14 vdd ck2_14 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n14 0 ck4_14 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p14 vdd ck4_14 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n14 0 ck1_rst_14 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p14 vdd ck1_rst_14 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p15 vdd ck1_15 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n15 0 ck1_15 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb15 vdd ck1b_15 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb15 0 ck1b_15 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_15 0 ck1_15 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_15 vdd ck1_15 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_15 0 ck1b_15 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_15 vdd ck1b_15 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_15 0 ck2_15 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_15 vdd ck2_15 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n15 0 ck4_15 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p15 vdd ck4_15 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n15 0 ck1_rst_15 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p15 vdd ck1_rst_15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xline_p16 vdd ck1_16 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_n16 0 ck1_16 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xline_pb16 vdd ck1b_16 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xline_nb16 0 ck1b_16 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xser_n1_16 0 ck1_16 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1_16 vdd ck1_16 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n1b_16 0 ck1b_16 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xser_p1b_16 vdd ck1b_16 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xser_n2_16 0 ck2_16 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xser_p2_16 vdd ck2_16 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xphy_n16 0 ck4_16 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xphy_p16 vdd ck4_16 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsync_n16 0 ck1_rst_16 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsync_p16 vdd ck1_rst_16 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 .options klu
 

@@ -13,6 +13,8 @@ xsample div_rst sampled ck1b ck1 vdd vss rst_sync_flop
 xdriver sampled retimed_rst vdd vss rst_driver
 
 * wire loads
+cw_ck1 ck1 vss 2f
+cw_ck1b ck1b vss 2f
 cw_sampled sampled vss 1f
 
 .ends reset_retimer

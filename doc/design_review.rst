@@ -82,7 +82,7 @@ Second review
      - ``div_rst`` from the word clock is sampled by each pin's 1 GHz divider without retiming, so pins can leave reset on different edges and write 2 UI apart.
      - serious
      - Retime ``div_rst`` to the 1 GHz clock once per channel and distribute it with that clock, with setup and hold checked at every pin's divider.
-     - The ``reset`` bench (``signoff sim signoff/hazpod.toml reset --corner tt,ss,ff`` of 2026-12-22): the channel's ``reset_retimer`` and 18 pins at a 60 um pitch on wire estimates of the clock pair and the reset line, with ``div_rst`` released midway in the ck1 period, at the retimer's decision instant and at the instant where flops inside the pins would decide. Every pin's first ``phy_clk`` edge lies within 34.6, 31.6 and 34.7 ps of the others at tt, ss and ff (one period off would give about 1,000 ps), with at least 387 ps of setup and 210 ps of hold at the pins' flops. The logic drives ``div_rst`` from a word-clock flop and holds it for four word clocks.
+     - The ``reset`` bench (``signoff sim signoff/hazpod.toml reset --corner tt,ss,ff`` of 2026-12-22): the channel's ``reset_retimer`` and 18 pins at a 60 um pitch on wire estimates of the clock pair and the reset line, with ``div_rst`` released midway in the ck1 period, at the retimer's decision instant and at the instant where flops inside the pins would decide. Every pin's first ``phy_clk`` edge lies within 34.6, 31.7 and 34.3 ps of the others at tt, ss and ff (one period off would give about 1,000 ps), with at least 409 ps of setup and 211 ps of hold at the pins' flops. The logic drives ``div_rst`` from a word-clock flop and holds it for four word clocks.
 
 Write equaliser review
 ----------------------

@@ -47,7 +47,7 @@ def clock_front(codes):
         "* divider reset, released between clock edges",
         f"vdiv_rst div_rst_src 0 pwl(0 {{vdd}} {codes.reset_release_s:.4g} {{vdd}} {codes.reset_release_s + 50e-12:.4g} 0)",
         "rdiv_rst div_rst_src div_rst 1k",
-        "* The retimer serves 18 pins, so its supply is kept out of the pin's clock energy.",
+        "* The retimer serves 18 pins, so its supply is metered apart and the pin takes its share.",
         "vsup_vdd_retimer vdd_retimer 0 {vdd}",
         *reset_retimer("vdd_retimer"),
         "xbias iref vbn vbp vdd_ck 0 bias",

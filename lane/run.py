@@ -38,7 +38,9 @@ def edges(t, v, level, rising=True):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-READ_SUPPLIES = {"i_ck": "i(vsup_vdd_ck)", "i_rx": "i(vsup_vdd_rx)", "i_tx": "i(vsup_vdd_tx)",
+# The channel's reset retimer serves this many pins, and each pin's clock path carries its share.
+PINS_PER_RETIMER = 18
+READ_SUPPLIES = {"i_ck": "i(vsup_vdd_ck)", "i_reset": "i(vsup_vdd_retimer)", "i_rx": "i(vsup_vdd_rx)", "i_tx": "i(vsup_vdd_tx)",
                  "i_vddq": "i(vsup_vddq)", "i_dac": "i(vmeter_vddq_rx)", "i_pre": "i(vmeter_vddq_pre)"}
 
 
@@ -147,13 +149,15 @@ def read_energy(wave, corner, window):
     """Read energy per bit by supply: line and termination, receiver core with its DAC string, clock path, idle driver.
 
     The DAC string and the pre-driver hang on VDDQ, so their metered currents are moved out of the line's.
-    The read deck has no serialiser, so its VDD_TX feeds only static code inputs and is left out.
+    The read deck has no serialiser, so its VDD_TX feeds only static code inputs and is left out. The clock path
+    carries one eighteenth of the channel's reset retimer.
     """
     dac = energy(wave, "i_dac", corner.vddq, window, delivered=False)
     predriver = energy(wave, "i_pre", corner.vddq, window, delivered=False)
     split = {"read_line_energy_pj_per_bit": energy(wave, "i_vddq", corner.vddq, window) - dac - predriver,
              "rx_core_energy_pj_per_bit": energy(wave, "i_rx", corner.vdd, window) + dac,
-             "read_clock_energy_pj_per_bit": energy(wave, "i_ck", corner.vdd, window),
+             "read_clock_energy_pj_per_bit": energy(wave, "i_ck", corner.vdd, window)
+             + energy(wave, "i_reset", corner.vdd, window) / PINS_PER_RETIMER,
              "read_tx_idle_energy_pj_per_bit": predriver}
     split = {name: value * 1e12 for name, value in split.items()}
     # the specification's figure: receiver, read clock and every VDDQ current
@@ -174,7 +178,8 @@ def write_energy(wave, corner, window):
     split = {"write_line_energy_pj_per_bit": energy(wave, "i_vddq", corner.vddq, window) - dac - predriver
              + energy(wave, "i_far", corner.vddq, window),
              "write_transmitter_energy_pj_per_bit": energy(wave, "i_tx", corner.vdd, window) + predriver,
-             "write_clock_energy_pj_per_bit": energy(wave, "i_ck", corner.vdd, window),
+             "write_clock_energy_pj_per_bit": energy(wave, "i_ck", corner.vdd, window)
+             + energy(wave, "i_reset", corner.vdd, window) / PINS_PER_RETIMER,
              "write_rx_idle_energy_pj_per_bit": energy(wave, "i_rx", corner.vdd, window) + dac}
     split = {name: value * 1e12 for name, value in split.items()}
     split["tx_core_energy_pj_per_bit"] = split["write_transmitter_energy_pj_per_bit"] + split["write_clock_energy_pj_per_bit"]

@@ -129,24 +129,25 @@ def test_energy_negates_a_supply_and_keeps_a_meter():
 
 def test_read_energy_moves_the_dac_string_from_line_to_receiver():
     # 10 mA of VDDQ of which 1 mA is the DAC string and 0.25 mA the pre-driver, 2 mA of receiver,
-    # 3 mA of clock, and static code inputs on VDD_TX, which are left out
-    wave = supply_wave(i_vddq=-10e-3, i_dac=1e-3, i_pre=0.25e-3, i_rx=-2e-3, i_ck=-3e-3, i_tx=-0.5e-3)
+    # 3 mA of clock with 1.8 mA of the retimer shared by 18 pins, and static code inputs on VDD_TX, which are left out
+    wave = supply_wave(i_vddq=-10e-3, i_dac=1e-3, i_pre=0.25e-3, i_rx=-2e-3, i_ck=-3e-3, i_reset=-1.8e-3, i_tx=-0.5e-3)
     split = run.read_energy(wave, Corner, (0.0, 64e-9))
     pj = 0.5e-9 * 1e12
     assert split["read_line_energy_pj_per_bit"] == pytest.approx(8.75e-3 * 1.0 * pj, rel=1e-3)
     assert split["rx_core_energy_pj_per_bit"] == pytest.approx((2e-3 * 1.2 + 1e-3 * 1.0) * pj, rel=1e-3)
-    assert split["read_clock_energy_pj_per_bit"] == pytest.approx(3e-3 * 1.2 * pj, rel=1e-3)
+    assert split["read_clock_energy_pj_per_bit"] == pytest.approx(3.1e-3 * 1.2 * pj, rel=1e-3)
     assert split["read_tx_idle_energy_pj_per_bit"] == pytest.approx(0.25e-3 * pj, rel=1e-3)
-    assert split["rx_energy_pj_per_bit"] == pytest.approx((10e-3 * 1.0 + 5e-3 * 1.2) * pj, rel=1e-3)
+    assert split["rx_energy_pj_per_bit"] == pytest.approx((10e-3 * 1.0 + 5.1e-3 * 1.2) * pj, rel=1e-3)
 
 
 def test_write_energy_leaves_the_receiver_out_of_the_transmitter():
-    wave = supply_wave(i_vddq=-10e-3, i_dac=1e-3, i_pre=0.5e-3, i_far=-4e-3, i_tx=-2e-3, i_ck=-3e-3, i_rx=-0.5e-3)
+    wave = supply_wave(i_vddq=-10e-3, i_dac=1e-3, i_pre=0.5e-3, i_far=-4e-3, i_tx=-2e-3, i_ck=-3e-3, i_reset=-1.8e-3, i_rx=-0.5e-3)
     split = run.write_energy(wave, Corner, (0.0, 64e-9))
     pj = 0.5e-9 * 1e12
     assert split["write_line_energy_pj_per_bit"] == pytest.approx(12.5e-3 * 1.0 * pj, rel=1e-3)
     assert split["write_transmitter_energy_pj_per_bit"] == pytest.approx((2e-3 * 1.2 + 0.5e-3) * pj, rel=1e-3)
-    assert split["tx_core_energy_pj_per_bit"] == pytest.approx((5e-3 * 1.2 + 0.5e-3) * pj, rel=1e-3)
+    assert split["write_clock_energy_pj_per_bit"] == pytest.approx(3.1e-3 * 1.2 * pj, rel=1e-3)
+    assert split["tx_core_energy_pj_per_bit"] == pytest.approx((5.1e-3 * 1.2 + 0.5e-3) * pj, rel=1e-3)
     assert split["write_rx_idle_energy_pj_per_bit"] == pytest.approx((0.5e-3 * 1.2 + 1e-3) * pj, rel=1e-3)
     assert split["tx_energy_pj_per_bit"] == pytest.approx((13e-3 * 1.0 + 2e-3 * 1.2) * pj, rel=1e-3)
 

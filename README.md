@@ -107,18 +107,18 @@ The schematic figures come from the slicer bench of the clean-clone CI run of 20
 
 ### Reset retimer
 
-The channel's `reset_retimer` holds its own clock receiver, the flop that samples `div_rst` on the falling edge of ck1 and takes its metastability, and `rst_driver`, which drives the line beside the clock pair to the 18 pins. Each pin keeps one flop on the falling edge of its own ck1, so the path from `div_rst` to `phy_clk` still passes two falling-edge flops and its latency is unchanged. The `reset` bench places 18 pins' receivers, reset flops and dividers at a 60 um pitch on wire estimates of the pair and the line, with the near and far pins' clock loads as gate devices. It releases `div_rst` midway in the ck1 period, at the retimer's own decision instant and at the instant where flops inside the pins would decide, where pins that retimed on their own could split by one period. It is outside the sign-off, because no row uses it (`signoff sim signoff/hazpod.toml reset --corner tt,ss,ff` of 2026-12-22, schematic transistors, about 2.3 CPU minutes a corner).
+The channel's `reset_retimer` holds its own clock receiver, the flop that samples `div_rst` on the falling edge of ck1 and takes its metastability, and `rst_driver`, which drives the line beside the clock pair to the 18 pins. Each pin keeps one flop on the falling edge of its own ck1, so the path from `div_rst` to `phy_clk` still passes two falling-edge flops and its latency is unchanged. The `reset` bench places 18 pins' receivers, reset flops and dividers at a 60 um pitch on wire estimates of the pair and the line, each pin's clocks loaded with the gates of its next stages and its divider reset with the read synchroniser's input. It releases `div_rst` midway in the ck1 period, at the retimer's own decision instant and at the instant where flops inside the pins would decide, where pins that retimed on their own could split by one period. It is outside the sign-off, because no row uses it (`signoff sim signoff/hazpod.toml reset --corner tt,ss,ff` of 2026-12-22, schematic transistors, about 2.3 CPU minutes a corner).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Spread of the 18 pins' first `phy_clk` rising edge, worst phase (ps) | 34.6 | 31.6 | 34.7 |
-| Setup of the retimed reset at the pins' flops, smallest (ps) | 617 | 387 | 719 |
-| Hold of the retimed reset at the pins' flops, smallest (ps) | 305 | 442 | 210 |
-| `div_rst` release to pin 0's first `phy_clk` rising edge (ns) | 8.62 | 8.85 | 8.45 |
+| Spread of the 18 pins' first `phy_clk` rising edge, worst phase (ps) | 34.6 | 31.7 | 34.3 |
+| Setup of the retimed reset at the pins' flops, smallest (ps) | 624 | 409 | 727 |
+| Hold of the retimed reset at the pins' flops, smallest (ps) | 307 | 444 | 211 |
+| `div_rst` release to pin 0's first `phy_clk` rising edge (ns) | 8.62 | 8.85 | 8.46 |
 
 ### Energy by supply
 
-The lane meters each supply of the same runs, and the DAC string's and the pre-driver's share of VDDQ apart. The line is the termination and driver current through the pad (with the DRAM's termination on write), the receiver core is VDD_RX with the DAC string, the clock path is VDD_CK (receiver, dividers, read delay line and buffer, which run in both modes), and the transmitter is the serialiser and the pre-driver. Figures in pJ/bit. The clock path rose by about 1.5 pJ/bit with the delay line's local bias, which draws 2.4 mA more at tt, and by about 0.05 pJ/bit more with the drawn slicers' clock wiring.
+The lane meters each supply of the same runs, and the DAC string's and the pre-driver's share of VDDQ apart. The line is the termination and driver current through the pad (with the DRAM's termination on write), the receiver core is VDD_RX with the DAC string, the clock path is VDD_CK (receiver, dividers, read delay line and buffer, which run in both modes) with one eighteenth of the channel's reset retimer, which the lane meters apart, and the transmitter is the serialiser and the pre-driver. Figures in pJ/bit. The clock path rose by about 1.5 pJ/bit with the delay line's local bias, which draws 2.4 mA more at tt, and by about 0.05 pJ/bit more with the drawn slicers' clock wiring.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

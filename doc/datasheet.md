@@ -112,10 +112,10 @@ The reset bench places 18 pins at a 60 um pitch on wire estimates of the clock p
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Spread of the 18 pins' first `phy_clk` rising edge, worst phase (ps) | 34.6 | 31.6 | 34.7 |
-| Setup of `retimed_rst` at the pins' flops, smallest (ps) | 617 | 387 | 719 |
-| Hold of `retimed_rst` at the pins' flops, smallest (ps) | 305 | 442 | 210 |
-| `div_rst` release to pin 0's first `phy_clk` rising edge (ns) | 8.62 | 8.85 | 8.45 |
+| Spread of the 18 pins' first `phy_clk` rising edge, worst phase (ps) | 34.6 | 31.7 | 34.3 |
+| Setup of `retimed_rst` at the pins' flops, smallest (ps) | 624 | 409 | 727 |
+| Hold of `retimed_rst` at the pins' flops, smallest (ps) | 307 | 444 | 211 |
+| `div_rst` release to pin 0's first `phy_clk` rising edge (ns) | 8.62 | 8.85 | 8.46 |
 
 One pin a ck1 period off would show a spread of about 1,000 ps. The spread is the clock skew along the pair.
 
@@ -210,7 +210,7 @@ The trace shows pin 0 in the tt lane of the sign-off run, with the logic in Icar
 
 ## Power
 
-The lane meters each supply in its read and write runs, and meters the share of VDDQ taken by the threshold DAC and by the pre-driver apart. The line is the termination and driver current through the pad, with the DRAM termination on write. The receiver core is the receiver supply with the DAC string. The clock path is the clock receiver, the dividers, the read delay line and its buffer, which run in both modes. Figures are in pJ/bit at 2 Gb/s, from the lane of the sign-off run (transistors).
+The lane meters each supply in its read and write runs, and meters the share of VDDQ taken by the threshold DAC and by the pre-driver apart. The line is the termination and driver current through the pad, with the DRAM termination on write. The receiver core is the receiver supply with the DAC string. The clock path is the clock receiver, the dividers, the read delay line and its buffer, which run in both modes, with one eighteenth of the channel's reset retimer. Figures are in pJ/bit at 2 Gb/s, from the lane of the sign-off run (transistors).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

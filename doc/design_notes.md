@@ -201,7 +201,7 @@ With `tx_en` raised on the burst's first word boundary, the first zero was weak.
 
 ## Reset retimer
 
-Each pin first retimed `div_rst` with its own two-flop synchroniser on its own ck1, so a release that lands within the pins' clock skew of a ck1 falling edge could start some pins' dividers one ck1 period later than others, 2 UI apart. The first flop now sits once in the channel (`reset_retimer`, with its own clock receiver at the clock entry and `rst_driver` on a line beside the clock pair), and each pin keeps one flop on its own ck1 falling edge, which samples a signal that changed a period earlier. The path from `div_rst` to `phy_clk` still passes two falling-edge flops, so the latency is unchanged: in the tt lane the trained delay code stayed 24, `phy_clk` moved by -0.4 ps and the read and write runs were error-free (lane run of 2026-12-22). The reset bench puts 18 pins at 60 um pitch on wire estimates of the pair and the line, releases `div_rst` midway in the ck1 period, on the retimer's own decision instant and on the instant where the pins' own flops used to decide, and finds every pin's first `phy_clk` edge within 35 ps (the clock skew along the pair), with at least 387 ps of setup and 210 ps of hold at the pins' flops (`signoff sim` runs of 2026-12-22 at tt, ss and ff). The retimer's lightly loaded receiver decides about 20 ps earlier than a pin's flop did, which moves the release instant at which one more ck1 period of latency is added. A reset while the dividers run restarts `phy_clk` about 4 ns after the release instead of 8.6 ns, because the divide-by-4 captures the reset in one stage only before ck2 stops, but at the same phase, so the gears' crossing edge does not change.
+Each pin first retimed `div_rst` with its own two-flop synchroniser on its own ck1, so a release that lands within the pins' clock skew of a ck1 falling edge could start some pins' dividers one ck1 period later than others, 2 UI apart. The first flop now sits once in the channel (`reset_retimer`, with its own clock receiver at the clock entry and `rst_driver` on a line beside the clock pair), and each pin keeps one flop on its own ck1 falling edge, which samples a signal that changed a period earlier. The path from `div_rst` to `phy_clk` still passes two falling-edge flops, so the latency is unchanged: in the tt lane the trained delay code stayed 24, `phy_clk` moved by -0.4 ps and the read and write runs were error-free (lane run of 2026-12-22). The reset bench puts 18 pins at 60 um pitch on wire estimates of the pair and the line, releases `div_rst` midway in the ck1 period, on the retimer's own decision instant and on the instant where the pins' own flops used to decide, and finds every pin's first `phy_clk` edge within 35 ps (the clock skew along the pair), with at least 409 ps of setup and 211 ps of hold at the pins' flops (`signoff sim` runs of 2026-12-22 at tt, ss and ff). The first version of the bench loaded the 16 middle pins' clocks with capacitors of the tt gate capacitance, which follow no corner, so every pin now carries the gate loads. The retimer's lightly loaded receiver decides about 20 ps earlier than a pin's flop did, which moves the release instant at which one more ck1 period of latency is added. A reset while the dividers run restarts `phy_clk` about 4 ns after the release instead of 8.6 ns, because the divide-by-4 captures the reset in one stage only before ck2 stops, but at the same phase, so the gears' crossing edge does not change.
 
 ## Wire loads on static nodes
 
