@@ -41,7 +41,7 @@ The figures below come from the sign-off run of a clean-clone CI run of 2026-12-
 | Thresholds trained by the logic (even high, even low, odd high, odd low) | | 77, 57, 77, 57 | 77, 58, 77, 57 | 77, 58, 77, 58 | logic on the model, lane |
 | `pu_code`, `pd_code`, `sr_code` found by the logic | | 37, 34, 1 | 57, 56, 2 | 24, 25, 0 | logic on the ZQ tables, lane and zq bench |
 | Read words retimed wrongly, whole delay range and every reset phase | 0 | 0 | 0 | 0 | transistors, rxdig bench |
-| Receiver and read clock energy, termination included (pJ/bit) | reported | 11.1 | 9.6 | 13.2 | transistors, lane |
+| Receiver and read clock energy, termination included (pJ/bit) | reported | 11.1 | 9.7 | 13.2 | transistors, lane |
 | Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | reported | 4.3 | 4.0 | 4.8 | transistors, lane |
 | Slicer, 20 mV to 90% of its held output after a large input (ps) | at most 450 | 197 | 245 | 178 | extracted slicer, slicer bench |
 | Slicer layout area (um2) and extracted wiring capacitance (fF) | reported | 405.8, 40.8 | | | layout, slicer configuration |
@@ -124,12 +124,12 @@ The lane meters each supply of the same runs, and the DAC string's and the pre-d
 |---|---|---|---|
 | Read: line and termination | 3.64 | 3.27 | 4.05 |
 | Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.67 | 2.80 | 4.63 |
-| Read: clock path | 3.71 | 3.50 | 4.50 |
+| Read: clock path | 3.72 | 3.51 | 4.52 |
 | Read: idle pre-driver | 0.06 | 0.07 | 0.05 |
 | Write: line, with the DRAM's termination | 3.79 | 3.49 | 4.26 |
 | Write: serialiser and pre-driver | 0.50 | 0.54 | 0.51 |
-| Write: clock path | 3.59 | 3.39 | 4.37 |
-| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.10 | 3.93 | 4.88 |
+| Write: clock path | 3.60 | 3.40 | 4.38 |
+| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.10 | 3.93 | 4.89 |
 | Write: idle receiver | 1.13 | 0.94 | 1.38 |
 
 The write driver is held to the plan's budgets by the tx bench, which clocks the serialiser from the bench's 1 GHz clock through the real clock receiver and dividers (`signoff sim signoff/hazpod.toml tx --corner tt,ss,ff`, 2026-12-22, schematic transistors).

@@ -216,12 +216,12 @@ The lane meters each supply in its read and write runs, and meters the share of 
 |---|---|---|---|
 | Read: line and termination | 3.64 | 3.27 | 4.05 |
 | Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.67 | 2.80 | 4.63 |
-| Read: clock path | 3.71 | 3.50 | 4.50 |
+| Read: clock path | 3.72 | 3.51 | 4.52 |
 | Read: idle pre-driver | 0.06 | 0.07 | 0.05 |
 | Write: line, with the DRAM termination | 3.79 | 3.49 | 4.26 |
 | Write: serialiser and pre-driver | 0.50 | 0.54 | 0.51 |
-| Write: clock path | 3.59 | 3.39 | 4.37 |
-| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.10 | 3.93 | 4.88 |
+| Write: clock path | 3.60 | 3.40 | 4.38 |
+| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.10 | 3.93 | 4.89 |
 | Write: idle receiver | 1.13 | 0.94 | 1.38 |
 
 The local bias of the delay line draws 2.4 mA more at tt and adds about 1.5 pJ/bit to the clock path. The clock wiring of the drawn slicers adds about 0.05 pJ/bit more. The bounce bench places the `decap` block on VDDQ, 1,215, 1,337 and 1,094 pF at tt, ss and ff.
@@ -296,7 +296,7 @@ The read lane compares 136 bits and the write lane 141. This shows that the link
 | Model against transistors, eye width (%) | `model_eye_width` | at most 20 | 8.8 | 11.3 | 7.6 | model and transistors, lane |
 | AMI library against transistors, eye height of the worse half (%) | `ami_eye_height` | at most 20 | 13.7 | 11.1 | 13.2 | AMI library on the model's pad, lane |
 | AMI library against transistors, eye width (%) | `ami_eye_width` | at most 20 | 8.8 | 11.3 | 7.5 | AMI library on the model's pad, lane |
-| Receiver and read clock energy, termination included (pJ/bit) | `rx_energy` | reported | 11.1 | 9.6 | 13.2 | transistors, lane |
+| Receiver and read clock energy, termination included (pJ/bit) | `rx_energy` | reported | 11.1 | 9.7 | 13.2 | transistors, lane |
 | Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | `tx_energy` | reported | 4.3 | 4.0 | 4.8 | transistors, lane |
 | Read errors after training by the logic, with the stated noise and jitter | `model_read_errors` | 0 | 0 | 0 | 0 | model, model bench |
 | Bits compared in the long run | `model_read_bits` | at least 100,000 | 500,118 | 500,118 | 500,118 | model, model bench |
