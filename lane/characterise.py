@@ -12,7 +12,7 @@ from scipy import signal
 from model import channel, files, link, readpath
 from tb import train
 
-from . import blocks, decks, ngspice, run, stimulus, zqcal
+from . import blocks, decks, ngspice, padprobe, stimulus, zqcal
 
 # The pad's responses run for 60 UI, which holds the slow tail of the line's skin branches.
 RESPONSE_UI = 60
@@ -62,8 +62,8 @@ def preamp_model(transfer, figures):
     for difference in (-0.1 + 0.2 * ramp, 0.1 - 0.2 * ramp):
         output = link.Preamp(transfer, tau_s, 0.0).respond(t, difference)
         rising = difference[-1] > 0
-        pad = run.edges(t, difference, 0.0, rising)
-        out = run.edges(t, output, 0.0, rising)
+        pad = padprobe.edges(t, difference, 0.0, rising)
+        out = padprobe.edges(t, output, 0.0, rising)
         if pad.size != 1 or out.size != 1:
             raise ValueError("preamp model: the step does not cross once")
         late.append(out[0] - pad[0])
@@ -150,17 +150,17 @@ def slicer_model(preamp, timing):
 def probe_check(corner, codes, read):
     """The model's pad against the transistor probe over the probe's bits: worst difference and main cursor."""
     bits = [0] * 4 + [1] * 8 + [0] * 8
-    stop_s = run.DATA_START_S + len(bits) * run.UI_S
-    probe = run.probe_deck(corner, codes, bits, stop_s)
+    stop_s = padprobe.DATA_START_S + len(bits) * padprobe.UI_S
+    probe = padprobe.probe_deck(corner, codes, bits, stop_s)
     samples = read.samples_per_ui
     pad = read.low_v + link.edge_response(bits, read.rise_v, read.fall_v, samples, initial=bits[0])
-    for aggressor, pattern in zip(read.crosstalk, run.aggressor_patterns(len(bits))):
+    for aggressor, pattern in zip(read.crosstalk, padprobe.aggressor_patterns(len(bits))):
         pad += link.edge_response(pattern, aggressor.rise_v, aggressor.fall_v, samples, initial=pattern[0])
-    model_t = run.DATA_START_S + read.step_s * np.arange(pad.size)
-    inside = (probe["time"] >= run.DATA_START_S) & (probe["time"] <= stop_s)
+    model_t = padprobe.DATA_START_S + read.step_s * np.arange(pad.size)
+    inside = (probe["time"] >= padprobe.DATA_START_S) & (probe["time"] <= stop_s)
     error = np.max(np.abs(np.interp(probe["time"][inside], model_t, pad) - probe["dq"][inside]))
-    probe_pulse, _ = run.pad_model(probe, bits)
-    model_pulse, _ = run.pad_model({"time": model_t, "dq": pad}, bits)
+    probe_pulse, _ = padprobe.pad_model(probe, bits)
+    model_pulse, _ = padprobe.pad_model({"time": model_t, "dq": pad}, bits)
     main = 100 * (model_pulse.pulse_v.max() - probe_pulse.pulse_v.max()) / probe_pulse.pulse_v.max()
     print(f"lane: model pad against the probe: worst {error * 1e3:.1f} mV, main cursor {model_pulse.pulse_v.max():.3f} "
           f"against {probe_pulse.pulse_v.max():.3f} V", flush=True)
@@ -207,10 +207,10 @@ def link_model(corner, check=True):
     print(f"lane: logic's ZQ codes pu {codes.pull_up_code}, pd {codes.pull_down_code}, sr {codes.slew_code}", flush=True)
 
     # measure pad load, DAC and clock
-    esd_f = clock.run("esd", blocks.esd_capacitance, corner, run.THRESHOLD_NOMINAL * corner.vddq)
-    codes.phy_end_cap_f = max(run.PAD_END_F - esd_f, 0.0)
+    esd_f = clock.run("esd", blocks.esd_capacitance, corner, padprobe.THRESHOLD_NOMINAL * corner.vddq)
+    codes.phy_end_cap_f = max(padprobe.PAD_END_F - esd_f, 0.0)
     dac_v = clock.run("dac", blocks.dac_levels, corner)
-    nominal = int(np.argmin(abs(dac_v - run.THRESHOLD_NOMINAL * corner.vddq)))
+    nominal = int(np.argmin(abs(dac_v - padprobe.THRESHOLD_NOMINAL * corner.vddq)))
     codes.threshold_codes = (nominal,) * 4
     delay_s, phy_clk_rise_s = clock.run("delay_table", blocks.delay_table, corner, codes)
     print(f"lane: pad_esd {esd_f * 1e15:.1f} fF, DAC {dac_v[0]:.3f} to {dac_v[-1]:.3f} V, "
@@ -221,9 +221,9 @@ def link_model(corner, check=True):
     network = clock.run("channel_ac", blocks.channel_network, corner, codes)
     network = channel.load(channel.save(network, corner.folder))
     responses = channel.ReadResponses(network, low_v, high_v, corner.vddq, DRAM_DATA_EDGE_S, dram_edge_tau_s(),
-                                      RESPONSE_UI * run.UI_S, run.UI_S / run.SAMPLES_PER_UI)
+                                      RESPONSE_UI * padprobe.UI_S, padprobe.UI_S / padprobe.SAMPLES_PER_UI)
     crosstalk = [readpath.Crosstalk(pattern, rise, fall)
-                 for pattern, (rise, fall) in zip(run.aggressor_patterns(127), responses.crosstalk)]
+                 for pattern, (rise, fall) in zip(padprobe.aggressor_patterns(127), responses.crosstalk)]
     far_peak_v = max(float(np.max(np.abs(response))) for pair in responses.crosstalk for response in pair)
     near_peak_v = max(float(np.max(np.abs(response))) for pair in responses.near_end for response in pair)
     print(f"lane: pad {low_v:.3f} to {high_v:.3f} V, crosstalk peaks {far_peak_v * 1e3:.1f} mV from the aggressors' "
@@ -246,8 +246,8 @@ def link_model(corner, check=True):
           flush=True)
 
     # write the model file
-    read = readpath.ReadPath(run.UI_S, responses.step_s, low_v, high_v, responses.rise_v, responses.fall_v, preamp,
-                             dac_v, delay_s, stimulus.clock_rise_s(0), run.DATA_START_S,
+    read = readpath.ReadPath(padprobe.UI_S, responses.step_s, low_v, high_v, responses.rise_v, responses.fall_v, preamp,
+                             dac_v, delay_s, stimulus.clock_rise_s(0), padprobe.DATA_START_S,
                              phy_clk_rise_s - codes.reset_release_s, crosstalk, slicer, transfers)
     model_path = corner.folder / "model.json"
     generator = "lane.characterise at the lane's corner (make model-cases copies it to tests/cases)"

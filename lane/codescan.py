@@ -3,9 +3,9 @@
 import concurrent.futures
 import dataclasses
 
-from . import ngspice, retime, run, stimulus
+from . import ngspice, padprobe, retime, run, stimulus
 
-UI_S = run.UI_S
+UI_S = padprobe.UI_S
 LAST_CODE = 63
 STRIDE = 8
 PARALLEL = 3
@@ -169,7 +169,7 @@ def main(argv):
     chosen, eye = setup.codes.delay_code, setup.model_eye
     results, compared = scan(setup)
     window = scan_window(results, chosen, setup.delay_s)
-    model_low, model_high = model_window(setup.delay_s, stimulus.clock_rise_s(0), run.DATA_START_S + eye.centre_s,
+    model_low, model_high = model_window(setup.delay_s, stimulus.clock_rise_s(0), padprobe.DATA_START_S + eye.centre_s,
                                          eye.width_s, chosen)
 
     # print the table

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 
 from model import link, measure
 
-from . import run
+from . import padprobe, run
 
 NAMES = ["dq", "ck_p", "rckb", "ck4", *(f"pre{path}p" for path in range(4)), *(f"pre{path}n" for path in range(4)),
          *(f"q{bit}" for bit in range(8)), *run.READ_SUPPLIES]
@@ -26,18 +26,18 @@ def main(argv):
     wave = measure.read_waveforms(folder / "read.txt", NAMES)
     bits = np.array(run.eye_bits(run.read_stream(wave["time"][-1])))
     previous = np.concatenate(([0], bits[:-1]))
-    t = wave["time"] - run.DATA_START_S
+    t = wave["time"] - padprobe.DATA_START_S
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for path, axis in enumerate(axes):
         v = wave[f"pre{path}p"] - wave[f"pre{path}n"]
-        start = link.eye_start_s(t, v, bits, 0.0, run.UI_S)
+        start = link.eye_start_s(t, v, bits, 0.0, padprobe.UI_S)
         wanted = 1 if path == 0 else 0
         for index in range(8, len(bits) - 2):
             if previous[index] != wanted:
                 continue
-            left = start + (index - 0.5) * run.UI_S
-            inside = (t >= left) & (t <= left + 2 * run.UI_S)
+            left = start + (index - 0.5) * padprobe.UI_S
+            inside = (t >= left) & (t <= left + 2 * padprobe.UI_S)
             axis.plot((t[inside] - left) * 1e12, v[inside] * 1e3, color="tab:blue" if bits[index] else "tab:red",
                       linewidth=0.4, alpha=0.5)
         axis.axhline(0.0, color="black", linewidth=0.6)

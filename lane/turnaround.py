@@ -8,9 +8,9 @@ import numpy as np
 
 from model import measure
 
-from . import decks, ngspice, prbs, run, stimulus
+from . import decks, ngspice, padprobe, prbs, run, stimulus
 
-UI_S = run.UI_S
+UI_S = padprobe.UI_S
 WORD_S = 8 * UI_S
 FIRST_READ_BITS = 112
 BURST_WORDS = 10
@@ -48,7 +48,7 @@ class Schedule:
         return self.first_change_s + word * WORD_S
 
     def bit_s(self, bit):
-        return run.DATA_START_S + bit * UI_S
+        return padprobe.DATA_START_S + bit * UI_S
 
 
 def plan(first_change_s, first_read_bits=FIRST_READ_BITS, latency_s=WRITE_LATENCY_S, flight_s=FLIGHT_S):
@@ -68,7 +68,7 @@ def plan(first_change_s, first_read_bits=FIRST_READ_BITS, latency_s=WRITE_LATENC
     burst_word = 0
     while True:
         enable_s = first_change_s + (burst_word + lead_words) * WORD_S
-        read_end_bit = math.floor((enable_s - IDLE_UI * UI_S - flight_s - run.DATA_START_S) / UI_S + 1e-9)
+        read_end_bit = math.floor((enable_s - IDLE_UI * UI_S - flight_s - padprobe.DATA_START_S) / UI_S + 1e-9)
         if read_end_bit >= first_read_bits:
             break
         burst_word += 1
@@ -76,9 +76,9 @@ def plan(first_change_s, first_read_bits=FIRST_READ_BITS, latency_s=WRITE_LATENC
     # place the second read after the pin is back on termination
     release_word = burst_word + BURST_WORDS + trail_words
     release_s = first_change_s + release_word * WORD_S
-    read_start_bit = math.ceil((release_s + IDLE_UI * UI_S - flight_s - run.DATA_START_S) / UI_S - 1e-9)
+    read_start_bit = math.ceil((release_s + IDLE_UI * UI_S - flight_s - padprobe.DATA_START_S) / UI_S - 1e-9)
     last_write_s = first_change_s + (burst_word + BURST_WORDS) * WORD_S + latency_s
-    stop_s = max(run.DATA_START_S + (read_start_bit + AFTER_BITS + READ_LATENCY_UI) * UI_S,
+    stop_s = max(padprobe.DATA_START_S + (read_start_bit + AFTER_BITS + READ_LATENCY_UI) * UI_S,
                  last_write_s + SHIFT_AFTER_S + 2 * UI_S)
     return Schedule(first_change_s, burst_word, burst_word + lead_words, release_word, read_end_bit, read_start_bit,
                     stop_s)
@@ -119,28 +119,28 @@ def mode_lines(schedule, vdd, vddq, aggressors):
     """tx_en and odt_en on word boundaries, the DRAM's oe at the ends of its reads, and the aggressors' oe."""
     words = math.ceil((schedule.stop_s - schedule.first_change_s) / WORD_S) + 1
     transmit = [int(schedule.enable_word <= word < schedule.release_word) for word in range(words)]
-    bits = math.ceil((schedule.stop_s - run.DATA_START_S) / UI_S) + 1
+    bits = math.ceil((schedule.stop_s - padprobe.DATA_START_S) / UI_S) + 1
     reading = [int(bit < schedule.read_end_bit or bit >= schedule.read_start_bit) for bit in range(bits)]
-    first = math.ceil((schedule.word_s(schedule.enable_word) - run.DATA_START_S) / UI_S)
-    last = math.floor((schedule.word_s(schedule.release_word) - run.DATA_START_S) / UI_S)
+    first = math.ceil((schedule.word_s(schedule.enable_word) - padprobe.DATA_START_S) / UI_S)
+    last = math.floor((schedule.word_s(schedule.release_word) - padprobe.DATA_START_S) / UI_S)
     writing = [int(first <= bit < last) for bit in range(bits)]
 
     lines = [*stimulus.bit_stream("tx_en_mode", "tx_en", transmit, schedule.first_change_s, vdd, WORD_S, MODE_EDGE_S, 1000),
              *stimulus.bit_stream("odt_en_mode", "odt_en", [1 - bit for bit in transmit], schedule.first_change_s, vdd,
                                   WORD_S, MODE_EDGE_S, 1000)]
-    replacements = {"vdram_oe": stimulus.bit_stream("dram_oe_mode", "dram_oe", reading, run.DATA_START_S, vddq)}
+    replacements = {"vdram_oe": stimulus.bit_stream("dram_oe_mode", "dram_oe", reading, padprobe.DATA_START_S, vddq)}
     for name in aggressors:
         replacements[f"v{name}_oe_far"] = stimulus.bit_stream(f"{name}_oe_far_mode", f"{name}_oe_far", reading,
-                                                              run.DATA_START_S, vddq)
+                                                              padprobe.DATA_START_S, vddq)
         replacements[f"v{name}_oe_near"] = stimulus.bit_stream(f"{name}_oe_near_mode", f"{name}_oe_near", writing,
-                                                               run.DATA_START_S, vddq)
+                                                               padprobe.DATA_START_S, vddq)
     return lines, replacements
 
 
 def received_bits(wave, vdd):
     """Bits of the q outputs at every phy_clk rising edge after the receiver has settled, as the lane samples them."""
-    clock = run.edges(wave["time"], wave["ck4"], vdd / 2)
-    clock = clock[(clock > run.DATA_START_S + SETTLE_UI * UI_S) & (clock < wave["time"][-1])]
+    clock = padprobe.edges(wave["time"], wave["ck4"], vdd / 2)
+    clock = clock[(clock > padprobe.DATA_START_S + SETTLE_UI * UI_S) & (clock < wave["time"][-1])]
     return [int(np.interp(instant - run.SAMPLE_BEFORE_EDGE_S, wave["time"], wave[f"q{bit}"]) > vdd / 2)
             for instant in clock for bit in range(8)]
 
@@ -174,7 +174,7 @@ def crossing_phase(t, v, level_v, start_s, end_s):
     The phase is the circular mean, so crossings on both sides of a UI boundary average correctly.
     """
     inside = (t >= start_s) & (t <= end_s)
-    crossings = np.concatenate([run.edges(t[inside], v[inside], level_v, rising) for rising in (True, False)])
+    crossings = np.concatenate([padprobe.edges(t[inside], v[inside], level_v, rising) for rising in (True, False)])
     if crossings.size < 2:
         raise ValueError(f"{crossings.size} crossings of {level_v:.3g} V between {start_s:.4g} and {end_s:.4g} s")
     angle = 2 * np.pi * (crossings - start_s) / UI_S
@@ -237,7 +237,7 @@ def turnaround_run(setup):
           f"from DRAM bit {schedule.read_start_bit}, stop at {schedule.stop_s * 1e9:.1f} ns", flush=True)
 
     # build the streams
-    dram_bits = prbs.prbs7(math.ceil((schedule.stop_s - run.DATA_START_S) / UI_S) + 1)
+    dram_bits = prbs.prbs7(math.ceil((schedule.stop_s - padprobe.DATA_START_S) / UI_S) + 1)
     burst = prbs.prbs7(8 * BURST_WORDS)
     idle = [1] * 8
     words = math.ceil((schedule.stop_s - schedule.first_change_s) / WORD_S) + 1
@@ -246,12 +246,12 @@ def turnaround_run(setup):
 
     # run the whole pin
     modes, replacements = mode_lines(schedule, corner.vdd, corner.vddq, ("agg_a", "agg_b"))
-    aggressors = run.aggressor_patterns(len(dram_bits))
+    aggressors = padprobe.aggressor_patterns(len(dram_bits))
     probes = {"dq": "v(dq)", "dram_pad": "v(dram_pad)", "ck4": "v(ck4)", **{f"q{bit}": f"v(q{bit})" for bit in range(8)},
               **{f"v{path}": f"v(xrx.v{path})" for path in range(4)}}
     lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *pin_lines(codes, tx_words, schedule.first_change_s),
              "* mode inputs", *modes,
-             *replace_elements(decks.channel(codes, dram_bits, aggressors, run.DATA_START_S, read=True), replacements),
+             *replace_elements(decks.channel(codes, dram_bits, aggressors, padprobe.DATA_START_S, read=True), replacements),
              *decks.transient(schedule.stop_s, list(probes.values()), "turnaround.txt")]
     _, seconds = ngspice.run_timed(corner, "turnaround", "\n".join(lines), ["reset_retimer", "clock_dividers", "clock_path", "tx_path", "rx_path", "pod_driver"])
     wave = measure.read_waveforms(corner.folder / "turnaround.txt", list(probes))
@@ -265,7 +265,7 @@ def turnaround_figures(wave, schedule, dram_bits, burst, vdd, vddq):
     enable_s, release_s = schedule.word_s(schedule.enable_word), schedule.word_s(schedule.release_word)
 
     # find the write burst at both pads
-    level = run.THRESHOLD_NOMINAL * vddq
+    level = padprobe.THRESHOLD_NOMINAL * vddq
     start_s = schedule.word_s(schedule.burst_word) + WRITE_LATENCY_S + 4 * UI_S
     end_s = schedule.word_s(schedule.burst_word + BURST_WORDS) + WRITE_LATENCY_S - 4 * UI_S
     write_errors, dram_first_s, _ = burst_timing(wave["time"], wave["dram_pad"], level, burst,
@@ -277,7 +277,7 @@ def turnaround_figures(wave, schedule, dram_bits, burst, vdd, vddq):
 
     # time the first read at dq
     read_end_s = schedule.bit_s(schedule.read_end_bit)
-    arrival_s = arrival_delay(wave["time"], wave["dq"], level, run.DATA_START_S, read_end_s - 48 * UI_S, read_end_s,
+    arrival_s = arrival_delay(wave["time"], wave["dq"], level, padprobe.DATA_START_S, read_end_s - 48 * UI_S, read_end_s,
                               flight_s)
 
     # compare the reads

@@ -114,12 +114,6 @@ class ZqModel:
         replica = np.where(np.isfinite(replica), replica, vddq_v / 2)
         return cls(pad - vddq_v / 2, replica - vddq_v / 2, offset_v, vddq_v)
 
-    @classmethod
-    def from_file(cls, path):
-        from .files import load_model
-
-        return load_model(path)[0]
-
     def missing_resistor(self):
         """The same loop with no reference resistor: the pull-up holds the pad near VDDQ at every code.
 

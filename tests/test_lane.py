@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from lane import prbs, run, stimulus
+from lane import padprobe, prbs, run, stimulus
 
 UI = run.UI_S
 
@@ -25,8 +25,8 @@ def test_edges_finds_each_direction():
     t = np.linspace(0, 4e-9, 4001)
     v = np.sin(2 * math.pi * 1e9 * t + 0.5)
     shift = 0.5 / (2 * math.pi) * 1e-9
-    rising = run.edges(t, v, 0.0)
-    falling = run.edges(t, v, 0.0, rising=False)
+    rising = padprobe.edges(t, v, 0.0)
+    falling = padprobe.edges(t, v, 0.0, rising=False)
     assert rising == pytest.approx([1e-9 - shift, 2e-9 - shift, 3e-9 - shift, 4e-9 - shift], abs=1e-13)
     assert falling == pytest.approx([0.5e-9 - shift, 1.5e-9 - shift, 2.5e-9 - shift, 3.5e-9 - shift], abs=1e-13)
 
@@ -34,8 +34,8 @@ def test_edges_finds_each_direction():
 def test_edges_interpolates_level():
     t = np.array([0.0, 1.0, 2.0])
     v = np.array([0.0, 1.0, 3.0])
-    assert run.edges(t, v, 2.0) == pytest.approx([1.5])
-    assert run.edges(t, v, 0.5) == pytest.approx([0.5])
+    assert padprobe.edges(t, v, 2.0) == pytest.approx([1.5])
+    assert padprobe.edges(t, v, 0.5) == pytest.approx([0.5])
 
 
 # read comparison
@@ -59,25 +59,25 @@ def words_waveform(bits, first_edge_s, period_s=4e-9, vdd=1.2, corrupt=None):
 
 def test_read_errors_counts_none_on_a_clean_word_stream():
     bits = prbs.prbs7(400)[37:397]
-    wave = words_waveform(bits, run.DATA_START_S + 26 * UI)
-    errors, compared, _ = run.read_errors(wave, bits, 1.2, run.DATA_START_S + 24 * UI)
+    wave = words_waveform(bits, padprobe.DATA_START_S + 26 * UI)
+    errors, compared, _ = run.read_errors(wave, bits, 1.2, padprobe.DATA_START_S + 24 * UI)
     assert errors == 0
     assert compared >= 127
 
 
 def test_read_errors_counts_one_flipped_bit():
     bits = prbs.prbs7(400)[37:397]
-    wave = words_waveform(bits, run.DATA_START_S + 26 * UI, corrupt=(20, 3))
-    errors, _, _ = run.read_errors(wave, bits, 1.2, run.DATA_START_S + 24 * UI)
+    wave = words_waveform(bits, padprobe.DATA_START_S + 26 * UI, corrupt=(20, 3))
+    errors, _, _ = run.read_errors(wave, bits, 1.2, padprobe.DATA_START_S + 24 * UI)
     assert errors == 1
 
 
 def test_read_errors_fails_without_a_word_output():
     bits = prbs.prbs7(400)
-    wave = words_waveform(bits, run.DATA_START_S + 26 * UI)
+    wave = words_waveform(bits, padprobe.DATA_START_S + 26 * UI)
     del wave["q5"]
     with pytest.raises(KeyError):
-        run.read_errors(wave, bits, 1.2, run.DATA_START_S + 24 * UI)
+        run.read_errors(wave, bits, 1.2, padprobe.DATA_START_S + 24 * UI)
 
 
 def test_compare_stream_ignores_bits_past_the_stream():
@@ -97,9 +97,9 @@ def test_compare_stream_counts_errors_after_alignment():
 
 def test_read_errors_fails_when_too_few_words():
     bits = prbs.prbs7(96)
-    wave = words_waveform(bits, run.DATA_START_S + 26 * UI)
+    wave = words_waveform(bits, padprobe.DATA_START_S + 26 * UI)
     with pytest.raises(ValueError):
-        run.read_errors(wave, bits, 1.2, run.DATA_START_S + 24 * UI)
+        run.read_errors(wave, bits, 1.2, padprobe.DATA_START_S + 24 * UI)
 
 
 # figures

@@ -134,7 +134,7 @@ def test_file_round_trip(tmp_path):
     loaded, read, meta = files.load_model(path)
     assert meta == {"generator": "lane.run test", "corner": "tt"}
     assert np.array_equal(loaded.replica_v, zq.replica_v) and loaded.offset_v == zq.offset_v
-    assert loaded.expected_codes() == zq.expected_codes() == ZqModel.from_file(path).expected_codes()
+    assert loaded.expected_codes() == zq.expected_codes() == files.load_model(path)[0].expected_codes()
     assert read.to_dict() == read_model().to_dict()
 
 
