@@ -1,13 +1,17 @@
 (hazpod_rx
     (Description "Hazpod receiver from model_tt.json (tt), threshold codes 77, 57, 77, 57 and delay code 24, written by python -m lane.ami and not edited by hand")
     (Reserved_Parameters
-        (AMI_Version (Usage Info) (Type String) (Value "7.0"))
+        (AMI_Version (Usage Info) (Type String) (Value "7.1"))
         (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True))
         (GetWave_Exists (Usage Info) (Type Boolean) (Value True))
+        (DC_Offset (Usage In) (Type Float) (Format Value 0.8431343712849999)
+            (Description "Level (V) removed from the waveform, added back before the thresholds"))
     )
     (Model_Specific
         (Output (Usage In) (Type String) (Format List "Decision" "Preamp0" "Preamp1" "Preamp2" "Preamp3") (Default "Decision")
             (Description "The waveform returned, either the path that the DFE selects for the next decision or one preamp"))
+        (Training (Usage In) (Type String) (Format List "Impulse" "Fixed") (Default "Impulse")
+            (Description "Impulse trains the clock and the four thresholds in AMI_Init on the impulse response and DC_Offset, Fixed takes Clock_Edge and the Threshold values as given"))
         (Transfer_Reference (Usage In) (Type Float) (Format Table
             (0.60248760804 0.6968041701 0.78948526472 0.88155048321 0.97424655726 1.0665056273 1.1593097462))
             (Description "Thresholds (V) at which the preamp transfer was measured, in the order of the Transfer columns"))
@@ -119,13 +123,13 @@
         (Preamp_Delay (Usage In) (Type Float) (Format Value 2.0877766781559714e-12)
             (Description "Preamp delay after its pole (s)"))
         (Threshold_Even_High (Usage In) (Type Float) (Format Value 0.9104904090975)
-            (Description "Threshold (V) of path 0, used by rck decisions after a one"))
+            (Description "Threshold (V) of path 0, used by rck decisions after a one with Fixed training"))
         (Threshold_Even_Low (Usage In) (Type Float) (Format Value 0.7951917227525)
-            (Description "Threshold (V) of path 1, used by rck decisions after a zero"))
+            (Description "Threshold (V) of path 1, used by rck decisions after a zero with Fixed training"))
         (Threshold_Odd_High (Usage In) (Type Float) (Format Value 0.9104904090975)
-            (Description "Threshold (V) of path 2, used by rckb decisions after a one"))
+            (Description "Threshold (V) of path 2, used by rckb decisions after a one with Fixed training"))
         (Threshold_Odd_Low (Usage In) (Type Float) (Format Value 0.7951917227525)
-            (Description "Threshold (V) of path 3, used by rckb decisions after a zero"))
+            (Description "Threshold (V) of path 3, used by rckb decisions after a zero with Fixed training"))
         (Slicer_Offset (Usage In) (Type Float) (Format Value 0.0)
             (Description "Slicer input-referred offset added to each threshold (V)"))
         (Slicer_Aperture (Usage In) (Type Float) (Format Value 1.2025012969970705e-10)
@@ -133,7 +137,19 @@
         (Slicer_Instant (Usage In) (Type Float) (Format Value -1.8135584094216032e-11)
             (Description "Centre of the slicer aperture after the master's closing edge (s)"))
         (Clock_Edge (Usage In) (Type Float) (Format Value 9.366479557692306e-10)
-            (Description "Closing edge of the first decision's master, an rckb decision, from the first sample (s)"))
+            (Description "Closing edge of the first decision's master, an rckb decision, from the first sample (s), used with Fixed training"))
+        (Trained_Clock_Edge (Usage Out) (Type Float) (Format Value 0.0)
+            (Description "Clock_Edge found by Impulse training (s)"))
+        (Trained_Threshold_High (Usage Out) (Type Float) (Format Value 0.0)
+            (Description "Threshold after a one found by Impulse training, the same on both phases (V)"))
+        (Trained_Threshold_Low (Usage Out) (Type Float) (Format Value 0.0)
+            (Description "Threshold after a zero found by Impulse training, the same on both phases (V)"))
+        (DFE_Tap (Usage Out) (Type Float) (Format Value 0.0)
+            (Description "First post-cursor that the DFE takes out of the impulse response returned by AMI_Init (V)"))
+        (Init_Gain (Usage Out) (Type Float) (Format Value 0.0)
+            (Description "Preamp gain over the inner levels of the eye, used for the impulse response returned by AMI_Init"))
+        (Half_Eye (Usage Out) (Type Float) (Format Value 0.0)
+            (Description "Half the DFE eye at the pad that sets Init_Gain (V)"))
         (Decisions (Usage Out) (Type String) (Format Value "")
             (Description "Bits decided in the last AMI_GetWave call, oldest first"))
     )

@@ -5,6 +5,7 @@
 #include <cctype>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <map>
 #include <stdexcept>
@@ -234,6 +235,8 @@ struct Settings {
     double tau_s, delay_s;
     std::array<double, PATHS> threshold_v;
     double offset_v, aperture_s, instant_s, clock_edge_s;
+    double dc_offset_v;
+    bool trained;
     int output_path;
 };
 
@@ -288,6 +291,15 @@ Settings read_settings(Parameters &parameters, double bit_time) {
     if (std::fabs(settings.clock_edge_s) > 1e6 * bit_time)
         throw Failure("Clock_Edge: more than a million UI from the first sample");
 
+    // level removed from the waveform by the channel tool
+    settings.dc_offset_v = parameters.number("DC_Offset");
+
+    // training in AMI_Init, or the clock and thresholds as given
+    std::string training = parameters.text("Training");
+    if (training != "Impulse" && training != "Fixed")
+        throw Failure("Training: \"" + training + "\" is neither Impulse nor Fixed");
+    settings.trained = training == "Impulse";
+
     // waveform returned
     std::string output = parameters.text("Output");
     if (output == "Decision") {
@@ -322,41 +334,10 @@ class Receiver {
         first_decision_ = (settings.clock_edge_s + settings.instant_s - settings.delay_s) / step_s_;
     }
 
-    // The gain of the transfer about the middle of the four thresholds, for the statistical path.
-    double small_signal_gain() const {
-        double middle = 0;
-        for (double threshold : settings_.threshold_v)
-            middle += threshold / PATHS;
-        const Transfer &transfer = settings_.transfer;
-        std::vector<double> row = transfer.at(middle);
-        size_t upper = std::upper_bound(transfer.input_v.begin(), transfer.input_v.end(), 0.0) - transfer.input_v.begin();
-        double span = std::min({transfer.input_v[upper] - transfer.input_v[upper - 1], -transfer.input_v.front(),
-                                transfer.input_v.back()});
-        return (interpolate(transfer.input_v, row, span) - interpolate(transfer.input_v, row, -span)) / (2 * span);
-    }
-
-    // Filter an impulse response in place through the gain, the pole and the delay.
-    void filter_impulse(double *impulse, long size) const {
-        if (size <= 0)
-            return;
-        double gain = small_signal_gain();
-        std::vector<double> smooth(size);
-        double state = 0;
-        for (long index = 0; index < size; ++index)
-            smooth[index] = state += alpha_ * (gain * impulse[index] - state);
-        for (long index = 0; index < size; ++index) {
-            double position = index - delay_samples_;
-            long whole = static_cast<long>(std::floor(position));
-            double fraction = position - whole;
-            auto sample = [&](long at) { return at < 0 ? 0.0 : smooth[std::min(at, size - 1)]; };
-            impulse[index] = sample(whole) + fraction * (sample(whole + 1) - sample(whole));
-        }
-    }
-
     void process(double *wave, long size, double *clock_times) {
         long clocks = 0;
         for (long index = 0; index < size; ++index) {
-            double pad_v = wave[index];
+            double pad_v = wave[index] + settings_.dc_offset_v;
             for (int path = 0; path < PATHS; ++path) {
                 preamp_[path].push(pad_v);
                 slicer_[path].push(pad_v);
@@ -425,6 +406,162 @@ class Receiver {
     std::string decisions_;
 };
 
+
+// pole and delay of the statistical path
+
+// Filter samples in place through a gain, the preamp's pole and its delay, starting from rest.
+void filter(std::vector<double> &data, double gain, double alpha, double delay_samples) {
+    long size = static_cast<long>(data.size());
+    std::vector<double> smooth(size);
+    double state = 0;
+    for (long index = 0; index < size; ++index)
+        smooth[index] = state += alpha * (gain * data[index] - state);
+    for (long index = 0; index < size; ++index) {
+        double position = index - delay_samples;
+        long whole = static_cast<long>(std::floor(position));
+        double fraction = position - whole;
+        auto sample = [&](long at) { return at < 0 ? 0.0 : smooth[std::min(at, size - 1)]; };
+        data[index] = sample(whole) + fraction * (sample(whole + 1) - sample(whole));
+    }
+}
+
+// A pulse response is taken as 0 outside its record.
+double sample_at(const std::vector<double> &data, double position) {
+    long whole = static_cast<long>(std::floor(position));
+    double fraction = position - whole;
+    auto sample = [&](long at) { return at < 0 || at >= static_cast<long>(data.size()) ? 0.0 : data[at]; };
+    return sample(whole) + fraction * (sample(whole + 1) - sample(whole));
+}
+
+struct Cursors {
+    double position = 0, main_v = 0, post_v = 0, residual_v = 0;
+};
+
+// The largest sample at one phase is the main cursor, and the residual sums every other one but the first post-cursor.
+Cursors cursors_at(const std::vector<double> &pulse, double phase, long samples_per_ui) {
+    std::vector<double> values;
+    for (double position = phase; position < pulse.size(); position += samples_per_ui)
+        values.push_back(sample_at(pulse, position));
+    Cursors found;
+    found.position = phase;
+    if (values.empty())
+        return found;
+    size_t main = std::max_element(values.begin(), values.end()) - values.begin();
+    found.position = phase + main * samples_per_ui;
+    found.main_v = values[main];
+    found.post_v = main + 1 < values.size() ? values[main + 1] : 0.0;
+    for (size_t index = 0; index < values.size(); ++index)
+        if (index != main && index != main + 1)
+            found.residual_v += std::fabs(values[index]);
+    return found;
+}
+
+// Choose the phase as read training chooses its delay code: every threshold at the middle level, no DFE, and the
+// centre of the widest window of phases whose worst case is decided right.
+double trained_phase(const std::vector<double> &pulse, long samples_per_ui, double step_s) {
+    std::vector<double> opening(samples_per_ui);
+    for (long phase = 0; phase < samples_per_ui; ++phase) {
+        Cursors cursors = cursors_at(pulse, phase, samples_per_ui);
+        opening[phase] = cursors.main_v - std::fabs(cursors.post_v) - cursors.residual_v;
+    }
+    long failing = std::find_if(opening.begin(), opening.end(), [](double value) { return value <= 0; }) - opening.begin();
+
+    // A channel open at every phase has no window edges, so its widest opening is taken.
+    if (failing == samples_per_ui)
+        return std::max_element(opening.begin(), opening.end()) - opening.begin();
+
+    long best_start = 0, best_length = 0, start = 0, length = 0;
+    for (long step = 1; step <= samples_per_ui; ++step) {
+        long phase = (failing + step) % samples_per_ui;
+        if (opening[phase] > 0) {
+            if (length++ == 0)
+                start = phase;
+            if (length > best_length)
+                best_start = start, best_length = length;
+        } else {
+            length = 0;
+        }
+    }
+    if (4 * best_length < samples_per_ui)
+        throw Failure("Training: the widest passing window at the middle level is "
+                      + std::to_string(static_cast<long>(std::lround(best_length * step_s * 1e12)))
+                      + " ps, under a quarter UI");
+    return std::fmod(best_start + (best_length - 1) / 2.0, static_cast<double>(samples_per_ui));
+}
+
+struct Statistics {
+    double cursor_s = 0, tap_v = 0, half_eye_v = 0, gain = 0;
+};
+
+// Train the clock and thresholds on the through response where asked, then find the DFE tap and the gain over the
+// eye's inner levels for the statistical path.
+Statistics train(Settings &settings, const double *impulse, long size, double step_s, double bit_time) {
+    long samples_per_ui = std::lround(bit_time / step_s);
+    double alpha = 1 - std::exp(-step_s / settings.tau_s);
+
+    // pad pulse of one UI at 1 V, through the pole and the delay
+    std::vector<double> pulse(size);
+    double sum = 0;
+    for (long index = 0; index < size; ++index) {
+        sum += impulse[index] * step_s;
+        if (index >= samples_per_ui)
+            sum -= impulse[index - samples_per_ui] * step_s;
+        pulse[index] = sum;
+    }
+    filter(pulse, 1.0, alpha, settings.delay_s / step_s);
+
+    Statistics statistics;
+    Cursors cursors;
+    if (settings.trained) {
+        cursors = cursors_at(pulse, trained_phase(pulse, samples_per_ui, step_s), samples_per_ui);
+
+        // The symbols are +-0.5 V, so the levels after a one sit half the post-cursor above the middle.
+        double middle = settings.dc_offset_v - settings.offset_v;
+        settings.threshold_v = {middle + cursors.post_v / 2, middle - cursors.post_v / 2,
+                                middle + cursors.post_v / 2, middle - cursors.post_v / 2};
+        double edge = std::fmod(cursors.position * step_s - settings.instant_s, 2 * bit_time);
+        settings.clock_edge_s = edge < 0 ? edge + 2 * bit_time : edge;
+        statistics.tap_v = cursors.post_v;
+    } else {
+        double phase = std::fmod((settings.clock_edge_s + settings.instant_s) / step_s, samples_per_ui);
+        cursors = cursors_at(pulse, phase < 0 ? phase + samples_per_ui : phase, samples_per_ui);
+        statistics.tap_v = (settings.threshold_v[0] - settings.threshold_v[1] + settings.threshold_v[2]
+                            - settings.threshold_v[3]) / 2;
+    }
+    statistics.cursor_s = cursors.position * step_s;
+    statistics.half_eye_v = (cursors.main_v - cursors.residual_v) / 2;
+
+    // chord of the transfer over the inner levels, at least one grid step either side of 0 V
+    const Transfer &transfer = settings.transfer;
+    double middle = 0;
+    for (double threshold : settings.threshold_v)
+        middle += threshold / PATHS;
+    std::vector<double> row = transfer.at(middle);
+    size_t upper = std::upper_bound(transfer.input_v.begin(), transfer.input_v.end(), 0.0) - transfer.input_v.begin();
+    double grid = transfer.input_v[upper] - transfer.input_v[upper - 1];
+    double span = std::min({std::max(statistics.half_eye_v, grid), -transfer.input_v.front(), transfer.input_v.back()});
+    statistics.gain = (interpolate(transfer.input_v, row, span) - interpolate(transfer.input_v, row, -span)) / (2 * span);
+    return statistics;
+}
+
+// Filter an impulse response in place through the gain, the pole and the delay, and take the DFE's feedback out of
+// the through response as a step of one UI centred on the first post-cursor.
+void filter_impulse(const Settings &settings, const Statistics &statistics, double *impulse, long size, double step_s,
+                    double bit_time, bool through) {
+    std::vector<double> data(impulse, impulse + size);
+    filter(data, statistics.gain, 1 - std::exp(-step_s / settings.tau_s), settings.delay_s / step_s);
+    long feedback = std::lround((statistics.cursor_s + bit_time / 2) / step_s);
+    if (through && feedback >= 0 && feedback < size)
+        data[feedback] -= statistics.gain * statistics.tap_v / step_s;
+    std::copy(data.begin(), data.end(), impulse);
+}
+
+std::string format(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
 struct Handle {
     std::string root = "hazpod_rx";
     std::string message;
@@ -463,17 +600,32 @@ AMI_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
         Parameters parameters(parse_parameters(AMI_parameters_in, root));
         handle->root = root;
         Settings settings = read_settings(parameters, bit_time);
-        handle->receiver = new Receiver(settings, sample_interval, bit_time);
+        if (settings.trained && row_size == 0)
+            throw Failure("Training: Impulse needs an impulse response");
 
-        // statistical path, every column of the matrix
-        for (long column = 0; column <= aggressors && row_size > 0; ++column)
-            handle->receiver->filter_impulse(impulse_matrix + column * row_size, row_size);
+        // train, then filter every column of the matrix
+        std::string trained;
+        if (row_size > 0) {
+            Statistics statistics = train(settings, impulse_matrix, row_size, sample_interval, bit_time);
+            for (long column = 0; column <= aggressors; ++column)
+                filter_impulse(settings, statistics, impulse_matrix + column * row_size, row_size, sample_interval,
+                               bit_time, column == 0);
+            if (settings.trained)
+                trained = " (Trained_Clock_Edge " + format(settings.clock_edge_s) + ") (Trained_Threshold_High "
+                          + format(settings.threshold_v[0]) + ") (Trained_Threshold_Low "
+                          + format(settings.threshold_v[1]) + ")";
+            trained += " (DFE_Tap " + format(statistics.tap_v) + ") (Init_Gain " + format(statistics.gain)
+                       + ") (Half_Eye " + format(statistics.half_eye_v) + ")";
+        }
+        handle->receiver = new Receiver(settings, sample_interval, bit_time);
+        handle->parameters_out = "(" + root + trained + ")";
         handle->message = "hazpod_rx: ready";
     } catch (const std::exception &failure) {
         handle->message = std::string("hazpod_rx: ") + failure.what();
         status = 0;
     }
-    handle->parameters_out = "(" + handle->root + ")";
+    if (status == 0)
+        handle->parameters_out = "(" + handle->root + ")";
     if (AMI_parameters_out != nullptr)
         *AMI_parameters_out = &handle->parameters_out[0];
     if (msg != nullptr)

@@ -23,6 +23,9 @@ AMI_FILE = ROOT / "ami" / "hazpod_rx.ami"
 COMPILE = ["g++", "-std=c++17", "-O2", "-fPIC", "-shared"]
 
 OUTPUTS = ("Decision", "Preamp0", "Preamp1", "Preamp2", "Preamp3")
+TRAININGS = ("Impulse", "Fixed")
+INIT_OUTPUTS = ("Trained_Clock_Edge", "Trained_Threshold_High", "Trained_Threshold_Low", "DFE_Tap", "Init_Gain",
+                "Half_Eye")
 THRESHOLD_NAMES = ("Threshold_Even_High", "Threshold_Even_Low", "Threshold_Odd_High", "Threshold_Odd_Low")
 
 # Each GetWave call takes this many UIs of the waveform.
@@ -63,12 +66,18 @@ def clock_edge_s(read, delay_code):
     return edge % (2 * read.ui_s)
 
 
-def parameters(read, threshold_codes, delay_code, output="Decision"):
-    """The library's Model_Specific values for a read path at the logic's codes."""
+def pad_middle_v(read):
+    """The pad's level midway between a long one and a long zero, which a channel tool removes as DC_Offset."""
+    return (read.high_v + read.low_v) / 2
+
+
+def parameters(read, threshold_codes, delay_code, output="Decision", training="Impulse"):
+    """The library's Model_Specific values for a read path, with the logic's codes for Fixed training."""
     if len(threshold_codes) != 4 or any(not 0 <= code < DAC_CODES for code in threshold_codes):
         raise AmiError(f"threshold codes {threshold_codes} are not four DAC codes")
     columns = np.column_stack([read.preamp.input_v, *read.transfer_v])
-    values = {"Output": output, "Transfer_Reference": [read.reference_v.tolist()], "Transfer": columns.tolist(),
+    values = {"Output": output, "Training": training, "Transfer_Reference": [read.reference_v.tolist()],
+              "Transfer": columns.tolist(),
               "Preamp_Time_Constant": read.preamp.tau_s, "Preamp_Delay": read.preamp.delay_s}
     values.update({name: float(read.dac_v[code]) for name, code in zip(THRESHOLD_NAMES, threshold_codes)})
     values.update({"Slicer_Offset": read.slicer.offset_v, "Slicer_Aperture": read.slicer.aperture_s,
@@ -78,33 +87,46 @@ def parameters(read, threshold_codes, delay_code, output="Decision"):
 
 DESCRIPTIONS = {
     "Output": "The waveform returned, either the path that the DFE selects for the next decision or one preamp",
+    "Training": "Impulse trains the clock and the four thresholds in AMI_Init on the impulse response and DC_Offset, "
+                "Fixed takes Clock_Edge and the Threshold values as given",
     "Transfer_Reference": "Thresholds (V) at which the preamp transfer was measured, in the order of the Transfer columns",
     "Transfer": "Preamp static transfer, each row an input (V, pad less threshold) and the output (V) at each threshold",
     "Preamp_Time_Constant": "Preamp pole time constant (s)",
     "Preamp_Delay": "Preamp delay after its pole (s)",
-    "Threshold_Even_High": "Threshold (V) of path 0, used by rck decisions after a one",
-    "Threshold_Even_Low": "Threshold (V) of path 1, used by rck decisions after a zero",
-    "Threshold_Odd_High": "Threshold (V) of path 2, used by rckb decisions after a one",
-    "Threshold_Odd_Low": "Threshold (V) of path 3, used by rckb decisions after a zero",
+    "Threshold_Even_High": "Threshold (V) of path 0, used by rck decisions after a one with Fixed training",
+    "Threshold_Even_Low": "Threshold (V) of path 1, used by rck decisions after a zero with Fixed training",
+    "Threshold_Odd_High": "Threshold (V) of path 2, used by rckb decisions after a one with Fixed training",
+    "Threshold_Odd_Low": "Threshold (V) of path 3, used by rckb decisions after a zero with Fixed training",
     "Slicer_Offset": "Slicer input-referred offset added to each threshold (V)",
     "Slicer_Aperture": "Width of the slicer aperture (s)",
     "Slicer_Instant": "Centre of the slicer aperture after the master's closing edge (s)",
-    "Clock_Edge": "Closing edge of the first decision's master, an rckb decision, from the first sample (s)",
+    "Clock_Edge": "Closing edge of the first decision's master, an rckb decision, from the first sample (s), "
+                  "used with Fixed training",
+    "Trained_Clock_Edge": "Clock_Edge found by Impulse training (s)",
+    "Trained_Threshold_High": "Threshold after a one found by Impulse training, the same on both phases (V)",
+    "Trained_Threshold_Low": "Threshold after a zero found by Impulse training, the same on both phases (V)",
+    "DFE_Tap": "First post-cursor that the DFE takes out of the impulse response returned by AMI_Init (V)",
+    "Init_Gain": "Preamp gain over the inner levels of the eye, used for the impulse response returned by AMI_Init",
+    "Half_Eye": "Half the DFE eye at the pad that sets Init_Gain (V)",
 }
 
 
-def ami_text(values, description):
+def ami_text(values, description, dc_offset_v):
     """The parameter definition file of the library holding the values given."""
     def number(value):
         return repr(float(value))
 
+    # DC_Offset came in with AMI_Version 7.1, and a channel tool passes the level it removed from the waveform.
     lines = ["(hazpod_rx", f'    (Description "{description}")', "    (Reserved_Parameters",
-             '        (AMI_Version (Usage Info) (Type String) (Value "7.0"))',
+             '        (AMI_Version (Usage Info) (Type String) (Value "7.1"))',
              "        (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True))",
-             "        (GetWave_Exists (Usage Info) (Type Boolean) (Value True))", "    )", "    (Model_Specific"]
+             "        (GetWave_Exists (Usage Info) (Type Boolean) (Value True))",
+             f"        (DC_Offset (Usage In) (Type Float) (Format Value {number(dc_offset_v)})",
+             '            (Description "Level (V) removed from the waveform, added back before the thresholds"))',
+             "    )", "    (Model_Specific"]
     for name, value in values.items():
-        if name == "Output":
-            choices = " ".join(f'"{choice}"' for choice in OUTPUTS)
+        if name in ("Output", "Training"):
+            choices = " ".join(f'"{choice}"' for choice in (OUTPUTS if name == "Output" else TRAININGS))
             body = f'(Type String) (Format List {choices}) (Default "{value}")'
         elif isinstance(value, list):
             rows = "".join(f"\n            ({' '.join(number(item) for item in row)})" for row in value)
@@ -112,6 +134,8 @@ def ami_text(values, description):
         else:
             body = f"(Type Float) (Format Value {number(value)})"
         lines.append(f"        ({name} (Usage In) {body}\n            (Description \"{DESCRIPTIONS[name]}\"))")
+    for name in INIT_OUTPUTS:
+        lines.append(f'        ({name} (Usage Out) (Type Float) (Format Value 0.0)\n            (Description "{DESCRIPTIONS[name]}"))')
     lines += ['        (Decisions (Usage Out) (Type String) (Format Value "")',
               '            (Description "Bits decided in the last AMI_GetWave call, oldest first"))', "    )", ")"]
     return "\n".join(lines) + "\n"
@@ -152,8 +176,12 @@ class Library:
         self.impulse = np.zeros(BITS_PER_CALL * samples) if impulse is None else np.asarray(impulse, dtype=float)
 
     def initialize(self, **overrides):
-        """AMI_Init with the file's values, any of them replaced; the impulse response it returns."""
+        """AMI_Init with the file's values, any of them replaced; the impulse response it returns.
+
+        pyibis-ami passes no reserved parameter, so DC_Offset is added here as a channel tool adds it.
+        """
         values = self.configurator.input_ami_params
+        values["DC_Offset"] = self.configurator.info_ami_params["DC_Offset"].pvalue
         unknown = set(overrides) - set(values)
         if unknown:
             raise AmiError(f"no parameter {', '.join(sorted(unknown))} in the file")
@@ -171,6 +199,11 @@ class Library:
         if not np.all(np.isfinite(impulse)):
             raise AmiError("AMI_Init returned a non-finite impulse response")
         return impulse
+
+    def init_outputs(self):
+        """The numbers that the last AMI_Init returned, by name."""
+        found = dict(re.findall(r"\((\w+) ([-+0-9.eE]+|nan|inf)\)", self.model.ami_params_out))
+        return {name: float(value) for name, value in found.items() if name in INIT_OUTPUTS}
 
     def get_wave(self, wave):
         """(output, clock times, decisions) of AMI_GetWave over a waveform, BITS_PER_CALL UIs a call."""
@@ -194,23 +227,42 @@ def periodic_pad(read, pattern, periods):
 
 
 def pad_impulse(read):
-    """The pad's impulse response to a unit step of the bits (1/s), for the statistical path."""
-    return np.diff(np.concatenate(([0.0], read.rise_v))) / ((read.high_v - read.low_v) * read.step_s)
+    """The pad's impulse response (1/s) to the stimulus of a channel tool, whose bits are +-0.5 V, so that a 1 V step
+    gives the pad's rising edge."""
+    return np.diff(np.concatenate(([0.0], read.rise_v))) / read.step_s
 
 
 def preamp_outputs(library, read, pattern, periods, delay_code):
-    """The four preamp outputs of the library on the model's pad, t from the launch of bit 0.
+    """The four preamp outputs of the library on the model's pad, centred as a channel tool hands it over, at the
+    thresholds in the library's file, t from the launch of bit 0.
 
     One whole period runs ahead and is cut off, so the pole starts in the steady state the model assumes.
     """
     pad, period_bits = periodic_pad(read, pattern, periods + 1)
+    middle = pad_middle_v(read)
     skipped = period_bits * read.samples_per_ui
     edge = (clock_edge_s(read, delay_code) + period_bits * read.ui_s) % (2 * read.ui_s)
     outputs = []
     for output in OUTPUTS[1:]:
-        library.initialize(Output=output, Clock_Edge=edge)
-        outputs.append(library.get_wave(pad)[0][skipped:])
+        library.initialize(Output=output, Training="Fixed", Clock_Edge=edge, DC_Offset=middle)
+        outputs.append(library.get_wave(pad - middle)[0][skipped:])
     return read.step_s * np.arange(len(outputs[0])), outputs
+
+
+def trained(read, library=None):
+    """What AMI_Init trains on the model's pad response: clock edge, thresholds, DFE tap and gain."""
+    if library is None:
+        text = ami_text(parameters(read, (0, 0, 0, 0), 0), "training", pad_middle_v(read))
+        library = Library(text, read.step_s, read.ui_s)
+    impulse = np.zeros(4 * BITS_PER_CALL * read.samples_per_ui)
+    response = pad_impulse(read)
+    impulse[:response.size] = response[:impulse.size]
+    saved, library.impulse = library.impulse, impulse
+    try:
+        library.initialize(Training="Impulse", DC_Offset=pad_middle_v(read))
+    finally:
+        library.impulse = saved
+    return library.init_outputs()
 
 
 def ami_eye_of(read, bits, folded_bits, threshold_codes, delay_code, ami_path, description):
@@ -218,7 +270,7 @@ def ami_eye_of(read, bits, folded_bits, threshold_codes, delay_code, ami_path, d
     the model's, with the parameter file it reads written at ami_path."""
     if any(bits[index] != bits[index % 127] for index in range(len(bits))):
         raise ValueError("the stream does not repeat with the PRBS7 period")
-    text = ami_text(parameters(read, threshold_codes, delay_code), description)
+    text = ami_text(parameters(read, threshold_codes, delay_code), description, pad_middle_v(read))
     Path(ami_path).write_text(text)
     library = Library(text, read.step_s, read.ui_s, impulse=pad_impulse(read))
     t, outputs = preamp_outputs(library, read, bits[:127], -(-len(bits) // 127) + 1, delay_code)
@@ -232,8 +284,23 @@ def lane_eye(folder, bits, folded_bits, threshold_codes, delay_code):
                    f"and delay code {delay_code}")
     eye = ami_eye_of(read, bits, folded_bits, threshold_codes, delay_code, Path(folder) / "hazpod_rx.ami", description)
     print(f"lane: AMI library eye {eye.one_half_v * 1e3:.1f} and {eye.zero_half_v * 1e3:.1f} mV about 0 V, "
-          f"{eye.width_s * 1e12:.1f} ps", flush=True)
+          f"{eye.width_s * 1e12:.1f} ps, at the logic's codes", flush=True)
+
+    # Compare what AMI_Init trains on the same pad with the logic's codes.
+    found = trained(read)
+    logic = [float(read.dac_v[code]) for code in threshold_codes]
+    print(f"lane: AMI_Init trains {found['Trained_Threshold_High'] * 1e3:.1f} and "
+          f"{found['Trained_Threshold_Low'] * 1e3:.1f} mV against the logic's {logic[0] * 1e3:.1f}/{logic[2] * 1e3:.1f} "
+          f"and {logic[1] * 1e3:.1f}/{logic[3] * 1e3:.1f} mV, clock edge "
+          f"{phase_difference_s(read, found['Trained_Clock_Edge'], delay_code) * 1e12:+.1f} ps from the logic's",
+          flush=True)
     return eye
+
+
+def phase_difference_s(read, edge_s, delay_code):
+    """A clock edge less the logic's, within half a UI."""
+    difference = (edge_s - clock_edge_s(read, delay_code)) % read.ui_s
+    return difference - read.ui_s if difference > read.ui_s / 2 else difference
 
 
 def main(argv):
@@ -247,7 +314,8 @@ def main(argv):
     description = (f"Hazpod receiver from {options.model.name} ({meta['corner']}), threshold codes "
                    f"{', '.join(map(str, options.thresholds))} and delay code {options.delay_code}, "
                    "written by python -m lane.ami and not edited by hand")
-    options.output.write_text(ami_text(parameters(read, options.thresholds, options.delay_code), description))
+    options.output.write_text(ami_text(parameters(read, options.thresholds, options.delay_code), description,
+                                       pad_middle_v(read)))
     print(f"ami: wrote {options.output}")
     return 0
 

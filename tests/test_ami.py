@@ -24,19 +24,30 @@ DELAY_CODE_TT = 24
 
 
 @pytest.fixture(scope="module")
-def library():
-    return ami.Library(ami.AMI_FILE, STEP, UI)
-
-
-@pytest.fixture(scope="module")
 def tt():
     _, read, _ = files.load_model(MODEL_TT)
     return read
 
 
+def padded_impulse(read, delay_s=0.0):
+    """The model's pad impulse response, delayed and padded to the length the library's calls use."""
+    impulse = np.zeros(ami.BITS_PER_CALL * read.samples_per_ui)
+    response = ami.pad_impulse(read)
+    start = round(delay_s / read.step_s)
+    impulse[start:start + response.size] = response[:impulse.size - start]
+    return impulse
+
+
+@pytest.fixture(scope="module")
+def library(tt):
+    return ami.Library(ami.AMI_FILE, STEP, UI, impulse=padded_impulse(tt))
+
+
 def tree(**changes):
-    """A parameter tree of a linear preamp of gain 2 with every threshold at 0 V, and the changes given."""
-    values = {"root_name": "hazpod_rx", "Output": "Preamp0", "Transfer_Reference": [0.0],
+    """A parameter tree of a linear preamp of gain 2 with every threshold at 0 V and the clock as given, and the
+    changes given."""
+    values = {"root_name": "hazpod_rx", "Output": "Preamp0", "Training": "Fixed", "DC_Offset": 0.0,
+              "Transfer_Reference": [0.0],
               "Transfer": [-1.0, -2.0, 1.0, 2.0], "Preamp_Time_Constant": 50e-12, "Preamp_Delay": 0.0,
               **{name: 0.0 for name in ami.THRESHOLD_NAMES},
               "Slicer_Offset": 0.0, "Slicer_Aperture": 0.0, "Slicer_Instant": 0.0, "Clock_Edge": 250e-12}
@@ -67,15 +78,16 @@ def test_the_definition_file_loads_in_pyibis_ami(library):
     print(f"reserved {sorted(reserved)}, model specific {sorted(library.configurator.input_ami_params)}")
     assert not library.configurator.ami_parsing_errors
     assert reserved["GetWave_Exists"].pvalue is True and reserved["Init_Returns_Impulse"].pvalue is True
+    assert reserved["AMI_Version"].pvalue == "7.1" and "DC_Offset" in reserved
     names = set(library.configurator.input_ami_params) - {"root_name"}
     assert names == set(ami.parameters(files.load_model(MODEL_TT)[1], CODES_TT, DELAY_CODE_TT))
     library.initialize()
     assert library.model.msg == b"hazpod_rx: ready"
 
 
-def test_the_library_builds_from_its_source(tmp_path):
+def test_the_library_builds_from_its_source(tmp_path, tt):
     built = ami.build(tmp_path / "hazpod_rx.so")
-    library = ami.Library(ami.AMI_FILE, STEP, UI, library=built)
+    library = ami.Library(ami.AMI_FILE, STEP, UI, impulse=padded_impulse(tt), library=built)
     library.initialize()
     print(f"built {built.stat().st_size} bytes: {library.model.msg.decode()}")
     assert all(hasattr(ctypes.CDLL(str(built)), name) for name in ("AMI_Init", "AMI_GetWave", "AMI_Close"))
@@ -87,6 +99,8 @@ def test_the_definition_file_holds_the_tt_model(library, tt):
     written["Transfer_Reference"], written["Transfer"] = (
         [value for row in written[name] for value in row] for name in ("Transfer_Reference", "Transfer"))
     stale = [name for name in written if values[name] != written[name]]
+    if library.configurator.info_ami_params["DC_Offset"].pvalue != ami.pad_middle_v(tt):
+        stale.append("DC_Offset")
     print(f"{len(written)} parameters compared with {MODEL_TT.name}")
     assert not stale, (f"ami/hazpod_rx.ami differs from {MODEL_TT.name} in {', '.join(stale)}; write it again with "
                        "python -m lane.ami (ami/README.md)")
@@ -184,26 +198,44 @@ def test_the_slicer_offset_raises_every_threshold(library):
     assert run_tree(library, {**values, "Slicer_Offset": 0.02}, wave)[2] == [0, 0]
 
 
+def test_the_dc_offset_is_added_before_the_thresholds(library):
+    wave = np.full(2 * SAMPLES, 0.01)
+    values = tree(Output="Decision", **INSTANT)
+    assert run_tree(library, {**values, "DC_Offset": -0.02}, wave)[2] == [0, 0]
+    assert run_tree(library, {**values, "DC_Offset": -0.02, "Threshold_Odd_Low": -0.02,
+                              "Threshold_Even_Low": -0.02}, wave)[2] == [1, 0]
+    output, _, _ = run_tree(library, tree(DC_Offset=0.3, **INSTANT), wave)
+    assert np.allclose(output, 0.31, atol=1e-12)
+
+
 def test_init_returns_the_impulse_through_gain_pole_and_delay(library):
     impulse = np.zeros(400)
     impulse[0] = 1 / STEP
-    library.impulse = impulse
+    saved, library.impulse = library.impulse, impulse
     try:
         output = library.initialize_with(tree())
         delayed = library.initialize_with(tree(Preamp_Delay=30e-12))
         inputs, table = tanh_table([1.0])
         nonlinear = library.initialize_with(tree(Transfer=table, Preamp_Delay=0.0))
+        found = library.init_outputs()
     finally:
-        library.impulse = np.zeros(ami.BITS_PER_CALL * SAMPLES)
+        library.impulse = saved
     alpha = 1 - math.exp(-STEP / 50e-12)
     expected = 2 * alpha * np.exp(-np.arange(400) * STEP / 50e-12) / STEP
     print(f"impulse peak {output[0]:.4g} 1/s, area {output.sum() * STEP:.4f}")
     assert np.allclose(output, expected, rtol=1e-9, atol=1e-3)
     assert np.allclose(delayed[3:], output[:-3], rtol=1e-9) and np.allclose(delayed[:3], 0, atol=1e-3)
 
-    # the slope about 0 V over one grid step either side
-    slope = 0.6 * (np.tanh(0.04) - np.tanh(-0.04)) / 0.02
-    assert nonlinear.sum() * STEP == pytest.approx(slope, rel=1e-6)
+    # A 1 V pulse sampled mid-UI through the 50 ps pole leaves a half eye of 0.497 V, where the chord is taken.
+    main = 1 - math.exp(-26 * STEP / 50e-12)
+    residual = (1 - math.exp(-50 * STEP / 50e-12)) * math.exp(-76 * STEP / 50e-12)
+    half_eye = (main - residual) / 2
+    curve = 0.6 * np.tanh(4 * inputs)
+    chord = (np.interp(half_eye, inputs, curve) - np.interp(-half_eye, inputs, curve)) / (2 * half_eye)
+    print(f"half eye {found['Half_Eye']:.5f} V, gain {found['Init_Gain']:.4f} against {chord:.4f}")
+    assert found["Half_Eye"] == pytest.approx(half_eye, rel=1e-6)
+    assert nonlinear.sum() * STEP == pytest.approx(chord, rel=1e-6) and found["Init_Gain"] == pytest.approx(chord, rel=1e-6)
+    assert found["DFE_Tap"] == 0
 
 
 def test_the_stream_does_not_depend_on_the_call_size(library):
@@ -252,6 +284,8 @@ def test_a_missing_parameter_fails(library, name):
     ("Preamp_Time_Constant", 0.0, "must be positive"),
     ("Slicer_Aperture", -1e-12, "must not be negative"),
     ("Output", "Preamp4", "none of Decision"),
+    ("Training", "Auto", "neither Impulse nor Fixed"),
+    ("DC_Offset", "abc", "is not a number"),
 ])
 def test_a_garbled_value_fails(library, name, value, reason):
     with pytest.raises(ami.AmiError, match=f"AMI_Init failed: hazpod_rx: {name}: .*{reason}"):
@@ -344,9 +378,9 @@ def test_the_preamp_outputs_match_the_model(library, tt):
     assert worst < 1e-6
 
 
-def library_for(read):
-    text = ami.ami_text(ami.parameters(read, CODES_TT, DELAY_CODE_TT), "test")
-    return ami.Library(text, read.step_s, read.ui_s)
+def library_for(read, delay_s=0.0):
+    text = ami.ami_text(ami.parameters(read, CODES_TT, DELAY_CODE_TT), "test", ami.pad_middle_v(read))
+    return ami.Library(text, read.step_s, read.ui_s, impulse=padded_impulse(read, delay_s))
 
 
 @pytest.mark.parametrize("offset_v", [0.0, 0.015])
@@ -363,8 +397,8 @@ def test_the_decisions_match_the_model(tt, offset_v):
     # Library decision k falls where the model's decision k - shift falls.
     pad, _ = ami.periodic_pad(read, pattern, 3)
     library = library_for(read)
-    library.initialize()
-    _, _, decisions = library.get_wave(pad)
+    library.initialize(Training="Fixed")
+    _, _, decisions = library.get_wave(pad - ami.pad_middle_v(read))
     raw = read.clock_edge_s + read.delay_s[DELAY_CODE_TT] + read.ui_s - read.data_start_s
     shift = round((raw - ami.clock_edge_s(read, DELAY_CODE_TT)) / read.ui_s)
     compared = range(16, 300)
