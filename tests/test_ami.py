@@ -9,10 +9,10 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from pyibisami.ami.model import ami_params_string
+from pyibisami.ami.model import AMIModelInitializer, ami_params_string
 
 from lane import ami, ngspice, run
-from model import files
+from model import files, link
 from model.readpath import ReadPath
 
 STEP = 10e-12
@@ -419,3 +419,163 @@ def test_the_eye_matches_the_model_eye(tt, tmp_path):
     assert eye.zero_half_v == pytest.approx(model_eye.zero_half_v, abs=0.5e-3)
     assert eye.width_s == pytest.approx(model_eye.width_s, abs=0.5e-12)
     assert (tmp_path / "hazpod_rx.ami").read_text().startswith("(hazpod_rx")
+
+
+# channel tool conventions
+
+def decision_errors(decisions, pattern, skipped=16):
+    """The fewest differences between the decisions after the first few and any rotation of a repeating pattern."""
+    received = np.array(decisions[skipped:])
+    sent = np.tile(pattern, received.size // len(pattern) + 2)
+    return min(int(np.count_nonzero(received != sent[shift:shift + received.size])) for shift in range(len(pattern)))
+
+
+def test_a_centred_input_decides_the_stream(tt):
+    pattern = run.read_stream(60e-9)[:127]
+    pad, _ = ami.periodic_pad(tt, pattern, 3)
+    middle = ami.pad_middle_v(tt)
+    library = library_for(tt)
+    library.initialize()
+    _, _, centred = library.get_wave(pad - middle)
+
+    # Without its offset the centred swing lies far below every threshold.
+    library.initialize(DC_Offset=0.0, Training="Fixed")
+    _, _, unshifted = library.get_wave(pad - middle)
+    print(f"centred input: {decision_errors(centred, pattern)} errors with DC_Offset {middle * 1e3:.1f} mV, "
+          f"{sum(unshifted)} ones in {len(unshifted)} decisions without it")
+    assert decision_errors(centred, pattern) == 0
+    assert sum(unshifted) == 0
+
+
+def test_training_lands_near_the_logics_codes(tt):
+    found = ami.trained(tt)
+    lsb = float(np.mean(np.diff(tt.dac_v)))
+    high, low = (float(tt.dac_v[code]) for code in CODES_TT[:2])
+    phase = ami.phase_difference_s(tt, found["Trained_Clock_Edge"], DELAY_CODE_TT)
+    print(f"trained {found['Trained_Threshold_High'] * 1e3:.1f} and {found['Trained_Threshold_Low'] * 1e3:.1f} mV "
+          f"against {high * 1e3:.1f} and {low * 1e3:.1f} mV (LSB {lsb * 1e3:.2f} mV), clock {phase * 1e12:+.1f} ps, "
+          f"tap {found['DFE_Tap'] * 1e3:.1f} mV")
+    assert abs(found["Trained_Threshold_High"] - high) < 2.5 * lsb
+    assert abs(found["Trained_Threshold_Low"] - low) < 2.5 * lsb
+    assert abs(phase) < 10e-12
+    assert found["Trained_Threshold_High"] - found["Trained_Threshold_Low"] == pytest.approx(found["DFE_Tap"], abs=1e-8)
+
+
+@pytest.mark.parametrize("delay_s", [250e-12, 750e-12])
+def test_training_follows_extra_flight_time(tt, delay_s):
+    pattern = run.read_stream(60e-9)[:127]
+    pad, _ = ami.periodic_pad(tt, pattern, 3)
+    late = np.concatenate((pad[-round(delay_s / tt.step_s):], pad[:-round(delay_s / tt.step_s)]))
+    middle = ami.pad_middle_v(tt)
+    library = library_for(tt, delay_s)
+    library.initialize()
+    edge = library.init_outputs()["Trained_Clock_Edge"]
+    _, _, trained = library.get_wave(late - middle)
+    library.initialize(Training="Fixed")
+    _, _, fixed = library.get_wave(late - middle)
+    on_time = ami.trained(tt)["Trained_Clock_Edge"]
+    moved = (edge - on_time) % UI
+    print(f"{delay_s * 1e12:.0f} ps late: edge moved {moved * 1e12:.1f} ps, {decision_errors(trained, pattern)} errors "
+          f"trained, {decision_errors(fixed, pattern)} with the fixed clock in {len(fixed) - 16}")
+    assert moved == pytest.approx(delay_s % UI, abs=1e-13)
+    assert decision_errors(trained, pattern) == 0
+    assert decision_errors(fixed, pattern) > 0
+
+
+def test_training_sets_the_thresholds_half_the_post_cursor_about_the_middle(library):
+    # A pulse of 0.3 V and a post-cursor of 0.08 V through a fast pole.
+    impulse = np.zeros(40 * SAMPLES)
+    impulse[3 * SAMPLES] = 0.3 / STEP
+    impulse[4 * SAMPLES] = 0.08 / STEP
+    saved, library.impulse = library.impulse, impulse
+    try:
+        values = tree(Output="Decision", Training="Impulse", DC_Offset=0.84, Slicer_Offset=0.005,
+                      Slicer_Instant=-20e-12, **INSTANT)
+        library.initialize_with(values)
+        found = library.init_outputs()
+        library.initialize_with({**values, "Transfer": [-1.0, 1.0, 1.0, -1.0]})
+        inverted = library.init_outputs()
+    finally:
+        library.impulse = saved
+    print(found)
+    assert found["DFE_Tap"] == pytest.approx(0.08, abs=1e-9)
+    assert found["Trained_Threshold_High"] == pytest.approx(0.84 + 0.04 - 0.005, abs=1e-9)
+    assert found["Trained_Threshold_Low"] == pytest.approx(0.84 - 0.04 - 0.005, abs=1e-9)
+    assert found["Half_Eye"] == pytest.approx(0.15, abs=1e-9)
+
+    # Every phase of a flat pulse passes, so the first is taken, at the launch of the cursor's UI.
+    assert found["Trained_Clock_Edge"] == pytest.approx((3 * UI + 20e-12) % (2 * UI), abs=1e-15)
+    assert inverted["Trained_Threshold_High"] == found["Trained_Threshold_High"]
+
+
+@pytest.mark.parametrize("impulse, reason", [
+    (np.zeros(40 * SAMPLES), "widest passing window at the middle level is 0 ps"),
+    (np.repeat([0.1, 0.3, 0.25, -0.2, 0.1], SAMPLES) / (SAMPLES * STEP), "under a quarter UI"),
+])
+def test_training_without_a_passing_window_fails(library, impulse, reason):
+    saved, library.impulse = library.impulse, impulse
+    try:
+        with pytest.raises(ami.AmiError, match=f"Training: .*{reason}"):
+            library.initialize_with(tree(Training="Impulse"))
+    finally:
+        library.impulse = saved
+
+
+def test_training_without_an_impulse_response_fails():
+    status, message = raw_init(ami_params_string(tree(Training="Impulse")).encode())
+    assert status == 0 and message == "hazpod_rx: Training: Impulse needs an impulse response"
+
+
+# statistical path against the time domain
+
+def statistical_eye(impulse, samples_per_ui, step_s):
+    """Height of the worst-case eye of an impulse response for +-0.5 V bits, at its best phase."""
+    pulse = np.convolve(impulse, np.ones(samples_per_ui))[:impulse.size] * step_s
+    best = -math.inf
+    for phase in range(samples_per_ui):
+        cursors = pulse[phase::samples_per_ui]
+        main = int(np.argmax(cursors))
+        best = max(best, cursors[main] - (np.abs(cursors).sum() - abs(cursors[main])))
+    return best
+
+
+def test_the_dfe_takes_the_post_cursor_out_of_the_through_response_alone(library):
+    impulse = np.zeros((2, 40 * SAMPLES))
+    impulse[:, 3 * SAMPLES] = 0.3 / STEP
+    impulse[:, 4 * SAMPLES] = 0.08 / STEP
+    values = tree(Training="Impulse", DC_Offset=0.84, Slicer_Instant=-20e-12, **INSTANT)
+
+    # one aggressor column beside the through one
+    initializer = AMIModelInitializer(values, info_params=library.configurator.info_ami_params,
+                                      sample_interval=ctypes.c_double(STEP), bit_time=ctypes.c_double(UI))
+    initializer.channel_response = impulse.ravel()
+    initializer.row_size, initializer.num_aggressors = impulse.shape[1], 1
+    library.model.initialize(initializer)
+    output = np.array(library.model.initOut).reshape(2, -1)
+
+    through, aggressor = (np.convolve(row, np.ones(SAMPLES))[:row.size] * STEP for row in output)
+    print(f"post-cursor {through[4 * SAMPLES + 10]:.4f} V through, {aggressor[4 * SAMPLES + 10]:.4f} V aggressor")
+    assert abs(through[4 * SAMPLES + 10]) < 1e-9 and aggressor[4 * SAMPLES + 10] == pytest.approx(0.08, abs=1e-9)
+    assert through[3 * SAMPLES + 10] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_the_init_eye_agrees_with_the_getwave_eye(tt):
+    bits = run.read_stream(run.read_window(4.5e-9)[1])
+    library = library_for(tt)
+    init_eye = statistical_eye(library.initialize(), tt.samples_per_ui, tt.step_s)
+    found = library.init_outputs()
+    codes = [int(np.argmin(np.abs(tt.dac_v - found[name]))) for name in
+             ("Trained_Threshold_High", "Trained_Threshold_Low", "Trained_Threshold_High", "Trained_Threshold_Low")]
+
+    # Run the time domain at the trained thresholds.
+    text = ami.ami_text({**ami.parameters(tt, codes, DELAY_CODE_TT), **{
+        name: found[f"Trained_Threshold_{'High' if 'High' in name else 'Low'}"] for name in ami.THRESHOLD_NAMES}},
+        "test", ami.pad_middle_v(tt))
+    time_library = ami.Library(text, tt.step_s, tt.ui_s)
+    t, outputs = ami.preamp_outputs(time_library, tt, bits[:127], -(-len(bits) // 127) + 1, DELAY_CODE_TT)
+    eye = link.preamp_eyes(t, outputs, run.eye_bits(bits), 0.0, tt.ui_s)
+    getwave_eye = eye.one_half_v + eye.zero_half_v
+    print(f"Init eye {init_eye * 1e3:.1f} mV with gain {found['Init_Gain']:.3f}, GetWave eye {getwave_eye * 1e3:.1f} mV, "
+          f"ratio {init_eye / getwave_eye:.3f}")
+    assert init_eye == pytest.approx(2 * found["Half_Eye"] * found["Init_Gain"], rel=1e-6)
+    assert 0.85 < init_eye / getwave_eye < 1.15
