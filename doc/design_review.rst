@@ -278,3 +278,45 @@ The lane trained by the logic on the link model was read block by block with sho
      - moderate
      - A step whose comparator never changes holds its code at the end stop and ends in time-out. A comparator that changes at code 0 or 63 ends in fail.
      - The logic bench's case ``missing_resistor`` (``logic_zq_timeout``, 4 time-out flags over its searches) and ``dac_end_stop``. The planted fault ``zq_timeout_restarted`` restarts the time-out at every decision.
+
+Fourth review: the IBIS and AMI views
+-------------------------------------
+
+Both files were parsed in pyibis-ami, the tables were checked numerically, and the AMI library was built and driven through pyibis-ami on PRBS7 waveforms that the review made itself. The tables held, but the AMI comparison ran the model's own equations on the model's pad, so it proved only the port. Figures below come from ``tests/test_ami.py`` and ``tests/test_ibis.py`` on the tt model file of ``tests/cases`` and from the ``signoff sim`` runs of the ``ibis`` bench of 2026-12-22, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The AMI receiver compared absolute pad voltages, so the same swing centred on 0 V, as a channel tool hands it over, gave 0 ones in 253 decisions.
+     - serious
+     - ``AMI_Version`` 7.1 with the reserved parameter ``DC_Offset``, which ``AMI_GetWave`` adds to every sample before the thresholds. The library refuses to start without it. The lane hands the library the centred pad with its offset.
+     - ``test_a_centred_input_decides_the_stream``: the tt pad centred on 0 V with ``DC_Offset`` 843.1 mV decides 43,036 bits without error, and gives no ones without the offset. ``test_the_dc_offset_is_added_before_the_thresholds`` checks the sum on a known level.
+   * - V2
+     - ``Clock_Edge`` was a fixed time from the project's own channel and the thresholds were the tt codes, so 250 ps of extra flight time gave 39 errors in 180 bits.
+     - serious
+     - With ``Training`` at ``Impulse`` (the file's default), ``AMI_Init`` trains as the logic does on the pulse response of the impulse it is given: the clock at the centre of the widest window of phases decided right with every threshold at the middle level, then each DFE threshold half the first post-cursor above or below ``DC_Offset``, less the slicer offset. It returns what it found as Out parameters. ``Fixed`` keeps the given clock and thresholds.
+     - ``test_training_follows_extra_flight_time``: at 250 and 750 ps of extra flight time the trained clock moves by 250 ps and the stream has no error, where the fixed clock gives 1,426 errors in 43,036 bits. ``test_training_lands_near_the_logics_codes``: 902.1 and 784.1 mV against the logic's 910.5 and 795.2 mV, clock 1.5 ps from the logic's. Training fails, as the logic does, when the widest window is under a quarter UI.
+   * - V3
+     - ``AMI_Init`` was linear with the small-signal gain and had no DFE, so its statistical eye was about 1.75 times the time-domain one.
+     - serious
+     - ``AMI_Init`` takes the preamp's chord gain over the eye's inner levels (the DFE eye at the pad, at the trained or given phase), and takes the DFE's feedback out of the through response as a one-UI step of the first post-cursor. Aggressor columns keep their post-cursors.
+     - ``test_the_init_eye_agrees_with_the_getwave_eye``: at tt, 662.4 mV from ``AMI_Init`` against 731.0 mV from ``AMI_GetWave`` on the same pad (0.906). The same comparison gives 0.878 at ss and 0.937 at ff. ``test_init_returns_the_impulse_through_gain_pole_and_delay`` and ``test_the_dfe_takes_the_post_cursor_out_of_the_through_response_alone`` check the gain and the tap on known inputs.
+   * - V4
+     - ``[Package]`` put the shared VDDQ and VSSQ path (50 mohm, 0.25 nH) in series with DQ with a C_pkg of 0 pF, and the file had no ``[Pin Mapping]`` or power-aware data, so the bounce row could not be reproduced from it.
+     - serious
+     - The DQ trace's package values are 0, because the project's channel model starts at the pad and holds no package trace. The shared path is given on the VDDQ and VSSQ pins. ``[Pin Mapping]`` ties the driver, its clamps and the termination to VDDQ and VSSQ, and a ``[Composite Current]`` after each waveform gives the current that the pin draws from VDDQ, with the fixture on its own source.
+     - ``test_supply_pins_carry_the_shared_path_and_the_pin_mapping``, ``test_composite_currents_follow_their_waveforms``, and the ``ibis`` bench, which compares the composite currents with a fresh run as it does the other tables. There are no ``[ISSO PU]`` or ``[ISSO PD]`` tables yet (pending list, ``ibis_isso``).
+   * - V5
+     - Vinl and Vinh (0.830 and 0.850 V) were called the bound of each trimmed threshold, while the trained thresholds at tt are 0.795 and 0.910 V.
+     - serious
+     - ``[Receiver Thresholds]`` in both models: Vth at 0.7 VDDQ, Vth_min and Vth_max at the DAC's ends (0.463 and 1.200 V at tt), the 10 mV trim bound as Vinh and Vinl, a sensitivity of 0.7 to ``Power_clamp_ref``. The header says that Vinl and Vinh bound the nominal threshold at which the clock is trained, and that the DFE thresholds lie outside them.
+     - ``test_receiver_thresholds_give_the_nominal_level_and_the_dac_span``.
+
+Of the smaller points, the waveform fixture is still 60 ohm to VDDQ alone, there is one drive and termination setting, the ``.ami`` file holds the tt model only, and the device data are In parameters that a user can change. With impulse training the file no longer depends on the project's clock or codes.

@@ -55,8 +55,10 @@ def errors(fresh, committed):
         table = committed.tables[key]
         if name in fresh.iv:
             abscissa, values = tables.GRID_V, fresh.iv[name]
-        else:
+        elif name in fresh.waves:
             abscissa, values = tables.TABLE_TIME_S, fresh.waves[name]
+        else:
+            abscissa, values = tables.TABLE_TIME_S, fresh.supply[name.split("_")[0]]
         found[name] = table_error(table[:, 0], table[:, 1 + index], abscissa, values)
 
     # compare each ramp's dV and dt

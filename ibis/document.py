@@ -21,15 +21,20 @@ SELECTOR = "hazpod_dq"
 TABLES = {"pulldown": (IO_MODEL, "pulldown"), "pullup": (IO_MODEL, "pullup"),
           "gnd_clamp": (IO_MODEL, "gnd_clamp"), "power_clamp": (IO_MODEL, "power_clamp"),
           "rx_gnd_clamp": (RX_MODEL, "gnd_clamp"), "rx_power_clamp": (RX_MODEL, "power_clamp"),
-          "rising": (IO_MODEL, "rising_waveform"), "falling": (IO_MODEL, "falling_waveform")}
+          "rising": (IO_MODEL, "rising_waveform"), "falling": (IO_MODEL, "falling_waveform"),
+          "rising_supply": (IO_MODEL, "rising_waveform_current"), "falling_supply": (IO_MODEL, "falling_waveform_current")}
 WAVEFORM_KEYWORDS = ("rising_waveform", "falling_waveform")
 
-# package path of the project's package model
-PACKAGE_OHM = 50e-3
-PACKAGE_H = 0.25e-9
+# shared VDDQ and VSSQ path of the project's package model
+SUPPLY_OHM = 50e-3
+SUPPLY_H = 0.25e-9
 
-# Vinl and Vinh sit this far either side of the nominal threshold
+# A trimmed threshold lies within this much of its target.
 THRESHOLD_BOUND_V = 0.01
+
+# span of the threshold DAC's string from VSSQ to VDDQ, code 0 and code 127 of the tt model
+DAC_LOW_RATIO = 0.3858
+DAC_HIGH_RATIO = 1.0
 
 AMI_EXECUTABLE = "Executable Linux_gcc_64 hazpod_rx.so hazpod_rx.ami"
 
@@ -59,6 +64,11 @@ def waveform_table(keyword, vddq, volts):
     return lines
 
 
+def current_table(amperes):
+    lines = ["[Composite Current]", "|     time         I(typ)        I(min)        I(max)"]
+    return lines + [f"{time:10.4e}{columns(row)}" for time, row in zip(tables.TABLE_TIME_S, np.transpose(amperes))]
+
+
 def ramp_lines(corners):
     lines = ["[Ramp]", "| variable                   typ                     min                     max"]
     for edge, suffix in (("rising", "r"), ("falling", "f")):
@@ -74,6 +84,7 @@ def thresholds(corners):
 
 def model_head(name, model_type, corners, c_comp):
     low, high = thresholds(corners)
+    vddq = corners[0].vddq
     lines = [f"[Model]          {name}", f"Model_type       {model_type}"]
     if model_type == "I/O":
         lines += ["Polarity         Non-Inverting", "Enable           Active-High"]
@@ -82,7 +93,15 @@ def model_head(name, model_type, corners, c_comp):
               "[Model Spec]", "| subparameter       typ           min           max",
               f"Vinl      {columns(low, '{:.4f}')}", f"Vinh      {columns(high, '{:.4f}')}",
               "|", "[Temperature Range]" + columns([corner.temp for corner in corners], "{:g}", 9),
-              "[Voltage Range]    " + columns([corner.vddq for corner in corners], "{:g}", 9)]
+              "[Voltage Range]    " + columns([corner.vddq for corner in corners], "{:g}", 9),
+              "[Receiver Thresholds]",
+              f"Vth = {tables.THRESHOLD_NOMINAL * vddq:.4f}",
+              f"Vth_min = {DAC_LOW_RATIO * vddq:.4f}",
+              f"Vth_max = {DAC_HIGH_RATIO * vddq:.4f}",
+              f"Vinh_ac = +{THRESHOLD_BOUND_V:.3f}", f"Vinh_dc = +{THRESHOLD_BOUND_V:.3f}",
+              f"Vinl_ac = -{THRESHOLD_BOUND_V:.3f}", f"Vinl_dc = -{THRESHOLD_BOUND_V:.3f}",
+              f"Threshold_sensitivity = {tables.THRESHOLD_NOMINAL:g}",
+              "Reference_supply Power_clamp_ref"]
     return lines
 
 
@@ -126,26 +145,49 @@ def write(by_corner):
               "| released (tx_en and odt_en low) in hazpod_io and with the read",
               "| termination on (odt_en high) in hazpod_rx, whose [POWER Clamp] holds it.",
               "| The waveforms and [Ramp] drive 60 ohm to VDDQ, the POD load, from a din",
-              "| edge at time 0. C_comp is the die's capacitance at 0.7 VDDQ and 1 GHz,",
+              "| edge at time 0. Each [Composite Current] is the current that the pin",
+              "| draws from VDDQ during the waveform above it, the fixture's current left",
+              "| out. It holds the driver, the ESD diodes and the static current of the",
+              "| receiver's threshold DAC string, which the pin draws from VDDQ at all",
+              "| times. C_comp is the die's capacitance at 0.7 VDDQ and 1 GHz,",
               "| and holds the pad's share of the 200 fF of pad and ESD capacitance that",
               "| the project's channel model places at each end.", "|",
-              "| Vinl and Vinh lie 10 mV either side of the nominal threshold of 0.7 VDDQ,",
-              "| the bound on each trimmed slicer threshold. The trained thresholds and",
-              "| the DFE are in the AMI model, which is built from ami/hazpod_rx.cpp into",
+              "| Vth is the nominal threshold of 0.7 VDDQ, at which read training finds",
+              "| its clock phase. Vinl and Vinh lie 10 mV either side of it, the bound",
+              "| within which a trimmed slicer meets the threshold it is given. In",
+              "| operation the speculative DFE moves each threshold half the first",
+              "| post-cursor above or below the middle of the eye (0.795 and 0.910 V on",
+              "| the project's channel at tt), so a simulation that needs the decisions",
+              "| must use the AMI model, which trains them on its own channel. Vth_min",
+              "| and Vth_max are the ends of the threshold DAC, 0.386 and 1.000 VDDQ,",
+              "| which follow VDDQ because the DAC is a resistor string from VSSQ to",
+              "| VDDQ. The AMI model is built from ami/hazpod_rx.cpp into",
               "| build/ami/hazpod_rx.so with its parameters in ami/hazpod_rx.ami. A",
               "| simulator looks for both files beside this one.", "|"]
 
     # describe the component and its pin
+    supply = [f"{SUPPLY_OHM * 1e3:g}mOhm", f"{SUPPLY_H * 1e9:g}nH", "NA"]
     lines += [f"[Component]      {SELECTOR}", "[Manufacturer]   Hazpod",
-              "| R_pkg and L_pkg are the path of the project's package model, which brings",
-              "| VDDQ and VSSQ to the die shared by the 18 pins of a channel. The pad's",
-              "| capacitance is in C_comp.",
+              "| The project's channel model starts at the pad and holds no package",
+              "| trace for DQ, so the DQ pin's package values are 0 and your channel",
+              "| should hold the trace. The pad's own capacitance is in C_comp. The",
+              "| package model brings VDDQ and VSSQ to the die through one path of",
+              "| 50 mohm and 0.25 nH each, shared by the 18 pins of a channel, which",
+              "| is given on the VDDQ and VSSQ pins.",
               "[Package]", "| variable           typ           min           max",
-              f"R_pkg     {columns([f'{PACKAGE_OHM * 1e3:g}mOhm', 'NA', 'NA'], '{}')}",
-              f"L_pkg     {columns([f'{PACKAGE_H * 1e9:g}nH', 'NA', 'NA'], '{}')}",
+              f"R_pkg     {columns(['0mOhm', 'NA', 'NA'], '{}')}",
+              f"L_pkg     {columns(['0nH', 'NA', 'NA'], '{}')}",
               f"C_pkg     {columns(['0pF', 'NA', 'NA'], '{}')}",
-              "[Pin]  signal_name  model_name",
-              f"DQ     DQ           {SELECTOR}", "VDDQ   VDDQ         POWER", "VSSQ   VSSQ         GND", "|",
+              "[Pin]  signal_name  model_name   R_pin      L_pin      C_pin",
+              f"DQ     DQ           {SELECTOR}    0mOhm      0nH        0pF",
+              f"VDDQ   VDDQ         POWER        {supply[0]:<10} {supply[1]:<10} {supply[2]}",
+              f"VSSQ   VSSQ         GND          {supply[0]:<10} {supply[1]:<10} {supply[2]}",
+              "| The driver's legs and clamps and the read termination all return to",
+              "| VDDQ and VSSQ.",
+              "[Pin Mapping]  pulldown_ref  pullup_ref  gnd_clamp_ref  power_clamp_ref",
+              "DQ             VSSQ          VDDQ        VSSQ           VDDQ",
+              "VDDQ           NC            VDDQ",
+              "VSSQ           VSSQ          NC", "|",
               f"[Model Selector] {SELECTOR}",
               f"{IO_MODEL}        write mode, termination off while released",
               f"{RX_MODEL}        read mode, 60 ohm termination and AMI receiver", "|"]
@@ -158,7 +200,9 @@ def write(by_corner):
     lines += ramp_lines(corners)
     vddq = [corner.vddq for corner in corners]
     lines += waveform_table("Rising Waveform", vddq, [corner.waves["rising"] for corner in corners])
+    lines += current_table([corner.supply["rising"] for corner in corners])
     lines += waveform_table("Falling Waveform", vddq, [corner.waves["falling"] for corner in corners])
+    lines += current_table([corner.supply["falling"] for corner in corners])
     lines.append("|")
 
     # write the receiver's model
@@ -206,7 +250,7 @@ def read(path=PATH):
         raise ValueError(f"{path}: unreadable ({failure})") from None
 
     record, rows, ramps, fixtures, c_comp = {}, {}, {}, {}, {}
-    model = keyword = None
+    model = keyword = table = waveform = None
     ended = False
     for number_line, raw in enumerate(text.splitlines(), start=1):
         found = RECORD.match(raw)
@@ -223,14 +267,22 @@ def read(path=PATH):
             if line.startswith("["):
                 name, _, rest = line[1:].partition("]")
                 keyword = keyword_name(name)
+                table = (model, keyword)
                 if keyword == "model":
-                    model = rest.strip()
+                    model, waveform = rest.strip(), None
                 elif keyword == "end":
                     ended = True
-                elif model and keyword in ("pulldown", "pullup", "gnd_clamp", "power_clamp") + WAVEFORM_KEYWORDS:
-                    if (model, keyword) in rows:
+                elif model and keyword == "composite_current":
+                    if waveform is None:
+                        raise ValueError("[Composite Current] follows no waveform")
+                    table = (model, f"{waveform}_current")
+                if model and (keyword in ("pulldown", "pullup", "gnd_clamp", "power_clamp") + WAVEFORM_KEYWORDS
+                              or keyword == "composite_current"):
+                    if table in rows:
                         raise ValueError(f"[{name}] stands twice in [Model] {model}")
-                    rows[(model, keyword)] = []
+                    rows[table] = []
+                if keyword in WAVEFORM_KEYWORDS:
+                    waveform = keyword
                 continue
             fields = line.split()
             if model and keyword == "ramp" and fields[0].lower() in ("dv/dt_r", "dv/dt_f"):
@@ -240,13 +292,13 @@ def read(path=PATH):
                 ramps[(model, "rising" if fields[0].lower() == "dv/dt_r" else "falling")] = ratios
             elif model and fields[0] == "C_comp" and keyword == "model":
                 c_comp[model] = [number(field) for field in fields[1:4]]
-            elif "=" in line and (keyword == "ramp" or (model, keyword) in rows):
+            elif "=" in line and (keyword == "ramp" or table in rows):
                 name, _, value = line.partition("=")
                 fixtures[(model, keyword, name.strip().lower())] = number(value.strip())
-            elif (model, keyword) in rows:
+            elif table in rows:
                 if len(fields) != 4:
                     raise ValueError(f"{len(fields)} columns where 4 were expected")
-                rows[(model, keyword)].append([number(field) for field in fields])
+                rows[table].append([number(field) for field in fields])
         except ValueError as failure:
             raise ValueError(f"{path}:{number_line}: {failure}") from None
 

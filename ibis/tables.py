@@ -49,7 +49,8 @@ WAVE_TABLES = ("rising", "falling")
 
 @dataclasses.dataclass
 class Tables:
-    """One corner's tables: currents into the pin on GRID_V, pad waveforms on TABLE_TIME_S and die capacitances."""
+    """One corner's tables: currents into the pin on GRID_V, pad waveforms and the current drawn from VDDQ on
+    TABLE_TIME_S, and die capacitances."""
 
     corner: str
     vdd: float
@@ -61,11 +62,13 @@ class Tables:
     c_comp_f: float
     rx_c_comp_f: float
     pad_f: float
+    supply: dict
 
     def to_dict(self):
         data = dataclasses.asdict(self)
         data["iv"] = {name: values.tolist() for name, values in self.iv.items()}
         data["waves"] = {name: values.tolist() for name, values in self.waves.items()}
+        data["supply"] = {name: values.tolist() for name, values in self.supply.items()}
         data["codes"] = list(self.codes)
         return data
 
@@ -74,12 +77,13 @@ class Tables:
         try:
             iv = {name: np.asarray(data["iv"][name], dtype=float) for name in IV_TABLES}
             waves = {name: np.asarray(data["waves"][name], dtype=float) for name in WAVE_TABLES}
+            supply = {name: np.asarray(data["supply"][name], dtype=float) for name in WAVE_TABLES}
             tables = cls(str(data["corner"]), float(data["vdd"]), float(data["vddq"]), float(data["temp"]),
                          tuple(int(code) for code in data["codes"]), iv, waves, float(data["c_comp_f"]),
-                         float(data["rx_c_comp_f"]), float(data["pad_f"]))
+                         float(data["rx_c_comp_f"]), float(data["pad_f"]), supply)
         except (KeyError, TypeError, ValueError) as failure:
             raise ValueError(f"tables: missing or malformed entry ({failure})") from None
-        bad = [name for name, values in {**iv, **waves}.items()
+        bad = [name for name, values in {**iv, **waves, **{f"{edge} supply": value for edge, value in supply.items()}}.items()
                if values.shape != (GRID_POINTS if name in iv else TABLE_TIME_S.size,) or not np.all(np.isfinite(values))]
         if bad or len(tables.codes) != 3:
             raise ValueError(f"tables: wrong length or non-finite values in {', '.join(bad) or 'codes'}")
@@ -158,14 +162,18 @@ def static_deck(corner, codes):
 
 
 def transient_deck(corner, codes, pad_f, data_file):
-    """The driver into the POD fixture, rising at WAVE_START_S and falling one window later."""
+    """The driver into the POD fixture, rising at WAVE_START_S and falling one window later.
+
+    The fixture has its own source, so that vsup_vddq carries the pin's own VDDQ current alone.
+    """
     stop_s = WAVE_START_S + 2 * WINDOW_S + 2 * RUN_STEP_S
     lines = [*pin_front(), *decks.receiver_front(codes), *decks.driver_inputs(codes, True),
              "* data, one rising and one falling edge",
              *stimulus.bit_stream("din", "din", [0, 1, 0], WAVE_START_S - WINDOW_S, corner.vdd, ui_s=WINDOW_S,
                                   edge_s=EDGE_S, resistance=SOURCE_OHM),
-             "* pad and fixture", f"cpad dq 0 {pad_f:.6g}", f"rfixture dq vddq {FIXTURE_OHM:g}",
-             *decks.transient(stop_s, ["v(dq)"], data_file, step_s=RUN_STEP_S)]
+             "* pad and fixture", f"cpad dq 0 {pad_f:.6g}", f"rfixture dq vfixture {FIXTURE_OHM:g}",
+             "vsup_fixture vfixture 0 {vddq}",
+             *decks.transient(stop_s, ["v(dq)", "i(vsup_vddq)"], data_file, step_s=RUN_STEP_S)]
     return "\n".join(lines)
 
 
@@ -207,6 +215,14 @@ def waveform(wave, start_s):
         raise ngspice.SimulationFailed(f"the pad still moves {np.max(np.abs(tail - volts[-1])) * 1e3:.1f} mV in the "
                                        f"last {SETTLE_S * 1e12:.0f} ps of its window")
     return volts
+
+
+def supply_current(wave, start_s):
+    """The current drawn from VDDQ from start_s over the table's time grid."""
+    if wave["time"][0] > start_s or wave["time"][-1] < start_s + TABLE_TIME_S[-1]:
+        raise ngspice.SimulationFailed("the run does not cover the waveform window")
+    # ngspice gives a source's current from its positive node through it, so the drawn current is the opposite
+    return -np.interp(start_s + TABLE_TIME_S, wave["time"], wave["supply"])
 
 
 def ramp(time, volts, rising):
@@ -252,11 +268,12 @@ def measure_corner(corner, codes):
         raise ngspice.SimulationFailed(f"the ESD diodes alone hold {capacitance['c_esd'] * 1e15:.1f} fF, more than the pad load")
     ngspice.run(corner, "ibis_waveforms", transient_deck(corner, codes, pad_f, "waveforms.txt"), ["pod_driver"])
     try:
-        wave = measure.read_waveforms(corner.folder / "waveforms.txt", ["dq"])
+        wave = measure.read_waveforms(corner.folder / "waveforms.txt", ["dq", "supply"])
     except (OSError, ValueError) as failure:
         raise ngspice.SimulationFailed(f"waveforms.txt: {failure}") from None
     waves = {"rising": waveform(wave, WAVE_START_S), "falling": waveform(wave, WAVE_START_S + WINDOW_S)}
+    supply = {"rising": supply_current(wave, WAVE_START_S), "falling": supply_current(wave, WAVE_START_S + WINDOW_S)}
 
     return Tables(corner.name, corner.vdd, corner.vddq, corner.temp,
                   (codes.pull_up_code, codes.pull_down_code, codes.slew_code), iv, waves,
-                  capacitance["c_released"] + pad_f, capacitance["c_terminated"] + pad_f, pad_f)
+                  capacitance["c_released"] + pad_f, capacitance["c_terminated"] + pad_f, pad_f, supply)

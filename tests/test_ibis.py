@@ -28,7 +28,9 @@ def synthetic(name, strength=1.0):
           "gnd_clamp": np.minimum(grid, 0) / 5, "power_clamp": -np.minimum(grid, 0) / 5,
           "rx_gnd_clamp": np.minimum(grid, 0) / 5, "rx_power_clamp": -np.minimum(grid, 0) / 5 - grid / 60}
     waves = {"rising": low + (vddq - low) * rise, "falling": vddq - (vddq - low) * rise}
-    return tables.Tables(name, vddq, vddq, temp, codes, iv, waves, 560e-15 * strength, 480e-15 * strength, 148e-15)
+    supply = {"rising": 2e-3 + (vddq - low) / 60 * (1 - rise), "falling": 2e-3 + (vddq - low) / 60 * rise}
+    return tables.Tables(name, vddq, vddq, temp, codes, iv, waves, 560e-15 * strength, 480e-15 * strength, 148e-15,
+                         supply)
 
 
 def corners(**strengths):
@@ -67,8 +69,71 @@ def test_committed_file_parses_in_pyibis_ami():
     assert 40 < io.zout < 90
     assert 54 < rx.zin < 66
     component = parsed["components"][document.SELECTOR]
-    assert component.pins == {"DQ(DQ)": (document.SELECTOR, {})}
-    assert component._pkg["l_pkg"] == [pytest.approx(0.25e-9)] and component._pkg["r_pkg"] == [pytest.approx(0.05)]
+    assert component.pins == {"DQ(DQ)": (document.SELECTOR, {"R_pin": 0.0, "L_pin": 0.0, "C_pin": 0.0})}
+    assert all(component._pkg[name] == [0.0] for name in ("r_pkg", "l_pkg", "c_pkg"))
+
+
+def section(text, keyword):
+    """The lines of one keyword's section, comments and blank lines left out."""
+    lines = text.splitlines()
+    start = lines.index(keyword) + 1
+    found = []
+    for line in lines[start:]:
+        if line.startswith("["):
+            break
+        if line.strip() and not line.startswith("|"):
+            found.append(line.split())
+    return found
+
+
+def test_composite_currents_follow_their_waveforms(committed):
+    for edge in ("rising", "falling"):
+        table = committed.tables[(document.IO_MODEL, f"{edge}_waveform_current")]
+        print(f"ibis: {edge} composite current {table[0, 1] * 1e3:.2f} to {table[-1, 1] * 1e3:.2f} mA", flush=True)
+        assert table.shape == (tables.TABLE_TIME_S.size, 4)
+        for index, name in enumerate(document.CORNER_COLUMNS):
+            assert np.allclose(table[:, 1 + index], synthetic(name, {"tt": 1.0, "ss": 0.8, "ff": 1.25}[name]).supply[edge],
+                               rtol=1e-5, atol=1e-9)
+
+    # The driver's pull-up draws from VDDQ once the pad is high.
+    rising = committed.tables[(document.IO_MODEL, "rising_waveform_current")]
+    assert rising[0, 1] > rising[-1, 1] > 0
+
+
+def test_a_composite_current_before_any_waveform_is_refused(tmp_path):
+    text = document.write(corners()).replace("\n[Pulldown]\n", "\n[Composite Current]\n[Pulldown]\n", 1)
+    path = tmp_path / "spoiled.ibs"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="follows no waveform"):
+        document.read(path)
+
+
+def test_supply_pins_carry_the_shared_path_and_the_pin_mapping():
+    text = document.PATH.read_text()
+    pins = {row[0]: row[1:] for row in section(text, "[Pin]  signal_name  model_name   R_pin      L_pin      C_pin")}
+    print(f"ibis: pins {pins}", flush=True)
+    assert pins["DQ"] == ["DQ", document.SELECTOR, "0mOhm", "0nH", "0pF"]
+    assert pins["VDDQ"] == ["VDDQ", "POWER", "50mOhm", "0.25nH", "NA"]
+    assert pins["VSSQ"] == ["VSSQ", "GND", "50mOhm", "0.25nH", "NA"]
+    mapping = {row[0]: row[1:] for row in section(text, "[Pin Mapping]  pulldown_ref  pullup_ref  gnd_clamp_ref  "
+                                                        "power_clamp_ref")}
+    assert mapping == {"DQ": ["VSSQ", "VDDQ", "VSSQ", "VDDQ"], "VDDQ": ["NC", "VDDQ"], "VSSQ": ["VSSQ", "NC"]}
+
+
+def test_receiver_thresholds_give_the_nominal_level_and_the_dac_span():
+    text = document.PATH.read_text()
+    found = section(text, "[Receiver Thresholds]")
+    assert text.count("[Receiver Thresholds]") == 2
+    values = {row[0]: row[-1] for row in found}
+    print(f"ibis: receiver thresholds {values}", flush=True)
+    assert float(values["Vth"]) == pytest.approx(0.84)
+    assert float(values["Vth_min"]) == pytest.approx(0.463, abs=1e-3) and float(values["Vth_max"]) == pytest.approx(1.2)
+    assert [float(values[name]) for name in ("Vinh_ac", "Vinh_dc", "Vinl_ac", "Vinl_dc")] == [0.01, 0.01, -0.01, -0.01]
+    assert float(values["Threshold_sensitivity"]) == pytest.approx(0.7)
+    assert values["Reference_supply"] == "Power_clamp_ref"
+
+    # The trained DFE thresholds at tt lie outside Vinl and Vinh, and the header says so.
+    assert "Vinl = 0.830" in text and "Vinh = 0.850" in text and "0.795 and 0.910 V" in text
 
 
 def test_receiver_model_names_the_ami_files():
@@ -352,6 +417,7 @@ def test_decks_set_codes_states_and_fixture():
     assert "dc vpad -1.302 2.562 0.042" in static and "dc vpad -1.362 2.502 0.042" in static
     assert static.count("dc vpad ") == 5 and "alter vodt_en dc = 1.2" in static
     wave = tables.transient_deck(corner, codes, 148e-15, "waveforms.txt")
-    assert "set num_threads=1" in wave and "rfixture dq vddq 60" in wave and "cpad dq 0 1.48e-13" in wave
+    assert "set num_threads=1" in wave and "rfixture dq vfixture 60" in wave and "cpad dq 0 1.48e-13" in wave
+    assert "vsup_fixture vfixture 0 {vddq}" in wave and "wrdata waveforms.txt v(dq) i(vsup_vddq)" in wave
     assert "rlevel_tx_en vdd_tx tx_en 1k" in wave and "rlevel_odt_en 0 odt_en 1k" in wave
     assert f"{tables.WAVE_START_S:.6g} 0 {tables.WAVE_START_S + tables.EDGE_S:.6g} 1.2" in wave
