@@ -252,3 +252,19 @@ The first clean-clone CI run with the flow (2026-12-22) printed 64.5 CPU minutes
 ## Channel
 
 The first skin-effect fit weighted the reactance fully and gave uneven branch values. Weighting it at 0.3, with the branch corners a decade apart, gave a fit within 5.4% of the square-root law in resistance from 0.1 to 4 GHz.
+
+## IBIS and AMI views
+
+The fourth review drove the AMI library through pyibis-ami on waveforms of its own and read the IBIS file against its keywords. Five failures followed from the views being written for the project's own channel and lane alone. Figures below come from `tests/test_ami.py` on `tests/cases/model_tt.json` (and the ss and ff model files where named) and from `signoff sim` runs of the `ibis` bench, all of 2026-12-22.
+
+**V1, centred input.** The receiver compared absolute pad voltages with its thresholds, so a waveform centred on 0 V, as channel tools hand it over, never crossed 0.8 V and gave no ones. The parameter file now declares `AMI_Version` 7.1 and the reserved In parameter `DC_Offset`, which `AMI_GetWave` adds to every sample before the preamps. The lane hands the library the model's pad less its middle level (843.1 mV at tt) with that offset, and its preamp outputs still match the model within 1 µV. The centred tt pad now reads 43,036 bits without error, and without the offset it still gives no ones.
+
+**V2, fixed clock and thresholds.** `Clock_Edge` was an absolute time taken from the project's own channel and the thresholds were the tt codes, so 250 ps of extra flight time gave 39 errors in 180 bits in the review. `AMI_Init` now trains both on the impulse response when `Training` is `Impulse`, the file's default. It forms the pulse response through the preamp's pole and delay, takes the centre of the widest window of phases whose worst case decides right with every threshold at the middle level, and then sets the thresholds half the first post-cursor either side of `DC_Offset`, less the slicer offset. This follows read training, which sweeps the delay code with every threshold at 0.7 VDDQ and then tracks each path's levels. With 250 or 750 ps of extra flight time, the trained clock moves by 250 ps and PRBS7 reads without error, while the fixed clock misses 1,426 of 43,036 bits. On the tt model the trained thresholds are 902.1 and 784.1 mV against the logic's 910.5 and 795.2 mV, and the clock lies 1.5, 2.0 and 7.2 ps from the logic's delay code at tt, ss and ff. The thresholds sit up to 2 LSB low because the linear pulse response uses the rising edge alone and leaves out the preamp's curve.
+
+**V3, statistical eye.** `AMI_Init` filtered the impulse response with the preamp's small-signal gain and left the first post-cursor in, and the lane's pad impulse was scaled to a unit swing rather than to ±0.5 V bits. Its eye came out about 1.75 times the time-domain one. `AMI_Init` now uses the chord of the transfer over the DFE eye's inner levels at the pad, and takes the DFE's feedback out of the through column as a one-UI step of the first post-cursor. The lane's pad impulse is now the pad's response to a 1 V step of the stimulus. The worst-case eye of the returned response is 0.906, 0.878 and 0.937 of the `AMI_GetWave` eye at tt, ss and ff (662.4 against 731.0 mV at tt). The remaining shortfall is expected, because the preamp compresses the outer levels ahead of its pole and so carries less ISI than any linear gain gives. The chord was kept over the small-signal gain because it leaves the statistical eye on the safe side.
+
+The lane's rows `ami_eye_height` and `ami_eye_width` are unchanged by these fixes. The lane still runs the library with `Fixed` training at the logic's codes, because the transistors were read at those codes, and the centred pad with its offset gives the same preamp outputs. `test_the_eye_matches_the_model_eye` holds the library's eye within 0.5 mV and 0.5 ps of the model's. No lane run was made after the change.
+
+**V4, package and supplies.** `[Package]` put the shared VDDQ and VSSQ path (50 mohm, 0.25 nH) in series with DQ, with a C_pkg of 0 pF, and the file had no `[Pin Mapping]` or power-aware data. The project's channel model starts at the pad and has no DQ package trace, so the DQ package values are now 0, and the shared path is given on the VDDQ and VSSQ pins. `[Pin Mapping]` ties the driver, its clamps and the termination to VDDQ and VSSQ, and each waveform is followed by a `[Composite Current]`. The waveform fixture moved to its own source so that `vsup_vddq` carries the pin's current alone, which leaves the waveforms unchanged (`table_error_pct` 0.0007% at tt against the file written again). The composite current is 0.70 mA at rest at tt, the static current of the DAC string, and peaks at 6.8 mA on the rising edge. The `[ISSO PU]` and `[ISSO PD]` tables are not built, and `ibis_isso` is on the pending list.
+
+**V5, receiver thresholds.** Vinl and Vinh (0.830 and 0.850 V) were called the bound of each trimmed threshold, while the DFE's thresholds at tt are 0.795 and 0.910 V. Both models now carry `[Receiver Thresholds]`, with Vth at 0.7 VDDQ, Vth_min and Vth_max at the ends of the DAC (0.386 and 1.000 VDDQ, from the tt model's codes 0 and 127), the 10 mV trim bound as Vinh and Vinl, and a sensitivity of 0.7 to the POWER clamp reference. The file's header now says that Vinl and Vinh bound the nominal threshold at which the clock is trained, and that the DFE's thresholds lie outside them, in the AMI model.
