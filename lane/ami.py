@@ -181,6 +181,8 @@ class Library:
         pyibis-ami passes no reserved parameter, so DC_Offset is added here as a channel tool adds it.
         """
         values = self.configurator.input_ami_params
+        if "DC_Offset" not in self.configurator.info_ami_params:
+            raise AmiError("the parameter definition file declares no DC_Offset")
         values["DC_Offset"] = self.configurator.info_ami_params["DC_Offset"].pvalue
         unknown = set(overrides) - set(values)
         if unknown:

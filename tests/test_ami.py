@@ -292,6 +292,15 @@ def test_a_garbled_value_fails(library, name, value, reason):
         library.initialize_with(tree(**{name: value}))
 
 
+def test_a_file_without_dc_offset_fails():
+    text = ami.AMI_FILE.read_text()
+    start = text.index("        (DC_Offset")
+    end = text.index("    )\n    (Model_Specific")
+    library = ami.Library(text[:start] + text[end:], STEP, UI)
+    with pytest.raises(ami.AmiError, match="declares no DC_Offset"):
+        library.initialize()
+
+
 def test_an_unknown_parameter_fails(library):
     with pytest.raises(ami.AmiError, match="unknown parameter Treshold_Even_High"):
         library.initialize_with(tree(Treshold_Even_High=0.8))
