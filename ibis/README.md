@@ -38,11 +38,11 @@ It runs `signoff sim signoff/hazpod.toml ibis --corner tt,ss,ff` into `build/sig
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `table_error_pct` | 0.0007 | SSPCT | FFPCT |
-| Pull-down and pull-up at VDDQ/2 (ohm) | 40.6, 59.8 | SSOHM | FFOHM |
-| Ramp time 20 to 80%, rise and fall (ps) | 180, 164 | SSRAMP | FFRAMP |
-| C_comp of `hazpod_io` and `hazpod_rx` (fF) | 560, 482 | SSC | FFC |
-| CPU (s) | 71 | SSCPU | FFCPU |
+| `table_error_pct` | 0.0007 | 0.0007 | 0.0009 |
+| Pull-down and pull-up at VDDQ/2 (ohm) | 40.6, 59.8 | 40.1, 59.8 | 39.4, 59.0 |
+| Ramp time 20 to 80%, rise and fall (ps) | 180, 164 | 188, 164 | 173, 165 |
+| C_comp of `hazpod_io` and `hazpod_rx` (fF) | 560, 482 | 555, 470 | 571, 499 |
+| CPU (s) | 71 | 97 | 103 |
 
 These come from `signoff sim` runs of the bench at tt, ss and ff on 2026-12-22, schematic transistors, after the file was written again with its composite currents.
 
