@@ -1,10 +1,11 @@
-Slicer resolution, latch swing, smallest input and peak-fT density
+Slicer resolution, latch swing, smallest input, memory and peak-fT density
 vsupply vdd 0 {vdd}
 vrail vddq 0 {vddq}
 
 * defaults, replaced by the control section at each corner
 .param one_level={vddq} zero_level={0.4*vddq} pad_low={0.7*vddq-0.01} pad_high={0.7*vddq+0.01}
 .param load_common=0.9 fall_at=2.5n zero_at=3.5n rise_at=4.5n
+.param ramp_span=0 ramp_start=1n ramp_turn=2n ramp_end=3n
 
 * bias block, 50 uA reference
 * The nodeset keeps the operating point off a false solution with iref far below ground,
@@ -18,7 +19,10 @@ xbias iref vbn vbp vdd 0 bias
 vpad_source pad_source 0 dc {0.7*vddq}
 + pwl(0 {one_level} {fall_at} {one_level} {fall_at+100p} {pad_low} {zero_at} {pad_low}
 + {zero_at+100p} {zero_level} {rise_at} {zero_level} {rise_at+100p} {pad_high} 10n {pad_high})
-rpad pad_source pad 25
+
+* slow triangle on the pad for the memory case, zero elsewhere
+vpad_ramp pad_drive pad_source pwl(0 0 {ramp_start} 0 {ramp_turn} {ramp_span} {ramp_end} 0)
+rpad pad_drive pad 25
 cpad pad 0 200f
 
 * threshold through the DAC's output resistance and filter
@@ -122,6 +126,7 @@ set data_density = "$&data_density"
 set pad_low = "$&pad_low"
 set pad_high = "$&pad_high"
 set gain = "$&gain"
+set pad_balance = "$&pad_balance"
 echo "progress: preamp gain $&gain, common mode $common_mode V"
 echo "progress: data pair $&data_density mA per um of one data device"
 destroy all
@@ -530,6 +535,121 @@ end
 if $smallest gt 0
   echo "min_input_mv = $smallest"
 end
+
+* hold the pad at a slowly moving small input, up and back down
+* The pad starts 10 mV (at the slicer) below its balance point and moves 0.4 mV a bit, so every
+* decision follows one of nearly the same input and only the slicer's own last decision differs.
+let span_low = $pad_balance - 0.01/$gain
+let span = 0.02/$gain
+alterparam one_level = $&span_low
+alterparam pad_low = $&span_low
+alterparam zero_level = $&span_low
+alterparam pad_high = $&span_low
+alterparam ramp_span = $&span
+alterparam ramp_start = 3n
+alterparam ramp_turn = 53n
+alterparam ramp_end = 103n
+set memory_from = 2.5n
+set memory_to = 103n
+rusage time
+reset
+tran 5p 104.5n
+
+* memory thresholds, begin
+* Each decision is read 50 ps before the next edge and its input 20 ps before its own edge, and
+* it is sorted by the decision before it. After each bit the threshold lies midway between the
+* largest input decided as a zero and the smallest decided as a one. memory_mv is the threshold
+* after a one less that after a zero, positive when the slicer leans against its last decision.
+let half = v(vdd)[0]/2
+let pre_diff = v(pre_p) - v(pre_n)
+let out_diff = v(outp) - v(outn)
+let zero_after_one = -1e3
+let one_after_one = 1e3
+let zero_after_zero = -1e3
+let one_after_zero = 1e3
+let decisions = 0
+let unresolved = 0
+let last = 0
+let memory_edge = -1e3
+let moment = $memory_from
+meas tran memory_edge when v(rck)=half rise=1 from=$&moment
+if memory_edge eq -1e3
+  echo "Error: no clock edge in the memory run"
+end
+
+* sort each decision by the one before it
+* The loop ends an edge short of the run's end, where a search for the next edge would fail.
+while memory_edge gt 0 and memory_edge lt $memory_to - 1.5n
+  let memory_next = -1e3
+  let moment = memory_edge + 100p
+  meas tran memory_next when v(rck)=half rise=1 from=$&moment
+  if memory_next eq -1e3
+    echo "Error: the memory run lost its clock after $&memory_edge s"
+    break
+  end
+  let memory_input = -1e3
+  let memory_output = -1e3
+  let moment = memory_edge - 20p
+  meas tran memory_input find pre_diff at=$&moment
+  let moment = memory_next - 50p
+  meas tran memory_output find out_diff at=$&moment
+  if abs(memory_output) lt 0.2
+    let unresolved = unresolved + 1
+    let last = 0
+  else
+    let decisions = decisions + 1
+    if memory_output gt 0
+      if last eq 1
+        let one_after_one = min(one_after_one, memory_input)
+      end
+      if last eq -1
+        let one_after_zero = min(one_after_zero, memory_input)
+      end
+      let last = 1
+    else
+      if last eq 1
+        let zero_after_one = max(zero_after_one, memory_input)
+      end
+      if last eq -1
+        let zero_after_zero = max(zero_after_zero, memory_input)
+      end
+      let last = -1
+    end
+  end
+  let memory_edge = memory_next
+end
+
+* place both thresholds between their brackets
+echo "progress: memory run of $&decisions decisions, $&unresolved held under 0.2 V"
+let bracketed = 1
+if unresolved gt 0
+  echo "Error: $&unresolved decisions of the memory run were held under 0.2 V"
+  let bracketed = 0
+end
+if zero_after_one eq -1e3 or one_after_one eq 1e3
+  echo "Error: the memory run found no input that both repeats and reverses a one"
+  let bracketed = 0
+end
+if zero_after_zero eq -1e3 or one_after_zero eq 1e3
+  echo "Error: the memory run found no input that both repeats and reverses a zero"
+  let bracketed = 0
+end
+if bracketed
+  let zero_after_one_mv = zero_after_one*1e3
+  let one_after_one_mv = one_after_one*1e3
+  let zero_after_zero_mv = zero_after_zero*1e3
+  let one_after_zero_mv = one_after_zero*1e3
+  echo "progress: after a one, zeros up to $&zero_after_one_mv mV and ones from $&one_after_one_mv mV"
+  echo "progress: after a zero, zeros up to $&zero_after_zero_mv mV and ones from $&one_after_zero_mv mV"
+  let threshold_after_one_mv = (zero_after_one + one_after_one)/2*1e3
+  let threshold_after_zero_mv = (zero_after_zero + one_after_zero)/2*1e3
+  let memory_mv = threshold_after_one_mv - threshold_after_zero_mv
+  echo "threshold_after_one_mv = $&threshold_after_one_mv"
+  echo "threshold_after_zero_mv = $&threshold_after_zero_mv"
+  echo "memory_mv = $&memory_mv"
+end
+* memory thresholds, end
+destroy all
 
 * fT sweep, begin
 * The device's own unity-gain frequency (gm over the whole gate capacitance) stands in for an
