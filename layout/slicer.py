@@ -14,7 +14,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Metal1.pin": (8, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
+    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
 }
 
 # nmos PCell geometry, um from the Activ's lower left corner
@@ -138,10 +138,25 @@ class Slicer:
         self.via1(x, to_y)
 
     def tail(self, strips, from_y, track_y):
-        """Joins a common-centroid row's two tail strips on a track."""
-        for x in (strips[1], strips[3]):
+        """Joins a pair row's three source strips on a track."""
+        for x in (strips[0], strips[2], strips[4]):
             self.strip_to(x, from_y, track_y)
-        self.track(strips[1], strips[3], track_y)
+        self.track(strips[0], strips[4], track_y)
+
+    def pair(self, y, finger_width, top, left_gate, right_gate, extra_left=(), extra_right=()):
+        """A row of two two-finger devices, each with its own inner drain, gates strapped on one side.
+
+        The left device's gates and any extra gates given for that side share one strap with a contact
+        at the outer end, and likewise on the right. Returns the strips and the straps' centre.
+        """
+        strips, gates, left, width = self.row(y, finger_width, 4)
+        ends = (left - 0.35 - (0.81 + 0.5 if extra_left else 0.0), left + width + 0.35 + (0.81 + 0.5 if extra_right else 0.0))
+        strap_y = self.strap(list(gates[:2]) + list(extra_left), y, top, finger_width, (ends[0],))
+        self.strap(list(gates[2:]) + list(extra_right), y, top, finger_width, (ends[1],))
+        for end, net in zip(ends, (left_gate, right_gate)):
+            if net in BUS_X:
+                self.to_bus(net, end, strap_y, "Metal1")
+        return strips, strap_y, ends
 
     def switch_sources(self, strips, y1, y2):
         """Runs a clock switch's two source strips on Metal1 into a substrate tie."""
@@ -210,33 +225,31 @@ def draw():
     # master clock switch of the regeneration pair: vss, mregen, vss
     strips, ck_low = s.clock_switch(r1, r1_h, False, "ck")
     s.switch_sources(strips, ring_bottom + 0.2, r1)
-    s.strip_to(strips[1], r1 + r1_h, r1 + r1_h + gap / 2)
-    mregen_y = r1 + r1_h + gap / 2
+    mregen_y = r2 - 0.8
+    s.strip_to(strips[1], r1 + r1_h, mregen_y)
 
-    # master regeneration pair, ABBA: mn, mregen, mp, mregen, mn
-    strips, gates, left, width = s.row(r2, 1.5, 4)
-    y = s.strap([gates[0], gates[3]], r2, False, r2_h, (left - 0.35,))
-    s.to_bus("mp", left - 0.35, y, "Metal1")
-    y = s.strap([gates[1], gates[2]], r2, True, r2_h, (left + width + 0.35,))
-    s.to_bus("mn", left + width + 0.35, y, "Metal1")
+    # master regeneration pair: xmm_regen_p on the left, xmm_regen_n on the right
+    strips, _, _ = s.pair(r2, 1.5, False, "mp", "mn")
     s.tail(strips, r2, mregen_y)
     mn_y, mp_y = low(r2 + r2_h), high(r2 + r2_h)
-    for x in (strips[0], strips[4]):
-        s.strip_to(x, r2 + r2_h, mn_y)
-    s.strip_to(strips[2], r2 + r2_h, mp_y)
+    s.strip_to(strips[1], r2 + r2_h, mn_y)
+    s.strip_to(strips[3], r2 + r2_h, mp_y)
+    regen_mn, regen_mp = strips[1], strips[3]
 
-    # master data pair, ABBA: mn, mdata, mp, mdata, mn
-    strips, gates, left, width = s.row(r3, 1.0, 4)
-    inp_y = s.strap([gates[0], gates[3]], r3, False, r3_h, (left - 0.35,))
-    s.label("Metal1", "inp", left - 0.35, inp_y)
-    inn_y = s.strap([gates[1], gates[2]], r3, True, r3_h, (left + width + 0.35,))
-    s.label("Metal1", "inn", left + width + 0.35, inn_y)
-    for x in (strips[0], strips[4]):
-        s.strip_to(x, r3, mn_y)
-    s.strip_to(strips[2], r3, mp_y)
-    s.track(strips[0], strips[4], mn_y)
-    s.to_bus("mn", strips[4], mn_y)
-    s.to_bus("mp", strips[2], mp_y)
+    # master data pair: xmm_data_p on the left, xmm_data_n on the right
+    # The inputs leave on Metal2 at the cell's sides, each crossing its own side's bus alike.
+    strips, input_y, ends = s.pair(r3, 1.0, True, "inp", "inn")
+    s.strip_to(strips[1], r3, mn_y)
+    s.strip_to(strips[3], r3, mp_y)
+    s.track(regen_mn, BUS_X["mn"], mn_y)
+    s.via2(BUS_X["mn"], mn_y)
+    s.track(regen_mp, BUS_X["mp"], mp_y)
+    s.via2(BUS_X["mp"], mp_y)
+    edge = RING_INNER_X + RING_WIDTH
+    for end, side, net in ((ends[0], -1, "inp"), (ends[1], 1, "inn")):
+        s.via1(end, input_y)
+        s.track(end, side * (edge - 0.15), input_y)
+        s.label("Metal2", net, side * (edge - 0.15), input_y)
     mdata_y = high(r3 + r3_h)
     s.tail(strips, r3 + r3_h, mdata_y)
 
@@ -248,39 +261,34 @@ def draw():
     # slave clock switch of the data pair: vss, sdata, vss
     strips, ck_high = s.clock_switch(r5, r5_h, False, "ck")
     s.switch_sources(strips, mid_top - 0.2, r5)
-    sdata_y = low(r5 + r5_h)
+    sdata_y = r6 - 0.8
     s.strip_to(strips[1], r5 + r5_h, sdata_y)
 
-    # slave data pair, ABBA: outn, sdata, outp, sdata, outn, with the neutralising devices beside
-    strips, gates, left, width = s.row(r6, 2.0, 4)
+    # slave data pair: xms_data_p on the left, xms_data_n on the right, a neutraliser at each end
+    # The gates are strapped below the row, so the master buses end there and never run beside
+    # the slave buses, which start above it.
+    left = -(0.30 + FINGER_PITCH * 4) / 2
     neut_p, neut_p_gate = s.side_device(r6, 2.0, left - 0.5 - 0.81)
-    neut_n, neut_n_gate = s.side_device(r6, 2.0, left + width + 0.5)
-    mp_top = s.strap([gates[0], gates[3], neut_p_gate], r6, False, r6_h, (left - 0.5 - 0.81 - 0.35,))
-    s.to_bus("mp", left - 0.5 - 0.81 - 0.35, mp_top, "Metal1")
-    mn_top = s.strap([gates[1], gates[2], neut_n_gate], r6, True, r6_h, (left + width + 0.5 + 0.81 + 0.35,))
-    s.to_bus("mn", left + width + 0.5 + 0.81 + 0.35, mn_top, "Metal1")
+    neut_n, neut_n_gate = s.side_device(r6, 2.0, -left + 0.5)
+    strips, mp_top, _ = s.pair(r6, 2.0, False, "mp", "mn", (neut_p_gate,), (neut_n_gate,))
     s.tail(strips, r6, sdata_y)
-    outp_y, outn_y = low(r6 + r6_h), high(r6 + r6_h)
-    s.strip_to(strips[2], r6 + r6_h, outp_y)
-    for x in (strips[0], strips[4]):
-        s.strip_to(x, r6 + r6_h, outn_y)
+    outn_y, outp_y = low(r6 + r6_h), high(r6 + r6_h)
+    s.strip_to(strips[1], r6 + r6_h, outn_y)
+    s.strip_to(strips[3], r6 + r6_h, outp_y)
     for x in neut_p:
         s.strip_to(x, r6 + r6_h, outp_y)
     for x in neut_n:
         s.strip_to(x, r6 + r6_h, outn_y)
-    s.to_bus("outp", strips[2], outp_y)
-    s.track(strips[0], strips[4], outn_y)
-    s.to_bus("outn", strips[4], outn_y)
+    slave_outn, slave_outp = strips[1], strips[3]
 
-    # slave regeneration pair, ABBA: outn, sregen, outp, sregen, outn
-    strips, gates, left, width = s.row(r7, 1.0, 4)
-    y = s.strap([gates[0], gates[3]], r7, False, r7_h, (left - 0.35,))
-    s.to_bus("outp", left - 0.35, y, "Metal1")
-    outn_top = s.strap([gates[1], gates[2]], r7, True, r7_h, (left + width + 0.35,))
-    s.to_bus("outn", left + width + 0.35, outn_top, "Metal1")
-    s.strip_to(strips[2], r7, outp_y)
-    for x in (strips[0], strips[4]):
-        s.strip_to(x, r7, outn_y)
+    # slave regeneration pair: xms_regen_p on the left, xms_regen_n on the right
+    strips, outn_top, _ = s.pair(r7, 1.0, True, "outp", "outn")
+    s.strip_to(strips[1], r7, outn_y)
+    s.strip_to(strips[3], r7, outp_y)
+    s.track(slave_outn, BUS_X["outn"], outn_y)
+    s.via2(BUS_X["outn"], outn_y)
+    s.track(slave_outp, BUS_X["outp"], outp_y)
+    s.via2(BUS_X["outp"], outp_y)
     sregen_y = high(r7 + r7_h)
     s.tail(strips, r7 + r7_h, sregen_y)
 
@@ -296,7 +304,8 @@ def draw():
     s.label("Metal3", "ck", -CLOCK_X["ck"], ck_low)
     s.label("Metal4", "ckb", CLOCK_X["ckb"], ckb_high)
 
-    # loads: master loads with vdd at the bottom, slave loads with vdd at the top
+    # loads, each with vdd at its bottom
+    # The slave's output heads are at the top, so the slave buses start above the slave data row.
     master_load = 2.0
     slave_load = 16.5
     params = {"w": "1u", "l": "9u", "b": 0}
@@ -306,12 +315,12 @@ def draw():
         s.pcell("rppd", params, x - 0.5, master_load)
         s.pcell("rppd", params, x - 0.5, slave_load)
         heads[master_net] = (x, master_load + 9.28)
-        heads[slave_net] = (x, slave_load - 0.28)
-        for y in (master_load - 0.28, slave_load + 9.28):
+        heads[slave_net] = (x, slave_load + 9.28)
+        for y in (master_load - 0.28, slave_load - 0.28):
             s.via1(x, y)
             s.via2(x, y)
             s.via3(x, y)
-        s.rect("Metal4", x - 0.25, master_load - 0.53, x + 0.25, slave_load + 9.53)
+        s.rect("Metal4", x - 0.25, master_load - 0.53, x + 0.25, slave_load - 0.03)
     s.rect("Metal4", -LOAD_X, master_load - 0.53, LOAD_X, master_load - 0.03)
     s.label("Metal4", "vdd", 0.0, master_load - 0.28)
     for net, (x, y) in heads.items():
@@ -321,10 +330,10 @@ def draw():
     # buses
     # Each bus spans the same height as its partner, so the clocks see alike loads on both.
     for net in ("mp", "mn"):
-        s.bus(net, below(r2), above(r6, r6_h))
+        s.bus(net, below(r2), mp_top)
     for net in ("outp", "outn"):
-        s.bus(net, heads[net][1], above(r7, r7_h))
-    s.label("Metal3", "outp", BUS_X["outp"], below(r7))
+        s.bus(net, outn_y, heads[net][1])
+    s.label("Metal3", "outp", BUS_X["outp"], above(r7, r7_h))
     s.label("Metal3", "outn", BUS_X["outn"], above(r7, r7_h))
 
     # guard ring with a bar between the latches
