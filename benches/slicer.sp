@@ -45,6 +45,11 @@ xbuf dck dckb rck rckb vdd 0 clk_buf
 * slicer under test, its converter and one flop input
 xslc pre_p pre_n rck rckb outp outn vdd 0 slicer
 xconv outp outn vbn q vdd 0 cml2cmos
+
+* wire to the converter, not yet drawn
+* About 20 um of Metal3 a side at 0.1 fF/um, for a converter placed beside the slicer.
+cw_outp outp 0 2f
+cw_outn outn 0 2f
 cflop q 0 3f
 
 * the pin's other three slicers on the read clock

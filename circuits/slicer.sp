@@ -41,7 +41,7 @@ xrs_load_n vdd outn vss rppd w=1u l=9u b=0
 * When ck rises, the slave pair's gate charge depends on the previous output and kicks the
 * master toward the previous bit. Half-width devices from each master output to the other
 * slave output cancel that kick. Without them a 20 mV input after a long run was decided wrongly at ss.
-xms_neut_p outp mp outp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half of xms_data_p, both overlaps count
-xms_neut_n outn mn outn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half of xms_data_n
+xms_neut_p outp mp outp vss sg13_lv_nmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u ; just under half of xms_data_p, both overlaps count
+xms_neut_n outn mn outn vss sg13_lv_nmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u ; matches xms_neut_p
 
 .ends

@@ -36,6 +36,7 @@ BUS_X = {"mp": -3.0, "mn": 3.0, "outp": -3.6, "outn": 3.6}
 LOAD_X = 5.0
 RING_WIDTH = 0.62
 RING_INNER_X = 6.2
+NEUTRALISER_WIDTH = 1.95  # as xms_neut_p in the schematic, set on the extraction's memory case
 
 
 def um(value):
@@ -268,17 +269,17 @@ def draw():
     # The gates are strapped below the row, so the master buses end there and never run beside
     # the slave buses, which start above it.
     left = -(0.30 + FINGER_PITCH * 4) / 2
-    neut_p, neut_p_gate = s.side_device(r6, 2.0, left - 0.5 - 0.81)
-    neut_n, neut_n_gate = s.side_device(r6, 2.0, -left + 0.5)
+    neut_p, neut_p_gate = s.side_device(r6, NEUTRALISER_WIDTH, left - 0.5 - 0.81)
+    neut_n, neut_n_gate = s.side_device(r6, NEUTRALISER_WIDTH, -left + 0.5)
     strips, mp_top, _ = s.pair(r6, 2.0, False, "mp", "mn", (neut_p_gate,), (neut_n_gate,))
     s.tail(strips, r6, sdata_y)
     outn_y, outp_y = low(r6 + r6_h), high(r6 + r6_h)
     s.strip_to(strips[1], r6 + r6_h, outn_y)
     s.strip_to(strips[3], r6 + r6_h, outp_y)
     for x in neut_p:
-        s.strip_to(x, r6 + r6_h, outp_y)
+        s.strip_to(x, r6 + NEUTRALISER_WIDTH, outp_y)
     for x in neut_n:
-        s.strip_to(x, r6 + r6_h, outn_y)
+        s.strip_to(x, r6 + NEUTRALISER_WIDTH, outn_y)
     slave_outn, slave_outp = strips[1], strips[3]
 
     # slave regeneration pair: xms_regen_p on the left, xms_regen_n on the right
