@@ -13,6 +13,7 @@ BENCH = ROOT / "benches" / "slicer.sp"
 SLICER = ROOT / "circuits" / "slicer.sp"
 TIMING = ("* decision timing, begin", "* decision timing, end")
 FT = ("* fT sweep, begin", "* fT sweep, end")
+MEMORY = ("* memory thresholds, begin", "* memory thresholds, end")
 
 SUPPLY = 1.2
 THRESHOLD = 0.84
@@ -276,7 +277,86 @@ def test_smaller_level_without_its_pad_crossing_fails(tmp_path):
     assert figures["searching"] == 0
 
 
-@pytest.mark.parametrize("markers", [TIMING, FT])
+def ramp_inputs(step=0.4e-3, span=10e-3):
+    """Slicer inputs edge by edge, up from -span to +span and back down."""
+    count = int(round(2 * span / step))
+    up = [-span + step * k for k in range(count + 1)]
+    return [-span] * 3 + up + up[-2::-1]
+
+
+def memory_waveforms(inputs, after_one, after_zero, held=0.8):
+    """Inputs held for a bit each and outputs decided against the threshold set by the last decision."""
+    pre = [(0, inputs[0])]
+    out = [(0, -held)]
+    last = 0
+    for k, value in enumerate(inputs):
+        edge = (k + 1) * PERIOD
+        decision = value > (after_one if last else after_zero)
+        pre += [(edge - PERIOD + 100e-12, pre[-1][1]), (edge - PERIOD + 120e-12, value)]
+        out += [(edge + 100e-12, out[-1][1]), (edge + 140e-12, held if decision else -held)]
+        last = decision
+    return pre, out
+
+
+def simulate_memory(folder, pre, out, count, clocked=True):
+    stop = (count + 1.5) * PERIOD
+    clock = (f"vrck rck 0 pulse(0 {SUPPLY} {PERIOD - 10e-12:.4g} 20p 20p {PERIOD / 2 - 20e-12:.4g} {PERIOD:.4g})\n"
+             if clocked else "vrck rck 0 0\n")
+    text = ("* memory thresholds on known waveforms\n"
+            f"vdd vdd 0 {SUPPLY}\n"
+            f"{clock}"
+            "vpre_n pre_n 0 1\n"
+            f"vpre_p pre_p pre_n pwl({pwl(pre)})\n"
+            "voutn outn 0 0.9\n"
+            f"voutp outp outn pwl({pwl(out)})\n"
+            ".control\nset num_threads=1\n"
+            f"set memory_from = 0.5n\nset memory_to = {(count + 0.5) * PERIOD:.4g}\n"
+            f"tran 2p {stop * 1e9:g}n\n"
+            f"{lift(BENCH.read_text(), MEMORY)}\n"
+            ".endc\n.end\n")
+    code, figures, errors = run_deck(folder, "memory", text)
+    print(f"slicer memory: ngspice exit {code}, figures {figures}, errors {errors}", flush=True)
+    return code, figures, errors
+
+
+@pytest.mark.parametrize("after_one, after_zero", [(3e-3, -2e-3), (-2e-3, 3e-3)])
+def test_memory_thresholds(tmp_path, after_one, after_zero):
+    print(f"slicer memory: thresholds {after_one * 1e3:g} mV after a one and {after_zero * 1e3:g} mV after a zero",
+          flush=True)
+    inputs = ramp_inputs()
+    code, figures, errors = simulate_memory(tmp_path, *memory_waveforms(inputs, after_one, after_zero), len(inputs))
+    assert code == 0 and errors == []
+    assert figures["threshold_after_one_mv"] == pytest.approx(after_one * 1e3, abs=0.21)
+    assert figures["threshold_after_zero_mv"] == pytest.approx(after_zero * 1e3, abs=0.21)
+    assert figures["memory_mv"] == pytest.approx((after_one - after_zero) * 1e3, abs=0.42)
+
+
+def test_memory_beyond_the_ramp_fails(tmp_path):
+    print("slicer memory: both thresholds above the ramp, so every decision is a zero", flush=True)
+    inputs = ramp_inputs()
+    _, figures, errors = simulate_memory(tmp_path, *memory_waveforms(inputs, 0.02, 0.02), len(inputs))
+    assert "memory_mv" not in figures
+    assert any("repeats and reverses a one" in line for line in errors)
+
+
+def test_memory_unheld_decisions_fail(tmp_path):
+    print("slicer memory: the slave holds its decisions at only 0.1 V", flush=True)
+    inputs = ramp_inputs()
+    code, figures, errors = simulate_memory(tmp_path, *memory_waveforms(inputs, 1e-3, -1e-3, held=0.1), len(inputs))
+    assert "memory_mv" not in figures
+    assert any("held under 0.2 V" in line for line in errors)
+
+
+def test_memory_without_clock_fails(tmp_path):
+    print("slicer memory: the read clock never toggles", flush=True)
+    inputs = ramp_inputs()
+    _, figures, errors = simulate_memory(tmp_path, *memory_waveforms(inputs, 1e-3, -1e-3), len(inputs),
+                                         clocked=False)
+    assert "memory_mv" not in figures
+    assert any("no clock edge" in line for line in errors)
+
+
+@pytest.mark.parametrize("markers", [TIMING, FT, MEMORY])
 @pytest.mark.parametrize("which", [0, 1])
 def test_missing_marker_fails(markers, which):
     check_marker_needed(BENCH, markers, which)
