@@ -278,3 +278,38 @@ The lane trained by the logic on the link model was read block by block with sho
      - moderate
      - A step whose comparator never changes holds its code at the end stop and ends in time-out. A comparator that changes at code 0 or 63 ends in fail.
      - The logic bench's case ``missing_resistor`` (``logic_zq_timeout``, 4 time-out flags over its searches) and ``dac_end_stop``. The planted fault ``zq_timeout_restarted`` restarts the time-out at every decision.
+
+Fourth review: the drawn slicer
+-------------------------------
+
+The extracted and schematic slicer were run behind the real preamp with a slow pad ramp, deciding at each edge, and the layout script, the extraction and the DRC and LVS logs were read. Figures below come from ``signoff sim signoff/hazpod.toml slicer`` runs of 2026-12-22 on Magic's extraction of the redrawn slicer, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The master and slave output buses ran side by side on Metal3, coupling ``mp`` to ``outp`` with 0.89 fF and ``mn`` to ``outn`` with 1.04 fF, the polarity of the neutralisers, so the drawn slicer decided against its own last decision inside about 6 to 7 mV.
+     - serious
+     - The slave data row is strapped below, where the master buses reach its gates, and the slave loads have their outputs at the top, so the master buses end below the slave data row and the slave buses start above it, with no parallel run (0.056 and 0.063 fF). The neutralisers were re-sized on the extraction from 2 to 1.95 um. The slicer bench gained a memory case, a slow pad ramp up and back down that prints the threshold after a one and after a zero.
+     - ``slicer`` bench ``threshold_after_one_mv`` and ``threshold_after_zero_mv``: -0.55 and -0.31 mV at tt, -0.53 and -0.31 mV at ss, -0.19 and -0.31 mV at ff, a memory (``memory_mv``) of -0.24, -0.22 and +0.13 mV, against +4.64 and -7.85 mV at tt on the old layout. ``tests/test_slicer_bench.py`` feeds the memory block known decisions with both orders of the thresholds, a ramp that never reverses, unheld decisions and no clock. ``slicer_resolution`` 207.5, 255.0 and 189.6 ps. The smallest input decided after a long run of the other bit is 5.1 mV at ss (2.0 mV before), which the over-neutralised slicer had hidden.
+   * - S2
+     - Each common-centroid row gave one device both end strips, so ``outn`` carried 3.40 against 2.50 pm2 of drawn drain and ``mn`` 1.70 against 0.95 pm2, and the offset changed sign across corners.
+     - serious
+     - Each pair is a row of two two-finger devices, each with its own inner drain, mirrored about the axis.
+     - ``tests/test_slicer_layout.py`` reads each net's drawn strips through the layout's own connectivity (``layout/diffusion.py``): 2.466 pm2 on both slave outputs and 0.950 pm2 on both master outputs, the schematic's junction areas. The mean of the two thresholds is -0.43, -0.42 and -0.25 mV at tt, ss and ff.
+   * - S3
+     - The extraction gives each neutraliser, whose source and drain are one net, the whole node's diffusion on top of its own.
+     - moderate
+     - Confirmed on a two-device case (``tests/cases/shorted_device``): 2.00 pm2 and 18.68 um listed against 1.02 pm2 and 8.04 um drawn. The fault lies in the extraction, so it stands on the pending list with a reason that starts with 'tool:', and the drawn diffusion check stands in.
+     - A slicer bench run at tt on a copy of the extraction with the neutralisers' areas as drawn gives the same thresholds and settles in 200.8 ps against 207.5 ps. The pending list's ``slicer_neutraliser_diffusion``.
+   * - S4
+     - ``inp`` carried 0.69 against 0.53 fF with unequal kickback paths, the inputs were Metal1 deep in the rows, and nothing modelled the wire from the slicer to ``cml2cmos``.
+     - minor
+     - The inputs leave the data row on Metal2 to the cell's sides, each crossing the bus of its own side. The slicer bench loads each output with 2 fF for about 20 um of Metal3 until the converter is placed.
+     - Extraction: ``inp`` and ``inn`` 1.060 and 1.054 fF, ``inp`` to ``mp`` 0.142 fF against ``inn`` to ``mn`` 0.127 fF. The lane's ``rx_path`` does not carry the outgoing wire yet.

@@ -252,3 +252,41 @@ The first clean-clone CI run with the flow (2026-12-22) printed 64.5 CPU minutes
 ## Channel
 
 The first skin-effect fit weighted the reactance fully and gave uneven branch values. Weighting it at 0.3, with the branch corners a decade apart, gave a fit within 5.4% of the square-root law in resistance from 0.1 to 4 GHz.
+
+## Drawn slicer: bus coupling and matching
+
+The slicer is redrawn so that each pair is a row of two two-finger devices, each with its own inner drain and the tails on the three outer and middle strips, mirrored about the axis. The master's gate straps sit below its regeneration row and above its data row, and the slave's below its data row and above its regeneration row, so the master buses end below the slave data row and the slave buses, fed from load heads at the top, start above it. The inputs leave the data row on Metal2 to the cell's two sides. The figures below come from `signoff sim signoff/hazpod.toml slicer` runs of 2026-12-22 on Magic's extraction, unless a line names another run. The slicer bench's memory case holds the pad at a small input that moves 0.4 mV at the slicer a bit, up from -10 mV to +10 mV and back, and prints the input at which the decision flips after a one (`threshold_after_one_mv`) and after a zero (`threshold_after_zero_mv`). Their difference (`memory_mv`) is positive when the slicer leans against its last decision, and it is read to within the ramp's step.
+
+### Bus coupling
+
+The first drawing ran the master and slave output buses side by side on Metal3 for about 4.6 um, which coupled `mp` to `outp` with 0.89 fF and `mn` to `outn` with 1.04 fF. That coupling adds to the neutralisers, so the slicer leant against its last decision. The memory case on that layout gave thresholds of +4.64 mV after a one and -7.85 mV after a zero at tt, a memory of 12.5 mV (run `memory_base_tt`, before the outgoing wire below was added). The redrawn layout has no parallel run. Its extraction couples `mp` to `outp` with 0.056 fF and `mn` to `outn` with 0.063 fF, and with the old 2 um neutralisers the thresholds were -0.19 and -0.68 mV, a memory of +0.50 mV (run `layout1_tt`).
+
+### Neutraliser size
+
+The neutralisers were then sized on the extraction at tt. At 1.9 um the memory was -0.64 mV, and the smallest input decided after a long run of the other bit rose from 2.06 to 5.08 mV, because the over-neutralised slicer had hidden the pull of a long run (run `neut19_tt`). At 1.95 um the memory is -0.24 mV, inside one step of the ramp, and that input is 2.06 mV again (run `neut195_tt`), so 1.95 um is kept. At ss the same input is now 5.1 mV against 2.0 mV before, for the same reason.
+
+### Drain matching
+
+Each common-centroid row of the first drawing gave one device both end strips, so the drawn drain diffusion was 3.40 against 2.50 pm2 on `outn` and `outp` and 1.70 against 0.95 pm2 on `mn` and `mp` (`layout/diffusion.py`, which reads each net's drawn strips through the layout's own connectivity). The offset changed sign across corners. With each device's drain on its own inner strip, both outputs carry 2.466 pm2 and both master outputs 0.950 pm2, which equals the schematic's junction areas and is tested in `tests/test_slicer_layout.py`. The mean of the two thresholds, an offset, is -0.43, -0.42 and -0.25 mV at tt, ss and ff (runs `final_tt`, `final_ss` and `final_ff`). The mirrored rows put the two devices' centroids 1.02 um apart, so a linear gradient along the row is no longer cancelled.
+
+### Neutraliser diffusion in the extraction
+
+Magic's netlist lists a device whose source and drain are one net with that net's whole diffusion on its second terminal, on top of the other devices' own. A two-device case (`tests/cases/shorted_device`) confirms it: its drain net holds 1.02 pm2 and 8.04 um as drawn, and the netlist lists 2.00 pm2 and 18.68 um. In the slicer the neutralisers carry 2.62 and 2.80 pm2 where 0.66 pm2 is drawn, so the extraction loads the outputs with about 3 fF each that the layout does not have, and unequally. A bench run on a copy of the extraction with the neutralisers' areas as drawn settles in 200.8 ps against 207.5 ps and gives the same thresholds (run `corrected_tt`). The fault is on the pending list, and the drawn diffusion check stands in for the netlist's areas.
+
+### Inputs and the outgoing wire
+
+The inputs were Metal1 straps deep in the rows, with 0.69 against 0.53 fF. On Metal2 to the cell's sides, each input crosses the bus of its own side alike, and `inp` and `inn` carry 1.060 and 1.054 fF. Until the converter is placed beside the slicer, the slicer bench loads each output with 2 fF for about 20 um of Metal3, which slows the 20 mV decision from 201.3 to 207.5 ps at tt.
+
+### Figures of the kept layout
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| 20 mV to 90% of the held output (ps), schematic and extracted | 179.2, 207.5 | 211.4, 255.0 | 166.9, 189.6 |
+| Clock edge to the output's zero crossing at 20 mV (ps), schematic and extracted | 81.3, 94.7 | 102.4, 124.7 | 71.5, 81.3 |
+| Held swing (V), schematic and extracted | 0.918, 0.922 | 0.784, 0.787 | 0.996, 1.000 |
+| Tracking swing over held swing, schematic and extracted | 1.12, 1.12 | 1.20, 1.19 | 1.10, 1.09 |
+| Threshold after a one and after a zero (mV), extracted | -0.55, -0.31 | -0.53, -0.31 | -0.19, -0.31 |
+| Memory (mV), schematic and extracted | 6.05, -0.24 | 7.70, -0.22 | 6.78, 0.13 |
+| Smallest input after a long run of the other bit (mV), extracted | 2.06 | 5.12 | 2.10 |
+
+The schematic figures come from the same bench on `circuits/slicer.sp`, which carries no wiring, through a scratch configuration without the slicer's `layout` key (runs `schematic_tt`, `schematic_ss` and `schematic_ff`), and both include the 2 fF outgoing wire. The schematic leans against its last decision by 6 to 8 mV, because the neutralisers are sized for the drawn wiring. The extracted ones come from the runs `final_tt`, `final_ss` and `final_ff`. The layout still covers 13.7 by 29.6 um (405.8 um2), and its extraction holds 38.5 fF of wiring capacitance, 4.85 and 4.83 fF on the master outputs and 3.27 and 3.21 fF on the slave outputs.
