@@ -39,8 +39,10 @@ xrs_load_n vdd outn vss rppd w=1u l=9u b=0
 
 * neutralization
 * When ck rises, the slave pair's gate charge depends on the previous output and kicks the
-* master toward the previous bit. Half-width devices from each master output to the other
+* master toward the previous bit. Devices of about half width from each master output to the other
 * slave output cancel that kick. Without them a 20 mV input after a long run was decided wrongly at ss.
+* Their width is set on the extraction, where the slicer's threshold after a one and after a zero
+* agree within 0.3 mV. This schematic carries no wiring and leans against its last decision by 6 to 8 mV.
 xms_neut_p outp mp outp vss sg13_lv_nmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u ; just under half of xms_data_p, both overlaps count
 xms_neut_n outn mn outn vss sg13_lv_nmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u ; matches xms_neut_p
 

@@ -151,7 +151,8 @@ class Slicer:
         at the outer end, and likewise on the right. Returns the strips and the straps' centre.
         """
         strips, gates, left, width = self.row(y, finger_width, 4)
-        ends = (left - 0.35 - (0.81 + 0.5 if extra_left else 0.0), left + width + 0.35 + (0.81 + 0.5 if extra_right else 0.0))
+        beside = 0.81 + 0.5   # a side device and its gap
+        ends = (left - 0.35 - (beside if extra_left else 0.0), left + width + 0.35 + (beside if extra_right else 0.0))
         strap_y = self.strap(list(gates[:2]) + list(extra_left), y, top, finger_width, (ends[0],))
         self.strap(list(gates[2:]) + list(extra_right), y, top, finger_width, (ends[1],))
         for end, net in zip(ends, (left_gate, right_gate)):
