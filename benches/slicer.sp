@@ -16,13 +16,13 @@ xbias iref vbn vbp vdd 0 bias
 
 * pad, a long one, a small zero, a long zero, then a small one
 * 25 ohm is the 60 ohm termination against the line, with the channel's 200 fF end load.
-vpad_source pad_source 0 dc {0.7*vddq}
+vpad_source pad_level 0 dc {0.7*vddq}
 + pwl(0 {one_level} {fall_at} {one_level} {fall_at+100p} {pad_low} {zero_at} {pad_low}
 + {zero_at+100p} {zero_level} {rise_at} {zero_level} {rise_at+100p} {pad_high} 10n {pad_high})
 
 * slow triangle on the pad for the memory case, zero elsewhere
-vpad_ramp pad_drive pad_source pwl(0 0 {ramp_start} 0 {ramp_turn} {ramp_span} {ramp_end} 0)
-rpad pad_drive pad 25
+vpad_ramp pad_source pad_level pwl(0 0 {ramp_start} 0 {ramp_turn} {ramp_span} {ramp_end} 0)
+rpad pad_source pad 25
 cpad pad 0 200f
 
 * threshold through the DAC's output resistance and filter
