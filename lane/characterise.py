@@ -9,7 +9,7 @@ import resource
 import numpy as np
 from scipy import signal
 
-from model import channel, files, link, readpath
+from model import channel, files, link, pam3, readpath
 from tb import train
 
 from . import blocks, decks, ngspice, padprobe, stimulus, zqcal
@@ -33,6 +33,7 @@ class Characterised:
     dac_v: np.ndarray
     delay_s: np.ndarray
     phy_clk_rise_s: float
+    pam3: object = None
 
 
 def children_cpu_s():
@@ -249,10 +250,13 @@ def link_model(corner, check=True):
     read = readpath.ReadPath(padprobe.UI_S, responses.step_s, low_v, high_v, responses.rise_v, responses.fall_v, preamp,
                              dac_v, delay_s, stimulus.clock_rise_s(0), padprobe.DATA_START_S,
                              phy_clk_rise_s - codes.reset_release_s, crosstalk, slicer, transfers)
+    mid_v = pam3.mid_level(low_v, high_v, corner.vddq)
+    pam3_read = pam3.Pam3ReadPath(read, (low_v, mid_v, high_v))
+    print(f"lane: PAM3 pad levels {low_v:.3f}, {mid_v:.3f} and {high_v:.3f} V", flush=True)
     model_path = corner.folder / "model.json"
     generator = "lane.characterise at the lane's corner (make model-cases copies it to tests/cases)"
-    files.save_model(model_path, zq, read, {"corner": corner.name, "generator": generator})
-    figures = {"pad_esd_ff": esd_f * 1e15, "pad_low_v": low_v, "pad_high_v": high_v,
+    files.save_model(model_path, zq, read, {"corner": corner.name, "generator": generator}, pam3=pam3_read)
+    figures = {"pad_esd_ff": esd_f * 1e15, "pad_low_v": low_v, "pad_mid_v": mid_v, "pad_high_v": high_v,
                "main_cursor_v": float(read.pulse_v.max()),
                "crosstalk_far_driven_peak_mv": far_peak_v * 1e3, "crosstalk_near_driven_peak_mv": near_peak_v * 1e3,
                "preamp_gain": preamp_figures["gain"], "preamp_bw_ghz": preamp_figures["bw_ghz"],
@@ -268,4 +272,4 @@ def link_model(corner, check=True):
     # check the pad against the transistors
     if check:
         figures.update(probe_check(corner, codes, read))
-    return Characterised(codes, zq, read, model_path, figures, dac_v, delay_s, phy_clk_rise_s)
+    return Characterised(codes, zq, read, model_path, figures, dac_v, delay_s, phy_clk_rise_s, pam3_read)

@@ -3,34 +3,53 @@
 import json
 import math
 
+from .pam3 import Pam3ReadPath
 from .readpath import ReadPath
 from .zq import ZqModel
 
 GENERATOR = "hazpod model.files"
 
 
-def save_model(path, zq, read, meta):
-    """Write the ZQ and read models with meta (corner, and optionally generator) as JSON."""
+def save_model(path, zq, read, meta, pam3=None):
+    """Write the ZQ and read models, and the PAM3 read path if given, with meta (corner, and optionally
+    generator) as JSON."""
     if "corner" not in meta:
         raise ValueError("meta: missing corner")
     data = {"generator": meta.get("generator", GENERATOR), "corner": meta["corner"], "vddq_v": zq.vddq_v,
             "zq": zq.to_dict(), "read": read.to_dict()}
+    if pam3 is not None:
+        data["pam3"] = pam3.pam3_dict()
 
     # check by loading before writing, so a bad model never reaches a file
-    _parse(json.loads(json.dumps(data, allow_nan=False)))
+    checked = json.loads(json.dumps(data, allow_nan=False))
+    _parse(checked)
+    if pam3 is not None:
+        Pam3ReadPath.from_dicts(checked["read"], checked["pam3"])
     with open(path, "w") as stream:
         json.dump(data, stream, allow_nan=False)
         stream.write("\n")
 
 
-def load_model(path):
-    """(zq, read, meta) from a model file; a missing key, a wrong length or a non-finite number raises."""
+def _read_json(path):
     with open(path) as stream:
         try:
-            data = json.load(stream)
+            return json.load(stream)
         except json.JSONDecodeError as failure:
             raise ValueError(f"{path}: not JSON ({failure})") from None
-    return _parse(data)
+
+
+def load_model(path):
+    """(zq, read, meta) from a model file; a missing key, a wrong length or a non-finite number raises."""
+    return _parse(_read_json(path))
+
+
+def load_pam3(path):
+    """The PAM3 read path of a model file; a file without its "pam3" section raises."""
+    data = _read_json(path)
+    _parse(data)
+    if "pam3" not in data:
+        raise ValueError(f"{path}: missing pam3")
+    return Pam3ReadPath.from_dicts(data["read"], data["pam3"])
 
 
 def _parse(data):

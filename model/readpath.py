@@ -303,7 +303,10 @@ class ReadPath:
     def sampled_bits(self, pattern, dly_code, lag=0, count=None):
         """Index of the pattern bit whose main cursor each decision samples."""
         bits = _bits(pattern)
-        count = 2 * len(bits) if count is None else count
+        return self.sampled_indices(dly_code, lag, 2 * len(bits) if count is None else count)
+
+    def sampled_indices(self, dly_code, lag, count):
+        """Index of the sent bit or symbol whose main cursor each of count decisions samples."""
         decay = 1 - self._alpha
         cursor = signal.lfilter([self._alpha], [1, -decay], self._pulse)
         indices = []
