@@ -14,8 +14,7 @@ from model import link, measure
 
 from . import padprobe, run
 
-NAMES = ["dq", "ck_p", "rckb", "ck4", *(f"pre{path}p" for path in range(4)), *(f"pre{path}n" for path in range(4)),
-         *(f"q{bit}" for bit in range(8)), *run.READ_SUPPLIES]
+NAMES = list(run.READ_PROBES)
 LABELS = ("even high, after a one", "even low, after a zero")
 
 

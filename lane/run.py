@@ -30,13 +30,31 @@ READ_SUPPLIES = {"i_ck": "i(vsup_vdd_ck)", "i_reset": "i(vsup_vdd_retimer)", "i_
                  "i_vddq": "i(vsup_vddq)", "i_dac": "i(vmeter_vddq_rx)", "i_pre": "i(vmeter_vddq_pre)"}
 
 
+# The logic's flop inputs on each output that leaves the macro, as the rxdig bench loads them: an inverter of
+# 0.5 and 1 um devices and 5 fF of wire. They take their own supply, so that no pin energy includes them.
+LOGIC_LOAD_SUPPLY = "vdd_logic"
+
+
+def logic_loads(nodes):
+    lines = ["* logic inputs on the outputs", f"vsup_{LOGIC_LOAD_SUPPLY} {LOGIC_LOAD_SUPPLY} 0 {{vdd}}"]
+    for node in nodes:
+        lines += [f"xload_{node}_n load_{node} {node} 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+                  f"xload_{node}_p load_{node} {node} {LOGIC_LOAD_SUPPLY} {LOGIC_LOAD_SUPPLY} sg13_lv_pmos w=1u l=0.13u ng=1 "
+                  "as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+                  f"cwire_{node} {node} 0 5f"]
+    return lines
+
+
+READ_PROBES = {"dq": "v(dq)", "ck_p": "v(ck_p)", "rckb": "v(rckb)", "ck4": "v(ck4)",
+               **{f"pre{path}p": f"v(xrx.pre{path}p)" for path in range(4)},
+               **{f"pre{path}n": f"v(xrx.pre{path}n)" for path in range(4)},
+               **{f"q{bit}": f"v(q{bit})" for bit in range(8)}, **READ_SUPPLIES}
+
+
 def read_deck(corner, codes, bits, stop_s, name):
     """The pin reading a stream from the DRAM: waveforms, and the run's analysis time."""
-    probes = {"dq": "v(dq)", "ck_p": "v(ck_p)", "rckb": "v(rckb)", "ck4": "v(ck4)",
-              **{f"pre{path}p": f"v(xrx.pre{path}p)" for path in range(4)},
-              **{f"pre{path}n": f"v(xrx.pre{path}n)" for path in range(4)},
-              **{f"q{bit}": f"v(q{bit})" for bit in range(8)}, **READ_SUPPLIES}
-    lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *decks.read_pin(codes),
+    probes = READ_PROBES
+    lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *decks.read_pin(codes), *logic_loads([f"q{bit}" for bit in range(8)]),
              *decks.channel(codes, bits, aggressor_patterns(len(bits)), DATA_START_S, read=True),
              *decks.transient(stop_s, list(probes.values()), f"{name}.txt", step_s=LONG_RUN_STEP_S)]
     _, seconds = ngspice.run_timed(corner, name, "\n".join(lines), ["reset_retimer", "clock_dividers", "clock_path", "rx_path", "pod_driver"])
@@ -57,6 +75,16 @@ def read_window(phy_clk_rise_s):
     """(first, stop) of the read run's comparison: from the second phy_clk rising edge after the divider
     reset, because the first word after a reset carries no data, to just after the last compared word."""
     return phy_clk_rise_s + WORD_S / 2, phy_clk_rise_s + READ_WORDS * WORD_S + 0.3e-9
+
+
+def best_delay_code(delay_s, code, clock_latency_s, slicer_instant_s, centre_s):
+    """The code that puts the slicer's decision on the eye's centre at the preamp outputs.
+
+    The decision falls at rckb falling plus the slicer's own instant, which the model takes from the slicer
+    runs, and rckb falling is measured at the code run, so the table only moves it to the other codes.
+    """
+    latch_s = np.asarray(delay_s) + clock_latency_s - delay_s[code] + slicer_instant_s
+    return link.nearest_code(latch_s, stimulus.clock_rise_s(0), centre_s, UI_S)
 
 
 def read_stream(stop_s):
@@ -126,6 +154,7 @@ def read_energy(wave, corner, window):
     # the specification's figure: receiver, read clock and every VDDQ current
     split["rx_energy_pj_per_bit"] = (split["read_line_energy_pj_per_bit"] + split["rx_core_energy_pj_per_bit"]
                                      + split["read_clock_energy_pj_per_bit"] + predriver * 1e12)
+    split["read_energy_pj_per_bit"] = split["rx_energy_pj_per_bit"]
     return split
 
 
@@ -145,6 +174,7 @@ def write_energy(wave, corner, window):
              + energy(wave, "i_reset", corner.vdd, window) / PINS_PER_RETIMER,
              "write_rx_idle_energy_pj_per_bit": energy(wave, "i_rx", corner.vdd, window) + dac}
     split = {name: value * 1e12 for name, value in split.items()}
+    split["write_energy_pj_per_bit"] = sum(split.values())
     split["tx_core_energy_pj_per_bit"] = split["write_transmitter_energy_pj_per_bit"] + split["write_clock_energy_pj_per_bit"]
     # the specification's figure: serialiser, pre-driver, driver and the far-end termination
     split["tx_energy_pj_per_bit"] = split["write_transmitter_energy_pj_per_bit"] + split["write_line_energy_pj_per_bit"]
@@ -238,6 +268,7 @@ class Setup:
     bits: list
     training: train.Training
     blocks: dict = dataclasses.field(default_factory=dict)
+    read: object = None
 
 
 def fit(corner):
@@ -272,7 +303,8 @@ def prepare(corner):
     print(f"lane: logic trained in {training.time_words} word clocks: delay code {codes.delay_code}, thresholds "
           f"{codes.threshold_codes}, rx_edge_sel {codes.edge_select}; model eye {model_eye.one_half_v * 1e3:.1f} and "
           f"{model_eye.zero_half_v * 1e3:.1f} mV about 0 V, {model_eye.width_s * 1e12:.1f} ps", flush=True)
-    return Setup(corner, codes, dac_v, fitted.delay_s, fitted.phy_clk_rise_s, model_eye, bits, training, fitted.blocks)
+    return Setup(corner, codes, dac_v, fitted.delay_s, fitted.phy_clk_rise_s, model_eye, bits, training, fitted.blocks,
+                 fitted.read)
 
 
 def read_run(setup, name="read"):
@@ -284,17 +316,19 @@ def read_run(setup, name="read"):
     eye = link.preamp_eyes(wave["time"] - DATA_START_S, [wave[f"pre{path}p"] - wave[f"pre{path}n"] for path in range(4)],
                            eye_bits(bits), 0.0, UI_S)
     clock_latency_s = measured_clock_delay(wave, setup.delay_s[codes.delay_code])
-    best_code = link.nearest_code(setup.delay_s + clock_latency_s - setup.delay_s[codes.delay_code],
-                                  stimulus.clock_rise_s(0), DATA_START_S + eye.centre_s, UI_S)
+    best_code = best_delay_code(setup.delay_s, codes.delay_code, clock_latency_s, setup.read.slicer.instant_s,
+                                DATA_START_S + eye.centre_s)
     result = {"read_errors": errors, "read_bits": compared, "read_lag_bits": lag,
               "eye_height_mv": eye.height_v * 1e3, "eye_one_half_mv": eye.one_half_v * 1e3,
               "eye_zero_half_mv": eye.zero_half_v * 1e3, "eye_width_ps": eye.width_s * 1e12,
-              "best_delay_code": best_code, "clock_latency_ps": clock_latency_s * 1e12}
+              "best_delay_code": best_code, "delay_code_difference": codes.delay_code - best_code,
+              "clock_latency_ps": clock_latency_s * 1e12}
     result.update(read_energy(wave, corner, (DATA_START_S + 16 * UI_S, DATA_START_S + (16 + 128) * UI_S)))
     result["read_cpu_s_per_bit"] = seconds / (stop_s / UI_S)
     print(f"lane: read {errors} errors in {compared} bits, eye {eye.one_half_v * 1e3:.1f} and "
           f"{eye.zero_half_v * 1e3:.1f} mV about 0 V and {eye.width_s * 1e12:.1f} ps at the preamp outputs, "
-          f"best code on transistors {best_code}", flush=True)
+          f"best code on transistors {best_code} with the slicer's instant, "
+          f"{codes.delay_code - best_code:+d} codes from the trained one", flush=True)
     return result
 
 
@@ -323,6 +357,7 @@ def main(argv):
         "ami_eye_height_error_pct": half_error(ami_eye, read),
         "ami_eye_width_error_pct": percent_error(ami_eye.width_s, read["eye_width_ps"] * 1e-12),
         "model_delay_code": codes.delay_code, "best_delay_code": read["best_delay_code"],
+        "delay_code_difference": read["delay_code_difference"],
         "edge_select": codes.edge_select, "clock_latency_ps": read["clock_latency_ps"],
         **{name: value for name, value in read.items() if "energy" in name},
         **{name: value for name, value in write.items() if name.startswith("write_eye") or "energy" in name},
