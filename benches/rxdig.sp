@@ -62,8 +62,12 @@ roh oh_source oh 1k
 rol ol_source ol 1k
 
 * blocks under test
-xdfe eh el oh ol ck ckb de dod vdd 0 dfe_mux
+xdfe eh el oh ol ck ckb pam3_en de dod de_upper dod_upper vdd 0 dfe_mux
 xdeser de dod ck ckb phy_clk sel rst q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 deser
+xdeser_upper de_upper dod_upper ck ckb phy_clk sel rst u0 u1 u2 u3 u4 u5 u6 u7 vdd 0 deser
+
+* NRZ, DFE running
+rpam3_en pam3_en 0 1k
 
 * deserialiser reset held low, so its divider keeps whatever phase it starts in
 rrst rst 0 1k
@@ -82,6 +86,14 @@ xload4 q4 vdd 0 logic_input
 xload5 q5 vdd 0 logic_input
 xload6 q6 vdd 0 logic_input
 xload7 q7 vdd 0 logic_input
+xload_upper0 u0 vdd 0 logic_input
+xload_upper1 u1 vdd 0 logic_input
+xload_upper2 u2 vdd 0 logic_input
+xload_upper3 u3 vdd 0 logic_input
+xload_upper4 u4 vdd 0 logic_input
+xload_upper5 u5 vdd 0 logic_input
+xload_upper6 u6 vdd 0 logic_input
+xload_upper7 u7 vdd 0 logic_input
 
 * operating point aid
 * With both clocks parked the C2MOS outputs have no DC path, and at ss and -40 C

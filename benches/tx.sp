@@ -37,6 +37,8 @@ rck_p ck_p_src ck_p 50
 rck_n ck_n_src ck_n 50
 rck_p_width ck_p_src ck_p_width 50
 rck_n_width ck_n_src ck_n_width 50
+rck_p_levels ck_p_src ck_p_levels 50
+rck_n_levels ck_n_src ck_n_levels 50
 
 * divider reset, released between clock edges as in the lane
 * ck4 first rises near 12 ns, so the words start at 14.2 ns after one word of ones, and every measure starts at 13 ns.
@@ -62,6 +64,8 @@ rdly5 dly5 0 1k
 xclock ck_p ck_n retimed_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd 0 clock_path
 xclock_width ck_p_width ck_n_width retimed_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp
 + ck1_width ck1b_width ck2_width ck4_width rck_width rckb_width rck_rst_width vdd 0 clock_path
+xclock_levels ck_p_levels ck_n_levels retimed_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp
++ ck1_levels ck1b_levels ck2_levels ck4_levels rck_levels rckb_levels rck_rst_levels vdd 0 clock_path
 
 * data words, changing at ck4 falling
 vd0 d0_source 0 pwl(0n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 34.2n {vdd*1} 34.25n {vdd*0})
@@ -100,9 +104,51 @@ rwidth_d6 width_d6_source width_d6 50
 vwidth_d7 width_d7_source 0 pwl(0n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
 rwidth_d7 width_d7_source width_d7 50
 
+* PAM3 level words, changing at ck4 falling
+* The symbols are high until 18.2 ns, mid until 22.2 ns, low until 26.2 ns and high after.
+vlevels_lower levels_lower_source 0 pwl(0n {vdd*1} 22.2n {vdd*1} 22.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1})
+vlevels_upper levels_upper_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1})
+rlevels_d0 levels_lower_source levels_d0 50
+rlevels_d1 levels_lower_source levels_d1 50
+rlevels_d2 levels_lower_source levels_d2 50
+rlevels_d3 levels_lower_source levels_d3 50
+rlevels_d4 levels_lower_source levels_d4 50
+rlevels_d5 levels_lower_source levels_d5 50
+rlevels_d6 levels_lower_source levels_d6 50
+rlevels_d7 levels_lower_source levels_d7 50
+rlevels_u0 levels_upper_source levels_u0 50
+rlevels_u1 levels_upper_source levels_u1 50
+rlevels_u2 levels_upper_source levels_u2 50
+rlevels_u3 levels_upper_source levels_u3 50
+rlevels_u4 levels_upper_source levels_u4 50
+rlevels_u5 levels_upper_source levels_u5 50
+rlevels_u6 levels_upper_source levels_u6 50
+rlevels_u7 levels_upper_source levels_u7 50
+
+* upper bits held low in NRZ
+vupper_low upper_low 0 0
+rupper0 upper_low u0 50
+rwidth_u0 upper_low width_u0 50
+rupper1 upper_low u1 50
+rwidth_u1 upper_low width_u1 50
+rupper2 upper_low u2 50
+rwidth_u2 upper_low width_u2 50
+rupper3 upper_low u3 50
+rwidth_u3 upper_low width_u3 50
+rupper4 upper_low u4 50
+rwidth_u4 upper_low width_u4 50
+rupper5 upper_low u5 50
+rwidth_u5 upper_low width_u5 50
+rupper6 upper_low u6 50
+rwidth_u6 upper_low width_u6 50
+rupper7 upper_low u7 50
+rwidth_u7 upper_low width_u7 50
+
 * modes and codes
 vtx_en tx_en 0 {vdd}
 vodt_en odt_en 0 0
+vpam3_off pam3_off 0 0
+vpam3_on pam3_on 0 {vdd}
 vsr0 sr0 0 {vdd*(srcode-2*floor(srcode/2))}
 vsr1 sr1 0 {vdd*floor(srcode/2)}
 vpu0 pu0 0 {vdd*(floor(pucode/1)-2*floor(pucode/2))}
@@ -119,12 +165,19 @@ vpd4 pd4 0 {vdd*(floor(pdcode/16)-2*floor(pdcode/32))}
 vpd5 pd5 0 {vdd*(floor(pdcode/32)-2*floor(pdcode/64))}
 
 * device under test
-xtx d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck4 tx_en odt_en sr0 sr1
+xtx d0 d1 d2 d3 d4 d5 d6 d7 u0 u1 u2 u3 u4 u5 u6 u7 ck1 ck1b ck2 ck4 pam3_off tx_en odt_en sr0 sr1
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd 0 vddq vssq vddq tx_path
 
 * second pin for the isolated bit width
-xtx_width width_d0 width_d1 width_d2 width_d3 width_d4 width_d5 width_d6 width_d7 ck1_width ck1b_width ck2_width ck4_width tx_en odt_en sr0 sr1
+xtx_width width_d0 width_d1 width_d2 width_d3 width_d4 width_d5 width_d6 width_d7
++ width_u0 width_u1 width_u2 width_u3 width_u4 width_u5 width_u6 width_u7 ck1_width ck1b_width ck2_width ck4_width pam3_off tx_en odt_en sr0 sr1
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq_width vdd 0 vddq vssq vddq tx_path
+
+* third pin in PAM3 for the settled levels
+xtx_levels levels_d0 levels_d1 levels_d2 levels_d3 levels_d4 levels_d5 levels_d6 levels_d7
++ levels_u0 levels_u1 levels_u2 levels_u3 levels_u4 levels_u5 levels_u6 levels_u7
++ ck1_levels ck1b_levels ck2_levels ck4_levels pam3_on tx_en odt_en sr0 sr1
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq_levels vdd 0 vddq vssq vddq tx_path
 
 * decap against the package loop
 * Inject 1 A ac between the die rails of a second decap, so the loop impedance reads directly in volts.
@@ -152,6 +205,10 @@ cfar far 0 200f
 * width load, termination and pad only
 rwidth_term dq_width board_vddq 60
 cwidth_pad dq_width 0 148f
+
+* levels load, as the width load
+rlevels_term dq_levels board_vddq 60
+clevels_pad dq_levels 0 148f
 
 * operating point aid
 * With the clocks parked the dividers' dynamic nodes have no DC path, and at ss and -40 C the
@@ -313,6 +370,65 @@ else
   echo "Error: the isolated one at dq_width does not cross the midpoint and back"
 end
 * isolated bit width, end
+
+* level mismatch, begin
+* The high-to-mid fall is found on a coarse threshold, and each level is read 1 ns before its word ends
+* and checked against its value 0.5 ns earlier. Each reading starts at -1 and is tested, because a failed
+* meas leaves the old value in place.
+let levels_vq = v(board_vddq)[0]
+let level_coarse = 0.85 * levels_vq
+let levels_fall = -1
+meas tran levels_fall when v(dq_levels)=$&level_coarse fall=1 td=13n
+let level_high = -1
+let level_mid = -1
+let level_low = -1
+let level_high_early = -1
+let level_mid_early = -1
+let level_low_early = -1
+if levels_fall > 0
+  let t_level = levels_fall - 1n
+  meas tran level_high find v(dq_levels) at=$&t_level
+  let t_level = levels_fall + 3n
+  meas tran level_mid find v(dq_levels) at=$&t_level
+  let t_level = levels_fall + 7n
+  meas tran level_low find v(dq_levels) at=$&t_level
+  let t_level = levels_fall - 1.5n
+  meas tran level_high_early find v(dq_levels) at=$&t_level
+  let t_level = levels_fall + 2.5n
+  meas tran level_mid_early find v(dq_levels) at=$&t_level
+  let t_level = levels_fall + 6.5n
+  meas tran level_low_early find v(dq_levels) at=$&t_level
+end
+
+* check the levels before the ratio
+let levels_found = (levels_fall gt 0) and (level_low gt 0) and (level_low_early gt 0)
+let limit = 0.005 * levels_vq
+let moving = (abs(level_high - level_high_early) gt limit) + (abs(level_mid - level_mid_early) gt limit)
+let moving = moving + (abs(level_low - level_low_early) gt limit)
+let ordered = (level_high gt level_mid) and (level_mid gt level_low)
+if levels_found = 0
+  echo "Error: no high-to-mid fall with its mid and low words at dq_levels"
+else
+  if moving > 0
+    echo "Error: a PAM3 level at dq_levels had not settled (high $&level_high V, mid $&level_mid V, low $&level_low V)"
+  else
+    if ordered = 0
+      echo "Error: the PAM3 levels at dq_levels are out of order (high $&level_high V, mid $&level_mid V, low $&level_low V)"
+    else
+      let eye_upper = level_high - level_mid
+      let eye_lower = level_mid - level_low
+      let level_mismatch = min(eye_upper, eye_lower) / ((eye_upper + eye_lower) / 2)
+      let level_high_vddq = level_high / levels_vq
+      let level_mid_vddq = level_mid / levels_vq
+      let level_low_vddq = level_low / levels_vq
+      echo "level_high_vddq = $&level_high_vddq"
+      echo "level_mid_vddq = $&level_mid_vddq"
+      echo "level_low_vddq = $&level_low_vddq"
+      echo "level_mismatch = $&level_mismatch"
+    end
+  end
+end
+* level mismatch, end
 
 * measure the decap loop resonance
 * Q is taken as sqrt(L/C) over the loop resistance, with C and the ESR at the peak read from the decap alone.

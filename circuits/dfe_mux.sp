@@ -1,5 +1,5 @@
 * Speculative one-tap DFE select
-.subckt dfe_mux eh el oh ol ck ckb de dod vdd vss
+.subckt dfe_mux eh el oh ol ck ckb pam3_en de dod de_upper dod_upper vdd vss
 
 * candidate capture, held while the path's resolve master is open
 xcapture_eh eh even_high ck ckb vdd vss dfe_mux_capture
@@ -11,8 +11,25 @@ xcapture_ol ol odd_low ckb ck vdd vss dfe_mux_capture
 * Each path selects from the other path's master node, which holds for the whole
 * half period in which this path's master is open, so the select is ready when
 * that master opens and the slaves stay out of the loop.
-xresolve_even even_high even_low odd_next odd_next_b even_next_b de ckb ck vdd vss dfe_mux_select
-xresolve_odd odd_high odd_low even_next even_next_b odd_next_b dod ck ckb vdd vss dfe_mux_select
+xresolve_even even_high_select even_low odd_next odd_next_b even_next_b de ckb ck vdd vss dfe_mux_select
+xresolve_odd odd_high_select odd_low even_next even_next_b odd_next_b dod ck ckb vdd vss dfe_mux_select
+
+* PAM3 pass-through
+* With pam3_en the high candidate of each resolve flop is replaced by the low one, so the flop passes
+* the low path whatever its select holds and the DFE stops. The upper flops are the same cell with its
+* select on pam3_en and its low branch off, which keeps the latency of de and parks them in NRZ.
+xmp_pam3b pam3b pam3_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; static, four pass gates
+xmn_pam3b pam3b pam3_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as xmp_pam3b
+xmn_pass_even_high even_high_select pam3b even_high vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; two select gates of load, about 15 ps
+xmp_pass_even_high even_high_select pam3_en even_high vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  ; twice the nmos
+xmn_pass_even_low even_high_select pam3_en even_low vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; as xmn_pass_even_high
+xmp_pass_even_low even_high_select pam3b even_low vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  ; as xmp_pass_even_high
+xmn_pass_odd_high odd_high_select pam3b odd_high vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; as the even side
+xmp_pass_odd_high odd_high_select pam3_en odd_high vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  ; as the even side
+xmn_pass_odd_low odd_high_select pam3_en odd_low vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; as the even side
+xmp_pass_odd_low odd_high_select pam3b odd_low vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u  ; as the even side
+xresolve_even_upper even_high vss pam3_en vss even_upper_b de_upper ckb ck vdd vss dfe_mux_select
+xresolve_odd_upper odd_high vss pam3_en vss odd_upper_b dod_upper ck ckb vdd vss dfe_mux_select
 
 * select polarities
 xmeven_next_n even_next even_next_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; two select gates of load
@@ -32,6 +49,13 @@ cw_odd_next_b odd_next_b vss 1f
 * de and dod carry the whole wire to the deserialiser
 cw_de de vss 4f
 cw_dod dod vss 4f
+cw_de_upper de_upper vss 4f
+cw_dod_upper dod_upper vss 4f
+cw_even_high_select even_high_select vss 1f
+cw_odd_high_select odd_high_select vss 1f
+cw_even_upper_b even_upper_b vss 0.5f
+cw_odd_upper_b odd_upper_b vss 0.5f
+cw_pam3b pam3b vss 2f
 .ends dfe_mux
 
 * C2MOS latch open while ck is low, with a static output

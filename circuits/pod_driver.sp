@@ -1,9 +1,9 @@
 * POD driver, one pin
-.subckt pod_driver din tx_en odt_en sr0 sr1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd vss vddq vssq vddq_pre
+.subckt pod_driver din din_upper pam3_en tx_en odt_en sr0 sr1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd vss vddq vssq vddq_pre
 
 * pre-driver
 * Its VDDQ is a net of its own, joined to the legs' VDDQ at the pin, so that benches can meter it.
-xpredriver din tx_en odt_en sr0 sr1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
+xpredriver din din_upper pam3_en tx_en odt_en sr0 sr1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + gu0_0 gu0_1 gu0_2 gu0_3 gu0_4 gu0_5 gu1_0 gu1_1 gu1_2 gu1_3 gu1_4 gu1_5
 + gu2_0 gu2_1 gu2_2 gu2_3 gu2_4 gu2_5 gu3_0 gu3_1 gu3_2 gu3_3 gu3_4 gu3_5
 + gd0_0 gd0_1 gd0_2 gd0_3 gd0_4 gd0_5 gd1_0 gd1_1 gd1_2 gd1_3 gd1_4 gd1_5

@@ -108,7 +108,26 @@ cw_gate4 gate4 vssq 3.6f
 cw_gate5 gate5 vssq 4.5f
 .ends predriver_pu_gates
 
-.subckt predriver din tx_en odt_en sr0 sr1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
+.subckt predriver_select upb upb_select upper upper_select data vddq vssq
+
+* data = not((upb or upb_select) and (upper or upper_select))
+* Every path through the gate is a stack of two, so each device is twice the former data inverter's share.
+xmp_upb data upb up_stack_a vddq sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; three delay inputs, about 12 fF
+xmp_upb_select up_stack_a upb_select vddq vddq sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; as xmp_upb
+xmp_upper data upper up_stack_b vddq sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; as xmp_upb
+xmp_upper_select up_stack_b upper_select vddq vddq sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; as xmp_upb
+xmn_upb data upb down_stack vssq sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; half the pmos
+xmn_upb_select data upb_select down_stack vssq sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; as xmn_upb
+xmn_upper down_stack upper vssq vssq sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; as xmn_upb
+xmn_upper_select down_stack upper_select vssq vssq sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; as xmn_upb
+
+* wire loads
+cw_up_stack_a up_stack_a vssq 1f
+cw_up_stack_b up_stack_b vssq 1f
+cw_down_stack down_stack vssq 1f
+.ends predriver_select
+
+.subckt predriver din din_upper pam3_en tx_en odt_en sr0 sr1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + gu0_0 gu0_1 gu0_2 gu0_3 gu0_4 gu0_5 gu1_0 gu1_1 gu1_2 gu1_3 gu1_4 gu1_5
 + gu2_0 gu2_1 gu2_2 gu2_3 gu2_4 gu2_5 gu3_0 gu3_1 gu3_2 gu3_3 gu3_4 gu3_5
 + gd0_0 gd0_1 gd0_2 gd0_3 gd0_4 gd0_5 gd1_0 gd1_1 gd1_2 gd1_3 gd1_4 gd1_5
@@ -126,8 +145,23 @@ xmp_up_txb upb txb upb_p vddq sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p p
 xmn_up_tx upb tx_en upb_n vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; aoi21 nmos, two in series
 xmn_up_din upb_n din vssq vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmn_up_tx
 xmn_up_txb upb txb vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
-xmp_data data upb vddq vddq sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; six delay inputs, about 25 fF
-xmn_data data upb vssq vssq sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; as xmp_data
+
+* upper group input
+* data_upper carries din in NRZ and din_upper with pam3_en, gated by tx_en as data is.
+xmp_pam3b pam3b pam3_en vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum inverter
+xmn_pam3b pam3b pam3_en vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmp_pam3b
+xmp_upper_tx upper_p tx_en vddq vddq sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; as xmp_up_tx
+xmp_upper_din upper_p din_upper vddq vddq sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; as xmp_up_din
+xmp_upper_txb upperb txb upper_p vddq sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; as xmp_up_txb
+xmn_upper_tx upperb tx_en upper_n vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmn_up_tx
+xmn_upper_din upper_n din_upper vssq vssq sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmn_up_din
+xmn_upper_txb upperb txb vssq vssq sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+
+* leg-group select
+* The lower group's select has its inputs tied as the upper one's stand in NRZ writes, so that both groups see the same gate and keep
+* one stagger in NRZ. Segments 0 to 2 follow data (lower) and segments 3 to 5 follow data_upper.
+xselect_lower upb vssq vddq vddq data vddq vssq predriver_select
+xselect_upper upb pam3_en upperb pam3b data_upper vddq vssq predriver_select
 
 * pull-up enable
 xmp_drive_odt drive_p odt_en vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static nor2
@@ -159,9 +193,9 @@ xmp_diode vsp vsp vddq vddq sg13_lv_pmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=
 xdelay0 data seg0 vsn vsp vddq vssq predriver_delay side=1.505u
 xdelay1 data seg1 vsn vsp vddq vssq predriver_delay side=2.13u
 xdelay2 data seg2 vsn vsp vddq vssq predriver_delay side=2.61u
-xdelay3 data seg3 vsn vsp vddq vssq predriver_delay side=3.01u
-xdelay4 data seg4 vsn vsp vddq vssq predriver_delay side=3.365u
-xdelay5 data seg5 vsn vsp vddq vssq predriver_delay side=3.69u
+xdelay3 data_upper seg3 vsn vsp vddq vssq predriver_delay side=3.01u
+xdelay4 data_upper seg4 vsn vsp vddq vssq predriver_delay side=3.365u
+xdelay5 data_upper seg5 vsn vsp vddq vssq predriver_delay side=3.69u
 
 * pull-down code rails
 * Each rail follows its pd bit alone and is charged when the code is written, never when tx_en rises.
@@ -269,7 +303,10 @@ xpu_gates3 seg3 rail_pu0 rail_pu1 rail_pu2 rail_pu3 rail_pu4 rail_pu5 act_pu0 ac
 + gu3_0 gu3_1 gu3_2 gu3_3 gu3_4 gu3_5 vddq vssq predriver_pu_gates
 
 * wire loads
-cw_data data vssq 6f
+cw_data data vssq 3f
+cw_data_upper data_upper vssq 3f
+cw_upperb upperb vssq 1f
+cw_pam3b pam3b vssq 2f
 cw_upb upb vssq 1f
 cw_drive drive vssq 3f
 cw_vsn vsn vssq 10f

@@ -1,8 +1,8 @@
 * Read data path
-.subckt rx_path dq vbn vbp rck rckb rck_rst phy_clk rx_edge_sel vth0_0 vth0_1 vth0_2 vth0_3 vth0_4
+.subckt rx_path dq vbn vbp rck rckb rck_rst phy_clk rx_edge_sel pam3_en vth0_0 vth0_1 vth0_2 vth0_3 vth0_4
 + vth0_5 vth0_6 vth1_0 vth1_1 vth1_2 vth1_3 vth1_4 vth1_5 vth1_6 vth2_0 vth2_1 vth2_2
 + vth2_3 vth2_4 vth2_5 vth2_6 vth3_0 vth3_1 vth3_2 vth3_3 vth3_4 vth3_5 vth3_6 q0 q1 q2 q3
-+ q4 q5 q6 q7 vdd vss vddq vssq
++ q4 q5 q6 q7 u0 u1 u2 u3 u4 u5 u6 u7 vdd vss vddq vssq
 
 * thresholds: even high, even low, odd high, odd low
 xdac vth0_0 vth0_1 vth0_2 vth0_3 vth0_4 vth0_5 vth0_6 vth1_0 vth1_1 vth1_2 vth1_3 vth1_4
@@ -27,7 +27,8 @@ xcmos1 slc1p slc1n vbn even_low vdd vss cml2cmos
 xcmos2 slc2p slc2n vbn odd_high vdd vss cml2cmos
 xcmos3 slc3p slc3n vbn odd_low vdd vss cml2cmos
 
-* DFE select and deserialiser
-xdfe even_high even_low odd_high odd_low rck rckb de dod vdd vss dfe_mux
+* DFE select and deserialisers, lower bits or NRZ to q and upper bits to u
+xdfe even_high even_low odd_high odd_low rck rckb pam3_en de dod de_upper dod_upper vdd vss dfe_mux
 xdeser de dod rck rckb phy_clk rx_edge_sel rck_rst q0 q1 q2 q3 q4 q5 q6 q7 vdd vss deser
+xdeser_upper de_upper dod_upper rck rckb phy_clk rx_edge_sel rck_rst u0 u1 u2 u3 u4 u5 u6 u7 vdd vss deser
 .ends rx_path

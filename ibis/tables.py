@@ -114,7 +114,8 @@ def pin_front():
     return ["* supplies", *(f"vsup_{name} {name} 0 {{vdd}}" for name in ("vdd_tx", "vdd_rx", "vdd_ck")),
             "vsup_vddq vddq 0 {vddq}", "vsup_vssq vssq 0 0",
             *stimulus.reference_current(), "xbias iref vbn vbp vdd_ck 0 bias",
-            "* driver", f"xdriver din tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} dq vdd_tx 0 vddq vssq vddq pod_driver"]
+            "* driver", f"xdriver din din_upper pam3_en tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} dq vdd_tx 0 vddq vssq vddq pod_driver",
+            "* NRZ, upper data held low", "vdin_upper din_upper 0 0", "vpam3_en pam3_en 0 0"]
 
 
 def sweep_range(kind, vddq):

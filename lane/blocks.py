@@ -154,16 +154,17 @@ def preamp_transfer(corner, vref_v, swing_v=0.5, points=101):
 def pad_levels(corner, codes):
     """The pad's low and high levels with the DRAM driving 0 and 1 into the termination, from an operating point."""
     lines = ["* read pad levels", *decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]),
-             *decks.driver_inputs(codes, False), *stimulus.static_level("din", False, "vdd_tx")]
+             *decks.driver_inputs(codes, False), *stimulus.static_level("din", False, "vdd_tx"),
+             *stimulus.static_level("din_upper", False, "vdd_tx"), *stimulus.static_level("pam3_en", False, "vdd_tx")]
     for level in (0, 1):
         lines += [f"* DRAM driving {level}",
-                  f"xdriver{level} din tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} pad{level} vdd_tx 0 vddq vssq "
+                  f"xdriver{level} din din_upper pam3_en tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} pad{level} vdd_tx 0 vddq vssq "
                   "vddq pod_driver",
                   f"xchannel{level} pad{level} dram{level} a_near{level} a_far{level} b_near{level} b_far{level} channel",
-                  f"xdram{level} dram{level} data{level} oe{level} vddq_dram 0 dram_end",
+                  f"xdram{level} dram{level} data{level} data{level} oe{level} vddq_dram 0 dram_end",
                   f"vdata{level} data{level} 0 {{vddq*{level}}}", f"voe{level} oe{level} 0 {{vddq}}"]
         for end in ("a_near", "a_far", "b_near", "b_far"):
-            lines += [f"xterm_{end}{level} {end}{level} data{level} off{level} vddq_aggressors 0 dram_end"]
+            lines += [f"xterm_{end}{level} {end}{level} data{level} data{level} off{level} vddq_aggressors 0 dram_end"]
         lines.append(f"voff{level} off{level} 0 0")
     lines += [".control", "set num_threads=1", "op", "print v(pad0) v(pad1)", ".endc"]
     text = ngspice.run(corner, "pad_levels", "\n".join(lines), ["pod_driver"])

@@ -115,11 +115,12 @@ def bounce_deck(vdd, codes, bits, first_s, stop_s, data_file):
              *((f"pu{bit}", pull_up >> bit & 1) for bit in range(6)), *((f"pd{bit}", pull_down >> bit & 1) for bit in range(6))]
     lines.append("* tx_en and codes")
     lines += [f"v{name} {name}_src 0 pwl({step_pwl(high, ENABLE_S, vdd)})" for name, high in steps]
-    lines += ["* data and odt_en", f"vdin din_src 0 pwl({stream_pwl(bits, first_s, vdd)})", "vodt_en odt_en_src 0 0"]
+    lines += ["* data and odt_en, NRZ with the upper data held low", f"vdin din_src 0 pwl({stream_pwl(bits, first_s, vdd)})",
+              "vodt_en odt_en_src 0 0", "vdin_upper din_upper_src 0 0", "vpam3_en pam3_en_src 0 0"]
 
     # eight pins
     # ngspice refuses m on pod_driver, because its gate subcircuits take no parameters, so every pin is an instance.
-    inputs = ["din", "tx_en", "odt_en", "sr0", "sr1", *bus("pu", 6).split(), *bus("pd", 6).split()]
+    inputs = ["din", "din_upper", "pam3_en", "tx_en", "odt_en", "sr0", "sr1", *bus("pu", 6).split(), *bus("pd", 6).split()]
     for pin in range(DRIVERS):
         ports = " ".join(f"{name}_{pin}" for name in inputs)
         lines += [f"* pin {pin}", *(f"r{name}_{pin} {name}_src {name}_{pin} {SOURCE_OHM}" for name in inputs),

@@ -54,3 +54,24 @@ def bit_stream(name, node, bits, start_s, high_v, ui_s=UI_S, edge_s=20e-12, resi
             level = bit
     text = " ".join(f"{time:.6g} {high_v * value:.4g}" for time, value in points)
     return [f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {node} {resistance}"]
+
+
+def thermometer(symbols):
+    """(lower, upper) bits of PAM3 symbols 0 (low), 1 (mid) and 2 (high)."""
+    if any(symbol not in (0, 1, 2) for symbol in symbols):
+        raise ValueError("a PAM3 symbol must be 0, 1 or 2")
+    return [int(symbol >= 1) for symbol in symbols], [int(symbol == 2) for symbol in symbols]
+
+
+def symbol_stream(name, lower_node, upper_node, symbols, start_s, high_v, ui_s=UI_S, edge_s=20e-12, resistance=50):
+    """PAM3 symbols as two bit streams of their thermometer bits, each as bit_stream drives it."""
+    lower, upper = thermometer(symbols)
+    return [*bit_stream(f"{name}_lower", lower_node, lower, start_s, high_v, ui_s, edge_s, resistance),
+            *bit_stream(f"{name}_upper", upper_node, upper, start_s, high_v, ui_s, edge_s, resistance)]
+
+
+def level_step(node, before, after, at_s, edge_s=50e-12, resistance=1000):
+    """A static input that steps from one level to the other at at_s, behind 1 kohm as static_level does."""
+    start, end = ("{vdd}" if level else "0" for level in (before, after))
+    return [f"vstep_{node} {node}_src 0 pwl(0 {start} {at_s:.6g} {start} {at_s + edge_s:.6g} {end})",
+            f"rstep_{node} {node}_src {node} {resistance}"]

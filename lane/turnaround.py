@@ -101,17 +101,17 @@ def replace_elements(lines, replacements):
     return result
 
 
-TX_WORD = re.compile(r"[vr]tx\d_word$")
+TX_WORD = re.compile(r"[vr]tx(_upper)?\d_word$")
 
 
 def pin_lines(codes, words, first_change_s):
     """The whole pin on one pad: read_pin's clock path and receiver, write_pin's tx_path and words, no mode inputs."""
     read = replace_elements(decks.read_pin(codes), {name: [] for name in
-                                                    ("xdriver", "rlevel_din", "rlevel_tx_en", "rlevel_odt_en")})
+                                                    ("xdriver", "rlevel_din", "rlevel_din_upper", "rlevel_tx_en", "rlevel_odt_en")})
     transmit = [line for line in decks.write_pin(codes, words, first_change_s)
                 if line.split() and (line.split()[0] == "xtx" or TX_WORD.match(line.split()[0]))]
-    if len(transmit) != 17:
-        raise ValueError(f"write_pin gave {len(transmit)} tx_path and word lines, not 17")
+    if len(transmit) != 33:
+        raise ValueError(f"write_pin gave {len(transmit)} tx_path and word lines, not 33")
     return read + ["* write path on the same pad"] + transmit
 
 

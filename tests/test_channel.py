@@ -119,7 +119,7 @@ DRAM_BENCH = """dram end bench
 vsupply vddq 0 1.2
 vdata data 0 pwl(0 0 1n 0 1.02n 1.2 3n 1.2 3.02n 0)
 venable oe 0 {enable}
-xdram pad data oe vddq 0 dram_end
+xdram pad data data oe vddq 0 dram_end
 rload pad {load} {resistance}
 .tran 1p 5n 0 1p
 .control
@@ -167,3 +167,33 @@ def test_dram_end(tmp_path):
     print("channel: dram_end write, termination only", flush=True)
     time, pad, _ = dram_run(tmp_path, "dram_write", 0, 0, 40)
     assert np.allclose(pad[time > 0.1e-9] / 1.2, 0.40, atol=0.005)
+
+
+DRAM_PAM3_BENCH = """dram end bench, three levels
+.include {model}
+vsupply vddq 0 1.2
+vdata data 0 pwl(0 0 1n 0 1.02n 1.2 7n 1.2 7.02n 0)
+vupper upper 0 pwl(0 0 3n 0 3.02n 1.2 5n 1.2 5.02n 0)
+venable oe 0 1.2
+xdram pad data upper oe vddq 0 dram_end
+rload pad vddq 60
+.tran 1p 9n 0 1p
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata {output} v(pad)
+.endc
+.end
+"""
+
+
+def test_dram_end_three_levels(tmp_path):
+    require_ngspice()
+    print("channel: dram_end read of low, mid, high, mid, low into 60 ohm termination", flush=True)
+    text = DRAM_PAM3_BENCH.format(model=ROOT / "channel" / "dram_end.sp", output="dram_pam3.txt")
+    response.run_deck(text, tmp_path, "dram_pam3")
+    table = response.read_table(tmp_path / "dram_pam3.txt", ["time", "v(pad)"], min_rows=100)
+    levels = [np.interp(instant, table[:, 0], table[:, 1]) / 1.2 for instant in (0.9e-9, 2.9e-9, 4.9e-9, 6.9e-9, 8.9e-9)]
+    print("channel: levels " + ", ".join(f"{level:.3f}" for level in levels) + " VDDQ")
+    assert levels == pytest.approx([0.40, 0.70, 1.00, 0.70, 0.40], abs=0.005)
