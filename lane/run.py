@@ -7,10 +7,11 @@ import resource
 
 import numpy as np
 
-from model import link, measure
+from model import link, measure, pam3
 from tb import train
 
-from . import ami, characterise, decks, ngspice, prbs, stimulus
+
+from . import ami, characterise, decks, ngspice, pam3lane, prbs, stimulus
 from .padprobe import DATA_START_S, THRESHOLD_NOMINAL, aggressor_patterns, edges
 
 UI_S = stimulus.UI_S
@@ -45,17 +46,24 @@ def logic_loads(nodes):
     return lines
 
 
+READ_OUTPUTS = [*(f"q{bit}" for bit in range(8)), *(f"rx_upper{bit}" for bit in range(8))]
 READ_PROBES = {"dq": "v(dq)", "ck_p": "v(ck_p)", "rckb": "v(rckb)", "ck4": "v(ck4)",
                **{f"pre{path}p": f"v(xrx.pre{path}p)" for path in range(4)},
                **{f"pre{path}n": f"v(xrx.pre{path}n)" for path in range(4)},
                **{f"q{bit}": f"v(q{bit})" for bit in range(8)}, **READ_SUPPLIES}
 
 
-def read_deck(corner, codes, bits, stop_s, name):
-    """The pin reading a stream from the DRAM: waveforms, and the run's analysis time."""
-    probes = READ_PROBES
-    lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *decks.read_pin(codes), *logic_loads([f"q{bit}" for bit in range(8)]),
-             *decks.channel(codes, bits, aggressor_patterns(len(bits)), DATA_START_S, read=True),
+def read_deck(corner, codes, bits, stop_s, name, burst=None):
+    """The pin reading a stream from the DRAM, with a PAM3 burst after it if given: waveforms, and the run's
+    analysis time."""
+    probes = dict(READ_PROBES)
+    if burst is None:
+        pin = decks.read_pin(codes)
+        line = decks.channel(codes, bits, aggressor_patterns(len(bits)), DATA_START_S, read=True)
+    else:
+        pin, line = pam3lane.read_lines(codes, burst, bits, aggressor_patterns(len(bits)))
+        probes.update({f"u{bit}": f"v(rx_upper{bit})" for bit in range(8)})
+    lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *pin, *logic_loads(READ_OUTPUTS), *line,
              *decks.transient(stop_s, list(probes.values()), f"{name}.txt", step_s=LONG_RUN_STEP_S)]
     _, seconds = ngspice.run_timed(corner, name, "\n".join(lines), ["reset_retimer", "clock_dividers", "clock_path", "rx_path", "pod_driver"])
     return measure.read_waveforms(corner.folder / f"{name}.txt", list(probes)), seconds
@@ -199,20 +207,30 @@ def write_eye(wave, bits, offset, instants, level_v):
     return measure.eye_at_level(wave["time"], [wave["dram_pad"]], sent, [keep], UI_S, instants[0] - UI_S / 2, level_v)
 
 
-def write_run(corner, codes, first_rise):
-    """PRBS7 words into the serialiser, sampled at the DRAM end at its best phase, with the receiver idle on the pad."""
+def write_run(corner, codes, first_rise, burst_codes=None):
+    """PRBS7 words into the serialiser, sampled at the DRAM end at its best phase, with the receiver idle on the pad,
+    and with burst codes, an idle word, the mode change and a PAM3 burst after them."""
     bits = prbs.prbs7(8 * WRITE_WORDS)
     words = [bits[8 * word:8 * word + 8] for word in range(WRITE_WORDS)]
     first_change = first_rise + 2e-9
-    stop_s = first_change + (WRITE_WORDS + 2) * 4e-9
+    stop_s = nrz_end_s = first_change + (WRITE_WORDS + 2) * 4e-9
     probes = {"dram_pad": "v(dram_pad)", "dq": "v(dq)", "ser_out": "v(xtx.ser_out)", "ck4": "v(ck4)", **READ_SUPPLIES,
               "i_far": "i(vsup_dram)"}
-    lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *decks.write_pin(codes, words, first_change),
-             *decks.channel(codes, [], aggressor_patterns(8 * WRITE_WORDS + 24), first_change, read=False),
+    burst = None
+    if burst_codes is None:
+        pin = decks.write_pin(codes, words, first_change)
+    else:
+        burst = pam3lane.burst(first_change + (WRITE_WORDS + 1) * WORD_S, 0, PAM3_WRITE_PREAMBLE, pam3lane.BURST_SYMBOLS,
+                               PAM3_TAIL, codes.delay_code, codes.threshold_codes)
+        pin, count = pam3lane.write_lines(codes, burst, words, first_change)
+        stop_s = first_change + (count + 1) * WORD_S
+    lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *pin,
+             *decks.channel(codes, [], aggressor_patterns(round((stop_s - first_change) / UI_S) + 24), first_change,
+                            read=False),
              *decks.transient(stop_s, list(probes.values()), "write.txt", step_s=LONG_RUN_STEP_S)]
     _, seconds = ngspice.run_timed(corner, "write", "\n".join(lines), ["reset_retimer", "clock_dividers", "clock_path", "tx_path", "pod_driver"])
     wave = measure.read_waveforms(corner.folder / "write.txt", list(probes))
-    start, end = first_change + 8e-9, stop_s - 2e-9
+    start, end = first_change + 8e-9, nrz_end_s - 2e-9
     inside = (wave["time"] >= start) & (wave["time"] <= end)
     level = THRESHOLD_NOMINAL * corner.vddq
     centred = wave["dram_pad"] - level
@@ -233,7 +251,39 @@ def write_run(corner, codes, first_rise):
     result.update(write_energy(wave, corner, (start, start + 128 * UI_S)))
     result.update(write_widths(wave, bits, first_change))
     result["write_cpu_s_per_bit"] = seconds / (stop_s / UI_S)
+    result["write_cpu_s"] = seconds
+    if burst is not None:
+        result.update(pam3_write_figures(wave, corner, burst))
+    print(f"lane: write took {seconds:.0f} CPU s for {stop_s / UI_S:.0f} UI", flush=True)
     return result
+
+
+# A tx word's first bit reaches dq about 2.1 ns after the word is applied, and the DRAM's pad about 0.55 ns later
+# (turnaround runs at tt and ss).
+WRITE_LATENCY_S = 2.65e-9
+
+
+def pam3_write_figures(wave, corner, burst):
+    """Errors, both eyes and the energy per bit of the write's PAM3 burst at the DRAM end, which decides at
+    0.55 and 0.85 VDDQ at the centre of its own eye."""
+    launch = burst.mode_s + WRITE_LATENCY_S
+    try:
+        errors, compared, eyes = pam3lane.pad_burst(wave["time"], wave["dram_pad"], burst, launch,
+                                                    pam3lane.DRAM_LOWER * corner.vddq, pam3lane.DRAM_UPPER * corner.vddq)
+    except ValueError as failure:
+        # An eye too closed to sample is counted as every symbol wrong, never skipped.
+        print(f"lane: PAM3 write not sampled ({failure}), every symbol counted as an error", flush=True)
+        nan = {"height_v": float("nan"), "width_s": float("nan")}
+        errors, compared, eyes = burst.compared, burst.compared, {"upper": nan, "lower": nan}
+    window = (launch + burst.preamble * UI_S, launch + (burst.preamble + burst.compared) * UI_S)
+    energy = pam3lane.per_bit(write_energy(wave, corner, window), burst.compared)
+    print(f"lane: PAM3 write {errors} errors in {compared} symbols at the DRAM end, upper eye "
+          f"{eyes['upper']['height_v'] * 1e3:.1f} mV and {eyes['upper']['width_s'] * 1e12:.1f} ps, lower eye "
+          f"{eyes['lower']['height_v'] * 1e3:.1f} mV and {eyes['lower']['width_s'] * 1e12:.1f} ps, "
+          f"{energy['write_energy_pj_per_bit']:.2f} pJ/bit", flush=True)
+    return {"pam3_write_errors": errors, "pam3_write_symbols": compared,
+            **pam3lane.eye_figures("pam3_write_eye", eyes),
+            **{f"pam3_{name}": value for name, value in energy.items()}}
 
 
 def write_widths(wave, bits, first_change):
@@ -307,14 +357,20 @@ def prepare(corner):
                  fitted.read)
 
 
-def read_run(setup, name="read"):
-    """The transistor read with the setup's codes: errors, the shared eye at the preamp outputs and the energy split."""
-    corner, codes, bits = setup.corner, setup.codes, setup.bits
+def read_run(setup, name="read", burst=None):
+    """The transistor read with the setup's codes: errors, the shared eye at the preamp outputs and the energy split,
+    and with a burst, the same of the PAM3 burst after the mode change."""
+    corner, codes = setup.corner, setup.codes
     first_s, stop_s = read_window(setup.phy_clk_rise_s)
-    wave, seconds = read_deck(corner, codes, bits, stop_s, name)
-    errors, compared, lag = read_errors(wave, bits, corner.vdd, first_s)
+    bits, sent = setup.bits, setup.bits
+    if burst is not None:
+        stop_s = pam3_read_stop_s(setup.phy_clk_rise_s, burst)
+        bits = read_stream(stop_s)
+        sent = bits[:burst.first_ui - NRZ_GUARD_UI]
+    wave, seconds = read_deck(corner, codes, bits, stop_s, name, burst)
+    errors, compared, lag = read_errors(wave, sent, corner.vdd, first_s)
     eye = link.preamp_eyes(wave["time"] - DATA_START_S, [wave[f"pre{path}p"] - wave[f"pre{path}n"] for path in range(4)],
-                           eye_bits(bits), 0.0, UI_S)
+                           eye_bits(sent), 0.0, UI_S)
     clock_latency_s = measured_clock_delay(wave, setup.delay_s[codes.delay_code])
     best_code = best_delay_code(setup.delay_s, codes.delay_code, clock_latency_s, setup.read.slicer.instant_s,
                                 DATA_START_S + eye.centre_s)
@@ -325,11 +381,93 @@ def read_run(setup, name="read"):
               "clock_latency_ps": clock_latency_s * 1e12}
     result.update(read_energy(wave, corner, (DATA_START_S + 16 * UI_S, DATA_START_S + (16 + 128) * UI_S)))
     result["read_cpu_s_per_bit"] = seconds / (stop_s / UI_S)
+    result["read_cpu_s"] = seconds
     print(f"lane: read {errors} errors in {compared} bits, eye {eye.one_half_v * 1e3:.1f} and "
           f"{eye.zero_half_v * 1e3:.1f} mV about 0 V and {eye.width_s * 1e12:.1f} ps at the preamp outputs, "
           f"best code on transistors {best_code} with the slicer's instant, "
           f"{codes.delay_code - best_code:+d} codes from the trained one", flush=True)
+    if burst is not None:
+        result.update(pam3_read_figures(wave, corner, burst, lag, first_s))
+    print(f"lane: {name} took {seconds:.0f} CPU s for {stop_s / UI_S:.0f} UI", flush=True)
     return result
+
+
+# PAM3 bursts after the NRZ streams. The read's mode change waits NRZ_GUARD_UI after the last NRZ bit that is
+# compared, and its preamble lets the DAC settle on the new thresholds.
+PAM3_READ_PREAMBLE = 16
+PAM3_WRITE_PREAMBLE = 8
+PAM3_TAIL = 8
+NRZ_GUARD_UI = 4
+
+# The first received bit is DRAM bit offset (read_lag_bits), at most this many UI after DATA_START_S because the
+# first compared word follows it by less than 10 ns. The NRZ stretch is long enough for every offset up to it.
+READ_OFFSET_MAX_UI = 20
+NRZ_ENERGY_END_UI = 144
+
+
+def pam3_read_burst(phy_clk_rise_s, delay_code, threshold_codes):
+    """The read's PAM3 burst, from the DRAM's first symbol after the NRZ bits that the read compares."""
+    first_s, stop_s = read_window(phy_clk_rise_s)
+    received = 8 * round((stop_s - first_s) / WORD_S)
+    first_ui = 2 * math.ceil(max(READ_OFFSET_MAX_UI + received + NRZ_GUARD_UI, NRZ_ENERGY_END_UI + 2) / 2)
+
+    # The mode changes as the first symbol reaches the pin, about a UI after it leaves the DRAM.
+    mode_s = DATA_START_S + (first_ui + 1) * UI_S
+    return pam3lane.burst(mode_s, first_ui, PAM3_READ_PREAMBLE, pam3lane.BURST_SYMBOLS, PAM3_TAIL, delay_code,
+                          threshold_codes)
+
+
+def pam3_read_stop_s(phy_clk_rise_s, burst, max_lag=4):
+    """The end of a read run whose received words reach past the burst's last compared symbol at any offset."""
+    first_s, _ = read_window(phy_clk_rise_s)
+    last = burst.first_ui + burst.preamble + burst.compared + max_lag
+    return first_s + WORD_S / 2 + (last // 8) * WORD_S + 0.3e-9
+
+
+def pam3_read_figures(wave, corner, burst, nrz_offset, first_s):
+    """Errors, both eyes at the preamp outputs and the energy per bit of the read's PAM3 burst."""
+    try:
+        errors, compared, lag = pam3lane.read_burst(wave, burst, nrz_offset, first_s, corner.vdd, SAMPLE_BEFORE_EDGE_S)
+    except ValueError as failure:
+        # A burst too garbled to align is counted as every symbol wrong, never skipped.
+        print(f"lane: PAM3 read not aligned ({failure}), every symbol counted as an error", flush=True)
+        errors = compared = burst.compared
+        lag = float("nan")
+    launch = DATA_START_S + burst.first_ui * UI_S
+    eyes = pam3lane.preamp_eyes(wave["time"] - launch,
+                                [wave[f"pre{path}p"] - wave[f"pre{path}n"] for path in range(4)], burst)
+    window = (launch + burst.preamble * UI_S, launch + (burst.preamble + burst.compared) * UI_S)
+    energy = pam3lane.per_bit(read_energy(wave, corner, window), burst.compared)
+    result = {"pam3_read_errors": errors, "pam3_read_symbols": compared, "pam3_read_lag_symbols": lag,
+              **pam3lane.eye_figures("pam3_read_eye", eyes),
+              **{f"pam3_{name}": value for name, value in energy.items()}, "pam3_read_eyes": eyes}
+    print(f"lane: PAM3 read {errors} errors in {compared} symbols, upper eye {eyes['upper']['height_v'] * 1e3:.1f} mV "
+          f"and {eyes['upper']['width_s'] * 1e12:.1f} ps, lower eye {eyes['lower']['height_v'] * 1e3:.1f} mV and "
+          f"{eyes['lower']['width_s'] * 1e12:.1f} ps at the preamp outputs, "
+          f"{energy['read_energy_pj_per_bit']:.2f} pJ/bit", flush=True)
+    return result
+
+
+def pam3_model(setup):
+    """The read's PAM3 burst with its codes, the model's eyes on it and the model's passing window.
+
+    The model's aggressors send the NRZ bits that the deck's aggressors send from the burst's first UI on.
+    """
+    read, corner = setup.read, setup.corner
+    levels = (read.low_v, pam3.mid_level(read.low_v, read.high_v, corner.vddq), read.high_v)
+    first_ui = pam3_read_burst(setup.phy_clk_rise_s, 0, (0,) * 4).first_ui
+    aggressors = [[2 * pattern[(first_ui + index) % 127] for index in range(127)] for pattern in aggressor_patterns(127)]
+    path = pam3.Pam3ReadPath(read, levels, aggressor_symbols=aggressors)
+    period = pam3.pattern_symbols(prbs.prbs7(127))
+    delay_code, thresholds, window = pam3lane.pam3_codes(path, period, setup.codes.delay_code)
+    burst = pam3_read_burst(setup.phy_clk_rise_s, delay_code, thresholds)
+    t, outputs = path.preamp_waveforms(period, thresholds, periods=2)
+    eyes = pam3lane.preamp_eyes(t, outputs, burst)
+    print(f"lane: PAM3 codes from the {pam3lane.CODES_SOURCE}: delay code {delay_code} in the window {window[0]} to "
+          f"{window[1]}, thresholds {thresholds}; model levels {levels[0]:.3f}, {levels[1]:.3f} and {levels[2]:.3f} V, "
+          f"upper eye {eyes['upper']['height_v'] * 1e3:.1f} mV and {eyes['upper']['width_s'] * 1e12:.1f} ps, lower eye "
+          f"{eyes['lower']['height_v'] * 1e3:.1f} mV and {eyes['lower']['width_s'] * 1e12:.1f} ps", flush=True)
+    return burst, eyes, window
 
 
 def main(argv):
@@ -337,10 +475,12 @@ def main(argv):
     codes, model_eye = setup.codes, setup.model_eye
     ami_eye = ami.lane_eye(setup.corner.folder, setup.bits, eye_bits(setup.bits), codes.threshold_codes, codes.delay_code)
 
-    # read and write on transistors, side by side
+    burst, model_eyes, window = pam3_model(setup)
+
+    # read and write on transistors, side by side, each with its PAM3 burst after the NRZ stream
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        read = pool.submit(read_run, setup)
-        write = pool.submit(write_run, setup.corner, codes, setup.phy_clk_rise_s)
+        read = pool.submit(read_run, setup, "read", burst)
+        write = pool.submit(write_run, setup.corner, codes, setup.phy_clk_rise_s, True)
         read, write = read.result(), write.result()
 
     # figures
@@ -367,9 +507,19 @@ def main(argv):
         "threshold_code_odd_high": codes.threshold_codes[2], "threshold_code_odd_low": codes.threshold_codes[3],
         "training_words": setup.training.time_words,
         "read_cpu_s_per_bit": read["read_cpu_s_per_bit"], "write_cpu_s_per_bit": write["write_cpu_s_per_bit"],
+        "read_cpu_s": read["read_cpu_s"], "write_cpu_s": write["write_cpu_s"],
         "cpu_s": cpu_seconds(),
     }
     figures.update({name: value for name, value in setup.blocks.items() if name.startswith("model_")})
+
+    # PAM3 figures
+    figures.update({name: value for name, value in read.items() if name.startswith("pam3_") and name != "pam3_read_eyes"})
+    figures.update({name: value for name, value in write.items() if name.startswith("pam3_")})
+    figures.update(pam3lane.eye_figures("pam3_model_eye", model_eyes))
+    figures.update(pam3lane.percent_errors(model_eyes, read["pam3_read_eyes"]))
+    figures.update({"pam3_delay_code": burst.delay_code, "pam3_window_first_code": window[0],
+                    "pam3_window_last_code": window[1],
+                    **{f"pam3_threshold_code_{path}": code for path, code in enumerate(burst.threshold_codes)}})
     ngspice.report(figures)
     return 0
 

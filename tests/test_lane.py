@@ -239,3 +239,23 @@ def test_model_eye_of_a_square_pad():
     assert eye.width_s == pytest.approx(UI, abs=25e-12)
     with pytest.raises(ValueError, match="PRBS7 period"):
         run.model_eye_of(read, bits[:200] + [1 - bits[200]] + bits[201:], (50,) * 4)
+
+
+# delay code at the slicer's instant
+
+def test_best_delay_code_moves_with_the_slicer_instant():
+    delay = 10e-12 * np.arange(64)
+    # rckb falls 1.2 ns after ck_p at code 20; the eye's centre lies 100 ps after the edge at code 20
+    centre = stimulus.clock_rise_s(0) + 1.2e-9 + 100e-12
+    assert run.best_delay_code(delay, 20, 1.2e-9, 0.0, centre) == 30
+    assert run.best_delay_code(delay, 20, 1.2e-9, -30e-12, centre) == 33
+    assert run.best_delay_code(delay, 20, 1.2e-9, 30e-12, centre) == 27
+
+
+def test_logic_loads_every_output_on_its_own_supply():
+    lines = run.logic_loads(run.READ_OUTPUTS)
+    assert len(run.READ_OUTPUTS) == 16
+    for node in ("q0", "q7", "rx_upper0", "rx_upper7"):
+        assert any(line.startswith(f"xload_{node}_n ") and f" {node} 0 0 sg13_lv_nmos" in line for line in lines)
+        assert any(line.startswith(f"cwire_{node} {node} 0 5f") for line in lines)
+    assert not any("vdd_rx" in line for line in lines)
