@@ -37,8 +37,6 @@ rck_p ck_p_src ck_p 50
 rck_n ck_n_src ck_n 50
 rck_p_width ck_p_src ck_p_width 50
 rck_n_width ck_n_src ck_n_width 50
-rck_p_levels ck_p_src ck_p_levels 50
-rck_n_levels ck_n_src ck_n_levels 50
 
 * divider reset, released between clock edges as in the lane
 * ck4 first rises near 12 ns, so the words start at 14.2 ns after one word of ones, and every measure starts at 13 ns.
@@ -64,8 +62,6 @@ rdly5 dly5 0 1k
 xclock ck_p ck_n retimed_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp ck1 ck1b ck2 ck4 rck rckb rck_rst vdd 0 clock_path
 xclock_width ck_p_width ck_n_width retimed_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp
 + ck1_width ck1b_width ck2_width ck4_width rck_width rckb_width rck_rst_width vdd 0 clock_path
-xclock_levels ck_p_levels ck_n_levels retimed_rst dly0 dly1 dly2 dly3 dly4 dly5 vbn vbp
-+ ck1_levels ck1b_levels ck2_levels ck4_levels rck_levels rckb_levels rck_rst_levels vdd 0 clock_path
 
 * data words, changing at ck4 falling
 vd0 d0_source 0 pwl(0n {vdd*1} 14.2n {vdd*1} 14.25n {vdd*0} 18.2n {vdd*0} 18.25n {vdd*1} 34.2n {vdd*1} 34.25n {vdd*0})
@@ -104,26 +100,13 @@ rwidth_d6 width_d6_source width_d6 50
 vwidth_d7 width_d7_source 0 pwl(0n {vdd*1} 26.2n {vdd*1} 26.25n {vdd*0})
 rwidth_d7 width_d7_source width_d7 50
 
-* PAM3 level words, changing at ck4 falling
-* The symbols are high until 18.2 ns, mid until 22.2 ns, low until 26.2 ns and high after.
+* PAM3 level inputs
+* The driver's lower and upper inputs come straight from sources behind 1 kohm, because only its settled
+* levels are read. The symbols are high until 18.2 ns, mid until 22.2 ns, low until 26.2 ns and high after.
 vlevels_lower levels_lower_source 0 pwl(0n {vdd*1} 22.2n {vdd*1} 22.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1})
 vlevels_upper levels_upper_source 0 pwl(0n {vdd*1} 18.2n {vdd*1} 18.25n {vdd*0} 26.2n {vdd*0} 26.25n {vdd*1})
-rlevels_d0 levels_lower_source levels_d0 50
-rlevels_d1 levels_lower_source levels_d1 50
-rlevels_d2 levels_lower_source levels_d2 50
-rlevels_d3 levels_lower_source levels_d3 50
-rlevels_d4 levels_lower_source levels_d4 50
-rlevels_d5 levels_lower_source levels_d5 50
-rlevels_d6 levels_lower_source levels_d6 50
-rlevels_d7 levels_lower_source levels_d7 50
-rlevels_u0 levels_upper_source levels_u0 50
-rlevels_u1 levels_upper_source levels_u1 50
-rlevels_u2 levels_upper_source levels_u2 50
-rlevels_u3 levels_upper_source levels_u3 50
-rlevels_u4 levels_upper_source levels_u4 50
-rlevels_u5 levels_upper_source levels_u5 50
-rlevels_u6 levels_upper_source levels_u6 50
-rlevels_u7 levels_upper_source levels_u7 50
+rlevels_lower levels_lower_source levels_lower 1k
+rlevels_upper levels_upper_source levels_upper 1k
 
 * upper bits held low in NRZ
 vupper_low upper_low 0 0
@@ -173,11 +156,11 @@ xtx_width width_d0 width_d1 width_d2 width_d3 width_d4 width_d5 width_d6 width_d
 + width_u0 width_u1 width_u2 width_u3 width_u4 width_u5 width_u6 width_u7 ck1_width ck1b_width ck2_width ck4_width pam3_off tx_en odt_en sr0 sr1
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq_width vdd 0 vddq vssq vddq tx_path
 
-* third pin in PAM3 for the settled levels
-xtx_levels levels_d0 levels_d1 levels_d2 levels_d3 levels_d4 levels_d5 levels_d6 levels_d7
-+ levels_u0 levels_u1 levels_u2 levels_u3 levels_u4 levels_u5 levels_u6 levels_u7
-+ ck1_levels ck1b_levels ck2_levels ck4_levels pam3_on tx_en odt_en sr0 sr1
-+ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq_levels vdd 0 vddq vssq vddq tx_path
+* third driver in PAM3 for the settled levels
+* Its VDDQ comes straight from the board, so that its mid state's current and its steps leave the two pins alone.
+vvddq_levels vddq_levels 0 {vddq}
+xdrv_levels levels_lower levels_upper pam3_on tx_en odt_en sr0 sr1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
++ dq_levels vdd 0 vddq_levels 0 vddq_levels pod_driver
 
 * decap against the package loop
 * Inject 1 A ac between the die rails of a second decap, so the loop impedance reads directly in volts.
@@ -207,7 +190,7 @@ rwidth_term dq_width board_vddq 60
 cwidth_pad dq_width 0 148f
 
 * levels load, as the width load
-rlevels_term dq_levels board_vddq 60
+rlevels_term dq_levels vddq_levels 60
 clevels_pad dq_levels 0 148f
 
 * operating point aid
