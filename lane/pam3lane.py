@@ -155,6 +155,14 @@ def fold_start_s(t, v, symbols, launch_s, ui_s):
     return link.eye_start_s(t, v, np.array(check_symbols(symbols, "symbols")) / 2.0, launch_s, ui_s)
 
 
+def sampling_centre_s(eyes):
+    """The shared centre of open eyes, or else midway between the two eyes' own best phases."""
+    try:
+        return shared_centre_s(eyes), True
+    except ValueError:
+        return (eyes["lower"]["centre_s"] + eyes["upper"]["centre_s"]) / 2, False
+
+
 def shared_centre_s(eyes):
     """The middle of the phases at which both eyes are open; raises if they share none."""
     spans = [(eye["centre_s"] - eye["width_s"] / 2, eye["centre_s"] + eye["width_s"] / 2) for eye in eyes.values()]
@@ -179,9 +187,13 @@ def percent_errors(model_eyes, eyes):
     for name in ("upper", "lower"):
         for quantity, key in (("height", "height_v"), ("width", "width_s")):
             model, transistors = model_eyes[name][key], eyes[name][key]
-            if not math.isfinite(model) or not math.isfinite(transistors) or transistors <= 0:
+            if not math.isfinite(model) or not math.isfinite(transistors):
                 raise ValueError(f"{name} eye {quantity}: model {model!r}, transistors {transistors!r}")
-            figures[f"pam3_model_{name}_{quantity}_error_pct"] = 100 * abs(model - transistors) / transistors
+
+            # A closed eye on transistors (a negative height, no width) still gives a figure that fails the row,
+            # taken against the size of the transistors' figure, or against 1 mV or 1 ps where that is zero.
+            floor = 1e-3 if key == "height_v" else 1e-12
+            figures[f"pam3_model_{name}_{quantity}_error_pct"] = 100 * abs(model - transistors) / max(abs(transistors), floor)
     return figures
 
 
@@ -307,11 +319,18 @@ def preamp_eyes(t, outputs, plan):
 
 def pad_burst(t, v, plan, launch_s, lower_v, upper_v, margin=2):
     """(errors, symbols compared, eyes) of the burst at a pad sampled at the centre of its own eye, the
-    symbols' launch known within a UI."""
+    symbols' launch known within a UI.
+
+    Where the two eyes share no open phase, the pad is sampled midway between their best phases, so that the
+    errors are still counted.
+    """
     symbols = plan.symbols[:plan.preamble + plan.compared]
     start = fold_start_s(t, v, symbols, launch_s - UI_S, UI_S)
     eyes = level_eyes(t, [v], [v], symbols, UI_S, start, lower_v, upper_v, settle=plan.preamble)
-    centre = shared_centre_s(eyes)
+    centre, shared = sampling_centre_s(eyes)
+    if not shared:
+        print(f"lane: the eyes at {lower_v:.3f} and {upper_v:.3f} V share no open phase, so the pad is sampled midway "
+              "between their best phases", flush=True)
     instants = start + centre + UI_S * np.arange(plan.preamble - margin, plan.preamble + plan.compared + margin)
     received = sample_symbols(t, v, instants, lower_v, upper_v)
     errors, compared, lag = compare_symbols(plan.compared_symbols, received, 2 * margin, min_symbols=min(127, plan.compared))

@@ -271,10 +271,10 @@ def pam3_write_figures(wave, corner, burst):
         errors, compared, eyes = pam3lane.pad_burst(wave["time"], wave["dram_pad"], burst, launch,
                                                     pam3lane.DRAM_LOWER * corner.vddq, pam3lane.DRAM_UPPER * corner.vddq)
     except ValueError as failure:
-        # An eye too closed to sample is counted as every symbol wrong, never skipped.
-        print(f"lane: PAM3 write not sampled ({failure}), every symbol counted as an error", flush=True)
-        nan = {"height_v": float("nan"), "width_s": float("nan")}
-        errors, compared, eyes = burst.compared, burst.compared, {"upper": nan, "lower": nan}
+        # A burst too garbled to fold or align is counted as every symbol wrong, never skipped.
+        print(f"lane: PAM3 write not aligned ({failure}), every symbol counted as an error", flush=True)
+        closed = {"height_v": -1.0, "width_s": 0.0}
+        errors, compared, eyes = burst.compared, burst.compared, {"upper": closed, "lower": closed}
     window = (launch + burst.preamble * UI_S, launch + (burst.preamble + burst.compared) * UI_S)
     energy = pam3lane.per_bit(write_energy(wave, corner, window), burst.compared)
     print(f"lane: PAM3 write {errors} errors in {compared} symbols at the DRAM end, upper eye "

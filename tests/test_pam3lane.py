@@ -184,6 +184,11 @@ def test_percent_errors_by_eye_in_both_orders():
     assert figures["pam3_model_upper_width_error_pct"] == pytest.approx(9.0909, abs=1e-3)
     assert figures["pam3_model_lower_width_error_pct"] == pytest.approx(10.0)
     transistors["upper"]["height_v"] = -0.01
+    transistors["lower"]["width_s"] = 0.0
+    figures = pam3lane.percent_errors(model, transistors)
+    assert figures["pam3_model_upper_height_error_pct"] == pytest.approx(1200.0)
+    assert figures["pam3_model_lower_width_error_pct"] == pytest.approx(100 * 330)
+    transistors["upper"]["height_v"] = float("nan")
     with pytest.raises(ValueError):
         pam3lane.percent_errors(model, transistors)
 
@@ -244,3 +249,16 @@ def word_level(lines, name, at_s):
     source = next(line for line in lines if line.startswith(f"{name} "))
     values = [float(value) for value in source[source.index("pwl(") + 4:-1].split()]
     return float(np.interp(at_s, values[0::2], values[1::2]))
+
+
+def test_pad_burst_counts_errors_on_closed_eyes():
+    plan = pam3lane.burst(0.0, 0, 8, 130, 8, 0, (0,) * 4)
+    symbols = plan.symbols
+    t, v = pam3_waveform(symbols, (0.4, 0.7, 1.0), 100e-12)
+    errors, compared, eyes = pam3lane.pad_burst(t, v, plan, 1e-9, 0.55, 0.85)
+    assert (errors, compared) == (0, 130)
+    # thresholds beside the mid level close the upper eye, and every mid symbol then reads high
+    errors, compared, eyes = pam3lane.pad_burst(t, v, plan, 1e-9, 0.55, 0.68)
+    mids = sum(symbol == 1 for symbol in plan.compared_symbols)
+    assert eyes["upper"]["width_s"] == 0.0 and eyes["upper"]["height_v"] < 0
+    assert (errors, compared) == (mids, 130)
