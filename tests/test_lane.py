@@ -138,6 +138,7 @@ def test_read_energy_moves_the_dac_string_from_line_to_receiver():
     assert split["read_clock_energy_pj_per_bit"] == pytest.approx(3.1e-3 * 1.2 * pj, rel=1e-3)
     assert split["read_tx_idle_energy_pj_per_bit"] == pytest.approx(0.25e-3 * pj, rel=1e-3)
     assert split["rx_energy_pj_per_bit"] == pytest.approx((10e-3 * 1.0 + 5.1e-3 * 1.2) * pj, rel=1e-3)
+    assert split["read_energy_pj_per_bit"] == split["rx_energy_pj_per_bit"]
 
 
 def test_write_energy_leaves_the_receiver_out_of_the_transmitter():
@@ -150,6 +151,8 @@ def test_write_energy_leaves_the_receiver_out_of_the_transmitter():
     assert split["tx_core_energy_pj_per_bit"] == pytest.approx((5.1e-3 * 1.2 + 0.5e-3) * pj, rel=1e-3)
     assert split["write_rx_idle_energy_pj_per_bit"] == pytest.approx((0.5e-3 * 1.2 + 1e-3) * pj, rel=1e-3)
     assert split["tx_energy_pj_per_bit"] == pytest.approx((13e-3 * 1.0 + 2e-3 * 1.2) * pj, rel=1e-3)
+    # all-in: line, transmitter, clock path with the retimer's share and the idle receiver
+    assert split["write_energy_pj_per_bit"] == pytest.approx((14e-3 * 1.0 + 5.6e-3 * 1.2) * pj, rel=1e-3)
 
 
 def test_clock_source_rises_where_stated():

@@ -227,7 +227,7 @@ A detector that takes the `phy_clk` edge that first sees a word-clock toggle pic
 
 ## Read delay on the logic's codes
 
-On the logic's codes the lane first read PRBS7 with no error at every corner, but the code that the logic trained on the model sat 4 to 6 codes above the best code on transistors (19 and 15, 36 and 32, 43 and 37 at tt, ss and ff). The delay table then read each code at the third to fifth edge after an operating point, while the delay line's bias was still relaxing, and it timed the sampling instant at `rck` rising, one gate after the master had actually closed on `rckb` falling. With settled delays, the complementary clock buffer and the sampling instant at `rckb` falling, the model's code sits 2 codes above the best code on transistors at every corner (22 and 20, 37 and 35, 46 and 44, lane runs of 2026-12-21). The rest is likely the logic's window, which is centred with all four thresholds at 0.7 VDDQ and without the DFE, whose centre need not be the DFE eye's. That has not been run apart.
+On the logic's codes the lane first read PRBS7 with no error at every corner, but the code that the logic trained on the model sat 4 to 6 codes above the best code on transistors (19 and 15, 36 and 32, 43 and 37 at tt, ss and ff). The delay table then read each code at the third to fifth edge after an operating point, while the delay line's bias was still relaxing, and it timed the sampling instant at `rck` rising, one gate after the master had actually closed on `rckb` falling. With settled delays, the complementary clock buffer and the sampling instant at `rckb` falling, the model's code sits 2 codes above the best code on transistors at every corner (22 and 20, 37 and 35, 46 and 44, lane runs of 2026-12-21). The rest is likely the logic's window, which is centred with all four thresholds at 0.7 VDDQ and without the DFE, whose centre need not be the DFE eye's. That has not been run apart. On the later netlists of the CI run of 2026-12-22 the difference was 4 to 5 codes, and the 2 codes held again only once the slicer's own instant was added to `rckb` falling (see "Delay code against the best transistor code" under the PAM3 lane).
 
 The delay bench now takes the KLU solver and time steps of up to 7 ps (from 5 ps), and the rxdig sweep steps of up to 30 ps (from 20 ps). Against runs before the change at tt, ss and ff, no delay step moved by more than 0.2 ps and no delay by more than 0.71 ps, and no word change of the sweep moved by more than 6 ps, for about 14 CPU-minutes less over the three corners.
 
@@ -252,3 +252,31 @@ The first clean-clone CI run with the flow (2026-12-22) printed 64.5 CPU minutes
 ## Channel
 
 The first skin-effect fit weighted the reactance fully and gave uneven branch values. Weighting it at 0.3, with the branch corners a decade apart, gave a fit within 5.4% of the square-root law in resistance from 0.1 to 4 GHz.
+
+## PAM3 lane
+
+The lane runs its PAM3 bursts inside its NRZ read and write runs, so each burst follows a real mode change and shares the run's start-up. In the read run the DRAM switches from PRBS7 bits to the 3b2s symbols of PRBS7 at UI 160 after the data start. `pam3_en`, the four threshold codes and the delay code step through 1 kohm as the first symbol reaches the pin. The first 16 symbols let the DAC settle, and the next 130 are compared at `q0` to `q7` and `rx_upper0` to `rx_upper7`, placed by the offset that the NRZ stretch found. In the write run 19 NRZ words are followed by one idle word of ones, `pam3_en` steps as the first PAM3 word is applied, and after 8 symbols the DRAM end decides 130 symbols at 0.55 and 0.85 VDDQ at the centre of its own eye. The aggressors stay NRZ, and the model's PAM3 read path is given the same aggressor bits from the burst's first UI.
+
+The PAM3 codes come from the model: the thresholds are the model's tracked midpoints at the NRZ delay code, the delay code is the centre of the widest passing window at those thresholds, and the thresholds are tracked again there (`lane.pam3lane.pam3_codes`). This stands in for the logic's PAM3 training until that joins the lane, and the lane prints it as such. At tt it gives delay code 27 in a window of 24 to 31 and thresholds 87, 52, 87 and 52.
+
+Each burst adds 176 UI to the read run and 158 UI to the write run. In the tt lane run of 2026-12-22 (`signoff sim signoff/hazpod.toml lane --corner tt`, on one core beside other work) the read run took 1,112 CPU s for 336 UI and the write run 775 CPU s for 348 UI, against about 3 and 2.2 CPU s a UI, so the bursts add about 14 CPU minutes a corner, which is over the 40 CPU minutes that three corners may add.
+
+### Read burst: upper eye closed on the model's thresholds
+
+The first tt run read 1 error in 130 symbols. The lower eye at the preamp outputs was 244.3 mV and 87.5 ps against 224.8 mV and 180.9 ps on the model, and the upper eye was closed by 25.8 mV against 162.0 mV and 106.5 ps on the model. On path 0 at the upper eye's centre the mid symbols reach +26 mV and the high symbols start at +169 mV, so the gap between them is about 143 mV wide but the threshold at code 87 sits near its lower edge. At the pad the transistors' mid symbols lie at 0.80 to 0.93 V, while the model puts the mid level at 0.843 V by taking the pin's termination as a linear source, so the model's upper threshold is low by about two to three DAC codes. The fix belongs to the threshold training, which must track the levels that the pin actually sees, and to the model's mid level. Neither was made here, so the PAM3 read rows stay on the pending list.
+
+The lane first stopped on this run, because the model agreement was refused for a closed transistor eye. A closed eye now gives its negative height and a zero width, and the agreement figure is taken against their size, so the row fails and the NRZ figures are still printed.
+
+### Write burst: fixed DRAM thresholds outside the eyes
+
+The tt write run decided 31 of 130 symbols wrongly at 0.55 and 0.85 VDDQ. Without equalisation the channel's tail lifts and smears the levels at the DRAM end: at the best phase the low symbols lie at 0.58 to 0.76 V, the mids at 0.81 to 0.98 V and the highs at 0.98 to 1.15 V. The lower eye would open about 54 mV around 0.655 VDDQ and the upper eye about 11 mV around 0.81 VDDQ, so neither fixed threshold lies in its eye. The first analysis also counted every symbol as an error where the two eyes shared no open phase. The DRAM end is now sampled midway between the two eyes' best phases there, so that the errors are counted (31 from the same waveforms). Transmit equalisation or thresholds trained at the DRAM would be needed, and the write rows stay on the pending list.
+
+### Delay code against the best transistor code
+
+The lane now places the best transistor code where `rckb` falling plus the slicer's own instant, as the model takes it from the slicer runs, meets the centre of the eye at the preamp outputs, and it prints the difference from the trained code (`delay_code_difference`). An earlier entry in these notes said that the model's code sits 2 codes above the best code, while the CI run of 2026-12-22 printed 24 and 20, 39 and 35 and 49 and 44, a difference of 4 to 5 codes, because the slicer's instant was left out. With it the tt lane run of 2026-12-22 gives a best code of 22 against the trained 24, a difference of 2 codes.
+
+### Energy all-in and the read deck's output loads
+
+Each direction's energy is now also printed with everything that runs in it. At tt the write takes 9.14 pJ/bit (line 3.83, serialiser and pre-driver 0.56, clock path 3.61 and idle receiver 1.14) and the read 11.14 pJ/bit, from the tt lane run of 2026-12-22. The write run's receiver is the DAC and the four preamps with MIM in place of the slicers, so the slicers, converters and deserialisers, which the read clock keeps running in a write, are still left out of the write figure. The PAM3 bursts take 7.18 pJ/bit reading and 6.21 pJ/bit writing at tt, with 3 bits in 2 symbols.
+
+The read deck's outputs `q0` to `q7` and `rx_upper0` to `rx_upper7` now carry the logic's input as the rxdig bench loads them (an inverter of 0.5 and 1 um devices and 5 fF of wire, on a supply of their own). The NRZ read at tt was unchanged by it: 0 errors in 154 bits and an eye of 308.3 and 350.4 mV and 373.9 ps, against 308, 350 and 374 in the CI run.
