@@ -1,6 +1,7 @@
 # Generates doc/read_eye_tt.png from the read waveforms of a lane run
 """Read eye at the preamp outputs, folded over two UI."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -14,7 +15,7 @@ from model import link, measure
 
 from . import padprobe, run
 
-NAMES = list(run.READ_PROBES)
+NAMES = [*run.READ_PROBES, *(f"u{bit}" for bit in range(8))]
 LABELS = ("even high, after a one", "even low, after a zero")
 
 
@@ -23,7 +24,12 @@ def main(argv):
     output = Path(argv[2]) if len(argv) > 2 else Path("doc/read_eye_tt.png")
     print(f"plot_eye: reading {folder / 'read.txt'}", flush=True)
     wave = measure.read_waveforms(folder / "read.txt", NAMES)
-    bits = np.array(run.eye_bits(run.read_stream(wave["time"][-1])))
+    # fold the NRZ stretch alone, which ends where pam3_en steps
+    step = re.search(r"^vstep_pam3_en \S+ 0 pwl\(0 0 ([0-9.eE+-]+) ", (folder / "read.sp").read_text(), re.M)
+    if step is None:
+        raise ValueError(f"{folder / 'read.sp'}: no pam3_en step")
+    nrz_bits = int((float(step[1]) - padprobe.DATA_START_S) / padprobe.UI_S) - run.NRZ_GUARD_UI
+    bits = np.array(run.eye_bits(run.read_stream(wave["time"][-1])[:nrz_bits]))
     previous = np.concatenate(([0], bits[:-1]))
     t = wave["time"] - padprobe.DATA_START_S
 
