@@ -308,3 +308,48 @@ The fourth round ran the crossed corners on the landed netlists and read the lan
      - moderate
      - The lane prints each direction all-in (``read_energy_pj_per_bit`` and ``write_energy_pj_per_bit``) beside the split, and both are stretch rows. The preamps and converters were not powered down in a write, and the write run still carries MIM in place of the slicers, so their clocked energy is not yet in the write figure.
      - ``lane`` at tt: write 9.14 pJ/bit (line 3.83, serialiser and pre-driver 0.56, clock path 3.61, idle receiver 1.14), read 11.14 pJ/bit. ``tests/test_lane.py`` checks the split's sums.
+
+PAM3 circuits review
+--------------------
+
+The PAM3 additions to the transmit and receive circuits were checked against the NRZ benches at tt and with the tx bench's PAM3 levels at tt, ss and ff. Figures come from ``signoff sim`` runs of 2026-12-22 on the schematic, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The PAM3 levels at the ZQ codes give a level mismatch of 0.867, 0.890 and 0.850 (operating point, the bench not run at ff) at tt, ss and ff against the plan's 0.95. The mid level sits near 0.73 VDDQ because the pull-down legs near saturation at 0.88 V and the pull-up legs run deep in their linear region at 0.32 V.
+     - serious
+     - Not built. A rppd share near 80% of each leg with wider segments meets 0.95 at every corner on a DC deck of the legs, but moves the ZQ codes, the slew table, the gate drivers and the IBIS tables.
+     - ``tx`` bench ``level_mismatch``; the pending row ``pam3_level_mismatch``.
+   * - P2
+     - Each leg group keeps its NRZ segments, so the upper group switches 165 ps after the lower one, and on a staircase of the six steps the upper eye's crossings spread over about three steps.
+     - serious
+     - Not built. A shorter stagger for each group in PAM3, in the segment delays of the bias and stagger part.
+     - The pending row ``pam3_group_stagger``. No transistor run of a PAM3 pattern has been made.
+   * - P3
+     - The tx bench with its PAM3 levels on a third ``tx_path`` and its own clock path ran past its 30-minute time-out at tt.
+     - minor
+     - The levels are read on a ``pod_driver`` fed from sources behind 1 kohm on its own VDDQ, and the bench's time-out is 20 minutes (60 with the patience).
+     - ``tx`` bench at tt, ss and ff.
+   * - P4
+     - With ``pam3_en`` low, the select hop grew from 108.9 to 127.8 ps at tt (pass gate on each high candidate), and the VSSQ bounce moved from 136.7 to 134.4 mV (two select gates on the data node).
+     - minor
+     - Accepted. The hop was 167 ps at ss before, against one UI, and every other NRZ figure checked is unchanged.
+     - ``rxdig`` ``select_hop_ps``; ``sso`` ``vssq_pp_mv``.
+   * - P6
+     - With ``pam3_en`` low the isolated one at the tx bench's width pin is 390 ps at ss (462 before), below 440 ps, and 488 ps at tt (505 before). ``upb`` now drives two select gates and its aoi21 slows unevenly on its two edges.
+     - serious
+     - Not built. Double the aoi21's devices or buffer ``upb``, then run the tx bench again at tt, ss and ff.
+     - ``tx`` bench ``pad_one_width_ps``; the pending row ``tx_width_pam3_select``.
+   * - P5
+     - The idle receiver still draws its 1.1 pJ/bit during writes (L5 of the fourth round).
+     - moderate
+     - Not built. Power-down needs ``tx_en`` in ``rx_path`` and a switch on each bias line, and only the turnaround lane can show that the first read bits after a write survive it.
+     - The pending row ``rx_write_power_down``.

@@ -280,3 +280,68 @@ The lane now places the best transistor code where `rckb` falling plus the slice
 Each direction's energy is now also printed with everything that runs in it. At tt the write takes 9.14 pJ/bit (line 3.83, serialiser and pre-driver 0.56, clock path 3.61 and idle receiver 1.14) and the read 11.14 pJ/bit, from the tt lane run of 2026-12-22. The write run's receiver is the DAC and the four preamps with MIM in place of the slicers, so the slicers, converters and deserialisers, which the read clock keeps running in a write, are still left out of the write figure. The PAM3 bursts take 7.18 pJ/bit reading and 6.21 pJ/bit writing at tt, with 3 bits in 2 symbols.
 
 The read deck's outputs `q0` to `q7` and `rx_upper0` to `rx_upper7` now carry the logic's input as the rxdig bench loads them (an inverter of 0.5 and 1 um devices and 5 fF of wire, on a supply of their own). The NRZ read at tt was unchanged by it: 0 errors in 154 bits and an eye of 308.3 and 350.4 mV and 373.9 ps, against 308, 350 and 374 in the CI run.
+
+## PAM3 circuits
+
+The pin carries PAM3 on the NRZ blocks with few additions. `tx_path` holds a second `serialiser` (`xser_upper`) on the same clocks for `tx_upper`, and the pre-driver splits its six stagger segments into two leg groups. Segments 0 to 2 drive `leg_pu` 0 to 2 and `leg_pd` 0 to 2 from `data` (the lower bit), and segments 3 to 5 drive `leg_pu` 3 and `leg_pd` 3 to 5 from `data_upper`. `data_upper` is din in NRZ and `din_upper` with `pam3_en`, chosen by an OAI22 (`predriver_select`). The lower group goes through an identical gate with its inputs tied, so both groups keep one delay and the six segments keep their NRZ stagger. In the receiver, `dfe_mux` replaces each resolve flop's high candidate by its low candidate through pass gates while `pam3_en` is set, so the flop passes the low path whatever its select holds. Two more resolve flops of the same cell, with the select on `pam3_en` and the low branch off, give `de_upper` and `dod_upper` with the latency of `de` and `dod`, and a second `deser` turns them into `rx_upper0` to `rx_upper7`. In NRZ those flops precharge their masters and hold their outputs low. The DRAM bench model drives the three read states of the interface, and with `upper` tied to `data` it is the NRZ model exactly.
+
+| Symbol | `lower`, `upper` | Legs on | Level into 60 ohm to VDDQ |
+|---|---|---|---|
+| high | 1, 1 | `leg_pu` 0 to 3 | 1.00 VDDQ |
+| mid | 1, 0 | `leg_pu` 0 to 2, `leg_pd` 3 to 5 | 0.70 VDDQ |
+| low | 0, 0 | `leg_pd` 0 to 5 | 0.40 VDDQ |
+
+The mid state draws about 7.5 mA through the driver from VDDQ to VSSQ, which is expected.
+
+### NRZ with `pam3_en` low
+
+You can check NRZ with the benches below at tt, run with `signoff sim signoff/hazpod.toml BENCH --corner tt` on 2026-12-22 (schematic transistors) against the README's figures.
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| zq | pull-down and termination (ohm) | 40.6, 59.7 | 40.6, 59.7 |
+| zq | codes pu, pd, sr | 37, 34, 1 | 37, 34, 1 |
+| sso | VSSQ bounce (mV) | 136.7 | 134.4 |
+| sso | on-die decoupling (pF) | 1,215 | 1,215 |
+| rxdig | read words retimed wrongly, DFE and deserialiser errors | 0, 0, 0 | 0, 0, 0 |
+| rxdig | select hop (ps) | 108.9 | 127.8 |
+| tx | pad edge fall, rise (ps) | 249, 254 | 248, 253 |
+| tx | isolated zero, one (ps) | 468, 505 | 480, 488 |
+| tx | bits missed on the lossless line | 0 of 56 | 0 of 56 |
+
+At ss the tx bench gives edges of 241 and 261 ps (243 and 262 before), an isolated zero of 482 ps (484) and an isolated one of 390 ps (462), below the budget of 440 to 560 ps. This is a failure of the change. The node `upb` now drives the inputs of two select gates (24 um of gate against 12 um before), and the aoi21 that drives it, with two pmos in series on its rising edge, slows more on one edge than on the other. At ss the difference narrows an isolated one by 72 ps. The fix is to double the aoi21's devices (or to buffer `upb`), which adds load on the serialiser output, and the tx bench must then be run again at tt, ss and ff. It was found too late to run again, and it is on the pending list. ff was not run.
+
+The bounce moved by 2.3 mV because the data node is now driven by two select gates, each of a stack of two, and `upb` carries both. The select hop grew by 19 ps because each resolve flop's high candidate now passes a pass gate, and the capture latch also drives the upper flop's input. The before figure of the select hop comes from the same resolve deck run on the netlists before the change, since the README does not print it. The hop was 167 ps at ss before the change, against one UI.
+
+The upper serialiser is not gated. With `tx_upper` held low its data nodes stay still, and its clock inverters and clocked gates draw 40 fJ/bit from VDD at tt (a deck of the serialiser alone with ideal clocks through 50 ohm, 2026-12-22). Gating its full-rate clocks would need a NOR on each phase ahead of its inverters, which changes the lower tree's clock timing unless the lower tree takes the same gates, so it was left out. Its clock inputs also add one serialiser's load to ck1, ck1b and ck2, which the rxdig deck's gate loads now carry.
+
+### Level mismatch
+
+The tx bench drives a third `pod_driver` with `pam3_en` set through high, mid, low and high words of 4 ns, each input from a source behind 1 kohm. It is loaded as the width pin is (60 ohm to VDDQ and 200 fF), takes the corner's codes as the other pins do, and sits on its own VDDQ so that its steps and its mid current leave the other pins alone. The bench reads each level 1 ns before its word ends, checks it against its value 0.5 ns earlier (within 0.5% of VDDQ), and prints `level_mismatch` (the smaller eye over the mean of the two) with the three levels in VDDQ. The plan asks for at least 0.95.
+
+| Corner | High, mid, low (VDDQ) | `level_mismatch` | Run |
+|---|---|---|---|
+| tt | 1.000, 0.734, 0.387 | 0.867 | tx bench, `signoff sim signoff/hazpod.toml tx --corner tt`, 2026-12-22 |
+| ss | 1.000, 0.729, 0.391 | 0.890 | tx bench, `--corner ss`, 2026-12-22 |
+| ff | 1.000, 0.740, 0.389 | 0.850 | operating point of the same driver at the bench's ff codes, 2026-12-22, the tx bench not run |
+
+The mid level sits high because the legs are not linear. In the mid state each pull-down leg carries 0.88 V and each pull-up leg 0.32 V, while ZQ sets both at VDDQ/2. The nmos of a pull-down leg nears saturation and its resistance grows, and the pmos of a pull-up leg sits deep in its linear region and its resistance falls. The high level carries no current and the low level is close to its target, so the upper eye alone shrinks.
+
+A larger share of rppd in every leg straightens both. Three sizings were tried on a DC deck of the legs alone (an operating point of every code at VDDQ/2, the code nearest 240 ohm taken as ZQ would take it, then the three levels with 3, 4 and 6 legs into 60 ohm), 2026-12-22:
+
+| Attempt | rppd length, segment widths | tt | ss | ff | Codes pu, pd at tt, ss, ff |
+|---|---|---|---|---|---|
+| today | 2.9 um, 1x | 0.868 | 0.891 | 0.850 | 37, 35; 56, 56; 24, 24 |
+| 1 | 3.5 um, 1.5x | 0.931 | | | 31, 28 at tt |
+| 2 | 4.1 um, 2.2x | 0.971 | 0.991 | 0.951 | 30, 24; 63, 52; 16, 15 |
+| 3 | 4.35 um, 3x | 0.989 | 0.996 | 0.975 | 28, 22; 63 (245 ohm), 63; 14, 13 |
+
+Attempt 2 meets the ratio at every corner but leaves the pull-up at code 63 at ss, at its end stop, and attempt 3 cannot reach 240 ohm there. A fix needs a rppd share near attempt 2 with pull-up segments about 2.6 times wider and pull-down segments 2.2 times wider. That moves every leg's I-V curve, the ZQ codes and the slew table that follows the pd code, the pre-driver's gate drivers (which are sized for today's segment gates), the IBIS tables and the edge and bounce figures, so it was not committed. `level_mismatch` stays on the pending list with the figures of the tx bench.
+
+### Leg-group timing
+
+Each group keeps the segments it had in NRZ, so the lower group switches on steps 0 to 2 and the upper group on steps 3 to 5 (55 ps a step at tt). On a staircase of the six steps into 60 ohm, a low-to-mid step crosses 0.55 VDDQ about half a step after it starts, and a mid-to-high step crosses 0.85 VDDQ about 3.5 steps after it starts, because the pull-downs of the upper group let go on its last two steps. A high-to-low step crosses 0.85 VDDQ within the first step. The upper eye therefore carries about three steps (about 165 ps) of data-dependent edge spread, and the lower eye about two. No permutation of segments among the legs helps, because the four pull-up legs sit on segments 0 to 3 and each group's own legs must switch together. The remedy is a shorter stagger for each group in PAM3 (switched ramp capacitance in the segment delays), which belongs with the slew calibration of the bias and stagger part and was not built. This is on the pending list, and no transistor run of a PAM3 pattern has been made yet.
+
+### Not built
+
+The receiver's preamps and `cml2cmos` converters still run during writes. Powering them down needs `tx_en` in `rx_path` and a switch on each bias line, and the bias must settle again before the first read bit after a write. That could only be shown with the turnaround lane run (about 90 minutes a corner), which did not fit, so it stays on the pending list. No closed PAM3 eye had been reported by the link model when this was written, so the preamp's peaking mode was not built.
