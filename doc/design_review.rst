@@ -343,13 +343,13 @@ The PAM3 additions to the transmit and receive circuits were checked against the
      - minor
      - Accepted. The hop was 167 ps at ss before, against one UI, and every other NRZ figure checked is unchanged.
      - ``rxdig`` ``select_hop_ps``; ``sso`` ``vssq_pp_mv``.
-   * - P6
-     - With ``pam3_en`` low the isolated one at the tx bench's width pin is 390 ps at ss (462 before), below 440 ps, and 488 ps at tt (505 before). ``upb`` now drives two select gates and its aoi21 slows unevenly on its two edges.
-     - serious
-     - Not built. Double the aoi21's devices or buffer ``upb``, then run the tx bench again at tt, ss and ff.
-     - ``tx`` bench ``pad_one_width_ps``; the pending row ``tx_width_pam3_select``.
    * - P5
      - The idle receiver still draws its 1.1 pJ/bit during writes (L5 of the fourth round).
      - moderate
      - Not built. Power-down needs ``tx_en`` in ``rx_path`` and a switch on each bias line, and only the turnaround lane can show that the first read bits after a write survive it.
      - The pending row ``rx_write_power_down``.
+   * - P6
+     - With ``pam3_en`` low the isolated one at the tx bench's width pin is 390 ps at ss (462 before), below 440 ps, and 488 ps at tt (505 before). ``upb`` now drives two select gates and its aoi21 slows unevenly on its two edges.
+     - serious
+     - Not built. Double the aoi21's devices or buffer ``upb``, then run the tx bench again at tt, ss and ff.
+     - ``tx`` bench ``pad_one_width_ps``; the pending row ``tx_width_pam3_select``.
