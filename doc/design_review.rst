@@ -297,17 +297,17 @@ The fourth round ran the crossed corners on the landed netlists and read the lan
      - The lane's read deck left the deserialiser outputs ``q0`` to ``q7`` bare, while the rxdig bench loads them, and they swung from -0.38 to 1.31 V by clock feedthrough.
      - moderate
      - The read deck loads ``q0`` to ``q7`` and ``rx_upper0`` to ``rx_upper7`` with the logic's input as the rxdig bench does (an inverter of 0.5 and 1 um devices and 5 fF of wire), on a supply of its own so that no pin energy includes it. A static output stage for the nodes that leave the macro is a change of the deserialiser and was not made here.
-     - ``lane`` read at tt: 0 errors in 154 bits, eye 308.3 and 350.4 mV and 373.9 ps, unchanged from the CI run. ``tests/test_lane.py`` checks that every output carries the load.
+     - ``lane`` read at tt, ss and ff: 0 errors in 154, 153 and 154 bits, eye 308.3 and 350.4 mV and 373.9 ps at tt, unchanged from the CI run. ``tests/test_lane.py`` checks that every output carries the load.
    * - L4
      - The trained delay code sat 4 to 5 codes after the best transistor code (24 and 20, 39 and 35, 49 and 44), while the design notes said 2.
      - moderate
      - The best transistor code puts ``rckb`` falling plus the slicer's own instant, as the model takes it from the slicer runs, on the eye's centre at the preamp outputs, and the lane prints its difference from the trained code (``delay_code_difference``). The design notes are corrected.
-     - ``lane`` at tt: best code 22 against the trained 24, a difference of 2 codes. ``tests/test_lane.py`` checks that the slicer's instant moves the best code each way.
+     - ``lane`` at tt, ss and ff: best codes 22, 37 and 46 against the trained 24, 39 and 49, a difference of 2 to 3 codes. ``tests/test_lane.py`` checks that the slicer's instant moves the best code each way.
    * - L5
      - The write energy (4.3 pJ/bit) left out the write clock path (3.6) and the idle receiver (1.1), which stays powered in a write, while the read energy included its clock.
      - moderate
      - The lane prints each direction all-in (``read_energy_pj_per_bit`` and ``write_energy_pj_per_bit``) beside the split, and both are stretch rows. The preamps and converters were not powered down in a write, and the write run still carries MIM in place of the slicers, so their clocked energy is not yet in the write figure.
-     - ``lane`` at tt: write 9.14 pJ/bit (line 3.83, serialiser and pre-driver 0.56, clock path 3.61, idle receiver 1.14), read 11.14 pJ/bit. ``tests/test_lane.py`` checks the split's sums.
+     - ``lane`` at tt: write 9.14 pJ/bit (line 3.83, serialiser and pre-driver 0.56, clock path 3.61, idle receiver 1.14), read 11.14 pJ/bit. At ss and ff the write takes 8.54 and 10.66 and the read 9.69 and 13.30 pJ/bit. ``tests/test_lane.py`` checks the split's sums.
 
 PAM3 circuits review
 --------------------

@@ -267,17 +267,32 @@ The first tt run read 1 error in 130 symbols. The lower eye at the preamp output
 
 The lane first stopped on this run, because the model agreement was refused for a closed transistor eye. A closed eye now gives its negative height and a zero width, and the agreement figure is taken against their size, so the row fails and the NRZ figures are still printed.
 
+The ss and ff runs (`signoff sim signoff/hazpod.toml lane --corner ss,ff` of 2026-12-22, with the closed-eye handling above) gave the same picture, as the table shows. The lower eye's height agrees with the model within 20% at every corner, while its width does not, because the low thresholds also sit off the middle of the transistors' levels. At ss the model's window put the PAM3 delay code at 3 against the NRZ code 39, a jump of about one UI that the 8 ns preamble follows without a slip. Choosing the passing window nearest the NRZ code would avoid the jump, and this was not tried.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| PAM3 read errors in 130 symbols | 1 | 1 | 1 |
+| Upper eye at the preamp outputs, transistors and model (mV, ps) | -25.8, 0 and 162.0, 106.5 | -23.7, 0 and 146.6, 106.8 | -29.3, 0 and 173.7, 111.0 |
+| Lower eye at the preamp outputs, transistors and model (mV, ps) | 244.3, 87.5 and 224.8, 180.9 | 195.3, 37.2 and 187.3, 157.4 | 287.1, 82.0 and 256.4, 160.5 |
+| PAM3 write errors in 130 symbols at 0.55 and 0.85 VDDQ | 31 | 33 | 32 |
+| Write eyes at the DRAM end, lower and upper (mV) | -99.3, -32.3 | -103.4, -57.1 | -85.3, -41.0 |
+| PAM3 read and write energy (pJ/bit) | 7.18, 6.21 | 5.94, 5.79 | 8.61, 7.28 |
+| Delay code and thresholds from the model | 27; 87, 52, 87, 52 | 3; 87, 53, 87, 52 | 53; 87, 53, 87, 52 |
+| Read and write run CPU (s) | 1,112, 775 | 940, 686 | 1,179, 901 |
+
+The tt write figures come from the tt run's waveforms analysed again by the committed functions, because that run counted every symbol as wrong where the eyes shared no phase. The tt NRZ figures and the PAM3 energies are from the same run's waveforms, because that run stopped before its report.
+
 ### Write burst: fixed DRAM thresholds outside the eyes
 
 The tt write run decided 31 of 130 symbols wrongly at 0.55 and 0.85 VDDQ. Without equalisation the channel's tail lifts and smears the levels at the DRAM end: at the best phase the low symbols lie at 0.58 to 0.76 V, the mids at 0.81 to 0.98 V and the highs at 0.98 to 1.15 V. The lower eye would open about 54 mV around 0.655 VDDQ and the upper eye about 11 mV around 0.81 VDDQ, so neither fixed threshold lies in its eye. The first analysis also counted every symbol as an error where the two eyes shared no open phase. The DRAM end is now sampled midway between the two eyes' best phases there, so that the errors are counted (31 from the same waveforms). Transmit equalisation or thresholds trained at the DRAM would be needed, and the write rows stay on the pending list.
 
 ### Delay code against the best transistor code
 
-The lane now places the best transistor code where `rckb` falling plus the slicer's own instant, as the model takes it from the slicer runs, meets the centre of the eye at the preamp outputs, and it prints the difference from the trained code (`delay_code_difference`). An earlier entry in these notes said that the model's code sits 2 codes above the best code, while the CI run of 2026-12-22 printed 24 and 20, 39 and 35 and 49 and 44, a difference of 4 to 5 codes, because the slicer's instant was left out. With it the tt lane run of 2026-12-22 gives a best code of 22 against the trained 24, a difference of 2 codes.
+The lane now places the best transistor code where `rckb` falling plus the slicer's own instant, as the model takes it from the slicer runs, meets the centre of the eye at the preamp outputs, and it prints the difference from the trained code (`delay_code_difference`). An earlier entry in these notes said that the model's code sits 2 codes above the best code, while the CI run of 2026-12-22 printed 24 and 20, 39 and 35 and 49 and 44, a difference of 4 to 5 codes, because the slicer's instant was left out. With it the lane runs of 2026-12-22 give best codes of 22, 37 and 46 against the trained 24, 39 and 49 at tt, ss and ff, a difference of 2 to 3 codes.
 
 ### Energy all-in and the read deck's output loads
 
-Each direction's energy is now also printed with everything that runs in it. At tt the write takes 9.14 pJ/bit (line 3.83, serialiser and pre-driver 0.56, clock path 3.61 and idle receiver 1.14) and the read 11.14 pJ/bit, from the tt lane run of 2026-12-22. The write run's receiver is the DAC and the four preamps with MIM in place of the slicers, so the slicers, converters and deserialisers, which the read clock keeps running in a write, are still left out of the write figure. The PAM3 bursts take 7.18 pJ/bit reading and 6.21 pJ/bit writing at tt, with 3 bits in 2 symbols.
+Each direction's energy is now also printed with everything that runs in it. At tt the write takes 9.14 pJ/bit (line 3.83, serialiser and pre-driver 0.56, clock path 3.61 and idle receiver 1.14) and the read 11.14 pJ/bit, from the tt lane run of 2026-12-22. At ss and ff the write takes 8.54 and 10.66 pJ/bit and the read 9.69 and 13.30 pJ/bit. The write run's receiver is the DAC and the four preamps with MIM in place of the slicers, so the slicers, converters and deserialisers, which the read clock keeps running in a write, are still left out of the write figure. The PAM3 bursts take 7.18 pJ/bit reading and 6.21 pJ/bit writing at tt, with 3 bits in 2 symbols.
 
 The read deck's outputs `q0` to `q7` and `rx_upper0` to `rx_upper7` now carry the logic's input as the rxdig bench loads them (an inverter of 0.5 and 1 um devices and 5 fF of wire, on a supply of their own). The NRZ read at tt was unchanged by it: 0 errors in 154 bits and an eye of 308.3 and 350.4 mV and 373.9 ps, against 308, 350 and 374 in the CI run.
 
