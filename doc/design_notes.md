@@ -259,7 +259,7 @@ The lane runs its PAM3 bursts inside its NRZ read and write runs, so each burst 
 
 The PAM3 codes come from the model: the thresholds are the model's tracked midpoints at the NRZ delay code, the delay code is the centre of the widest passing window at those thresholds, and the thresholds are tracked again there (`lane.pam3lane.pam3_codes`). This stands in for the logic's PAM3 training until that joins the lane, and the lane prints it as such. At tt it gives delay code 27 in a window of 24 to 31 and thresholds 87, 52, 87 and 52.
 
-Each burst adds 176 UI to the read run and 158 UI to the write run. In the tt lane run of 2026-12-22 (`signoff sim signoff/hazpod.toml lane --corner tt`, on one core beside other work) the read run took 1,112 CPU s for 336 UI and the write run 775 CPU s for 348 UI, against about 3 and 2.2 CPU s a UI, so the bursts add about 14 CPU minutes a corner, which is over the 40 CPU minutes that three corners may add.
+Each burst adds 176 UI to the read run and 158 UI to the write run. In the tt lane run of 2026-12-22 (`signoff sim signoff/hazpod.toml lane --corner tt`, on one core beside other work) the read run took 1,112 CPU s for 336 UI and the write run 775 CPU s for 348 UI, against about 3 and 2.2 CPU s a UI, so the bursts add about 16 CPU minutes at tt. At ss and ff they add about 13 and 17 (940 and 686 s, 1,179 and 901 s for the whole runs), about 46 CPU minutes over three corners, which is over the 40 that the PAM3 runs may add to CI. The NRZ stretch is 20 UI longer than it needs at the offsets found (3 to 4 bits), which is the first cut.
 
 ### Read burst: upper eye closed on the model's thresholds
 
