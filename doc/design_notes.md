@@ -306,3 +306,111 @@ The inputs were Metal1 straps deep in the rows, with 0.69 against 0.53 fF. On Me
 | Smallest input after a long run of the other bit (mV), extracted | 2.06 | 5.12 | 2.10 |
 
 The schematic figures come from the same bench on `circuits/slicer.sp`, which carries no wiring, through a scratch configuration without the slicer's `layout` key (runs `schematic_tt`, `schematic_ss` and `schematic_ff`), and both include the 2 fF outgoing wire. The schematic leans against its last decision by 6 to 8 mV, because the neutralisers are sized for the drawn wiring. The extracted ones come from the runs `final_tt`, `final_ss` and `final_ff`. The layout still covers 13.7 by 29.6 um (405.8 um2), and its extraction holds 38.5 fF of wiring capacitance, 4.85 and 4.83 fF on the master outputs and 3.27 and 3.21 fF on the slave outputs.
+
+## PAM3 lane
+
+The lane runs its PAM3 bursts inside its NRZ read and write runs, so each burst follows a real mode change and shares the run's start-up. In the read run the DRAM switches from PRBS7 bits to the 3b2s symbols of PRBS7 at UI 160 after the data start. `pam3_en`, the four threshold codes and the delay code step through 1 kohm as the first symbol reaches the pin. The first 16 symbols let the DAC settle, and the next 130 are compared at `q0` to `q7` and `rx_upper0` to `rx_upper7`, placed by the offset that the NRZ stretch found. In the write run 19 NRZ words are followed by one idle word of ones, `pam3_en` steps as the first PAM3 word is applied, and after 8 symbols the DRAM end decides 130 symbols at 0.55 and 0.85 VDDQ at the centre of its own eye. The aggressors stay NRZ, and the model's PAM3 read path is given the same aggressor bits from the burst's first UI.
+
+The PAM3 codes come from the model: the thresholds are the model's tracked midpoints at the NRZ delay code, the delay code is the centre of the widest passing window at those thresholds, and the thresholds are tracked again there (`lane.pam3lane.pam3_codes`). This stands in for the logic's PAM3 training until that joins the lane, and the lane prints it as such. At tt it gives delay code 27 in a window of 24 to 31 and thresholds 87, 52, 87 and 52.
+
+Each burst adds 176 UI to the read run and 158 UI to the write run. In the tt lane run of 2026-12-22 (`signoff sim signoff/hazpod.toml lane --corner tt`, on one core beside other work) the read run took 1,112 CPU s for 336 UI and the write run 775 CPU s for 348 UI, against about 3 and 2.2 CPU s a UI, so the bursts add about 16 CPU minutes at tt. At ss and ff they add about 13 and 17 (940 and 686 s, 1,179 and 901 s for the whole runs), about 46 CPU minutes over three corners, which is over the 40 that the PAM3 runs may add to CI. The NRZ stretch is 20 UI longer than it needs at the offsets found (3 to 4 bits), which is the first cut.
+
+### Read burst: upper eye closed on the model's thresholds
+
+The first tt run read 1 error in 130 symbols. The lower eye at the preamp outputs was 244.3 mV and 87.5 ps against 224.8 mV and 180.9 ps on the model, and the upper eye was closed by 25.8 mV against 162.0 mV and 106.5 ps on the model. On path 0 at the upper eye's centre the mid symbols reach +26 mV and the high symbols start at +169 mV, so the gap between them is about 143 mV wide but the threshold at code 87 sits near its lower edge. At the pad the transistors' mid symbols lie at 0.80 to 0.93 V, while the model puts the mid level at 0.843 V by taking the pin's termination as a linear source, so the model's upper threshold is low by about two to three DAC codes. The fix belongs to the threshold training, which must track the levels that the pin actually sees, and to the model's mid level. Neither was made here, so the PAM3 read rows stay on the pending list.
+
+The lane first stopped on this run, because the model agreement was refused for a closed transistor eye. A closed eye now gives its negative height and a zero width, and the agreement figure is taken against their size, so the row fails and the NRZ figures are still printed.
+
+The ss and ff runs (`signoff sim signoff/hazpod.toml lane --corner ss,ff` of 2026-12-22, with the closed-eye handling above) gave the same picture, as the table shows. The lower eye's height agrees with the model within 20% at every corner, while its width does not, because the low thresholds also sit off the middle of the transistors' levels. At ss the model's window put the PAM3 delay code at 3 against the NRZ code 39, a jump of about one UI that the 8 ns preamble follows without a slip. Choosing the passing window nearest the NRZ code would avoid the jump, and this was not tried.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| PAM3 read errors in 130 symbols | 1 | 1 | 1 |
+| Upper eye at the preamp outputs, transistors and model (mV, ps) | -25.8, 0 and 162.0, 106.5 | -23.7, 0 and 146.6, 106.8 | -29.3, 0 and 173.7, 111.0 |
+| Lower eye at the preamp outputs, transistors and model (mV, ps) | 244.3, 87.5 and 224.8, 180.9 | 195.3, 37.2 and 187.3, 157.4 | 287.1, 82.0 and 256.4, 160.5 |
+| PAM3 write errors in 130 symbols at 0.55 and 0.85 VDDQ | 31 | 33 | 32 |
+| Write eyes at the DRAM end, lower and upper (mV) | -99.3, -32.3 | -103.4, -57.1 | -85.3, -41.0 |
+| PAM3 read and write energy (pJ/bit) | 7.18, 6.21 | 5.94, 5.79 | 8.61, 7.28 |
+| Delay code and thresholds from the model | 27; 87, 52, 87, 52 | 3; 87, 53, 87, 52 | 53; 87, 53, 87, 52 |
+| Read and write run CPU (s) | 1,112, 775 | 940, 686 | 1,179, 901 |
+
+The tt write figures come from the tt run's waveforms analysed again by the committed functions, because that run counted every symbol as wrong where the eyes shared no phase. The tt NRZ figures and the PAM3 energies are from the same run's waveforms, because that run stopped before its report.
+
+### Write burst: fixed DRAM thresholds outside the eyes
+
+The tt write run decided 31 of 130 symbols wrongly at 0.55 and 0.85 VDDQ. Without equalisation the channel's tail lifts and smears the levels at the DRAM end: at the best phase the low symbols lie at 0.58 to 0.76 V, the mids at 0.81 to 0.98 V and the highs at 0.98 to 1.15 V. The lower eye would open about 54 mV around 0.655 VDDQ and the upper eye about 11 mV around 0.81 VDDQ, so neither fixed threshold lies in its eye. The first analysis also counted every symbol as an error where the two eyes shared no open phase. The DRAM end is now sampled midway between the two eyes' best phases there, so that the errors are counted (31 from the same waveforms). Transmit equalisation or thresholds trained at the DRAM would be needed, and the write rows stay on the pending list.
+
+### Delay code against the best transistor code
+
+The lane now places the best transistor code where `rckb` falling plus the slicer's own instant, as the model takes it from the slicer runs, meets the centre of the eye at the preamp outputs, and it prints the difference from the trained code (`delay_code_difference`). An earlier entry in these notes said that the model's code sits 2 codes above the best code, while the CI run of 2026-12-22 printed 24 and 20, 39 and 35 and 49 and 44, a difference of 4 to 5 codes, because the slicer's instant was left out. With it the lane runs of 2026-12-22 give best codes of 22, 37 and 46 against the trained 24, 39 and 49 at tt, ss and ff, a difference of 2 to 3 codes.
+
+### Energy all-in and the read deck's output loads
+
+Each direction's energy is now also printed with everything that runs in it. At tt the write takes 9.14 pJ/bit (line 3.83, serialiser and pre-driver 0.56, clock path 3.61 and idle receiver 1.14) and the read 11.14 pJ/bit, from the tt lane run of 2026-12-22. At ss and ff the write takes 8.54 and 10.66 pJ/bit and the read 9.69 and 13.30 pJ/bit. The write run's receiver is the DAC and the four preamps with MIM in place of the slicers, so the slicers, converters and deserialisers, which the read clock keeps running in a write, are still left out of the write figure. The PAM3 bursts take 7.18 pJ/bit reading and 6.21 pJ/bit writing at tt, with 3 bits in 2 symbols.
+
+The read deck's outputs `q0` to `q7` and `rx_upper0` to `rx_upper7` now carry the logic's input as the rxdig bench loads them (an inverter of 0.5 and 1 um devices and 5 fF of wire, on a supply of their own). The NRZ read at tt was unchanged by it: 0 errors in 154 bits and an eye of 308.3 and 350.4 mV and 373.9 ps, against 308, 350 and 374 in the CI run.
+
+## PAM3 circuits
+
+The pin carries PAM3 on the NRZ blocks with few additions. `tx_path` holds a second `serialiser` (`xser_upper`) on the same clocks for `tx_upper`, and the pre-driver splits its six stagger segments into two leg groups. Segments 0 to 2 drive `leg_pu` 0 to 2 and `leg_pd` 0 to 2 from `data` (the lower bit), and segments 3 to 5 drive `leg_pu` 3 and `leg_pd` 3 to 5 from `data_upper`. `data_upper` is din in NRZ and `din_upper` with `pam3_en`, chosen by an OAI22 (`predriver_select`). The lower group goes through an identical gate with its inputs tied, so both groups keep one delay and the six segments keep their NRZ stagger. In the receiver, `dfe_mux` replaces each resolve flop's high candidate by its low candidate through pass gates while `pam3_en` is set, so the flop passes the low path whatever its select holds. Two more resolve flops of the same cell, with the select on `pam3_en` and the low branch off, give `de_upper` and `dod_upper` with the latency of `de` and `dod`, and a second `deser` turns them into `rx_upper0` to `rx_upper7`. In NRZ those flops precharge their masters and hold their outputs low. The DRAM bench model drives the three read states of the interface, and with `upper` tied to `data` it is the NRZ model exactly.
+
+| Symbol | `lower`, `upper` | Legs on | Level into 60 ohm to VDDQ |
+|---|---|---|---|
+| high | 1, 1 | `leg_pu` 0 to 3 | 1.00 VDDQ |
+| mid | 1, 0 | `leg_pu` 0 to 2, `leg_pd` 3 to 5 | 0.70 VDDQ |
+| low | 0, 0 | `leg_pd` 0 to 5 | 0.40 VDDQ |
+
+The mid state draws about 7.5 mA through the driver from VDDQ to VSSQ, which is expected.
+
+### NRZ with `pam3_en` low
+
+You can check NRZ with the benches below at tt, run with `signoff sim signoff/hazpod.toml BENCH --corner tt` on 2026-12-22 (schematic transistors) against the README's figures.
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| zq | pull-down and termination (ohm) | 40.6, 59.7 | 40.6, 59.7 |
+| zq | codes pu, pd, sr | 37, 34, 1 | 37, 34, 1 |
+| sso | VSSQ bounce (mV) | 136.7 | 134.4 |
+| sso | on-die decoupling (pF) | 1,215 | 1,215 |
+| rxdig | read words retimed wrongly, DFE and deserialiser errors | 0, 0, 0 | 0, 0, 0 |
+| rxdig | select hop (ps) | 108.9 | 127.8 |
+| tx | pad edge fall, rise (ps) | 249, 254 | 248, 253 |
+| tx | isolated zero, one (ps) | 468, 505 | 480, 488 |
+| tx | bits missed on the lossless line | 0 of 56 | 0 of 56 |
+
+At ss the tx bench gives edges of 241 and 261 ps (243 and 262 before), an isolated zero of 482 ps (484) and an isolated one of 390 ps (462), below the budget of 440 to 560 ps. This is a failure of the change. The node `upb` now drives the inputs of two select gates (24 um of gate against 12 um before), and the aoi21 that drives it, with two pmos in series on its rising edge, slows more on one edge than on the other. At ss the difference narrows an isolated one by 72 ps. The fix is to double the aoi21's devices (or to buffer `upb`), which adds load on the serialiser output, and the tx bench must then be run again at tt, ss and ff. It was found too late to run again, and it is on the pending list. ff was not run.
+
+The bounce moved by 2.3 mV because the data node is now driven by two select gates, each of a stack of two, and `upb` carries both. The select hop grew by 19 ps because each resolve flop's high candidate now passes a pass gate, and the capture latch also drives the upper flop's input. The before figure of the select hop comes from the same resolve deck run on the netlists before the change, since the README does not print it. The hop was 167 ps at ss before the change, against one UI.
+
+The upper serialiser is not gated. With `tx_upper` held low its data nodes stay still, and its clock inverters and clocked gates draw 40 fJ/bit from VDD at tt (a deck of the serialiser alone with ideal clocks through 50 ohm, 2026-12-22). Gating its full-rate clocks would need a NOR on each phase ahead of its inverters, which changes the lower tree's clock timing unless the lower tree takes the same gates, so it was left out. Its clock inputs also add one serialiser's load to ck1, ck1b and ck2, which the rxdig deck's gate loads now carry.
+
+### Level mismatch
+
+The tx bench drives a third `pod_driver` with `pam3_en` set through high, mid, low and high words of 4 ns, each input from a source behind 1 kohm. It is loaded as the width pin is (60 ohm to VDDQ and 200 fF), takes the corner's codes as the other pins do, and sits on its own VDDQ so that its steps and its mid current leave the other pins alone. The bench reads each level 1 ns before its word ends, checks it against its value 0.5 ns earlier (within 0.5% of VDDQ), and prints `level_mismatch` (the smaller eye over the mean of the two) with the three levels in VDDQ. The plan asks for at least 0.95.
+
+| Corner | High, mid, low (VDDQ) | `level_mismatch` | Run |
+|---|---|---|---|
+| tt | 1.000, 0.734, 0.387 | 0.867 | tx bench, `signoff sim signoff/hazpod.toml tx --corner tt`, 2026-12-22 |
+| ss | 1.000, 0.729, 0.391 | 0.890 | tx bench, `--corner ss`, 2026-12-22 |
+| ff | 1.000, 0.740, 0.389 | 0.850 | operating point of the same driver at the bench's ff codes, 2026-12-22, the tx bench not run |
+
+The mid level sits high because the legs are not linear. In the mid state each pull-down leg carries 0.88 V and each pull-up leg 0.32 V, while ZQ sets both at VDDQ/2. The nmos of a pull-down leg nears saturation and its resistance grows, and the pmos of a pull-up leg sits deep in its linear region and its resistance falls. The high level carries no current and the low level is close to its target, so the upper eye alone shrinks.
+
+A larger share of rppd in every leg straightens both. Three sizings were tried on a DC deck of the legs alone (an operating point of every code at VDDQ/2, the code nearest 240 ohm taken as ZQ would take it, then the three levels with 3, 4 and 6 legs into 60 ohm), 2026-12-22:
+
+| Attempt | rppd length, segment widths | tt | ss | ff | Codes pu, pd at tt, ss, ff |
+|---|---|---|---|---|---|
+| today | 2.9 um, 1x | 0.868 | 0.891 | 0.850 | 37, 35; 56, 56; 24, 24 |
+| 1 | 3.5 um, 1.5x | 0.931 | | | 31, 28 at tt |
+| 2 | 4.1 um, 2.2x | 0.971 | 0.991 | 0.951 | 30, 24; 63, 52; 16, 15 |
+| 3 | 4.35 um, 3x | 0.989 | 0.996 | 0.975 | 28, 22; 63 (245 ohm), 63; 14, 13 |
+
+Attempt 2 meets the ratio at every corner but leaves the pull-up at code 63 at ss, at its end stop, and attempt 3 cannot reach 240 ohm there. A fix needs a rppd share near attempt 2 with pull-up segments about 2.6 times wider and pull-down segments 2.2 times wider. That moves every leg's I-V curve, the ZQ codes and the slew table that follows the pd code, the pre-driver's gate drivers (which are sized for today's segment gates), the IBIS tables and the edge and bounce figures, so it was not committed. `level_mismatch` stays on the pending list with the figures of the tx bench.
+
+### Leg-group timing
+
+Each group keeps the segments it had in NRZ, so the lower group switches on steps 0 to 2 and the upper group on steps 3 to 5 (55 ps a step at tt). On a staircase of the six steps into 60 ohm, a low-to-mid step crosses 0.55 VDDQ about half a step after it starts, and a mid-to-high step crosses 0.85 VDDQ about 3.5 steps after it starts, because the pull-downs of the upper group let go on its last two steps. A high-to-low step crosses 0.85 VDDQ within the first step. The upper eye therefore carries about three steps (about 165 ps) of data-dependent edge spread, and the lower eye about two. No permutation of segments among the legs helps, because the four pull-up legs sit on segments 0 to 3 and each group's own legs must switch together. The remedy is a shorter stagger for each group in PAM3 (switched ramp capacitance in the segment delays), which belongs with the slew calibration of the bias and stagger part and was not built. This is on the pending list, and no transistor run of a PAM3 pattern has been made yet.
+
+### Not built
+
+The receiver's preamps and `cml2cmos` converters still run during writes. Powering them down needs `tx_en` in `rx_path` and a switch on each bias line, and the bias must settle again before the first read bit after a write. That could only be shown with the turnaround lane run (about 90 minutes a corner), which did not fit, so it stays on the pending list. No closed PAM3 eye had been reported by the link model when this was written, so the preamp's peaking mode was not built.
