@@ -58,7 +58,7 @@ codescan: $(VENV)/ready
 
 # block benches at the crossed corners, outside CI (the DAC bench runs its span only); signoff's own
 # table and log of the run are kept in build/signoff/crossed
-CROSSED_BENCHES := rxdig clock delay tx preamp slicer dac zq
+CROSSED_BENCHES := rxdig clock reset delay tx preamp slicer dac zq sso
 CROSSED_CORNERS := slow_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives
 CROSSED_JOBS ?= 2
 crossed: $(VENV)/ready

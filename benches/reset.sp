@@ -419,6 +419,10 @@ xphy_p16 vdd ck4_16 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xsync_n16 0 ck1_rst_16 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 xsync_p16 vdd ck1_rst_16 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
+* operating point aid
+* With the clock parked the dividers' and flops' dynamic nodes have no DC path, and at ss and -40 C
+* the operating point does not converge without a shunt on every node.
+.options rshunt=1e12
 .options klu
 
 .control
