@@ -278,3 +278,26 @@ The lane trained by the logic on the link model was read block by block with sho
      - moderate
      - A step whose comparator never changes holds its code at the end stop and ends in time-out. A comparator that changes at code 0 or 63 ends in fail.
      - The logic bench's case ``missing_resistor`` (``logic_zq_timeout``, 4 time-out flags over its searches) and ``dac_end_stop``. The planted fault ``zq_timeout_restarted`` restarts the time-out at every decision.
+
+Fourth review: the bounce row at a crossed corner
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``sso`` with ff transistors, 1.14 V, 125 C and bcs passives, on that corner's ZQ codes (pu 31, pd 36, sr 1), gives 163.0 mV of VSSQ bounce against 150 mV, and ``sso`` was not among the crossed benches.
+     - serious
+     - Not mended. ``sso`` and ``reset`` now run in ``make crossed``. A fifth and a sixth decap branch with a lower ESR near 1 GHz gave 160.4 and 159.2 mV, because the pad edges (178 and 181 ps at that corner on its own codes) set the bounce. The stagger follows the rppd and MIM, which the slew code from the pull-down code does not see, and a gate-voltage-referenced slew bias left that term. A slew calibration against the clock, which needs the channel logic, is described in the design notes. The row stays open on the pending list.
+     - ``sso`` in ``make crossed`` of 2026-12-22: 126.2, 163.0, 144.6 and 201.4 mV at slow and cold, fast and hot at low supply, ss with fast passives and ff with slow passives. The ``sso`` row at tt, ss and ff is unchanged (136.7, 136.0 and 142.7 mV), because no circuit of the bench changed.
+   * - L2
+     - ``reset`` at slow and cold finds no operating point, so the retimer's skew, setup and hold rest on tt, ss and ff alone.
+     - serious
+     - The reset deck carries the 1 Tohm operating-point shunt of the rxdig and tx decks.
+     - ``reset`` at slow and cold (``signoff sim crossed/hazpod-crossed.toml reset --corner slow_cold`` of 2026-12-22): pins' first ``phy_clk`` edges within 37.4 ps, at least 525.7 ps of setup and 412.4 ps of hold, latency 8.89 ns.

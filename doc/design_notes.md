@@ -252,3 +252,65 @@ The first clean-clone CI run with the flow (2026-12-22) printed 64.5 CPU minutes
 ## Channel
 
 The first skin-effect fit weighted the reactance fully and gave uneven branch values. Weighting it at 0.3, with the branch corners a decade apart, gave a fit within 5.4% of the square-root law in resistance from 0.1 to 4 GHz.
+
+## Crossed corners: bounce, reset and pad edges
+
+`make crossed` now runs the reset and bounce benches beside the other block benches at the four crossed corners. The bounce bench drives the codes that the ZQ step finds on each corner's own tables, listed below with the slew code that the fixed table gives from the pull-down code.
+
+| Corner | `pu_code` | `pd_code` | `sr_code` |
+|---|---|---|---|
+| slow and cold | 50 | 48 | 2 |
+| fast and hot at low supply | 31 | 36 | 1 |
+| ss transistors, fast passives | 48 | 49 | 2 |
+| ff transistors, slow passives | 28 | 28 | 0 |
+
+### Reset bench at slow and cold
+
+The reset deck found no operating point at slow and cold (`signoff sim crossed/hazpod-crossed.toml reset --corner slow_cold` of 2026-12-22). With the clock parked the dividers' and flops' dynamic nodes have no DC path, as in the rxdig and tx decks, so the deck now carries the same 1 Tohm shunt on every node. The same run then gives a spread of 37.4 ps between the pins' first `phy_clk` edges, at least 525.7 ps of setup and 412.4 ps of hold at the pins' flops and a latency of 8.89 ns (schematic transistors).
+
+### Bounce at the crossed corners
+
+The bounce row misses at two crossed corners in the `make crossed` run of 2026-12-22 (schematic transistors), each time in the 2 UI period:
+
+| Corner | VSSQ (mV) | VDDQ (mV) | Decap (pF) |
+|---|---|---|---|
+| slow and cold | 126.2 | 123.3 | 1,336 |
+| fast and hot at low supply | **163.0** | 164.5 | 1,094 |
+| ss transistors, fast passives | 144.6 | 152.7 | 1,094 |
+| ff transistors, slow passives | **201.4** | 218.3 | 1,336 |
+
+At fast and hot every period from 2 to 8 UI reads 151 to 163 mV, so each edge's own current step sets the figure. Two decaps with a lower ESR near 1 GHz were run on copies of the project with the `sso` bench at that corner (2026-12-22):
+
+1. A fifth branch of 304 pF behind 0.38 ohm, which lowers the die impedance at 1 GHz from 0.43 to 0.29 ohm (an ac run of the decap on the package at that corner), gave 160.4 mV.
+2. Two such branches (1,641 pF, 0.21 ohm at 1 GHz) gave 159.2 mV, with VDDQ rising from 164.5 to 175.7 mV.
+
+Neither was kept, because the bounce follows the pad edges far more than the decap. With the corner's own codes the tx bench's pad edges at fast and hot are 178 and 181 ps (a copy of the tx bench with `pu_code` 31 and `pd_code` 36, 2026-12-22), against 249 and 254 ps at tt.
+
+The edges are set by the pre-driver's stagger, whose delay is a MIM ramp fed from an rppd bias into a diode, so it follows the product of rppd and MIM and the diode's threshold. The slew code follows the pull-down code, which sees the leg's rppd and transistor but not the MIM. The table gives the span from segment 0 to segment 5 on a development deck of the pre-driver alone (20 fF on each gate output, falling and rising data).
+
+| Corner | `sr_code` 0 (ps) | `sr_code` 1 (ps) | `sr_code` 2 (ps) | Span on the ZQ step's code (ps) |
+|---|---|---|---|---|
+| tt | 406 | 280 | 187 | 280 |
+| ss | | | 278 | 278 |
+| ff | 282 | | | 282 |
+| slow and cold | | | 301 | 301 |
+| fast and hot at low supply | | 196 | | 196 |
+| ss transistors, fast passives | | 286 | 214 | 214 |
+| ff transistors, slow passives | 394 | 267 | | 394 |
+
+Each step of the slew code changes the span by a factor of 1.4 to 1.5, while the passives alone move it by about a fifth, so no table from the pull-down code can hold the span at both fast-passive corners. The pull-down code at ff with slow passives (28) also lies two codes under the step to code 1.
+
+A third attempt gave the slew bias a current of the diode's gate voltage over the rppd (a follower loop with a start-up device), so that the current falls with the threshold at ff and hot. On the development deck the span at fast and hot rose from 196 to 229 ps against 280 to 299 ps at tt, but slow and cold rose from 301 to 357 ps, and the rppd and MIM term stayed, so it was not kept and was not run on the bounce bench.
+
+At ff with slow passives the 2 and 3 UI periods read 201.4 and 186.1 mV while the longer periods read 125 to 131 mV, although its stagger is the slowest of all corners. The cause has not been found. A span of about 390 ps leaves each segment's pull-down switching while the next bit's first segments already switch, so that case needs a run of its own before any fix is chosen.
+
+### Pad edges at the crossed corners
+
+The tx bench takes its codes from the supply, so at the crossed corners it still drives the ss codes at 1.14 V and the ff codes at 1.26 V, and its edge figures there mix the code with the corner. With each corner's own codes the development deck above predicts spans 30% short at fast and hot, 24% short with ss transistors and fast passives, and 41% long with ff transistors and slow passives.
+
+A mend needs a slew calibration that sees the stagger's own MIM and rppd, which the pre-driver alone cannot give. It would need the following, outside the circuits of the pre-driver:
+
+- a replica of the stagger's delay cells in `zq_cal`, on the same slew bias, timed against a period of the 1 GHz clock by a flop that reports one bit to the logic,
+- a training step in `hazpod_train` that steps the slew code on that bit, after the ZQ steps and with its own time-out, in place of the table on the pull-down code,
+- a slew code of 3 or 4 bits with binary-weighted bias branches in the pre-driver, so that a step moves the span by about 10% rather than 40 to 50%,
+- the tx and bounce benches and the lane driving the slew code that this step finds.
