@@ -314,3 +314,27 @@ A mend needs a slew calibration that sees the stagger's own MIM and rppd, which 
 - a training step in `hazpod_train` that steps the slew code on that bit, after the ZQ steps and with its own time-out, in place of the table on the pull-down code,
 - a slew code of 3 or 4 bits with binary-weighted bias branches in the pre-driver, so that a step moves the span by about 10% rather than 40 to 50%,
 - the tx and bounce benches and the lane driving the slew code that this step finds.
+
+### Crossed run of 2026-12-22
+
+`make crossed CROSSED_JOBS=2` of 2026-12-22 on this branch's netlists (schematic transistors) gave the figures below. The turnaround was not run again on this branch, because the crossed run took the two cores until the end of the session, and the netlists that it simulates did not change here.
+
+| Figure | slow and cold | fast, hot, low supply | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|
+| VSSQ and VDDQ bounce (mV), limit 150 | 126.2, 123.3 | **163.0**, 164.5 | 144.6, 152.7 | **201.4**, 218.3 |
+| Reset, spread of the pins' first `phy_clk` edges (ps) | 37.4 | 30.5 | 31.7 | RESET_FW_SPREAD |
+| Reset, least setup and hold at the pins' flops (ps) | 525.7, 412.4 | 709.8, 276.2 | 409.2, 444.5 | RESET_FW_SETUP |
+| Reset latency (ns) | 8.89 | 8.53 | 8.85 | RESET_FW_LATENCY |
+| Read delay range, settled (ps) | 980 | 542 | 696 | 725 |
+| Largest and smallest delay step (ps) | 17.7, 10.9 | 10.0, 7.3 | 13.8, 9.2 | 12.7, 8.4 |
+| Delay drift at the third edge after the clock starts (ps) | **13.7** | -0.7 | -0.9 | **1.6** |
+| Slicer, 20 mV to 90% of its held output (ps) | 214 | 202 | 222 | 216 |
+| Slicer's held swing (V) and tracking over held | 0.83, 1.18 | 0.80, 1.16 | 0.69, 1.30 | 1.04, 1.08 |
+| Both-low gap of `rck` and `rckb` (ps) | -6.8 | -3.6 | -6.1 | -3.5 |
+| Clock receiver's duty error (%) | 1.04 | 0.52 | 0.89 | 0.35 |
+| DAC lowest and highest threshold (V) | 0.436, 1.140 | 0.436, 1.140 | 0.436, 1.140 | 0.482, 1.260 |
+| Threshold error after trim, nominal sample (mV) | 4.7 | 3.9 | 3.6 | 5.1 |
+| Pull-down and termination at VDDQ/2 (ohm) | 39.7, 59.4 | 40.0, 59.3 | 40.1, 59.5 | 40.2, 59.8 |
+| Read words retimed wrongly, DFE and deserialiser errors | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Pad edge into the 45 ohm line, fall and rise (ps), on the supply's codes | TX_SC | TX_FHL | TX_SB | TX_FW |
+| Bits missed on the tx bench's lossless line | TXE_SC | TXE_FHL | TXE_SB | TXE_FW |
