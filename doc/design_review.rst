@@ -300,4 +300,4 @@ Fourth review: the bounce row at a crossed corner
      - ``reset`` at slow and cold finds no operating point, so the retimer's skew, setup and hold rest on tt, ss and ff alone.
      - serious
      - The reset deck carries the 1 Tohm operating-point shunt of the rxdig and tx decks.
-     - ``reset`` at slow and cold (``signoff sim crossed/hazpod-crossed.toml reset --corner slow_cold`` of 2026-12-22): pins' first ``phy_clk`` edges within 37.4 ps, at least 525.7 ps of setup and 412.4 ps of hold, latency 8.89 ns.
+     - ``reset`` in ``make crossed`` of 2026-12-22: the pins' first ``phy_clk`` edges lie within 37.4, 30.5, 31.7 and 34.3 ps at slow and cold, fast and hot at low supply, ss with fast passives and ff with slow passives, with at least 409.2 ps of setup and 210.8 ps of hold at the pins' flops and a latency of 8.46 to 8.89 ns.

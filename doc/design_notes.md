@@ -322,9 +322,9 @@ A mend needs a slew calibration that sees the stagger's own MIM and rppd, which 
 | Figure | slow and cold | fast, hot, low supply | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|
 | VSSQ and VDDQ bounce (mV), limit 150 | 126.2, 123.3 | **163.0**, 164.5 | 144.6, 152.7 | **201.4**, 218.3 |
-| Reset, spread of the pins' first `phy_clk` edges (ps) | 37.4 | 30.5 | 31.7 | RESET_FW_SPREAD |
-| Reset, least setup and hold at the pins' flops (ps) | 525.7, 412.4 | 709.8, 276.2 | 409.2, 444.5 | RESET_FW_SETUP |
-| Reset latency (ns) | 8.89 | 8.53 | 8.85 | RESET_FW_LATENCY |
+| Reset, spread of the pins' first `phy_clk` edges (ps) | 37.4 | 30.5 | 31.7 | 34.3 |
+| Reset, least setup and hold at the pins' flops (ps) | 525.7, 412.4 | 709.8, 276.2 | 409.2, 444.5 | 726.6, 210.8 |
+| Reset latency (ns) | 8.89 | 8.53 | 8.85 | 8.46 |
 | Read delay range, settled (ps) | 980 | 542 | 696 | 725 |
 | Largest and smallest delay step (ps) | 17.7, 10.9 | 10.0, 7.3 | 13.8, 9.2 | 12.7, 8.4 |
 | Delay drift at the third edge after the clock starts (ps) | **13.7** | -0.7 | -0.9 | **1.6** |
