@@ -319,6 +319,8 @@ A mend needs a slew calibration that sees the stagger's own MIM and rppd, which 
 
 `make crossed CROSSED_JOBS=2` of 2026-12-22 on this branch's netlists (schematic transistors) gave the figures below. The turnaround was not run again on this branch, because the crossed run took the two cores until the end of the session, and the netlists that it simulates did not change here.
 
+The tx bench at the two corners with crossed passives and the preamp bench at every crossed corner had not finished when these notes were written, so they carry no figure here. The tx edges at fast and hot at low supply come from the ss codes that the bench takes from the 1.14 V supply (sr 2), and the same corner's own codes give 178 and 181 ps, as above.
+
 | Figure | slow and cold | fast, hot, low supply | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|
 | VSSQ and VDDQ bounce (mV), limit 150 | 126.2, 123.3 | **163.0**, 164.5 | 144.6, 152.7 | **201.4**, 218.3 |
@@ -336,5 +338,5 @@ A mend needs a slew calibration that sees the stagger's own MIM and rppd, which 
 | Threshold error after trim, nominal sample (mV) | 4.7 | 3.9 | 3.6 | 5.1 |
 | Pull-down and termination at VDDQ/2 (ohm) | 39.7, 59.4 | 40.0, 59.3 | 40.1, 59.5 | 40.2, 59.8 |
 | Read words retimed wrongly, DFE and deserialiser errors | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| Pad edge into the 45 ohm line, fall and rise (ps), on the supply's codes | TX_SC | TX_FHL | TX_SB | TX_FW |
-| Bits missed on the tx bench's lossless line | TXE_SC | TXE_FHL | TXE_SB | TXE_FW |
+| Pad edge into the 45 ohm line, fall and rise (ps), on the supply's codes | 261, 275 | **123, 152** | not finished | not finished |
+| Bits missed on the tx bench's lossless line | 0 of 56 | 0 of 56 | not finished | not finished |
