@@ -7,7 +7,7 @@ import re
 import resource
 
 import numpy as np
-from scipy import signal
+from scipy import optimize, signal
 
 from model import channel, files, link, pam3, readpath
 from tb import train
@@ -70,6 +70,53 @@ def preamp_model(transfer, figures):
         late.append(out[0] - pad[0])
     delay_s = figures["pad_to_latch_ps"] * 1e-12 - max(late)
     return link.Preamp(transfer, tau_s, delay_s)
+
+
+# The preamp's step run swings the pad between the DRAM's read levels through the line's impedance, and the
+# pole and delay are fitted to both of its edges on this grid.
+PREAMP_STEP_GRID_S = 0.5e-12
+PREAMP_STEP_EDGES_S = (1e-9, 4e-9)
+PREAMP_STEP_RAMP_S = 50e-12
+PREAMP_STEP_STOP_S = 7e-9
+
+
+def preamp_step(corner, low_v, high_v, reference_v):
+    """(t, pad, output) of the preamp into its slicer for a pad that rises from low_v to high_v and falls back."""
+    rise, fall = PREAMP_STEP_EDGES_S
+    ramp = PREAMP_STEP_RAMP_S
+    points = [(0.0, low_v), (rise, low_v), (rise + ramp, high_v), (fall, high_v), (fall + ramp, low_v)]
+    lines = ["* preamp large-signal step", "vsup_vdd vdd 0 {vdd}", *stimulus.reference_current(),
+             "vsup_vdd_ck vdd_ck 0 {vdd}", "xbias iref vbn vbp vdd_ck 0 bias",
+             "vpad pad_source 0 pwl(" + " ".join(f"{time:.6g} {level:.5g}" for time, level in points) + ")",
+             "rpad pad_source pad 25", f"vthreshold threshold 0 {reference_v:.5g}",
+             "xpre pad threshold vbn vbp pre_p pre_n vdd 0 preamp",
+             "vck ck 0 0", "vckb ckb 0 {vdd}", "xslc pre_p pre_n ck ckb slc_p slc_n vdd 0 slicer",
+             "xconv slc_p slc_n vbn q vdd 0 cml2cmos",
+             ".control", "set num_threads=1", f"tran 1p {PREAMP_STEP_STOP_S:.3g}",
+             "wrdata preamp_step.txt v(pad) v(pre_p)-v(pre_n)", ".endc"]
+    ngspice.run(corner, "preamp_step", "\n".join(lines))
+    data = np.loadtxt(corner.folder / "preamp_step.txt")
+    if data.ndim != 2 or data.shape[1] < 4 or data[-1, 0] < 0.99 * PREAMP_STEP_STOP_S:
+        raise ngspice.SimulationFailed("preamp_step: the run wrote no whole waveform")
+    t = np.arange(0.0, PREAMP_STEP_STOP_S, PREAMP_STEP_GRID_S)
+    return t, np.interp(t, data[:, 0], data[:, 1]), np.interp(t, data[:, 0], data[:, 3])
+
+
+def fit_pole(transfer, t, pad, output, reference_v):
+    """The pole and delay that best turn the step run's pad into its output through the static transfer,
+    over both edges, and the rms error (s, s, V)."""
+    difference = pad - reference_v
+
+    def error(values):
+        tau_s, delay_s = values[0] * 1e-12, values[1] * 1e-12
+        if tau_s <= 0:
+            return 1.0
+        return float(np.mean((link.Preamp(transfer, tau_s, delay_s).respond(t, difference) - output) ** 2))
+
+    found = optimize.minimize(error, [60.0, 0.0], method="Nelder-Mead", options={"xatol": 0.01, "fatol": 1e-12})
+    if not found.success or not found.x[0] > 0:
+        raise ValueError(f"preamp model: the pole fit failed ({found.message})")
+    return found.x[0] * 1e-12, found.x[1] * 1e-12, math.sqrt(found.fun)
 
 
 # The slicer's crossing lead is guessed at the preamp's delay plus this, then searched.
@@ -234,9 +281,13 @@ def link_model(corner, check=True):
     transfer = clock.run("preamp_transfer", blocks.preamp_transfer, corner, dac_v[nominal])
     transfers = clock.run("preamp_transfer", preamp_transfers, corner, dac_v, transfer[0])
     preamp_figures = clock.run("preamp_bench", blocks.preamp_bench, corner)
-    preamp = preamp_model(transfer, preamp_figures)
-    print(f"lane: preamp gain {preamp_figures['gain']:.2f}, pole {preamp.tau_s * 1e12:.1f} ps, "
-          f"delay {preamp.delay_s * 1e12:.1f} ps", flush=True)
+    small = preamp_model(transfer, preamp_figures)
+    step_t, step_pad, step_output = clock.run("preamp_step", preamp_step, corner, low_v, high_v, dac_v[nominal])
+    tau_s, delay_s, step_error_v = fit_pole(transfer, step_t, step_pad, step_output, dac_v[nominal])
+    preamp = link.Preamp(transfer, tau_s, delay_s)
+    print(f"lane: preamp gain {preamp_figures['gain']:.2f}; small-signal pole {small.tau_s * 1e12:.1f} ps and delay "
+          f"{small.delay_s * 1e12:.1f} ps; on the read levels' step pole {tau_s * 1e12:.1f} ps, delay "
+          f"{delay_s * 1e12:.1f} ps, rms error {step_error_v * 1e3:.1f} mV", flush=True)
     timing = clock.run("slicer_timing", blocks.slicer_timing, corner,
                        preamp_figures["pad_to_latch_ps"] * 1e-12 + SLICER_LEAD_GUESS_S)
     slicer = slicer_model(preamp, timing)
@@ -261,6 +312,7 @@ def link_model(corner, check=True):
                "crosstalk_far_driven_peak_mv": far_peak_v * 1e3, "crosstalk_near_driven_peak_mv": near_peak_v * 1e3,
                "preamp_gain": preamp_figures["gain"], "preamp_bw_ghz": preamp_figures["bw_ghz"],
                "preamp_pole_ps": preamp.tau_s * 1e12, "preamp_delay_ps": preamp.delay_s * 1e12,
+               "preamp_small_signal_pole_ps": small.tau_s * 1e12, "preamp_step_error_mv": step_error_v * 1e3,
                "slicer_lead_ps": timing["crossing_lead_s"] * 1e12,
                "slicer_narrowest_pulse_ps": timing["narrowest_pulse_s"] * 1e12,
                "slicer_instant_ps": slicer.instant_s * 1e12, "slicer_aperture_ps": slicer.aperture_s * 1e12,
