@@ -283,11 +283,11 @@ def link_model(corner, check=True):
     preamp_figures = clock.run("preamp_bench", blocks.preamp_bench, corner)
     small = preamp_model(transfer, preamp_figures)
     step_t, step_pad, step_output = clock.run("preamp_step", preamp_step, corner, low_v, high_v, dac_v[nominal])
-    tau_s, delay_s, step_error_v = fit_pole(transfer, step_t, step_pad, step_output, dac_v[nominal])
-    preamp = link.Preamp(transfer, tau_s, delay_s)
+    pole_s, preamp_delay_s, step_error_v = fit_pole(transfer, step_t, step_pad, step_output, dac_v[nominal])
+    preamp = link.Preamp(transfer, pole_s, preamp_delay_s)
     print(f"lane: preamp gain {preamp_figures['gain']:.2f}; small-signal pole {small.tau_s * 1e12:.1f} ps and delay "
-          f"{small.delay_s * 1e12:.1f} ps; on the read levels' step pole {tau_s * 1e12:.1f} ps, delay "
-          f"{delay_s * 1e12:.1f} ps, rms error {step_error_v * 1e3:.1f} mV", flush=True)
+          f"{small.delay_s * 1e12:.1f} ps; on the read levels' step pole {pole_s * 1e12:.1f} ps, delay "
+          f"{preamp_delay_s * 1e12:.1f} ps, rms error {step_error_v * 1e3:.1f} mV", flush=True)
     timing = clock.run("slicer_timing", blocks.slicer_timing, corner,
                        preamp_figures["pad_to_latch_ps"] * 1e-12 + SLICER_LEAD_GUESS_S)
     slicer = slicer_model(preamp, timing)
