@@ -161,3 +161,43 @@ def clock_jitter(corner, dly_code):
     """Jitter of the master's closing edge (s rms), with each stage's share."""
     noises = [stage_noise(corner, dly_code, index) for index in range(len(CLOCK_STAGES))]
     return combine_jitter(noises, stage_slopes(corner, dly_code))
+
+
+# The read clock's edges are read once the path has run for several periods, and the supply steps by 1%.
+EDGES_FROM_S = 4e-9
+EDGES_STOP_S = 5.5e-9
+SUPPLY_STEP = 0.01
+
+# Supply noise on vdd_ck assumed for the jitter budget, uncorrelated with the data.
+SUPPLY_NOISE_V_RMS = 5e-3
+
+
+def closing_edges(corner, dly_code, supply_v):
+    """The first rckb falling edge after EDGES_FROM_S and the rck falling edge after it (s), with vdd_ck at
+    supply_v: the master closing edges of an even and the next odd decision."""
+    front = [line for line in clock_front(dly_code) if not line.startswith("vsup_vdd_ck ")]
+    half = corner.vdd / 2
+    lines = ["* read clock closing edges", f"vsup_vdd_ck vdd_ck 0 {supply_v:.5g}", *front, *stimulus.clock(),
+             f".tran 5p {EDGES_STOP_S:.3g}", ".control", "set num_threads=1", "run",
+             f"meas tran even_close when v(rckb)={half:.4g} fall=1 td={EDGES_FROM_S:.3g}",
+             f"meas tran odd_close when v(rck)={half:.4g} fall=1 td=$&even_close",
+             "print even_close odd_close", ".endc"]
+    name = f"closing_edges_{round(supply_v * 1e4)}"
+    text = ngspice.run(corner, name, "\n".join(lines), ["reset_retimer", "clock_dividers", "clock_path"])
+    found = ngspice.measures(text, ["even_close", "odd_close"])
+    return found["even_close"], found["odd_close"]
+
+
+def clock_timing(corner, dly_code, ui_s):
+    """(duty_s, supply_jitter_s, sensitivity_s_per_v): how much later than one UI an odd decision follows an
+    even one, and the jitter that SUPPLY_NOISE_V_RMS on vdd_ck gives through the path's delay change with
+    the supply, at the trained code."""
+    even, odd = closing_edges(corner, dly_code, corner.vdd)
+    step_v = SUPPLY_STEP * corner.vdd
+    low, _ = closing_edges(corner, dly_code, corner.vdd - step_v)
+    high, _ = closing_edges(corner, dly_code, corner.vdd + step_v)
+    duty_s = odd - even - ui_s
+    if not abs(duty_s) < ui_s / 2:
+        raise ngspice.SimulationFailed(f"clock_timing: an odd decision follows an even one by {odd - even:.4g} s")
+    sensitivity = (high - low) / (2 * step_v)
+    return duty_s, abs(sensitivity) * SUPPLY_NOISE_V_RMS, sensitivity

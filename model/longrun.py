@@ -1,5 +1,6 @@
 """Long read run and statistical eye"""
 
+import copy
 import math
 from typing import NamedTuple
 
@@ -189,3 +190,101 @@ def opening(offsets, ber, target=TARGET_BER):
         edge = offsets[index] + share * (offsets[outer] - offsets[index])
         sides.append(max(0.0, direction * edge))
     return sides[0], sides[1]
+
+
+# long runs on random data
+
+def prbs31(count, state=0x7FFFFFFF):
+    """Bits of x^31 + x^28 + 1, first bit first."""
+    bits = bytearray(count)
+    for index in range(count):
+        bit = ((state >> 30) ^ (state >> 27)) & 1
+        state = ((state << 1) | bit) & 0x7FFFFFFF
+        bits[index] = bit
+    return list(bits)
+
+
+def with_aggressors(path, patterns):
+    """A copy of a read path whose aggressors send the given patterns (bits, or symbols on a PAM3 path)."""
+    twin = copy.copy(path)
+    if hasattr(path, "aggressor_symbols"):
+        twin.aggressor_symbols = [tuple(int(value) for value in pattern) for pattern in patterns]
+    else:
+        twin.crosstalk = [aggressor._replace(pattern=tuple(int(value) for value in pattern))
+                          for aggressor, pattern in zip(path.crosstalk, patterns)]
+    twin._identities, twin._pads, twin._outputs = {}, [], {}
+    return twin
+
+
+def sampled_values(path, sent, dly_code, codes, noise_v, jitter_s, duty_s, generator, lag=0):
+    """Each decision's value against each code over one period of sent, at its instant plus a Gaussian jitter
+    draw and half the duty error (even decisions early, odd ones late), plus a Gaussian noise draw:
+    (codes, decisions), and the index of the sent symbol each decision samples."""
+    source = path._source(sent)
+    count = path.period_bits(sent)
+    indices, fraction = path.positions(source, dly_code, lag, count)
+    spu = path.samples_per_ui
+    duty = np.where(np.arange(count) % 2, duty_s / 2, -duty_s / 2)
+    where = np.array(indices) + fraction + (generator.normal(0.0, jitter_s, count) + duty) / path.step_s
+    base = np.floor(where)
+    share = where - base
+    noise = generator.normal(0.0, noise_v, count)
+    values = {}
+    for code in sorted(set(codes)):
+        table = np.frombuffer(path._output(path._identity(source), code))
+        size = table.size - 1
+        here = base.astype(int) % size
+        values[code] = table[here] + share * (table[here + 1] - table[here]) + noise
+    first = path.sampled_indices(dly_code, lag, 1)[0]
+    sampled = (first + np.arange(count)) % len(sent)
+    return values, sampled
+
+
+def random_nrz_run(path, dly_code, vth_codes, bits, aggressor_bits, noise_v, jitter_s, duty_s, seed, lag=0):
+    """A long read of the bits (one period, repeated) with the aggressors on their own bits, decided bit by
+    bit with the DFE's choice of path by the previous decision: LongRun of the decisions after the first
+    SETTLE_DECISIONS."""
+    if len(vth_codes) != PATHS:
+        raise ValueError(f"vth_codes: {PATHS} codes needed, not {len(vth_codes)}")
+    _positive(noise_v, "noise_v")
+    _positive(jitter_s, "jitter_s")
+    twin = with_aggressors(path, aggressor_bits)
+    if twin.period_bits(bits) != len(bits):
+        raise ValueError("the aggressors' patterns must be as long as the victim's")
+    generator = np.random.default_rng(seed)
+    values, sampled = sampled_values(twin, bits, dly_code, vth_codes, noise_v, jitter_s, duty_s, generator, lag)
+    expected = np.array(bits, dtype=np.int8)[sampled].tolist()
+    decided = {code: (values[code] > 0).tolist() for code in values}
+    errors = 0
+    first_error = -1
+    previous = expected[-1]
+    for decision in range(len(expected)):
+        bit = decided[vth_codes[path_of(decision, previous)]][decision]
+        if decision >= SETTLE_DECISIONS and bit != expected[decision]:
+            errors += 1
+            if first_error < 0:
+                first_error = decision
+        previous = bit
+    return LongRun(errors, len(expected) - SETTLE_DECISIONS, first_error)
+
+
+def random_pam3_run(path, dly_code, vth_codes, symbols, aggressor_symbols, noise_v, jitter_s, duty_s, seed, lag=0):
+    """A long PAM3 read of the symbols with the aggressors on their own symbols, each path against its own
+    threshold: LongRun counting wrong symbols (an upper decision without the lower one included) after the
+    first SETTLE_DECISIONS."""
+    if len(vth_codes) != PATHS:
+        raise ValueError(f"vth_codes: {PATHS} codes needed, not {len(vth_codes)}")
+    _positive(noise_v, "noise_v")
+    _positive(jitter_s, "jitter_s")
+    twin = with_aggressors(path, aggressor_symbols)
+    if twin.period_bits(symbols) != len(symbols):
+        raise ValueError("the aggressors' patterns must be as long as the victim's")
+    generator = np.random.default_rng(seed)
+    values, sampled = sampled_values(twin, symbols, dly_code, vth_codes, noise_v, jitter_s, duty_s, generator, lag)
+    odd = np.arange(len(symbols)) % 2 == 1
+    upper = np.where(odd, values[vth_codes[0]] > 0, values[vth_codes[2]] > 0)
+    lower = np.where(odd, values[vth_codes[1]] > 0, values[vth_codes[3]] > 0)
+    decided = np.where(upper & ~lower, 3, upper.astype(int) + lower.astype(int))
+    wrong = np.nonzero(decided[SETTLE_DECISIONS:] != np.array(symbols)[sampled][SETTLE_DECISIONS:])[0]
+    return LongRun(int(wrong.size), len(symbols) - SETTLE_DECISIONS,
+                   int(wrong[0]) + SETTLE_DECISIONS if wrong.size else -1)
