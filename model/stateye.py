@@ -226,11 +226,10 @@ def instants(path, dly_code, lag=0):
 def decision_tables(link, instant_samples, first_even, forced):
     """The victim's histograms at one instant with each aggressor's own spread added."""
     spu = link.path.samples_per_ui
-    last = int(math.floor((instant_samples + link.victim.lead) / spu))
+    # An instant before the sampled symbol's launch still carries that symbol, whose edge has not begun.
+    last = max(int(math.floor((instant_samples + link.victim.lead) / spu)), max(forced, default=0))
     first = last - int(math.ceil(link.victim.responses.shape[2] / spu)) - 1
     positions = list(range(first, last + 1))
-    if not all(position in positions for position in forced):
-        raise ValueError("a forced symbol lies outside the responses' reach")
     transitions = link.transitions(first_even)
     branches, bins = chain(link.victim, instant_samples, positions, spu, transitions, link.start, forced)
 
@@ -240,8 +239,13 @@ def decision_tables(link, instant_samples, first_even, forced):
         total = alone[()].sum(axis=0)
         used = np.nonzero(total > 0)[0]
         spread, centre = total[used[0]:used[-1] + 1], size // 2 - used[0]
+        pad = max(centre, spread.size - 1 - centre)
         for key, states in branches.items():
-            branches[key] = np.array([np.convolve(row, spread)[centre:centre + bins] for row in states])
+            widened = np.zeros((states.shape[0], bins + 2 * pad))
+            for row, histogram in enumerate(states):
+                widened[row, pad - centre:pad - centre + bins + spread.size - 1] = np.convolve(histogram, spread)
+            branches[key] = widened
+        bins += 2 * pad
     return branches, bins
 
 
@@ -343,7 +347,7 @@ def eyes(link, dly_code, cases, forced, jitter_s, duty_s=0.0, lag=0, first_even=
 
 # links of the two modes
 
-def nrz_eye(path, dly_code, vth_codes, noise_v, jitter_s, duty_s=0.0, offset_v=0.0, lag=0):
+def nrz_eye(path, dly_code, vth_codes, noise_v, jitter_s, duty_s=0.0, offset_v=0.0, lag=0, step_ui=0.01):
     """The DFE receiver's eye on random data with the aggressors on their own random data. Each decision is
     judged against the threshold of the path that its previous bit selects (taken as decided right), with the
     trimmed offset's residue added to every threshold with the worse of its two signs."""
@@ -359,11 +363,12 @@ def nrz_eye(path, dly_code, vth_codes, noise_v, jitter_s, duty_s=0.0, offset_v=0
     cases = [Case(lambda key, final: key[1] == 1,
                   lambda key, phase, sign=sign: thresholds[chosen(key, phase)] + sign * offset_v,
                   lambda key, phase: noise_v / gains[chosen(key, phase)], min(gains)) for sign in (1, -1)]
-    found = eyes(link, dly_code, cases, {-1: (0, 1), 0: (0, 1)}, jitter_s, duty_s, lag)
+    found = eyes(link, dly_code, cases, {-1: (0, 1), 0: (0, 1)}, jitter_s, duty_s, lag, step_ui=step_ui)
     return min(found, key=lambda result: result.margin_ui)
 
 
-def pam3_eyes(path, dly_code, vth_codes, noise_v, jitter_s, duty_s=0.0, offset_v=0.0, lag=0, first_even=None):
+def pam3_eyes(path, dly_code, vth_codes, noise_v, jitter_s, duty_s=0.0, offset_v=0.0, lag=0, first_even=None,
+              step_ui=0.02):
     """(upper, lower) eyes of the PAM3 receiver, each path against its own threshold, on 3b2s data with the
     aggressors on their own 3b2s data. first_even says whether an even (rckb) decision samples the first
     symbol of a pair; by default both alignments are run and the worse kept. Each eye keeps the worse sign of
@@ -384,7 +389,7 @@ def pam3_eyes(path, dly_code, vth_codes, noise_v, jitter_s, duty_s=0.0, offset_v
     alignments = [(True, False), (False, True)] if first_even is None else [(first_even, not first_even)]
     found = []
     for alignment in alignments:
-        found.append(eyes(link, dly_code, cases, {0: (0, 1, 2)}, jitter_s, duty_s, lag, alignment))
+        found.append(eyes(link, dly_code, cases, {0: (0, 1, 2)}, jitter_s, duty_s, lag, alignment, step_ui))
     upper = min((result[index] for result in found for index in (0, 1)), key=lambda result: result.margin_ui)
     lower = min((result[index] for result in found for index in (2, 3)), key=lambda result: result.margin_ui)
     return upper, lower

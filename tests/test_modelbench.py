@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from lane import modelbench, ngspice, noise, plot_bathtub
-from model import longrun
+from model import longrun, pam3
 
 CORNER = ngspice.Corner("tt", 1.2, 1.2, 27.0, Path("header.spice"), Path("cells.spice"), Path("."))
 
@@ -19,10 +19,38 @@ def fake_run(text):
     return run
 
 
-def test_read_count_covers_the_row_in_whole_periods():
-    count = modelbench.read_count(254)
-    assert count % 254 == 0
-    assert count - longrun.SETTLE_DECISIONS >= modelbench.READ_BITS > count - 254 - longrun.SETTLE_DECISIONS
+def test_long_runs_cover_the_rows():
+    assert modelbench.READ_BITS >= 100_000
+    assert modelbench.PAM3_BLOCKS * (modelbench.BLOCK_SYMBOLS - longrun.SETTLE_DECISIONS) >= 100_000
+
+
+def test_random_blocks_are_prbs31_with_their_own_aggressors():
+    blocks = modelbench.random_blocks(2, 5, False)
+    assert [len(victim) for victim, _ in blocks] == [modelbench.BLOCK_SYMBOLS] * 2
+    assert blocks[0][0] + blocks[1][0] == longrun.prbs31(2 * modelbench.BLOCK_SYMBOLS)
+    first, second = blocks[0][1]
+    assert first != second and first != blocks[0][0]
+    assert 0.48 < np.mean(first) < 0.52
+    assert modelbench.random_blocks(2, 5, False) == blocks
+
+
+def test_pam3_blocks_are_coded_symbols():
+    victim, aggressors = modelbench.random_blocks(1, 5, True)[0]
+    assert len(victim) == modelbench.BLOCK_SYMBOLS and set(victim) == {0, 1, 2}
+    assert pam3.decode(victim) == (longrun.prbs31(modelbench.BLOCK_SYMBOLS // 2 * 3), 0)
+    assert all(pam3.decode(pattern)[1] == 0 for pattern in aggressors)
+
+
+class Steps:
+    def __init__(self, dac_v):
+        self.dac_v = np.asarray(dac_v)
+
+
+@pytest.mark.parametrize("codes", [(10, 20, 10, 20), (20, 10, 20, 10)])
+def test_offset_residue_is_half_the_widest_step_in_either_order(codes):
+    # 1 mV steps below code 19 and 3 mV from there, so half of the 3 mV step at code 20
+    dac = np.concatenate((np.arange(20) * 1e-3, 0.019 + np.arange(1, 109) * 3e-3))
+    assert modelbench.offset_residue(Steps(dac), codes) == pytest.approx(1.5e-3)
 
 
 def test_errors_count_every_bit_when_a_step_did_not_end_done():
