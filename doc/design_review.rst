@@ -278,3 +278,43 @@ The lane trained by the logic on the link model was read block by block with sho
      - moderate
      - A step whose comparator never changes holds its code at the end stop and ends in time-out. A comparator that changes at code 0 or 63 ends in fail.
      - The logic bench's case ``missing_resistor`` (``logic_zq_timeout``, 4 time-out flags over its searches) and ``dac_end_stop``. The planted fault ``zq_timeout_restarted`` restarts the time-out at every decision.
+
+Fourth review: the model's margin
+---------------------------------
+
+The model's margin, its preamp and its long run were read against an independent statistical eye on the model files. Figures below come from ``signoff sim signoff/hazpod.toml model --corner tt,ss,ff -j 3`` and ``signoff sim signoff/hazpod.toml lane --corner tt`` of 2026-12-22, from the model built on the schematic, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The 1e-12 margin folded one PRBS7 period while the edge responses still held 72 mV at 7 UI, so it read 0.79 UI where random data gives about 0.70.
+     - serious
+     - ``model/stateye.py`` runs a chain over every edge response in full (60 UI) on random data, 3b2s statistics in PAM3, with each aggressor on its own data and its spread convolved in. The margin row takes it.
+     - ``model`` row ``model_margin``: 0.557, 0.475 and 0.598 UI at tt, ss and ff with the terms of M3. ``tests/test_pam3_eye.py`` checks known answers on ideal edges (noise and jitter reach, an aggressor's spread, the DFE's choice of path, both PAM3 eyes).
+   * - M2
+     - The model's eye was wider than the transistors' (406.8 against 374.0 ps at tt).
+     - serious
+     - The preamp's pole and delay are fitted to its own large-signal step between the read levels, both edges (63.2, 72.5 and 52.6 ps at tt, ss and ff). A second pole fitted to the same run went to zero, and the block drifts by only 7 mV after an edge, so the block holds no memory that explains the gap. The gap stays open.
+     - ``lane`` at tt: height 13.6% and width 8.7% from the transistors (13.8 and 8.8% before), model width 406.6 against 374.0 ps. ``tests/test_characterise.py``. Open: the lane's kickback and common-mode swing are in no block run.
+   * - M3
+     - The jitter budget left out the clock's duty error and supply-induced jitter, and the slicer offset was 0.
+     - moderate
+     - The read clock's closing edges give the duty error (−10.4, −12.9 and −6.3 ps at tt, ss and ff) and, at ±1% of ``vdd_ck``, the sensitivity that turns an assumed 5 mV rms of supply noise into 5.4, 8.3 and 3.9 ps rms. Half a DAC step at the trained thresholds (2.9, 2.8 and 3.0 mV) is added with the worse sign.
+     - ``model`` figures ``duty_error_ps``, ``supply_jitter_ps_rms`` and ``offset_residue_mv``. ``tests/test_pam3_eye.py`` checks the duty error's and the residue's cost on ideal edges.
+   * - M4
+     - The long run replayed the same 254 decisions with fresh noise, so it could not fail.
+     - serious
+     - Two blocks of 65,536 PRBS31 bits, each with the aggressors on their own seeded random data, decided bit by bit through the nonlinear preamp.
+     - ``model`` rows ``model_read_errors`` and ``model_read_bits``: 0 errors in 131,056 bits at tt, ss and ff. ``tests/test_pam3_eye.py`` checks the error rate against the noise for NRZ and PAM3.
+   * - M5
+     - The preamp fault tripped its row only through failed training at 100 fF, and 75 fF still gave 0.67 UI.
+     - moderate
+     - With M1 to M4 in place, the 50 fF slip was run on a patched copy at tt (see the design notes for its figures). The planted fault stays at 100 fF and is caught by ``model_read_errors``.
+     - ``model`` bench at tt on a patched copy, 2026-12-22.

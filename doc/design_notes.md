@@ -252,3 +252,34 @@ The first clean-clone CI run with the flow (2026-12-22) printed 64.5 CPU minutes
 ## Channel
 
 The first skin-effect fit weighted the reactance fully and gave uneven branch values. Weighting it at 0.3, with the branch corners a decade apart, gave a fit within 5.4% of the square-root law in resistance from 0.1 to 4 GHz.
+
+## Link model: PAM3 and the statistical eye
+
+The PAM3 read path (`model/pam3.py`) uses the NRZ read path's blocks with the DRAM sending three levels. The low and high levels are the NRZ ones from the pad-level run. The mid level comes from treating the pin's termination as a linear source found from those two levels, with the DRAM's mid state (80 ohm to each rail, 40 ohm to VDDQ/2) against it: 0.843, 0.802 and 0.886 V at tt, ss and ff (0.703 VDDQ at tt). An edge into the high state takes the shape of the NRZ rising edge (60 ohm source) and an edge into mid or low that of the falling edge (40 ohm), scaled to the change of level. The aggressors send their own 3b2s symbols. There is no DFE, so each path decides against its own threshold.
+
+The nominal thresholds of 0.55 and 0.85 VDDQ fail at every delay code on this channel, because the smeared levels sit well above their settled values (at tt the low symbol lies between 0.57 and 0.71 V at the pad on PRBS7 symbols). The model bench therefore takes its PAM3 codes from the model's own tracked midpoints and passing window (`pam3_codes` in `lane/modelbench.py`), until the logic's PAM3 training replaces them.
+
+### Statistical eye
+
+The margin row now comes from `model/stateye.py`. It runs a chain over the symbols for every edge response in full (the 60 UI that the model keeps), so every data pattern counts with its probability. The chain follows 3b2s statistics in PAM3 (no low-low pair). Each aggressor runs its own chain on its own data, and its spread is convolved in. The preamp is taken as linear here: its pole and the slicer's aperture act on the edge responses, and each path's threshold includes the static transfer's own zero, with the noise referred to the input by the transfer's slope there. In NRZ each decision uses the path that its previous bit selects. The error ratio is averaged over the two clock phases, each moved by half the duty error, and then spread by the jitter.
+
+The budget now holds these terms:
+
+| Term | How it is found | tt |
+|---|---|---|
+| Random jitter | each clock stage's `.noise` over its slope, as before | 0.47 ps rms |
+| Supply jitter | the read clock's closing edge moves by the measured sensitivity to `vdd_ck` (runs at ±1%), times 5 mV rms of supply noise, an assumed figure | 5.4 ps rms (1.08 ps/mV) |
+| Duty error | odd decision (`rck` falling) after the even one (`rckb` falling), less one UI | −10.1 ps |
+| Offset residue | half a DAC step at the trained thresholds, with the worse sign | 2.9 mV |
+
+On the tt model file of `make model-cases` these terms take the NRZ 1e-12 opening from 0.79 UI (one PRBS7 period, the old bathtub) to 0.66 UI (random data with the old noise and jitter alone) and then to 0.56 UI. The eye's own tests check known answers on ideal edges (the noise's and jitter's reach, an aggressor's spread, the DFE's choice of path, the duty error's cost, both PAM3 eyes).
+
+The long run now reads two blocks of 65,536 PRBS31 bits, each with the aggressors on their own seeded random data, with the nonlinear preamp bit by bit, so its coverage grows with its length. On the tt model file it read 65,528 bits without error, and 65,528 3b2s PAM3 symbols at the model's PAM3 codes with 136 symbol errors, which agrees with the PAM3 eye's error floor of about 1e-3.
+
+### Preamp memory
+
+The preamp's pole and delay now come from its own run between the read levels (the DRAM's low and high level through 25 ohm, against the nominal threshold, into its slicer and converter), fitted over both edges. The fit gives 63.2, 72.5 and 52.6 ps at tt, ss and ff against 62.5, 64.7 and 60.6 ps from the bench's small-signal bandwidth, with an rms error of 9 to 11 mV on a swing of 1.1 V. A second pole fitted to the same run at tt went to zero, and the output drifts by only 7 mV over 3 ns after an edge, so the block shows no slow memory that a second pole could carry. The lane at tt (`signoff sim ... lane --corner tt`, 2026-12-22) read the model's worse half-opening 13.6% and its width 8.7% from the transistors' (13.8 and 8.8% before), with the model's eye at 406.6 ps against 374.0 ps. The model's extra width is therefore not in the preamp block alone. It most likely lies in what the lane adds around it (the slicers' kickback when they clock, and the pad's swing on the preamp's common mode), which no block run holds yet, so this part of the review finding stays open.
+
+### PAM3 eye closed
+
+With the stated noise and jitter both PAM3 eyes are closed at 1e-12 at the preamp output. The channel's post-cursors, which the DFE cancels in NRZ, leave an error floor of about 1e-3 on random 3b2s data. A preamp peaking mode is therefore needed before any transistor PAM3 run, as the plan foresees. It is circuit work and has not been started.
