@@ -128,7 +128,7 @@ def main(argv):
     jitter_s = math.hypot(random_s, supply_s)
     residue_v = offset_residue(model.read, pin.vth_codes)
     print(f"model: an odd decision follows an even one by {(model.read.ui_s + duty_s) * 1e12:.1f} ps; the read "
-          f"clock moves {sensitivity * 1e-9:.3f} ps/mV with vdd_ck, so {noise.SUPPLY_NOISE_V_RMS * 1e3:.0f} mV rms "
+          f"clock moves {sensitivity * 1e9:.3f} ps/mV with vdd_ck, so {noise.SUPPLY_NOISE_V_RMS * 1e3:.0f} mV rms "
           f"of supply noise gives {supply_s * 1e12:.2f} ps rms; jitter {jitter_s * 1e12:.2f} ps rms in all; "
           f"offset residue {residue_v * 1e3:.2f} mV, half a DAC step, with the worse sign", flush=True)
 
