@@ -316,5 +316,5 @@ The model's margin, its preamp and its long run were read against an independent
    * - M5
      - The preamp fault tripped its row only through failed training at 100 fF, and 75 fF still gave 0.67 UI.
      - moderate
-     - With M1 to M4 in place, the 50 fF slip was run on a patched copy at tt (see the design notes for its figures). The planted fault stays at 100 fF and is caught by ``model_read_errors``.
-     - ``model`` bench at tt on a patched copy, 2026-12-22.
+     - With M1 to M4 in place, the 50 fF slip was run on a patched copy at tt. It moves the margin from 0.557 to 0.458 UI (preamp pole 181 ps) with 0 errors in 131,056 bits, so only the stretch row sees it. The planted fault stays at 100 fF on ``model_read_errors``.
+     - ``model`` bench at tt on a patched copy, 2026-12-22. Open: no gating row catches a 50 fF slip.

@@ -285,3 +285,5 @@ The preamp's pole and delay now come from its own run between the read levels (t
 With the stated noise and jitter both PAM3 eyes are closed at 1e-12 at the preamp output. The channel's post-cursors, which the DFE cancels in NRZ, leave an error floor of about 1e-3 on random 3b2s data. A preamp peaking mode is therefore needed before any transistor PAM3 run, as the plan foresees. It is circuit work and has not been started.
 
 The model bench now printed 724, 751 and 739 CPU s at tt, ss and ff (`signoff sim ... model --corner tt,ss,ff -j 3`, 2026-12-22, on a loaded machine), against 503 s at tt for the bench before these changes on the same day. The clock's three edge runs, the statistical eyes (about 20 s NRZ and 40 s PAM3) and the long runs (about 16 s) make up most of the increase, so the bench is over its budget of 2 to 6 minutes a corner. The edge runs are the first cut, since one deck could step the supply within a single transient.
+
+With the preamp's output wire loads at 50 fF instead of 5 fF on a patched copy (`signoff sim ... model --corner tt`, 2026-12-22), the step fit gives a pole of 181 ps, the logic still trains (delay code 31), the long run reads 0 errors in 131,056 bits and the 1e-12 opening falls from 0.557 to 0.458 UI. The margin row moves by 0.10 UI but stays above its stretch figure of 0.25 UI, and no gating row catches the 50 fF slip, so the planted fault stays at 100 fF.
