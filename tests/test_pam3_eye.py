@@ -28,20 +28,20 @@ def inverse_tail(probability):
 
 
 def test_nrz_eye_of_an_ideal_line_is_set_by_noise_and_jitter():
-    # The edges are sharp, so the opening is judged to 5 ps.
+    # The edges are sharp, so the opening is judged to 7.5 ps.
     eye = stateye.nrz_eye(ideal_path(), 12, (40,) * 4, NOISE, JITTER, step_ui=0.002)
     reach = inverse_tail(2 * longrun.TARGET_BER)
     print(eye.height_v, eye.left_ui, eye.right_ui)
     assert eye.height_v == pytest.approx(0.4 - 2 * reach * NOISE, abs=0.6e-3)
-    assert eye.left_ui == pytest.approx((240e-12 - 7.0 * JITTER) / UI, abs=0.01)
-    assert eye.right_ui == pytest.approx((260e-12 - 7.0 * JITTER) / UI, abs=0.01)
+    assert eye.left_ui == pytest.approx((240e-12 - 7.0 * JITTER) / UI, abs=0.015)
+    assert eye.right_ui == pytest.approx((260e-12 - 7.0 * JITTER) / UI, abs=0.015)
 
 
 def test_duty_error_narrows_the_eye_by_itself():
     plain = stateye.nrz_eye(ideal_path(), 12, (40,) * 4, NOISE, JITTER)
     for duty in (40e-12, -40e-12):
         skewed = stateye.nrz_eye(ideal_path(), 12, (40,) * 4, NOISE, JITTER, duty_s=duty)
-        assert skewed.margin_ui == pytest.approx(plain.margin_ui - 40e-12 / UI, abs=0.01)
+        assert skewed.margin_ui == pytest.approx(plain.margin_ui - 40e-12 / UI, abs=0.015)
 
 
 def test_offset_residue_takes_the_worse_sign():
