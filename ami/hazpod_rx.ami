@@ -16,111 +16,111 @@
             (0.60248760804 0.6968041701 0.78948526472 0.88155048321 0.97424655726 1.0665056273 1.1593097462))
             (Description "Thresholds (V) at which the preamp transfer was measured, in the order of the Transfer columns"))
         (Transfer (Usage In) (Type Float) (Format Table
-            (-0.50003862325875 -0.64581112988 -0.70956825013 -0.73216597672 -0.73320789652 -0.706644907422944 -0.6442882701 -0.56337764333)
-            (-0.49003862325875003 -0.6455890987945452 -0.7091743320741835 -0.7312385215726832 -0.7307452710275294 -0.7005573640807331 -0.6352239792393878 -0.5540290817581485)
-            (-0.48003862325875 -0.6453353252021025 -0.7087222899141388 -0.7302077217231041 -0.7279493960981576 -0.6940081930708137 -0.6258930633761541 -0.5447644089521103)
-            (-0.47003862325875 -0.6450562083097816 -0.7082241216540963 -0.7290644721364016 -0.7248052825095735 -0.6870081399861643 -0.6163578491964453 -0.5356554648816363)
-            (-0.46003862325875 -0.6447487411188368 -0.7076751605774263 -0.7277926013113477 -0.7212797881949645 -0.6795731340120237 -0.6066542230769838 -0.5267486906074179)
-            (-0.45003862325875 -0.6444089686181332 -0.707069268465745 -0.7263729874912508 -0.7173426074634471 -0.6717237865079335 -0.5968206291794818 -0.5180916476701339)
-            (-0.44003862325875004 -0.644032223645567 -0.7063993228548678 -0.7247832040206591 -0.7129677146091427 -0.6634847535932564 -0.5868976972564341 -0.509575834309205)
-            (-0.43003862325875003 -0.6436129924933515 -0.7056570033944539 -0.7229972619945281 -0.7081345393369038 -0.6548840552894448 -0.5769277108169087 -0.5015289099129417)
-            (-0.42003862325875 -0.6431447355100355 -0.7047879598460033 -0.7209855175975379 -0.7028287475801932 -0.6459523723347044 -0.5669540133698008 -0.4938806546289957)
-            (-0.41003862325875 -0.6426196648192564 -0.7038630036968845 -0.7187148141696345 -0.6970425673855094 -0.6367223489026532 -0.5570204421422043 -0.4866658019974101)
-            (-0.40003862325875 -0.6420284703536419 -0.7028289406611067 -0.7161489191707779 -0.6907746689513182 -0.6272279314587189 -0.5471708372798296 -0.4801709426127714)
-            (-0.39003862325875 -0.6413599820110012 -0.7016683580163305 -0.7132492833708242 -0.684029660935403 -0.6175037661023212 -0.5374486238468266 -0.47394547395690667)
-            (-0.38003862325875004 -0.6406007552154083 -0.7003603540476141 -0.7099760969658961 -0.6768172949794753 -0.6075846616704283 -0.5278964242658063 -0.4682415964948671)
-            (-0.37003862325875003 -0.6397345662180215 -0.6988796646036923 -0.706289551085068 -0.6691514742392282 -0.5975051077190285 -0.5185556362324693 -0.46307234556780646)
-            (-0.36003862325875 -0.6387418038258058 -0.6971958696476405 -0.7021511506706372 -0.6610491479326105 -0.5872988195332264 -0.509465901476581 -0.4584374616854202)
-            (-0.35003862325875 -0.63759874920275 -0.6952725851668315 -0.6975248849534995 -0.6525291494825298 -0.5769982706192034 -0.5005147848722994 -0.4543219655117473)
-            (-0.34003862325875 -0.6361778582043527 -0.6930667014823501 -0.6923780616032529 -0.643611008197779 -0.5666341646040245 -0.4920106289105954 -0.4506945683367059)
-            (-0.33003862325875 -0.6346230386522261 -0.6905277475240548 -0.6866816490171188 -0.6343137381438196 -0.5562347934106799 -0.48386787127795267 -0.44750691746234655)
-            (-0.32003862325875 -0.63281017582176 -0.6875974712946689 -0.6804100376125823 -0.6246545870463992 -0.5458252252864527 -0.47610204969845105 -0.44469385026863706)
-            (-0.31003862325875 -0.6306891200399595 -0.6842097219994313 -0.6735402042128419 -0.6146477121677951 -0.535426263855181 -0.46872763211597046 -0.442174535113569)
-            (-0.30003862325874997 -0.6282014532256776 -0.6802906876706677 -0.6660503245900676 -0.6043027425713458 -0.5250531200882398 -0.4619490441565075 -0.4397719106539721)
-            (-0.2900386232587501 -0.6252794513492874 -0.6757594854428336 -0.657917920297907 -0.5936231892652342 -0.5147137451783012 -0.45534206407119815 -0.4376246093620953)
-            (-0.28003862325875006 -0.6218458523452776 -0.6705290221720726 -0.6491176491299276 -0.5826046789887767 -0.5044067900357205 -0.44907429653071057 -0.4353673933214141)
-            (-0.27003862325875005 -0.6178141198199072 -0.6645069677099622 -0.639618866896193 -0.5712330215784565 -0.494119194772715 -0.4430882633850308 -0.43295014495797)
-            (-0.26003862325875005 -0.6130892553213384 -0.6575966376976573 -0.6293831163376035 -0.5594821793164958 -0.4838234811051045 -0.4372970941297622 -0.4302288238241169)
-            (-0.25003862325875004 -0.6075691002831035 -0.6496976041060488 -0.618361753068748 -0.5473122983809906 -0.47347493379264183 -0.4315816792787855 -0.42704599404848337)
-            (-0.24003862325875003 -0.6011459408637528 -0.6407059555931732 -0.6064940041112367 -0.5346680895749667 -0.46300902241258096 -0.4257891198904584 -0.423231946584982)
-            (-0.23003862325875002 -0.593708130941658 -0.6305143185573691 -0.5937058675041883 -0.5214779974036615 -0.4523396222908732 -0.41973434300832585 -0.4186080601713854)
-            (-0.22003862325875 -0.5851414421749724 -0.6190119889415379 -0.5799103733251123 -0.5076547419194413 -0.4413588005313874 -0.4132059499827117 -0.4129934756942135)
-            (-0.21003862325875 -0.5753299729662487 -0.6060857561217861 -0.5650097802458222 -0.49309788923015024 -0.42993904683852724 -0.40597686014189777 -0.40621516503580946)
-            (-0.20003862325875 -0.5641566967304144 -0.5916221319477634 -0.548900196283385 -0.47769900925179837 -0.4179387092663202 -0.39781941216721045 -0.39812037145460577)
-            (-0.19003862325874998 -0.551504043384995 -0.5755116262642782 -0.5314788052016323 -0.46134962033974 -0.40521090703888707 -0.3885233964685684 -0.3885893028026991)
-            (-0.18003862325874997 -0.5372551883630855 -0.5576553530582001 -0.5126533289008612 -0.44395147692236386 -0.3916153163577556 -0.3779143138273818 -0.377545393249686)
-            (-0.17003862325874997 -0.521296848604643 -0.5379736105518501 -0.4923526569307749 -0.4254279528508943 -0.3770311734774194 -0.3658684830902032 -0.36496079368035367)
-            (-0.16003862325875007 -0.5035242375453655 -0.5164153031759294 -0.47053696768061243 -0.4057346002362885 -0.3613690602409361 -0.35232193944059875 -0.3508559398658955)
-            (-0.15003862325875006 -0.4838483448228468 -0.4929664590066856 -0.44720545075274065 -0.3848667666514226 -0.3445790024304129 -0.337271470648585 -0.3352935726616697)
-            (-0.14003862325875005 -0.4622049303168527 -0.4676559645553141 -0.4224001029168917 -0.3628626267359559 -0.32665327491237167 -0.32076813594111886 -0.31836882374527636)
-            (-0.13003862325875004 -0.4385637821903727 -0.44055714373236465 -0.3962049364576545 -0.33980100705615734 -0.3076237317392095 -0.3029053633081878 -0.30019756037568845)
-            (-0.12003862325875003 -0.4129362468672889 -0.41178479676416246 -0.36874098332637373 -0.3157945574571601 -0.28755482906087537 -0.2838045813356603 -0.2809050915919902)
-            (-0.11003862325875002 -0.3853791299555391 -0.38148839260694667 -0.3401583080672324 -0.29097971221494867 -0.26653426956895315 -0.2636012007706653 -0.26061679943146343)
-            (-0.10003862325875001 -0.35599386004241 -0.34984286535462056 -0.3106266101887064 -0.26550525058049534 -0.24466324998041636 -0.24243295326204012 -0.23945154594681642)
-            (-0.09003862325875 -0.3249210118561613 -0.3170386956422038 -0.2803258955233436 -0.23952114797663943 -0.22204784832706875 -0.22043158410266345 -0.2175180306348255)
-            (-0.08003862325875 -0.29233140328282053 -0.2832727207481081 -0.2494382920007851 -0.21316901391233906 -0.19879245262532177 -0.197718022663164 -0.1949137573637247)
-            (-0.07003862325874999 -0.25841559869862785 -0.24874062224321525 -0.21814158621950028 -0.1865749555084616 -0.1749955334859783 -0.1744005653170019 -0.17172596241549726)
-            (-0.06003862325874998 -0.22337365205919468 -0.21363151145826367 -0.18660461721325028 -0.15984530156147667 -0.15074760920142607 -0.15057530648092946 -0.14803374908798014)
-            (-0.05003862325874997 -0.18740646745218437 -0.1781246106535343 -0.15498435252954362 -0.13306527271008234 -0.12613097141496954 -0.1263279838179092 -0.12391072834937374)
-            (-0.04003862325875007 -0.1507095205836923 -0.14238776048987467 -0.12342429764510693 -0.10630034431156592 -0.1012206194978446 -0.1017364870057829 -0.09942762031392197)
-            (-0.030038623258750063 -0.11346910256654347 -0.106577358782171 -0.09205382979798288 -0.07959971137735947 -0.07608585880433527 -0.07687344798674912 -0.07465446786182733)
-            (-0.020038623258750055 -0.07586079660372345 -0.07083931139816785 -0.060988083629758404 -0.053000979519230204 -0.05079209678150367 -0.05180851084283791 -0.04966228531810874)
-            (-0.010038623258750046 -0.03804998477801126 -0.03531062130528026 -0.03032806310543793 -0.026535308849919868 -0.02540261442416668 -0.02661019986259138 -0.024524257968677906)
-            (-3.8623258750036804e-05 -0.00019312875668124618 -0.00012123452001102514 -0.00016094706700646097 -0.0002318334492453153 2.0145949075277136e-05 -0.0013469880676649157 0.000683718493795147)
-            (0.009961376741249972 0.03755963582063061 0.03460398337540599 0.02943943817449572 0.025878577830351815 0.025413346673145102 0.023911762879625095 0.025882540693332092)
-            (0.01996137674124998 0.07506185166262597 0.06874347339973332 0.05841178931019811 0.05176062835230953 0.050713030032629884 0.04909553280052878 0.05098955771797361)
-            (0.02996137674124999 0.11216800019872586 0.10217750025539526 0.08670560998464745 0.07737288637858708 0.07585347302335078 0.07413232742150078 0.07591800877654671)
-            (0.03996137674125 0.14873105508947737 0.13478717576735838 0.11427852902455933 0.10266661207752008 0.1007666599737661 0.09894863200196301 0.10057613215867335)
-            (0.04996137674125001 0.18460007489350605 0.1664537197333864 0.14109248186041823 0.12758485560904528 0.12538159069904087 0.12346888874787301 0.12486522360760174)
-            (0.059961376741250016 0.2196190809572919 0.1970590092323651 0.1671090762119099 0.15206194234521136 0.14962368999455045 0.14761510564741964 0.14867713091713672)
-            (0.06996137674125003 0.2536260655640301 0.226486232917735 0.19228485375562188 0.17602285303777482 0.17341387649195136 0.17130586266752934 0.17189031266429852)
-            (0.07996137674125003 0.2864533410906209 0.2546215352163655 0.2165672226822035 0.1993828685787605 0.19666766315079653 0.1944550880304111 0.19436510733405238)
-            (0.08996137674124993 0.3179291608720029 0.2813561822965076 0.2398918434202072 0.22204755783075306 0.21929433563148545 0.21697057040033246 0.21593908860319785)
-            (0.09996137674124994 0.34788098922803096 0.3065891191019863 0.2621820205953977 0.24391342181723472 0.24119648757454085 0.23875245099718745 0.23642505844180992)
-            (0.10996137674124995 0.37614070085350726 0.3302297501333065 0.2833504105962445 0.26486955664528783 0.2622702611080046 0.2596921024160867 0.25561622484816626)
-            (0.11996137674124996 0.40255182942098094 0.3522009137014353 0.30330312711635665 0.28480069823811077 0.2824066935284464 0.2796720203982027 0.2733040601750768)
-            (0.12996137674124997 0.4269786624373686 0.37244219874578105 0.3219460977474243 0.3035919144841135 0.30149455272531217 0.29856757845484605 0.2893108265990091)
-            (0.13996137674124998 0.449316482444139 0.39091380017648003 0.3391932360644616 0.32113498597067996 0.3194249174246881 0.31625162275509544 0.3035287942005323)
-            (0.14996137674124999 0.4695016614398361 0.4076008651435729 0.35497561808974 0.33733615619859675 0.3360974885850211 0.3326027185085167 0.31594803186399906)
-            (0.15996137674124988 0.48751981908437425 0.4225177743673582 0.3692504458833668 0.35212447539069985 0.3514282054824749 0.3475171212138357 0.3266570353270248)
-            (0.1699613767412499 0.5034101392071437 0.43571128469459774 0.3820082938493421 0.36545952263594006 0.3653572455972667 0.3609230650686242 0.335816987396009)
-            (0.1799613767412499 0.5172644320285639 0.4472612821160849 0.3932771614282399 0.37733704721326417 0.3778560607906727 0.3727940757942513 0.3436251190502187)
-            (0.1899613767412499 0.5292206159471368 0.45727826215236334 0.40312233034195777 0.38779120581805265 0.38893195097708133 0.3831568640362177 0.3502830176139634)
-            (0.19996137674124992 0.5394516201539606 0.4658974726435361 0.4116418907674076 0.39689265965009607 0.3986289722637817 0.3920903214395628 0.3559768029976065)
-            (0.20996137674124993 0.5481517452078449 0.47327056969708636 0.41895878490488286 0.4047427036621412 0.40702472373004905 0.3997153597060354 0.36086828741807025)
-            (0.21996137674124994 0.5555228650720202 0.47955624861203044 0.4252109476167266 0.4114645100205565 0.41422352938080004 0.40617893560158247 0.36509331181646043)
-            (0.22996137674124995 0.5617624730354567 0.48491140015052275 0.43054133889339347 0.4171931315069829 0.4203473573473263 0.41163722994372737 0.36876374592780325)
-            (0.23996137674124995 0.5670547539533676 0.48948396445503134 0.4350893519610292 0.42206594527646285 0.42552618666293573 0.4162419691789027 0.3719708751553188)
-            (0.24996137674124996 0.571564990441082 0.493408051522604 0.4389844578536084 0.4262147936127679 0.4298893650550472 0.42013159643264864 0.37497165318019965)
-            (0.25996137674124997 0.5754369570598296 0.49680133027882456 0.4423422927230682 0.42976044050906576 0.4335589610937199 0.4234270271153871 0.3774203519502463)
-            (0.26996137674125 0.578792615476198 0.49976431020185963 0.44526291212457014 0.43280937036287703 0.4366454713002226 0.42623075906722496 0.3796111898576359)
-            (0.27996137674125 0.5817333502921657 0.5023809815978192 0.4478306908708661 0.4354525608445529 0.4392457181720312 0.4286279890923609 0.38156593508894665)
-            (0.28996137674125 0.5843420775206536 0.5047202874121094 0.4501153027862239 0.43776569485481903 0.4414424681981348 0.4306886820973401 0.38331864849309666)
-            (0.29996137674125 0.5866857192306648 0.5069400570648277 0.45227748580856264 0.4399340575994586 0.44330530584879885 0.43260050263889577 0.384896529401278)
-            (0.30996137674125 0.5889150075528956 0.5088606435317158 0.45413380518754326 0.4417365282735214 0.4450209907462277 0.43411864095207964 0.3863223986061729)
-            (0.31996137674125 0.5908587708130939 0.510643232409659 0.4558481628049209 0.4433625254503744 0.4463489264718976 0.4354562548125414 0.38761544866883374)
-            (0.32996137674125003 0.5926698404117346 0.5123152038721281 0.4574482594273046 0.44484042681679564 0.44749918328490595 0.4366316829074417 0.38879191670809987)
-            (0.33996137674125004 0.5943738716995194 0.5138972336245607 0.45895467799466766 0.446191202210765 0.4484937799108523 0.43767027698810146 0.3898656137653587)
-            (0.34996137674125005 0.5959900115122758 0.5154050906460675 0.4603828189548562 0.44743010573880776 0.44935841557699013 0.4385922405817991 0.3908483480107865)
-            (0.35996137674125006 0.5975327552373892 0.5168505903765422 0.46174386636843157 0.4485681189860286 0.45011375812561744 0.4394143016378023 0.3917502645938661)
-            (0.36996137674125007 0.599012845287404 0.5182423400902892 0.463045553297655 0.4496132288088348 0.4507767858733127 0.44015034723297075 0.39258012024166467)
-            (0.3799613767412501 0.6004379628810906 0.5195863138028992 0.46429277327644897 0.4505715342703682 0.4513614735314471 0.4408119682678314 0.3933455064272335)
-            (0.3899613767412501 0.6018132556896869 0.5208862904618793 0.46548808376544143 0.4514481412155085 0.4518793653363719 0.44140888923609745 0.39405303160771454)
-            (0.3999613767412499 0.603141738832036 0.5221441888022785 0.46663214931233093 0.4522478063318664 0.45234003499763914 0.44194931043328445 0.3947084711176717)
-            (0.4099613767412499 0.6044246068577044 0.5233603335029675 0.4677241696509639 0.45297532130133666 0.45275145519033777 0.44244018120405215 0.39531689085471955)
-            (0.4199613767412499 0.6056614958106287 0.5245336891072673 0.4687623291364536 0.453635667420797 0.45312029437864776 0.4428874191204489 0.3958827500199628)
-            (0.4299613767412499 0.6068507364232955 0.5256620998222433 0.4697442832568998 0.45423400336787667 0.4534521551088279 0.44329608645270524 0.39640998682714546)
-            (0.4399613767412499 0.6079896390239006 0.5267425706957253 0.4706676680814113 0.4547755592512767 0.45375176565968567 0.4436705331097706 0.3969020903327031)
-            (0.4499613767412499 0.609074842468882 0.527771615087606 0.47153058529174124 0.4552654994609184 0.4540231344789259 0.4440145127378081 0.39736216095839383)
-            (0.4599613767412499 0.6101027393534705 0.5287456703149404 0.4723319958019587 0.45570879600231157 0.45426967481439456 0.44433127766991537 0.39779296155858757)
-            (0.46996137674124994 0.6110699565400336 0.5296615512216437 0.47307196001851576 0.4561101323857006 0.4544943057090602 0.4446236568223492 0.39819696094203866)
-            (0.47996137674124995 0.6119738327844012 0.5305168788550031 0.47375169656966565 0.4564738431317562 0.45469953406899344 0.4448941199594667 0.398576370761032)
-            (0.48996137674124995 0.6128128113218415 0.5313104074967905 0.4743734762144378 0.45680388487340645 0.45488738462 0.4451448309300862 0.39893317727616767)
-            (0.49996137674124996 0.6128170897 0.5320421884763291 0.47437679229 0.4571038318414792 0.45488738462 0.44537769198688715 0.39893420744))
+            (-0.50003862325875 -0.64581113203 -0.70956825238 -0.73216597901 -0.73320789882 -0.7066449096829359 -0.64428827226 -0.56337764537)
+            (-0.49003862325875003 -0.6455891009445452 -0.7091743343241834 -0.7312385238626832 -0.7307452733176176 -0.7005573663307251 -0.6352239813894207 -0.5540290837782063)
+            (-0.48003862325875 -0.6453353273421536 -0.7087222921641388 -0.7302077240131041 -0.7279493983980694 -0.6940081953108058 -0.6258930655161871 -0.5447644109621391)
+            (-0.47003862325875 -0.6450562104497816 -0.7082241239040964 -0.7290644744164549 -0.7248052847996616 -0.6870081422161642 -0.6163578513165113 -0.5356554668816651)
+            (-0.46003862325875 -0.6447487432687858 -0.7076751628373917 -0.7277926035913478 -0.7212797904651408 -0.6795731362420079 -0.6066542251870167 -0.5267486925874757)
+            (-0.45003862325875 -0.6444089707681332 -0.7070692707157795 -0.7263729897811976 -0.717342609743359 -0.6717237887179176 -0.5968206312795148 -0.5180916496401627)
+            (-0.44003862325875004 -0.6440322257856179 -0.7063993251048678 -0.7247832063007124 -0.7129677168792308 -0.6634847557832565 -0.5868976993365003 -0.5095758362592627)
+            (-0.43003862325875003 -0.6436129946333515 -0.7056570056245228 -0.722997264274528 -0.7081345416069038 -0.6548840574794289 -0.5769277128769746 -0.5015289118529705)
+            (-0.42003862325875 -0.6431447376500354 -0.7047879620959343 -0.7209855198874845 -0.7028287498303696 -0.6459523745046964 -0.5669540154098668 -0.4938806565590246)
+            (-0.41003862325875 -0.6426196669592563 -0.7038630059468844 -0.7187148164496878 -0.6970425696255976 -0.6367223510626452 -0.5570204441722372 -0.48666580390746783)
+            (-0.40003862325875 -0.6420284724836928 -0.7028289429111066 -0.7161489214408313 -0.6907746711814065 -0.6272279336086952 -0.5471708392998625 -0.48017094451280035)
+            (-0.39003862325875 -0.6413599841310523 -0.7016683602463994 -0.7132492856408242 -0.6840296631554911 -0.6175037682223131 -0.5374486258468926 -0.4739454758469355)
+            (-0.38003862325875004 -0.6406007573453573 -0.7003603562776141 -0.709976099216003 -0.6768172972093872 -0.6075846637804204 -0.5278964262458723 -0.46824159837489593)
+            (-0.37003862325875003 -0.6397345683480214 -0.6988796668336923 -0.706289553335068 -0.6691514764494044 -0.5975051098190127 -0.5185556381925351 -0.4630723474378353)
+            (-0.36003862325875 -0.6387418059458567 -0.697195871887606 -0.7021511529106906 -0.6610491501227868 -0.5872988216132105 -0.5094659034365809 -0.45843746354544906)
+            (-0.35003862325875 -0.63759875132275 -0.6952725873869006 -0.6975248871835529 -0.6525291516626179 -0.5769982726791876 -0.5005147868123654 -0.4543219673717473)
+            (-0.34003862325875 -0.6361778603243526 -0.6930667036923844 -0.6923780638332528 -0.6436110103579553 -0.5666341666440086 -0.4920106308306614 -0.4506945701767637)
+            (-0.33003862325875 -0.6346230407523281 -0.6905277497240893 -0.6866816512371723 -0.6343137402839958 -0.556234795430672 -0.48386787317801866 -0.44750691930234654)
+            (-0.32003862325875 -0.632810177901862 -0.6875974735046344 -0.6804100398126891 -0.6246545891764874 -0.5458252272964369 -0.4761020515884841 -0.4446938520886948)
+            (-0.31003862325875 -0.6306891221199595 -0.6842097241795346 -0.6735402063929486 -0.6146477142680596 -0.5354262658451573 -0.46872763398603645 -0.442174536933569)
+            (-0.30003862325874997 -0.6282014552758306 -0.6802906898307366 -0.6660503267601211 -0.604302744661434 -0.525053122048224 -0.46194904600657355 -0.439771912464001)
+            (-0.2900386232587501 -0.6252794533992875 -0.6757594875928681 -0.6579179224480137 -0.5936231913254987 -0.5147137471182773 -0.45534206591123116 -0.43762461116212414)
+            (-0.28003862325875006 -0.6218458543654306 -0.6705290243021416 -0.6491176512600343 -0.582604681019041 -0.5044067919457047 -0.44907429835077656 -0.4353673951014719)
+            (-0.27003862325875005 -0.6178141218200093 -0.6645069698100654 -0.6396188689963531 -0.5712330235886327 -0.49411919666269116 -0.4430882651751298 -0.4329501467279989)
+            (-0.26003862325875005 -0.6130892573014404 -0.6575966397777263 -0.6293831184077636 -0.5594821812967602 -0.4838234829650807 -0.4372970959097952 -0.43022882557417463)
+            (-0.25003862325875004 -0.6075691022133586 -0.6496976061461865 -0.6183617550989615 -0.5473123003213433 -0.47347493562261006 -0.4315816810288845 -0.42704599577854113)
+            (-0.24003862325875003 -0.6011459427639059 -0.6407059575933111 -0.6064940061014501 -0.5346680914852311 -0.4630090242025572 -0.42578912161055743 -0.42323194827509747)
+            (-0.23003862325875002 -0.5937081328018621 -0.6305143205175068 -0.5937058694544017 -0.521477999274014 -0.4523396240508415 -0.41973434469842485 -0.41860806183147203)
+            (-0.22003862325875 -0.5851414439852276 -0.6190119908417445 -0.579910375225379 -0.5076547437398821 -0.44135880225133983 -0.41320595163284374 -0.4129934773043579)
+            (-0.21003862325875 -0.5753299747165548 -0.6060857579520272 -0.5650097820960889 -0.493097891000591 -0.4299390484984797 -0.4059768617420627 -0.4062151665959538)
+            (-0.20003862325875 -0.5641566984107714 -0.5916221337179701 -0.5489001980637586 -0.4776990109524153 -0.4179387108662726 -0.3978194137074084 -0.39812037294480784)
+            (-0.19003862325874998 -0.5515040449953522 -0.5755116279545539 -0.5314788069020592 -0.46134962198026885 -0.4052109085788315 -0.3885233979587334 -0.3885893042328723)
+            (-0.18003862325874997 -0.5372551898835447 -0.5576553546585102 -0.5126533305212881 -0.4439514784929809 -0.39161531782769216 -0.37791431523764574 -0.37754539459991704)
+            (-0.17003862325874997 -0.5212968500550001 -0.5379736120721258 -0.4923526584712018 -0.42542795433168756 -0.37703117486734794 -0.36586848442046715 -0.36496079495058464)
+            (-0.16003862325875007 -0.5035242388958756 -0.5164153045962739 -0.470536969121146 -0.4057346016369936 -0.36136906154087267 -0.3523219406908627 -0.3508559410461555)
+            (-0.15003862325875006 -0.4838483460733569 -0.49296646031706465 -0.4472054520932742 -0.38486676794239216 -0.34457900365033356 -0.3372714717989149 -0.3352935737519296)
+            (-0.14003862325875005 -0.46220493146736286 -0.46765596575569307 -0.4224001041673719 -0.36286262793674917 -0.32665327603229233 -0.3207681370014158 -0.3183688247355651)
+            (-0.13003862325875004 -0.43856378324088285 -0.44055714483270914 -0.3962049375982414 -0.33980100815703873 -0.30762373275913807 -0.30290536427848475 -0.30019756128591946)
+            (-0.12003862325875003 -0.41293624780785015 -0.41178479775454147 -0.3687409843569606 -0.31579455845804155 -0.28755482999079607 -0.28380458220599025 -0.28090509240227896)
+            (-0.11003862325875002 -0.38537913079604924 -0.38148839348732566 -0.340158308997766 -0.2909797131158301 -0.26653427039887384 -0.2636012015509622 -0.26061680015172334)
+            (-0.10003862325875001 -0.3559938607829202 -0.34984286613496507 -0.31062661100929334 -0.26550525138137676 -0.24466325071035291 -0.24243295396230408 -0.23945154658704748)
+            (-0.09003862325875 -0.3249210125066204 -0.31703869632254833 -0.28032589624387716 -0.2395211486775208 -0.22204784897699736 -0.22043158471296045 -0.2175180311950565)
+            (-0.08003862325875 -0.2923314038432797 -0.2832727213384182 -0.24943829263126532 -0.21316901452313233 -0.19879245318525832 -0.19771802319342793 -0.19491375784395573)
+            (-0.07003862325874999 -0.25841559916908696 -0.24874062274352532 -0.2181415867599805 -0.18657495602925486 -0.1749955339659148 -0.17440056575729887 -0.17172596282569938)
+            (-0.06003862325874998 -0.22337365245955176 -0.2136315118785393 -0.18660461767367717 -0.1598453019922699 -0.15074760960136258 -0.15057530686112744 -0.1480337494381534)
+            (-0.05003862325874997 -0.18740646777259248 -0.1781246109938099 -0.15498435290002383 -0.13306527307069932 -0.126130971734914 -0.12632798411817314 -0.123910728639547)
+            (-0.04003862325875007 -0.15070952082410038 -0.14238776076011583 -0.1234242979355338 -0.10630034459227104 -0.1012206197477962 -0.10173648724598088 -0.0994276205341241)
+            (-0.030038623258750063 -0.11346910274684956 -0.10657735898241219 -0.09205383001636706 -0.0795997115840117 -0.07608585899328449 -0.07687344816595042 -0.07465446802399482)
+            (-0.020038623258750055 -0.07586079672303464 -0.07083931153040211 -0.060988083774153254 -0.05300097965584718 -0.050792096906453685 -0.05180851096103918 -0.04966228542526757)
+            (-0.010038623258750046 -0.038049984838312255 -0.03531062137150766 -0.03032806317782211 -0.026535308917528037 -0.025402614486117487 -0.026610199922782758 -0.02452426907980919)
+            (-3.8623258750036804e-05 -0.0001931287569844689 -0.00012120818145205242 -0.00016095324340508269 -0.00023182640330286428 2.0145949123119888e-05 -0.00134698807065365 0.0006837152543658631)
+            (0.009961376741249972 0.037559635880324536 0.034603983533234316 0.029439438211985778 0.02587857795843056 0.025413346734194292 0.023911762933437674 0.025882535908872895)
+            (0.01996137674124998 0.07506185178331477 0.06874347353549559 0.05841178817566517 0.05176063830538982 0.05071303015567908 0.0490955329113407 0.05098954487928606)
+            (0.02996137674124999 0.11216800037842488 0.10217750046514032 0.08670561019440136 0.0773728866663169 0.07585347320840236 0.0741323275893127 0.07591800890093724)
+            (0.03996137674125 0.14873105533912026 0.13478717605708274 0.11427852932411645 0.1026666123469119 0.10076666022381371 0.09894863222876833 0.10057613237850586)
+            (0.04996137674125001 0.18460007521314895 0.16645372009314524 0.14109248222009807 0.1275848559484283 0.1253815910090964 0.12346888903766513 0.12486522388742849)
+            (0.059961376741250016 0.21961908136683275 0.19705900967208945 0.16710907666142966 0.1520619427545944 0.14962369037461393 0.1476151059972217 0.14867713125696347)
+            (0.06996137674125003 0.2536260660536219 0.22648623345739047 0.19228485428519498 0.17602285352706967 0.17341387695199897 0.17130586308729837 0.17189031306412525)
+            (0.07996137674125003 0.28645334167016184 0.2546215358460554 0.21656722330172326 0.19938286914805536 0.19666766367086794 0.1944550885201801 0.19436510779387914)
+            (0.08996137674124993 0.31792916155149276 0.2813561830161975 0.23989184411978032 0.22204755848004795 0.21929433624154102 0.2169705709601015 0.2159390891329957)
+            (0.09996137674124994 0.3478809900174698 0.3065891199216418 0.2621820213849175 0.24391342254652962 0.24119648825460432 0.23875245163692352 0.23642505905157893)
+            (0.10996137674124995 0.3761407017429971 0.33022975106292757 0.2833504114857109 0.26486955746449453 0.26227026186807595 0.2596921031258558 0.2556162255379352)
+            (0.11996137674124996 0.40255183042041975 0.3522009147310907 0.3033031280958764 0.2848006991473175 0.28240669437851784 0.27967202118793877 0.2733040609448457)
+            (0.12996137674124997 0.42697866355675634 0.3724421998854021 0.321946098816944 0.3035919154833202 0.3014945536653836 0.298567579334549 0.28931082743880693)
+            (0.13996137674124998 0.44931648367357785 0.39091380140617 0.3391932372239814 0.3211349870598867 0.3194249184547515 0.3162516237148315 0.30352879511033015)
+            (0.14996137674124999 0.46950166277927496 0.4076008664732284 0.3549756193293131 0.3373361573678917 0.3360974896950925 0.33260271955821974 0.31594803284379697)
+            (0.15996137674124988 0.4875198205338131 0.4225177757770826 0.36925044720294 0.3521244766499066 0.3514282066825383 0.34751712234357174 0.3266570363668515)
+            (0.1699613767412499 0.5034101407566336 0.4357112861843221 0.3820082952588618 0.3654595239752349 0.3653572468773222 0.36092306627836024 0.33581698848586466)
+            (0.1799613767412499 0.5172644336581557 0.4472612836758438 0.39327716289791975 0.3773370486226472 0.3778560621407282 0.3727940770740203 0.3436251201900743)
+            (0.1899613767412499 0.5292206176567286 0.4572782637821221 0.4031223318716376 0.3877912072875238 0.38893195239713685 0.3831568653859867 0.3502830187938479)
+            (0.19996137674124992 0.5394516219236546 0.4658974743233638 0.4116418923570874 0.39689266117956723 0.3986289737538293 0.3920903228393978 0.35597680421749095)
+            (0.20996137674124993 0.5481517470375389 0.4732705714368797 0.41895878654461605 0.4047427052516123 0.4070247252800887 0.3997153611658374 0.36086828865801257)
+            (0.21996137674124994 0.555522866951765 0.47955625038192706 0.42521094929651315 0.411464511650204 0.41422353098083176 0.4061789371114175 0.36509331308637377)
+            (0.22996137674124995 0.5617624749552526 0.4849114019703505 0.43054134060323346 0.4171931331766303 0.4203473589873581 0.41163723148362835 0.36876374721774546)
+            (0.23996137674124995 0.5670547559032145 0.48948396629496244 0.4350893537108158 0.4220659469861103 0.42552618834295947 0.41624197075877073 0.371970876465261)
+            (0.24996137674124996 0.571564992420929 0.4934080533925006 0.43898445961355503 0.42621479534259155 0.42988936676506306 0.42013159803258265 0.3749716545101419)
+            (0.25996137674124997 0.5754369590597275 0.49680133216875566 0.4423422945029615 0.42976044225888943 0.4335589628237357 0.4234270287353211 0.37742035329021745)
+            (0.26996137674125 0.578792617496096 0.49976431210182515 0.4452629139244634 0.4328093721327008 0.4366454730502384 0.42623076071712596 0.37961119121757814)
+            (0.27996137674125 0.5817333523221145 0.5023809835077848 0.44783069269075937 0.4354525626244648 0.4392457199420391 0.4286279907523279 0.3815659364589178)
+            (0.28996137674125 0.5843420795705516 0.504720289332075 0.4501153046161705 0.4377656966546427 0.4414424699781428 0.4306886837772741 0.38331864986309666)
+            (0.29996137674125 0.5866857212906137 0.5069400589947932 0.4522774876485093 0.4399340594093704 0.44330530763881476 0.43260050432886277 0.38489653078124914)
+            (0.30996137674125 0.5889150096228447 0.5088606454716812 0.45413380702754325 0.4417365300835214 0.44502099255622773 0.4341186426520466 0.38632239999614404)
+            (0.31996137674125 0.5908587728930429 0.5106432343496591 0.45584816465486755 0.44336252727028624 0.44634892828191347 0.4354562565225084 0.387615450078776)
+            (0.32996137674125003 0.5926698424917346 0.5123152058220937 0.4574482612773046 0.4448404286467075 0.44749918511489806 0.43663168462740864 0.3887919181180999)
+            (0.33996137674125004 0.5943738737894685 0.5138972355845264 0.45895467986456095 0.44619120405067686 0.44849378173086024 0.4376702787180685 0.3898656151853298)
+            (0.34996137674125005 0.5959900136022759 0.5154050926060676 0.46038282081490955 0.4474301075788078 0.4493584174069981 0.4385922423117991 0.3908483494307865)
+            (0.35996137674125006 0.5975327573373381 0.5168505923465078 0.46174386823837815 0.4485681208359405 0.4501137599656175 0.4394143033678023 0.3917502660138661)
+            (0.36996137674125007 0.5990128473774551 0.5182423420503236 0.46304555517760165 0.44961323064892295 0.4507767877133127 0.4401503489729378 0.3925801216716358)
+            (0.3799613767412501 0.6004379649810397 0.5195863157728647 0.4642927751465023 0.45057153612028006 0.4513614753714551 0.4408119700177984 0.39334550785723343)
+            (0.3899613767412501 0.6018132577996359 0.5208862924318793 0.46548808564538807 0.45144814306550857 0.45187936718636396 0.4414088909860975 0.39405303304768563)
+            (0.3999613767412499 0.6031417409420361 0.5221441907822442 0.4666321511923309 0.45224780819177834 0.45234003683764706 0.4419493121832844 0.3947084725576717)
+            (0.4099613767412499 0.6044246089677043 0.5233603354730019 0.4677241715309639 0.4529753231613367 0.4527514570403378 0.4424401829640191 0.39531689230469064)
+            (0.4199613767412499 0.6056614979206286 0.5245336910872327 0.4687623310164536 0.4536356692708851 0.45312029622863986 0.44288742087048183 0.3958827514699628)
+            (0.4299613767412499 0.6068507385332954 0.5256621018022433 0.46974428514684646 0.45423400522778856 0.45345215694883584 0.4432960882126723 0.39640998827714546)
+            (0.4399613767412499 0.6079896411339005 0.5267425726856908 0.47066766996146464 0.45477556110136486 0.4537517675096857 0.44367053486977065 0.3969020917926742)
+            (0.4499613767412499 0.6090748445788821 0.5277716170676403 0.4715305871816879 0.4552655013307421 0.4540231363289259 0.4440145145077752 0.39736216240842276)
+            (0.4599613767412499 0.6101027414734195 0.5287456723049058 0.4723319976919587 0.4557087978623997 0.45426967666439455 0.44433127943991535 0.3977929630185587)
+            (0.46996137674124994 0.6110699586600337 0.5296615532116437 0.47307196190851575 0.45611013424570057 0.4544943075590602 0.4446236585923492 0.39819696240203867)
+            (0.47996137674124995 0.6119738349044013 0.5305168808450031 0.47375169845966564 0.45647384500166804 0.45469953591900136 0.44489412172946674 0.398576372221032)
+            (0.48996137674124995 0.6128128134418415 0.5313104094867904 0.4743734781044378 0.45680388674340644 0.45488738648 0.4451448327000862 0.39893317874613876)
+            (0.49996137674124996 0.61281709182 0.5320421904663292 0.47437679418 0.4571038337015674 0.45488738648 0.4453776937568872 0.39893420891))
             (Description "Preamp static transfer, each row an input (V, pad less threshold) and the output (V) at each threshold"))
-        (Preamp_Time_Constant (Usage In) (Type Float) (Format Value 6.254418751744633e-11)
+        (Preamp_Time_Constant (Usage In) (Type Float) (Format Value 6.321324499930655e-11)
             (Description "Preamp pole time constant (s)"))
-        (Preamp_Delay (Usage In) (Type Float) (Format Value 2.0877766781559714e-12)
+        (Preamp_Delay (Usage In) (Type Float) (Format Value 1.0266622545643087e-11)
             (Description "Preamp delay after its pole (s)"))
         (Threshold_Even_High (Usage In) (Type Float) (Format Value 0.9104904090975)
             (Description "Threshold (V) of path 0, used by rck decisions after a one with Fixed training"))
@@ -132,11 +132,11 @@
             (Description "Threshold (V) of path 3, used by rckb decisions after a zero with Fixed training"))
         (Slicer_Offset (Usage In) (Type Float) (Format Value 0.0)
             (Description "Slicer input-referred offset added to each threshold (V)"))
-        (Slicer_Aperture (Usage In) (Type Float) (Format Value 1.2025012969970705e-10)
+        (Slicer_Aperture (Usage In) (Type Float) (Format Value 1.1825008392333982e-10)
             (Description "Width of the slicer aperture (s)"))
-        (Slicer_Instant (Usage In) (Type Float) (Format Value -1.8135584094216032e-11)
+        (Slicer_Instant (Usage In) (Type Float) (Format Value -2.167792021691639e-11)
             (Description "Centre of the slicer aperture after the master's closing edge (s)"))
-        (Clock_Edge (Usage In) (Type Float) (Format Value 9.366479557692306e-10)
+        (Clock_Edge (Usage In) (Type Float) (Format Value 9.383855038461536e-10)
             (Description "Closing edge of the first decision's master, an rckb decision, from the first sample (s), used with Fixed training"))
         (Trained_Clock_Edge (Usage Out) (Type Float) (Format Value 0.0)
             (Description "Clock_Edge found by Impulse training (s)"))
