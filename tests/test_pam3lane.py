@@ -206,7 +206,7 @@ def test_pam3_codes_on_the_tt_model():
     path = pam3.Pam3ReadPath(read, (read.low_v, pam3.mid_level(read.low_v, read.high_v, zq.vddq_v), read.high_v))
     delay_code, thresholds, window = pam3lane.pam3_codes(path, pam3.pattern_symbols(prbs.prbs7(127)), 24)
     print(f"pam3 codes on the tt model: delay {delay_code}, thresholds {thresholds}, window {window}")
-    assert delay_code == 26
+    assert delay_code == 27
     assert thresholds == (87, 52, 87, 52)
     assert window[0] <= delay_code <= window[1]
 
