@@ -537,3 +537,80 @@ With the stated noise and jitter both PAM3 eyes are closed at 1e-12 at the pream
 The model bench now printed 724, 751 and 739 CPU s at tt, ss and ff (`signoff sim ... model --corner tt,ss,ff -j 3`, 2026-12-22, on a loaded machine), against 503 s at tt for the bench before these changes on the same day. The clock's three edge runs, the statistical eyes (about 20 s NRZ and 40 s PAM3) and the long runs (about 16 s) make up most of the increase, so the bench is over its budget of 2 to 6 minutes a corner. The edge runs are the first cut, since one deck could step the supply within a single transient.
 
 With the preamp's output wire loads at 50 fF instead of 5 fF on a patched copy (`signoff sim ... model --corner tt`, 2026-12-22), the step fit gives a pole of 181 ps, the logic still trains (delay code 31), the long run reads 0 errors in 131,056 bits and the 1e-12 opening falls from 0.557 to 0.458 UI. The margin row moves by 0.10 UI but stays above its stretch figure of 0.25 UI, and no gating row catches the 50 fF slip, so the planted fault stays at 100 fF.
+
+## Channel logic: PAM3
+
+The PAM3 logic described here was built and run on the logic bench, but it is not in `rtl/` yet, because its flow misses the slow setup row that the NRZ logic meets (item 6). Until it closes, the lane's PAM3 codes come from the model's midpoints and passing window, and the logic's PAM3 mode is on the pending list.
+
+The MODE register's `pam3_en` bit switches every pin and the logic to PAM3 between bursts. Each DQ pin then takes 24 bits a word clock, `wr_data` as bits 0 to 15 and the new `wr_ext` as bits 16 to 23, and returns them on `rd_data` and `rd_ext`. The NRZ ports keep their widths and layout, so NRZ users see no change. The transmit gear carries 12 bits a `phy_clk` edge, four 3b2s pairs that each pin's encoder turns into eight `lower` bits on `tx_data` and eight `upper` bits on `tx_upper`. A second receive gear with the pin's own slip brings `rx_upper` into the word domain, and a decoder of eight pairs a pin takes the place of the DBI decoder. DBI-DC is bypassed in PAM3, and the DBI pins idle on high symbols unless the generator is selected on them. The PRBS generator and checker run on 24 decoded bits a word, and the checker adds one error for each invalid pair of the checked pin. INVALID counts the checked pin's invalid pairs outside training.
+
+The symbol pairs must start on even UIs of the word, which the slip provides. PAM3 training therefore follows an NRZ training and keeps its slip. The delay sweep counts both eyes, and of the eyes over the 64 codes it sees only those that sample the same UI parity as the NRZ code, because at the others every pair is split. The window rule is that of NRZ. The threshold step tracks, on each high path (0 and 2), the high and then the mid level on its upper decisions, and on each low path (1 and 3) the mid and then the low level on its lower decisions, with the checker running free. Each step starts from the codes in VTH_PAM3.
+
+The following failures were found on the logic bench (runs of 2026-12-22, RTL in Icarus against the link model files in `tests/cases`; the runs before e34e396 built the PAM3 path from the NRZ read path and the termination's mid level, as the characterisation does, and later runs read the files' own PAM3 section).
+
+1. At tt the delay step's window on pin 0 was 9 codes where the model passes 8. Eight words a code hold 128 symbols, half of the 254-symbol period of PRBS7 in 3b2s, so the error at code 31 fell outside the count. In PAM3 each code is now counted over 16 words. The window then equals the model's 8 codes, and a pin's sweep takes 512 words more than in NRZ.
+2. The threshold step timed out on pin 1 in the first bench run. The delay step had failed on pin 0, so pins 1 to 17 kept their NRZ thresholds and the checker never locked. The case now sets every pin's thresholds to the start codes, as a finished delay step leaves them. The RTL was not changed.
+3. The PAM3 delay step fails at every corner because the model's PAM3 eye is narrower than a quarter UI. At the model's midpoint thresholds (87 and 52, 53 for the low paths at ss) the pair-aligned window is 8, 6 and 11 codes at tt, ss and ff against 10.5, 9.5 and 13 codes. The logic finds the same window as the model, so the rule was left as it is, and the row stays on the pending list. The nominal 0.85 and 0.55 VDDQ (codes 96 and 34, the reset value of VTH_PAM3) pass no code on this channel, so the start codes come from the model.
+4. The mapped logic grew from 11,296 to 19,323 cells (`make synth`), about 3,800 flops, and to 19,684 with the read registers of item 5. The upper receive gears with their slip and whole-word delay are the largest part.
+5. The first flow run of the PAM3 logic (flow bench, 2026-12-22, stopped after clock tree synthesis) left a setup slack of -0.477 ns at the slow corner after the post-CTS repair, on `rd_data`. The decoder's output had been selected against the DBI decoder's by a mux at the port, which put one more gate on the NRZ read path from `pair_q` through the slip and DBI-DC, a path that had closed at +0.06 ns. The decoded word is now registered a pin, and the receive gear's last mux takes it in PAM3 where it took the whole-word delay, so the NRZ read path has its old depth, and the decoder's path ends at a word-clock flop instead of the port's 0.8 ns budget. PAM3 read data come one word clock later than NRZ read data. The registers added 384 flops.
+6. The second flow run (flow bench on fa423dc, 2026-12-22) cleared `rd_data` but left -0.493 ns of setup slack at the slow corner after the post-CTS repair, with 189 endpoints failing, the worst on `check_upper_q`. That register takes the selected pin's upper word from `pair_q` through the slip and the 18-way pin select, the same half-period path as `check_word_q`, which had closed in the smaller NRZ logic. The likely fix is to take both checker words one word later from registered stages of the gears and to lengthen the delay sweep's settling by one word to match. It has not been built or run, so the slow setup row stays open on the pending list.
+
+With the delay code set at the centre of the model's window (27 at tt on the files' PAM3 section, logic bench on e34e396), the threshold step lands every pin's four thresholds within 1 LSB of the model's midpoints: (87, 53, 88, 52) against (87, 52, 87, 52) on pin 0. The planted fault `pam3_pair_swapped` sends each pair in swapped order, and on a patched copy the logic bench ends with `failures = 5` of 28 cases, every PAM3 case failing and every NRZ case passing.
+
+The logic bench ran 28 cases with no failure in 220 s of wall time and 331 CPU s (signoff sim logic on e34e396, 2026-12-22, beside a flow run), against 122 s and 193 CPU s for the 23 NRZ cases before. Most of the growth is `pam3_training_tt` (about 100 to 117 s), whose threshold step adapts 18 pins over 32,500 word clocks with the model deciding every pin's bytes. The bench's run time was therefore not kept near its former value.
+
+## Preamp peaking mode
+
+The peaking mode described here was designed and run on the preamp bench, but it is not in `circuits/preamp.sp` yet, because it adds 11 ps to the NRZ pad-to-latch delay and neither the lane nor the link model has run with it. It is on the pending list.
+
+In PAM3 the DFE stops, so the channel's first post-cursor reaches the slicers. The preamp therefore gains a peaking mode, set by its new input `peak` (CMOS level on VDD, high for peaking), which is placed after `outn` and before the supplies. Each input pair now has two half tails, one for each side, and the sources of each pair are joined by an rppd resistor and a cap_cmim capacitor, so the degeneration carries no bias current and the input range is kept. In NRZ (`peak` low) a transmission gate across each pair's sources shorts the degeneration. Every instance outside the preamp bench ties `peak` to ground, and `rx_path` must drive it from `pam3_en` when the PAM3 mode is wired in.
+
+| Part | n pair | p pair |
+|---|---|---|
+| Degeneration resistor | rppd 1u x 18u, about 4.7 kohm | rppd 1u x 24u, about 6.2 kohm |
+| Degeneration capacitor | cap_cmim 8u x 8u, 96 fF | cap_cmim 6u x 6u, 54 fF |
+| Source switch | nmos 64u, pmos 128u | nmos 16u, pmos 96u |
+
+The first sizing (rppd 10u and 6u long, switches of 8u) was tried on a scratch ac sweep at tt. The switches' on resistance cost 7% of the NRZ gain at 0.84 V and 26% at 1.26 V, where the n pair's sources sit near 0.8 V and neither switch device is well on, and the peaking was only 2 to 4 dB. The switches were widened to the table's sizes, which brought the NRZ gain within 1% at 0.84 V and 3.3% at 1.26 V, and the resistors were lengthened for more peaking.
+
+The NRZ delay is the open part. The wide switches add their channel capacitance to the common source node, which must follow the input through the half tails' current on a 200 mV step, so the pad to latch delay grew from 50 ps to 66.4 ps at tt. A second sizing with narrower switches (nmos 24u and pmos 48u on the n pair, nmos 8u and pmos 48u on the p pair) gave 59.9 ps but cost 8% of the smallest gain over the range (2.276), so the wide switches were kept. In the third attempt each switch gate is fed through an rppd of about 20 kohm, so the gate follows the tail node on a step and the channel capacitance is no longer charged. This brought the delay to 60.9 ps at tt with the gain and peaking unchanged, still 22% over the former delay. A design that leaves the NRZ common source node unchanged, for example a separate degenerated pair enabled in place of the NRZ pair, has not been tried. The lane and link model have not been run again on the new preamp, so the NRZ rows that rest on its delay are not yet confirmed.
+
+The preamp bench, run with `signoff sim signoff/hazpod.toml preamp --corner C` on 2026-12-22 (schematic), gives these NRZ figures before the change and with the final design.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| gain | 2.724 | 2.695 | 2.610 | 2.577 | 2.950 | 2.923 |
+| bw_ghz | 2.547 | 2.543 | 2.462 | 2.454 | 2.627 | 2.623 |
+| gain_min_over_range | 2.483 | 2.402 | 2.137 | 2.062 | 2.567 | 2.516 |
+| bw_min_over_range_ghz | 2.444 | 2.441 | 2.324 | 2.321 | 2.623 | 2.620 |
+| pad_to_latch_ps | 50.0 | 60.9 | 51.2 | 65.0 | 50.6 | 56.5 |
+| supply_ua | 216.2 | 216.2 | 207.8 | 207.8 | 242.0 | 242.0 |
+
+The same runs give these peaking figures. The thresholds are 0.7 VDDQ and the PAM3 thresholds 0.55 and 0.85 VDDQ.
+
+| Figure | 0.55 VDDQ | 0.7 VDDQ | 0.85 VDDQ |
+|---|---|---|---|
+| Low-frequency gain, tt | 1.616 | 0.987 | 0.763 |
+| Gain at 1 GHz, tt | 2.594 | 1.863 | 1.726 |
+| Peaking (dB), tt / ss / ff | 4.2 / 3.7 / 4.8 | 5.7 / 6.0 / 4.5 | 7.4 / 7.5 / 7.1 |
+| Peak (GHz), tt / ss / ff | 1.26 / 1.06 / 1.50 | 1.26 / 1.19 / 1.41 | 1.41 / 1.26 / 1.59 |
+
+The peaking rises with the threshold because the n pair's transconductance, and with it the degeneration factor, grows as the pairs hand over. It stays within 4 to 6 dB at the nominal threshold at every corner, and reaches about 7.4 dB at 0.85 VDDQ.
+
+The gain of the peaking mode was tried in the link model at tt, on a scratch script that is not part of the project. The pad's edge responses and the aggressors' were passed through a lead of unit dc gain whose zero and pole give the bench's ratio of peaking to NRZ gain at dc and at 1 GHz (zero 307 MHz and pole 987 MHz at 0.85 VDDQ, zero 457 MHz and pole 1020 MHz at 0.55 VDDQ), before the model's own preamp pole. The noise at the preamp output was kept at 1.24 mV rms and referred to the pad through the lower gain of the peaking mode. The lead was fitted on the bench figures from before the gate resistors, which they changed by under 0.1%. Each eye comes from the lead of its own threshold, with the thresholds and delay code trained again by `midpoints` and `passing_codes` on PRBS7 symbols and `model.stateye.pam3_eyes` at 0.47 ps rms jitter.
+
+| Eye at tt (model) | Without peaking | With peaking |
+|---|---|---|
+| Upper, height at 1e-12 | closed | 91 mV, 0.63 UI |
+| Upper, error ratio at the trained instant | 9.7e-4 | below 1e-200 |
+| Lower, height at 1e-12 | closed | 86 mV, 0.57 UI |
+| Lower, error ratio at the trained instant | 1.2e-3 | below 1e-200 |
+
+The same script was run on the ss and ff model files, with the leads fitted on those corners' bench figures and 1.39 and 1.15 mV rms of noise. Its training found no passing delay code without peaking at ss and ff, so only the eyes with peaking are given.
+
+| Eye with peaking (model) | ss | ff |
+|---|---|---|
+| Upper, height and margin at 1e-12 | 145 mV, 0.57 UI | 155 mV, 0.62 UI |
+| Lower, height and margin at 1e-12 | 82 mV, 0.51 UI | 140 mV, 0.59 UI |
+
+The lead is a fit to the bench's figures, not the full ac response, and the model's static transfer was kept at its NRZ shape, so the degeneration's wider linear range is not in it. No transistor PAM3 read has been run.
