@@ -240,19 +240,25 @@ def sampled_values(path, sent, dly_code, codes, noise_v, jitter_s, duty_s, gener
     return values, sampled
 
 
-def random_nrz_run(path, dly_code, vth_codes, bits, aggressor_bits, noise_v, jitter_s, duty_s, seed, lag=0):
-    """A long read of the bits (one period, repeated) with the aggressors on their own bits, decided bit by
-    bit with the DFE's choice of path by the previous decision: LongRun of the decisions after the first
-    SETTLE_DECISIONS."""
+def _random_run_values(path, dly_code, vth_codes, pattern, aggressor_patterns, noise_v, jitter_s, duty_s, seed, lag):
+    """sampled_values of a long run with the aggressors on their own patterns, after checking its inputs."""
     if len(vth_codes) != PATHS:
         raise ValueError(f"vth_codes: {PATHS} codes needed, not {len(vth_codes)}")
     _positive(noise_v, "noise_v")
     _positive(jitter_s, "jitter_s")
-    twin = with_aggressors(path, aggressor_bits)
-    if twin.period_bits(bits) != len(bits):
+    twin = with_aggressors(path, aggressor_patterns)
+    if twin.period_bits(pattern) != len(pattern):
         raise ValueError("the aggressors' patterns must be as long as the victim's")
     generator = np.random.default_rng(seed)
-    values, sampled = sampled_values(twin, bits, dly_code, vth_codes, noise_v, jitter_s, duty_s, generator, lag)
+    return sampled_values(twin, pattern, dly_code, vth_codes, noise_v, jitter_s, duty_s, generator, lag)
+
+
+def random_nrz_run(path, dly_code, vth_codes, bits, aggressor_bits, noise_v, jitter_s, duty_s, seed, lag=0):
+    """A long read of the bits (one period, repeated) with the aggressors on their own bits, decided bit by
+    bit with the DFE's choice of path by the previous decision: LongRun of the decisions after the first
+    SETTLE_DECISIONS."""
+    values, sampled = _random_run_values(path, dly_code, vth_codes, bits, aggressor_bits, noise_v, jitter_s, duty_s,
+                                         seed, lag)
     expected = np.array(bits, dtype=np.int8)[sampled].tolist()
     decided = {code: (values[code] > 0).tolist() for code in values}
     errors = 0
@@ -272,15 +278,8 @@ def random_pam3_run(path, dly_code, vth_codes, symbols, aggressor_symbols, noise
     """A long PAM3 read of the symbols with the aggressors on their own symbols, each path against its own
     threshold: LongRun counting wrong symbols (an upper decision without the lower one included) after the
     first SETTLE_DECISIONS."""
-    if len(vth_codes) != PATHS:
-        raise ValueError(f"vth_codes: {PATHS} codes needed, not {len(vth_codes)}")
-    _positive(noise_v, "noise_v")
-    _positive(jitter_s, "jitter_s")
-    twin = with_aggressors(path, aggressor_symbols)
-    if twin.period_bits(symbols) != len(symbols):
-        raise ValueError("the aggressors' patterns must be as long as the victim's")
-    generator = np.random.default_rng(seed)
-    values, sampled = sampled_values(twin, symbols, dly_code, vth_codes, noise_v, jitter_s, duty_s, generator, lag)
+    values, sampled = _random_run_values(path, dly_code, vth_codes, symbols, aggressor_symbols, noise_v, jitter_s,
+                                         duty_s, seed, lag)
     odd = np.arange(len(symbols)) % 2 == 1
     upper = np.where(odd, values[vth_codes[0]] > 0, values[vth_codes[2]] > 0)
     lower = np.where(odd, values[vth_codes[1]] > 0, values[vth_codes[3]] > 0)

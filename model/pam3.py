@@ -274,20 +274,9 @@ class Pam3Stream(ReadStream):
 
     def next_byte(self, dly_code, vth_codes):
         """(lower_byte, upper_byte) of the next eight symbols, q0 first in bit 0, the first on an rckb edge."""
-        path = self.path
-        if not 0 <= dly_code < DELAY_CODES or len(vth_codes) != PATHS:
-            raise ValueError(f"codes out of range: dly_code {dly_code}, vth_codes {vth_codes}")
-        tables = []
-        for code in vth_codes:
-            if not 0 <= code < DAC_CODES:
-                raise ValueError(f"codes out of range: vth_codes {vth_codes}")
-            tables.append(path._output(self._identity, int(code)))
-        origin = path._origin_samples(int(dly_code), self.lag)
-        whole = math.floor(origin)
-        fraction = origin - whole
-        spacing = path.samples_per_ui
+        tables, fraction, index = self._tables(dly_code, vth_codes)
+        spacing = self.path.samples_per_ui
         size = self._size
-        index = (whole + self.decisions * spacing) % size
         lower = upper = 0
         for bit in range(8):
             # rckb decisions (q0, q2, ...) use paths 2 and 3, rck decisions paths 0 and 1

@@ -472,8 +472,8 @@ class ReadStream:
     def hold(self, level_v):
         self._use(self.path._source(level_v=level_v))
 
-    def next_byte(self, dly_code, vth_codes):
-        """The next eight decisions, q0 first in bit 0, the first on an rckb edge."""
+    def _tables(self, dly_code, vth_codes):
+        """Each path's output table at its code, the interpolation fraction and the next decision's sample."""
         path = self.path
         if not 0 <= dly_code < DELAY_CODES or len(vth_codes) != PATHS:
             raise ValueError(f"codes out of range: dly_code {dly_code}, vth_codes {vth_codes}")
@@ -484,10 +484,14 @@ class ReadStream:
             tables.append(path._output(self._identity, int(code)))
         origin = path._origin_samples(int(dly_code), self.lag)
         whole = math.floor(origin)
-        fraction = origin - whole
-        spacing = path.samples_per_ui
+        index = (whole + self.decisions * path.samples_per_ui) % self._size
+        return tables, origin - whole, index
+
+    def next_byte(self, dly_code, vth_codes):
+        """The next eight decisions, q0 first in bit 0, the first on an rckb edge."""
+        tables, fraction, index = self._tables(dly_code, vth_codes)
+        spacing = self.path.samples_per_ui
         size = self._size
-        index = (whole + self.decisions * spacing) % size
         last = self.last
         byte = 0
         for bit in range(8):
