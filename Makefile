@@ -96,6 +96,7 @@ plots: $(VENV)/ready layout
 	$(PYTHON) layout/plot.py build/gds/slicer.gds doc/slicer_layout.png
 	$(PYTHON) -m lane.plot_training
 	$(PYTHON) -m lane.plot_bathtub
+	$(PYTHON) -m lane.plot_pam3_eye
 
 clean:
 	rm -rf build
