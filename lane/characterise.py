@@ -102,6 +102,10 @@ def preamp_step(corner, low_v, high_v, reference_v):
     return t, np.interp(t, data[:, 0], data[:, 1]), np.interp(t, data[:, 0], data[:, 3])
 
 
+POLE_GRID_PS = np.arange(5.0, 300.0, 5.0)
+DELAY_GRID_PS = np.arange(-100.0, 150.0, 5.0)
+
+
 def fit_pole(transfer, t, pad, output, reference_v):
     """The pole and delay that best turn the step run's pad into its output through the static transfer,
     over both edges, and the rms error (s, s, V)."""
@@ -113,10 +117,19 @@ def fit_pole(transfer, t, pad, output, reference_v):
             return 1.0
         return float(np.mean((link.Preamp(transfer, tau_s, delay_s).respond(t, difference) - output) ** 2))
 
-    found = optimize.minimize(error, [60.0, 0.0], method="Nelder-Mead", options={"xatol": 0.01, "fatol": 1e-12})
-    if not found.success or not found.x[0] > 0:
+    # Start the search from the best point of a coarse grid, because the error has shallow local minima
+    # between the edges' samples, on which a simplex from a fixed start stalled at ff.
+    grid = [(error([tau_ps, delay_ps]), tau_ps, delay_ps)
+            for tau_ps in POLE_GRID_PS for delay_ps in DELAY_GRID_PS]
+    start = min(grid)
+    if not math.isfinite(start[0]):
+        raise ValueError("preamp model: the pole fit found no finite error on its grid")
+    found = optimize.minimize(error, start[1:], method="Nelder-Mead",
+                              options={"xatol": 0.01, "fatol": 1e-12, "maxfev": 2000})
+    best, value = (found.x, found.fun) if found.fun <= start[0] else (np.array(start[1:]), start[0])
+    if not best[0] > 0 or not math.isfinite(value):
         raise ValueError(f"preamp model: the pole fit failed ({found.message})")
-    return found.x[0] * 1e-12, found.x[1] * 1e-12, math.sqrt(found.fun)
+    return best[0] * 1e-12, best[1] * 1e-12, math.sqrt(value)
 
 
 # The slicer's crossing lead is guessed at the preamp's delay plus this, then searched.

@@ -286,3 +286,31 @@ def test_slicer_copy_refuses_a_deck_without_its_fixture(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "SLICER_BENCH", deck)
     with pytest.raises(ValueError, match="fixture"):
         blocks.slicer_copy()
+
+
+# preamp pole fit on the read levels' step
+
+def step_case(tau_s, delay_s):
+    transfer = (np.linspace(-0.5, 0.5, 101), 2.0 * np.tanh(3.0 * np.linspace(-0.5, 0.5, 101)) / 3.0)
+    t = np.arange(0.0, 7e-9, 0.5e-12)
+    pad = 0.5 + 0.7 * (np.clip((t - 1e-9) / 50e-12, 0, 1) - np.clip((t - 4e-9) / 50e-12, 0, 1))
+    output = link.Preamp(transfer, tau_s, delay_s).respond(t, pad - 0.85)
+    return transfer, t, pad, output
+
+
+@pytest.mark.parametrize("tau_s, delay_s", [(40e-12, 10e-12), (120e-12, -20e-12)])
+def test_pole_fit_recovers_a_known_pole_and_delay(tau_s, delay_s):
+    transfer, t, pad, output = step_case(tau_s, delay_s)
+    found_tau, found_delay, error_v = characterise.fit_pole(transfer, t, pad, output, 0.85)
+    print(f"pole fit: {found_tau * 1e12:.2f} ps and {found_delay * 1e12:.2f} ps against {tau_s * 1e12:.0f} and "
+          f"{delay_s * 1e12:.0f} ps, rms error {error_v * 1e3:.3f} mV")
+    assert found_tau == pytest.approx(tau_s, abs=0.5e-12)
+    assert found_delay == pytest.approx(delay_s, abs=0.5e-12)
+    assert error_v < 1e-3
+
+
+def test_pole_fit_fails_on_a_garbled_output():
+    transfer, t, pad, output = step_case(60e-12, 0.0)
+    output[100:200] = np.nan
+    with pytest.raises(ValueError):
+        characterise.fit_pole(transfer, t, pad, output, 0.85)
