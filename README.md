@@ -19,38 +19,38 @@ Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices
 
 The datasheet, `doc/datasheet.md`, gives the pin's ports, modes, supplies and every row with its figure for users of the IP.
 
-The figures below come from the sign-off run of a clean-clone CI run of 2026-12-22 (`signoff run signoff/hazpod.toml`). The slicer is simulated from its extracted layout in every bench and in the lane, and every other block from its schematic with estimated wire loads. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model, built from the block simulations of the same run at the same corner. The read lane compares 136 bits and the write lane 141, which proves no low error rate, and ngspice's devices are silent in transient.
+The figures below come from the sign-off run of a clean-clone CI run of 2026-12-22 (`signoff run signoff/hazpod.toml`). That run's ff lane and ff model stopped on a failed fit of the preamp's pole, which now starts from a coarse grid, and its IBIS tables had been written on the pin before the PAM3 leg groups. The ff lane and model figures therefore come from `signoff sim signoff/hazpod.toml lane --corner ff` and `model --corner ff` of 2026-12-22 after that mend, and the IBIS figure from the `ibis` bench after `make ibis` on the same netlists. The slicer is simulated from its extracted layout in every bench and in the lane, and every other block from its schematic with estimated wire loads. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model, built from the block simulations of the same run at the same corner. The read lane compares 153 or 154 bits and the write lane 141, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Read PRBS7 errors, 2 Gb/s through pads and channel | 0 | 0 | 0 | 0 | transistors, lane |
-| Read bits compared after the preamble | at least 127 | 136 | 136 | 136 | transistors, lane |
+| Read bits compared after the preamble | at least 127 | 154 | 153 | 154 | transistors, lane |
 | Write PRBS7 errors at the DRAM end, receiver on the pad | 0 | 0 | 0 | 0 | transistors, lane |
 | Write bits compared | at least 127 | 141 | 141 | 141 | transistors, lane |
-| Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 308, 350 | 273, 336 | 334, 387 | transistors, lane |
-| Read eye width at 0 V, shared by the four paths (ps) | reported | 374 | 362 | 375 | transistors, lane |
-| Model against transistors, eye height, the worse half (%) | at most 20 | 13.8 | 11.1 | 13.2 | model, lane |
-| Model against transistors, eye width (%) | at most 20 | 8.8 | 11.3 | 7.6 | model, lane |
-| AMI library against transistors, eye height, the worse half (%) | at most 20 | 13.7 | 11.1 | 13.2 | AMI library on the model's pad, lane |
-| AMI library against transistors, eye width (%) | at most 20 | 8.8 | 11.3 | 7.5 | AMI library on the model's pad, lane |
+| Read eye at the preamp outputs, halves above and below 0 V (mV) | reported | 309, 351 | 284, 334 | 334, 387 | transistors, lane |
+| Read eye width at 0 V, shared by the four paths (ps) | reported | 374 | 369 | 375 | transistors, lane |
+| Model against transistors, eye height, the worse half (%) | at most 20 | 13.5 | 9.8 | 12.3 | model, lane |
+| Model against transistors, eye width (%) | at most 20 | 8.6 | 10.1 | 8.1 | model, lane |
+| AMI library against transistors, eye height, the worse half (%) | at most 20 | 13.5 | 9.8 | 12.3 | AMI library on the model's pad, lane |
+| AMI library against transistors, eye width (%) | at most 20 | 8.6 | 10.1 | 8.1 | AMI library on the model's pad, lane |
 | IBIS tables against a fresh run of the driver (% of full scale) | at most 2 | 0.0007 | 0.0007 | 0.0009 | transistors, ibis bench |
 | Model read errors after training by the logic, with the stated noise and jitter | 0 | 0 | 0 | 0 | model, model bench |
-| Model bits compared | at least 100,000 | 500,118 | 500,118 | 500,118 | model, model bench |
-| Model timing margin at a bit error ratio of 1e-12 (UI) | at least 0.25 (stretch) | 0.79 | 0.77 | 0.78 | model estimate, model bench |
-| Delay code trained by the logic on the model, and best on transistors | | 24, 20 | 39, 35 | 49, 44 | logic on the model, and transistors, lane |
-| Thresholds trained by the logic (even high, even low, odd high, odd low) | | 77, 57, 77, 57 | 77, 58, 77, 57 | 77, 58, 77, 58 | logic on the model, lane |
+| Model bits compared | at least 100,000 | 131,056 | 131,056 | 131,056 | model, model bench |
+| Model timing margin at a bit error ratio of 1e-12 (UI) | at least 0.25 (stretch) | 0.557 | 0.488 | 0.598 | model estimate, model bench |
+| Delay code trained by the logic on the model, and best on transistors at the slicer's instant | | 23, 21 | 38, 35 | 49, 46 | logic on the model, and transistors, lane |
+| Thresholds trained by the logic (even high, even low, odd high, odd low) | | 77, 57, 77, 57 | 77, 57, 77, 57 | 77, 58, 76, 58 | logic on the model, lane |
 | `pu_code`, `pd_code`, `sr_code` found by the logic | | 37, 34, 1 | 57, 56, 2 | 24, 25, 0 | logic on the ZQ tables, lane and zq bench |
 | Read words retimed wrongly, whole delay range and every reset phase | 0 | 0 | 0 | 0 | transistors, rxdig bench |
-| Receiver and read clock energy, termination included (pJ/bit) | reported | 11.1 | 9.7 | 13.2 | transistors, lane |
-| Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | reported | 4.3 | 4.0 | 4.8 | transistors, lane |
-| Slicer, 20 mV to 90% of its held output after a large input (ps) | at most 450 | 197 | 245 | 178 | extracted slicer, slicer bench |
-| Slicer layout area (um2) and extracted wiring capacitance (fF) | reported | 405.8, 40.8 | | | layout, slicer configuration |
+| Receiver and read clock energy, termination included (pJ/bit) | reported | 11.1 | 9.7 | 13.3 | transistors, lane |
+| Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | reported | 4.4 | 4.2 | 4.9 | transistors, lane |
+| Slicer, 20 mV to 90% of its held output after a large input (ps) | at most 450 | 208 | 255 | 190 | extracted slicer, slicer bench |
+| Slicer layout area (um2) and extracted wiring capacitance (fF) | reported | 405.8, 38.5 | | | layout, slicer configuration |
 | Peak-fT density, data-pair density (mA/um) | reported | 0.34, 0.24 | 0.26, 0.15 | 0.40, 0.36 | transistors, slicer bench |
-| Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 5.8 worst | | | transistors, dac bench |
-| Threshold error before trim (mV) | reported | 20.6 worst | | | transistors, dac bench |
+| Threshold error after 7-bit trim, 20 mismatch samples (mV) | at most 10 | 6.6 worst | | | transistors, dac bench |
+| Threshold error before trim (mV) | reported | 24.1 worst | | | transistors, dac bench |
 | DAC lowest and highest threshold (V) | at most 0.60, at least 1.10 | 0.459, 1.200 | 0.436, 1.140 | 0.483, 1.260 | transistors, dac bench |
 | Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 40.6, 59.7 | 40.1, 59.8 | 39.4, 59.0 | transistors, zq bench |
-| VSSQ bounce, eight drivers, worst DBI-permitted pattern (mV peak to peak) | at most 150 | 136.7 | 136.0 | 142.7 | transistors, sso bench |
+| VSSQ bounce, eight drivers, worst DBI-permitted pattern (mV peak to peak) | at most 150 | 134.4 | 134.5 | 146.0 | transistors, sso bench |
 | On-die decoupling in the bounce bench (pF) | reported | 1,215 | 1,337 | 1,094 | transistors, sso bench |
 | Read delay range, settled (ps) | at least 500 | 750 | 831 | 605 | transistors, delay bench |
 | Largest and smallest delay step, settled (ps) | at most 20, at least 0 | 13.7, 10.1 | 15.3, 10.0 | 10.5, 8.2 | transistors, delay bench |
@@ -67,15 +67,15 @@ These are the block budgets of the design that the benches print beside the rows
 
 | Figure | Budget | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Slicer's held and tracking swing (V) | at least 0.55 | 0.91, 1.03 | 0.78, 0.94 | 0.99, 1.09 | extracted slicer, slicer bench |
-| Slicer's tracking swing over its held swing | at least 0.95 | 1.13 | 1.20 | 1.10 | extracted slicer, slicer bench |
-| Smallest input decided right after a long run of the other bit (mV) | | 2.1 | 2.0 | 2.1 | extracted slicer, slicer bench |
+| Slicer's held and tracking swing (V) | at least 0.55 | 0.92, 1.03 | 0.79, 0.94 | 1.00, 1.09 | extracted slicer, slicer bench |
+| Slicer's tracking swing over its held swing | at least 0.95 | 1.12 | 1.19 | 1.09 | extracted slicer, slicer bench |
+| Smallest input decided right after a long run of the other bit (mV) | | 2.1 | 5.1 | 2.1 | extracted slicer, slicer bench |
 | Both-low gap of `rck` and `rckb` (ps, negative is an overlap) | under 10 | -5.4 | -6.1 | -3.6 | clock bench |
 | `rck` rise and fall, 20 to 80%, into the four drawn slicers and the flops (ps) | under 60 | 34, 36 | 46, 50 | 26, 28 | clock bench |
 | Delay drift at the third edge after the clock starts (ps) | at most 1 | 0.02 | **4.5** | 0.36 | delay bench |
 | Delay drift 32 ns after a jump from code 63 to 0 (ps) | at most 1 | 0.06 | 0.08 | 0.05 | delay bench |
 | Even and odd bit widths at the serialiser output (ps) | | 504, 496 | 501, 499 | 503, 497 | lane's write run |
-| Even and odd bit widths at the pad (ps) | | 503, 497 | 492, 508 | 500, 500 | lane's write run |
+| Even and odd bit widths at the pad (ps) | | 498, 502 | 473, 527 | 500, 500 | lane's write run |
 
 The clock and tx benches run outside the sign-off, because no row uses them, so their figures come from `signoff sim` runs of 2026-12-22 on the netlists of that CI run. The delay drift misses its budget at ss after three attempts, which the design notes record with their figures, and it is on the pending list.
 
@@ -85,6 +85,41 @@ The slicer bench drives the real preamp from the pad and clocks the slicer throu
 
 The DAC bench trims each path to its trained level (codes 74 and 55), with every decision made after three UI of a one and after three UI of a zero, and gives the error at the code that its search ends on, the worse of the two thresholds.
 
+### PAM3 mode
+
+With `pam3_en` high the pin sends and receives PAM3 at the same 2 GBd on the same pad, clocks and channel. Three bits travel on two symbols (3b2s, 3 Gb/s), and the pair low-low is never sent, because it draws the most current. Each symbol is carried as two thermometer bits, `lower` (the symbol is mid or high) on `tx_data` and `rx_data`, and `upper` (the symbol is high) on `tx_upper` and `rx_upper`, with the bit order and latency of NRZ. A second serialiser tree carries `tx_upper`, and the pre-driver drives the legs in two groups, each with its own stagger.
+
+| Symbol | `lower`, `upper` | Legs on | Level into 60 ohm to VDDQ |
+|---|---|---|---|
+| high | 1, 1 | `leg_pu` 0 to 3 | 1.00 VDDQ |
+| mid | 1, 0 | `leg_pu` 0 to 2, `leg_pd` 3 to 5 | 0.70 VDDQ |
+| low | 0, 0 | `leg_pd` 0 to 5 | 0.40 VDDQ |
+
+In PAM3 the DFE stops. On each phase the high path's slicer (paths 0 and 2) decides against the upper threshold and the low path's slicer (paths 1 and 3) against the lower one, and `dfe_mux` passes both decisions on, the low path's to the first `deser` and the high path's to a second one. The DRAM bench model drives the same three states for reads and samples write symbols at 0.55 and 0.85 VDDQ at the centre of its eye.
+
+The PAM3 mode does not work yet. Without the DFE the channel's post-cursors close both eyes, in the link model and on transistors, and the write eyes at the DRAM end are closed as well, because the DRAM has no equaliser. The preamp's peaking mode, which would take out part of the post-cursors, and the channel logic's PAM3 mode are built but not yet in the product (see the design notes), so the lane and model benches take their PAM3 codes from the model's midpoints and passing window. Every PAM3 row that misses is on the pending list.
+
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| PAM3 read errors in 130 symbols, transistors | 0 | 3 | 3 | 2 | transistors, lane |
+| PAM3 write errors at the DRAM end in 130 symbols | 0 | 30 | 33 | 32 | transistors, lane |
+| Read upper and lower eye at the preamp outputs (mV) | reported | -26, 245 | -24, 210 | -43, 287 | transistors, lane |
+| Read upper and lower eye width (ps) | reported | 0, 87 | 0, 68 | 0, 82 | transistors, lane |
+| Same eyes on the model at the same codes (mV; ps) |  | 161, 224; 106, 180 | 139, 179; 99, 150 | 180, 262; 117, 167 | model, lane |
+| Model against transistors, lower eye height and width (%) | at most 20 | 8.3, 107 | 15.1, 119 | 9.0, 103 | model, lane |
+| Write upper and lower eye at the DRAM end (mV) | reported | -32, -99 | -57, -103 | -41, -85 | transistors, lane |
+| PAM3 read and write energy, all in (pJ/bit, 3 bits a symbol pair) | reported | 7.17, 6.19 | 5.94, 5.78 | 8.60, 7.28 | transistors, lane |
+| PAM3 delay code and thresholds from the model (high paths, low paths) |  | 26; 87, 52 | 3; 87, 53 | 53; 87, 53 | model, lane |
+| Model PAM3 symbol errors in 131,056 symbols | 0 | 333 | 867 | 237 | model, model bench |
+| Model PAM3 lowest error ratio, upper and lower eye |  | 1.3e-3, 1.9e-3 | 3.4e-3, 4.9e-3 | 7.3e-4, 1.3e-3 | model estimate, model bench |
+| Level mismatch, smaller eye over the mean | at least 0.95 (budget) | 0.867 | 0.890 | 0.850 | transistors, tx bench (tt, ss) and an operating point of the driver (ff), 2026-12-22 |
+
+The lane runs each read and write deck on into a PAM3 burst after its NRZ stream: `pam3_en` steps from 0 to 1 between the bursts, the delay and threshold codes step with it, and 130 symbols of 3b2s-coded PRBS7 are compared after a preamble of 16 symbols (read) or 8 (write). The level mismatch is the smaller of the two eyes over their mean, on settled levels into 60 ohm to VDDQ and 200 fF at the corner's ZQ codes. It misses its budget of 0.95 because the mid level sits near 0.73 VDDQ, where the pull-down legs approach saturation and the pull-up legs run deep in their linear region. A larger rppd share in each leg meets it on a DC deck of the legs but moves the ZQ codes, the slew table and the IBIS tables, and is not built.
+
+The transistor and model figures come from the lane and model runs named under Results (tt and ss from the CI run, ff from the runs after the pole fit's mend). The transistors' upper eye is closed on the model's thresholds, because the model places the DRAM's mid level through a linear termination and sits the upper threshold two to three codes low, so the upper-eye agreement is not meaningful until the thresholds are trained on the pin's own levels. The fold below shows the PAM3 read burst at the pad at tt, drawn by `python3 -m lane.plot_pam3_eye` from the CI run's tt read run.
+
+![PAM3 read at the pad](doc/pam3_pad_eye_tt.png)
+
 ### Logic flow
 
 `flow/run.py` takes `rtl/` through the PDK's stock OpenROAD flow with the IHP settings at 35% core utilisation, and times the routed logic with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. `flow/constraint.sdc` constrains `word_clk` at 125 MHz and `phy_clk` at 250 MHz. `phy_clk` follows the word edge by the divider latency less one word period, so the gears' crossing edge is the default setup edge, and each direction of the crossing has a hold multicycle of one. `wr_data`, `rd_data` and the register read-back get 0.8 ns of the word period, because they must come straight from or go straight to `word_clk` flops. The flow ran in 31 minutes of wall time and 57 CPU minutes at 2 threads in the CI run, most of it in detailed routing, against the plan's 10 minutes for a logic of 6,000 cells. The slow setup slack is thin, so a change to the training logic's vote count or code write must be timed again.
@@ -93,17 +128,17 @@ The DAC bench trims each path to its trained level (codes 74 and 55), with every
 
 ![Slicer layout](doc/slicer_layout.png)
 
-The slicer is drawn by `layout/slicer.py` with the kit's PCells as one column on its differential axis, the master latch below the substrate tie that crosses the cell and the slave above it. Each data and regeneration pair is one four-finger row in common-centroid order (ABBA), with its tail on a short track to its clock switch in the next row. The slave's neutralising devices stand at the ends of its data row, one each side. Each clock is taken out to both sides of the axis, `ck` on Metal3 and `ckb` on Metal4, and the output buses of each latch have equal lengths, so both clocks load the two halves alike. The rppd loads stand beside the latches, the master's with VDD at the bottom and the slave's with VDD at the top, joined on Metal4. A substrate-tie ring encloses the cell. Every bench and the lane simulate Magic's capacitance extraction of this layout through the `layout` key of `signoff/hazpod.toml`, and `signoff/slicer.toml` holds the drawn slicer alone to the kit's KLayout rule deck, netgen's LVS and the resolution row.
+The slicer is drawn by `layout/slicer.py` with the kit's PCells as one column on its differential axis, the master latch below the substrate tie that crosses the cell and the slave above it. Each data and regeneration pair is a row of two two-finger devices, each with its own inner drain, mirrored about the axis, so both outputs of a latch carry the same drawn drain (2.466 pm2 on the slave outputs and 0.950 pm2 on the master outputs). The master's output buses end below the slave's data row and the slave's start above it, so the outputs of the two latches never run side by side, and the neutralisers are sized on the extraction. The inputs leave on Metal2 at the cell's sides. Each clock is taken out to both sides of the axis, `ck` on Metal3 and `ckb` on Metal4, so both clocks load the two halves alike. The rppd loads stand beside the latches, and a substrate-tie ring encloses the cell. Every bench and the lane simulate Magic's capacitance extraction of this layout through the `layout` key of `signoff/hazpod.toml`, and `signoff/slicer.toml` holds the drawn slicer alone to the kit's KLayout rule deck, netgen's LVS and the resolution row. The slicer bench loads each output with 2 fF for the wire to the converter.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| 20 mV to 90% of the held output (ps), schematic and extracted | 197.6, 196.7 | 236.5, 245.1 | 182.9, 178.2 |
-| Clock edge to the output's zero crossing at 20 mV (ps), schematic and extracted | 90.4, 92.1 | 114.2, 116.7 | 79.7, 80.5 |
-| Held swing (V), schematic and extracted | 0.919, 0.915 | 0.784, 0.781 | 0.997, 0.992 |
-| Tracking swing over held swing, schematic and extracted | 1.12, 1.13 | 1.20, 1.20 | 1.10, 1.10 |
-| Data-pair density (mA/um), both | 0.244 | 0.146 | 0.358 |
+| 20 mV to 90% of the held output (ps), schematic and extracted | 179.2, 207.5 | 211.4, 255.0 | 166.9, 189.6 |
+| Threshold after a one and after a zero (mV), extracted | -0.55, -0.31 | -0.53, -0.31 | -0.19, -0.31 |
+| Same, schematic (mV apart) | 6.05 | 7.70 | 6.78 |
+| Smallest input decided after a long run of the other bit (mV), extracted | 2.06 | 5.12 | 2.10 |
+| Held and tracking swing (V), extracted | 0.92, 1.03 | 0.79, 0.94 | 1.00, 1.09 |
 
-The schematic figures come from the slicer bench of the clean-clone CI run of 2026-12-21, with the slicer's estimated wire loads (3 fF on each master output and 5 fF on each slave output). The extracted ones come from `signoff run signoff/slicer.toml` of 2026-12-21. The density is the data pair's current read from the master's load drop against a copy of its load resistor, so it does not see the wiring. The layout covers 13.7 by 29.6 um (405.8 um2) and its extraction holds 40.8 fF of wiring capacitance, 6.0 and 6.3 fF on the master outputs and 4.3 and 4.7 fF on the slave outputs. Each clock adds 5.1 fF (`ck`) and 5.4 fF (`ckb`) of wiring a slicer, which the clock and delay benches add to their gate loads in place of the four slicers.
+These come from the slicer bench (`signoff sim signoff/hazpod.toml slicer --corner tt,ss,ff`, 2026-12-22), on the extraction and on the schematic without the `layout` key. The memory case ramps the slicer's input by 0.4 mV a bit up to +10 mV and back, and reads the input at which the decision flips after a one and after a zero. Before the buses were separated, the extracted slicer's thresholds after a one and a zero lay 12.5 mV apart at tt. The schematic, which carries no wiring, leans against its last decision by 6 to 8 mV with the neutralisers sized for the drawn cell. The layout covers 13.7 by 29.6 um (405.8 um2), and its extraction holds 38.5 fF of wiring capacitance (`signoff run signoff/slicer.toml`, 2026-12-22). Magic's netlist gives each neutraliser, whose source and drain are one net, that net's whole diffusion on top of its own, which slows the 20 mV decision by about 7 ps at tt and does not move the thresholds. This is on the pending list, and `layout/diffusion.py` reads each net's drawn diffusion in its place.
 
 ### Reset retimer
 
@@ -118,19 +153,21 @@ The channel's `reset_retimer` holds its own clock receiver, the flop that sample
 
 ### Energy by supply
 
-The lane meters each supply of the same runs, and the DAC string's and the pre-driver's share of VDDQ apart. The line is the termination and driver current through the pad (with the DRAM's termination on write), the receiver core is VDD_RX with the DAC string, the clock path is VDD_CK (receiver, dividers, read delay line and buffer, which run in both modes) with one eighteenth of the channel's reset retimer, which the lane meters apart, and the transmitter is the serialiser and the pre-driver. Figures in pJ/bit. The clock path rose by about 1.5 pJ/bit with the delay line's local bias, which draws 2.4 mA more at tt, and by about 0.05 pJ/bit more with the drawn slicers' clock wiring.
+The lane meters each supply of the same runs, and the DAC string's and the pre-driver's share of VDDQ apart. The line is the termination and driver current through the pad (with the DRAM's termination on write), the receiver core is VDD_RX with the DAC string, the clock path is VDD_CK (receiver, dividers, read delay line and buffer, which run in both modes) with one eighteenth of the channel's reset retimer, which the lane meters apart, and the transmitter is the serialiser and the pre-driver. Figures in pJ/bit, from the lane runs named under Results. The all-in figures hold every supply of the run, so the write energy includes the clock path and the receiver, which stays powered during writes. The clock path rose by about 1.5 pJ/bit with the delay line's local bias, which draws 2.4 mA more at tt, and by about 0.05 pJ/bit more with the drawn slicers' clock wiring.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Read: line and termination | 3.64 | 3.27 | 4.05 |
-| Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.67 | 2.80 | 4.63 |
-| Read: clock path | 3.72 | 3.51 | 4.52 |
+| Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.70 | 2.82 | 4.66 |
+| Read: clock path | 3.73 | 3.52 | 4.55 |
 | Read: idle pre-driver | 0.06 | 0.07 | 0.05 |
-| Write: line, with the DRAM's termination | 3.79 | 3.49 | 4.26 |
-| Write: serialiser and pre-driver | 0.50 | 0.54 | 0.51 |
-| Write: clock path | 3.60 | 3.40 | 4.38 |
-| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.10 | 3.93 | 4.89 |
-| Write: idle receiver | 1.13 | 0.94 | 1.38 |
+| Read, all in (`read_energy_pj_per_bit`) | 11.12 | 9.69 | 13.30 |
+| Write: line, with the DRAM's termination | 3.83 | 3.60 | 4.31 |
+| Write: serialiser and pre-driver | 0.56 | 0.58 | 0.58 |
+| Write: clock path | 3.59 | 3.40 | 4.39 |
+| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.15 | 3.98 | 4.97 |
+| Write: idle receiver | 1.14 | 0.95 | 1.38 |
+| Write, all in (`write_energy_pj_per_bit`) | 9.12 | 8.53 | 10.66 |
 
 The write driver is held to the plan's budgets by the tx bench, which clocks the serialiser from the bench's 1 GHz clock through the real clock receiver and dividers (`signoff sim signoff/hazpod.toml tx --corner tt,ss,ff`, 2026-12-22, schematic transistors).
 
@@ -153,51 +190,68 @@ The rows that are not met and the budgets of the design that are missed are list
 | slow transistors, fast passives | ss | 1.14 | 125 | bcs |
 | fast transistors, slow passives | ff | 1.26 | -40 | wcs |
 
-The figures below come from `make crossed` of 2026-12-21 (schematic transistors), on the netlists before the channel's reset retimer and the wire loads of the static nodes were added, and that run has not been repeated. Every row of the specification that these benches print holds at every crossed corner.
+`make crossed` also runs the bounce and reset benches. The figures below come from `make crossed` of 2026-12-22 (schematic transistors, on the netlists before the PAM3 mode was added), except the rows marked 2026-12-21, which come from the run of that day on the netlists before the channel's reset retimer and the wire loads of the static nodes, because the 2026-12-22 run was stopped before the tx bench at the two corners with crossed passives and the preamp bench had finished. The bounce row misses at two crossed corners and is on the pending list.
 
 | Figure | Limit or budget | slow and cold | fast, hot, low supply | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|---|
 | Read delay range, settled (ps) | at least 500 | 980 | 542 | 696 | 725 |
-| Largest and smallest delay step (ps) | at most 20, at least 0 | 17.8, 11.0 | 10.1, 7.3 | 13.8, 9.1 | 12.8, 8.4 |
-| Delay drift at the third edge after the clock starts (ps) | at most 1 | **13.7** | -0.6 | -0.9 | **1.7** |
-| Delay drift 32 ns after a jump from code 63 to 0 (ps) | at most 1 | 0.06 | 0.06 | 0.09 | 0.05 |
-| Slicer, 20 mV to 90% of its held output (ps) | at most 450 | 209 | 204 | 217 | 218 |
-| Slicer's held swing and tracking over held | at least 0.55 V and 0.95 | 0.83 V, 1.18 | 0.80 V, 1.15 | 0.69 V, 1.29 | 1.05 V, 1.07 |
-| Both-low gap of `rck` and `rckb` (ps) | under 10 | -6.5 | -3.1 | -5.5 | -3.3 |
-| Clock receiver's duty error (%) | under 2 | 1.13 | 0.53 | 0.89 | 0.34 |
-| Preamp's lowest bandwidth over its input range (GHz) | at least 2 | 2.08 | 2.81 | 2.64 | 2.28 |
+| Largest and smallest delay step (ps) | at most 20, at least 0 | 17.7, 10.9 | 10.0, 7.3 | 13.8, 9.2 | 12.7, 8.4 |
+| Delay drift at the third edge after the clock starts (ps) | at most 1 | **13.7** | -0.7 | -0.9 | **1.6** |
+| Delay drift 32 ns after a jump from code 63 to 0 (ps) | at most 1 | 0.06 | 0.05 | 0.10 | 0.05 |
+| Slicer, 20 mV to 90% of its held output (ps) | at most 450 | 214 | 202 | 222 | 216 |
+| Slicer's held swing and tracking over held | at least 0.55 V and 0.95 | 0.83 V, 1.18 | 0.80 V, 1.16 | 0.69 V, 1.30 | 1.04 V, 1.08 |
+| Both-low gap of `rck` and `rckb` (ps) | under 10 | -6.8 | -3.6 | -6.1 | -3.5 |
+| Clock receiver's duty error (%) | under 2 | 1.04 | 0.52 | 0.89 | 0.35 |
+| Preamp's lowest bandwidth over its input range (GHz), 2026-12-21 | at least 2 | 2.08 | 2.81 | 2.64 | 2.28 |
 | DAC lowest and highest threshold (V) | at most 0.60, at least 1.10 | 0.436, 1.140 | 0.436, 1.140 | 0.436, 1.140 | 0.482, 1.260 |
-| Threshold error after trim, nominal sample (mV) | at most 10 | 5.1 | 2.8 | 3.2 | 4.7 |
+| Threshold error after trim, nominal sample (mV) | at most 10 | 4.7 | 3.9 | 3.6 | 5.1 |
 | Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 39.7, 59.4 | 40.0, 59.3 | 40.1, 59.5 | 40.2, 59.8 |
-| ZQ comparator's decision at 2 mV (ns) | | 0.53 | 0.28 | 0.46 | 0.23 |
+| ZQ comparator's decision at 2 mV (ns) | | 0.55 | 0.30 | 0.48 | 0.23 |
 | Read words retimed wrongly | 0 | 0 | 0 | 0 | 0 |
-| Pad edge into the 45 ohm line, fall and rise (ps) | 230 to 280 | 261, 275 | **123, 152** | **198, 206** | **not timed** |
-| Isolated zero and one at the pad (ps) | 440 to 560 | 472, 479 | 534, 452 | 480, 473 | 463, 497 |
-| Bits missed on the tx bench's lossless line | 0 of 56 | 0 | 0 | 0 | 0 |
+| Pad edge into the 45 ohm line, fall and rise, the supply's codes (ps) | 230 to 280 | 261, 275 | **123, 152** | **198, 206** (2026-12-21) | **not timed** (2026-12-21) |
+| Isolated zero and one at the pad (ps), 2026-12-21 | 440 to 560 | 472, 479 | 534, 452 | 480, 473 | 463, 497 |
+| Bits missed on the tx bench's lossless line, 2026-12-21 | 0 of 56 | 0 | 0 | 0 | 0 |
+| VSSQ bounce, eight drivers, each corner's own ZQ codes (mV peak to peak) | at most 150 | 126.2 | **163.0** | 144.6 | **201.4** |
+| Reset, spread of the 18 pins' first `phy_clk` edges (ps) | | 37.4 | 30.5 | 31.7 | 34.3 |
+| Reset, least setup and hold at the pins' flops (ps) | | 525.7, 412.4 | 709.8, 276.2 | 409.2, 444.5 | 726.6, 210.8 |
 
 The first run of the crossed corners, on the netlists of the same day before the repairs above were finished, found three benches that stopped working at slow and cold. The ZQ comparator decided one clock late, because its input gates follow the pad slowly at ss and -40 C, and its gates are now four times as wide. The operating points of the rxdig deck and of the tx bench did not converge, because the dynamic nodes of the dividers and the deserialiser have no DC path while the clocks are parked, and both decks now carry a shunt of 1 Tohm on every node. The slicer bench's own stimulus check voided its runs at every crossed corner, and each small level is now set by a short search. The delay drift at the third edge after the clock starts grows to 13.7 ps at slow and cold, where the local bias diodes are slowest, and stays on the pending list with the ss figure. The tx bench takes its codes from the supply, so at the crossed corners it drives the ss or ff codes, not those that the ZQ step finds there, and `sr_code` follows those codes. With fast transistors and slow passives the pad's fall is still moving 580 ps after it starts, because the pre-driver's stagger runs on MIM ramps fed from an rppd bias, which the slew table does not see, so the bench gives no edge figure there. The edges miss their budget of 230 to 280 ps at three crossed corners and are on the pending list, while no bit is missed at any of them.
 
+The bounce bench misses 150 mV with fast transistors at the crossed corners, 163.0 mV when hot at low supply with fast passives and 201.4 mV when cold with slow passives, where the 2 and 3 UI periods read 201.4 and 186.1 mV against 125 to 131 mV for longer periods. The pre-driver's stagger follows its rppd and MIM, which the slew code taken from the pull-down code does not see, and two lower-ESR decap branches brought the first corner only to 160.4 and 159.2 mV. A slew calibration that sees the stagger's passives needs a replica of the stagger in `zq_cal` and a training step in the logic, and is not built. The reset bench found no operating point at slow and cold until it gained the operating-point shunt of the rxdig and tx decks.
+
 ### Link model and its long run
 
-The link model in `model/` is built at each corner from block simulations of the same run, with nothing fitted to the lane's transistor read. The channel is the ladder's six-port S-parameters from an ngspice `.ac` with its pad loads, held and converted with scikit-rf into the pad's response to the DRAM driver's rising and falling edges apart and to each aggressor's edges at both of its ends. The preamp is its static transfer at seven thresholds, with one pole at the preamp bench's bandwidth and the rest of that bench's pad-to-latch delay. The slicer is a sampling instant and an aperture that make the model decide the slicer runs' balancing step and narrowest pulse as the transistors did, and its offset is taken as zero because the threshold trim takes it out. The DAC levels and the settled delay table come from their own runs. The lane's 20-bit transistor probe only checks the model's pad, within 12.8, 10.3 and 16.7 mV at tt, ss and ff.
+The link model in `model/` is built at each corner from block simulations of the same run, with nothing fitted to the lane's transistor read. The channel is the ladder's six-port S-parameters from an ngspice `.ac` with its pad loads, held and converted with scikit-rf into the pad's response to the DRAM driver's rising and falling edges apart and to each aggressor's edges at both of its ends. The preamp is its static transfer at seven thresholds, with its pole and delay taken from a block run that swings the pad between the read levels on both edges. The slicer is a sampling instant and an aperture that make the model decide the slicer runs' balancing step and narrowest pulse as the transistors did. The DAC levels and the settled delay table come from their own runs. The lane's 20-bit transistor probe only checks the model's pad.
 
-The `model` bench trains the logic on the model and then decides 500,126 bits of PRBS7 with the aggressors one by one, each with a Gaussian noise draw on its decision variable and a Gaussian jitter draw on its instant (seed 20261221), and compares all but the first eight. It then estimates the statistical eye at a bit error ratio of 1e-12 from the same decisions, spread by the noise and then by the jitter. Both are assumptions of the estimate:
+The `model` bench trains the logic on the model and then decides 131,056 bits of PRBS31 with each aggressor on its own random data, with a Gaussian noise draw on each decision variable and a Gaussian jitter draw on each instant (fixed seed). It estimates the statistical eye at a bit error ratio of 1e-12 over the whole edge responses, with every data and aggressor pattern in its distribution, spread by the noise and the jitter. The jitter holds the clock path's own noise, supply-induced jitter from an assumed 5 mV rms on `vdd_ck` through the clock path's measured sensitivity, and the clock's duty error as a fixed offset between the `rck` and `rckb` decisions, and the trimmed threshold's residue enters as an offset. These are assumptions of the estimate:
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Noise at the decision (mV rms) | 1.24 | 1.39 | 1.15 | the preamp's `.noise` output from 1 MHz to 20 GHz into the slicer, or the slicer master's over its gain if larger, with the pad at the trained thresholds |
-| Jitter of the sampling instant (ps rms) | 0.47 | 0.64 | 0.52 | each clock-path stage's `.noise` at VDD/2 over its slower edge, `ck_p` to `rckb` at the trained code, summed in power, with a clean bench clock |
-| Read errors in 500,118 bits | 0 | 0 | 0 | model bench |
-| Opening at 1e-12, early and late of the trained instant (UI) | 0.43, 0.36 | 0.43, 0.35 | 0.44, 0.35 | model estimate |
-| CPU of the long run (s per million bits) | 0.26 | 0.26 | 0.42 | model bench, beside the flow's routing |
+| Noise at the decision (mV rms) | 1.24 | 1.38 | 1.14 | the preamp's `.noise` output from 1 MHz to 20 GHz into the slicer, or the slicer master's over its gain if larger, with the pad at the trained thresholds |
+| Random jitter of the sampling instant (ps rms) | 0.46 | 0.64 | 0.52 | each clock-path stage's `.noise` at VDD/2 over its slower edge, `ck_p` to `rckb` at the trained code, summed in power |
+| Supply-induced jitter (ps rms) | 5.42 | 8.26 | 3.89 | the read clock's measured sensitivity to `vdd_ck` (-1.08, -1.65 ps/mV at tt and ss) times an assumed 5 mV rms |
+| Duty error between the `rck` and `rckb` decisions (ps) | -10.3 | -13.0 | -6.3 | the clock path's run at the trained code |
+| Offset residue after trim (mV) | 2.89 | 2.75 | 3.04 | half a DAC step, with the worse sign |
+| Read errors in 131,056 bits of PRBS31, aggressors on their own random data | 0 | 0 | 0 | model bench |
+| Opening at 1e-12, whole and early and late of the trained instant (UI) | 0.557 (0.290, 0.267) | 0.488 (0.248, 0.240) | 0.598 (0.319, 0.279) | model estimate |
+| CPU of the model bench (s) | 655 | 589 | 534 | model bench |
 
-These come from the model bench of the CI run, built from block runs with the extracted slicer. The noise and jitter leave out supply noise, the DRAM's own jitter and the reference clock's, so the margin is an estimate of what the front end allows. The bathtub below is drawn by `python3 -m lane.plot_bathtub` from the CI run's tt `bathtub.json`.
+The tt and ss columns come from the model bench of the clean-clone CI run of 2026-12-22, built from block runs with the extracted slicer. That run's ff model stopped on a failed fit of the preamp's pole, which now starts from a coarse grid, and the ff column comes from `signoff sim signoff/hazpod.toml model --corner ff` of 2026-12-22 with that mend, on the same netlists. The margin fell from about 0.79 UI to the figures above once the eye was taken over the whole edge responses and random data with independent aggressors, rather than one PRBS7 period, and once the supply jitter and duty error entered the budget. A 50 fF slip of the preamp's output wire load (half the planted fault's) lowers the tt margin from 0.557 to 0.458 UI with no error, so it moves the margin row but trips no gating row. The model's eye is still about 33 ps wider than the transistors' at tt, a gap that the preamp's block runs do not explain. The bathtub below is drawn by `python3 -m lane.plot_bathtub` from the CI run's tt `bathtub.json`.
 
 ![Bathtub](doc/bathtub_tt.png)
 
 ### IBIS and AMI views
 
-`ibis/hazpod.ibs` models the pin for board and package teams, with the driver's typical, slow and fast tables from ngspice runs of the transistor `pod_driver` on the codes that the logic's ZQ step finds at each corner, and transmit de-emphasis off. `make ibis` writes it again, and the `ibis` bench compares the committed tables with a fresh run at each corner. Its receiver model points to the AMI library `hazpod_rx.so`, built by `make ami` from `ami/hazpod_rx.cpp` with g++, and to its parameter file `ami/hazpod_rx.ami`. The library holds the link model's receiver (the preamps' transfer, pole and delay, the four thresholds of the speculative DFE and the slicer's instant and aperture) and loads in pyibis-ami. The lane writes its parameters from the model of each corner, runs it on the model's pad and measures its eye as the model's is measured, so the AMI rows above check the library's equations against the transistors. `ibis/README.md` and `ami/README.md` are the user guides of the two views.
+`ibis/hazpod.ibs` models the pin for board and package teams, with the driver's typical, slow and fast tables from ngspice runs of the transistor `pod_driver` on the codes that the logic's ZQ step finds at each corner. Each waveform carries a `[Composite Current]`, a `[Pin Mapping]` ties the pin to VDDQ and VSSQ, and the DQ package values are 0 because the channel model starts at the pad. `[Receiver Thresholds]` gives 0.7 VDDQ with the DAC's span. `make ibis` writes the file again, and the `ibis` bench compares the committed tables with a fresh run at each corner. Its receiver model points to the AMI library `hazpod_rx.so`, built by `make ami` from `ami/hazpod_rx.cpp` with g++, and to its parameter file `ami/hazpod_rx.ami` (AMI_Version 7.1). The library holds the link model's receiver (the preamps' transfer, pole and delay, the four thresholds of the speculative DFE and the slicer's instant and aperture) and loads in pyibis-ami. It takes `DC_Offset`, so a waveform centred on 0 V decides as the pad does, and with `Training` at `Impulse` it trains its clock and DFE thresholds in AMI_Init on your channel's impulse response, as the logic does on the link. The lane runs it with `Training` at `Fixed` on the logic's codes, on the model's pad, and measures its eye as the model's is measured, so the AMI rows above check the library's equations against the transistors. `ibis/README.md` and `ami/README.md` are the user guides of the two views.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Largest IBIS table error against a fresh run (%) | 0.0007 | 0.0007 | 0.0009 | ibis bench, `signoff sim` of 2026-12-22, schematic |
+| Trained AMI clock from the logic's delay code (ps) | 1.5 | 2.0 | 7.2 | `tests/test_ami.py` at tt and the same comparison at ss and ff, on the model files in `tests/cases` before their regeneration of 2026-12-22 |
+| AMI_Init's statistical eye over GetWave's | 0.906 | 0.878 | 0.937 | same, model pad |
+| Errors with 250 ps of extra flight time, trained clock | 0 in 43,036 | | | `tests/test_ami.py`, model pad |
+
+The IBIS file has no `[ISSO PU]` or `[ISSO PD]` tables yet, which the pending list holds.
 
 ### Supply bounce
 
@@ -239,6 +293,8 @@ make test            # the project's tests (channel, link model, measurements, l
 ```
 
 `make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `sso`, `tx`, `clock`, `reset`) one block bench, and `make signoff` the whole sign-off. `make flow` takes the channel logic through the kit's stock OpenROAD flow and times it at the slow and fast Liberty corners, as the sign-off's `flow` bench does. `make layout` draws the slicer into `build/gds/slicer.gds`, and `signoff run signoff/slicer.toml` checks and simulates it alone. `make lint` runs Verilator on the logic and `make synth` maps it with Yosys onto the typical IHP library and prints its cell count. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make, `make crossed` runs the block benches at the crossed corners, and `make model-cases` rebuilds the link model at tt, ss and ff and copies the three model files that the logic bench reads into `tests/cases/`. You also need Icarus Verilog 13, Verilator and Yosys with `read_slang`. Continuous integration runs `.ci/run`, which builds everything, lints and maps the logic, runs `signoff run` on each configuration in `signoff/` with half the machine's cores as jobs, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for a command bench) and then runs `make test`.
+
+Continuous integration (`.ci/run`) builds everything, runs `signoff run` on each configuration with half as many jobs as cores and prints each bench's CPU time, then runs `make test`. The PAM3 bursts doubled the lane's cost, so the whole run now takes about 260 CPU minutes against its budget of about 180: the lane about 103 (34, 32 and 38 at tt, ss and ff), the flow about 57, the model bench about 30, the bounce and rxdig benches about 17 each, and the rest under 40 (bench CPU of the clean-clone CI run of 2026-12-22, with the ff lane and model from their runs after the pole fit's mend). The budget is missed. The first cuts are the PAM3 bursts themselves while their eyes stay closed, the NRZ read stream's 20 UI beyond what the comparison needs, and the model bench's three clock runs.
 
 ## Codes
 
@@ -302,7 +358,7 @@ Writing CTRL.start runs the enabled steps in order. The first step that ends in 
 3. Thresholds, each pin in turn. The checker locks on four clean words and then runs free from that state, giving the expected bits. Each path's slicer tracks the upper and then the lower data level by sign-sign votes (four votes a step, 160 words, then a 64-word mean), on bits whose expected and received previous bits select that path. The path's threshold is the mean of its two levels. A tracked level at code 0 or 127 is a fail.
 4. Bit slip, each pin in turn. The DRAM sends the marked pattern 0x179F17AF (32 UI, with 32 distinct 16-bit windows) on every wire, rotated by the wire's place in its byte so that no UI holds more than four zeros on nine wires. The first wire of each byte (pins 0 and 8) searches slips 8 to 23 and notes which half of the pattern arrives on even words. Every other wire of the byte then searches slips 0 to 31 for the same half, until it matches for four words in a row. The nine wires of a byte are thus aligned together within 8 UI before and 7 UI after the first one, even where they straddle a word edge. Larger skew is left to the controller.
 
-A whole training takes about 50,300 word clocks (0.40 ms) on the link model. The trace below shows pin 0 in the CI run's lane at tt (the logic in Icarus on the model built from that run's block simulations), drawn by `python3 -m lane.plot_training` from the training's trace file. The delay sweep errs at codes 0 to 10 and 39 to 52 and passes again from 53, where the sweep cuts the next window, so the centre of the whole window between, code 24, is kept. Each path's threshold then tracks its upper level, its lower level and settles at their mean.
+A whole training takes about 50,300 word clocks (0.40 ms) on the link model. The trace below shows pin 0 in the CI run's lane at tt (the logic in Icarus on the model built from that run's block simulations), drawn by `python3 -m lane.plot_training` from the training's trace file. The delay sweep errs at codes 0 to 9 and 38 to 51 and passes again from 52, where the sweep cuts the next window, so the centre of the whole window between, code 23, is kept. Each path's threshold then tracks its upper level, its lower level and settles at their mean.
 
 ![Training trace](doc/training_trace.png)
 
@@ -358,8 +414,10 @@ Pins 0 to 7 are byte 0's DQ, 8 to 15 byte 1's, 16 and 17 the two DBI pins. In ea
 | `ck_p`, `ck_n` | in | 1 GHz | half-rate clock from the bench |
 | `iref` | in | 50 uA | bias reference |
 | `vdd`, `vss`, `vddq`, `vssq` | supply | 1.2 V | core and I/O supplies |
-| `tx_data[7:0]` | in | `phy_clk` | write word, bit 0 sent first |
-| `rx_data[7:0]` | out | `phy_clk` | read word, bit 0 received first |
+| `tx_data[7:0]` | in | `phy_clk` | write word, bit 0 sent first; the lower thermometer bits in PAM3 |
+| `rx_data[7:0]` | out | `phy_clk` | read word, bit 0 received first; the lower thermometer bits in PAM3 |
+| `tx_upper[7:0]`, `rx_upper[7:0]` | in, out | `phy_clk` | upper thermometer bits in PAM3, beside `tx_data` and `rx_data`; hold `tx_upper` at 0 in NRZ |
+| `pam3_en` | in | static | PAM3 mode, changed only between bursts |
 | `phy_clk` | out | 250 MHz | divided clock for the logic |
 | `div_rst` | in | word clock | aligns the dividers |
 | `tx_en`, `odt_en` | in | static | write drive, read termination |

@@ -63,6 +63,7 @@ Outside a training you can write every code by hand through the ZQ and pin regis
 | Pattern test | CTRL[6], CTRL[7], CTRL[4] | With CTRL[6] the selected pin sends PRBS7 (PRBS15 with CTRL[4]), and with CTRL[7] its checker counts errors into ERRORS |
 | DBI-DC | CTRL[3] | Each byte holds at most four zeros on its nine wires, encoded on write and decoded on read |
 | De-emphasis | none | Not built. The write is error-free at tt, ss and ff without it |
+| PAM3 | `pam3_en` | 3b2s PAM3 at 2 GBd on the same pad (see [PAM3 mode](#pam3-mode)). Built in the pin but not yet working: both eyes are closed on this channel, and the logic has no PAM3 mode yet |
 
 The receiver stays powered in every mode. The pull-down code rails follow `pd_code` alone and `tx_en` gates only the data, so the first bit of a burst is whole when `tx_en` rises on the burst's first word boundary.
 
@@ -86,6 +87,9 @@ The subcircuit is `hazpod_pin` in `circuits/hazpod_pin.sp`. Bus bit 0 is the net
 | `retimed_rst` | | in | ck1 | holds the dividers, from the channel's reset retimer, taken again on the falling edge of the pin's own ck1 |
 | `tx_data0` to `tx_data7` | `tx_data[7:0]` | in | `phy_clk` | write word, bit 0 sent first |
 | `rx_data0` to `rx_data7` | `rx_data[7:0]` | out | `phy_clk` | read word, bit 0 received first |
+| `tx_upper0` to `tx_upper7` | `tx_upper[7:0]` | in | `phy_clk` | upper thermometer bits in PAM3, beside `tx_data`; hold at 0 in NRZ |
+| `rx_upper0` to `rx_upper7` | `rx_upper[7:0]` | out | `phy_clk` | upper thermometer bits in PAM3, beside `rx_data` |
+| `pam3_en` | | in | static | PAM3 mode, changed only between bursts |
 | `phy_clk` | | out | 250 MHz | divided clock for the logic |
 | `tx_en`, `odt_en` | | in | static | write drive, read termination |
 | `sr0`, `sr1` | `sr_code[1:0]` | in | static | pad slew |
@@ -215,14 +219,16 @@ The lane meters each supply in its read and write runs, and meters the share of 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Read: line and termination | 3.64 | 3.27 | 4.05 |
-| Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.67 | 2.80 | 4.63 |
-| Read: clock path | 3.72 | 3.51 | 4.52 |
+| Read: receiver core (`rx_core_energy_pj_per_bit`) | 3.70 | 2.82 | 4.66 |
+| Read: clock path | 3.73 | 3.52 | 4.55 |
 | Read: idle pre-driver | 0.06 | 0.07 | 0.05 |
-| Write: line, with the DRAM termination | 3.79 | 3.49 | 4.26 |
-| Write: serialiser and pre-driver | 0.50 | 0.54 | 0.51 |
-| Write: clock path | 3.60 | 3.40 | 4.38 |
-| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.10 | 3.93 | 4.89 |
-| Write: idle receiver | 1.13 | 0.94 | 1.38 |
+| Read, all in (`read_energy_pj_per_bit`) | 11.12 | 9.69 | 13.30 |
+| Write: line, with the DRAM termination | 3.83 | 3.60 | 4.31 |
+| Write: serialiser and pre-driver | 0.56 | 0.58 | 0.58 |
+| Write: clock path | 3.59 | 3.40 | 4.39 |
+| Write: transmitter with its clock (`tx_core_energy_pj_per_bit`) | 4.15 | 3.98 | 4.97 |
+| Write: idle receiver | 1.14 | 0.95 | 1.38 |
+| Write, all in (`write_energy_pj_per_bit`) | 9.12 | 8.53 | 10.66 |
 
 The local bias of the delay line draws 2.4 mA more at tt and adds about 1.5 pJ/bit to the clock path. The clock wiring of the drawn slicers adds about 0.05 pJ/bit more. The bounce bench places the `decap` block on VDDQ, 1,215, 1,337 and 1,094 pF at tt, ss and ff.
 
@@ -237,18 +243,20 @@ The local bias of the delay line draws 2.4 mA more at tt and adds about 1.5 pJ/b
 | `hazpod_io` | I/O | write, `tx_en` high | 560, 555, 571 |
 | `hazpod_rx` | Input | read, `odt_en` high, with the 60 ohm termination in [POWER Clamp] and the AMI receiver in [Algorithmic Model] | 482, 470, 499 |
 
-C_comp is the die's capacitance at 0.7 VDDQ and 1 GHz plus the pad's share of the 200 fF pad load. The waveforms and [Ramp] drive 60 ohm to VDDQ, the POD load. The [Package] keyword holds R_pkg of 50 mohm and L_pkg of 0.25 nH, the path of the project's package model that brings VDDQ and VSSQ to the die. The project's channel model starts at the pad, so leave R_pkg and L_pkg out when your channel already holds the package trace. These facts and the C_comp figures (a `signoff sim` run of the ibis bench of 2026-12-21, transistors) come from `ibis/README.md`, the user guide of the file.
+C_comp is the die's capacitance at 0.7 VDDQ and 1 GHz plus the pad's share of the 200 fF pad load. The waveforms and [Ramp] drive 60 ohm to VDDQ, the POD load. The DQ package values are 0, because the project's channel model starts at the pad and holds no DQ package trace, so your channel must hold it. The shared path of 50 mohm and 0.25 nH that brings VDDQ and VSSQ to the die is given on the VDDQ and VSSQ pins, and [Pin Mapping] ties the pull-down and GND clamp to VSSQ and the pull-up, POWER clamp and termination to VDDQ, so a power-aware simulator takes the supply currents from the [Composite Current] table of each waveform. The file has no [ISSO PU] or [ISSO PD] tables yet. [Receiver Thresholds] gives 0.7 VDDQ as Vth, Vinh and Vinl 10 mV either side of it, and the ends of the threshold DAC as Vth_min and Vth_max. These facts and the C_comp figures (a `signoff sim` run of the ibis bench of 2026-12-21, transistors) come from `ibis/README.md`, the user guide of the file.
 
 The Executable line of `hazpod_rx` names the platform `Linux_gcc_64`, because IBIS ends that field with the word size. A simulator looks for the AMI files beside the IBIS file, so copy `build/ami/hazpod_rx.so` and `ami/hazpod_rx.ami` next to `hazpod.ibs`. Run `make ibis` to write the file again whenever the driver, the pre-driver, the receiver's pad load or the ZQ loop changes. The ibis bench compares the committed tables with a fresh run at each corner, which gives the `ibis_tables` row.
 
 ### AMI library
 
-The library `hazpod_rx.so` models the receiver of one pin with the equations of the link model. Each of the four preamps takes the pad less its own threshold through the static transfer measured at that threshold, one pole and a delay. The speculative DFE chooses the path of each decision from the previous decision, and the slicer averages the chosen path over its aperture, centred on its sampling instant, and compares the average with 0 V. `AMI_GetWave` runs all of this on the pad waveform. `AMI_Init` returns the impulse response through the preamp's small-signal gain at 0 V, its pole and its delay for statistical simulation, because the DFE and the slicer act on absolute pad levels that an impulse response does not carry.
+The library `hazpod_rx.so` models the receiver of one pin with the equations of the link model. Each of the four preamps takes the pad less its own threshold through the static transfer measured at that threshold, one pole and a delay. The speculative DFE chooses the path of each decision from the previous decision, and the slicer averages the chosen path over its aperture, centred on its sampling instant, and compares the average with 0 V. `AMI_GetWave` runs all of this on the pad waveform. The file declares `AMI_Version` 7.1, and the library adds the reserved `DC_Offset` to every sample before the thresholds, so a waveform centred on 0 V decides as the pad does. With `Training` at `Impulse`, `AMI_Init` places the clock at the centre of the widest passing window of the through response and each threshold half the first post-cursor about `DC_Offset`, as read training does on the chip, and returns them as `Trained_Clock_Edge`, `Trained_Threshold_High` and `Trained_Threshold_Low`. It returns the impulse response through the chord gain of the preamp over the eye's inner levels (`Init_Gain`), its pole and its delay, with the DFE's feedback taken out of the through column. This linear path gives an eye 0.88 to 0.94 of the `AMI_GetWave` eye on the project's model pad, so use `AMI_GetWave` when the margin matters.
 
 `make ami` builds the library from `ami/hazpod_rx.cpp` with g++, and it loads in pyibis-ami. Note that pyibis-ami discards the return values of `AMI_Init` and `AMI_GetWave`, so check them yourself or call the library through the `Library` class of `lane/ami.py`, which raises `AmiError` when either returns 0. Every parameter below must be given. A missing, unknown, repeated or unreadable parameter makes `AMI_Init` return 0 with a message that names it.
 
 | Parameter | Unit | Meaning |
 |---|---|---|
+| `DC_Offset` | V | level that the channel tool removed from the waveform (reserved) |
+| `Training` | | `Impulse` (clock and thresholds trained in `AMI_Init`) or `Fixed` (the parameters below) |
 | `Output` | | `Decision`, or `Preamp0` to `Preamp3` for the output of one preamp |
 | `Transfer_Reference` | V | thresholds at which the preamp's transfer was measured, increasing |
 | `Transfer` | V | rows of the preamp input (pad less threshold) followed by the output at each threshold |
@@ -270,9 +278,44 @@ build/venv/bin/python -m lane.ami tests/cases/model_tt.json 77 57 77 57 24 ami/h
 
 At each corner the lane writes the parameter file from the model it has just built and the logic's trained codes, runs the library for each of `Preamp0` to `Preamp3` on the model's own pad and folds the eye exactly as it folds the model's, which gives the AMI rows. These facts come from `ami/README.md`, the user guide of the library.
 
+## PAM3 mode
+
+With `pam3_en` high the pin sends and receives PAM3 at the same 2 GBd on the same pad, clocks and channel. Three bits travel on two symbols (3b2s, 3 Gb/s), and the pair low-low is never sent, because it draws the most current. Each symbol is carried as two thermometer bits, `lower` (the symbol is mid or high) on `tx_data` and `rx_data`, and `upper` (the symbol is high) on `tx_upper` and `rx_upper`, with the bit order and latency of NRZ. A second serialiser tree carries `tx_upper`, and the pre-driver drives the legs in two groups, each with its own stagger.
+
+| Symbol | `lower`, `upper` | Legs on | Level into 60 ohm to VDDQ |
+|---|---|---|---|
+| high | 1, 1 | `leg_pu` 0 to 3 | 1.00 VDDQ |
+| mid | 1, 0 | `leg_pu` 0 to 2, `leg_pd` 3 to 5 | 0.70 VDDQ |
+| low | 0, 0 | `leg_pd` 0 to 5 | 0.40 VDDQ |
+
+In PAM3 the DFE stops. On each phase the high path's slicer (paths 0 and 2) decides against the upper threshold and the low path's slicer (paths 1 and 3) against the lower one, and `dfe_mux` passes both decisions on, the low path's to the first `deser` and the high path's to a second one. The DRAM bench model drives the same three states for reads and samples write symbols at 0.55 and 0.85 VDDQ at the centre of its eye.
+
+The PAM3 mode does not work yet. Without the DFE the channel's post-cursors close both eyes, in the link model and on transistors, and the write eyes at the DRAM end are closed as well, because the DRAM has no equaliser. The preamp's peaking mode, which would take out part of the post-cursors, and the channel logic's PAM3 mode are built but not yet in the product (see the design notes), so the lane and model benches take their PAM3 codes from the model's midpoints and passing window. Every PAM3 row that misses is on the pending list.
+
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| PAM3 read errors in 130 symbols, transistors | 0 | 3 | 3 | 2 | transistors, lane |
+| PAM3 write errors at the DRAM end in 130 symbols | 0 | 30 | 33 | 32 | transistors, lane |
+| Read upper and lower eye at the preamp outputs (mV) | reported | -26, 245 | -24, 210 | -43, 287 | transistors, lane |
+| Read upper and lower eye width (ps) | reported | 0, 87 | 0, 68 | 0, 82 | transistors, lane |
+| Same eyes on the model at the same codes (mV; ps) |  | 161, 224; 106, 180 | 139, 179; 99, 150 | 180, 262; 117, 167 | model, lane |
+| Model against transistors, lower eye height and width (%) | at most 20 | 8.3, 107 | 15.1, 119 | 9.0, 103 | model, lane |
+| Write upper and lower eye at the DRAM end (mV) | reported | -32, -99 | -57, -103 | -41, -85 | transistors, lane |
+| PAM3 read and write energy, all in (pJ/bit, 3 bits a symbol pair) | reported | 7.17, 6.19 | 5.94, 5.78 | 8.60, 7.28 | transistors, lane |
+| PAM3 delay code and thresholds from the model (high paths, low paths) |  | 26; 87, 52 | 3; 87, 53 | 53; 87, 53 | model, lane |
+| Model PAM3 symbol errors in 131,056 symbols | 0 | 333 | 867 | 237 | model, model bench |
+| Model PAM3 lowest error ratio, upper and lower eye |  | 1.3e-3, 1.9e-3 | 3.4e-3, 4.9e-3 | 7.3e-4, 1.3e-3 | model estimate, model bench |
+| Level mismatch, smaller eye over the mean | at least 0.95 (budget) | 0.867 | 0.890 | 0.850 | transistors, tx bench (tt, ss) and an operating point of the driver (ff), 2026-12-22 |
+
+The lane runs each read and write deck on into a PAM3 burst after its NRZ stream: `pam3_en` steps from 0 to 1 between the bursts, the delay and threshold codes step with it, and 130 symbols of 3b2s-coded PRBS7 are compared after a preamble of 16 symbols (read) or 8 (write). The level mismatch is the smaller of the two eyes over their mean, on settled levels into 60 ohm to VDDQ and 200 fF at the corner's ZQ codes. It misses its budget of 0.95 because the mid level sits near 0.73 VDDQ, where the pull-down legs approach saturation and the pull-up legs run deep in their linear region. A larger rppd share in each leg meets it on a DC deck of the legs but moves the ZQ codes, the slew table and the IBIS tables, and is not built.
+
+The transistor and model figures come from the lane and model runs named under [Results](#results) (tt and ss from the CI run, ff from the runs after the pole fit's mend). The transistors' upper eye is closed on the model's thresholds, because the model places the DRAM's mid level through a linear termination and sits the upper threshold two to three codes low, so the upper-eye agreement is not meaningful until the thresholds are trained on the pin's own levels. The fold below shows the PAM3 read burst at the pad at tt, drawn by `python3 -m lane.plot_pam3_eye` from the CI run's tt read run.
+
+![PAM3 read at the pad](pam3_pad_eye_tt.png)
+
 ## Results
 
-The figures come from the sign-off run of the clean-clone CI run of 2026-12-22 (`signoff run signoff/hazpod.toml`), unless a table names another run. The source column names the bench and what it simulates:
+The figures come from the sign-off run of the clean-clone CI run of 2026-12-22 (`signoff run signoff/hazpod.toml`), unless a table names another run. That run's ff lane and ff model stopped on a failed fit of the preamp's pole, which now starts from a coarse grid, so their ff figures come from `signoff sim` runs of the lane and model benches at ff of the same day after that mend, on the same netlists. The source column names the bench and what it simulates:
 
 - Transistors: an ngspice run of the PDK devices, with every block from its schematic and estimated wire loads, and the slicer from its extracted layout wherever the bench holds a slicer.
 - Extracted slicer: the slicer alone from its extracted layout, in the slicer bench.
@@ -280,37 +323,37 @@ The figures come from the sign-off run of the clean-clone CI run of 2026-12-22 (
 - AMI library: the receiver library of [IBIS and AMI models](#ibis-and-ami-models), which the lane runs on the link model's pad with the parameters of that corner's model and trained codes.
 - RTL: the channel logic in Icarus, run against the link model.
 
-The read lane compares 136 bits and the write lane 141. This shows that the link works on transistors but proves no low error rate, and the ngspice devices make no noise in a transient run. The link model carries the long run, with the noise and jitter stated under [Link model](#link-model).
+The read lane compares 153 or 154 bits and the write lane 141. This shows that the link works on transistors but proves no low error rate, and the ngspice devices make no noise in a transient run. The link model carries the long run, with the noise and jitter stated under [Link model](#link-model).
 
 ### Rows of the specification
 
 | Figure | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
 | Read PRBS7 errors at 2 Gb/s through pads and channel | `read_prbs_typical` (tt), `read_prbs_corners` | 0 | 0 | 0 | 0 | transistors, lane |
-| Read bits compared after the preamble | `read_prbs_bits` | at least 127 | 136 | 136 | 136 | transistors, lane |
+| Read bits compared after the preamble | `read_prbs_bits` | at least 127 | 154 | 153 | 154 | transistors, lane |
 | Write PRBS7 errors at the DRAM end, receiver on the pad | `write_prbs_corners` | 0 | 0 | 0 | 0 | transistors, lane |
 | Write bits compared | `write_prbs_bits` | at least 127 | 141 | 141 | 141 | transistors, lane |
-| Read eye at the preamp outputs, halves above and below 0 V (mV) | `read_eye_height` | reported | 308, 350 | 273, 336 | 334, 387 | transistors, lane |
-| Read eye width at 0 V, common to the four paths (ps) | `read_eye_width` | reported | 374 | 362 | 375 | transistors, lane |
-| Model against transistors, eye height of the worse half (%) | `model_eye_height` | at most 20 | 13.8 | 11.1 | 13.2 | model and transistors, lane |
-| Model against transistors, eye width (%) | `model_eye_width` | at most 20 | 8.8 | 11.3 | 7.6 | model and transistors, lane |
-| AMI library against transistors, eye height of the worse half (%) | `ami_eye_height` | at most 20 | 13.7 | 11.1 | 13.2 | AMI library on the model's pad, lane |
-| AMI library against transistors, eye width (%) | `ami_eye_width` | at most 20 | 8.8 | 11.3 | 7.5 | AMI library on the model's pad, lane |
-| Receiver and read clock energy, termination included (pJ/bit) | `rx_energy` | reported | 11.1 | 9.7 | 13.2 | transistors, lane |
-| Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | `tx_energy` | reported | 4.3 | 4.0 | 4.8 | transistors, lane |
+| Read eye at the preamp outputs, halves above and below 0 V (mV) | `read_eye_height` | reported | 309, 351 | 284, 334 | 334, 387 | transistors, lane |
+| Read eye width at 0 V, common to the four paths (ps) | `read_eye_width` | reported | 374 | 369 | 375 | transistors, lane |
+| Model against transistors, eye height of the worse half (%) | `model_eye_height` | at most 20 | 13.5 | 9.8 | 12.3 | model and transistors, lane |
+| Model against transistors, eye width (%) | `model_eye_width` | at most 20 | 8.6 | 10.1 | 8.1 | model and transistors, lane |
+| AMI library against transistors, eye height of the worse half (%) | `ami_eye_height` | at most 20 | 13.5 | 9.8 | 12.3 | AMI library on the model's pad, lane |
+| AMI library against transistors, eye width (%) | `ami_eye_width` | at most 20 | 8.6 | 10.1 | 8.1 | AMI library on the model's pad, lane |
+| Receiver and read clock energy, termination included (pJ/bit) | `rx_energy` | reported | 11.1 | 9.7 | 13.3 | transistors, lane |
+| Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | `tx_energy` | reported | 4.4 | 4.2 | 4.9 | transistors, lane |
 | Read errors after training by the logic, with the stated noise and jitter | `model_read_errors` | 0 | 0 | 0 | 0 | model, model bench |
-| Bits compared in the long run | `model_read_bits` | at least 100,000 | 500,118 | 500,118 | 500,118 | model, model bench |
-| Timing margin at a bit error ratio of 1e-12 (UI) | `model_margin` | at least 0.25 (stretch) | 0.79 | 0.77 | 0.78 | model estimate, model bench |
-| Slicer, 20 mV input to 90% of its held output after a large input (ps) | `slicer_resolution` | at most 450 | 197 | 245 | 178 | extracted slicer, slicer bench |
+| Bits compared in the long run | `model_read_bits` | at least 100,000 | 131,056 | 131,056 | 131,056 | model, model bench |
+| Timing margin at a bit error ratio of 1e-12 (UI) | `model_margin` | at least 0.25 (stretch) | 0.557 | 0.488 | 0.598 | model estimate, model bench |
+| Slicer, 20 mV input to 90% of its held output after a large input (ps) | `slicer_resolution` | at most 450 | 208 | 255 | 190 | extracted slicer, slicer bench |
 | Peak-fT current density of the data device (mA/um) | `slicer_peak_ft_density` | reported | 0.34 | 0.26 | 0.40 | transistors, slicer bench |
 | Data-pair current density (mA/um) | `slicer_data_density` | reported | 0.24 | 0.15 | 0.36 | transistors, slicer bench |
-| Threshold error after 7-bit trim, worst of 20 mismatch samples (mV) | `threshold_trim` | at most 10 | 5.8 | | | transistors, dac bench |
-| Threshold error before trim, worst of 20 mismatch samples (mV) | `threshold_raw_error` | reported | 20.6 | | | transistors, dac bench |
+| Threshold error after 7-bit trim, worst of 20 mismatch samples (mV) | `threshold_trim` | at most 10 | 6.6 | | | transistors, dac bench |
+| Threshold error before trim, worst of 20 mismatch samples (mV) | `threshold_raw_error` | reported | 24.1 | | | transistors, dac bench |
 | Lowest threshold of the DAC (V) | `dac_span_low` | at most 0.60 | 0.459 | 0.436 | 0.483 | transistors, dac bench |
 | Highest threshold of the DAC (V) | `dac_span_high` | at least 1.10 | 1.200 | 1.140 | 1.260 | transistors, dac bench |
 | Pull-down at VDDQ/2 (ohm) | `zq_pulldown` | 36 to 44 | 40.6 | 40.1 | 39.4 | transistors, zq bench |
 | Termination at VDDQ/2 (ohm) | `zq_termination` | 54 to 66 | 59.7 | 59.8 | 59.0 | transistors, zq bench |
-| VSSQ bounce, eight drivers, worst DBI-permitted pattern (mV peak to peak) | `vssq_bounce` | at most 150 | 136.7 | 136.0 | 142.7 | transistors, sso bench |
+| VSSQ bounce, eight drivers, worst DBI-permitted pattern (mV peak to peak) | `vssq_bounce` | at most 150 | 134.4 | 134.5 | 146.0 | transistors, sso bench |
 | On-die decoupling in the bounce bench (pF) | `sso_decap` | reported | 1,215 | 1,337 | 1,094 | transistors, sso bench |
 | Read delay range, settled (ps) | `read_delay_range` | at least 500 | 750 | 831 | 605 | transistors, delay bench |
 | Largest delay step, settled (ps) | `read_delay_step` | at most 20 | 13.7 | 15.3 | 10.5 | transistors, delay bench |
@@ -345,8 +388,8 @@ Every static code comes from the channel logic, trained in Icarus on the link mo
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| `dly_code` trained on the model, and the best code on transistors | 24, 20 | 39, 35 | 49, 44 | logic on the model, and transistors, lane |
-| Thresholds (`vth0_code` to `vth3_code`) | 77, 57, 77, 57 | 77, 58, 77, 57 | 77, 58, 77, 58 | logic on the model, lane |
+| `dly_code` trained on the model, and the best code on transistors at the slicer's instant | 23, 21 | 38, 35 | 49, 46 | logic on the model, and transistors, lane |
+| Thresholds (`vth0_code` to `vth3_code`) | 77, 57, 77, 57 | 77, 57, 77, 57 | 77, 58, 76, 58 | logic on the model, lane |
 | `pu_code`, `pd_code`, `sr_code` | 37, 34, 1 | 57, 56, 2 | 24, 25, 0 | logic on the ZQ tables, lane and zq bench |
 | Whole training of 18 pins (word clocks) | 50,301 | 50,384 | 50,156 | logic on the model, logic bench at tt (model files in `tests/cases/`) and lane |
 
@@ -364,18 +407,22 @@ The eight drivers of the bounce bench switch together in DBI-permitted periods o
 
 ### Link model
 
-The link model is built at each corner from the block runs, with nothing fitted to the transistor read. The channel enters as six-port S-parameters from an ngspice `.ac` run of the coupled RLGC ladder with its pad loads, converted with scikit-rf into the pad response to the DRAM driver's rising and falling edges and to each aggressor's edges. The preamp is its static transfer at seven thresholds with one pole at its measured bandwidth and the rest of its pad-to-latch delay. The slicer is a sampling instant and an aperture taken from its own decision runs, and its offset is taken as zero because the trim removes it. The DAC levels and the settled delay table come from their own runs. A 20-bit transistor probe in the lane checks the model's pad within 12.8, 10.3 and 16.7 mV at tt, ss and ff.
+The link model in `model/` is built at each corner from block simulations of the same run, with nothing fitted to the lane's transistor read. The channel is the ladder's six-port S-parameters from an ngspice `.ac` with its pad loads, held and converted with scikit-rf into the pad's response to the DRAM driver's rising and falling edges apart and to each aggressor's edges at both of its ends. The preamp is its static transfer at seven thresholds, with its pole and delay taken from a block run that swings the pad between the read levels on both edges. The slicer is a sampling instant and an aperture that make the model decide the slicer runs' balancing step and narrowest pulse as the transistors did. The DAC levels and the settled delay table come from their own runs. The lane's 20-bit transistor probe only checks the model's pad.
 
-The model bench trains the logic on the model and then decides 500,126 bits of PRBS7 with the aggressors one by one, adding a Gaussian noise draw to each decision and a Gaussian jitter draw to each sampling instant (seed 20261221). It compares all but the first eight bits and estimates the statistical eye at a bit error ratio of 1e-12 from the same decisions.
+The `model` bench trains the logic on the model and then decides 131,056 bits of PRBS31 with each aggressor on its own random data, with a Gaussian noise draw on each decision variable and a Gaussian jitter draw on each instant (fixed seed). It estimates the statistical eye at a bit error ratio of 1e-12 over the whole edge responses, with every data and aggressor pattern in its distribution, spread by the noise and the jitter. The jitter holds the clock path's own noise, supply-induced jitter from an assumed 5 mV rms on `vdd_ck` through the clock path's measured sensitivity, and the clock's duty error as a fixed offset between the `rck` and `rckb` decisions, and the trimmed threshold's residue enters as an offset. These are assumptions of the estimate:
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Noise at the decision (mV rms) | 1.24 | 1.39 | 1.15 | preamp `.noise` from 1 MHz to 20 GHz into the slicer, or the slicer master's over its gain if larger, at the trained thresholds |
-| Jitter of the sampling instant (ps rms) | 0.47 | 0.64 | 0.52 | `.noise` of each clock-path stage at VDD/2 over its slower edge, `ck_p` to `rckb` at the trained code, summed in power, with a clean clock |
-| Read errors in 500,118 bits | 0 | 0 | 0 | model bench |
-| Opening at 1e-12, early and late of the trained instant (UI) | 0.43, 0.36 | 0.43, 0.35 | 0.44, 0.35 | model estimate |
+| Noise at the decision (mV rms) | 1.24 | 1.38 | 1.14 | the preamp's `.noise` output from 1 MHz to 20 GHz into the slicer, or the slicer master's over its gain if larger, with the pad at the trained thresholds |
+| Random jitter of the sampling instant (ps rms) | 0.46 | 0.64 | 0.52 | each clock-path stage's `.noise` at VDD/2 over its slower edge, `ck_p` to `rckb` at the trained code, summed in power |
+| Supply-induced jitter (ps rms) | 5.42 | 8.26 | 3.89 | the read clock's measured sensitivity to `vdd_ck` (-1.08, -1.65 ps/mV at tt and ss) times an assumed 5 mV rms |
+| Duty error between the `rck` and `rckb` decisions (ps) | -10.3 | -13.0 | -6.3 | the clock path's run at the trained code |
+| Offset residue after trim (mV) | 2.89 | 2.75 | 3.04 | half a DAC step, with the worse sign |
+| Read errors in 131,056 bits of PRBS31, aggressors on their own random data | 0 | 0 | 0 | model bench |
+| Opening at 1e-12, whole and early and late of the trained instant (UI) | 0.557 (0.290, 0.267) | 0.488 (0.248, 0.240) | 0.598 (0.319, 0.279) | model estimate |
+| CPU of the model bench (s) | 655 | 589 | 534 | model bench |
 
-These figures come from the model bench of the sign-off run, built from block runs with the extracted slicer. The noise and jitter leave out supply noise and the jitter of the DRAM and of the reference clock. The margin is therefore an estimate of what the front end allows, not of a system.
+The tt and ss columns come from the model bench of the clean-clone CI run of 2026-12-22, built from block runs with the extracted slicer. That run's ff model stopped on a failed fit of the preamp's pole, which now starts from a coarse grid, and the ff column comes from `signoff sim signoff/hazpod.toml model --corner ff` of 2026-12-22 with that mend, on the same netlists. The margin fell from about 0.79 UI to the figures above once the eye was taken over the whole edge responses and random data with independent aggressors, rather than one PRBS7 period, and once the supply jitter and duty error entered the budget. A 50 fF slip of the preamp's output wire load (half the planted fault's) lowers the tt margin from 0.557 to 0.458 UI with no error, so it moves the margin row but trips no gating row. The model's eye is still about 33 ps wider than the transistors' at tt, a gap that the preamp's block runs do not explain. 
 
 ![Channel insertion loss and crosstalk](channel_loss.png)
 
@@ -387,30 +434,43 @@ The read eye is drawn from the tt read run of the lane on transistors. The batht
 
 ### Crossed corners
 
-`make crossed` runs the block benches at four more crossings of the supply and temperature range, outside the sign-off, with `crossed/hazpod-crossed.toml`. The figures come from the run of 2026-12-21 (schematic transistors), on the netlists before the channel's reset retimer and the wire loads of the static nodes were added, and that run has not been repeated. The DAC bench runs without its mismatch samples there.
+`make crossed` runs the block benches once at four crossings of the specification's ranges, outside CI, with the configuration `crossed/hazpod-crossed.toml`, which adds these corners to the sign-off configuration. The DAC bench runs without its mismatch samples there.
 
-| Corner | Devices | VDD and VDDQ (V) | Temperature (C) | rppd, MIM |
+| Corner | Transistors | VDD and VDDQ (V) | Temperature (C) | rppd, MIM |
 |---|---|---|---|---|
 | slow and cold | ss | 1.14 | -40 | wcs |
 | fast and hot at low supply | ff | 1.14 | 125 | bcs |
-| slow devices, fast passives | ss | 1.14 | 125 | bcs |
-| fast devices, slow passives | ff | 1.26 | -40 | wcs |
+| slow transistors, fast passives | ss | 1.14 | 125 | bcs |
+| fast transistors, slow passives | ff | 1.26 | -40 | wcs |
+
+`make crossed` also runs the bounce and reset benches. The figures below come from `make crossed` of 2026-12-22 (schematic transistors, on the netlists before the PAM3 mode was added), except the rows marked 2026-12-21, which come from the run of that day on the netlists before the channel's reset retimer and the wire loads of the static nodes, because the 2026-12-22 run was stopped before the tx bench at the two corners with crossed passives and the preamp bench had finished. The bounce row misses at two crossed corners and is on the pending list.
 
 | Figure | Limit or budget | slow and cold | fast, hot, low supply | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|---|
 | Read delay range, settled (ps) | at least 500 | 980 | 542 | 696 | 725 |
-| Largest and smallest delay step (ps) | at most 20, at least 0 | 17.8, 11.0 | 10.1, 7.3 | 13.8, 9.1 | 12.8, 8.4 |
-| Slicer, 20 mV to 90% of its held output (ps) | at most 450 | 209 | 204 | 217 | 218 |
-| Lowest and highest DAC threshold (V) | at most 0.60, at least 1.10 | 0.436, 1.140 | 0.436, 1.140 | 0.436, 1.140 | 0.482, 1.260 |
-| Threshold error after trim, nominal sample (mV) | at most 10 | 5.1 | 2.8 | 3.2 | 4.7 |
+| Largest and smallest delay step (ps) | at most 20, at least 0 | 17.7, 10.9 | 10.0, 7.3 | 13.8, 9.2 | 12.7, 8.4 |
+| Delay drift at the third edge after the clock starts (ps) | at most 1 | **13.7** | -0.7 | -0.9 | **1.6** |
+| Delay drift 32 ns after a jump from code 63 to 0 (ps) | at most 1 | 0.06 | 0.05 | 0.10 | 0.05 |
+| Slicer, 20 mV to 90% of its held output (ps) | at most 450 | 214 | 202 | 222 | 216 |
+| Slicer's held swing and tracking over held | at least 0.55 V and 0.95 | 0.83 V, 1.18 | 0.80 V, 1.16 | 0.69 V, 1.30 | 1.04 V, 1.08 |
+| Both-low gap of `rck` and `rckb` (ps) | under 10 | -6.8 | -3.6 | -6.1 | -3.5 |
+| Clock receiver's duty error (%) | under 2 | 1.04 | 0.52 | 0.89 | 0.35 |
+| Preamp's lowest bandwidth over its input range (GHz), 2026-12-21 | at least 2 | 2.08 | 2.81 | 2.64 | 2.28 |
+| DAC lowest and highest threshold (V) | at most 0.60, at least 1.10 | 0.436, 1.140 | 0.436, 1.140 | 0.436, 1.140 | 0.482, 1.260 |
+| Threshold error after trim, nominal sample (mV) | at most 10 | 4.7 | 3.9 | 3.6 | 5.1 |
 | Pull-down and termination at VDDQ/2 (ohm) | 36 to 44, 54 to 66 | 39.7, 59.4 | 40.0, 59.3 | 40.1, 59.5 | 40.2, 59.8 |
+| ZQ comparator's decision at 2 mV (ns) | | 0.55 | 0.30 | 0.48 | 0.23 |
 | Read words retimed wrongly | 0 | 0 | 0 | 0 | 0 |
-| Delay drift at the third edge after the clock starts (ps) | at most 1 | **13.7** | -0.6 | -0.9 | **1.7** |
-| Pad edge into the 45 ohm line, fall and rise (ps) | 230 to 280 | 261, 275 | **123, 152** | **198, 206** | **not timed** |
-| Isolated zero and one at the pad (ps) | 440 to 560 | 472, 479 | 534, 452 | 480, 473 | 463, 497 |
-| Bits missed on the lossless line | 0 of 56 | 0 | 0 | 0 | 0 |
+| Pad edge into the 45 ohm line, fall and rise, the supply's codes (ps) | 230 to 280 | 261, 275 | **123, 152** | **198, 206** (2026-12-21) | **not timed** (2026-12-21) |
+| Isolated zero and one at the pad (ps), 2026-12-21 | 440 to 560 | 472, 479 | 534, 452 | 480, 473 | 463, 497 |
+| Bits missed on the tx bench's lossless line, 2026-12-21 | 0 of 56 | 0 | 0 | 0 | 0 |
+| VSSQ bounce, eight drivers, each corner's own ZQ codes (mV peak to peak) | at most 150 | 126.2 | **163.0** | 144.6 | **201.4** |
+| Reset, spread of the 18 pins' first `phy_clk` edges (ps) | | 37.4 | 30.5 | 31.7 | 34.3 |
+| Reset, least setup and hold at the pins' flops (ps) | | 525.7, 412.4 | 709.8, 276.2 | 409.2, 444.5 | 726.6, 210.8 |
 
-Every row of the specification that these benches print holds at every crossed corner. The figures in bold miss a budget of the design and are listed under [Open items](#open-items).
+The first run of the crossed corners, on the netlists of the same day before the repairs above were finished, found three benches that stopped working at slow and cold. The ZQ comparator decided one clock late, because its input gates follow the pad slowly at ss and -40 C, and its gates are now four times as wide. The operating points of the rxdig deck and of the tx bench did not converge, because the dynamic nodes of the dividers and the deserialiser have no DC path while the clocks are parked, and both decks now carry a shunt of 1 Tohm on every node. The slicer bench's own stimulus check voided its runs at every crossed corner, and each small level is now set by a short search. The delay drift at the third edge after the clock starts grows to 13.7 ps at slow and cold, where the local bias diodes are slowest, and stays on the pending list with the ss figure. The tx bench takes its codes from the supply, so at the crossed corners it drives the ss or ff codes, not those that the ZQ step finds there, and `sr_code` follows those codes. With fast transistors and slow passives the pad's fall is still moving 580 ps after it starts, because the pre-driver's stagger runs on MIM ramps fed from an rppd bias, which the slew table does not see, so the bench gives no edge figure there. The edges miss their budget of 230 to 280 ps at three crossed corners and are on the pending list, while no bit is missed at any of them.
+
+The bounce bench misses 150 mV with fast transistors at the crossed corners, 163.0 mV when hot at low supply with fast passives and 201.4 mV when cold with slow passives, where the 2 and 3 UI periods read 201.4 and 186.1 mV against 125 to 131 mV for longer periods. The pre-driver's stagger follows its rppd and MIM, which the slew code taken from the pull-down code does not see, and two lower-ESR decap branches brought the first corner only to 160.4 and 159.2 mV. A slew calibration that sees the stagger's passives needs a replica of the stagger in `zq_cal` and a training step in the logic, and is not built. The reset bench found no operating point at slow and cold until it gained the operating-point shunt of the rxdig and tx decks.
 
 ### Mode changes
 
@@ -426,26 +486,28 @@ Every row of the specification that these benches print holds at every crossed c
 
 ![Slicer layout](slicer_layout.png)
 
-The slicer is drawn by `layout/slicer.py` with the PCells of the PDK as one column on its differential axis, with the master latch below the substrate tie that crosses the cell and the slave above it. Each data and regeneration pair is one four-finger row in common-centroid order (ABBA). Each clock is taken out to both sides of the axis, `ck` on Metal3 and `ckb` on Metal4, so both clocks load the two halves alike. A substrate-tie ring encloses the cell. Every bench and the lane simulate the Magic capacitance extraction of this layout through the `layout` key of `signoff/hazpod.toml`, and `signoff/slicer.toml` holds the drawn slicer alone to the KLayout rule deck of the PDK, netgen LVS and the resolution row.
-
-The cell covers 13.7 by 29.6 um (405.8 um2). Its extraction holds 40.8 fF of wiring capacitance, 6.0 and 6.3 fF on the master outputs and 4.3 and 4.7 fF on the slave outputs. Each slicer adds 5.1 fF of wiring to `ck` and 5.4 fF to `ckb`, which the clock and delay benches add to their gate loads in place of the four slicers. The schematic figures below come from the slicer bench of the clean-clone CI run of 2026-12-21 with estimated wire loads (3 fF on each master output and 5 fF on each slave output), and the extracted ones from `signoff run signoff/slicer.toml` of 2026-12-21. The density is the data pair's current read from the master's load drop against a copy of its load resistor, so it does not see the wiring.
+The slicer is drawn by `layout/slicer.py` with the kit's PCells as one column on its differential axis, the master latch below the substrate tie that crosses the cell and the slave above it. Each data and regeneration pair is a row of two two-finger devices, each with its own inner drain, mirrored about the axis, so both outputs of a latch carry the same drawn drain (2.466 pm2 on the slave outputs and 0.950 pm2 on the master outputs). The master's output buses end below the slave's data row and the slave's start above it, so the outputs of the two latches never run side by side, and the neutralisers are sized on the extraction. The inputs leave on Metal2 at the cell's sides. Each clock is taken out to both sides of the axis, `ck` on Metal3 and `ckb` on Metal4, so both clocks load the two halves alike. The rppd loads stand beside the latches, and a substrate-tie ring encloses the cell. Every bench and the lane simulate Magic's capacitance extraction of this layout through the `layout` key of `signoff/hazpod.toml`, and `signoff/slicer.toml` holds the drawn slicer alone to the kit's KLayout rule deck, netgen's LVS and the resolution row. The slicer bench loads each output with 2 fF for the wire to the converter.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| 20 mV to 90% of the held output (ps), schematic and extracted | 197.6, 196.7 | 236.5, 245.1 | 182.9, 178.2 |
-| Clock edge to the output zero crossing at 20 mV (ps), schematic and extracted | 90.4, 92.1 | 114.2, 116.7 | 79.7, 80.5 |
-| Held swing (V), schematic and extracted | 0.919, 0.915 | 0.784, 0.781 | 0.997, 0.992 |
-| Tracking swing over held swing, schematic and extracted | 1.12, 1.13 | 1.20, 1.20 | 1.10, 1.10 |
-| Data-pair density (mA/um), both | 0.244 | 0.146 | 0.358 |
+| 20 mV to 90% of the held output (ps), schematic and extracted | 179.2, 207.5 | 211.4, 255.0 | 166.9, 189.6 |
+| Threshold after a one and after a zero (mV), extracted | -0.55, -0.31 | -0.53, -0.31 | -0.19, -0.31 |
+| Same, schematic (mV apart) | 6.05 | 7.70 | 6.78 |
+| Smallest input decided after a long run of the other bit (mV), extracted | 2.06 | 5.12 | 2.10 |
+| Held and tracking swing (V), extracted | 0.92, 1.03 | 0.79, 0.94 | 1.00, 1.09 |
+
+These come from the slicer bench (`signoff sim signoff/hazpod.toml slicer --corner tt,ss,ff`, 2026-12-22), on the extraction and on the schematic without the `layout` key. The memory case ramps the slicer's input by 0.4 mV a bit up to +10 mV and back, and reads the input at which the decision flips after a one and after a zero. Before the buses were separated, the extracted slicer's thresholds after a one and a zero lay 12.5 mV apart at tt. The schematic, which carries no wiring, leans against its last decision by 6 to 8 mV with the neutralisers sized for the drawn cell. The layout covers 13.7 by 29.6 um (405.8 um2), and its extraction holds 38.5 fF of wiring capacitance (`signoff run signoff/slicer.toml`, 2026-12-22). Magic's netlist gives each neutraliser, whose source and drain are one net, that net's whole diffusion on top of its own, which slows the 20 mV decision by about 7 ps at tt and does not move the thresholds. This is on the pending list, and `layout/diffusion.py` reads each net's drawn diffusion in its place.
 
 ## Open items
 
-Every row of the specification is met. The items below are budgets of the design that are missed, and they bear on how you use the pin.
+Every row of the specification is met at tt, ss and ff. The bounce row misses at two crossed corners, the PAM3 mode does not work yet, and the items below are budgets of the design that are missed. They bear on how you use the pin.
 
 | Item | State |
 |---|---|
 | Delay drift after the clock starts | At the third clock edge after the clock starts, the read delay lies 4.5 ps from its settled value at ss, against a budget of 1 ps, and 13.7 ps at the slow and cold crossed corner. tt and ff are within 0.4 ps. Every corner settles within 0.1 ps 32 ns after a full code jump, and the training waits that long after each jump. This is the best of three recorded attempts (local bias diodes of 2.4 mA, longer source devices, MIM on the bias nodes). If you change a delay code by hand, wait 32 ns before you read. |
 | Pad edges at the crossed corners | The pad edges miss the 230 to 280 ps budget at three crossed corners (123 and 152 ps fast and hot at low supply, 198 and 206 ps with ss devices and fast passives, and a fall still moving 580 ps after it starts with ff devices and slow passives). The tx bench drives the codes of the locked corners there, and `sr_code` follows `pd_code`, which does not see the MIM and rppd of the pre-driver stagger. No bit is missed. The bounce bench that the edge floor protects runs at tt, ss and ff only. |
+| Bounce at crossed corners | The VSSQ bounce reaches 163.0 mV with ff devices, 125 C, 1.14 V and fast passives, and 201.4 mV with ff devices, -40 C, 1.26 V and slow passives, against 150 mV (`make crossed`, 2026-12-22). The pre-driver's stagger follows its rppd and MIM, which `sr_code` does not see. |
+| PAM3 mode | Both PAM3 eyes are closed on this channel without the DFE, in the link model and on transistors, and the write eyes at the DRAM end are closed too. The PAM3 level mismatch is 0.85 to 0.89 against 0.95. The preamp's peaking mode and the logic's PAM3 mode are not yet in the product. See [PAM3 mode](#pam3-mode). |
 | Logic size | The channel logic maps to 11,296 cells (Yosys and abc on the typical IHP library, `make synth`) against a plan of 6,000, which was set so that the flow ends in about 10 minutes. The flow takes about 30 minutes at 2 threads. The per-pin registers, the crossing registers of the gears and the slip multiplexers alone come to about 7,000, the whole-word slip added one 16-bit register a pin, and the changes that close the flow's timing added about 730. |
 
 ## Views
