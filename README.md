@@ -255,7 +255,7 @@ The IBIS file has no `[ISSO PU]` or `[ISSO PD]` tables yet, which the pending li
 
 ### Supply bounce
 
-The `sso` bench drives eight `pod_driver`s, each with its own pre-driver and input sources behind 1 kohm with 50 ps edges, from one VDDQ and VSSQ through the shared package model with the `decap` block, each into its own 45 ohm line and 60 ohm DRAM termination. The eight are separate transistor instances, because ngspice takes no multiplier on a subcircuit without parameters. All eight step `tx_en` and their codes together, then send the same pattern in lockstep: periods of 2 to 8 UI with half of each period zero, the shortest repeated until its bounce stops growing. The eight stand for four wires of each of the channel's two bytes, the most zeros that DBI-DC lets a byte hold on its nine wires, so every pattern is DBI-permitted. The worst case is the 2 UI period at every corner (136.7, 136.0 and 142.7 mV at tt, ss and ff), and the enable step gives about 72 mV at tt.
+The `sso` bench drives eight `pod_driver`s, each with its own pre-driver and input sources behind 1 kohm with 50 ps edges, from one VDDQ and VSSQ through the shared package model with the `decap` block, each into its own 45 ohm line and 60 ohm DRAM termination. The eight are separate transistor instances, because ngspice takes no multiplier on a subcircuit without parameters. All eight step `tx_en` and their codes together, then send the same pattern in lockstep: periods of 2 to 8 UI with half of each period zero, the shortest repeated until its bounce stops growing. The eight stand for four wires of each of the channel's two bytes, the most zeros that DBI-DC lets a byte hold on its nine wires, so every pattern is DBI-permitted. The worst case is the 2 UI period at every corner (134.4, 134.5 and 146.0 mV at tt, ss and ff in the CI run, on the pin with the PAM3 leg groups in NRZ), and the enable step gives about 72 mV at tt.
 
 ### Mode change and code scan
 
