@@ -24,7 +24,7 @@ First review
      - Eight zeros switching with 150 ps edges at ff bounce VSSQ by about 158 mV peak to peak through 0.125 nH, and 150 pF of decap resonates with the package near a DBI-permitted pattern's fundamental.
      - serious
      - Pad edges of 230 to 280 ps set by ``sr_code``, pull-down legs fired one after another in six staggered segments, at least 1 nF of decap damped to Q under 1.5.
-     - ``sso`` bench at tt, ss and ff: eight transistor drivers with their pre-drivers on the shared package and the ``decap`` block (1,215, 1,337 and 1,094 pF), switching together in DBI-permitted periods of 2 to 8 UI and stepping ``tx_en`` and the codes at once. The worst VSSQ bounce is 136.7, 136.0 and 142.7 mV peak to peak, in the 2 UI period at every corner (``vssq_bounce``). ``tests/test_sso.py`` tests the bench's peak-to-peak measurement, its choice of the worst case in both orders and its reading of garbled runs.
+     - ``sso`` bench at tt, ss and ff: eight transistor drivers with their pre-drivers on the shared package and the ``decap`` block (1,215, 1,337 and 1,094 pF), switching together in DBI-permitted periods of 2 to 8 UI and stepping ``tx_en`` and the codes at once. The worst VSSQ bounce is 134.4, 134.5 and 146.0 mV peak to peak in the clean-clone CI run of 2026-12-22, in the 2 UI period at every corner (``vssq_bounce``). At two crossed corners it reaches 163.0 and 201.4 mV (L1). ``tests/test_sso.py`` tests the bench's peak-to-peak measurement, its choice of the worst case in both orders and its reading of garbled runs.
    * - F3
      - A DAC span of 0.476 to 0.965 VDDQ meets the span rows by 0.1 mV, and the 0-after-0 level lies below its floor.
      - serious
