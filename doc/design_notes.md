@@ -614,3 +614,9 @@ The same script was run on the ss and ff model files, with the leads fitted on t
 | Lower, height and margin at 1e-12 | 82 mV, 0.51 UI | 140 mV, 0.59 UI |
 
 The lead is a fit to the bench's figures, not the full ac response, and the model's static transfer was kept at its NRZ shape, so the degeneration's wider linear range is not in it. No transistor PAM3 read has been run.
+
+## Preamp pole fit and the IBIS file in the CI run
+
+The clean-clone CI run of 2026-12-22 on 3b245f4 stopped its ff lane and ff model in the preamp's pole fit. The simplex search started from a fixed 60 ps and 0 ps, and on the ff step run it wandered between shallow local minima of the error until it ran out of evaluations. The fit now starts the simplex from the best point of a coarse grid (5 to 300 ps of pole, -100 to 150 ps of delay, 5 ps steps) and takes the better of the two. At ff it then finds a pole of 52.9 ps and a delay of 12.2 ps with 11.3 mV rms of error (`signoff sim signoff/hazpod.toml model --corner ff`, 2026-12-22), and `tests/test_characterise.py` recovers a known pole and delay and fails on a garbled output.
+
+The same run read `ibis_tables` at 48 to 71%, because the IBIS file had been written on the pin before the PAM3 leg groups changed the pre-driver's timing and supply current. `make ibis` wrote it again on the merged netlists, and the `ibis` bench then reads 0.00067% at tt.
