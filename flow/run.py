@@ -91,7 +91,7 @@ def time_corner(corner, flow_home):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "2")), help="OpenROAD threads")
+    parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "6")), help="OpenROAD threads")
     parser.add_argument("--keep", action="store_true", help="keep earlier results and let make decide what to rerun")
     parser.add_argument("--timing-only", action="store_true", help="time the routed layout of an earlier run")
     args = parser.parse_args(argv)
