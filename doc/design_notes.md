@@ -22,6 +22,8 @@ The clean-clone CI run of 2026-12-22 with the IBIS bench and the AMI library in 
 
 The clean-clone CI run of 2026-12-22 with the flow bench, the channel's reset retimer and the wire loads of the static nodes took 79 minutes on 8 cores and printed 168.9 CPU minutes: flow 57.1, lane 44.4, model 18.0, sso 13.2, rxdig 11.0, dac 10.2, delay 9.1, ibis 2.6, zq 1.2, logic 1.1 and slicer 1.0, with 1.0 more for the slicer configuration. The fault check took 1,032 s. This is over the budget of about 150 CPU minutes. The benches other than the flow printed 111.8 against 84.6 in the run before, while the lane at tt printed 706 CPU s in a `signoff sim` run beside only the model bench against 844 s in CI, and the model bench 294 s against 378 s. So about a fifth of each bench's CPU time in that run comes from four jobs running beside the flow's two routing threads on 8 cores, and the benches' own cost is about 94 CPU minutes, which with the flow's 50 to 57 puts a run near 150. With 2 cores CI runs one job at a time. Leaving two cores to the flow in `.ci/run` has not been tried in a CI run.
 
+The clean-clone CI run of 7e46ad4 (2026-12-22) did not finish within CI's 120 minutes. Its spec stage alone took 5,710 s. The sign-off starts its runs in the order of the specification's rows, so the flow, whose rows come last, begins only when every other run has started. In the clean-clone run of 3b245f4 on this machine (spec stage 5,303 s) the flow began 37 minutes in and then routed for 44 minutes at 2 threads beside the last block benches. The PAM3 bursts had doubled the three lane runs, which held three of the four jobs for 24 minutes. CI now runs one job more than half the cores, so that the three lanes' six transients and two other jobs fill 8 cores, and the flow routes at 6 threads, since it runs last and mostly alone. A flow bench run at 6 threads gave the same figures as at 2 (slack of +0.059 and +0.307 ns at the slow corner and +0.802 and +0.091 ns at the fast one, 16,477 cells, no violation), in 36 minutes of wall time and 98 CPU minutes beside four lane runs (`signoff sim signoff/hazpod.toml flow` of 2026-12-23). Detailed routing starts from about 6,300 violations and takes four passes to clear them, which is where the flow's time goes. A run with the kit's own routing tracks in place of the cells' grid (flow run at 2 threads of 2026-12-23) spent 12 minutes of wall time and 23 CPU minutes on pin access alone, against under a minute with the cells' grid, and was stopped there, so the cells' grid stays.
+
 ## Read delay line and clock buffer
 
 A first cut of four current-starved stages at 16 LSB a stage left node ramps of 450 to 500 ps that did not settle within the 500 ps half period, so the delay collapsed at high codes. Chaining starved inverters directly made each slow ramp add delay to the next stage (205 ps against 328 ps at equal load). The line now has seven starved stages per side, each followed by a plain restoring inverter, with no stage carrying more than 12 to 15 LSB. The first cut also ran each stage at 150 uA, which gave about 620 ps of fixed delay and 1.27 ns at code 63, so the stage current was raised to 450 to 550 uA.
