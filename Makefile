@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := clock reset delay tx preamp slicer dac rxdig zq sso model
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout ami ibis flow test lane turnaround codescan model-cases crossed signoff plots clean lint synth logic $(BENCHES)
+.PHONY: all layout ami ibis flow test lane turnaround codescan pam3write model-cases crossed signoff plots clean lint synth logic $(BENCHES)
 
 all: $(VENV)/ready layout ami
 	$(PYTHON) -m compileall -q lane model channel tb ibis
@@ -55,6 +55,10 @@ model-cases: $(VENV)/ready
 
 codescan: $(VENV)/ready
 	signoff sim $(CONFIG) codescan --corner tt --out build/signoff/codescan
+
+# PAM3 write estimate from the driver's transition responses, outside CI
+pam3write: $(VENV)/ready
+	signoff sim $(CONFIG) pam3write --corner tt,ss,ff --out build/signoff/pam3write
 
 # block benches at the crossed corners, outside CI (the DAC bench runs its span only); signoff's own
 # table and log of the run are kept in build/signoff/crossed
