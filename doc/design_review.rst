@@ -493,3 +493,33 @@ The model's margin, its preamp and its long run were read against an independent
      - moderate
      - With M1 to M4 in place, the 50 fF slip was run on a patched copy at tt. It moves the margin from 0.557 to 0.458 UI (preamp pole 181 ps) with 0 errors in 131,056 bits, so only the stretch row sees it. The planted fault stays at 100 fF on ``model_read_errors``.
      - ``model`` bench at tt on a patched copy, 2026-12-22. Open: no gating row catches a 50 fF slip.
+
+PAM3 write equalisation review
+------------------------------
+
+The PAM3 write burst was studied on an estimate built from the driver's transition responses at the DRAM end. Figures come from ``signoff sim signoff/hazpod.toml pam3write`` at tt, ss and ff of 2026-12-23 on the schematic, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The PAM3 write misses 30, 33 and 32 of 130 symbols at tt, ss and ff, because the channel's tail lifts and smears the levels at the DRAM's fixed 0.55 and 0.85 VDDQ.
+     - serious
+     - Not built. On the estimate no one-symbol post tap of any weights, slew code or level placement opens both eyes. The best one-symbol table of levels leaves -31.3 mV at tt with slew code 3. A cursor of about 0.67 of a step is needed, and the channel leaves 0.56 to 0.60.
+     - ``pam3write`` figures ``*_best_table2_margin_mv`` and ``*_cursor``. ``tests/test_pam3write.py`` checks the search on known channels. The pending row ``pam3_write_corners``.
+   * - W2
+     - The estimate's upper eye for the lane's tt burst is -12.8 mV against the lane's -32.4 mV, because the lane's DRAM-end levels lie about 12 mV lower across the burst. The lower eye agrees within 4%.
+     - moderate
+     - Not found. The aggressors (scratch run, mean within 0.3 mV) and the NRZ stream before the burst (0.3 mV) were ruled out. The estimate is optimistic on the upper eye, so W1's conclusion stands.
+     - ``pam3write`` figures ``estimate_upper_error_pct`` and ``estimate_lower_error_pct`` at tt. The pending row ``pam3_write_estimate_upper``.
+   * - W3
+     - The step runs stall ngspice with 20 ps steps at the edge where both leg groups switch together, at most slew codes.
+     - minor
+     - The bench repeats such a run with 10 ps steps and stops if that run fails too.
+     - ``pam3write`` bench logs.

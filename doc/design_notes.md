@@ -620,3 +620,39 @@ The lead is a fit to the bench's figures, not the full ac response, and the mode
 The clean-clone CI run of 2026-12-22 on 3b245f4 stopped its ff lane and ff model in the preamp's pole fit. The simplex search started from a fixed 60 ps and 0 ps, and on the ff step run it wandered between shallow local minima of the error until it ran out of evaluations. The fit now starts the simplex from the best point of a coarse grid (5 to 300 ps of pole, -100 to 150 ps of delay, 5 ps steps) and takes the better of the two. At ff it then finds a pole of 52.9 ps and a delay of 12.2 ps with 11.3 mV rms of error (`signoff sim signoff/hazpod.toml model --corner ff`, 2026-12-22), and `tests/test_characterise.py` recovers a known pole and delay and fails on a garbled output.
 
 The same run read `ibis_tables` at 48 to 71%, because the IBIS file had been written on the pin before the PAM3 leg groups changed the pre-driver's timing and supply current. `make ibis` wrote it again on the merged netlists, and the `ibis` bench then reads 0.00067% at tt.
+
+## PAM3 write equalisation on the estimate
+
+The write estimate lets you try a change to the PAM3 write drive before any transistor run of the lane. The `pam3write` bench (`make pam3write`, outside CI like `fit`) finds the ZQ codes on the corner's own tables and runs the pin's `pod_driver` with `pam3_en` set through the channel into the DRAM end. The driver steps through mid, low, high, mid, high, low and mid, each held for 24 ns, so that each of the six transitions occurs once. The pad carries the receiver's idle front as in the lane's write run, the aggressors sit high, and the pre-driver's inputs are 50 ps edges behind 1 kohm. `model/pam3write.py` takes each transition's response at the DRAM end as its departure from the level it leaves and superposes the responses over any symbol stream. The bench folds the lane's burst as the lane does and measures both eyes at 0.55 and 0.85 VDDQ.
+
+For the search, the mean of the six normalised responses serves as a linear step. A linear program then finds the best table of driver levels, where each level lies between the driver's own low and high levels at the DRAM end. The table is indexed either by the current symbol alone, which places the three levels, or by the current and the previous symbol, which covers every one-symbol post tap whatever its legs and weights. The margin is the smallest distance of any symbol beyond either fixed threshold over one period of 3b2s PRBS7, at the best phase. A table needs no circuit, so its margin is an upper bound for every post tap of whole legs and every mid placement. Steps of 20 ps stall ngspice at the edge where both groups switch together at most slew codes, and such a run is repeated with 10 ps steps.
+
+### Estimate against the lane
+
+| Eye at 0.55 and 0.85 VDDQ (mV) | tt | ss | ff |
+|---|---|---|---|
+| Lower eye, lane and estimate | -99.3, -103.7 | -103.4, -95.3 | -85.3, -101.6 |
+| Upper eye, lane and estimate | -32.4, -12.8 | -57.1, -20.9 | -41.0, -19.8 |
+
+The lane figures are from the lane runs of 2026-12-22 named in the PAM3 lane section, and the estimate figures are from `signoff sim signoff/hazpod.toml pam3write --corner tt`, `--corner ss` and `--corner ff` of 2026-12-23 (schematic, at the calibrated slew codes 1, 2 and 0). The lower eye agrees within 4%, 8% and 19% at tt, ss and ff, but the upper eye does not agree to within 20%. Across the whole tt burst, the lane's DRAM-end levels lie about 12 mV below the estimate (15 mV at the burst's start and 7 mV at its end, 9.5, 10.8 and 15.6 mV for low, mid and high symbols), while the spread after the offset is removed is 7 mV rms. The upper eye's worst symbol is a high, so the offset alone accounts for the gap. Three causes were ruled out. Giving the estimate the lane's NRZ stream and idle word before the burst moved the offset by 0.3 mV. A scratch run of the same deck with the victim held at mid and the aggressors driven with the lane's patterns moved the DRAM end by at most 6 mV, with a mean within 0.3 mV of zero in every 10 ns. The lane's serialiser widens the lower bit's ones by 21 ps (`ser_out` in the tt run), which would raise the lane's levels, not lower them. The cause is not known, so the estimate is optimistic by about 12 mV on the upper eye. The conclusion below does not depend on it.
+
+### Attempts
+
+| Change at tt (estimate) | Lane's burst, lower and upper eye (mV) | Margin on PRBS7 (mV) |
+|---|---|---|
+| None (slew code 1, cursor 0.563) | -103.7, -12.8 | -93.8 |
+| Post tap of one segment's legs (1/6 of the swing) | | -63.2 |
+| Post tap of two segments' legs (1/3 of the swing) | | -82.7 |
+| Best placement of the three levels | | -75.7 (0.402, 0.690, 0.970 VDDQ) |
+| Best one-symbol post tap, any weights | | -40.8 |
+| Slew code 0 (cursor 0.527), best post tap | -125.1, -28.0 | -119.4, best -57.6 |
+| Slew code 2 (cursor 0.586), best post tap | -90.2, -6.7 | -79.0, best -32.1 |
+| Slew code 3 (cursor 0.591), best post tap | -88.3, -6.0 | -76.8, best -31.3 |
+
+The post taps of whole legs drive the mirror of the previous symbol (low after high, high after low, mid after mid) with the given share of the legs. The cursor is the pulse's largest sample at the best phase, as a fraction of a step. At ss (slew code 2 calibrated) the best one-symbol post tap leaves -40.8 mV at slew code 2 and -39.3 mV at slew code 3, and the post taps of one and two segments leave -61.2 and -77.2 mV. At ff (slew code 0 calibrated) the best one-symbol post tap leaves -40.1 mV at slew code 0 and -23.9 mV at slew code 3, where the cursor is 0.602. The stagger of each leg group moves with the slew code, and slew code 3 is the shortest stagger that the pre-driver has. It gains 9 mV on the best post tap over slew code 1.
+
+No change opens both eyes. At the DRAM end the channel leaves a cursor of 0.56 to 0.60 of a step. With the levels held between the driver's own low and high, a one-symbol table then cannot put the lows below 0.55 VDDQ and the highs above 0.85 VDDQ with the mids between them. A scratch scaling of the slew code 3 step at tt, which shrinks every UI except the cursor's, puts the best one-symbol post tap at zero margin for a cursor of about 0.67 and at +19 mV for 0.71. That is about 30% less inter-symbol interference than any slew code leaves. An equaliser with two post taps gained only 4 mV over one post tap on a linear fit to the lane's own tt burst (-27 against -32 mV). The transistor work was therefore not built, and the lane was not run.
+
+### What the write needs
+
+Both eyes could be opened at the DRAM's fixed thresholds by a channel with less loss or by a stronger drive on each transition than the legs' DC levels allow, and neither is a small change. The DRAM end could instead train its thresholds on its own levels, as the pin's reader does, which the plan's fixed 0.55 and 0.85 VDDQ exclude. The estimate should be checked against the lane again once the upper eye's 12 mV offset is understood.
