@@ -151,31 +151,40 @@ def preamp_transfer(corner, vref_v, swing_v=0.5, points=101):
     return data[:, 0] - vref_v, data[:, 1]
 
 
+# The DRAM's data and upper inputs for its low, mid and high read states. The mid level is read on its own
+# because the termination is not linear.
+PAD_STATES = ((0, 0), (1, 0), (1, 1))
+
+
 def pad_levels(corner, codes):
-    """The pad's low and high levels with the DRAM driving 0 and 1 into the termination, from an operating point."""
+    """The pad's low, mid and high levels with the DRAM in its three read states against the termination, from
+    an operating point."""
     lines = ["* read pad levels", *decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]),
              *decks.driver_inputs(codes, False), *stimulus.static_level("din", False, "vdd_tx"),
              *stimulus.static_level("din_upper", False, "vdd_tx"), *stimulus.static_level("pam3_en", False, "vdd_tx")]
-    for level in (0, 1):
-        lines += [f"* DRAM driving {level}",
+    for level, (data, upper) in enumerate(PAD_STATES):
+        lines += [f"* DRAM driving symbol {level}",
                   f"xdriver{level} din din_upper pam3_en tx_en odt_en sr0 sr1 {bus('pu', 6)} {bus('pd', 6)} pad{level} vdd_tx 0 vddq vssq "
                   "vddq pod_driver",
                   f"xchannel{level} pad{level} dram{level} a_near{level} a_far{level} b_near{level} b_far{level} channel",
-                  f"xdram{level} dram{level} data{level} data{level} oe{level} vddq_dram 0 dram_end",
-                  f"vdata{level} data{level} 0 {{vddq*{level}}}", f"voe{level} oe{level} 0 {{vddq}}"]
+                  f"xdram{level} dram{level} data{level} upper{level} oe{level} vddq_dram 0 dram_end",
+                  f"vdata{level} data{level} 0 {{vddq*{data}}}", f"vupper{level} upper{level} 0 {{vddq*{upper}}}",
+                  f"voe{level} oe{level} 0 {{vddq}}"]
         for end in ("a_near", "a_far", "b_near", "b_far"):
             lines += [f"xterm_{end}{level} {end}{level} data{level} data{level} off{level} vddq_aggressors 0 dram_end"]
         lines.append(f"voff{level} off{level} 0 0")
-    lines += [".control", "set num_threads=1", "op", "print v(pad0) v(pad1)", ".endc"]
+    names = [f"v(pad{level})" for level in range(len(PAD_STATES))]
+    lines += [".control", "set num_threads=1", "op", "print " + " ".join(names), ".endc"]
     text = ngspice.run(corner, "pad_levels", "\n".join(lines), ["pod_driver"])
     found = {name.lower(): float(value) for name, value in ngspice.VALUE_ANY.findall(text)}
-    missing = [name for name in ("v(pad0)", "v(pad1)") if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise ngspice.SimulationFailed(f"pad_levels: {', '.join(missing)} not printed")
-    low_v, high_v = found["v(pad0)"], found["v(pad1)"]
-    if not 0 < low_v < high_v:
-        raise ngspice.SimulationFailed(f"pad_levels: low {low_v:.4g} V and high {high_v:.4g} V")
-    return low_v, high_v
+    low_v, mid_v, high_v = (found[name] for name in names)
+    if not 0 < low_v < mid_v < high_v:
+        raise ngspice.SimulationFailed(f"pad_levels: low {low_v:.4g} V, mid {mid_v:.4g} V and high {high_v:.4g} V "
+                                       "do not rise")
+    return low_v, mid_v, high_v
 
 
 # The linear sweep holds the line's ripple, and the decade sweep below it the slow tail of the skin branches.

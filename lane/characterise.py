@@ -278,7 +278,7 @@ def link_model(corner, check=True):
           f"delay {delay_s[0] * 1e12:.0f} to {delay_s[-1] * 1e12:.0f} ps", flush=True)
 
     # build the channel from its S-parameters
-    low_v, high_v = clock.run("pad_levels", blocks.pad_levels, corner, codes)
+    low_v, mid_v, high_v = clock.run("pad_levels", blocks.pad_levels, corner, codes)
     network = clock.run("channel_ac", blocks.channel_network, corner, codes)
     network = channel.load(channel.save(network, corner.folder))
     responses = channel.ReadResponses(network, low_v, high_v, corner.vddq, DRAM_DATA_EDGE_S, dram_edge_tau_s(),
@@ -314,13 +314,15 @@ def link_model(corner, check=True):
     read = readpath.ReadPath(padprobe.UI_S, responses.step_s, low_v, high_v, responses.rise_v, responses.fall_v, preamp,
                              dac_v, delay_s, stimulus.clock_rise_s(0), padprobe.DATA_START_S,
                              phy_clk_rise_s - codes.reset_release_s, crosstalk, slicer, transfers)
-    mid_v = pam3.mid_level(low_v, high_v, corner.vddq)
+    linear_mid_v = pam3.mid_level(low_v, high_v, corner.vddq)
     pam3_read = pam3.Pam3ReadPath(read, (low_v, mid_v, high_v))
-    print(f"lane: PAM3 pad levels {low_v:.3f}, {mid_v:.3f} and {high_v:.3f} V", flush=True)
+    print(f"lane: PAM3 pad levels {low_v:.3f}, {mid_v:.3f} and {high_v:.3f} V; a linear termination would put the mid "
+          f"level at {linear_mid_v:.3f} V", flush=True)
     model_path = corner.folder / "model.json"
     generator = "lane.characterise at the lane's corner (make model-cases copies it to tests/cases)"
     files.save_model(model_path, zq, read, {"corner": corner.name, "generator": generator}, pam3=pam3_read)
     figures = {"pad_esd_ff": esd_f * 1e15, "pad_low_v": low_v, "pad_mid_v": mid_v, "pad_high_v": high_v,
+               "pad_mid_linear_v": linear_mid_v,
                "main_cursor_v": float(read.pulse_v.max()),
                "crosstalk_far_driven_peak_mv": far_peak_v * 1e3, "crosstalk_near_driven_peak_mv": near_peak_v * 1e3,
                "preamp_gain": preamp_figures["gain"], "preamp_bw_ghz": preamp_figures["bw_ghz"],

@@ -453,8 +453,8 @@ def pam3_model(setup):
 
     The model's aggressors send the NRZ bits that the deck's aggressors send from the burst's first UI on.
     """
-    read, corner = setup.read, setup.corner
-    levels = (read.low_v, pam3.mid_level(read.low_v, read.high_v, corner.vddq), read.high_v)
+    read = setup.read
+    levels = (read.low_v, setup.blocks["pad_mid_v"], read.high_v)
     first_ui = pam3_read_burst(setup.phy_clk_rise_s, 0, (0,) * 4).first_ui
     aggressors = [[2 * pattern[(first_ui + index) % 127] for index in range(127)] for pattern in aggressor_patterns(127)]
     path = pam3.Pam3ReadPath(read, levels, aggressor_symbols=aggressors)

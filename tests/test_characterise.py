@@ -123,14 +123,34 @@ def corner(folder):
     return ngspice.Corner("tt", 1.2, 1.2, 27.0, folder / "header.spice", folder / "cells.spice", folder)
 
 
-def test_pad_levels_refuse_a_missing_or_swapped_level(monkeypatch, tmp_path):
-    codes = blocks.decks.Codes(1.2, 37, 34, 1)
-    for log, named in (("v(pad0) = 4.8e-01\n", "v\\(pad1\\)"), ("v(pad0) = 1.2\nv(pad1) = 0.48\n", "low")):
-        monkeypatch.setattr(ngspice, "run", lambda *arguments, **options: log)
-        with pytest.raises(ngspice.SimulationFailed, match=named):
-            blocks.pad_levels(corner(tmp_path), codes)
-    monkeypatch.setattr(ngspice, "run", lambda *arguments, **options: "v(pad0) = 0.48\nv(pad1) = 1.2\n")
-    assert blocks.pad_levels(corner(tmp_path), codes) == (0.48, 1.2)
+def test_pad_levels_read_three_states(monkeypatch, tmp_path):
+    decks_seen = []
+
+    def run(corner, name, text, *arguments, **options):
+        decks_seen.append(text)
+        return "v(pad0) = 0.48\nv(pad1) = 0.87\nv(pad2) = 1.2\n"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    assert blocks.pad_levels(corner(tmp_path), blocks.decks.Codes(1.2, 37, 34, 1)) == (0.48, 0.87, 1.2)
+
+    # check the DRAM's mid state drives data high and upper low
+    deck = decks_seen[0].splitlines()
+    assert "vdata1 data1 0 {vddq*1}" in deck and "vupper1 upper1 0 {vddq*0}" in deck
+    assert "vdata0 data0 0 {vddq*0}" in deck and "vupper2 upper2 0 {vddq*1}" in deck
+
+
+@pytest.mark.parametrize("log, named", [
+    ("v(pad0) = 4.8e-01\nv(pad2) = 1.2\n", "v\\(pad1\\)"),
+    ("v(pad0) = 0.48\nv(pad1) = 0.87\n", "v\\(pad2\\)"),
+    ("v(pad0) = 1.2\nv(pad1) = 0.87\nv(pad2) = 0.48\n", "do not rise"),
+    ("v(pad0) = 0.48\nv(pad1) = 1.21\nv(pad2) = 1.2\n", "do not rise"),
+    ("v(pad0) = 0.48\nv(pad1) = 0.4\nv(pad2) = 1.2\n", "do not rise"),
+    ("v(pad0) = 0.48\nv(pad1) = nan\nv(pad2) = 1.2\n", "v\\(pad1\\)"),
+])
+def test_pad_levels_refuse_a_missing_or_misplaced_level(monkeypatch, tmp_path, log, named):
+    monkeypatch.setattr(ngspice, "run", lambda *arguments, **options: log)
+    with pytest.raises(ngspice.SimulationFailed, match=named):
+        blocks.pad_levels(corner(tmp_path), blocks.decks.Codes(1.2, 37, 34, 1))
 
 
 def test_slicer_decisions_refuse_outputs_not_held(monkeypatch, tmp_path):
