@@ -493,3 +493,28 @@ The model's margin, its preamp and its long run were read against an independent
      - moderate
      - With M1 to M4 in place, the 50 fF slip was run on a patched copy at tt. It moves the margin from 0.557 to 0.458 UI (preamp pole 181 ps) with 0 errors in 131,056 bits, so only the stretch row sees it. The planted fault stays at 100 fF on ``model_read_errors``.
      - ``model`` bench at tt on a patched copy, 2026-12-22. Open: no gating row catches a 50 fF slip.
+
+PAM3 read thresholds review
+---------------------------
+
+The lane's PAM3 read, on codes from the model, was compared with the model at the pad and at the preamp outputs. Figures come from ``signoff sim signoff/hazpod.toml lane --corner tt --out build/signoff/pam3read_lane`` of 2026-12-23 on the schematic, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR1
+     - The model took the pad's PAM3 mid level from a linear termination fitted to the low and high levels (0.843 V at tt), while the transistors settle at 0.854 V.
+     - minor
+     - ``blocks.pad_levels`` reads the DRAM's three read states in one operating point, and the model file and the lane's PAM3 codes take the mid level from it. The codes move from (87, 52, 87, 52) to (88, 53, 88, 53) at tt.
+     - ``lane`` at tt: mean departure of the model's pad from the transistors' within -6.9 to +2.7 mV for each of the nine transitions (scratch comparison of the run's waveforms). ``tests/test_characterise.py`` checks the three states and refuses a missing, unparsed or out-of-order level.
+   * - PR2
+     - The threshold DAC's outputs (about 100 kohm into 3 pF, near 300 ns) are stepped at the mode change 8 ns before the burst's first compared symbol, so the upper thresholds sit about 8 to 11 codes low and the lower ones 3 to 4 codes high over the whole burst.
+     - serious
+     - Not built. A fast-settling mode of the DAC after a code change, or a mode-change time of about 1 us in the interface. With the DAC settled at the model's codes, the transistors' eyes at the preamp outputs agree with the model's within 11.3% (upper height), 4.2% (upper width), 10.9% (lower height) and 5.6% (lower width) on a scratch run of the pad front at tt.
+     - Pending rows ``pam3_read_corners``, ``pam3_model_upper_height``, ``pam3_model_upper_width`` and ``pam3_model_lower_width``: 1 error and the upper eye closed by 23.2 mV at tt on the lane.

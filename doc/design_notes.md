@@ -620,3 +620,51 @@ The lead is a fit to the bench's figures, not the full ac response, and the mode
 The clean-clone CI run of 2026-12-22 on 3b245f4 stopped its ff lane and ff model in the preamp's pole fit. The simplex search started from a fixed 60 ps and 0 ps, and on the ff step run it wandered between shallow local minima of the error until it ran out of evaluations. The fit now starts the simplex from the best point of a coarse grid (5 to 300 ps of pole, -100 to 150 ps of delay, 5 ps steps) and takes the better of the two. At ff it then finds a pole of 52.9 ps and a delay of 12.2 ps with 11.3 mV rms of error (`signoff sim signoff/hazpod.toml model --corner ff`, 2026-12-22), and `tests/test_characterise.py` recovers a known pole and delay and fails on a garbled output.
 
 The same run read `ibis_tables` at 48 to 71%, because the IBIS file had been written on the pin before the PAM3 leg groups changed the pre-driver's timing and supply current. `make ibis` wrote it again on the merged netlists, and the `ibis` bench then reads 0.00067% at tt.
+
+## PAM3 read thresholds against the pin
+
+The lane's PAM3 read took its codes from the model, and the transistors' upper eye at the preamp outputs was closed on them at every corner (3, 3 and 2 errors in 130 symbols in the clean-clone CI run of 2026-12-22). The model took the pad's mid level from a linear termination fitted to the low and high levels, which was expected to put the upper threshold two to three codes low.
+
+### Mid level from an operating point
+
+`blocks.pad_levels` now reads all three DRAM read states in one operating point (data high and upper low for mid), and the model's PAM3 path and the lane's PAM3 codes take that mid level. At tt the pad's mid level is 0.854 V, where the linear termination gave 0.843 V, and the model's codes moved from (87, 52, 87, 52) to (88, 53, 88, 53) at delay code 27. The lane then read 1 error in 130 symbols with the upper eye at the preamp outputs closed by 23.2 mV (`signoff sim signoff/hazpod.toml lane --corner tt --out build/signoff/pam3read_lane`, 2026-12-23). The deck costs 8.0 to 8.3 CPU s against 4.8 to 6.5 s with two states (reruns of the tt deck on a loaded machine), so each of the lane and model benches takes about 2 to 3 CPU s more a corner.
+
+The same run's pad waveform was compared with the model's pad, symbol by symbol over the 130 compared symbols, on a scratch script that is not part of the project. At the transistors' best phase for the upper eye (925 ps after launch), the mean departure of each of the nine transitions is within -6.9 to +2.7 mV, and the middle of the upper gap between the mid and high symbols sits at 0.965 V on transistors and 0.968 V on the model. With the linear mid level the departures were -4.0 to +6.1 mV and the middle 0.963 V. The model's pad therefore already followed the pin to a few millivolts, and no per-transition response was added.
+
+### Cause: the DAC does not settle in the burst
+
+At the preamp outputs the same comparison showed the transistors' outputs offset from the model's by about +80 mV on the upper paths (0 and 2) and about -45 mV on the lower paths (1 and 3), shrinking only slowly over the burst (from +83 to +57 mV and from -57 to -31 mV in blocks of 16 symbols). The offsets follow the code steps at the mode change. The upper paths step from the NRZ code 77 to 88 and the lower paths from 57 to 53, and each DAC output is an R-2R ladder of about 100 kohm into its 3 pF filter, a time constant near 300 ns. The burst's first compared symbol comes 8 ns after the step.
+
+A scratch deck of the DAC alone at tt, its code bits stepped from (77, 57) to (88, 53) through 1 kohm, gave these outputs.
+
+| Time after the code step | 0 | 8 ns | 40 ns | 80 ns | 300 ns | 600 ns | 2 us |
+|---|---|---|---|---|---|---|---|
+| Upper path `v0` (V) | 0.9104 | 0.9115 | 0.9178 | 0.9247 | 0.9499 | 0.9651 | 0.9743 |
+| Lower path `v1` (V) | 0.7950 | 0.7949 | 0.7928 | 0.7903 | 0.7812 | 0.7758 | 0.7724 |
+
+Over the compared symbols the upper threshold is therefore about 8 to 11 codes below code 88, and the lower threshold 3 to 4 codes above code 53. With the model's thresholds set near those voltages (codes 79 and 57), the model's preamp outputs follow the transistors' within about 15 mV over the compared symbols, which confirms the cause.
+
+A scratch run of the pad front (termination, pad, DAC, the four preamps and slicers, channel and DRAM) sent the same 154 symbols with the DAC held at the model's codes from the start, so that it had settled (183 CPU s at tt). Its eyes at the preamp outputs agree with the model's within 20%.
+
+| Eye at the preamp outputs, DAC settled, tt | Transistors | Model | Difference |
+|---|---|---|---|
+| Upper, height (mV) | 164.4 | 145.9 | 11.3% |
+| Upper, width (ps) | 92.1 | 88.3 | 4.2% |
+| Upper, halves (mV) | 43.6, 120.8 | 42.3, 103.6 | |
+| Lower, height (mV) | 220.2 | 244.2 | 10.9% |
+| Lower, width (ps) | 203.7 | 192.3 | 5.6% |
+| Eye centres, upper and lower (ps from launch) | 266.9, 250.0 | 272.3, 257.5 | |
+
+The ss and ff lane runs (`signoff sim signoff/hazpod.toml lane --corner ss` and `--corner ff`, each with its own `--out`, 2026-12-23) give the same picture. NRZ read and write pass with no error at all three corners.
+
+| Lane figure, mid level from the operating point | tt | ss | ff |
+|---|---|---|---|
+| Pad mid level, operating point and linear termination (V) | 0.854, 0.843 | 0.810, 0.802 | 0.901, 0.886 |
+| Delay code and thresholds from the model | 27; 88, 53, 88, 53 | 3; 88, 54, 88, 53 | 53; 88, 53, 88, 53 |
+| PAM3 read errors in 130 symbols | 1 | 3 | 2 |
+| Upper eye at the preamp outputs, transistors and model (mV, ps) | -23.2, 0 and 145.9, 88.3 | -21.7, 0 and 128.9, 79.5 | -39.8, 0 and 159.8, 101.4 |
+| Lower eye at the preamp outputs, transistors and model (mV, ps) | 245.1, 84.3 and 244.2, 192.3 | 209.1, 63.8 and 194.3, 154.7 | 287.0, 81.0 and 284.5, 210.1 |
+| Read and write run CPU (s) | 1,020, 715 | 846, 601 | 1,197, 848 |
+| `pad_levels` deck CPU (s) | 7.5 | 8.6 | 12.9 |
+
+The model's codes therefore sit where the model places them in the transistors' eyes once the DAC has settled. The lane's read rows still fail, because its burst is read on thresholds that are still moving. Two remedies are possible, and neither was built here. The DAC could gain a fast-settling mode that bypasses its filter for a few nanoseconds after a code change, or the interface could specify a mode-change time of about 1 us (three time constants leave about half a code of an 11-code step), which the lane cannot run on the whole pin within its CPU budget. The pending rows carry the new figures.
