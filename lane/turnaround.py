@@ -252,6 +252,8 @@ def turnaround_run(setup):
     lines = [*decks.supplies(["vdd_ck", "vdd_rx", "vdd_tx"]), *pin_lines(codes, tx_words, schedule.first_change_s),
              "* mode inputs", *modes,
              *replace_elements(decks.channel(codes, dram_bits, aggressors, padprobe.DATA_START_S, read=True), replacements),
+             # The whole pin's operating point is singular at ss without a shunt on every node.
+             ".options rshunt=1e12",
              *decks.transient(schedule.stop_s, list(probes.values()), "turnaround.txt")]
     _, seconds = ngspice.run_timed(corner, "turnaround", "\n".join(lines), ["reset_retimer", "clock_dividers", "clock_path", "tx_path", "rx_path", "pod_driver"])
     wave = measure.read_waveforms(corner.folder / "turnaround.txt", list(probes))
