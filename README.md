@@ -261,13 +261,13 @@ The `sso` bench drives eight `pod_driver`s, each with its own pre-driver and inp
 
 These runs are make targets outside CI.
 
-`make turnaround` reads 112 bits on the whole pin (clock path, transmit and receive paths on one pad), writes an 80-bit burst and reads again, at tt, ss and ff (`signoff sim signoff/hazpod.toml turnaround --corner tt,ss,ff` of 2026-12-21 with the tt and ff rows, and the ss row from the same script on the same netlists with the delay table's settling tolerance at 0.5 ps, schematic transistors, on the netlists before the channel's reset retimer and the wire loads of the static nodes were added). `tx_en` and `odt_en` switch on word boundaries through 1 kohm with 50 ps edges, `tx_en` rises on the burst's first word boundary, and the line is idle at the pin for at least 2 UI on each side of the burst.
+`make turnaround` reads about 100 bits on the whole pin (clock path, transmit and receive paths on one pad), writes an 80-bit burst and reads again, at tt, ss and ff. The figures below come from `signoff sim signoff/hazpod.toml turnaround` of 2026-12-23 (schematic transistors, on the netlists with the PAM3 circuits and before the preamp's peaking mode). At ss the whole pin's operating point was singular, so the deck now carries a 1 Tohm shunt on every node, and the ss row comes from the run with it. `tx_en` and `odt_en` switch on word boundaries through 1 kohm with 50 ps edges, `tx_en` rises on the burst's first word boundary, and the line is idle at the pin for at least 2 UI on each side of the burst.
 
 | Corner | First read errors | Write errors at the DRAM, 80 bits | Errors in the first 32 read bits after the burst | Threshold shift 8 ns after the last write bit (mV) | CPU s |
 |---|---|---|---|---|---|
-| tt | 0 in 102 | 0 | 0 | -0.33 to -0.21 | 1530 |
-| ss | 0 in 101 | 0 | 0 | +0.47 to +0.58 | 1395 |
-| ff | 0 in 102 | 0 | 0 | -0.67 to -0.56 | 1579 |
+| tt | 0 in 102 | 0 | 0 | -0.28 to -0.15 | 1801 |
+| ss | 0 in 109 | 0 | 0 | +0.64 to +0.74 | 1855 |
+| ff | 0 in 102 | 0 | 0 | -0.58 to -0.48 | 1867 |
 
 The pre-driver's code rails follow the codes alone and `tx_en` gates only the data, so no rail charges when `tx_en` rises, and the burst's first bit is whole.
 

@@ -201,6 +201,8 @@ The first turnaround run took the write latency as 6 ns, but a word reaches the 
 
 With `tx_en` raised on the burst's first word boundary, the first zero was weak. At the pin the fall started about 2.0 ns (tt) and 2.3 ns (ss) after `tx_en` rose, and at ss it took about 1.5 ns to settle against 0.3 ns for later zeros, so the DRAM end read the first zero at 0.892 V against its 0.84 V threshold at tt (turnaround runs of 2026-12-21). The pull-down code rails were gated by `tx_en` and charged 4.8 pF of MIM only after it rose, and at ss they reached 0.56 to 0.60 V of 1.14 V when the first zero arrived. The rails now follow the pd bits alone, the data node is `tx_en ? din : 1` (an aoi21 that keeps the former data stack), and the pull-up rails hold on `tx_en` or `odt_en`, so a pin with neither is high-impedance. The burst is then written with no error at tt, ss and ff. The tx bench on the real clock path first applied its words before the dividers had left reset, so its first word was never taken, and its words now start 8 ns later. A NOR2 data gate with one 0.5 um nmos on `din` was tried first, and the isolated one at ss shrank to 440 ps on the tx bench, at the edge of its budget, because the single nmos pulls the data node down more weakly than the former stack of two 1 um devices. The rails' charge now moves when the codes are written, which the bounce bench has still to cover.
 
+The turnaround was run again on 2026-12-23 on the netlists with the PAM3 circuits (`signoff sim signoff/hazpod.toml turnaround`). It read and wrote without error at tt and ff, but at ss ngspice found no operating point for the whole pin (a singular matrix at a gate node of the pre-driver, then failed gmin and source stepping), as the reset deck had at slow and cold. The deck now carries a 1 Tohm shunt on every node (`.options rshunt`), and the ss run with it reads 0 errors in 109 bits, writes 80 bits without error and reads the first 32 bits after the burst without error.
+
 ## Reset retimer
 
 Each pin first retimed `div_rst` with its own two-flop synchroniser on its own ck1, so a release that lands within the pins' clock skew of a ck1 falling edge could start some pins' dividers one ck1 period later than others, 2 UI apart. The first flop now sits once in the channel (`reset_retimer`, with its own clock receiver at the clock entry and `rst_driver` on a line beside the clock pair), and each pin keeps one flop on its own ck1 falling edge, which samples a signal that changed a period earlier. The path from `div_rst` to `phy_clk` still passes two falling-edge flops, so the latency is unchanged: in the tt lane the trained delay code stayed 24, `phy_clk` moved by -0.4 ps and the read and write runs were error-free (lane run of 2026-12-22). The reset bench puts 18 pins at 60 um pitch on wire estimates of the pair and the line, releases `div_rst` midway in the ck1 period, on the retimer's own decision instant and on the instant where the pins' own flops used to decide, and finds every pin's first `phy_clk` edge within 35 ps (the clock skew along the pair), with at least 409 ps of setup and 211 ps of hold at the pins' flops (`signoff sim` runs of 2026-12-22 at tt, ss and ff). The first version of the bench loaded the 16 middle pins' clocks with capacitors of the tt gate capacitance, which follow no corner, so every pin now carries the gate loads. The retimer's lightly loaded receiver decides about 20 ps earlier than a pin's flop did, which moves the release instant at which one more ck1 period of latency is added. A reset while the dividers run restarts `phy_clk` about 4 ns after the release instead of 8.6 ns, because the divide-by-4 captures the reset in one stage only before ck2 stops, but at the same phase, so the gears' crossing edge does not change.
