@@ -261,7 +261,7 @@ The `sso` bench drives eight `pod_driver`s, each with its own pre-driver and inp
 
 These runs are make targets outside CI.
 
-`make turnaround` reads about 100 bits on the whole pin (clock path, transmit and receive paths on one pad), writes an 80-bit burst and reads again, at tt, ss and ff. The figures below come from `signoff sim signoff/hazpod.toml turnaround` of 2026-12-23 (schematic transistors, on the netlists with the PAM3 circuits and before the preamp's peaking mode). At ss the whole pin's operating point was singular, so the deck now carries a 1 Tohm shunt on every node, and the ss row comes from the run with it. `tx_en` and `odt_en` switch on word boundaries through 1 kohm with 50 ps edges, `tx_en` rises on the burst's first word boundary, and the line is idle at the pin for at least 2 UI on each side of the burst.
+`make turnaround` reads about 100 bits on the whole pin (clock path, transmit and receive paths on one pad), writes an 80-bit burst and reads again, at tt, ss and ff. The figures below come from `signoff sim signoff/hazpod.toml turnaround` of 2026-12-23 (schematic transistors, on the netlists of this release). At ss the whole pin's operating point was singular, so the deck now carries a 1 Tohm shunt on every node, and the ss row comes from the run with it. `tx_en` and `odt_en` switch on word boundaries through 1 kohm with 50 ps edges, `tx_en` rises on the burst's first word boundary, and the line is idle at the pin for at least 2 UI on each side of the burst.
 
 | Corner | First read errors | Write errors at the DRAM, 80 bits | Errors in the first 32 read bits after the burst | Threshold shift 8 ns after the last write bit (mV) | CPU s |
 |---|---|---|---|---|---|

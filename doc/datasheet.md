@@ -474,7 +474,7 @@ The bounce bench misses 150 mV with fast transistors at the crossed corners, 163
 
 ### Mode changes
 
-`make turnaround` reads about 100 bits on the whole pin, writes an 80-bit burst and reads again. `tx_en` and `odt_en` switch on word boundaries, `tx_en` rises on the first word boundary of the burst, and the line is idle at the pin for at least 2 UI on each side of the burst. The rows come from `signoff sim signoff/hazpod.toml turnaround` of 2026-12-23 (schematic transistors, on the netlists with the PAM3 circuits and before the preamp's peaking mode), the ss row with a 1 Tohm shunt on every node, without which the whole pin's operating point was singular at ss. This run is outside the sign-off.
+`make turnaround` reads about 100 bits on the whole pin, writes an 80-bit burst and reads again. `tx_en` and `odt_en` switch on word boundaries, `tx_en` rises on the first word boundary of the burst, and the line is idle at the pin for at least 2 UI on each side of the burst. The rows come from `signoff sim signoff/hazpod.toml turnaround` of 2026-12-23 (schematic transistors, on the netlists of this release), the ss row with a 1 Tohm shunt on every node, without which the whole pin's operating point was singular at ss. This run is outside the sign-off.
 
 | Corner | First read errors | Write errors at the DRAM, 80 bits | Errors in the first 32 read bits after the burst | Threshold shift 8 ns after the last write bit (mV) |
 |---|---|---|---|---|

@@ -619,6 +619,12 @@ The same script was run on the ss and ff model files, with the leads fitted on t
 
 The lead is a fit to the bench's figures, not the full ac response, and the model's static transfer was kept at its NRZ shape, so the degeneration's wider linear range is not in it. No transistor PAM3 read has been run.
 
+### Peaking mode in the read path, kept apart
+
+The peaking mode was then wired into `rx_path` (every preamp's `peak` from `pam3_en`) and into the link model (in PAM3 only, a lead of unit dc gain ahead of the peaking preamp's static transfers, fitted at each PAM3 threshold to a transistor step through the three levels). With the source switches, the lane at tt read 0 PAM3 errors in 130 symbols (upper and lower eyes of 213.2 and 237.9 mV at the preamp outputs) and the model bench read 0 PAM3 symbol errors in 131,056 at tt, ss and ff. The NRZ model and AMI eye heights, however, fell to 27.8% from the transistors at tt against 13.6% before, so a row that was met would have been lost. On a full-swing step the two half tails part by up to about 0.35 V, the switches stop shorting them, and the preamp overshoots (530 mV 0.5 ns after the rising edge against 456 mV before) and settles over nanoseconds, which the one-pole model cannot carry. Wider switches made it worse (568 mV).
+
+A separate degenerated pair (n 7u, p 6u with half tails) steered in place of the unchanged NRZ pair brought the NRZ step back within 2 mV of the preamp before the peaking mode. With 150 fF on the NRZ tail gates the lane's read deck found no operating point at tt, and without them the lane at tt read 2 errors in 154 NRZ bits and 17 in 130 PAM3 symbols, because the idle pair loads the outputs (NRZ bandwidth 2.10 against 2.55 GHz). Both versions stay on their own branch, and the receiver keeps the preamp without the peaking mode (lane and model runs of 2026-12-23, schematic).
+
 ## Preamp pole fit and the IBIS file in the CI run
 
 The clean-clone CI run of 2026-12-22 on 3b245f4 stopped its ff lane and ff model in the preamp's pole fit. The simplex search started from a fixed 60 ps and 0 ps, and on the ff step run it wandered between shallow local minima of the error until it ran out of evaluations. The fit now starts the simplex from the best point of a coarse grid (5 to 300 ps of pole, -100 to 150 ps of delay, 5 ps steps) and takes the better of the two. At ff it then finds a pole of 52.9 ps and a delay of 12.2 ps with 11.3 mV rms of error (`signoff sim signoff/hazpod.toml model --corner ff`, 2026-12-22), and `tests/test_characterise.py` recovers a known pole and delay and fails on a garbled output.
