@@ -563,6 +563,8 @@ With the delay code set at the centre of the model's window (27 at tt on the fil
 
 The logic bench ran 28 cases with no failure in 220 s of wall time and 331 CPU s (signoff sim logic on e34e396, 2026-12-22, beside a flow run), against 122 s and 193 CPU s for the 23 NRZ cases before. Most of the growth is `pam3_training_tt` (about 100 to 117 s), whose threshold step adapts 18 pins over 32,500 word clocks with the model deciding every pin's bytes. The bench's run time was therefore not kept near its former value.
 
+The PAM3 logic was brought onto the PAM3 circuits' netlists on its own branch and its flow run again (2026-12-23). The checker now takes the selected pin's symbol pairs before the slip, registers that pin's slip beside them and registers its error bits, so ERRORS and INVALID count one word late and the stuck-low cases wait five words. Taking the checker's words a whole word later, as first proposed, moved the PAM3 low threshold two codes from the model's and was dropped. The logic bench passes all 28 cases, the encoder slip fails exactly the five PAM3 cases, and Yosys maps 19,319 cells. The checker and sequencer paths now have at least +0.12 ns after clock-tree synthesis, but 42 endpoints on the write path, from `wr_data` through the DBI encoder, the pin select and the PAM3 mode mux to `tx_data`, miss by up to 0.138 ns there and 0.353 ns after global routing, and detailed routing began with 12,164 violations and was stopped in its second pass. Moving the mode mux off that path is the next attempt.
+
 ## Preamp peaking mode
 
 The peaking mode described here was designed and run on the preamp bench, but it is not in `circuits/preamp.sp` yet, because it adds 11 ps to the NRZ pad-to-latch delay and neither the lane nor the link model has run with it. It is on the pending list.
