@@ -290,26 +290,29 @@ With `pam3_en` high the pin sends and receives PAM3 at the same 2 GBd on the sam
 
 In PAM3 the DFE stops. On each phase the high path's slicer (paths 0 and 2) decides against the upper threshold and the low path's slicer (paths 1 and 3) against the lower one, and `dfe_mux` passes both decisions on, the low path's to the first `deser` and the high path's to a second one. The DRAM bench model drives the same three states for reads and samples write symbols at 0.55 and 0.85 VDDQ at the centre of its eye.
 
-The PAM3 mode does not work yet. Without the DFE the channel's post-cursors close both eyes, in the link model and on transistors, and the write eyes at the DRAM end are closed as well, because the DRAM has no equaliser. The preamp's peaking mode, which would take out part of the post-cursors, and the channel logic's PAM3 mode are built but not yet in the product (see the design notes), so the lane and model benches take their PAM3 codes from the model's midpoints and passing window. Every PAM3 row that misses is on the pending list.
+The PAM3 mode does not work yet. Without the DFE the channel's post-cursors close both eyes in the link model, the read burst on transistors is decided on thresholds that have not settled, and the write eyes at the DRAM end are closed, because the DRAM has no equaliser. The preamp's peaking mode and the channel logic's PAM3 mode are built but not in the product (see below and the design notes), so the lane and model benches take their PAM3 codes from the model's midpoints and passing window. Every PAM3 row that misses is on the pending list.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PAM3 read errors in 130 symbols, transistors | 0 | 3 | 3 | 2 | transistors, lane |
+| PAM3 read errors in 130 symbols, transistors | 0 | 1 | 3 | 2 | transistors, lane |
 | PAM3 write errors at the DRAM end in 130 symbols | 0 | 30 | 33 | 32 | transistors, lane |
-| Read upper and lower eye at the preamp outputs (mV) | reported | -26, 245 | -24, 210 | -43, 287 | transistors, lane |
-| Read upper and lower eye width (ps) | reported | 0, 87 | 0, 68 | 0, 82 | transistors, lane |
-| Same eyes on the model at the same codes (mV; ps) |  | 161, 224; 106, 180 | 139, 179; 99, 150 | 180, 262; 117, 167 | model, lane |
-| Model against transistors, lower eye height and width (%) | at most 20 | 8.3, 107 | 15.1, 119 | 9.0, 103 | model, lane |
+| Read upper and lower eye at the preamp outputs (mV) | reported | -23, 245 | -22, 209 | -40, 287 | transistors, lane |
+| Read upper and lower eye width (ps) | reported | 0, 84 | 0, 64 | 0, 81 | transistors, lane |
+| Same eyes on the model at the same codes (mV; ps) |  | 146, 244; 88, 192 | 129, 194; 80, 155 | 160, 285; 101, 210 | model, lane |
+| Model against transistors, lower eye height and width (%) | at most 20 | 0.4, 128 | 7.1, 142 | 0.9, 159 | model, lane |
 | Write upper and lower eye at the DRAM end (mV) | reported | -32, -99 | -57, -103 | -41, -85 | transistors, lane |
-| PAM3 read and write energy, all in (pJ/bit, 3 bits a symbol pair) | reported | 7.17, 6.19 | 5.94, 5.78 | 8.60, 7.28 | transistors, lane |
-| PAM3 delay code and thresholds from the model (high paths, low paths) |  | 26; 87, 52 | 3; 87, 53 | 53; 87, 53 | model, lane |
-| Model PAM3 symbol errors in 131,056 symbols | 0 | 333 | 867 | 237 | model, model bench |
-| Model PAM3 lowest error ratio, upper and lower eye |  | 1.3e-3, 1.9e-3 | 3.4e-3, 4.9e-3 | 7.3e-4, 1.3e-3 | model estimate, model bench |
+| PAM3 read and write energy, all in (pJ/bit, 3 bits a symbol pair) | reported | 7.18, 6.19 | 5.94, 5.78 | 8.60, 7.28 | transistors, lane |
+| PAM3 delay code and thresholds from the model (high paths, low paths) |  | 27; 88, 53 | 3; 88, 54 | 53; 88, 53 | model, lane |
+| Pad mid level, operating point (V) |  | 0.854 | 0.810 | 0.901 | transistors, lane |
+| Model PAM3 symbol errors in 131,056 symbols | 0 | 360 | 815 | 219 | model, model bench |
+| Model PAM3 lowest error ratio, upper and lower eye |  | 2.7e-3, 1.3e-3 | 5.9e-3, 2.4e-3 | 1.6e-3, 6.3e-4 | model estimate, model bench |
 | Level mismatch, smaller eye over the mean | at least 0.95 (budget) | 0.867 | 0.890 | 0.850 | transistors, tx bench (tt, ss) and an operating point of the driver (ff), 2026-12-22 |
 
 The lane runs each read and write deck on into a PAM3 burst after its NRZ stream: `pam3_en` steps from 0 to 1 between the bursts, the delay and threshold codes step with it, and 130 symbols of 3b2s-coded PRBS7 are compared after a preamble of 16 symbols (read) or 8 (write). The level mismatch is the smaller of the two eyes over their mean, on settled levels into 60 ohm to VDDQ and 200 fF at the corner's ZQ codes. It misses its budget of 0.95 because the mid level sits near 0.73 VDDQ, where the pull-down legs approach saturation and the pull-up legs run deep in their linear region. A larger rppd share in each leg meets it on a DC deck of the legs but moves the ZQ codes, the slew table and the IBIS tables, and is not built.
 
-The transistor and model figures come from the lane and model runs named under [Results](#results) (tt and ss from the CI run, ff from the runs after the pole fit's mend). The transistors' upper eye is closed on the model's thresholds, because the model places the DRAM's mid level through a linear termination and sits the upper threshold two to three codes low, so the upper-eye agreement is not meaningful until the thresholds are trained on the pin's own levels. The fold below shows the PAM3 read burst at the pad at tt, drawn by `python3 -m lane.plot_pam3_eye` from the CI run's tt read run.
+The transistor and model figures come from the lane and model runs of the CI run named under [Results](#results). The model takes the pad's mid level from an operating point of the pin with the DRAM in its mid state, and the model's pad then follows the transistors' within 7 mV on every transition at tt. The upper eye is still closed on transistors, because the threshold DAC's outputs settle with a time constant near 300 ns and the lane steps the codes at the mode change, 8 ns before the burst. During the burst the upper threshold lies 8 to 11 codes below its code and the lower one 3 to 4 codes above. With the DAC held at the model's codes, a scratch run of the pad front at tt gave eyes within 11.3% of the model's in height and 5.6% in width. Until the DAC gains a fast-settling mode, you must allow about 1 us after a mode change before a PAM3 read.
+
+The preamp's peaking mode, with `peak` driven from `pam3_en`, read the tt burst without error and gave the model no PAM3 error at any corner, but its source switches cost the NRZ model's eye-height agreement (27.8% at tt against the 20% limit), and a separate peaking pair cost NRZ read errors, so it stays on its own branch. The PAM3 write was estimated from the driver's six transition responses at the DRAM end (`make pam3write`, outside CI). On that estimate no one-symbol post tap, slew code or placement of the mid level opens both eyes at the DRAM's fixed thresholds, because the channel leaves a cursor of 0.56 to 0.60 of a step where about 0.67 is needed (best margin -31, -39 and -24 mV at tt, ss and ff, pam3write bench of 2026-12-23). The fold below shows the PAM3 read burst at the pad at tt, drawn by `python3 -m lane.plot_pam3_eye` from the tt read run of the CI run of 2026-12-22.
 
 ![PAM3 read at the pad](pam3_pad_eye_tt.png)
 
@@ -507,8 +510,8 @@ Every row of the specification is met at tt, ss and ff. The bounce row misses at
 | Delay drift after the clock starts | At the third clock edge after the clock starts, the read delay lies 4.5 ps from its settled value at ss, against a budget of 1 ps, and 13.7 ps at the slow and cold crossed corner. tt and ff are within 0.4 ps. Every corner settles within 0.1 ps 32 ns after a full code jump, and the training waits that long after each jump. This is the best of three recorded attempts (local bias diodes of 2.4 mA, longer source devices, MIM on the bias nodes). If you change a delay code by hand, wait 32 ns before you read. |
 | Pad edges at the crossed corners | The pad edges miss the 230 to 280 ps budget at three crossed corners (123 and 152 ps fast and hot at low supply, 198 and 206 ps with ss devices and fast passives, and a fall still moving 580 ps after it starts with ff devices and slow passives). The tx bench drives the codes of the locked corners there, and `sr_code` follows `pd_code`, which does not see the MIM and rppd of the pre-driver stagger. No bit is missed. The bounce bench that the edge floor protects runs at tt, ss and ff only. |
 | Bounce at crossed corners | The VSSQ bounce reaches 163.0 mV with ff devices, 125 C, 1.14 V and fast passives, and 201.4 mV with ff devices, -40 C, 1.26 V and slow passives, against 150 mV (`make crossed`, 2026-12-22). The pre-driver's stagger follows its rppd and MIM, which `sr_code` does not see. |
-| PAM3 mode | Both PAM3 eyes are closed on this channel without the DFE, in the link model and on transistors, and the write eyes at the DRAM end are closed too. The PAM3 level mismatch is 0.85 to 0.89 against 0.95. The preamp's peaking mode and the logic's PAM3 mode are not yet in the product. See [PAM3 mode](#pam3-mode). |
-| Logic size | The channel logic maps to 11,296 cells (Yosys and abc on the typical IHP library, `make synth`) against a plan of 6,000, which was set so that the flow ends in about 10 minutes. The flow takes about 30 minutes at 2 threads. The per-pin registers, the crossing registers of the gears and the slip multiplexers alone come to about 7,000, the whole-word slip added one 16-bit register a pin, and the changes that close the flow's timing added about 730. |
+| PAM3 mode | Both PAM3 eyes are closed in the link model without the DFE, the read burst on transistors is decided on thresholds that settle over about 1 us after a mode change, and the write eyes at the DRAM end are closed, which no one-symbol post tap opens on this channel. The PAM3 level mismatch is 0.85 to 0.89 against 0.95. The preamp's peaking mode and the logic's PAM3 mode are not yet in the product. See [PAM3 mode](#pam3-mode). |
+| Logic size | The channel logic maps to 11,296 cells (Yosys and abc on the typical IHP library, `make synth`) against a plan of 6,000, which was set so that the flow ends in about 10 minutes. The flow takes about 30 minutes at 2 threads and runs at 6 in CI. The per-pin registers, the crossing registers of the gears and the slip multiplexers alone come to about 7,000, the whole-word slip added one 16-bit register a pin, and the changes that close the flow's timing added about 730. |
 
 ## Views
 
