@@ -1,10 +1,10 @@
 """Link model from block runs"""
 
+import concurrent.futures
 import dataclasses
 import inspect
 import math
 import re
-import resource
 
 import numpy as np
 from scipy import optimize, signal
@@ -34,11 +34,6 @@ class Characterised:
     delay_s: np.ndarray
     phy_clk_rise_s: float
     pam3: object = None
-
-
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def dram_edge_tau_s():
@@ -249,9 +244,9 @@ class BlockClock:
         self.seconds = {}
 
     def run(self, name, function, *arguments):
-        start = children_cpu_s()
+        start = ngspice.thread_cpu_s()
         result = function(*arguments)
-        self.seconds[name] = self.seconds.get(name, 0.0) + children_cpu_s() - start
+        self.seconds[name] = self.seconds.get(name, 0.0) + ngspice.thread_cpu_s() - start
         return result
 
 
@@ -273,9 +268,9 @@ def link_model(corner, check=True):
     dac_v = clock.run("dac", blocks.dac_levels, corner)
     nominal = int(np.argmin(abs(dac_v - padprobe.THRESHOLD_NOMINAL * corner.vddq)))
     codes.threshold_codes = (nominal,) * 4
-    delay_s, phy_clk_rise_s = clock.run("delay_table", blocks.delay_table, corner, codes)
-    print(f"lane: pad_esd {esd_f * 1e15:.1f} fF, DAC {dac_v[0]:.3f} to {dac_v[-1]:.3f} V, "
-          f"delay {delay_s[0] * 1e12:.0f} to {delay_s[-1] * 1e12:.0f} ps", flush=True)
+    # Run the delay table beside the pad, channel, preamp and slicer runs, which do not need it.
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    delay_table = pool.submit(clock.run, "delay_table", blocks.delay_table, corner, codes)
 
     # build the channel from its S-parameters
     low_v, mid_v, high_v = clock.run("pad_levels", blocks.pad_levels, corner, codes)
@@ -304,6 +299,10 @@ def link_model(corner, check=True):
     timing = clock.run("slicer_timing", blocks.slicer_timing, corner,
                        preamp_figures["pad_to_latch_ps"] * 1e-12 + SLICER_LEAD_GUESS_S)
     slicer = slicer_model(preamp, timing)
+    delay_s, phy_clk_rise_s = delay_table.result()
+    pool.shutdown()
+    print(f"lane: pad_esd {esd_f * 1e15:.1f} fF, DAC {dac_v[0]:.3f} to {dac_v[-1]:.3f} V, "
+          f"delay {delay_s[0] * 1e12:.0f} to {delay_s[-1] * 1e12:.0f} ps", flush=True)
     print(f"lane: slicer decides a step crossing {timing['crossing_lead_s'] * 1e12:.0f} ps and a pulse of "
           f"{timing['narrowest_pulse_s'] * 1e12:.0f} ps before its closing edge; model instant "
           f"{slicer.instant_s * 1e12:.1f} ps, aperture {slicer.aperture_s * 1e12:.1f} ps", flush=True)

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
@@ -41,6 +42,10 @@ class Corner:
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# CPU of each thread's runs, so that block runs side by side are timed apart
+_thread_usage = threading.local()
+
+
 def run(corner, name, body, parents=()):
     """Run one deck in the corner's folder and return its log text; any ngspice error raises."""
     return run_timed(corner, name, body, parents)[0]
@@ -65,7 +70,14 @@ def run_timed(corner, name, body, parents=()):
     if process.returncode != 0 or (error := ERROR.search(text)):
         found = error.group(0).strip() if process.returncode == 0 else f"exit code {process.returncode}"
         raise SimulationFailed(f"{name}: ngspice failed ({found}); see {log}")
-    return text, usage.ru_utime + usage.ru_stime
+    seconds = usage.ru_utime + usage.ru_stime
+    _thread_usage.seconds = thread_cpu_s() + seconds
+    return text, seconds
+
+
+def thread_cpu_s():
+    """CPU seconds of the ngspice runs that this thread has waited on."""
+    return getattr(_thread_usage, "seconds", 0.0)
 
 
 def measures(text, names):
