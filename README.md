@@ -19,7 +19,7 @@ Every block is a hand-written ngspice subcircuit on the kit's thin-oxide devices
 
 The datasheet, `doc/datasheet.md`, gives the pin's ports, modes, supplies and every row with its figure for users of the IP.
 
-The figures below come from the sign-off run of a clean-clone CI run of 2026-12-22 (`signoff run signoff/hazpod.toml`). That run's ff lane and ff model stopped on a failed fit of the preamp's pole, which now starts from a coarse grid, and its IBIS tables had been written on the pin before the PAM3 leg groups. The ff lane and model figures therefore come from `signoff sim signoff/hazpod.toml lane --corner ff` and `model --corner ff` of 2026-12-22 after that mend, and the IBIS figure from the `ibis` bench after `make ibis` on the same netlists. The slicer is simulated from its extracted layout in every bench and in the lane, and every other block from its schematic with estimated wire loads. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model, built from the block simulations of the same run at the same corner. The read lane compares 153 or 154 bits and the write lane 141, which proves no low error rate, and ngspice's devices are silent in transient.
+The figures below come from the sign-off run of a clean-clone CI run of 2026-12-23 (`signoff run signoff/hazpod.toml`), unless a table names another run. The slicer is simulated from its extracted layout in every bench and in the lane, and every other block from its schematic with estimated wire loads. "Transistors" means an ngspice run of the kit's devices, and "model" the project's link model, built from the block simulations of the same run at the same corner. The read lane compares 153 or 154 bits and the write lane 141, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures below come from the sign-off run of a clean-clone CI run of 2026-12-
 | IBIS tables against a fresh run of the driver (% of full scale) | at most 2 | 0.0007 | 0.0007 | 0.0009 | transistors, ibis bench |
 | Model read errors after training by the logic, with the stated noise and jitter | 0 | 0 | 0 | 0 | model, model bench |
 | Model bits compared | at least 100,000 | 131,056 | 131,056 | 131,056 | model, model bench |
-| Model timing margin at a bit error ratio of 1e-12 (UI) | at least 0.25 (stretch) | 0.557 | 0.488 | 0.598 | model estimate, model bench |
+| Model timing margin at a bit error ratio of 1e-12 (UI) | at least 0.25 (stretch) | 0.556 | 0.488 | 0.597 | model estimate, model bench |
 | Delay code trained by the logic on the model, and best on transistors at the slicer's instant | | 23, 21 | 38, 35 | 49, 46 | logic on the model, and transistors, lane |
 | Thresholds trained by the logic (even high, even low, odd high, odd low) | | 77, 57, 77, 57 | 77, 57, 77, 57 | 77, 58, 76, 58 | logic on the model, lane |
 | `pu_code`, `pd_code`, `sr_code` found by the logic | | 37, 34, 1 | 57, 56, 2 | 24, 25, 0 | logic on the ZQ tables, lane and zq bench |
@@ -236,10 +236,10 @@ The `model` bench trains the logic on the model and then decides 131,056 bits of
 | Duty error between the `rck` and `rckb` decisions (ps) | -10.3 | -13.0 | -6.3 | the clock path's run at the trained code |
 | Offset residue after trim (mV) | 2.89 | 2.75 | 3.04 | half a DAC step, with the worse sign |
 | Read errors in 131,056 bits of PRBS31, aggressors on their own random data | 0 | 0 | 0 | model bench |
-| Opening at 1e-12, whole and early and late of the trained instant (UI) | 0.557 (0.290, 0.267) | 0.488 (0.248, 0.240) | 0.598 (0.319, 0.279) | model estimate |
-| CPU of the model bench (s) | 655 | 589 | 534 | model bench |
+| Opening at 1e-12, whole and early and late of the trained instant (UI) | 0.556 (0.289, 0.267) | 0.488 (0.248, 0.240) | 0.597 (0.318, 0.278) | model estimate |
+| CPU of the model bench (s) | 634 | 588 | 621 | model bench |
 
-The tt and ss columns come from the model bench of the clean-clone CI run of 2026-12-22, built from block runs with the extracted slicer. That run's ff model stopped on a failed fit of the preamp's pole, which now starts from a coarse grid, and the ff column comes from `signoff sim signoff/hazpod.toml model --corner ff` of 2026-12-22 with that mend, on the same netlists. The margin fell from about 0.79 UI to the figures above once the eye was taken over the whole edge responses and random data with independent aggressors, rather than one PRBS7 period, and once the supply jitter and duty error entered the budget. A 50 fF slip of the preamp's output wire load (half the planted fault's) lowers the tt margin from 0.557 to 0.458 UI with no error, so it moves the margin row but trips no gating row. The model's eye is still about 33 ps wider than the transistors' at tt, a gap that the preamp's block runs do not explain. The bathtub below is drawn by `python3 -m lane.plot_bathtub` from the CI run's tt `bathtub.json`.
+The columns come from the model bench of the clean-clone CI run of 2026-12-23, built from block runs with the extracted slicer. The margin fell from about 0.79 UI to the figures above once the eye was taken over the whole edge responses and random data with independent aggressors, rather than one PRBS7 period, and once the supply jitter and duty error entered the budget. A 50 fF slip of the preamp's output wire load (half the planted fault's) lowers the tt margin from 0.557 to 0.458 UI with no error, so it moves the margin row but trips no gating row. The model's eye is still about 33 ps wider than the transistors' at tt, a gap that the preamp's block runs do not explain. The bathtub below is drawn by `python3 -m lane.plot_bathtub` from the CI run's tt `bathtub.json`.
 
 ![Bathtub](doc/bathtub_tt.png)
 

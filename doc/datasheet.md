@@ -318,7 +318,7 @@ The preamp's peaking mode, with `peak` driven from `pam3_en`, read the tt burst 
 
 ## Results
 
-The figures come from the sign-off run of the clean-clone CI run of 2026-12-22 (`signoff run signoff/hazpod.toml`), unless a table names another run. That run's ff lane and ff model stopped on a failed fit of the preamp's pole, which now starts from a coarse grid, so their ff figures come from `signoff sim` runs of the lane and model benches at ff of the same day after that mend, on the same netlists. The source column names the bench and what it simulates:
+The figures come from the sign-off run of the clean-clone CI run of 2026-12-23 (`signoff run signoff/hazpod.toml`), unless a table names another run. The source column names the bench and what it simulates:
 
 - Transistors: an ngspice run of the PDK devices, with every block from its schematic and estimated wire loads, and the slicer from its extracted layout wherever the bench holds a slicer.
 - Extracted slicer: the slicer alone from its extracted layout, in the slicer bench.
@@ -346,7 +346,7 @@ The read lane compares 153 or 154 bits and the write lane 141. This shows that t
 | Serialiser, pre-driver and driver energy, far-end termination included (pJ/bit) | `tx_energy` | reported | 4.4 | 4.2 | 4.9 | transistors, lane |
 | Read errors after training by the logic, with the stated noise and jitter | `model_read_errors` | 0 | 0 | 0 | 0 | model, model bench |
 | Bits compared in the long run | `model_read_bits` | at least 100,000 | 131,056 | 131,056 | 131,056 | model, model bench |
-| Timing margin at a bit error ratio of 1e-12 (UI) | `model_margin` | at least 0.25 (stretch) | 0.557 | 0.488 | 0.598 | model estimate, model bench |
+| Timing margin at a bit error ratio of 1e-12 (UI) | `model_margin` | at least 0.25 (stretch) | 0.556 | 0.488 | 0.597 | model estimate, model bench |
 | Slicer, 20 mV input to 90% of its held output after a large input (ps) | `slicer_resolution` | at most 450 | 208 | 255 | 190 | extracted slicer, slicer bench |
 | Peak-fT current density of the data device (mA/um) | `slicer_peak_ft_density` | reported | 0.34 | 0.26 | 0.40 | transistors, slicer bench |
 | Data-pair current density (mA/um) | `slicer_data_density` | reported | 0.24 | 0.15 | 0.36 | transistors, slicer bench |
@@ -422,10 +422,10 @@ The `model` bench trains the logic on the model and then decides 131,056 bits of
 | Duty error between the `rck` and `rckb` decisions (ps) | -10.3 | -13.0 | -6.3 | the clock path's run at the trained code |
 | Offset residue after trim (mV) | 2.89 | 2.75 | 3.04 | half a DAC step, with the worse sign |
 | Read errors in 131,056 bits of PRBS31, aggressors on their own random data | 0 | 0 | 0 | model bench |
-| Opening at 1e-12, whole and early and late of the trained instant (UI) | 0.557 (0.290, 0.267) | 0.488 (0.248, 0.240) | 0.598 (0.319, 0.279) | model estimate |
-| CPU of the model bench (s) | 655 | 589 | 534 | model bench |
+| Opening at 1e-12, whole and early and late of the trained instant (UI) | 0.556 (0.289, 0.267) | 0.488 (0.248, 0.240) | 0.597 (0.318, 0.278) | model estimate |
+| CPU of the model bench (s) | 634 | 588 | 621 | model bench |
 
-The tt and ss columns come from the model bench of the clean-clone CI run of 2026-12-22, built from block runs with the extracted slicer. That run's ff model stopped on a failed fit of the preamp's pole, which now starts from a coarse grid, and the ff column comes from `signoff sim signoff/hazpod.toml model --corner ff` of 2026-12-22 with that mend, on the same netlists. The margin fell from about 0.79 UI to the figures above once the eye was taken over the whole edge responses and random data with independent aggressors, rather than one PRBS7 period, and once the supply jitter and duty error entered the budget. A 50 fF slip of the preamp's output wire load (half the planted fault's) lowers the tt margin from 0.557 to 0.458 UI with no error, so it moves the margin row but trips no gating row. The model's eye is still about 33 ps wider than the transistors' at tt, a gap that the preamp's block runs do not explain. 
+The columns come from the model bench of the clean-clone CI run of 2026-12-23, built from block runs with the extracted slicer. The margin fell from about 0.79 UI to the figures above once the eye was taken over the whole edge responses and random data with independent aggressors, rather than one PRBS7 period, and once the supply jitter and duty error entered the budget. A 50 fF slip of the preamp's output wire load (half the planted fault's) lowers the tt margin from 0.557 to 0.458 UI with no error, so it moves the margin row but trips no gating row. The model's eye is still about 33 ps wider than the transistors' at tt, a gap that the preamp's block runs do not explain. 
 
 ![Channel insertion loss and crosstalk](channel_loss.png)
 

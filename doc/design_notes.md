@@ -24,6 +24,8 @@ The clean-clone CI run of 2026-12-22 with the flow bench, the channel's reset re
 
 The clean-clone CI run of 7e46ad4 (2026-12-22) did not finish within CI's 120 minutes. Its spec stage alone took 5,710 s. The sign-off starts its runs in the order of the specification's rows, so the flow, whose rows come last, begins only when every other run has started. In the clean-clone run of 3b245f4 on this machine (spec stage 5,303 s) the flow began 37 minutes in and then routed for 44 minutes at 2 threads beside the last block benches. The PAM3 bursts had doubled the three lane runs, which held three of the four jobs for 24 minutes. CI now runs one job more than half the cores, so that the three lanes' six transients and two other jobs fill 8 cores, and the flow routes at 6 threads, since it runs last and mostly alone. A flow bench run at 6 threads gave the same figures as at 2 (slack of +0.059 and +0.307 ns at the slow corner and +0.802 and +0.091 ns at the fast one, 16,477 cells, no violation), in 36 minutes of wall time and 98 CPU minutes beside four lane runs (`signoff sim signoff/hazpod.toml flow` of 2026-12-23). Detailed routing starts from about 6,300 violations and takes four passes to clear them, which is where the flow's time goes. A run with the kit's own routing tracks in place of the cells' grid (flow run at 2 threads of 2026-12-23) spent 12 minutes of wall time and 23 CPU minutes on pin access alone, against under a minute with the cells' grid, and was stopped there, so the cells' grid stays.
 
+The clean-clone CI run of dfc281c with these changes (2026-12-23, machine otherwise idle) finished its spec stage in 3,717 s against 5,303 s before. The flow started 35 minutes in and routed in about 25 minutes at 6 threads. The fault check then took about 36 minutes, because signoff gives each planted fault one job and the preamp wire-load fault runs the model bench at tt, ss and ff one after another, about 11 minutes each. The model bench now runs the delay table beside the pad, channel, preamp and slicer runs, and times each block run by its own thread's ngspice processes (`tests/test_thread_cpu.py`). The same figures came back at tt in 8.5 minutes against 10.5 (`signoff sim signoff/hazpod.toml model --corner tt`, 2026-12-23, beside the CI run's fault check). The training on the model and the clock path's noise runs, about 4 minutes of each corner, still run one after another.
+
 ## Read delay line and clock buffer
 
 A first cut of four current-starved stages at 16 LSB a stage left node ramps of 450 to 500 ps that did not settle within the 500 ps half period, so the delay collapsed at high codes. Chaining starved inverters directly made each slow ramp add delay to the next stage (205 ps against 328 ps at equal load). The line now has seven starved stages per side, each followed by a plain restoring inverter, with no stage carrying more than 12 to 15 LSB. The first cut also ran each stage at 150 uA, which gave about 620 ps of fixed delay and 1.27 ns at code 63, so the stage current was raised to 450 to 550 uA.
