@@ -116,12 +116,18 @@ def test_waveform_follows_one_transition():
     assert v[2 * SAMPLES:2 * SAMPLES + shape.size] == pytest.approx(IDEAL[0] + (IDEAL[2] - IDEAL[0]) * shape)
 
 
+def held_steps(tau_ui, dwell):
+    """Known responses and their waveform with each transition's symbol held dwell UI."""
+    responses = responses_of(IDEAL, smooth_shape(tau_ui, length_ui=dwell))
+    held = [symbol for symbol in TRANSITION_SEQUENCE for _ in range(dwell)]
+    t, v = responses.waveform(held)
+    return responses, t, v
+
+
 def test_steps_recover_the_responses():
     print("test: responses taken from a held-step waveform match those that made it")
     dwell = 30
-    responses = responses_of(IDEAL, smooth_shape(0.8, length_ui=dwell))
-    held = [symbol for symbol in TRANSITION_SEQUENCE for _ in range(dwell)]
-    t, v = responses.waveform(held)
+    responses, t, v = held_steps(0.8, dwell)
     launches = dwell * UI * np.arange(1, len(TRANSITION_SEQUENCE))
     found = Responses.from_steps(t, v[:t.size], TRANSITION_SEQUENCE, launches, UI, settled_s=UI)
     assert found.levels_v == pytest.approx(IDEAL, abs=1e-6)
@@ -134,9 +140,7 @@ def test_steps_recover_the_responses():
 def test_unsettled_steps_fail():
     print("test: a dwell that the tail outlasts is refused")
     dwell = 8
-    responses = responses_of(IDEAL, smooth_shape(3.0, length_ui=dwell))
-    held = [symbol for symbol in TRANSITION_SEQUENCE for _ in range(dwell)]
-    t, v = responses.waveform(held)
+    _, t, v = held_steps(3.0, dwell)
     with pytest.raises(ValueError, match="dwell"):
         Responses.from_steps(t, v, TRANSITION_SEQUENCE, dwell * UI * np.arange(1, 7), UI, settled_s=UI)
 

@@ -117,7 +117,7 @@ The PAM3 mode does not work yet. Without the DFE the channel's post-cursors clos
 
 The lane runs each read and write deck on into a PAM3 burst after its NRZ stream: `pam3_en` steps from 0 to 1 between the bursts, the delay and threshold codes step with it, and 130 symbols of 3b2s-coded PRBS7 are compared after a preamble of 16 symbols (read) or 8 (write). The level mismatch is the smaller of the two eyes over their mean, on settled levels into 60 ohm to VDDQ and 200 fF at the corner's ZQ codes. It misses its budget of 0.95 because the mid level sits near 0.73 VDDQ, where the pull-down legs approach saturation and the pull-up legs run deep in their linear region. A larger rppd share in each leg meets it on a DC deck of the legs but moves the ZQ codes, the slew table and the IBIS tables, and is not built.
 
-The transistor and model figures come from the lane and model runs of the CI run named under Results. The model takes the pad's mid level from an operating point of the pin with the DRAM in its mid state, and the model's pad then follows the transistors' within 7 mV on every transition at tt. The upper eye is still closed on transistors, because the threshold DAC's outputs settle with a time constant near 300 ns and the lane steps the codes at the mode change, 8 ns before the burst. During the burst the upper threshold lies 8 to 11 codes below its code and the lower one 3 to 4 codes above. With the DAC held at the model's codes, a scratch run of the pad front at tt gave eyes within 11.3% of the model's in height and 5.6% in width. Until the DAC gains a fast-settling mode, you must allow about 1 us after a mode change before a PAM3 read.
+The transistor and model figures come from the lane and model runs of the CI run named under Results. The model takes the pad's mid level from an operating point of the pin with the DRAM in its mid state, and the model's pad then follows the transistors' within 7 mV on every transition at tt. The upper eye is still closed on transistors, because the threshold DAC's outputs settle with a time constant near 300 ns and the lane steps the codes at the mode change, 8 ns before the burst. During the burst the upper threshold lies 8 to 11 codes below its code and the lower one 3 to 4 codes above. With the DAC held at the model's codes, a scratch run of the pad front at tt (transistors, schematic, 2026-12-23) gave eyes within 11.3% of the model's in height and 5.6% in width. Until the DAC gains a fast-settling mode, you must allow about 1 us after a mode change before a PAM3 read.
 
 The preamp's peaking mode, with `peak` driven from `pam3_en`, read the tt burst without error and gave the model no PAM3 error at any corner, but its source switches cost the NRZ model's eye-height agreement (27.8% at tt against the 20% limit), and a separate peaking pair cost NRZ read errors, so it stays on its own branch. The PAM3 write was estimated from the driver's six transition responses at the DRAM end (`make pam3write`, outside CI). On that estimate no one-symbol post tap, slew code or placement of the mid level opens both eyes at the DRAM's fixed thresholds, because the channel leaves a cursor of 0.56 to 0.60 of a step where about 0.67 is needed (best margin -31, -39 and -24 mV at tt, ss and ff, pam3write bench of 2026-12-23). The fold below shows the PAM3 read burst at the pad at tt, drawn by `python3 -m lane.plot_pam3_eye` from the tt read run of the CI run of 2026-12-22.
 
