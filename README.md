@@ -220,7 +220,7 @@ The rows that are not met and the budgets of the design that are missed are list
 
 The first run of the crossed corners, on the netlists of the same day before the repairs above were finished, found three benches that stopped working at slow and cold. The ZQ comparator decided one clock late, because its input gates follow the pad slowly at ss and -40 C, and its gates are now four times as wide. The operating points of the rxdig deck and of the tx bench did not converge, because the dynamic nodes of the dividers and the deserialiser have no DC path while the clocks are parked, and both decks now carry a shunt of 1 Tohm on every node. The slicer bench's own stimulus check voided its runs at every crossed corner, and each small level is now set by a short search. The delay drift at the third edge after the clock starts grows to 13.7 ps at slow and cold, where the local bias diodes are slowest, and stays on the pending list with the ss figure. The tx bench takes its codes from the supply, so at the crossed corners it drives the ss or ff codes, not those that the ZQ step finds there, and `sr_code` follows those codes. With fast transistors and slow passives the pad's fall is still moving 580 ps after it starts, because the pre-driver's stagger runs on MIM ramps fed from an rppd bias, which the slew table does not see, so the bench gives no edge figure there. The edges miss their budget of 230 to 280 ps at three crossed corners and are on the pending list, while no bit is missed at any of them.
 
-The bounce bench misses 150 mV with fast transistors at the crossed corners, 163.0 mV when hot at low supply with fast passives and 201.4 mV when cold with slow passives, where the 2 and 3 UI periods read 201.4 and 186.1 mV against 125 to 131 mV for longer periods. The pre-driver's stagger follows its rppd and MIM, which the slew code taken from the pull-down code does not see, and two lower-ESR decap branches brought the first corner only to 160.4 and 159.2 mV. A slew calibration that sees the stagger's passives needs a replica of the stagger in `zq_cal` and a training step in the logic, and is not built. The reset bench found no operating point at slow and cold until it gained the operating-point shunt of the rxdig and tx decks.
+The bounce bench misses 150 mV with fast transistors at the crossed corners, 163.0 mV when hot at low supply with fast passives and 201.4 mV when cold with slow passives, where the 2 and 3 UI periods read 201.4 and 186.1 mV against 125 to 131 mV for longer periods. It also misses 150 mV with ff devices at 1.26 V and 125 C, a crossing that `make crossed` does not run, and the slowest slew code does not bring it within the limit there. The pre-driver's stagger follows its rppd and MIM, which the slew code taken from the pull-down code does not see, and two lower-ESR decap branches brought the first corner only to 160.4 and 159.2 mV. A slew calibration that sees the stagger's passives needs a replica of the stagger in `zq_cal` and a training step in the logic, and is not built. The reset bench found no operating point at slow and cold until it gained the operating-point shunt of the rxdig and tx decks.
 
 ### Link model and its long run
 

@@ -23,11 +23,13 @@ Every block is an ngspice subcircuit on the thin-oxide devices, resistors and MI
 | Junction temperature | -40 | 27 | 125 | C |
 | Data rate | | 2 | | Gb/s |
 | `ck_p`, `ck_n` clock | | 1 | | GHz |
+| `ck_p`, `ck_n` low level, complementary about VDD/2 through 50 ohm with 50 ps edges | | | 0.3 | V |
+| `ck_p`, `ck_n` high level, complementary about VDD/2 through 50 ohm with 50 ps edges | 0.9 | | | V |
 | `word_clk` | | 125 | | MHz |
 | `iref` bias reference | | 50 | | uA |
 | ZQ reference resistor, `zq` to VSSQ | | 240 | | ohm |
 
-The results are given at three corners. The ss and ff corners pair the low supply with the hot end and the high supply with the cold end, and the other four crossings were run on the block benches only (see [Crossed corners](#crossed-corners)).
+The results are given at three corners. The ss and ff corners pair the low supply with the hot end and the high supply with the cold end, and four of the other crossings were run on the block benches only (see [Crossed corners](#crossed-corners)).
 
 | Corner | Devices | VDD and VDDQ (V) | Temperature (C) | rppd, MIM and HBT models |
 |---|---|---|---|---|
@@ -37,7 +39,7 @@ The results are given at three corners. The ss and ff corners pair the low suppl
 
 ## Connecting the pin
 
-Connect `dq` to the line, and connect the ZQ block's `zq` pad to VSSQ through the 240 ohm reference resistor. Every pin takes the 1 GHz half-rate clock on `ck_p` and `ck_n` and 50 uA on `iref`. The channel logic runs on the 125 MHz `word_clk` and on the 250 MHz `phy_clk` of pin 0. Take `word_clk` from the same source as `ck_p`, at one eighth of its frequency, because the logic picks the edge on which its gears cross once, at reset.
+Connect `dq` to the line, and connect the ZQ block's `zq` pad to VSSQ through the 240 ohm reference resistor. Every pin takes the 1 GHz half-rate clock on `ck_p` and `ck_n` and 50 uA on `iref`. Drive `ck_p` and `ck_n` complementary about VDD/2 at the levels of [Operating conditions](#operating-conditions). A smaller swing, or a common mode near VDD, can leave the clock receiver unswitched. The channel logic runs on the 125 MHz `word_clk` and on the 250 MHz `phy_clk` of pin 0. Take `word_clk` from the same source as `ck_p`, at one eighth of its frequency, because the logic picks the edge on which its gears cross once, at reset.
 
 Wire the logic's ports of each pin (`tx_data`, `rx_data`, `dly_code`, `rx_edge_sel`, `vth0_code` to `vth3_code`) to that pin, and its shared outputs (`tx_en`, `odt_en`, `pu_code`, `pd_code`, `sr_code`) to every pin. `div_rst` goes to the channel's one [reset retimer](#reset-retimer) at the clock entry, whose `retimed_rst` line runs beside `ck_p` and `ck_n` to every pin. `pu_code` and `pd_code` also drive the ZQ block, whose `cmp` output returns to the logic as `zq_cmp`.
 
@@ -509,7 +511,7 @@ Every row of the specification is met at tt, ss and ff. The bounce row misses at
 |---|---|
 | Delay drift after the clock starts | At the third clock edge after the clock starts, the read delay lies 4.5 ps from its settled value at ss, against a budget of 1 ps, and 13.7 ps at the slow and cold crossed corner. tt and ff are within 0.4 ps. Every corner settles within 0.1 ps 32 ns after a full code jump, and the training waits that long after each jump. This is the best of three recorded attempts (local bias diodes of 2.4 mA, longer source devices, MIM on the bias nodes). If you change a delay code by hand, wait 32 ns before you read. |
 | Pad edges at the crossed corners | The pad edges miss the 230 to 280 ps budget at three crossed corners (123 and 152 ps fast and hot at low supply, 198 and 206 ps with ss devices and fast passives, and a fall still moving 580 ps after it starts with ff devices and slow passives). The tx bench drives the codes of the locked corners there, and `sr_code` follows `pd_code`, which does not see the MIM and rppd of the pre-driver stagger. No bit is missed. The bounce bench that the edge floor protects runs at tt, ss and ff only. |
-| Bounce at crossed corners | The VSSQ bounce reaches 163.0 mV with ff devices, 125 C, 1.14 V and fast passives, and 201.4 mV with ff devices, -40 C, 1.26 V and slow passives, against 150 mV (`make crossed`, 2026-12-22). The pre-driver's stagger follows its rppd and MIM, which `sr_code` does not see. |
+| Bounce at crossed corners | The VSSQ bounce reaches 163.0 mV with ff devices, 125 C, 1.14 V and fast passives, and 201.4 mV with ff devices, -40 C, 1.26 V and slow passives, against 150 mV (`make crossed`, 2026-12-22). It also misses 150 mV with ff devices at 1.26 V and 125 C, a crossing that `make crossed` does not run, and the slowest slew code does not bring it within the limit there. The pre-driver's stagger follows its rppd and MIM, which `sr_code` does not see. |
 | PAM3 mode | Both PAM3 eyes are closed in the link model without the DFE, the read burst on transistors is decided on thresholds that settle over about 1 us after a mode change, and the write eyes at the DRAM end are closed, which no one-symbol post tap opens on this channel. The PAM3 level mismatch is 0.85 to 0.89 against 0.95. The preamp's peaking mode and the logic's PAM3 mode are not yet in the product. See [PAM3 mode](#pam3-mode). |
 | Logic size | The channel logic maps to 11,296 cells (Yosys and abc on the typical IHP library, `make synth`) against a plan of 6,000, which was set so that the flow ends in about 10 minutes. The flow takes about 30 minutes at 2 threads and runs at 6 in CI. The per-pin registers, the crossing registers of the gears and the slip multiplexers alone come to about 7,000, the whole-word slip added one 16-bit register a pin, and the changes that close the flow's timing added about 730. |
 
