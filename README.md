@@ -297,7 +297,7 @@ make test            # the project's tests (channel, link model, measurements, l
 
 `make lane CORNER=ss` runs another corner, `make slicer` (or `delay`, `dac`, `preamp`, `rxdig`, `zq`, `sso`, `tx`, `clock`, `reset`) one block bench, and `make signoff` the whole sign-off. `make flow` takes the channel logic through the kit's stock OpenROAD flow and times it at the slow and fast Liberty corners, as the sign-off's `flow` bench does. `make layout` draws the slicer into `build/gds/slicer.gds`, and `signoff run signoff/slicer.toml` checks and simulates it alone. `make lint` runs Verilator on the logic and `make synth` maps it with Yosys onto the typical IHP library and prints its cell count. `make turnaround` (tt, ss and ff) and `make codescan` (tt) are long lane runs that CI does not make, `make crossed` runs the block benches at the crossed corners, and `make model-cases` rebuilds the link model at tt, ss and ff and copies the three model files that the logic bench reads into `tests/cases/`. You also need Icarus Verilog 13, Verilator and Yosys with `read_slang`. Continuous integration runs `.ci/run`, which builds everything, lints and maps the logic, runs `signoff run` on each configuration in `signoff/` with one job more than half the machine's cores, prints each bench's CPU time (ngspice's analysis time for a deck, the whole script's for a command bench) and then runs `make test`.
 
-Continuous integration (`.ci/run`) builds everything, runs `signoff run` on each configuration with one job more than half the cores and the flow at 6 threads, prints each bench's CPU time, then runs `make test`. The clean-clone CI run of 2026-12-23 took about 98 minutes on 8 cores (spec stage 3,717 s, fault check 1,908 s) and its benches printed 324.7 CPU minutes against a budget of about 180: lane 110.8, flow 101.2, model 30.7, rxdig 20.4, sso 17.5, dac 15.8, delay 14.8, slicer 6.0, ibis 3.8, logic 2.5 and zq 1.4, with 5.2 more for the slicer configuration. The flow's CPU time grows with its threads and with the machine's load, and most of it goes to detailed routing. The budget is missed and stays on the pending list. The fault check is long because the planted preamp slip runs the model bench at three corners one after another.
+Continuous integration (`.ci/run`) builds everything, runs `signoff run` on each configuration with one job more than half the cores and the flow at 6 threads, prints each bench's CPU time, then runs `make test`. The clean-clone CI run of 76b8954 (2026-12-23, 8 cores, HOME empty) took 47 minutes (spec stage 1,936 s, fault check 720 s) and its benches printed 177.5 CPU minutes: lane 67.9, flow 47.2, model 18.1, sso 10.9, rxdig 9.6, dac 8.4, delay 7.7, slicer 3.6, ibis 2.0, logic 1.1 and zq 1.0, with 3.0 more for the slicer configuration, 180.5 in all against a budget of about 180. The clean-clone run of dfc281c earlier that day printed 324.7 CPU minutes in about 98 minutes on the same decks except the model bench's block runs, which now run side by side, so most of the difference lies in the machine and its load. The flow's CPU time grows with its threads and with the machine's load, and most of it goes to detailed routing. The budget is not yet met with margin and stays on the pending list. The fault check is long because the planted preamp slip runs the model bench at three corners one after another.
 
 ## Codes
 

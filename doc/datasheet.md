@@ -39,7 +39,7 @@ The results are given at three corners. The ss and ff corners pair the low suppl
 
 ## Connecting the pin
 
-Connect `dq` to the line, and connect the ZQ block's `zq` pad to VSSQ through the 240 ohm reference resistor. Every pin takes the 1 GHz half-rate clock on `ck_p` and `ck_n` and 50 uA on `iref`. Drive `ck_p` and `ck_n` complementary about VDD/2 at the levels of [Operating conditions](#operating-conditions). A smaller swing, or a common mode near VDD, can leave the clock receiver unswitched. The channel logic runs on the 125 MHz `word_clk` and on the 250 MHz `phy_clk` of pin 0. Take `word_clk` from the same source as `ck_p`, at one eighth of its frequency, because the logic picks the edge on which its gears cross once, at reset.
+Connect `dq` to the line, and connect the ZQ block's `zq` pad to VSSQ through the 240 ohm reference resistor. Every pin takes the 1 GHz half-rate clock on `ck_p` and `ck_n` and 50 uA on `iref`. Drive `ck_p` and `ck_n` complementary about VDD/2 at the levels of [Operating conditions](#operating-conditions), which are the 0.3 to 0.9 V that the clock, delay, tx and reset benches and the lane drive; they ran no other level. A smaller swing, or a common mode near VDD, can leave the clock receiver unswitched. The channel logic runs on the 125 MHz `word_clk` and on the 250 MHz `phy_clk` of pin 0. Take `word_clk` from the same source as `ck_p`, at one eighth of its frequency, because the logic picks the edge on which its gears cross once, at reset.
 
 Wire the logic's ports of each pin (`tx_data`, `rx_data`, `dly_code`, `rx_edge_sel`, `vth0_code` to `vth3_code`) to that pin, and its shared outputs (`tx_en`, `odt_en`, `pu_code`, `pd_code`, `sr_code`) to every pin. `div_rst` goes to the channel's one [reset retimer](#reset-retimer) at the clock entry, whose `retimed_rst` line runs beside `ck_p` and `ck_n` to every pin. `pu_code` and `pd_code` also drive the ZQ block, whose `cmp` output returns to the logic as `zq_cmp`.
 
